@@ -1,0 +1,303 @@
+"""Liberty header reading and writing"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .errors import ObolError
+from .model import Cell, TimingGroup
+
+# simple attributes taken from the kit's header, in the order they are written
+HEADER_ATTRIBUTES = [
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
+    "default_max_transition", "default_operating_conditions",
+    "input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_derate_from_library", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+    "nom_process", "nom_temperature", "nom_voltage",
+]
+NUMERIC = {
+    "default_max_transition", "input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
+    "output_threshold_pct_rise", "slew_derate_from_library", "slew_lower_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+    "nom_process", "nom_temperature", "nom_voltage",
+}
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass
+class Header:
+    """Header values of one corner, read from the kit's Liberty file."""
+    source: Path
+    attributes: dict[str, str]
+    capacitive_load_unit: str
+    voltage_maps: list[tuple[str, str]]
+    operating_conditions: str            # whole group text
+    driver_template: str                 # lu_table_template group text
+    driver_waveform: str                 # normalized_driver_waveform group text
+
+    def number(self, name: str) -> float:
+        return float(self.attributes[name])
+
+    def thresholds(self) -> dict[str, float]:
+        return {name: self.number(name) for name in NUMERIC}
+
+
+def _group(text: str, opener: str, source: Path) -> str:
+    """Text of the first group whose head matches opener, braces balanced."""
+    match = re.search(opener, text)
+    if not match:
+        raise ObolError(f"{source}: header has no group matching {opener!r}")
+    start = text.index("{", match.start())
+    depth = 0
+    for position in range(start, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start():position + 1]
+    raise ObolError(f"{source}: unbalanced braces in group {opener!r}")
+
+
+def read_header(corner: str, path: Path | None = None) -> Header:
+    source = path or kit.kit_liberty(corner)
+    if not source.is_file():
+        raise ObolError(f"missing kit Liberty file: {source}")
+    text = source.read_text()
+
+    # cut the header off at the first cell
+    head = text.split("\n    cell (", 1)[0] if "\n    cell (" in text else re.split(r"\bcell\s*\(", text, 1)[0]
+    head = re.sub(r"/\*.*?\*/", "", head, flags=re.S)
+
+    # read simple attributes
+    attributes = {}
+    for name in HEADER_ATTRIBUTES:
+        match = re.search(rf"^\s*{name}\s*:\s*([^;]+);", head, re.M)
+        if not match:
+            raise ObolError(f"{source}: header has no {name}")
+        value = match.group(1).strip()
+        if name in NUMERIC:
+            try:
+                float(value)
+            except ValueError:
+                raise ObolError(f"{source}: {name} is not a number: {value}") from None
+        attributes[name] = value
+    if attributes["default_operating_conditions"].strip('"') != corner:
+        raise ObolError(f"{source}: default_operating_conditions is {attributes['default_operating_conditions']}, not {corner}")
+
+    # read complex attributes and groups
+    load_unit = re.search(r"capacitive_load_unit\s*\(([^)]*)\)", head)
+    if not load_unit:
+        raise ObolError(f"{source}: header has no capacitive_load_unit")
+    maps = re.findall(r'voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([-\d.eE+]+)\s*\)', head)
+    if not maps:
+        raise ObolError(f"{source}: header has no voltage_map")
+    return Header(
+        source=source,
+        attributes=attributes,
+        capacitive_load_unit=load_unit.group(1).strip(),
+        voltage_maps=maps,
+        operating_conditions=_group(head, rf'operating_conditions\s*\(\s*"?{corner}"?\s*\)', source),
+        driver_template=_group(head, r'lu_table_template\s*\(\s*"?driver_waveform_template"?\s*\)', source),
+        driver_waveform=_group(head, r"normalized_driver_waveform\s*\(", source),
+    )
+
+
+def lef_area(cell: str, path: Path | None = None) -> float:
+    """Cell area in um2 from the SIZE of the kit's LEF macro."""
+    source = path or kit.cell_lef()
+    name = kit.full_name(cell)
+    text = source.read_text()
+    match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
+    if not match:
+        raise ObolError(f"{source}: no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
+    if not size:
+        raise ObolError(f"{source}: MACRO {name} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+@dataclass
+class Tables:
+    """Delay and transition tables of one timing group, in ns, indexed [transition][load]."""
+    transitions: list[float]     # ns
+    loads: list[float]           # pF
+    cell_rise: list[list[float]]
+    rise_transition: list[list[float]]
+    cell_fall: list[list[float]]
+    fall_transition: list[list[float]]
+
+    def check(self, where: str) -> None:
+        shape = (len(self.transitions), len(self.loads))
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            table = getattr(self, name)
+            if len(table) != shape[0] or any(len(row) != shape[1] for row in table):
+                raise ObolError(f"{where}: {name} is not {shape[0]} by {shape[1]}")
+            if any(not value > 0 for row in table for value in row):
+                raise ObolError(f"{where}: {name} holds a value that is not positive")
+        for axis in (self.transitions, self.loads):
+            if any(b <= a for a, b in zip(axis, axis[1:])):
+                raise ObolError(f"{where}: an index is not increasing")
+
+
+@dataclass
+class CellView:
+    cell: Cell
+    functions: dict[str, str]                       # output -> expression
+    area: float                                     # um2
+    capacitance: dict[str, tuple[float, float]]     # input -> (rise, fall) pF
+    max_capacitance: dict[str, float]               # output -> pF
+    groups: list[tuple[TimingGroup, Tables]] = field(default_factory=list)
+
+
+def _reindent(text: str, depth: int) -> list[str]:
+    """Group text re-indented by brace depth, two spaces a level."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("}"):
+            depth -= 1
+        lines.append("  " * depth + line)
+        depth += line.count("{") - line.count("}") + (1 if line.startswith("}") else 0)
+    return lines
+
+
+def _number(value: float) -> str:
+    return f"{value:.6g}" if abs(value) >= 1e-4 else f"{value:.6e}"
+
+
+def _index(values: list[float]) -> str:
+    return '"' + ", ".join(_number(value) for value in values) + '"'
+
+
+def _table(name: str, tables: Tables, values: list[list[float]], indent: str) -> list[str]:
+    rows = [indent + "    " + _index(row) for row in values]
+    return [
+        f'{indent}{name} ("obol_delay") {{',
+        f"{indent}  index_1({_index(tables.transitions)});",
+        f"{indent}  index_2({_index(tables.loads)});",
+        f"{indent}  values( \\",
+        *[row + (", \\" if number < len(rows) - 1 else " \\") for number, row in enumerate(rows)],
+        f"{indent}  );",
+        f"{indent}}}",
+    ]
+
+
+def _sdf_condition(group: TimingGroup) -> str:
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in group.side)
+
+
+def write(corner: str, header: Header, views: list[CellView], command: str, note: str = "") -> str:
+    """Whole Liberty text of one corner."""
+    name = f"obol_sc_hd__{corner}"
+    lines = [
+        "/*",
+        f" * {name}: sky130_fd_sc_hd cells characterised by obol-noise with ngspice.",
+        f" * Generated file, written by: {command}",
+        f" * Header values are read from {header.source.name} of the kit. Every table, capacitance",
+        " * and limit below is measured in the project's own ngspice runs.",
+    ]
+    lines += [f" * {line}" for line in note.splitlines()]
+    lines += [" */", f"library ({name}) {{"]
+
+    # header values from the kit
+    lines.append('  technology ("cmos");')
+    for attribute in HEADER_ATTRIBUTES:
+        lines.append(f"  {attribute} : {header.attributes[attribute]};")
+    lines.append(f"  capacitive_load_unit ({header.capacitive_load_unit});")
+    for supply, value in header.voltage_maps:
+        lines.append(f"  voltage_map ({supply}, {value});")
+    for group in (header.operating_conditions, header.driver_template, header.driver_waveform):
+        lines += _reindent(group, 1)
+
+    # own delay template; every table gives its own indexes
+    lines += [
+        "  lu_table_template (obol_delay) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        '    index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");',
+        '    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008");',
+        "  }",
+    ]
+    for view in views:
+        lines += _cell(view)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def _cell(view: CellView) -> list[str]:
+    cell = view.cell
+    lines = [
+        f'  cell ("{cell.name}") {{',
+        f"    area : {_number(view.area)};",
+        '    driver_waveform_rise : "ramp";',
+        '    driver_waveform_fall : "ramp";',
+    ]
+
+    # supply pins
+    pg = {
+        "VGND": ("primary_ground", "VNB", None),
+        "VNB": ("pwell", None, "device_layer"),
+        "VPB": ("nwell", None, "device_layer"),
+        "VPWR": ("primary_power", "VPB", None),
+    }
+    for supply in SUPPLY_PINS:
+        if supply not in cell.ports:
+            raise ObolError(f"{cell.name}: no supply port {supply}")
+        kind, bias, connection = pg[supply]
+        lines.append(f'    pg_pin ("{supply}") {{')
+        lines.append(f"      pg_type : {kind};")
+        if bias:
+            lines.append(f'      related_bias_pin : "{bias}";')
+        if connection:
+            lines.append(f"      physical_connection : {connection};")
+        lines.append(f"      voltage_name : {supply};")
+        lines.append("    }")
+
+    # input pins
+    for pin in cell.inputs:
+        if pin not in view.capacitance:
+            raise ObolError(f"{cell.name}: no capacitance measured for pin {pin}")
+        rise, fall = view.capacitance[pin]
+        lines += [
+            f'    pin ("{pin}") {{',
+            "      direction : input;",
+            f"      capacitance : {_number(max(rise, fall))};",
+            f"      rise_capacitance : {_number(rise)};",
+            f"      fall_capacitance : {_number(fall)};",
+            '      related_power_pin : "VPWR";',
+            '      related_ground_pin : "VGND";',
+            "    }",
+        ]
+
+    # output pins with their timing groups
+    for output in cell.outputs:
+        lines += [
+            f'    pin ("{output}") {{',
+            "      direction : output;",
+            f'      function : "{view.functions[output]}";',
+            f"      max_capacitance : {_number(view.max_capacitance[output])};",
+            '      related_power_pin : "VPWR";',
+            '      related_ground_pin : "VGND";',
+        ]
+        for group, tables in view.groups:
+            if group.output != output:
+                continue
+            tables.check(f"{cell.name} {group.pin} when {group.when}")
+            lines += [
+                "      timing () {",
+                f'        related_pin : "{group.pin}";',
+                f"        timing_sense : {group.sense};",
+                "        timing_type : combinational;",
+            ]
+            if group.side:
+                lines.append(f'        when : "{group.when}";')
+                lines.append(f'        sdf_cond : "{_sdf_condition(group)}";')
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += _table(name, tables, getattr(tables, name), "        ")
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
