@@ -1,0 +1,24 @@
+library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit(1.0000000000, "pf");
+    default_max_transition : 1.5000000000;
+    default_operating_conditions : "tt_025C_1v80";
+    input_threshold_pct_fall : 50.0;
+    input_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    nom_process : 1.0;
+    nom_temperature : 25.0;
+    nom_voltage : 1.8;
+    cell ("sky130_fd_sc_hd__inv_1") {
+    }
+}

@@ -1,0 +1,91 @@
+"""Liberty header and writer tests"""
+
+from pathlib import Path
+
+import pytest
+
+from obol_noise import liberty
+from obol_noise.errors import ObolError
+from obol_noise.model import Cell, TimingGroup
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_025C_1v80"
+
+
+def test_header_values_from_kit():
+    header = liberty.read_header(CORNER)
+    print("header from", header.source)
+    assert header.number("slew_lower_threshold_pct_rise") == 20
+    assert header.number("slew_upper_threshold_pct_fall") == 80
+    assert header.number("input_threshold_pct_rise") == 50
+    assert header.number("default_max_transition") == 1.5
+    assert header.number("nom_voltage") == 1.8
+    assert ("VPWR", "1.8000000000") in header.voltage_maps
+    assert "driver_waveform_name" in header.driver_waveform
+
+
+def test_header_missing_attribute_fails():
+    with pytest.raises(ObolError, match="slew_derate_from_library"):
+        liberty.read_header(CORNER, CASES / "header_no_derate.lib")
+
+
+def test_header_garbled_number_fails():
+    with pytest.raises(ObolError, match="input_threshold_pct_fall"):
+        liberty.read_header(CORNER, CASES / "header_garbled_threshold.lib")
+
+
+def test_header_missing_file_fails(tmp_path):
+    with pytest.raises(ObolError, match="missing"):
+        liberty.read_header(CORNER, tmp_path / "nokit.lib")
+
+
+def test_header_wrong_corner_fails():
+    with pytest.raises(ObolError, match="default_operating_conditions"):
+        liberty.read_header("ss_n40C_1v60", liberty.read_header(CORNER).source)
+
+
+def test_area_by_hand():
+    # nand4_1 is 2.30 by 2.72 um in the kit's LEF
+    assert liberty.lef_area("nand4_1") == pytest.approx(2.30 * 2.72)
+    with pytest.raises(ObolError, match="nokit_cell"):
+        liberty.lef_area("nokit_cell")
+
+
+def _tables(values=None):
+    table = values or [[0.01, 0.02], [0.03, 0.05]]
+    return liberty.Tables([0.01, 0.04], [0.0005, 0.002], table, table, table, table)
+
+
+def _view(tables):
+    cell = Cell("sky130_fd_sc_hd__inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), ())
+    group = TimingGroup("inv_1", "A", "Y", "negative_unate", ())
+    return liberty.CellView(cell, {"Y": "!A"}, 3.7536, {"A": (0.0023, 0.0022)}, {"Y": 0.07}, [(group, tables)])
+
+
+def test_writer_holds_tables_and_names_its_command():
+    text = liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables())], "obol-noise liberty")
+    assert "written by: obol-noise liberty" in text
+    assert "library (obol_sc_hd__tt_025C_1v80)" in text
+    assert 'related_pin : "A";' in text and "timing_sense : negative_unate;" in text
+    assert "max_capacitance : 0.07;" in text
+    assert "rise_capacitance : 0.0023;" in text and "fall_capacitance : 0.0022;" in text
+
+
+@pytest.mark.parametrize("values", [
+    [[0.01, 0.02]],                    # one row short
+    [[0.01, 0.02], [0.03, -0.05]],     # a negative delay
+    [[0.01, 0.02], [0.03, 0.0]],       # a zero slew
+])
+def test_writer_refuses_bad_tables(values):
+    with pytest.raises(ObolError):
+        liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables(values))], "test")
+
+
+def test_writer_writes_when_and_sdf_cond():
+    view = _view(_tables())
+    cell = Cell("sky130_fd_sc_hd__nand2_1", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), ("Y",), ())
+    group = TimingGroup("nand2_1", "A", "Y", "negative_unate", (("B", 1),))
+    view = liberty.CellView(cell, {"Y": "!(A&B)"}, 3.75, {"A": (0.002, 0.002), "B": (0.002, 0.002)}, {"Y": 0.07},
+                            [(group, _tables())])
+    text = liberty.write(CORNER, liberty.read_header(CORNER), [view], "test")
+    assert 'when : "B";' in text and "sdf_cond : \"B == 1'b1\";" in text
