@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+The plan of obol-noise was reviewed before the design work, and a second set of cases came from a later reading of the plan and the specification. This table gives each finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Critical durations near D_max of nor3_2 pin A sit within 0.2 mV of the asymptote, so a 2 mV table error moves them by far more than 5%.
+     - high
+     - Twelve heights spaced between the height at D_max and the top of the curve; the flat tail is judged as heights at five fixed durations, and psi holds the whole curve.
+     - Not built yet (``review:R1``).
+   * - R2
+     - At the variation extremes nor3_2 already fails at 10 ps, and a2111oi_1 at 31 fF does not fail within 1 ns.
+     - high
+     - psi integrates from D_min to D_max with the height at D_min found by bisection; D_max is 2 ns and the noise loads are 2, 5 and 12 fF.
+     - Not built yet (``review:R2``).
+   * - R3
+     - In xor2_1 with B high, pin A acts only through the second stage, so a chained solver saw no movement.
+     - high
+     - Each stage is solved device by device, so every device sees its own gate.
+     - The arcs of xor2_1 through both stages: ``tests/test_sensitize.py``. The solver is not built yet (``review:R3``).
+   * - R4
+     - In mux2i_1 the data pins are parallel in both networks, so the rule applied to both at once left no state.
+     - high
+     - The rule is applied in the network that the input's own device turns on; a rising A0 gives !S&!A1 and a falling A0 gives !S&A1, each in its own timing group.
+     - ``tests/test_sensitize.py`` (mux2i_1 states and rule edges).
+   * - R5
+     - On o21ai_4 pin B1 the output moves 0.2 to 0.3 V past the rail, beyond tables that stopped at the rails.
+     - medium
+     - Device tables span 0.6 V beyond each rail at the highest VDD and stop the solver with an error when a state leaves them.
+     - Not built yet (``review:R5``).
+   * - R6
+     - nand4_1 pin A's full-height critical duration grows from under 40 ps to about 0.5 ns along the load axis.
+     - medium
+     - The noise width index starts at the full-height duration of the largest load; narrower pulses go to the NRC files and hyperbolic groups.
+     - Not built yet (``review:R6``).
+   * - R7
+     - A transient that stops with "timestep too small" inside a control loop lets ngspice go on and score a pass.
+     - medium
+     - Every analysis prints the last point it reached and the job fails when that line is missing or short; decks set ``strict_errorhandling``.
+     - ``tests/test_runner.py`` (a short transient and a failed measure fail).
+   * - R8
+     - Tables swept again keep their file names, so a key of the deck text alone serves stale results.
+     - medium
+     - The cache key hashes the deck with the contents of every file it includes or names and the ngspice version.
+     - ``tests/test_runner.py`` (a changed included file changes the key).
+   * - R9
+     - A fixed 0.25 ps step makes an NRC take about 5 s.
+     - high
+     - Compiled adaptive-step kernel, early stop, shared flat top, bisection to 0.25 ps.
+     - Not built yet (``review:R9``).
+   * - R10
+     - ``reset`` after ``alterparam`` was thought to repay the model load; 28 points took 0.14 s each beyond the load.
+     - high
+     - None to the cost model. Sources and loads change with ``alter`` inside one deck an arc.
+     - Timing decks change sources and loads with ``alter`` (``obol_noise/decks/``). The knob part is not built yet (``review:R10``).
+   * - R11
+     - Three-axis stage tables at 81 knob sweeps came to 16 core-hours.
+     - high
+     - Two device tables a condition, 54 in all, and the study split into two issues.
+     - Not built yet (``review:R11``).
+   * - R12
+     - The CI lines added up to 68 minutes on two cores.
+     - medium
+     - Each CI line is measured on two cores before it enters CI.
+     - The timing lines are measured with ``taskset -c 0,1`` (README, section CI). The noise lines are not built yet (``review:R12``).
+   * - R13
+     - A single output node was 36% to 47% too fast for nand4_1 pin D.
+     - high
+     - Pull-up and pull-down networks solved device by device with the inner stack nodes as states.
+     - Not built yet (``review:R13``).
+   * - R14
+     - BSIM4's reported charges leave out about 1.4 fF of overlap and junction charge at the output of nand4_1.
+     - high
+     - Overlap and junction charges are added to each table and one bias point is checked by AC.
+     - Not built yet (``review:R14``).
+   * - R15
+     - The inner nodes of nand4_1 rest with a 50 to 150 us time constant, so a passing pulse never settles.
+     - high
+     - A settling window of three delays plus 50 ps, and an early stop once the stage outputs return.
+     - Not built yet (``review:R15``).
+   * - R16
+     - ``table3d`` clamps negative drain-source voltages, and every NMOS drain of nand4_1 is on the ground side.
+     - medium
+     - Playback tables hold both signs, mirrored and checked against ngspice at one bias.
+     - Not built yet (``review:R16``).
+   * - R17
+     - ``reset`` keeps ``alterparam`` but drops ``altermod``, so the Leff axis stayed nominal.
+     - medium
+     - ``alterparam``, ``reset``, ``altermod`` on every instance, then the analysis, with ``leff`` and ``delvto`` read back.
+     - Not built yet (``review:R17``).
+   * - R18
+     - A device-level kernel needs 0.1 to 0.2 s an NRC.
+     - medium
+     - Local error control and brackets from neighbouring points; the speed-up is measured by a benchmark.
+     - Not built yet (``review:R18``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - o21ai_4 pin B1 falls through 1.5R in the rule's state A1&A2 but through 2R in A1&!A2, so one `when` per arc makes setup optimistic and hides the weaker noise state. B1 of a2111oi_1 has the same gap in its pull-up.
+     - high
+     - Every side state in which the pin changes the output is a timing group of its own, with all four tables at that state. The rule's states keep their rule edges for noise.
+     - ``tests/test_sensitize.py`` (o21ai_4 B1 has three groups, a2111oi_1 B1 three). The four cells built here have one state an arc. Timing of o21ai_4 and a2111oi_1 and noise for every state are not built yet (``build:cell:o21ai_4``, ``build:cell:a2111oi_1``, ``build:noise:every-side-state``).
+   * - 2
+     - Noise tables at the ss and ff corners would have only tt curves behind them, and heights at 1.80 V can exceed a 1.60 V supply.
+     - high
+     - Device tables and NRCs at each Liberty corner's own process, VDD and temperature, with one written noise entry a corner compared with ngspice.
+     - Not built yet (``build:noise:corner-tables``).
+   * - 3
+     - A pin's hyperbolic noise curve has no `when`; fitted to the more tolerant of two NRCs, or passing above points of one, it accepts failing glitches.
+     - high
+     - Fit the lower envelope of all the pin's NRCs of one polarity, held at or below every point, and test it on a pin with two unequal arcs.
+     - Not built yet (``build:noise:hyperbolic-envelope``).
