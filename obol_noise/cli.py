@@ -29,38 +29,32 @@ def _liberty(args) -> int:
     )
 
 
-def _path(args) -> int:
-    from . import path
-
-    return path.main_path(["--liberty", args.liberty, "--build", args.build])
-
-
-def _yosys(args) -> int:
-    from . import flows
-
-    result = flows.check_yosys(Path(args.liberty))
-    print(result)
-    return 0 if result.passed else 1
-
-
-def _sta_read(args) -> int:
-    from . import flows
-
-    result = flows.check_sta_reads([Path(name) for name in args.files])
-    print(result)
-    return 0 if result.passed else 1
-
-
 def _pending(args) -> int:
     from . import pending
 
     return pending.check(Path(args.list))
 
 
+PASSED_ON = {
+    "path": "timed path: OpenSTA against ngspice",
+    "yosys": "map a design with the Liberty alone",
+    "sta-read": "OpenSTA reads Liberty and SDF files with no warning",
+}
+
+
+def _passed_on(name: str, argv: list[str]) -> int:
+    from . import flows, path
+
+    entry = {"path": path.main_path, "yosys": flows.main_yosys, "sta-read": flows.main_reads}[name]
+    return entry(argv)
+
+
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in PASSED_ON:
+        return _passed_on(argv[0], argv[1:])
     parser = argparse.ArgumentParser(prog="obol-noise", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    default_lib = f"build/lib/obol_sc_hd__{next(iter(kit.CORNERS))}.lib"
 
     # arcs
     command = commands.add_parser("arcs", help="print function, arcs and when states of cells")
@@ -76,17 +70,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
     command.set_defaults(run=_liberty)
 
-    # own checks
-    command = commands.add_parser("path", help="timed path: OpenSTA against ngspice")
-    command.add_argument("--liberty", default=default_lib)
-    command.add_argument("--build", default="build")
-    command.set_defaults(run=_path)
-    command = commands.add_parser("yosys", help="map a design with the Liberty alone")
-    command.add_argument("--liberty", default=default_lib)
-    command.set_defaults(run=_yosys)
-    command = commands.add_parser("sta-read", help="OpenSTA reads Liberty and SDF files with no warning")
-    command.add_argument("files", nargs="+")
-    command.set_defaults(run=_sta_read)
+    # own checks, each with its own options
+    for name, text in PASSED_ON.items():
+        commands.add_parser(name, help=text, add_help=False)
     command = commands.add_parser("pending", help="print the open-items list; fail on an accuracy row")
     command.add_argument("--list", default="signoff/pending")
     command.set_defaults(run=_pending)

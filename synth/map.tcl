@@ -1,0 +1,15 @@
+# Map a design onto one Liberty library
+
+# read and flatten the design
+yosys read_verilog $::env(OBOL_DESIGN)
+yosys synth -flatten -top $::env(OBOL_TOP)
+
+# map with the classic ABC mapper
+# The default ABC script maps with &nf, which crashes (ABC status B) on a
+# library that has no buffer and a cell of more than two inputs. The classic
+# map command needs only an inverter and a two-input NAND.
+yosys abc -liberty $::env(OBOL_LIBERTY) -script "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;dch,-f;map"
+yosys opt_clean
+
+# count the cells
+yosys tee -q -o $::env(OBOL_STAT) stat -json -liberty $::env(OBOL_LIBERTY)
