@@ -8,6 +8,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from . import flows, kit
 from .errors import ObolError
 
@@ -37,14 +39,25 @@ EDGES = ("rise", "fall")
 TRANSITION = 0.05       # ns at the chain's input, by the library's slew thresholds
 LOAD = 0.005            # pF on the chain's end
 BOUND = 0.10            # OpenSTA against the ngspice chain
-STAGE_BOUND = 0.05      # lone stages summed against the ngspice chain
+STAGE_BOUND = 0.03      # lone stages summed against the ngspice chain
 SDF_TOLERANCE = 1e-4    # ns between the SDF-annotated and the computed arrival
 
-# A lone stage driven by a linear ramp runs faster than in the chain, where its
-# input has the same 20/80 time but a slower approach to the rail. Measured on
-# the kit's cells, the sum of the lone stages is 3.9% (rise) and 3.6% (fall)
-# short of the chain. A swapped edge moves it by 45% or more, and doubling the
-# shortest stage of an edge by 8% or more.
+# Each lone stage is driven by the waveform recorded at its input in the chain,
+# because a ramp of the same 20/80 time reaches the rail sooner and left the sum
+# of the lone stages 3.9% (rise) and 3.6% (fall) short of the chain. The stage
+# drives a copy of the next cell, whose output drives a copy of the cell after
+# it as in the chain. With the next cell's output left open instead, the sum is
+# 0.37% (rise) and 0.18% (fall) short. Measured on the kit's cells, the sum is
+# within 0.002% of the chain on both edges. A swapped edge moves it by 44% or
+# more, and doubling the shortest stage of an edge by 12% or more.
+
+# Thinning the chain's waveforms to 0.1 mV moves each lone stage by less than
+# 0.005 ps against replaying every recorded point.
+WAVES = "waves.txt"     # stage inputs written by the chain deck
+THIN_TOLERANCE = 1e-4   # V a kept segment may stray from the recorded points it skips
+THIN_SPAN = 500         # recorded points at most between two kept ones
+PAIRS_PER_LINE = 4
+FOLLOWING = 2           # cells copied after each lone stage
 
 # transient in seconds, one input edge at each of two times
 FIRST_EDGE = 0.2e-9
@@ -58,6 +71,12 @@ class Thresholds:
     delay: float        # fraction of VDD for delays
     lower: float        # fractions of VDD for transitions
     upper: float
+
+
+@dataclass(frozen=True)
+class Waveform:
+    times: tuple[float, ...]    # s
+    volts: tuple[float, ...]
 
 
 @dataclass(frozen=True)
@@ -234,12 +253,75 @@ def instance(name: str, stage: Stage, input_net: str, output_net: str, ports: li
     return f"{name} {' '.join(nets)} {kit.full_name(stage.cell)}"
 
 
-def ramp(name: str, node: str, first_edge: str, first_full: float, second_full: float, vdd: float) -> str:
-    """PWL source with one edge at each edge time; `*_full` is the whole swing in seconds."""
-    start, end = (0.0, vdd) if first_edge == "rise" else (vdd, 0.0)
-    points = [(0.0, start), (FIRST_EDGE, start), (FIRST_EDGE + first_full, end),
-              (SECOND_EDGE, end), (SECOND_EDGE + second_full, start)]
+def ramp(name: str, node: str, full: float, vdd: float) -> str:
+    """PWL source rising at the first edge time and falling at the second; `full` is the whole swing in seconds."""
+    points = [(0.0, 0.0), (FIRST_EDGE, 0.0), (FIRST_EDGE + full, vdd), (SECOND_EDGE, vdd), (SECOND_EDGE + full, 0.0)]
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def read_waves(path: Path, nets: list[str]) -> dict[str, Waveform]:
+    """Waveforms of the named nets from an ngspice `wrdata` file with one time column and a header."""
+    lines = flows.existing(path, "chain waveforms").read_text().splitlines()
+    names = [f"v({name})" for name in nets]
+    if not lines or lines[0].split() != ["time", *names]:
+        raise ObolError(f"{path} has no header of time and {' '.join(names)}")
+
+    # read the columns
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(names) + 1 or not all(math.isfinite(value) for value in row):
+            raise ObolError(f"garbled line {number} of {path}: {line.strip()}")
+        rows.append(row)
+
+    # check the time axis
+    times = [row[0] for row in rows]
+    if len(times) < 2:
+        raise ObolError(f"{path} holds {len(times)} time points")
+    if times[0] != 0.0 or times[-1] < STOP * (1 - 1e-6):
+        raise ObolError(f"{path} runs from {times[0]} to {times[-1]} s, not from 0 to {STOP} s")
+    for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
+        if after <= before:
+            raise ObolError(f"time does not advance at line {number} of {path}")
+    return {name: Waveform(tuple(times), tuple(row[column] for row in rows))
+            for column, name in enumerate(nets, start=1)}
+
+
+def thin(wave: Waveform, tolerance: float = THIN_TOLERANCE, span: int = THIN_SPAN) -> Waveform:
+    """The recorded points a straight segment can't skip within `tolerance` volts."""
+    if len(wave.times) != len(wave.volts) or len(wave.times) < 2:
+        raise ObolError(f"a waveform needs two or more points with a voltage each, "
+                        f"got {len(wave.times)} times and {len(wave.volts)} voltages")
+    times, volts = numpy.array(wave.times), numpy.array(wave.volts)
+
+    # extend each segment until it misses a skipped point
+    def fits(first: int, last: int) -> bool:
+        inner = slice(first + 1, last)
+        slope = (volts[last] - volts[first]) / (times[last] - times[first])
+        line = volts[first] + slope * (times[inner] - times[first])
+        return bool(numpy.all(numpy.abs(volts[inner] - line) <= tolerance))
+
+    kept = [0]
+    end = len(times) - 1
+    while kept[-1] < end:
+        anchor = kept[-1]
+        last = anchor + 1
+        while last < end and last - anchor < span and fits(anchor, last + 1):
+            last += 1
+        kept.append(last)
+    return Waveform(tuple(wave.times[index] for index in kept), tuple(wave.volts[index] for index in kept))
+
+
+def wave_source(name: str, node: str, wave: Waveform) -> list[str]:
+    """PWL source replaying a waveform, a few points to a continuation line."""
+    pairs = [f"{time:.9e} {volt:.6f}" for time, volt in zip(wave.times, wave.volts)]
+    lines = [f"{name} {node} 0 pwl("]
+    lines += ["+ " + " ".join(pairs[start:start + PAIRS_PER_LINE]) for start in range(0, len(pairs), PAIRS_PER_LINE)]
+    lines[-1] += ")"
+    return lines
 
 
 def delay_measure(name: str, source: str, source_edge: str, target: str, target_edge: str, level: float) -> list[str]:
@@ -248,26 +330,20 @@ def delay_measure(name: str, source: str, source_edge: str, target: str, target_
             f'echo "obol {name} $&{name}"']
 
 
-def slew_measure(name: str, node: str, edge: str, lower: float, upper: float) -> list[str]:
-    first, second = (lower, upper) if edge == "rise" else (upper, lower)
-    return [f"meas tran {name} TRIG v({node}) VAL={first:g} {edge.upper()}=1 "
-            f"TARG v({node}) VAL={second:g} {edge.upper()}=1",
-            f'echo "obol {name} $&{name}"']
-
-
-def fill_deck(corner: kit.Corner, circuit: list[str], measures: list[str]) -> str:
+def fill_deck(corner: kit.Corner, circuit: list[str], measures: list[str], record: list[str]) -> str:
     template = flows.existing(DECK, "deck template").read_text()
     return template.format(models=kit.model_library(), process=corner.process, cells=kit.cell_netlist(),
                            temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", circuit="\n".join(circuit),
-                           step=f"{STEP:g}", stop=f"{STOP:g}", measures="\n".join(measures))
+                           step=f"{STEP:g}", stop=f"{STOP:g}", measures="\n".join(measures),
+                           record="".join(f"\n{line}" for line in record) + ("\n" if record else ""))
 
 
 def chain_deck(corner: kit.Corner, levels: Thresholds, ports: dict[str, list[str]]) -> str:
-    """The whole chain driven by the input ramp, with each stage's delay and each net's transition."""
+    """The whole chain driven by the input ramp, with each stage's delay and the waveform at each stage's input."""
     vdd = corner.vdd
     full = TRANSITION * 1e-9 / (levels.upper - levels.lower)
     circuit = ["* drive the input with a rising and a falling ramp",
-               ramp("vin", net(0), "rise", full, full, vdd), "", "* chain the kit cells"]
+               ramp("vin", net(0), full, vdd), "", "* chain the kit cells"]
     circuit += [instance(f"x{index}", stage, net(index - 1), net(index), ports[stage.cell])
                 for index, stage in enumerate(CHAIN, start=1)]
     circuit += ["", "* load the end", f"cload {net(len(CHAIN))} 0 {LOAD * 1e-12:g}"]
@@ -279,28 +355,29 @@ def chain_deck(corner: kit.Corner, levels: Thresholds, ports: dict[str, list[str
         for index in range(1, len(CHAIN) + 1):
             measures += delay_measure(f"stage{index}_{edge}", net(index - 1), net_edge(edge, index - 1),
                                       net(index), net_edge(edge, index), levels.delay * vdd)
-        for index in range(len(CHAIN) + 1):
-            measures += slew_measure(f"slew{index}_{edge}", net(index), net_edge(edge, index),
-                                     levels.lower * vdd, levels.upper * vdd)
-    return fill_deck(corner, circuit, measures)
+
+    # record each stage's input at every time point
+    record = ["* record the stage inputs", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              f"wrdata {WAVES} " + " ".join(f"v({net(index)})" for index in range(len(CHAIN)))]
+    return fill_deck(corner, circuit, measures, record)
 
 
 def stages_deck(corner: kit.Corner, levels: Thresholds, ports: dict[str, list[str]],
-                slews: dict[str, tuple[float, ...]]) -> str:
-    """Each stage alone, driven by a ramp of the transition its input sees in the chain.
+                waves: dict[str, Waveform]) -> str:
+    """Each stage alone, driven by the waveform its input has in the chain.
 
-    A stage is loaded by the next stage, which is loaded by the one after it, so
-    that the next stage's input sees the same Miller swing as in the chain.
-    `slews[edge][index]` is the 20/80 time in seconds at the chain's net `index`.
+    A stage drives a copy of the next cell, which drives a copy of the one after
+    it as in the chain, so that the next cell's input sees the same Miller swing.
+    The last copy's output is open unless it is the chain's end, which carries
+    the chain's load. `waves` holds the waveform of each chain net by name.
     """
     vdd = corner.vdd
-    span = levels.upper - levels.lower
     circuit = []
     for index in range(1, len(CHAIN) + 1):
-        last = min(index + 2, len(CHAIN))
-        circuit += [f"* run stage {index} alone",
-                    ramp(f"vs{index}", lone_net(index, 0), net_edge("rise", index - 1),
-                         slews["rise"][index - 1] / span, slews["fall"][index - 1] / span, vdd)]
+        if net(index - 1) not in waves:
+            raise ObolError(f"no chain waveform at {net(index - 1)} to drive stage {index}")
+        last = min(index + FOLLOWING, len(CHAIN))
+        circuit += [f"* run stage {index} alone", *wave_source(f"vs{index}", lone_net(index, 0), waves[net(index - 1)])]
         circuit += [instance(f"xs{index}_{position}", CHAIN[position - 1], lone_net(index, position - index),
                              lone_net(index, position - index + 1), ports[CHAIN[position - 1].cell])
                     for position in range(index, last + 1)]
@@ -313,7 +390,7 @@ def stages_deck(corner: kit.Corner, levels: Thresholds, ports: dict[str, list[st
         for index in range(1, len(CHAIN) + 1):
             measures += delay_measure(f"lone{index}_{edge}", lone_net(index, 0), net_edge(edge, index - 1),
                                       lone_net(index, 1), net_edge(edge, index), levels.delay * vdd)
-    return fill_deck(corner, circuit, measures)
+    return fill_deck(corner, circuit, measures, [])
 
 
 def parse_spice(text: str, deck: Path) -> dict[str, float]:
@@ -443,18 +520,21 @@ def check(liberty: Path, build: Path) -> PathResult:
     # simulate the chain
     start = time.perf_counter()
     print("path: ngspice on the chain", flush=True)
+    (folder / "chain" / WAVES).unlink(missing_ok=True)
     values, deck = run_spice(chain_deck(corner, levels, ports), folder / "chain")
     chain = {edge: spice_value(values, f"delay_{edge}", deck) * 1e9 for edge in EDGES}
     chain_stages = {edge: tuple(spice_value(values, f"stage{index}_{edge}", deck) * 1e9
                                 for index in range(1, len(CHAIN) + 1)) for edge in EDGES}
-    slews = {edge: tuple(spice_value(values, f"slew{index}_{edge}", deck)
-                         for index in range(len(CHAIN))) for edge in EDGES}
+    recorded = read_waves(folder / "chain" / WAVES, [net(index) for index in range(len(CHAIN))])
     seconds["ngspice, chain"] = time.perf_counter() - start
 
     # simulate each stage alone
     start = time.perf_counter()
-    print("path: ngspice on the lone stages", flush=True)
-    values, deck = run_spice(stages_deck(corner, levels, ports, slews), folder / "stages")
+    waves = {name: thin(wave) for name, wave in recorded.items()}
+    kept = ", ".join(str(len(wave.times)) for wave in waves.values())
+    print(f"path: ngspice on the lone stages, driven by {kept} of {len(recorded[net(0)].times)} chain points",
+          flush=True)
+    values, deck = run_spice(stages_deck(corner, levels, ports, waves), folder / "stages")
     lone = {edge: tuple(spice_value(values, f"lone{index}_{edge}", deck) * 1e9
                         for index in range(1, len(CHAIN) + 1)) for edge in EDGES}
     seconds["ngspice, lone stages"] = time.perf_counter() - start

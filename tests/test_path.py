@@ -5,6 +5,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy
 import pytest
 
 from obol_noise import flows, kit, path
@@ -44,6 +45,19 @@ def test_error_just_past_bound_fails():
 def test_error_just_inside_bound_passes():
     print("comparing 9.99% and -9.99% against a 10% bound")
     assert path.compare({"rise": 1.0999, "fall": 0.9001}, ONES, 0.10).passed
+
+
+def test_stage_sum_just_past_bound_fails():
+    print("comparing lone stage sums 3.01% long and 3.01% short against the 3% stage bound")
+    assert path.STAGE_BOUND == 0.03
+    assert not path.compare({"rise": 1.0301, "fall": 1.0}, ONES, path.STAGE_BOUND).passed
+    assert not path.compare({"rise": 1.0, "fall": 0.9699}, ONES, path.STAGE_BOUND).passed
+
+
+def test_stage_sum_just_inside_bound_passes():
+    print("comparing lone stage sums 2.99% long and 2.99% short against the 3% stage bound")
+    assert path.compare({"rise": 1.0299, "fall": 0.9701}, ONES, path.STAGE_BOUND).passed
+    assert path.compare({"rise": 0.9701, "fall": 1.0299}, ONES, path.STAGE_BOUND).passed
 
 
 def test_worst_edge_in_both_orders():
@@ -181,26 +195,145 @@ def test_chain_deck_ramp_and_ports():
 
     # a rising input gives a falling end after five inverting stages
     assert "meas tran delay_rise TRIG v(in) VAL=0.9 RISE=1 TARG v(out) VAL=0.9 FALL=1" in deck
-    assert "meas tran slew2_rise TRIG v(n2) VAL=0.36 RISE=1 TARG v(n2) VAL=1.44 RISE=1" in deck
-    assert "meas tran slew3_rise TRIG v(n3) VAL=1.44 FALL=1 TARG v(n3) VAL=0.36 FALL=1" in deck
+    assert "meas tran stage2_rise TRIG v(n1) VAL=0.9 FALL=1 TARG v(n2) VAL=0.9 RISE=1" in deck
+
+    # the inputs of the five stages are written after the transient
+    assert "\ntran 1e-12 4e-09\n\n* record the stage inputs\nset wr_singlescale\nset wr_vecnames\n" in deck
+    assert "\nwrdata waves.txt v(in) v(n1) v(n2) v(n3) v(n4)\n" in deck
 
 
-def test_stage_deck_ramps_follow_chain_slews():
-    print("writing the lone stage deck from made-up chain slews")
+def made_up_waves() -> dict[str, path.Waveform]:
+    """One edge each way on every chain net, opposite to the net before and 10 ps after it."""
+    waves = {}
+    for index in range(len(path.CHAIN)):
+        shift = 10e-12 * index
+        rest, swing = (1.8, 0.0) if index % 2 else (0.0, 1.8)
+        times = (0.0, 2e-10 + shift, 2.5e-10 + shift, 2.2e-9 + shift, 2.25e-9 + shift, 4e-9)
+        waves[path.net(index)] = path.Waveform(times, (rest, rest, swing, swing, rest, rest))
+    return waves
+
+
+def test_stage_deck_replays_chain_waveforms():
+    print("writing the lone stage deck from made-up chain waveforms")
     corner = kit.corner("tt_025C_1v80")
     ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
-    slews = {"rise": (50e-12, 12e-12, 24e-12, 36e-12, 48e-12), "fall": (50e-12, 18e-12, 30e-12, 42e-12, 54e-12)}
-    deck = path.stages_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports, slews)
+    deck = path.stages_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports, made_up_waves())
 
-    # stage 2 sees a falling edge first, with the chain's 12 ps by 20/80
-    first = path.FIRST_EDGE + 12e-12 / 0.6
-    second = path.SECOND_EDGE + 18e-12 / 0.6
-    assert f"vs2 s2_0 0 pwl(0.000000e+00 1.8 2.000000e-10 1.8 {first:.6e} 0 2.200000e-09 0 {second:.6e} 1.8)" in deck
+    # stage 2 replays the chain's n1, which falls first
+    assert ("vs2 s2_0 0 pwl(\n"
+            "+ 0.000000000e+00 1.800000 2.100000000e-10 1.800000 2.600000000e-10 0.000000 2.210000000e-09 0.000000\n"
+            "+ 2.260000000e-09 1.800000 4.000000000e-09 1.800000)\n") in deck
     assert "meas tran lone2_rise TRIG v(s2_0) VAL=0.9 FALL=1 TARG v(s2_1) VAL=0.9 RISE=1" in deck
 
-    # each stage drives the next two, and the end carries the load
-    assert re.search(r"^xs1_3 ", deck, re.MULTILINE) and not re.search(r"^xs1_4 ", deck, re.MULTILINE)
-    assert "cs4 s4_2 0 5e-15" in deck and "cs5 s5_1 0 5e-15" in deck
+    # each stage drives the next cell, loaded by the one after it, and the end carries the load
+    assert "xs1_2 s1_1 vpwr vpwr vpwr 0 0 vpwr vpwr s1_2 sky130_fd_sc_hd__nand4_1" in deck
+    assert "xs1_3 s1_2 0 0 0 0 vpwr vpwr s1_3 sky130_fd_sc_hd__nor3_2" in deck
+    assert not re.search(r"^xs1_4 ", deck, re.MULTILINE) and not re.search(r"^cs[12] ", deck, re.MULTILINE)
+    assert "cs3 s3_3 0 5e-15" in deck and "cs4 s4_2 0 5e-15" in deck and "cs5 s5_1 0 5e-15" in deck
+
+    # the lone deck records nothing
+    assert "wrdata" not in deck
+
+
+def test_stage_deck_without_waveform_fails():
+    print("writing the lone stage deck with no waveform at n2")
+    corner = kit.corner("tt_025C_1v80")
+    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
+    waves = made_up_waves()
+    del waves["n2"]
+    with pytest.raises(ObolError, match="no chain waveform at n2 to drive stage 3"):
+        path.stages_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports, waves)
+
+
+# chain waveforms
+
+NETS = ["in", "n1"]
+WAVES = (" time                v(in)               v(n1)              \n"
+         " 0.000000000000e+00  0.000000000000e+00  1.799999991987e+00 \n"
+         " 2.000000000000e-10  0.000000000000e+00  1.799999991987e+00 \n"
+         " 2.500000000000e-10  1.800000000000e+00  1.200000000000e+00 \n"
+         " 4.000000000000e-09  1.800000000000e+00  7.428166085436e-08 \n")
+
+
+def test_waves_parse(tmp_path):
+    print("reading a wrdata file of two nets")
+    file = tmp_path / "waves.txt"
+    file.write_text(WAVES)
+    waves = path.read_waves(file, NETS)
+    assert list(waves) == NETS
+    assert waves["in"].times == (0.0, 2e-10, 2.5e-10, 4e-9)
+    assert waves["n1"].volts == (1.799999991987, 1.799999991987, 1.2, 7.428166085436e-08)
+
+
+@pytest.mark.parametrize("text, message", [
+    (WAVES.replace("v(n1)", "v(n2)"), "no header of time and v\\(in\\) v\\(n1\\)"),
+    ("", "no header"),
+    (WAVES.replace("1.200000000000e+00", "1.2000O0000000e+00"), "garbled line 4"),
+    (WAVES.replace("  1.200000000000e+00", ""), "garbled line 4"),
+    (WAVES.replace("1.200000000000e+00", "nan"), "garbled line 4"),
+    (WAVES.replace("2.500000000000e-10", "2.000000000000e-10"), "time does not advance at line 4"),
+    (WAVES.replace("4.000000000000e-09", "3.000000000000e-09"), "not from 0 to 4e-09 s"),
+    (WAVES.replace(" 0.000000000000e+00  0.0", " 1.000000000000e-12  0.0"), "not from 0 to 4e-09 s"),
+    (WAVES.splitlines(keepends=True)[0], "holds 0 time points"),
+])
+def test_garbled_or_short_waves_fail(tmp_path, text, message):
+    print(f"reading a wrdata file that should fail with: {message}")
+    file = tmp_path / "waves.txt"
+    file.write_text(text)
+    with pytest.raises(ObolError, match=message):
+        path.read_waves(file, NETS)
+
+
+def test_missing_waves_fail(tmp_path):
+    print("reading a wrdata file that ngspice never wrote")
+    with pytest.raises(ObolError, match="missing chain waveforms"):
+        path.read_waves(tmp_path / "waves.txt", NETS)
+
+
+# thinning
+
+def test_thin_drops_flat_points_and_keeps_corners():
+    print("thinning a ramp recorded at 1 ps steps")
+    times = tuple(index * 1e-12 for index in range(4001))
+    volts = tuple(min(max((time - 1e-9) / 50e-12, 0.0), 1.0) * 1.8 for time in times)
+    thinned = path.thin(path.Waveform(times, volts))
+    assert thinned.times[0] == 0.0 and thinned.times[-1] == times[-1]
+    assert 1e-9 in thinned.times and times[1050] in thinned.times
+
+    # flat stretches are cut every THIN_SPAN points at the most
+    assert len(thinned.times) == 10
+    assert max(numpy.diff(thinned.times)) <= path.THIN_SPAN * 1e-12 * (1 + 1e-9)
+
+
+def test_thin_stays_within_tolerance():
+    print("thinning a curved edge and comparing it with every recorded point")
+    times = numpy.linspace(0.0, 4e-9, 4001)
+    volts = 0.9 * (1 + numpy.tanh((times - 1e-9) / 20e-12))
+    thinned = path.thin(path.Waveform(tuple(times), tuple(volts)))
+    replayed = numpy.interp(times, thinned.times, thinned.volts)
+    assert numpy.max(numpy.abs(replayed - volts)) <= path.THIN_TOLERANCE
+    assert 20 < len(thinned.times) < 400
+
+    # a tolerance ten times looser keeps fewer points
+    assert len(path.thin(path.Waveform(tuple(times), tuple(volts)), 10 * path.THIN_TOLERANCE).times) < len(thinned.times)
+
+
+def test_thin_needs_two_points():
+    print("thinning a one-point waveform and one with a voltage short")
+    with pytest.raises(ObolError, match="two or more points"):
+        path.thin(path.Waveform((0.0,), (1.8,)))
+    with pytest.raises(ObolError, match="3 times and 2 voltages"):
+        path.thin(path.Waveform((0.0, 1e-12, 2e-12), (1.8, 1.8)))
+
+
+def test_wave_source_lines():
+    print("writing a PWL source of six points")
+    wave = path.Waveform((0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12), (0.0, 0.1, 0.2, 0.3, 0.4, -0.05))
+    lines = path.wave_source("vs1", "s1_0", wave)
+    assert lines == ["vs1 s1_0 0 pwl(",
+                     "+ 0.000000000e+00 0.000000 1.000000000e-12 0.100000 2.000000000e-12 0.200000 "
+                     "3.000000000e-12 0.300000",
+                     "+ 4.000000000e-12 0.400000 5.000000000e-12 -0.050000)"]
 
 
 def test_netlist_ties_side_inputs(tmp_path):

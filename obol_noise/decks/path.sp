@@ -14,7 +14,7 @@ vsupply vpwr 0 {vdd}
 
 * run both input edges in one transient
 tran {step} {stop}
-
+{record}
 * measure delays and transitions
 {measures}
 
