@@ -20,7 +20,7 @@ def _arcs(args) -> int:
 def _liberty(args) -> int:
     from . import build
 
-    return build.liberty(
+    return build.liberty_file(
         corner=args.corner,
         cells=args.cells or kit.CELLS,
         build=Path(args.build),
