@@ -1,0 +1,333 @@
+"""ngspice job runner"""
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from .errors import ObolError
+
+NGSPICE = "ngspice"
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset strict_errorhandling\n"
+
+# a done_ line prints 12 digits, so this only absorbs the print's rounding
+STOP_TOLERANCE = 1e-9
+
+LOG_TAIL = 15
+
+ERROR_PATTERNS = [
+    re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"\bmeas(ure)?\b.*\bfailed\b", re.IGNORECASE),
+    re.compile(r"no such command", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+]
+
+VALUE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
+
+
+class LogFailure(ObolError):
+    """A finished ngspice run whose exit code or log shows a failure."""
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    files: tuple[Path, ...]
+    checks: dict[str, float] = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.files = tuple(Path(path) for path in self.files)
+        if not self.checks:
+            raise ObolError(f"job {self.name} declares no analysis stop to check")
+        for name in self.checks:
+            if not name.startswith("done_"):
+                raise ObolError(f"job {self.name}: check {name} does not name a done_ line")
+
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    try:
+        result = subprocess.run([NGSPICE, "--version"], capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise ObolError(f"ngspice not found as {NGSPICE}") from None
+    if result.returncode != 0 or "ngspice" not in result.stdout:
+        raise ObolError(f"{NGSPICE} --version gave no ngspice version (exit {result.returncode})")
+    return result.stdout
+
+
+def _unquote(text: str) -> str:
+    return text.strip().strip("\"'")
+
+
+def _references(lines: list[str], folder: Path | None, where: str) -> list[tuple[Path, str | None]]:
+    """Files and library sections that netlist lines include; folder None asks for absolute paths."""
+    found = []
+    for line in lines:
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            continue
+        words = match.group(2).split()
+        if not words:
+            raise ObolError(f"{where}: include line names no file: {line.strip()}")
+
+        # skip a section header, which is a .lib line with one word
+        kind = match.group(1).lower()
+        if kind == "lib" and len(words) == 1:
+            continue
+        path = Path(_unquote(words[0]))
+        if not path.is_absolute():
+            if folder is None:
+                raise ObolError(f"{where}: include path {path} is not absolute")
+            path = folder / path
+        found.append((path, words[1].lower() if kind == "lib" else None))
+    return found
+
+
+def _section(lines: list[str], section: str, path: Path) -> list[str]:
+    """Lines between `.lib section` and its `.endl`."""
+    inside = False
+    taken = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == section:
+            inside = True
+            continue
+        if inside and words and words[0].lower() == ".endl":
+            return taken
+        if inside:
+            taken.append(line)
+    raise ObolError(f"{path} holds no library section {section}")
+
+
+def included_files(path: Path, section: str | None = None) -> list[Path]:
+    """A file and every file it includes in turn, following only the named library section."""
+    files: dict[Path, None] = {}
+    visited: set[tuple[Path, str | None]] = set()
+    pending = [(Path(path), section, "job files")]
+    while pending:
+        current, part, where = pending.pop()
+        if not current.is_file():
+            raise ObolError(f"{where}: included file {current} does not exist")
+        resolved = current.resolve()
+        if (resolved, part) in visited:
+            continue
+        visited.add((resolved, part))
+        files[resolved] = None
+        lines = resolved.read_text(errors="replace").splitlines()
+        if part is not None:
+            lines = _section(lines, part, resolved)
+        for reference, reference_section in _references(lines, resolved.parent, str(resolved)):
+            pending.append((reference, reference_section, str(resolved)))
+    return sorted(files)
+
+
+@lru_cache(maxsize=None)
+def _file_digest(path: Path, size: int, modified: int) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def _digest(path: Path) -> str:
+    status = path.stat()
+    return _file_digest(path, status.st_size, status.st_mtime_ns)
+
+
+def job_key(job: Job, version: str) -> str:
+    """Hash of the deck, every file it includes or names, and the ngspice version."""
+    # check that the deck includes no file that the job leaves out
+    named = {path.resolve() for path in job.files}
+    references = _references(job.deck.splitlines(), None, f"deck of {job.name}")
+    for reference, _ in references:
+        if reference.resolve() not in named:
+            raise ObolError(f"deck of {job.name} includes {reference}, which the job does not name")
+
+    # follow the sections that the deck asks for, or the whole file
+    files: dict[Path, None] = {}
+    for path in job.files:
+        sections = sorted({part for reference, part in references
+                           if reference.resolve() == path.resolve() and part is not None})
+        for part in sections or [None]:
+            for included in included_files(path, part):
+                files[included] = None
+
+    # hash names and contents in a fixed order
+    hasher = hashlib.sha256()
+    hasher.update(version.encode())
+    hasher.update(b"\0spiceinit\0" + SPICEINIT.encode())
+    hasher.update(b"\0deck\0" + job.deck.encode())
+    for path in sorted(files):
+        hasher.update(f"\0file\0{path}\0{_digest(path)}".encode())
+    return hasher.hexdigest()[:24]
+
+
+def parse_values(log: str) -> dict[str, list[float]]:
+    values: dict[str, list[float]] = {}
+    for line in log.splitlines():
+        match = VALUE_LINE.match(line.strip())
+        if match:
+            name, text = match.groups()
+            try:
+                number = float(text)
+            except ValueError:
+                raise ObolError(f"value line holds no number: {line.strip()}") from None
+            values.setdefault(name.lower(), []).append(number)
+    return values
+
+
+def check_log(job: Job, log: str, exit_code: int) -> dict[str, list[float]]:
+    """Values of a finished job, or the reason it failed."""
+    if exit_code != 0:
+        raise LogFailure(f"ngspice exited with code {exit_code}")
+
+    # find an error line
+    for line in log.splitlines():
+        for pattern in ERROR_PATTERNS:
+            if pattern.search(line):
+                raise LogFailure(f"error line in log: {line.strip()}")
+
+    # compare every analysis end with its declared stop
+    values = parse_values(log)
+    checks = {name.lower(): stop for name, stop in job.checks.items()}
+    for name in values:
+        if name.startswith("done_") and name not in checks:
+            raise LogFailure(f"{name} is printed but the job declares no stop for it")
+    for name, stop in checks.items():
+        reached = values.get(name)
+        if not reached:
+            raise LogFailure(f"analysis end {name} is missing")
+        for value in reached:
+            if abs(value - stop) > STOP_TOLERANCE * abs(stop):
+                raise LogFailure(f"analysis {name} ended at {value:.9g}, expected {stop:.9g}")
+
+    # reject values that are not finite
+    for name, numbers in values.items():
+        if not all(math.isfinite(number) for number in numbers):
+            raise LogFailure(f"{name} is not a finite number")
+    return values
+
+
+def _tail(path: Path) -> str:
+    if not path.is_file():
+        return "(no log)"
+    return "\n".join(path.read_text(errors="replace").splitlines()[-LOG_TAIL:])
+
+
+def _execute(job: Job, folder: Path) -> tuple[dict[str, list[float]], float]:
+    result_path = folder / "result.json"
+    deck_path = folder / "deck.sp"
+    log_path = folder / "deck.log"
+
+    # start from a clean folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck_path.write_text(job.deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # run ngspice with one thread
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    with open(log_path, "w") as log_file:
+        try:
+            process = subprocess.run([NGSPICE, "-b", deck_path.name], cwd=folder, env=environment,
+                                     stdout=log_file, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise ObolError(f"ngspice not found as {NGSPICE}") from None
+    seconds = time.monotonic() - started
+
+    # judge the log and write the result only for a passed job
+    try:
+        values = check_log(job, log_path.read_text(errors="replace"), process.returncode)
+    except LogFailure as failure:
+        raise ObolError(f"ngspice job {job.name} failed: {failure}\ndeck: {deck_path}\n"
+                        f"last lines of {log_path}:\n{_tail(log_path)}") from None
+    temporary = folder / "result.json.partial"
+    temporary.write_text(json.dumps({"name": job.name, "values": values}))
+    os.replace(temporary, result_path)
+    return values, seconds
+
+
+def _cached(folder: Path) -> dict[str, list[float]] | None:
+    result_path = folder / "result.json"
+    if not result_path.is_file():
+        return None
+    try:
+        stored = json.loads(result_path.read_text())
+        return {name: [float(value) for value in numbers] for name, numbers in stored["values"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise ObolError(f"cached result {result_path} is garbled; remove its folder to run it again") from None
+
+
+def run(jobs: list[Job], build: Path = Path("build"), workers: int | None = None, log=print) -> list[dict[str, list[float]]]:
+    """Values that each job printed, in job order; stops at the first failed job."""
+    workers = workers or os.cpu_count() or 1
+    if workers < 1:
+        raise ObolError(f"worker count must be at least 1, got {workers}")
+    version = ngspice_version()
+    folders = [Path(build) / "runs" / job_key(job, version) for job in jobs]
+    total = len(jobs)
+    results: list[dict[str, list[float]] | None] = [None] * total
+    finished = 0
+    counts = {"run": 0, "cached": 0, "failed": 0}
+
+    def report(index: int, text: str):
+        nonlocal finished
+        finished += 1
+        log(f"[{finished:>{len(str(total))}}/{total}] {jobs[index].name} {text}")
+
+    # serve finished folders from the cache
+    waiting: dict[Path, list[int]] = {}
+    for index, folder in enumerate(folders):
+        stored = _cached(folder)
+        if stored is not None:
+            results[index] = stored
+            counts["cached"] += 1
+            report(index, "cached")
+        else:
+            waiting.setdefault(folder, []).append(index)
+
+    # run the rest and stop at the first failure once running jobs end
+    failure: ObolError | None = None
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_execute, jobs[indices[0]], folder): indices for folder, indices in waiting.items()}
+        for future in as_completed(futures):
+            if future.cancelled():
+                continue
+            indices = futures[future]
+            try:
+                values, seconds = future.result()
+            except ObolError as error:
+                if failure is None:
+                    failure = error
+                    for other in futures:
+                        other.cancel()
+                for index in indices:
+                    counts["failed"] += 1
+                    report(index, "FAILED")
+                continue
+            for index in indices:
+                results[index] = values
+                counts["run"] += 1
+                report(index, f"done {seconds:.1f} s")
+
+    if failure is not None:
+        log(f"{total} jobs: {counts['run']} run, {counts['cached']} cached, {counts['failed']} failed, "
+            f"{total - finished} not started")
+        raise failure
+    log(f"{total} jobs: {counts['run']} run, {counts['cached']} cached")
+    if any(result is None for result in results):
+        raise ObolError("a job ended without a result or a failure")
+    return results

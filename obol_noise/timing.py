@@ -1,0 +1,730 @@
+"""Delay, transition and capacitance characterisation"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .errors import ObolError
+from .model import Cell, TimingGroup
+from .runner import Job, run
+
+DECKS = Path(__file__).parent / "decks"
+
+# first grid, transitions in ns and loads in pF
+FIRST_TRANSITIONS = (0.01, 0.04, 0.15, 0.5, 1.5)
+SMALLEST_LOAD = 0.0005
+FIRST_LOAD_COUNT = 5
+
+# refinement
+AXIS_LIMIT = 9
+BOUND_FRACTION = 0.025
+BOUND_FLOOR = 0.001
+
+# the table's transition is the 20% to 80% share of a straight ramp
+RAMP_SHARE = 0.6
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SENSES = ("positive_unate", "negative_unate")
+SUPPLY_PORTS = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+
+# deck timing in seconds
+START = 10e-12
+STEP_DIVISOR = 40
+SETTLE_SCALE = 8
+SETTLE_FLOOR = 0.3e-9
+
+# Tie the step to a twentieth of the ramp as well, because a slow ramp into a small
+# load gives an output edge far shorter than the load alone suggests.
+RAMP_STEP_SHARE = 0.05
+
+# an edge starts only from an output within this share of VDD of its rail
+SETTLE_FRACTION = 0.002
+
+# pin capacitance point
+PIN_TRANSITION = 0.04
+PIN_LOAD = 0.002
+PIN_SETTLE = 1e-9
+
+# maximum load search
+SEARCH_LIMIT = 24
+SEARCH_TOLERANCE = 1e-4
+SEARCH_FIRST_LOAD = 0.01
+SEARCH_WINDOW = 15
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_level: float      # share of VDD at the input's delay point
+    output_level: float     # share of VDD at the output's delay point
+    slew_lower: float       # share of VDD
+    slew_upper: float       # share of VDD
+    slew_derate: float
+    max_transition: float   # ns, the header's default_max_transition
+
+    def __post_init__(self):
+        for name in ("input_level", "output_level", "slew_lower", "slew_upper"):
+            if not 0.0 < getattr(self, name) < 1.0:
+                raise ObolError(f"threshold {name}={getattr(self, name)} is not a share of VDD between 0 and 1")
+        if self.slew_lower >= self.slew_upper:
+            raise ObolError(f"slew thresholds are not increasing: {self.slew_lower} and {self.slew_upper}")
+        if self.slew_derate <= 0.0 or self.max_transition <= 0.0:
+            raise ObolError(f"slew_derate {self.slew_derate} and max transition {self.max_transition} must be positive")
+
+
+@dataclass(frozen=True)
+class Search:
+    pin: str
+    output: str
+    transition: float    # ns
+    input_edge: str      # rise or fall
+    load: float          # pF at which the output transition reaches the limit
+    reached: float       # ns, the output transition at that load
+    iterations: int
+
+
+@dataclass(frozen=True)
+class MidpointError:
+    table: str
+    kind: str            # transition, load or centre
+    transition: float
+    load: float
+    value: float         # simulated, ns
+    interpolated: float  # bilinear from the grid, ns
+
+    @property
+    def error(self) -> float:
+        return abs(self.value - self.interpolated)
+
+    @property
+    def bound(self) -> float:
+        return max(BOUND_FRACTION * abs(self.value), BOUND_FLOOR)
+
+    @property
+    def ratio(self) -> float:
+        return self.error / self.bound
+
+    def describe(self) -> str:
+        return (f"{self.table} at {self.transition:g} ns, {self.load:g} pF ({self.kind} midpoint): "
+                f"{self.value:.6g} ns against {self.interpolated:.6g} ns interpolated, "
+                f"{self.ratio:.2f} of the bound")
+
+
+@dataclass(frozen=True)
+class Assessment:
+    errors: tuple[MidpointError, ...]   # worst first
+    add_transitions: tuple[float, ...]
+    add_loads: tuple[float, ...]
+
+    @property
+    def worst(self) -> MidpointError:
+        return self.errors[0]
+
+    @property
+    def misses(self) -> list[MidpointError]:
+        return [error for error in self.errors if error.ratio > 1.0]
+
+
+@dataclass
+class GroupTiming:
+    group: TimingGroup
+    transitions: list[float]
+    loads: list[float]
+    cell_rise: list[list[float]]
+    rise_transition: list[list[float]]
+    cell_fall: list[list[float]]
+    fall_transition: list[list[float]]
+    worst: MidpointError
+    misses: list[MidpointError]
+
+    @property
+    def pending(self) -> bool:
+        return bool(self.misses)
+
+
+@dataclass
+class CellTiming:
+    cell: str
+    max_capacitance: dict[str, float]
+    rise_capacitance: dict[str, float]
+    fall_capacitance: dict[str, float]
+    groups: list[GroupTiming]
+    searches: list[Search]
+
+
+def _round(value: float) -> float:
+    """Six significant digits, the precision with which ngspice's control language passes values."""
+    return float(f"{value:.6g}")
+
+
+def _spice(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def bilinear(x_axis, y_axis, table, x: float, y: float) -> float:
+    """Interpolate table[i][j] over x_axis[i] and y_axis[j]."""
+    x_axis = [float(value) for value in x_axis]
+    y_axis = [float(value) for value in y_axis]
+    for name, axis in (("x", x_axis), ("y", y_axis)):
+        if len(axis) < 2:
+            raise ObolError(f"{name} axis holds {len(axis)} points; interpolation needs two")
+        if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise ObolError(f"{name} axis is not strictly increasing: {axis}")
+    if len(table) != len(x_axis) or any(len(row) != len(y_axis) for row in table):
+        raise ObolError(f"table shape {[len(row) for row in table]} does not match axes of "
+                        f"{len(x_axis)} by {len(y_axis)} points")
+
+    def interval(axis, value, name):
+        if not axis[0] <= value <= axis[-1]:
+            raise ObolError(f"{name}={value} lies outside the table's {name} axis {axis[0]} to {axis[-1]}")
+        index = 0
+        while index < len(axis) - 2 and value > axis[index + 1]:
+            index += 1
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    row, x_share = interval(x_axis, x, "x")
+    column, y_share = interval(y_axis, y, "y")
+    low = table[row][column] + (table[row][column + 1] - table[row][column]) * y_share
+    high = table[row + 1][column] + (table[row + 1][column + 1] - table[row + 1][column]) * y_share
+    return low + (high - low) * x_share
+
+
+def transition_midpoint(low: float, high: float) -> float:
+    return _round((low + high) / 2)
+
+
+def load_midpoint(low: float, high: float) -> float:
+    return _round(math.sqrt(low * high))
+
+
+def first_loads(max_capacitance: float) -> list[float]:
+    """Loads from the smallest to the maximum, evenly on a log scale."""
+    if not max_capacitance > SMALLEST_LOAD * 1.5:
+        raise ObolError(f"max_capacitance {max_capacitance} pF is too close to the smallest load "
+                        f"{SMALLEST_LOAD} pF for a grid")
+    ratio = (max_capacitance / SMALLEST_LOAD) ** (1 / (FIRST_LOAD_COUNT - 1))
+    loads = [_round(SMALLEST_LOAD * ratio ** index) for index in range(FIRST_LOAD_COUNT - 1)]
+    return loads + [_round(max_capacitance)]
+
+
+def midpoints(transitions, loads) -> list[tuple[str, float, float]]:
+    """Each interval's midpoint along transitions, along loads, and at the cell centres."""
+    points = []
+    for low, high in zip(transitions, transitions[1:]):
+        for load in loads:
+            points.append(("transition", transition_midpoint(low, high), load))
+    for transition in transitions:
+        for low, high in zip(loads, loads[1:]):
+            points.append(("load", transition, load_midpoint(low, high)))
+    for low, high in zip(transitions, transitions[1:]):
+        for load_low, load_high in zip(loads, loads[1:]):
+            points.append(("centre", transition_midpoint(low, high), load_midpoint(load_low, load_high)))
+    return points
+
+
+def grid_points(transitions, loads) -> list[tuple[float, float]]:
+    return [(transition, load) for transition in transitions for load in loads]
+
+
+def assess(transitions, loads, values: dict[tuple[float, float], dict[str, float]]) -> Assessment:
+    """Compare every midpoint with bilinear interpolation of the grid and choose points to add."""
+    for point in grid_points(transitions, loads) + [point[1:] for point in midpoints(transitions, loads)]:
+        if point not in values:
+            raise ObolError(f"no simulated value at {point[0]:g} ns, {point[1]:g} pF")
+    tables = {name: [[values[(transition, load)][name] for load in loads] for transition in transitions]
+              for name in TABLES}
+
+    # measure every midpoint of every table
+    errors = []
+    for kind, transition, load in midpoints(transitions, loads):
+        for name in TABLES:
+            interpolated = bilinear(transitions, loads, tables[name], transition, load)
+            errors.append(MidpointError(name, kind, transition, load, values[(transition, load)][name], interpolated))
+    errors.sort(key=lambda error: -error.ratio)
+
+    # take the worst misses first, up to the axis limit
+    wanted_transitions: dict[float, None] = {}
+    wanted_loads: dict[float, None] = {}
+    for error in errors:
+        if error.ratio <= 1.0:
+            break
+        if error.kind in ("transition", "centre") and error.transition not in transitions:
+            wanted_transitions.setdefault(error.transition)
+        if error.kind in ("load", "centre") and error.load not in loads:
+            wanted_loads.setdefault(error.load)
+    add_transitions = tuple(sorted(list(wanted_transitions)[:max(0, AXIS_LIMIT - len(transitions))]))
+    add_loads = tuple(sorted(list(wanted_loads)[:max(0, AXIS_LIMIT - len(loads))]))
+    return Assessment(tuple(errors), add_transitions, add_loads)
+
+
+def refinement_finished(transitions, loads, assessment: Assessment) -> bool:
+    """Every midpoint passes, or an axis holds its last point."""
+    return not assessment.misses or len(transitions) >= AXIS_LIMIT or len(loads) >= AXIS_LIMIT
+
+
+def least_capacitance(searches: list[Search]) -> dict[str, Search]:
+    """The search with the least load for each output."""
+    least: dict[str, Search] = {}
+    for search in searches:
+        if search.output not in least or search.load < least[search.output].load:
+            least[search.output] = search
+    return least
+
+
+def render(template: str, **fields) -> str:
+    """Fill a deck template's {{name}} fields, each exactly once named."""
+    text = (DECKS / template).read_text()
+    names = set(re.findall(r"\{\{(\w+)\}\}", text))
+    if names != set(fields):
+        raise ObolError(f"deck {template} fields {sorted(names)} do not match the given {sorted(fields)}")
+    return re.sub(r"\{\{(\w+)\}\}", lambda match: str(fields[match.group(1)]), text)
+
+
+def _compose(name: str, numbers) -> str:
+    # Pad the list with one unused zero, because ngspice cannot index a vector of length one.
+    return f"compose {name} values " + " ".join(_spice(number) for number in list(numbers) + [0.0])
+
+
+def _check_ports(cell: Cell):
+    for port in cell.ports:
+        if port not in SUPPLY_PORTS and port not in cell.inputs and port not in cell.outputs:
+            raise ObolError(f"{cell.name}: port {port} is neither a supply, an input nor an output")
+
+
+def _check_group(cell: Cell, group: TimingGroup):
+    where = f"{cell.name} group {group.pin} -> {group.output}"
+    if group.cell != kit.short_name(cell.name):
+        raise ObolError(f"{where} belongs to cell {group.cell}")
+    if group.pin not in cell.inputs:
+        raise ObolError(f"{where}: {group.pin} is not an input")
+    if group.output not in cell.outputs:
+        raise ObolError(f"{where}: {group.output} is not an output")
+    if group.sense not in SENSES:
+        raise ObolError(f"{where}: sense {group.sense} is not one of {', '.join(SENSES)}")
+    others = [pin for pin in cell.inputs if pin != group.pin]
+    if [pin for pin, _ in group.side] != others:
+        raise ObolError(f"{where}: side state names {[pin for pin, _ in group.side]}, expected {others}")
+    if any(value not in (0, 1) for _, value in group.side):
+        raise ObolError(f"{where}: side state {group.side} holds a value that is not 0 or 1")
+
+
+def _check_cell(cell: Cell, groups: list[TimingGroup]):
+    """Reject ports, pins and side states that the decks cannot drive."""
+    _check_ports(cell)
+    if not groups:
+        raise ObolError(f"{cell.name}: no timing groups to characterise")
+    for group in groups:
+        _check_group(cell, group)
+    for pin in cell.inputs:
+        if not any(group.pin == pin for group in groups):
+            raise ObolError(f"{cell.name}: input {pin} has no timing group")
+    for output in cell.outputs:
+        if not any(group.output == output for group in groups):
+            raise ObolError(f"{cell.name}: output {output} has no timing group")
+
+
+def _node(cell: Cell, port: str) -> str:
+    if port in SUPPLY_PORTS:
+        return SUPPLY_PORTS[port]
+    return ("in_" if port in cell.inputs else "out_") + port.lower()
+
+
+def _header(cell: Cell, corner: kit.Corner, title: str) -> dict[str, str]:
+    return {
+        "title": title,
+        "models": str(kit.model_library().resolve()),
+        "process": corner.process,
+        "cells": str(kit.cell_netlist().resolve()),
+        "temp": _spice(corner.temp),
+        "vdd": _spice(corner.vdd),
+        "instance": "x1 " + " ".join(_node(cell, port) for port in cell.ports) + " " + kit.full_name(cell.name),
+    }
+
+
+def _sources(cell: Cell, levels: dict[str, float]) -> str:
+    lines = []
+    for pin in cell.inputs:
+        level = _spice(levels[pin])
+        lines.append(f"vin_{pin.lower()} {_node(cell, pin)} 0 pulse({level} {level} 0 1e-12 1e-12 1 2)")
+    return "\n".join(lines)
+
+
+def _job_files() -> tuple[Path, ...]:
+    return (kit.model_library().resolve(), kit.cell_netlist().resolve())
+
+
+def _edges(group: TimingGroup) -> tuple[str, str]:
+    """Output edges after a rising and after a falling input."""
+    return ("fall", "rise") if group.sense == "negative_unate" else ("rise", "fall")
+
+
+def _slew_levels(edge: str, vdd: float, thresholds: Thresholds) -> tuple[str, str]:
+    lower, upper = _spice(thresholds.slew_lower * vdd), _spice(thresholds.slew_upper * vdd)
+    return (lower, upper) if edge == "rise" else (upper, lower)
+
+
+def _held_levels(group: TimingGroup, vdd: float) -> dict[str, float]:
+    levels = {pin: vdd * value for pin, value in group.side}
+    levels[group.pin] = 0.0
+    return levels
+
+
+def _single(values: dict[str, list[float]], name: str, job: str) -> float:
+    found = values.get(name.lower())
+    if not found or len(found) != 1:
+        raise ObolError(f"{job}: expected one value of {name}, found {len(found or [])}")
+    return found[0]
+
+
+def _series(values: dict[str, list[float]], name: str, count: int, job: str) -> list[float]:
+    found = values.get(name.lower())
+    if not found or len(found) != count:
+        raise ObolError(f"{job}: expected {count} values of {name}, found {len(found or [])}")
+    return found
+
+
+def check_settled(value: float, rail: float, vdd: float, what: str):
+    """Fail when an output is not at its rail where an edge starts or the window ends."""
+    if abs(value - rail) > SETTLE_FRACTION * vdd:
+        raise ObolError(f"{what}: output at {value:.6g} V is {abs(value - rail) * 1e3:.3g} mV from the "
+                        f"{rail:g} V rail, more than {SETTLE_FRACTION * vdd * 1e3:.3g} mV; the window is too short")
+
+
+# maximum load
+
+def search_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thresholds) -> tuple[Job, list[tuple[float, str]]]:
+    """One deck that searches the load for the smallest and largest transitions and both input edges."""
+    vdd = corner.vdd
+    searches = [(transition, edge) for transition in (FIRST_TRANSITIONS[0], FIRST_TRANSITIONS[-1])
+                for edge in ("rise", "fall")]
+    ramps = [_round(transition * 1e-9 / RAMP_SHARE) for transition, _ in searches]
+    target = thresholds.max_transition * 1e-9 / thresholds.slew_derate
+    stop = _round(START + max(ramps) + SEARCH_WINDOW * target)
+    step = _round(target / STEP_DIVISOR)
+    after_rise, after_fall = _edges(group)
+    rise_from, rise_to = _slew_levels(after_rise, vdd, thresholds)
+    fall_from, fall_to = _slew_levels(after_fall, vdd, thresholds)
+    source = f"vin_{group.pin.lower()}"
+    output = _node(cell, group.output)
+    vectors = [
+        _compose("ramps", ramps),
+        _compose("lows", [0.0 if edge == "rise" else vdd for _, edge in searches]),
+        _compose("highs", [vdd if edge == "rise" else 0.0 for _, edge in searches]),
+    ]
+    deck = render(
+        "maxcap.sp",
+        **_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
+        sources=_sources(cell, _held_levels(group, vdd)),
+        output=output,
+        vectors="\n".join(vectors),
+        count=len(searches),
+        first_load=_spice(SEARCH_FIRST_LOAD * 1e-12),
+        limit=SEARCH_LIMIT,
+        source=source,
+        start=_spice(START),
+        saves=f"v({_node(cell, group.pin)}) v({output})",
+        step=_spice(step),
+        stop=_spice(stop),
+        in_rise_from=rise_from, in_rise_to=rise_to, in_rise_edge=after_rise,
+        in_fall_from=fall_from, in_fall_to=fall_to, in_fall_edge=after_fall,
+        target=_spice(target),
+        tolerance=_spice(SEARCH_TOLERANCE * target),
+    )
+    checks = {f"done_search_{index}": stop for index in range(len(searches))}
+    name = f"{cell.short} {group.pin} {group.when or '-'} max load"
+    return Job(name, deck, _job_files(), checks), searches
+
+
+def read_searches(group: TimingGroup, searches, values, thresholds: Thresholds, job: str) -> list[Search]:
+    found = []
+    for index, (transition, edge) in enumerate(searches):
+        where = f"{job}, {transition:g} ns input {edge}"
+        if _single(values, f"found_{index}", job) != 1.0:
+            raise ObolError(f"{where}: no load gives {thresholds.max_transition:g} ns within {SEARCH_LIMIT} steps")
+        iterations = int(_single(values, f"iterations_{index}", job))
+        ends = values.get(f"done_search_{index}", [])
+        if len(ends) != iterations:
+            raise ObolError(f"{where}: {iterations} steps but {len(ends)} analysis ends")
+        load = _single(values, f"load_{index}", job) * 1e12
+        if not load > 0.0:
+            raise ObolError(f"{where}: search ended at a load of {load} pF")
+        reached = _single(values, f"slew_{index}", job) * 1e9 * thresholds.slew_derate
+        found.append(Search(group.pin, group.output, transition, edge, load, reached, iterations))
+    return found
+
+
+# pin capacitance
+
+def pin_job(cell: Cell, groups: list[TimingGroup], corner: kit.Corner) -> tuple[Job, dict[str, TimingGroup]]:
+    """One deck that moves each input in turn with the others at its first group's side state."""
+    vdd = corner.vdd
+    first = {pin: next(group for group in groups if group.pin == pin) for pin in cell.inputs}
+    ramp = _round(PIN_TRANSITION * 1e-9 / RAMP_SHARE)
+    second = _round(START + ramp + PIN_SETTLE)
+    stop = _round(second + ramp + PIN_SETTLE)
+    step = _round(ramp / STEP_DIVISOR)
+
+    # list each source's levels over the runs
+    vectors, alters = [], []
+    for source_pin in cell.inputs:
+        name = source_pin.lower()
+        lows = [0.0 if pin == source_pin else _held_levels(first[pin], vdd)[source_pin] for pin in cell.inputs]
+        highs = [vdd if pin == source_pin else low for pin, low in zip(cell.inputs, lows)]
+        vectors += [_compose(f"lows_{name}", lows), _compose(f"highs_{name}", highs)]
+        alters += [f"  let low_{name} = lows_{name}[pin]",
+                   f"  let high_{name} = highs_{name}[pin]",
+                   f"  alter @vin_{name}[pulse] = [ $&low_{name} $&high_{name} {_spice(START)} {_spice(ramp)} "
+                   f"{_spice(ramp)} {_spice(PIN_SETTLE)} 1 ]"]
+
+    # measure every source and output, the deck's reader picks the moving pin
+    measures, prints = [], []
+    for pin in cell.inputs:
+        name = pin.lower()
+        measures += [f"  meas tran charge_rise_{name} integ i(vin_{name}) from={_spice(START)} to={_spice(START + ramp)}",
+                     f"  meas tran charge_fall_{name} integ i(vin_{name}) from={_spice(second)} to={_spice(second + ramp)}"]
+        prints += [f"  print charge_rise_{name}", f"  print charge_fall_{name}"]
+    for output in cell.outputs:
+        node = _node(cell, output)
+        measures += [f"  meas tran settle_second_{output.lower()} find v({node}) at={_spice(second)}",
+                     f"  let settle_first_{output.lower()} = v({node})[0]",
+                     f"  let settle_end_{output.lower()} = v({node})[length(time) - 1]"]
+        prints += [f"  print settle_{when}_{output.lower()}" for when in ("first", "second", "end")]
+    saves = [f"vin_{pin.lower()}#branch" for pin in cell.inputs] + [f"v({_node(cell, output)})" for output in cell.outputs]
+    deck = render(
+        "pincap.sp",
+        **_header(cell, corner, f"{cell.short}"),
+        sources=_sources(cell, {pin: 0.0 for pin in cell.inputs}),
+        loads="\n".join(f"cload_{output.lower()} {_node(cell, output)} 0 {_spice(PIN_LOAD * 1e-12)}" for output in cell.outputs),
+        vectors="\n".join(vectors),
+        count=len(cell.inputs),
+        alters="\n".join(alters),
+        saves=" ".join(saves),
+        step=_spice(step),
+        stop=_spice(stop),
+        measures="\n".join(measures),
+        prints="\n".join(prints),
+    )
+    checks = {f"done_{index}": stop for index in range(len(cell.inputs))}
+    return Job(f"{cell.short} pin capacitance", deck, _job_files(), checks), first
+
+
+def read_pins(cell: Cell, first: dict[str, TimingGroup], values, vdd: float, job: str) -> tuple[dict[str, float], dict[str, float]]:
+    count = len(cell.inputs)
+    rise, fall = {}, {}
+    for index, pin in enumerate(cell.inputs):
+        name = pin.lower()
+        group = first[pin]
+        output = group.output.lower()
+
+        # check the output moved and settled with each edge
+        start_rail = vdd if _edges(group)[0] == "fall" else 0.0
+        other_rail = vdd - start_rail
+        where = f"{job}, pin {pin}"
+        check_settled(_series(values, f"settle_first_{output}", count, job)[index], start_rail, vdd, f"{where} before the rising edge")
+        check_settled(_series(values, f"settle_second_{output}", count, job)[index], other_rail, vdd, f"{where} before the falling edge")
+        check_settled(_series(values, f"settle_end_{output}", count, job)[index], start_rail, vdd, f"{where} at the end")
+
+        # convert the charge drawn over each swing to pF
+        rise[pin] = -_series(values, f"charge_rise_{name}", count, job)[index] / vdd * 1e12
+        fall[pin] = _series(values, f"charge_fall_{name}", count, job)[index] / vdd * 1e12
+        for edge, value in (("rising", rise[pin]), ("falling", fall[pin])):
+            if not value > 0.0:
+                raise ObolError(f"{where}: {edge} edge drew a charge giving {value:.6g} pF, not a positive capacitance")
+    return rise, fall
+
+
+# grid points
+
+@dataclass(frozen=True)
+class PointWindow:
+    ramp: float     # s, full swing
+    width: float    # s, held between the edges
+    second: float   # s, start of the falling input edge
+    stop: float     # s
+    step: float     # s, maximum step
+
+
+def point_window(transition: float, load: float, max_capacitance: float, thresholds: Thresholds) -> PointWindow:
+    """Ramp, window and step of one grid point, scaled by the output transition expected at its load."""
+    ramp = _round(transition * 1e-9 / RAMP_SHARE)
+    expected = thresholds.max_transition * 1e-9 * load / max_capacitance
+    settle = SETTLE_SCALE * expected + SETTLE_FLOOR
+    width = _round(ramp + settle)
+    second = _round(START + ramp + width)
+    stop = _round(second + ramp + width)
+    step = _round(max(RAMP_STEP_SHARE * ramp, expected) / STEP_DIVISOR)
+    return PointWindow(ramp, width, second, stop, step)
+
+
+def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thresholds,
+            points: list[tuple[float, float]], max_capacitance: float, label: str = "") -> Job:
+    """One deck that runs every given point of a group, both input edges in one transient."""
+    vdd = corner.vdd
+    windows = [point_window(transition, load, max_capacitance, thresholds) for transition, load in points]
+    after_rise, after_fall = _edges(group)
+    first_from, first_to = _slew_levels(after_rise, vdd, thresholds)
+    second_from, second_to = _slew_levels(after_fall, vdd, thresholds)
+    vectors = [
+        _compose("ramps", [window.ramp for window in windows]),
+        _compose("widths", [window.width for window in windows]),
+        _compose("seconds", [window.second for window in windows]),
+        _compose("steps", [window.step for window in windows]),
+        _compose("stops", [window.stop for window in windows]),
+        _compose("loads", [_round(load * 1e-12) for _, load in points]),
+    ]
+    output = _node(cell, group.output)
+    deck = render(
+        "arc.sp",
+        **_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
+        sources=_sources(cell, _held_levels(group, vdd)),
+        output=output,
+        input=_node(cell, group.pin),
+        vectors="\n".join(vectors),
+        count=len(points),
+        source=f"vin_{group.pin.lower()}",
+        start=_spice(START),
+        saves=f"v({_node(cell, group.pin)}) v({output})",
+        input_level=_spice(thresholds.input_level * vdd),
+        output_level=_spice(thresholds.output_level * vdd),
+        first_edge=after_rise, first_from=first_from, first_to=first_to,
+        second_edge=after_fall, second_from=second_from, second_to=second_to,
+    )
+    checks = {f"done_{index}": window.stop for index, window in enumerate(windows)}
+    name = f"{cell.short} {group.pin} {group.when or '-'} {label}{len(points)} points".replace("  ", " ")
+    return Job(name, deck, _job_files(), checks)
+
+
+def read_points(group: TimingGroup, points, values, corner: kit.Corner, thresholds: Thresholds, job: str) -> dict[tuple[float, float], dict[str, float]]:
+    """Liberty tables' values at each point, in ns."""
+    vdd = corner.vdd
+    count = len(points)
+    after_rise, _ = _edges(group)
+    start_rail = vdd if after_rise == "fall" else 0.0
+    series = {name: _series(values, name, count, job) for name in
+              ("delay_in_rise", "slew_in_rise", "delay_in_fall", "slew_in_fall", "settle_first", "settle_second", "settle_end")}
+    found = {}
+    for index, (transition, load) in enumerate(points):
+        where = f"{job} at {transition:g} ns, {load:g} pF"
+        check_settled(series["settle_first"][index], start_rail, vdd, f"{where} before the rising input")
+        check_settled(series["settle_second"][index], vdd - start_rail, vdd, f"{where} before the falling input")
+        check_settled(series["settle_end"][index], start_rail, vdd, f"{where} at the end")
+
+        # map input edges to the output's tables
+        rising = (series["delay_in_rise"][index] * 1e9, series["slew_in_rise"][index] * 1e9 * thresholds.slew_derate)
+        falling = (series["delay_in_fall"][index] * 1e9, series["slew_in_fall"][index] * 1e9 * thresholds.slew_derate)
+        output_fall, output_rise = (rising, falling) if after_rise == "fall" else (falling, rising)
+        found[(transition, load)] = {
+            "cell_rise": output_rise[0], "rise_transition": output_rise[1],
+            "cell_fall": output_fall[0], "fall_transition": output_fall[1],
+        }
+        for name, value in found[(transition, load)].items():
+            if name.endswith("transition") and not value > 0.0:
+                raise ObolError(f"{where}: {name} {value:.6g} ns is not positive")
+    return found
+
+
+def simulate_points(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thresholds,
+                    points: list[tuple[float, float]], max_capacitance: float,
+                    build: Path, workers: int | None, log=print) -> dict[tuple[float, float], dict[str, float]]:
+    _check_ports(cell)
+    _check_group(cell, group)
+    job = arc_job(cell, group, corner, thresholds, points, max_capacitance)
+    values = run([job], build, workers, log)[0]
+    return read_points(group, points, values, corner, thresholds, job.name)
+
+
+def _search_jobs(cell: Cell, groups: list[TimingGroup], corner: kit.Corner, thresholds: Thresholds):
+    jobs, plans = [], []
+    for group in groups:
+        job, searches = search_job(cell, group, corner, thresholds)
+        jobs.append(job)
+        plans.append((group, searches))
+    return jobs, plans
+
+
+def _read_search_jobs(jobs, plans, results, thresholds: Thresholds) -> list[Search]:
+    found = []
+    for job, (group, searches), values in zip(jobs, plans, results):
+        found += read_searches(group, searches, values, thresholds, job.name)
+    return found
+
+
+def search_loads(cell: Cell, groups: list[TimingGroup], corner: kit.Corner, thresholds: Thresholds,
+                 build: Path, workers: int | None, log=print) -> list[Search]:
+    """Every group's load searches, run in parallel."""
+    _check_ports(cell)
+    for group in groups:
+        _check_group(cell, group)
+    jobs, plans = _search_jobs(cell, groups, corner, thresholds)
+    return _read_search_jobs(jobs, plans, run(jobs, build, workers, log), thresholds)
+
+
+# whole cell
+
+class _Grid:
+    def __init__(self, group: TimingGroup, loads: list[float]):
+        self.group = group
+        self.transitions = [_round(value) for value in FIRST_TRANSITIONS]
+        self.loads = list(loads)
+        self.values: dict[tuple[float, float], dict[str, float]] = {}
+        self.assessment: Assessment | None = None
+        self.finished = False
+
+    def missing(self) -> list[tuple[float, float]]:
+        wanted = grid_points(self.transitions, self.loads) + [point[1:] for point in midpoints(self.transitions, self.loads)]
+        return [point for point in dict.fromkeys(wanted) if point not in self.values]
+
+    def result(self) -> GroupTiming:
+        tables = {name: [[self.values[(transition, load)][name] for load in self.loads] for transition in self.transitions]
+                  for name in TABLES}
+        return GroupTiming(self.group, list(self.transitions), list(self.loads), worst=self.assessment.worst,
+                           misses=self.assessment.misses, **tables)
+
+
+def characterise_cell(cell: Cell, groups: list[TimingGroup], corner: kit.Corner, thresholds: Thresholds,
+                      build: Path = Path("build"), workers: int | None = None, log=print) -> CellTiming:
+    """Tables, maximum load and pin capacitance of one cell at one corner."""
+    _check_cell(cell, groups)
+    vdd = corner.vdd
+
+    # search maximum loads and measure pin capacitance together
+    log(f"{cell.short}: maximum load and pin capacitance")
+    search_jobs, plans = _search_jobs(cell, groups, corner, thresholds)
+    pins, first = pin_job(cell, groups, corner)
+    results = run(search_jobs + [pins], build, workers, log)
+    searches = _read_search_jobs(search_jobs, plans, results[:-1], thresholds)
+    rise_capacitance, fall_capacitance = read_pins(cell, first, results[-1], vdd, pins.name)
+    least = least_capacitance(searches)
+    max_capacitance = {output: _round(search.load) for output, search in least.items()}
+    for output, search in least.items():
+        log(f"{cell.short}: max_capacitance {output} {max_capacitance[output]:.6g} pF "
+            f"(pin {search.pin}, {search.transition:g} ns input {search.input_edge})")
+
+    # refine every group's grid until its midpoints pass or an axis is full
+    grids = [_Grid(group, first_loads(max_capacitance[group.output])) for group in groups]
+    rounds = 0
+    while not all(grid.finished for grid in grids):
+        rounds += 1
+        active = [grid for grid in grids if not grid.finished]
+        jobs, point_lists = [], []
+        for grid in active:
+            points = grid.missing()
+            point_lists.append(points)
+            jobs.append(arc_job(cell, grid.group, corner, thresholds, points,
+                                max_capacitance[grid.group.output], f"round {rounds} "))
+        results = run(jobs, build, workers, log)
+        for grid, job, points, values in zip(active, jobs, point_lists, results):
+            grid.values.update(read_points(grid.group, points, values, corner, thresholds, job.name))
+            grid.assessment = assess(grid.transitions, grid.loads, grid.values)
+            worst = grid.assessment.worst
+            log(f"{cell.short} {grid.group.pin} {grid.group.when or '-'}: grid {len(grid.transitions)}x{len(grid.loads)}, "
+                f"{len(grid.assessment.misses)} misses, worst {worst.describe()}")
+            if refinement_finished(grid.transitions, grid.loads, grid.assessment):
+                grid.finished = True
+                continue
+            grid.transitions = sorted(grid.transitions + list(grid.assessment.add_transitions))
+            grid.loads = sorted(grid.loads + list(grid.assessment.add_loads))
+
+    return CellTiming(kit.short_name(cell.name), max_capacitance, rise_capacitance, fall_capacitance,
+                      [grid.result() for grid in grids], searches)

@@ -1,0 +1,371 @@
+"""Timing characterisation"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from obol_noise import kit, runner, timing
+from obol_noise.errors import ObolError
+from obol_noise.model import Cell, TimingGroup
+from obol_noise.runner import Job
+from obol_noise.timing import MidpointError, Search, Thresholds
+
+CASES = Path(__file__).parent / "cases"
+TT = kit.CORNERS["tt_025C_1v80"]
+THRESHOLDS = Thresholds(input_level=0.5, output_level=0.5, slew_lower=0.2, slew_upper=0.8,
+                        slew_derate=1.0, max_transition=1.5)
+
+# port lists of the kit's subcircuit lines
+INV_1 = Cell("sky130_fd_sc_hd__inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), ())
+INV_1_A = TimingGroup("inv_1", "A", "Y", "negative_unate", ())
+NAND2_1 = Cell("sky130_fd_sc_hd__nand2_1", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), ("Y",), ())
+NAND2_1_A = TimingGroup("nand2_1", "A", "Y", "negative_unate", (("B", 1),))
+NAND2_1_B = TimingGroup("nand2_1", "B", "Y", "negative_unate", (("A", 1),))
+
+# a table whose corners all differ
+X_AXIS = [1.0, 2.0, 4.0]
+Y_AXIS = [10.0, 20.0, 50.0]
+TABLE = [[1.0, 2.0, 4.0],
+         [3.0, 7.0, 8.0],
+         [5.0, 6.0, 13.0]]
+
+
+def test_bilinear_off_the_grid():
+    print("bilinear inside the first cell, in the last interval and on the far edges")
+    cases = [
+        ((1.5, 15.0), 3.25),    # rows 1.5 and 5.0, halfway
+        ((1.25, 12.0), 1.85),   # rows 1.2 and 3.8, a quarter of the way
+        ((3.0, 35.0), 8.5),     # last interval of both axes, rows 7.5 and 9.5
+        ((2.5, 50.0), 9.25),    # last load, a quarter into the last transition interval
+        ((4.0, 50.0), 13.0),
+        ((1.0, 10.0), 1.0),
+    ]
+    for (x, y), expected in cases:
+        value = timing.bilinear(X_AXIS, Y_AXIS, TABLE, x, y)
+        print(f"  ({x}, {y}) -> {value}")
+        assert value == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_rejects_points_outside_and_garbled_axes():
+    for x, y in [(0.99, 15.0), (4.01, 15.0), (1.5, 9.9), (1.5, 50.1)]:
+        print(f"point outside: ({x}, {y})")
+        with pytest.raises(ObolError, match="outside the table"):
+            timing.bilinear(X_AXIS, Y_AXIS, TABLE, x, y)
+    for axis in ([1.0, 1.0, 4.0], [1.0, 4.0, 2.0]):
+        print(f"garbled axis {axis}")
+        with pytest.raises(ObolError, match="not strictly increasing"):
+            timing.bilinear(axis, Y_AXIS, TABLE, 1.5, 15.0)
+    print("axis of one point")
+    with pytest.raises(ObolError, match="needs two"):
+        timing.bilinear([1.0], Y_AXIS, [TABLE[0]], 1.0, 15.0)
+    for table in (TABLE[:2], [TABLE[0], TABLE[1][:2], TABLE[2]]):
+        print(f"table of shape {[len(row) for row in table]}")
+        with pytest.raises(ObolError, match="does not match axes"):
+            timing.bilinear(X_AXIS, Y_AXIS, table, 1.5, 15.0)
+
+
+# refinement on a made-up grid of two points an axis
+TRANSITIONS = [0.01, 0.04]
+LOADS = [0.001, 0.004]
+
+
+def flat_values(level: float, changes: dict | None = None) -> dict:
+    """Every grid point and midpoint at one level, except the changed midpoints."""
+    points = timing.grid_points(TRANSITIONS, LOADS) + [point[1:] for point in timing.midpoints(TRANSITIONS, LOADS)]
+    values = {point: {name: level for name in timing.TABLES} for point in points}
+    for point, value in (changes or {}).items():
+        values[point] = dict(values[point], cell_fall=value)
+    return values
+
+
+def shifted(level: float, share: float) -> float:
+    """A value that misses the level by the given share of itself."""
+    return level / (1 - share)
+
+
+def test_refinement_relative_bound():
+    transition_midpoint = (0.025, 0.001)
+    for share, misses in ((0.0251, True), (0.0249, False)):
+        print(f"transition midpoint off by {share:.2%} of itself")
+        assessment = timing.assess(TRANSITIONS, LOADS, flat_values(0.2, {transition_midpoint: shifted(0.2, share)}))
+        print(f"  worst {assessment.worst.describe()}")
+        assert assessment.worst.ratio == pytest.approx(share / timing.BOUND_FRACTION, rel=1e-9)
+        assert assessment.worst.table == "cell_fall"
+        assert bool(assessment.misses) == misses
+        assert assessment.add_transitions == ((0.025,) if misses else ())
+        assert assessment.add_loads == ()
+
+
+def test_refinement_floor():
+    load_midpoint = (0.01, timing.load_midpoint(0.001, 0.004))
+    assert load_midpoint[1] == 0.002
+    for error, misses in ((0.00101, True), (0.00099, False)):
+        for sign in (1, -1):
+            print(f"load midpoint of a 10 ps value off by {sign * error * 1000:.2f} ps")
+            assessment = timing.assess(TRANSITIONS, LOADS, flat_values(0.01, {load_midpoint: 0.01 + sign * error}))
+            assert assessment.worst.bound == timing.BOUND_FLOOR
+            assert bool(assessment.misses) == misses
+            assert assessment.add_loads == ((0.002,) if misses else ())
+            assert assessment.add_transitions == ()
+
+
+def test_refinement_centre_adds_both_axes():
+    print("centre midpoint off by 3%")
+    centre = (0.025, 0.002)
+    assessment = timing.assess(TRANSITIONS, LOADS, flat_values(0.2, {centre: shifted(0.2, 0.03)}))
+    assert assessment.worst.kind == "centre"
+    assert assessment.add_transitions == (0.025,)
+    assert assessment.add_loads == (0.002,)
+
+
+def test_refinement_takes_the_worst_when_the_axis_is_nearly_full():
+    transitions = [0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08]
+    loads = [0.001, 0.004]
+    points = timing.grid_points(transitions, loads) + [point[1:] for point in timing.midpoints(transitions, loads)]
+    for first, second in ((0.04, 0.03), (0.03, 0.04)):
+        print(f"two transition misses of {first:.0%} and {second:.0%} with room for one point")
+        values = {point: {name: 0.2 for name in timing.TABLES} for point in points}
+        values[(0.015, 0.001)] = dict(values[(0.015, 0.001)], cell_rise=shifted(0.2, first))
+        values[(0.075, 0.001)] = dict(values[(0.075, 0.001)], cell_rise=shifted(0.2, second))
+        assessment = timing.assess(transitions, loads, values)
+        expected = 0.015 if first > second else 0.075
+        assert assessment.add_transitions == (expected,)
+        assert assessment.worst.transition == expected
+        assert len(assessment.misses) == 2
+
+
+def test_refinement_adds_nothing_to_a_full_axis():
+    print("miss along a full transition axis")
+    transitions = [0.01 * (index + 1) for index in range(timing.AXIS_LIMIT)]
+    loads = [0.001, 0.004]
+    points = timing.grid_points(transitions, loads) + [point[1:] for point in timing.midpoints(transitions, loads)]
+    values = {point: {name: 0.2 for name in timing.TABLES} for point in points}
+    values[(0.015, 0.001)] = dict(values[(0.015, 0.001)], cell_rise=0.3)
+    assessment = timing.assess(transitions, loads, values)
+    assert assessment.misses and assessment.add_transitions == ()
+
+
+def test_refinement_stops_at_a_pass_or_a_full_axis():
+    passing = timing.assess(TRANSITIONS, LOADS, flat_values(0.2))
+    missing = timing.assess(TRANSITIONS, LOADS, flat_values(0.2, {(0.025, 0.002): 0.3}))
+    full = [0.01 * (index + 1) for index in range(timing.AXIS_LIMIT)]
+    short = full[:-1]
+    print("passing grid, missing grid, and missing grids with a full axis")
+    assert timing.refinement_finished(TRANSITIONS, LOADS, passing)
+    assert not timing.refinement_finished(short, short, missing)
+    assert timing.refinement_finished(full, short, missing)
+    assert timing.refinement_finished(short, full, missing)
+
+
+def test_refinement_needs_every_point():
+    values = flat_values(0.2)
+    del values[(0.025, 0.002)]
+    print("midpoint without a simulated value")
+    with pytest.raises(ObolError, match="no simulated value at 0.025 ns, 0.002 pF"):
+        timing.assess(TRANSITIONS, LOADS, values)
+
+
+def test_midpoints_plain_for_transitions_and_log_for_loads():
+    points = timing.midpoints([0.01, 0.04], [0.0005, 0.002])
+    print(points)
+    assert ("transition", 0.025, 0.0005) in points
+    assert ("load", 0.01, 0.001) in points
+    assert ("centre", 0.025, 0.001) in points
+    assert len(points) == 2 + 2 + 1
+
+
+def test_first_loads():
+    loads = timing.first_loads(0.1245)
+    print(loads)
+    assert loads[0] == timing.SMALLEST_LOAD and loads[-1] == 0.1245 and len(loads) == 5
+    ratios = [later / earlier for earlier, later in zip(loads, loads[1:])]
+    assert max(ratios) == pytest.approx(min(ratios), rel=1e-5)
+    print("maximum load next to the smallest load")
+    with pytest.raises(ObolError, match="too close to the smallest load"):
+        timing.first_loads(0.0006)
+
+
+def test_least_capacitance_over_groups_and_edges():
+    def search(pin, edge, transition, load):
+        return Search(pin, "Y", transition, edge, load, 1.5, 4)
+
+    searches = [search("A", "rise", 0.01, 0.20), search("A", "fall", 1.5, 0.11),
+                search("B", "rise", 0.01, 0.15), search("B", "fall", 1.5, 0.12)]
+    for order in (searches, searches[::-1]):
+        print(f"searches in order {[s.pin + ' ' + s.input_edge for s in order]}")
+        least = timing.least_capacitance(order)
+        assert least["Y"].load == 0.11 and least["Y"].pin == "A" and least["Y"].input_edge == "fall"
+
+    print("least moved to the other group and edge")
+    swapped = [search("A", "rise", 0.01, 0.20), search("A", "fall", 1.5, 0.12),
+               search("B", "rise", 0.01, 0.11), search("B", "fall", 1.5, 0.15)]
+    for order in (swapped, swapped[::-1]):
+        least = timing.least_capacitance(order)
+        assert least["Y"].load == 0.11 and least["Y"].pin == "B" and least["Y"].input_edge == "rise"
+
+
+def test_thresholds_reject_garbled_values():
+    garbled = [dict(slew_lower=0.8, slew_upper=0.2), dict(input_level=1.5), dict(output_level=0.0),
+               dict(slew_derate=0.0), dict(max_transition=-1.5)]
+    for change in garbled:
+        print(f"thresholds with {change}")
+        fields = dict(input_level=0.5, output_level=0.5, slew_lower=0.2, slew_upper=0.8,
+                      slew_derate=1.0, max_transition=1.5) | change
+        with pytest.raises(ObolError):
+            Thresholds(**fields)
+
+
+def test_cell_and_groups_are_checked():
+    cases = [
+        ([NAND2_1_A], "input B has no timing group"),
+        ([NAND2_1_A, TimingGroup("nand2_1", "B", "Y", "negative_unate", (("C", 1),))], "side state names"),
+        ([NAND2_1_A, TimingGroup("nand2_1", "B", "Y", "non_unate", (("A", 1),))], "sense non_unate"),
+        ([NAND2_1_A, TimingGroup("nand2_1", "B", "Y", "negative_unate", (("A", 2),))], "not 0 or 1"),
+        ([NAND2_1_A, TimingGroup("nokit", "B", "Y", "negative_unate", (("A", 1),))], "belongs to cell nokit"),
+        ([NAND2_1_A, TimingGroup("nand2_1", "B", "Z", "negative_unate", (("A", 1),))], "Z is not an output"),
+        ([], "no timing groups"),
+    ]
+    for groups, message in cases:
+        print(f"expect: {message}")
+        with pytest.raises(ObolError, match=message):
+            timing.characterise_cell(NAND2_1, groups, TT, THRESHOLDS, Path("/nonexistent"), 1, print)
+    print("cell with a port that is neither supply nor signal")
+    odd = Cell("sky130_fd_sc_hd__inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "KAPWR", "Y"), ("A",), ("Y",), ())
+    with pytest.raises(ObolError, match="port KAPWR"):
+        timing.characterise_cell(odd, [INV_1_A], TT, THRESHOLDS, Path("/nonexistent"), 1, print)
+
+
+def test_settling_bound():
+    limit = timing.SETTLE_FRACTION * 1.8
+    print(f"output {limit * 0.99 * 1e3:.3f} mV and {limit * 1.01 * 1e3:.3f} mV from the rail")
+    timing.check_settled(1.8 - limit * 0.99, 1.8, 1.8, "inside")
+    timing.check_settled(limit * 0.99, 0.0, 1.8, "inside")
+    with pytest.raises(ObolError, match="window is too short"):
+        timing.check_settled(1.8 - limit * 1.01, 1.8, 1.8, "outside")
+    with pytest.raises(ObolError, match="window is too short"):
+        timing.check_settled(limit * 1.01, 0.0, 1.8, "outside")
+
+
+def point_values(count: int, **changes) -> dict[str, list[float]]:
+    values = {"delay_in_rise": [10e-12] * count, "slew_in_rise": [20e-12] * count,
+              "delay_in_fall": [30e-12] * count, "slew_in_fall": [40e-12] * count,
+              "settle_first": [1.8] * count, "settle_second": [0.0] * count, "settle_end": [1.8] * count}
+    return values | changes
+
+
+def test_read_points_maps_input_edges_by_sense():
+    points = [(0.01, 0.0005)]
+    print("negative unate: a rising input gives cell_fall")
+    found = timing.read_points(NAND2_1_A, points, point_values(1), TT, THRESHOLDS, "made up")[points[0]]
+    assert found == pytest.approx({"cell_fall": 0.010, "fall_transition": 0.020, "cell_rise": 0.030, "rise_transition": 0.040})
+
+    print("positive unate: a rising input gives cell_rise")
+    positive = TimingGroup("nand2_1", "A", "Y", "positive_unate", (("B", 1),))
+    values = point_values(1, settle_first=[0.0], settle_second=[1.8], settle_end=[0.0])
+    found = timing.read_points(positive, points, values, TT, THRESHOLDS, "made up")[points[0]]
+    assert found == pytest.approx({"cell_rise": 0.010, "rise_transition": 0.020, "cell_fall": 0.030, "fall_transition": 0.040})
+
+    print("slew derate of 0.5")
+    derated = Thresholds(0.5, 0.5, 0.2, 0.8, 0.5, 1.5)
+    found = timing.read_points(NAND2_1_A, points, point_values(1), TT, derated, "made up")[points[0]]
+    assert found["fall_transition"] == pytest.approx(0.010)
+
+
+def test_read_points_rejects_missing_and_unsettled_values():
+    points = [(0.01, 0.0005), (0.04, 0.0005)]
+    print("one value short")
+    with pytest.raises(ObolError, match="expected 2 values of slew_in_fall, found 1"):
+        timing.read_points(NAND2_1_A, points, point_values(2, slew_in_fall=[1e-11]), TT, THRESHOLDS, "made up")
+    print("output not back at its rail before the second edge")
+    with pytest.raises(ObolError, match="before the falling input"):
+        timing.read_points(NAND2_1_A, points, point_values(2, settle_second=[0.0, 0.01]), TT, THRESHOLDS, "made up")
+    print("negative transition")
+    with pytest.raises(ObolError, match="is not positive"):
+        timing.read_points(NAND2_1_A, points, point_values(2, slew_in_rise=[1e-11, -1e-11]), TT, THRESHOLDS, "made up")
+
+
+def test_read_searches_rejects_unfinished_search():
+    plan = [(0.01, "rise")]
+    good = {"found_0": [1.0], "iterations_0": [3.0], "done_search_0": [2e-8] * 3, "load_0": [1e-13], "slew_0": [1.5e-9]}
+    found = timing.read_searches(INV_1_A, plan, good, THRESHOLDS, "made up")
+    assert found[0].load == pytest.approx(0.1) and found[0].reached == pytest.approx(1.5)
+    for change, message in (({"found_0": [0.0]}, "no load gives"), ({"done_search_0": [2e-8] * 2}, "3 steps but 2"),
+                            ({"load_0": [-1e-13]}, "search ended at a load"), ({"slew_0": []}, "expected one value")):
+        print(f"search with {change}")
+        with pytest.raises(ObolError, match=message):
+            timing.read_searches(INV_1_A, plan, good | change, THRESHOLDS, "made up")
+
+
+def test_read_pins_rejects_wrong_sign():
+    values = {"charge_rise_a": [-3.6e-15], "charge_fall_a": [3.6e-15], "settle_first_y": [1.8],
+              "settle_second_y": [0.0], "settle_end_y": [1.8]}
+    rise, fall = timing.read_pins(INV_1, {"A": INV_1_A}, values, 1.8, "made up")
+    assert rise["A"] == pytest.approx(0.002) and fall["A"] == pytest.approx(0.002)
+    print("falling edge that gives charge back")
+    with pytest.raises(ObolError, match="not a positive capacitance"):
+        timing.read_pins(INV_1, {"A": INV_1_A}, values | {"charge_fall_a": [-3.6e-15]}, 1.8, "made up")
+
+
+# ngspice runs of the kit's inv_1
+
+def hand_job(name: str, transition: float, load: float, step: float, stop: float) -> Job:
+    """The plain inv_1 deck: one cell for each input edge, each from its operating point."""
+    start = 20e-12
+    fields = {"models": kit.model_library(), "cells": kit.cell_netlist(), "start": f"{start:.6g}",
+              "end": f"{start + transition * 1e-9 / 0.6:.6g}", "load": f"{load * 1e-12:.6g}",
+              "step": f"{step:.6g}", "stop": f"{stop:.6g}"}
+    deck = (CASES / "inv_1_edges.sp").read_text()
+    for field, value in fields.items():
+        deck = deck.replace("{{" + field + "}}", str(value))
+    return Job(name, deck, (kit.model_library(), kit.cell_netlist()), {"done_0": float(fields["stop"])})
+
+
+def test_max_capacitance_against_a_second_simulation(tmp_path):
+    print("search inv_1's maximum load")
+    searches = timing.search_loads(INV_1, [INV_1_A], TT, THRESHOLDS, tmp_path, 2)
+    least = timing.least_capacitance(searches)["Y"]
+    print(f"least {least}")
+    assert least.load == min(search.load for search in searches)
+
+    print("run the plain deck at that load")
+    job = hand_job("inv_1 at max load", least.transition, least.load, 2e-12, 20e-9)
+    values = runner.run([job], tmp_path, 1)[0]
+    output = "rise" if least.input_edge == "fall" else "fall"
+    slew = values[f"{output}_slew"][0] * 1e9
+    print(f"output {output} transition {slew:.4f} ns at {least.load:.6g} pF")
+    assert slew == pytest.approx(THRESHOLDS.max_transition, rel=0.02)
+
+
+def test_inv_1_group_against_the_plain_deck(tmp_path):
+    points = [(0.01, 0.0005), (1.5, 0.06)]
+    max_capacitance = 0.14
+    jobs = [
+        timing.arc_job(INV_1, INV_1_A, TT, THRESHOLDS, points, max_capacitance),
+        timing.pin_job(INV_1, [INV_1_A], TT)[0],
+        hand_job("inv_1 plain fast", 0.01, 0.0005, 0.05e-12, 0.6e-9),
+        hand_job("inv_1 plain slow", 1.5, 0.06, 1e-12, 8e-9),
+        hand_job("inv_1 plain pin", timing.PIN_TRANSITION, timing.PIN_LOAD, 0.1e-12, 1e-9),
+    ]
+    print("run the group's deck, the pin deck and three plain decks")
+    arc, pins, *plain = runner.run(jobs, tmp_path, 2)
+    found = timing.read_points(INV_1_A, points, arc, TT, THRESHOLDS, jobs[0].name)
+
+    # compare each table with the plain deck's own edge
+    for point, values in zip(points, plain[:2]):
+        expected = {"cell_fall": values["fall_delay"][0], "fall_transition": values["fall_slew"][0],
+                    "cell_rise": values["rise_delay"][0], "rise_transition": values["rise_slew"][0]}
+        for name, seconds in expected.items():
+            print(f"  {point} {name}: {found[point][name] * 1e3:.4f} ps, plain {seconds * 1e12:.4f} ps")
+            assert found[point][name] == pytest.approx(seconds * 1e9, rel=0.01)
+
+        # keep rise and fall apart by more than the bound, so a swap fails
+        assert abs(found[point]["cell_rise"] / found[point]["cell_fall"] - 1) > 0.05
+
+    print("pin capacitance against the plain deck's charge")
+    rise, fall = timing.read_pins(INV_1, {"A": INV_1_A}, pins, TT.vdd, jobs[1].name)
+    plain_rise = -plain[2]["rise_charge"][0] / 1.8 * 1e12
+    plain_fall = plain[2]["fall_charge"][0] / 1.8 * 1e12
+    print(f"  rise {rise['A']:.6f} pF, plain {plain_rise:.6f} pF; fall {fall['A']:.6f} pF, plain {plain_fall:.6f} pF")
+    assert rise["A"] == pytest.approx(plain_rise, rel=0.01)
+    assert fall["A"] == pytest.approx(plain_fall, rel=0.01)
