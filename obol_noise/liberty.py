@@ -172,10 +172,14 @@ def _index(values: list[float]) -> str:
     return '"' + ", ".join(_number(value) for value in values) + '"'
 
 
-def _table(name: str, tables: Tables, values: list[list[float]], indent: str) -> list[str]:
+def _template_name(tables: Tables, templates: dict) -> str:
+    return templates[(tuple(tables.transitions), tuple(tables.loads))]
+
+
+def _table(name: str, tables: Tables, values: list[list[float]], indent: str, template: str) -> list[str]:
     rows = [indent + "    " + _index(row) for row in values]
     return [
-        f'{indent}{name} ("obol_delay") {{',
+        f'{indent}{name} ("{template}") {{',
         f"{indent}  index_1({_index(tables.transitions)});",
         f"{indent}  index_2({_index(tables.loads)});",
         f"{indent}  values( \\",
@@ -212,22 +216,28 @@ def write(corner: str, header: Header, views: list[CellView], command: str, note
     for group in (header.operating_conditions, header.driver_template, header.driver_waveform):
         lines += _reindent(group, 1)
 
-    # own delay template; every table gives its own indexes
-    lines += [
-        "  lu_table_template (obol_delay) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        '    index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");',
-        '    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008");',
-        "  }",
-    ]
+    # one delay template for each grid, since ABC wants a table's index to match its template's
+    templates: dict[tuple, str] = {}
     for view in views:
-        lines += _cell(view)
+        for _, tables in view.groups:
+            key = (tuple(tables.transitions), tuple(tables.loads))
+            if key not in templates:
+                templates[key] = f"obol_delay_{len(templates) + 1}"
+                lines += [
+                    f"  lu_table_template ({templates[key]}) {{",
+                    "    variable_1 : input_net_transition;",
+                    "    variable_2 : total_output_net_capacitance;",
+                    f"    index_1 ({_index(tables.transitions)});",
+                    f"    index_2 ({_index(tables.loads)});",
+                    "  }",
+                ]
+    for view in views:
+        lines += _cell(view, templates)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def _cell(view: CellView) -> list[str]:
+def _cell(view: CellView, templates: dict) -> list[str]:
     cell = view.cell
     lines = [
         f'  cell ("{cell.name}") {{',
@@ -295,8 +305,9 @@ def _cell(view: CellView) -> list[str]:
             if group.side:
                 lines.append(f'        when : "{group.when}";')
                 lines.append(f'        sdf_cond : "{_sdf_condition(group)}";')
+            template = _template_name(tables, templates)
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table(name, tables, getattr(tables, name), "        ")
+                lines += _table(name, tables, getattr(tables, name), "        ", template)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

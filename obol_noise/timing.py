@@ -18,7 +18,7 @@ SMALLEST_LOAD = 0.0005
 FIRST_LOAD_COUNT = 5
 
 # refinement
-AXIS_LIMIT = 9
+AXIS_LIMIT = 17
 BOUND_FRACTION = 0.025
 BOUND_FLOOR = 0.001
 
@@ -195,7 +195,7 @@ def transition_midpoint(low: float, high: float) -> float:
 
 
 def load_midpoint(low: float, high: float) -> float:
-    return _round(math.sqrt(low * high))
+    return _round((low + high) / 2)
 
 
 def first_loads(max_capacitance: float) -> list[float]:
@@ -243,7 +243,7 @@ def assess(transitions, loads, values: dict[tuple[float, float], dict[str, float
             errors.append(MidpointError(name, kind, transition, load, values[(transition, load)][name], interpolated))
     errors.sort(key=lambda error: -error.ratio)
 
-    # take the worst misses first, up to the axis limit
+    # split every missing interval, worst first, while its axis has room
     wanted_transitions: dict[float, None] = {}
     wanted_loads: dict[float, None] = {}
     for error in errors:
@@ -259,8 +259,8 @@ def assess(transitions, loads, values: dict[tuple[float, float], dict[str, float
 
 
 def refinement_finished(transitions, loads, assessment: Assessment) -> bool:
-    """Every midpoint passes, or an axis holds its last point."""
-    return not assessment.misses or len(transitions) >= AXIS_LIMIT or len(loads) >= AXIS_LIMIT
+    """Every midpoint passes, or no missing interval lies on an axis with room left."""
+    return not assessment.misses or not (assessment.add_transitions or assessment.add_loads)
 
 
 def least_capacitance(searches: list[Search]) -> dict[str, Search]:

@@ -99,37 +99,38 @@ def test_refinement_relative_bound():
 
 def test_refinement_floor():
     load_midpoint = (0.01, timing.load_midpoint(0.001, 0.004))
-    assert load_midpoint[1] == 0.002
+    assert load_midpoint[1] == 0.0025
     for error, misses in ((0.00101, True), (0.00099, False)):
         for sign in (1, -1):
             print(f"load midpoint of a 10 ps value off by {sign * error * 1000:.2f} ps")
             assessment = timing.assess(TRANSITIONS, LOADS, flat_values(0.01, {load_midpoint: 0.01 + sign * error}))
             assert assessment.worst.bound == timing.BOUND_FLOOR
             assert bool(assessment.misses) == misses
-            assert assessment.add_loads == ((0.002,) if misses else ())
+            assert assessment.add_loads == ((0.0025,) if misses else ())
             assert assessment.add_transitions == ()
 
 
 def test_refinement_centre_adds_both_axes():
     print("centre midpoint off by 3%")
-    centre = (0.025, 0.002)
+    centre = (0.025, 0.0025)
     assessment = timing.assess(TRANSITIONS, LOADS, flat_values(0.2, {centre: shifted(0.2, 0.03)}))
     assert assessment.worst.kind == "centre"
     assert assessment.add_transitions == (0.025,)
-    assert assessment.add_loads == (0.002,)
+    assert assessment.add_loads == (0.0025,)
 
 
 def test_refinement_takes_the_worst_when_the_axis_is_nearly_full():
-    transitions = [0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08]
+    transitions = [0.01 * (index + 1) for index in range(timing.AXIS_LIMIT - 1)]
     loads = [0.001, 0.004]
+    last = timing.transition_midpoint(transitions[-2], transitions[-1])
     points = timing.grid_points(transitions, loads) + [point[1:] for point in timing.midpoints(transitions, loads)]
     for first, second in ((0.04, 0.03), (0.03, 0.04)):
         print(f"two transition misses of {first:.0%} and {second:.0%} with room for one point")
         values = {point: {name: 0.2 for name in timing.TABLES} for point in points}
         values[(0.015, 0.001)] = dict(values[(0.015, 0.001)], cell_rise=shifted(0.2, first))
-        values[(0.075, 0.001)] = dict(values[(0.075, 0.001)], cell_rise=shifted(0.2, second))
+        values[(last, 0.001)] = dict(values[(last, 0.001)], cell_rise=shifted(0.2, second))
         assessment = timing.assess(transitions, loads, values)
-        expected = 0.015 if first > second else 0.075
+        expected = 0.015 if first > second else last
         assert assessment.add_transitions == (expected,)
         assert assessment.worst.transition == expected
         assert len(assessment.misses) == 2
@@ -146,32 +147,48 @@ def test_refinement_adds_nothing_to_a_full_axis():
     assert assessment.misses and assessment.add_transitions == ()
 
 
-def test_refinement_stops_at_a_pass_or_a_full_axis():
-    passing = timing.assess(TRANSITIONS, LOADS, flat_values(0.2))
-    missing = timing.assess(TRANSITIONS, LOADS, flat_values(0.2, {(0.025, 0.002): 0.3}))
+def grid_values(transitions, loads, changes: dict | None = None) -> dict:
+    points = timing.grid_points(transitions, loads) + [point[1:] for point in timing.midpoints(transitions, loads)]
+    values = {point: {name: 0.2 for name in timing.TABLES} for point in points}
+    for point, value in (changes or {}).items():
+        values[point] = dict(values[point], cell_fall=value)
+    return values
+
+
+def test_refinement_stops_at_a_pass_or_when_no_axis_has_room():
     full = [0.01 * (index + 1) for index in range(timing.AXIS_LIMIT)]
     short = full[:-1]
-    print("passing grid, missing grid, and missing grids with a full axis")
-    assert timing.refinement_finished(TRANSITIONS, LOADS, passing)
-    assert not timing.refinement_finished(short, short, missing)
-    assert timing.refinement_finished(full, short, missing)
-    assert timing.refinement_finished(short, full, missing)
+    centre = (0.015, 0.015)
+    along_transitions = (0.015, 0.01)
+    cases = [
+        ("passing grid", short, short, {}, True),
+        ("centre miss, room on both axes", short, short, {centre: 0.3}, False),
+        ("centre miss, transitions full", full, short, {centre: 0.3}, False),
+        ("centre miss, loads full", short, full, {centre: 0.3}, False),
+        ("centre miss, both axes full", full, full, {centre: 0.3}, True),
+        ("transition miss, transitions full", full, short, {along_transitions: 0.3}, True),
+        ("transition miss, loads full", short, full, {along_transitions: 0.3}, False),
+    ]
+    for text, transitions, loads, changes, finished in cases:
+        print(text)
+        assessment = timing.assess(transitions, loads, grid_values(transitions, loads, changes))
+        assert timing.refinement_finished(transitions, loads, assessment) == finished
 
 
 def test_refinement_needs_every_point():
     values = flat_values(0.2)
-    del values[(0.025, 0.002)]
+    del values[(0.025, 0.0025)]
     print("midpoint without a simulated value")
-    with pytest.raises(ObolError, match="no simulated value at 0.025 ns, 0.002 pF"):
+    with pytest.raises(ObolError, match="no simulated value at 0.025 ns, 0.0025 pF"):
         timing.assess(TRANSITIONS, LOADS, values)
 
 
-def test_midpoints_plain_for_transitions_and_log_for_loads():
+def test_midpoints_plain_on_both_axes():
     points = timing.midpoints([0.01, 0.04], [0.0005, 0.002])
     print(points)
     assert ("transition", 0.025, 0.0005) in points
-    assert ("load", 0.01, 0.001) in points
-    assert ("centre", 0.025, 0.001) in points
+    assert ("load", 0.01, 0.00125) in points
+    assert ("centre", 0.025, 0.00125) in points
     assert len(points) == 2 + 2 + 1
 
 
