@@ -91,12 +91,11 @@ def liberty_file(corner: str, cells: list[str], build: Path, output: Path | None
     log(f"characterising {len(analysed)} cells, {count} timing groups, at {corner} "
         f"with {workers or os.cpu_count()} workers")
 
-    # characterise cell by cell
-    views, results, left_out = [], [], {}
-    for number, (cell, groups, functions, area) in enumerate(analysed, 1):
-        log(f"cell {number}/{len(analysed)}: {cell.short}")
-        result = timing.characterise_cell(cell, groups, corner_record, levels, build, workers, log)
-        results.append(result)
+    # characterise every cell in one pool
+    results = timing.characterise_cells([(cell, groups) for cell, groups, _, _ in analysed], corner_record, levels,
+                                        build, workers, log)
+    views, left_out = [], {}
+    for (cell, groups, functions, area), result in zip(analysed, results):
         cell_view, misses = view(cell, functions, area, result)
         if misses:
             left_out[cell.name] = misses

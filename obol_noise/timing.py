@@ -685,36 +685,51 @@ class _Grid:
 def characterise_cell(cell: Cell, groups: list[TimingGroup], corner: kit.Corner, thresholds: Thresholds,
                       build: Path = Path("build"), workers: int | None = None, log=print) -> CellTiming:
     """Tables, maximum load and pin capacitance of one cell at one corner."""
-    _check_cell(cell, groups)
+    return characterise_cells([(cell, groups)], corner, thresholds, build, workers, log)[0]
+
+
+def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.Corner, thresholds: Thresholds,
+                       build: Path = Path("build"), workers: int | None = None, log=print) -> list[CellTiming]:
+    """Tables, maximum loads and pin capacitances of several cells, their jobs sharing one pool."""
+    for cell, groups in cells:
+        _check_cell(cell, groups)
     vdd = corner.vdd
 
     # search maximum loads and measure pin capacitance together
-    log(f"{cell.short}: maximum load and pin capacitance")
-    search_jobs, plans = _search_jobs(cell, groups, corner, thresholds)
-    pins, first = pin_job(cell, groups, corner)
-    results = run(search_jobs + [pins], build, workers, log)
-    searches = _read_search_jobs(search_jobs, plans, results[:-1], thresholds)
-    rise_capacitance, fall_capacitance = read_pins(cell, first, results[-1], vdd, pins.name)
-    least = least_capacitance(searches)
-    max_capacitance = {output: _round(search.load) for output, search in least.items()}
-    for output, search in least.items():
-        log(f"{cell.short}: max_capacitance {output} {max_capacitance[output]:.6g} pF "
-            f"(pin {search.pin}, {search.transition:g} ns input {search.input_edge})")
+    log(f"maximum load and pin capacitance of {', '.join(cell.short for cell, _ in cells)}")
+    jobs, plans, pin_jobs = [], [], []
+    for cell, groups in cells:
+        search_jobs, cell_plans = _search_jobs(cell, groups, corner, thresholds)
+        pins, first = pin_job(cell, groups, corner)
+        jobs += search_jobs + [pins]
+        plans.append((search_jobs, cell_plans, pins, first))
+    results = iter(run(jobs, build, workers, log))
+    loads, capacitances = [], []
+    for (cell, groups), (search_jobs, cell_plans, pins, first) in zip(cells, plans):
+        searches = _read_search_jobs(search_jobs, cell_plans, [next(results) for _ in search_jobs], thresholds)
+        capacitances.append(read_pins(cell, first, next(results), vdd, pins.name))
+        least = least_capacitance(searches)
+        max_capacitance = {output: _round(search.load) for output, search in least.items()}
+        for output, search in least.items():
+            log(f"{cell.short}: max_capacitance {output} {max_capacitance[output]:.6g} pF "
+                f"(pin {search.pin}, {search.transition:g} ns input {search.input_edge})")
+        loads.append((max_capacitance, searches))
 
-    # refine every group's grid until its midpoints pass or an axis is full
-    grids = [_Grid(group, first_loads(max_capacitance[group.output])) for group in groups]
+    # refine every group's grid until its midpoints pass or no missing interval can be split
+    grids = [(cell, _Grid(group, first_loads(max_capacitance[group.output])), max_capacitance)
+             for (cell, groups), (max_capacitance, _) in zip(cells, loads) for group in groups]
     rounds = 0
-    while not all(grid.finished for grid in grids):
+    while not all(grid.finished for _, grid, _ in grids):
         rounds += 1
-        active = [grid for grid in grids if not grid.finished]
+        active = [entry for entry in grids if not entry[1].finished]
         jobs, point_lists = [], []
-        for grid in active:
+        for cell, grid, max_capacitance in active:
             points = grid.missing()
             point_lists.append(points)
             jobs.append(arc_job(cell, grid.group, corner, thresholds, points,
                                 max_capacitance[grid.group.output], f"round {rounds} "))
         results = run(jobs, build, workers, log)
-        for grid, job, points, values in zip(active, jobs, point_lists, results):
+        for (cell, grid, _), job, points, values in zip(active, jobs, point_lists, results):
             grid.values.update(read_points(grid.group, points, values, corner, thresholds, job.name))
             grid.assessment = assess(grid.transitions, grid.loads, grid.values)
             worst = grid.assessment.worst
@@ -726,5 +741,10 @@ def characterise_cell(cell: Cell, groups: list[TimingGroup], corner: kit.Corner,
             grid.transitions = sorted(grid.transitions + list(grid.assessment.add_transitions))
             grid.loads = sorted(grid.loads + list(grid.assessment.add_loads))
 
-    return CellTiming(kit.short_name(cell.name), max_capacitance, rise_capacitance, fall_capacitance,
-                      [grid.result() for grid in grids], searches)
+    # gather each cell's results
+    found = []
+    for (cell, groups), (max_capacitance, searches), (rise, fall) in zip(cells, loads, capacitances):
+        cell_grids = [grid for owner, grid, _ in grids if owner is cell]
+        found.append(CellTiming(kit.short_name(cell.name), max_capacitance, rise, fall,
+                                [grid.result() for grid in cell_grids], searches))
+    return found
