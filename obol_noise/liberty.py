@@ -1,5 +1,6 @@
 """Liberty header reading and writing"""
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -135,7 +136,10 @@ class Tables:
             table = getattr(self, name)
             if len(table) != shape[0] or any(len(row) != shape[1] for row in table):
                 raise ObolError(f"{where}: {name} is not {shape[0]} by {shape[1]}")
-            if any(not value > 0 for row in table for value in row):
+            if any(not math.isfinite(value) for row in table for value in row):
+                raise ObolError(f"{where}: {name} holds a value that is not a number")
+            # a delay may be negative at a slow input into a small load, a transition never
+            if name.endswith("transition") and any(not value > 0 for row in table for value in row):
                 raise ObolError(f"{where}: {name} holds a value that is not positive")
         for axis in (self.transitions, self.loads):
             if any(b <= a for a, b in zip(axis, axis[1:])):

@@ -559,7 +559,7 @@ def point_window(transition: float, load: float, max_capacitance: float, thresho
 
 def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thresholds,
             points: list[tuple[float, float]], max_capacitance: float, label: str = "") -> Job:
-    """One deck that runs every given point of a group, both input edges in one transient."""
+    """One deck that runs every given point of a group, each input edge in a transient of its own."""
     vdd = corner.vdd
     windows = [point_window(transition, load, max_capacitance, thresholds) for transition, load in points]
     after_rise, after_fall = _edges(group)
@@ -568,9 +568,8 @@ def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thre
     vectors = [
         _compose("ramps", [window.ramp for window in windows]),
         _compose("widths", [window.width for window in windows]),
-        _compose("seconds", [window.second for window in windows]),
         _compose("steps", [window.step for window in windows]),
-        _compose("stops", [window.stop for window in windows]),
+        _compose("stops", [window.second for window in windows]),
         _compose("loads", [_round(load * 1e-12) for _, load in points]),
     ]
     output = _node(cell, group.output)
@@ -590,7 +589,7 @@ def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thre
         first_edge=after_rise, first_from=first_from, first_to=first_to,
         second_edge=after_fall, second_from=second_from, second_to=second_to,
     )
-    checks = {f"done_{index}": window.stop for index, window in enumerate(windows)}
+    checks = {f"done_{edge}_{index}": window.second for index, window in enumerate(windows) for edge in ("rise", "fall")}
     name = f"{cell.short} {group.pin} {group.when or '-'} {label}{len(points)} points".replace("  ", " ")
     return Job(name, deck, _job_files(), checks)
 
@@ -602,13 +601,15 @@ def read_points(group: TimingGroup, points, values, corner: kit.Corner, threshol
     after_rise, _ = _edges(group)
     start_rail = vdd if after_rise == "fall" else 0.0
     series = {name: _series(values, name, count, job) for name in
-              ("delay_in_rise", "slew_in_rise", "delay_in_fall", "slew_in_fall", "settle_first", "settle_second", "settle_end")}
+              ("delay_in_rise", "slew_in_rise", "delay_in_fall", "slew_in_fall", "settle_first", "settle_rise_end",
+               "settle_second", "settle_end")}
     found = {}
     for index, (transition, load) in enumerate(points):
         where = f"{job} at {transition:g} ns, {load:g} pF"
         check_settled(series["settle_first"][index], start_rail, vdd, f"{where} before the rising input")
+        check_settled(series["settle_rise_end"][index], vdd - start_rail, vdd, f"{where} after the rising input")
         check_settled(series["settle_second"][index], vdd - start_rail, vdd, f"{where} before the falling input")
-        check_settled(series["settle_end"][index], start_rail, vdd, f"{where} at the end")
+        check_settled(series["settle_end"][index], start_rail, vdd, f"{where} after the falling input")
 
         # map input edges to the output's tables
         rising = (series["delay_in_rise"][index] * 1e9, series["slew_in_rise"][index] * 1e9 * thresholds.slew_derate)

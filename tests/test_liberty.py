@@ -51,9 +51,10 @@ def test_area_by_hand():
         liberty.lef_area("nokit_cell")
 
 
-def _tables(values=None):
+def _tables(values=None, delays=None):
     table = values or [[0.01, 0.02], [0.03, 0.05]]
-    return liberty.Tables([0.01, 0.04], [0.0005, 0.002], table, table, table, table)
+    delay = delays or table
+    return liberty.Tables([0.01, 0.04], [0.0005, 0.002], delay, table, delay, table)
 
 
 def _view(tables):
@@ -79,6 +80,14 @@ def test_writer_holds_tables_and_names_its_command():
 def test_writer_refuses_bad_tables(values):
     with pytest.raises(ObolError):
         liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables(values))], "test")
+
+
+def test_writer_takes_a_negative_delay_but_no_nan():
+    print("a delay of -5 ps at a slow input into a small load")
+    text = liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables(delays=[[0.01, 0.02], [-0.005, 0.05]]))], "t")
+    assert "-0.005" in text
+    with pytest.raises(ObolError, match="not a number"):
+        liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables(delays=[[0.01, 0.02], [float("nan"), 0.05]]))], "t")
 
 
 def test_writer_writes_when_and_sdf_cond():

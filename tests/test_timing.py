@@ -20,6 +20,7 @@ THRESHOLDS = Thresholds(input_level=0.5, output_level=0.5, slew_lower=0.2, slew_
 INV_1 = Cell("sky130_fd_sc_hd__inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), ())
 INV_1_A = TimingGroup("inv_1", "A", "Y", "negative_unate", ())
 NAND2_1 = Cell("sky130_fd_sc_hd__nand2_1", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), ("Y",), ())
+NOR3_2 = Cell("sky130_fd_sc_hd__nor3_2", ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B", "C"), ("Y",), ())
 NAND2_1_A = TimingGroup("nand2_1", "A", "Y", "negative_unate", (("B", 1),))
 NAND2_1_B = TimingGroup("nand2_1", "B", "Y", "negative_unate", (("A", 1),))
 
@@ -267,7 +268,8 @@ def test_settling_bound():
 def point_values(count: int, **changes) -> dict[str, list[float]]:
     values = {"delay_in_rise": [10e-12] * count, "slew_in_rise": [20e-12] * count,
               "delay_in_fall": [30e-12] * count, "slew_in_fall": [40e-12] * count,
-              "settle_first": [1.8] * count, "settle_second": [0.0] * count, "settle_end": [1.8] * count}
+              "settle_first": [1.8] * count, "settle_rise_end": [0.0] * count,
+              "settle_second": [0.0] * count, "settle_end": [1.8] * count}
     return values | changes
 
 
@@ -279,7 +281,7 @@ def test_read_points_maps_input_edges_by_sense():
 
     print("positive unate: a rising input gives cell_rise")
     positive = TimingGroup("nand2_1", "A", "Y", "positive_unate", (("B", 1),))
-    values = point_values(1, settle_first=[0.0], settle_second=[1.8], settle_end=[0.0])
+    values = point_values(1, settle_first=[0.0], settle_rise_end=[1.8], settle_second=[1.8], settle_end=[0.0])
     found = timing.read_points(positive, points, values, TT, THRESHOLDS, "made up")[points[0]]
     assert found == pytest.approx({"cell_rise": 0.010, "rise_transition": 0.020, "cell_fall": 0.030, "fall_transition": 0.040})
 
@@ -294,9 +296,12 @@ def test_read_points_rejects_missing_and_unsettled_values():
     print("one value short")
     with pytest.raises(ObolError, match="expected 2 values of slew_in_fall, found 1"):
         timing.read_points(NAND2_1_A, points, point_values(2, slew_in_fall=[1e-11]), TT, THRESHOLDS, "made up")
-    print("output not back at its rail before the second edge")
+    print("output not at its rail before the falling input")
     with pytest.raises(ObolError, match="before the falling input"):
         timing.read_points(NAND2_1_A, points, point_values(2, settle_second=[0.0, 0.01]), TT, THRESHOLDS, "made up")
+    print("output not settled after the rising input")
+    with pytest.raises(ObolError, match="after the rising input"):
+        timing.read_points(NAND2_1_A, points, point_values(2, settle_rise_end=[0.01, 0.0]), TT, THRESHOLDS, "made up")
     print("negative transition")
     with pytest.raises(ObolError, match="is not positive"):
         timing.read_points(NAND2_1_A, points, point_values(2, slew_in_rise=[1e-11, -1e-11]), TT, THRESHOLDS, "made up")
@@ -326,13 +331,13 @@ def test_read_pins_rejects_wrong_sign():
 
 # ngspice runs of the kit's inv_1
 
-def hand_job(name: str, transition: float, load: float, step: float, stop: float) -> Job:
+def hand_job(name: str, transition: float, load: float, step: float, stop: float, case: str = "inv_1_edges.sp") -> Job:
     """The plain inv_1 deck: one cell for each input edge, each from its operating point."""
     start = 20e-12
     fields = {"models": kit.model_library(), "cells": kit.cell_netlist(), "start": f"{start:.6g}",
               "end": f"{start + transition * 1e-9 / 0.6:.6g}", "load": f"{load * 1e-12:.6g}",
               "step": f"{step:.6g}", "stop": f"{stop:.6g}"}
-    deck = (CASES / "inv_1_edges.sp").read_text()
+    deck = (CASES / case).read_text()
     for field, value in fields.items():
         deck = deck.replace("{{" + field + "}}", str(value))
     return Job(name, deck, (kit.model_library(), kit.cell_netlist()), {"done_0": float(fields["stop"])})
@@ -386,3 +391,18 @@ def test_inv_1_group_against_the_plain_deck(tmp_path):
     print(f"  rise {rise['A']:.6f} pF, plain {plain_rise:.6f} pF; fall {fall['A']:.6f} pF, plain {plain_fall:.6f} pF")
     assert rise["A"] == pytest.approx(plain_rise, rel=0.01)
     assert fall["A"] == pytest.approx(plain_fall, rel=0.01)
+
+
+def test_stacked_edge_starts_from_its_operating_point(tmp_path):
+    # After a recent edge the PMOS stack's inner nodes of nor3_2 still sit near the
+    # threshold, and the rising output came out 5% fast; from DC it is the slowest.
+    group = TimingGroup("nor3_2", "A", "Y", "negative_unate", (("B", 0), ("C", 0)), ("rise", "fall"))
+    point = (0.1225, 0.001673)
+    jobs = [timing.arc_job(NOR3_2, group, TT, THRESHOLDS, [point], 0.09),
+            hand_job("nor3_2 plain", point[0], point[1], 0.2e-12, 1.5e-9, "nor3_2_a_edges.sp")]
+    print("run nor3_2 A at one point and the plain deck with one cell for each edge")
+    arc, plain = runner.run(jobs, tmp_path, 2)
+    found = timing.read_points(group, [point], arc, TT, THRESHOLDS, jobs[0].name)[point]
+    print(f"cell_rise {found['cell_rise'] * 1e3:.2f} ps against {plain['rise_delay'][0] * 1e12:.2f} ps")
+    assert found["cell_rise"] == pytest.approx(plain["rise_delay"][0] * 1e9, rel=0.01)
+    assert found["cell_fall"] == pytest.approx(plain["fall_delay"][0] * 1e9, rel=0.01)
