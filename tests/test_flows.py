@@ -1,6 +1,5 @@
 """Yosys mapping and OpenSTA reading checks"""
 
-import os
 from pathlib import Path
 
 import pytest
@@ -11,19 +10,10 @@ from obol_noise.errors import ObolError
 CASES = Path(__file__).parent / "cases"
 
 
-def project_liberty() -> Path:
-    liberty = Path(os.environ.get("OBOL_LIBERTY", "liberty/obol_sc_hd__tt_025C_1v80.lib"))
-    if not liberty.is_absolute():
-        liberty = flows.REPOSITORY / liberty
-    if not liberty.is_file():
-        pytest.fail(f"no Liberty file at {liberty}; build it or set OBOL_LIBERTY to one")
-    return liberty
-
-
 # Yosys mapping
 
-def test_project_liberty_maps(tmp_path):
-    liberty = project_liberty()
+def test_project_liberty_maps(tmp_path, project_liberty):
+    liberty = project_liberty
     print(f"mapping equal4 with {liberty}")
     result = flows.check_yosys(liberty, tmp_path)
     print(result.cells)
@@ -105,8 +95,8 @@ def test_garbled_stat_fails(garbled):
 
 # OpenSTA reads
 
-def test_project_liberty_reads_clean(tmp_path):
-    liberty = project_liberty()
+def test_project_liberty_reads_clean(tmp_path, project_liberty):
+    liberty = project_liberty
     print(f"reading {liberty} in OpenSTA")
     result = flows.check_sta_reads([liberty], tmp_path)
     assert result.passed, "\n".join(result.problems)

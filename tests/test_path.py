@@ -1,6 +1,5 @@
 """Timed path check"""
 
-import os
 import re
 import shutil
 from pathlib import Path
@@ -13,15 +12,6 @@ from obol_noise.errors import ObolError
 
 CASES = Path(__file__).parent / "cases"
 ONES = {"rise": 1.0, "fall": 1.0}
-
-
-def project_liberty() -> Path:
-    liberty = Path(os.environ.get("OBOL_LIBERTY", "liberty/obol_sc_hd__tt_025C_1v80.lib"))
-    if not liberty.is_absolute():
-        liberty = flows.REPOSITORY / liberty
-    if not liberty.is_file():
-        pytest.fail(f"no Liberty file at {liberty}; build it or set OBOL_LIBERTY to one")
-    return liberty
 
 
 def corner_liberty(folder: Path, text_change=None) -> Path:
@@ -349,8 +339,8 @@ def test_netlist_ties_side_inputs(tmp_path):
 # whole path on the project's Liberty
 
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    liberty = project_liberty()
+def measured(tmp_path_factory, project_liberty):
+    liberty = project_liberty
     print(f"running the timed path on {liberty}")
     result = path.check(liberty, tmp_path_factory.mktemp("build"))
     print("\n".join(path.report(result)))
