@@ -122,7 +122,7 @@ Second review
      - o21ai_4 pin B1 falls through 1.5R in the rule's state A1&A2 but through 2R in A1&!A2, so one `when` per arc makes setup optimistic and hides the weaker noise state. B1 of a2111oi_1 has the same gap in its pull-up.
      - high
      - Every side state in which the pin changes the output is a timing group of its own, with all four tables at that state. The rule's states keep their rule edges for noise.
-     - ``tests/test_sensitize.py`` (o21ai_4 B1 has three groups, a2111oi_1 B1 three). The four cells built here have one state an arc. Timing of o21ai_4 and a2111oi_1 and noise for every state are not built yet (``build:cell:o21ai_4``, ``build:cell:a2111oi_1``, ``build:noise:every-side-state``).
+     - ``tests/test_sensitize.py`` (o21ai_4 B1 has three groups, a2111oi_1 B1 three). The case held in ngspice: at 0.04 ns and 10 fF, B1's fall delay is 33.0 ps in A1&A2 and 44.5 ps in A1&!A2 (``tests/test_timing.py``). The four cells built here have one state an arc. Timing of o21ai_4 and a2111oi_1 and noise for every state are not built yet (``build:cell:o21ai_4``, ``build:cell:a2111oi_1``, ``build:noise:every-side-state``).
    * - 2
      - Noise tables at the ss and ff corners would have only tt curves behind them, and heights at 1.80 V can exceed a 1.60 V supply.
      - high

@@ -406,3 +406,21 @@ def test_stacked_edge_starts_from_its_operating_point(tmp_path):
     print(f"cell_rise {found['cell_rise'] * 1e3:.2f} ps against {plain['rise_delay'][0] * 1e12:.2f} ps")
     assert found["cell_rise"] == pytest.approx(plain["rise_delay"][0] * 1e9, rel=0.01)
     assert found["cell_fall"] == pytest.approx(plain["fall_delay"][0] * 1e9, rel=0.01)
+
+
+def test_every_side_state_of_o21ai_4_b1_is_timed(tmp_path):
+    # Second review, case 1: the stack rule keeps only A1&A2 for B1, where Y falls
+    # through two A devices in parallel; in A1&!A2 it falls through one and is slower.
+    from obol_noise import netlist, sensitize
+
+    cell = netlist.read_cell("o21ai_4")
+    groups = {group.when: group for group in sensitize.timing_groups(cell) if group.pin == "B1"}
+    assert set(groups) == {"!A1&A2", "A1&!A2", "A1&A2"}
+    point = (0.04, 0.01)
+    jobs = [timing.arc_job(cell, groups[when], TT, THRESHOLDS, [point], 0.2) for when in ("A1&A2", "A1&!A2")]
+    print("run o21ai_4 B1 in the rule's state A1&A2 and in A1&!A2")
+    results = runner.run(jobs, tmp_path, 2)
+    rule, single = (timing.read_points(groups[when], [point], values, TT, THRESHOLDS, job.name)[point]["cell_fall"]
+                    for when, job, values in zip(("A1&A2", "A1&!A2"), jobs, results))
+    print(f"cell_fall {rule * 1e3:.1f} ps in A1&A2, {single * 1e3:.1f} ps in A1&!A2")
+    assert single > 1.2 * rule
