@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of obol-noise was reviewed before the design work, and a second set of cases came from a later reading of the plan and the specification. This table gives each finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
+The findings below come from the design review of the plan, held before the design work, and from a second set of cases read from the plan and the specification. This table gives each finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
 
 Plan review
 -----------
