@@ -19,6 +19,7 @@ FIRST_LOAD_COUNT = 5
 
 # refinement
 AXIS_LIMIT = 17
+CHUNK_POINTS = 250
 BOUND_FRACTION = 0.025
 BOUND_FLOOR = 0.001
 
@@ -539,9 +540,8 @@ def read_pins(cell: Cell, first: dict[str, TimingGroup], values, vdd: float, job
 @dataclass(frozen=True)
 class PointWindow:
     ramp: float     # s, full swing
-    width: float    # s, held between the edges
-    second: float   # s, start of the falling input edge
-    stop: float     # s
+    width: float    # s, held after the edge, past the stop
+    stop: float     # s, end of each edge's transient
     step: float     # s, maximum step
 
 
@@ -550,11 +550,9 @@ def point_window(transition: float, load: float, max_capacitance: float, thresho
     ramp = _round(transition * 1e-9 / RAMP_SHARE)
     expected = thresholds.max_transition * 1e-9 * load / max_capacitance
     settle = SETTLE_SCALE * expected + SETTLE_FLOOR
-    width = _round(ramp + settle)
-    second = _round(START + ramp + width)
-    stop = _round(second + ramp + width)
+    stop = _round(START + ramp + settle)
     step = _round(max(RAMP_STEP_SHARE * ramp, expected) / STEP_DIVISOR)
-    return PointWindow(ramp, width, second, stop, step)
+    return PointWindow(ramp, stop, stop, step)
 
 
 def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thresholds,
@@ -569,7 +567,7 @@ def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thre
         _compose("ramps", [window.ramp for window in windows]),
         _compose("widths", [window.width for window in windows]),
         _compose("steps", [window.step for window in windows]),
-        _compose("stops", [window.second for window in windows]),
+        _compose("stops", [window.stop for window in windows]),
         _compose("loads", [_round(load * 1e-12) for _, load in points]),
     ]
     output = _node(cell, group.output)
@@ -589,7 +587,7 @@ def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thre
         first_edge=after_rise, first_from=first_from, first_to=first_to,
         second_edge=after_fall, second_from=second_from, second_to=second_to,
     )
-    checks = {f"done_{edge}_{index}": window.second for index, window in enumerate(windows) for edge in ("rise", "fall")}
+    checks = {f"done_{edge}_{index}": window.stop for index, window in enumerate(windows) for edge in ("rise", "fall")}
     name = f"{cell.short} {group.pin} {group.when or '-'} {label}{len(points)} points".replace("  ", " ")
     return Job(name, deck, _job_files(), checks)
 
@@ -663,6 +661,12 @@ def search_loads(cell: Cell, groups: list[TimingGroup], corner: kit.Corner, thre
 
 # whole cell
 
+def _chunks(points: list) -> list[list]:
+    """Points split into nearly equal jobs of at most CHUNK_POINTS."""
+    count = max(1, math.ceil(len(points) / CHUNK_POINTS))
+    return [points[index::count] for index in range(count)]
+
+
 class _Grid:
     def __init__(self, group: TimingGroup, loads: list[float]):
         self.group = group
@@ -723,15 +727,22 @@ def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.
     while not all(grid.finished for _, grid, _ in grids):
         rounds += 1
         active = [entry for entry in grids if not entry[1].finished]
-        jobs, point_lists = [], []
-        for cell, grid, max_capacitance in active:
+        jobs, owners = [], []
+        for number, (cell, grid, max_capacitance) in enumerate(active):
             points = grid.missing()
-            point_lists.append(points)
-            jobs.append(arc_job(cell, grid.group, corner, thresholds, points,
-                                max_capacitance[grid.group.output], f"round {rounds} "))
-        results = run(jobs, build, workers, log)
-        for (cell, grid, _), job, points, values in zip(active, jobs, point_lists, results):
-            grid.values.update(read_points(grid.group, points, values, corner, thresholds, job.name))
+            for part, chunk in enumerate(_chunks(points)):
+                jobs.append(arc_job(cell, grid.group, corner, thresholds, chunk,
+                                    max_capacitance[grid.group.output], f"round {rounds} part {part + 1} "))
+                owners.append((number, chunk))
+
+        # run the largest jobs first, so no core idles at the end of a round
+        order = sorted(range(len(jobs)), key=lambda index: -len(owners[index][1]))
+        results = run([jobs[index] for index in order], build, workers, log)
+        for index, values in zip(order, results):
+            number, chunk = owners[index]
+            cell, grid, _ = active[number]
+            grid.values.update(read_points(grid.group, chunk, values, corner, thresholds, jobs[index].name))
+        for cell, grid, _ in active:
             grid.assessment = assess(grid.transitions, grid.loads, grid.values)
             worst = grid.assessment.worst
             log(f"{cell.short} {grid.group.pin} {grid.group.when or '-'}: grid {len(grid.transitions)}x{len(grid.loads)}, "
