@@ -82,4 +82,16 @@ The project is signed off by `signoff`, a tool that the project needs on the mac
 
 ## CI
 
-`.ci/run` checks the tools and the kit, installs the package, runs the tests, rebuilds the tt Liberty into `build/`, runs the timed path, Yosys and OpenSTA checks, runs `signoff run signoff/sc_hd.toml`, and prints `signoff/pending`.
+`.ci/run` checks the tools and the kit, installs the package, runs the tests, rebuilds the tt Liberty into `build/`, runs the timed path, Yosys and OpenSTA checks, runs `signoff run signoff/sc_hd.toml`, and prints `signoff/pending`. It fails when any step fails, when signoff's last line is neither SIGNOFF PASS nor SIGNOFF OPEN, or when an accuracy check stands on the pending list.
+
+The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 2452a54, with an empty HOME.
+
+| Step | Time on two cores |
+|---|---|
+| install | 10 s |
+| unit tests | 100 s |
+| rebuild tt_025C_1v80, four cells | 795 s |
+| timed path, Yosys mapping, OpenSTA reads | 24 s |
+| `signoff run signoff/sc_hd.toml` | 7 s |
+| open items | 0 s |
+| whole run | 936 s |
