@@ -1,0 +1,38 @@
+"""Command-line tests"""
+
+from obol_noise import cli
+
+
+def test_arcs_prints_the_cells_table(capsys):
+    print("obol-noise arcs nand4_1 mux2i_1")
+    assert cli.main(["arcs", "nand4_1", "mux2i_1"]) == 0
+    out = capsys.readouterr().out
+    assert "function Y = !(A&B&C&D)" in out
+    assert "A0   Y       negative_unate  !A1&!S  rise" in out
+
+
+def test_arcs_of_an_unknown_cell_print_nothing(capsys):
+    print("obol-noise arcs nand4_1 nokit_cell")
+    capsys.readouterr()
+    assert cli.main(["arcs", "nand4_1", "nokit_cell"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "nokit_cell" in captured.err
+
+
+def test_liberty_of_an_unknown_cell_writes_nothing(tmp_path, capsys):
+    print("obol-noise liberty --cells inv_1 nokit_cell")
+    assert cli.main(["liberty", "--cells", "inv_1", "nokit_cell", "--build", str(tmp_path)]) == 1
+    assert "nokit_cell" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_liberty_of_an_unknown_corner_fails(tmp_path, capsys):
+    assert cli.main(["liberty", "--corner", "nokit_corner", "--build", str(tmp_path)]) == 1
+    assert "unknown corner nokit_corner" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_pending_of_a_missing_list_fails(tmp_path, capsys):
+    assert cli.main(["pending", "--list", str(tmp_path / "pending")]) == 1
+    assert "missing" in capsys.readouterr().err
