@@ -41,9 +41,6 @@ class Header:
     def number(self, name: str) -> float:
         return float(self.attributes[name])
 
-    def thresholds(self) -> dict[str, float]:
-        return {name: self.number(name) for name in NUMERIC}
-
 
 def _group(text: str, opener: str, source: Path) -> str:
     """Text of the first group whose head matches opener, braces balanced."""

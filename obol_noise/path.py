@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from . import flows, kit
+from . import flows, kit, netlist
 from .errors import ObolError
 
 DECK = Path(__file__).resolve().parent / "decks" / "path.sp"
@@ -213,22 +213,8 @@ def read_header(liberty: Path) -> tuple[kit.Corner, Thresholds]:
 
 
 def subcircuit_ports(cells: set[str]) -> dict[str, list[str]]:
-    """Port order of each named cell from the kit's netlist."""
-    ports: dict[str, list[str]] = {}
-    current = None
-    for line in kit.cell_netlist().read_text().splitlines():
-        if line.startswith("+") and current is not None:
-            ports[current] += line[1:].split()
-            continue
-        current = None
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and kit.short_name(fields[1]) in cells:
-            current = kit.short_name(fields[1])
-            ports[current] = fields[2:]
-    missing = cells - set(ports)
-    if missing:
-        raise ObolError(f"the kit's netlist has no subcircuit for {', '.join(sorted(missing))}")
-    return ports
+    """Port order of each named cell, as the netlist reader gives it."""
+    return {cell: list(netlist.read_cell(cell).ports) for cell in sorted(cells)}
 
 
 def instance(name: str, stage: Stage, input_net: str, output_net: str, ports: list[str]) -> str:
