@@ -5,7 +5,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import kit, liberty, logic, netlist, sensitize, timing
+from . import kit, liberty, logic, netlist, runner, sensitize, timing
 from .errors import ObolError
 
 
@@ -100,7 +100,7 @@ def liberty_file(corner: str, cells: list[str], build: Path, output: Path | None
         analysed.append((cell, groups, logic.function(cell), liberty.lef_area(name)))
     count = sum(len(groups) for _, groups, _, _ in analysed)
     log(f"characterising {len(analysed)} cells, {count} timing groups, at {corner} "
-        f"with {workers or os.cpu_count()} workers")
+        f"with {workers or runner.usable_cores()} workers")
 
     # characterise every cell in one pool
     results = timing.characterise_cells([(cell, groups) for cell, groups, _, _ in analysed], corner_record, levels,

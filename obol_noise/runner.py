@@ -19,7 +19,7 @@ NGSPICE = "ngspice"
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset strict_errorhandling\n"
 
-# a done_ line prints 12 digits, so this only absorbs the print's rounding
+# Let a done_ value differ from its stop by the rounding of a 12-digit print.
 STOP_TOLERANCE = 1e-9
 
 LOG_TAIL = 15
@@ -84,7 +84,7 @@ def _references(lines: list[str], folder: Path | None, where: str) -> list[tuple
         if not words:
             raise ObolError(f"{where}: include line names no file: {line.strip()}")
 
-        # skip a section header, which is a .lib line with one word
+        # skip a section header
         kind = match.group(1).lower()
         if kind == "lib" and len(words) == 1:
             continue
@@ -147,14 +147,14 @@ def _digest(path: Path) -> str:
 
 def job_key(job: Job, version: str) -> str:
     """Hash of the deck, every file it includes or names, and the ngspice version."""
-    # check that the deck includes no file that the job leaves out
+    # check the deck's includes
     named = {path.resolve() for path in job.files}
     references = _references(job.deck.splitlines(), None, f"deck of {job.name}")
     for reference, _ in references:
         if reference.resolve() not in named:
             raise ObolError(f"deck of {job.name} includes {reference}, which the job does not name")
 
-    # follow the sections that the deck asks for, or the whole file
+    # follow the named sections
     files: dict[Path, None] = {}
     for path in job.files:
         sections = sorted({part for reference, part in references
@@ -163,7 +163,7 @@ def job_key(job: Job, version: str) -> str:
             for included in included_files(path, part):
                 files[included] = None
 
-    # hash names and contents in a fixed order
+    # hash names and contents
     hasher = hashlib.sha256()
     hasher.update(version.encode())
     hasher.update(b"\0spiceinit\0" + SPICEINIT.encode())
@@ -198,7 +198,7 @@ def check_log(job: Job, log: str, exit_code: int) -> dict[str, list[float]]:
             if pattern.search(line):
                 raise LogFailure(f"error line in log: {line.strip()}")
 
-    # compare every analysis end with its declared stop
+    # check every analysis end
     values = parse_values(log)
     checks = {name.lower(): stop for name, stop in job.checks.items()}
     for name in values:
@@ -248,7 +248,7 @@ def _execute(job: Job, folder: Path) -> tuple[dict[str, list[float]], float]:
             raise ObolError(f"ngspice not found as {NGSPICE}") from None
     seconds = time.monotonic() - started
 
-    # judge the log and write the result only for a passed job
+    # judge the log, then keep the result
     try:
         values = check_log(job, log_path.read_text(errors="replace"), process.returncode)
     except LogFailure as failure:
@@ -271,13 +271,22 @@ def _cached(folder: Path) -> dict[str, list[float]] | None:
         raise ObolError(f"cached result {result_path} is garbled; remove its folder to run it again") from None
 
 
+def usable_cores() -> int:
+    """Cores that this process may run on, which a pinned CI run limits."""
+    return len(os.sched_getaffinity(0))
+
+
+def job_folder(job: Job, build: Path = Path("build")) -> Path:
+    """Run folder of a job, where its deck, log, result and any written file stay."""
+    return Path(build) / "runs" / job_key(job, ngspice_version())
+
+
 def run(jobs: list[Job], build: Path = Path("build"), workers: int | None = None, log=print) -> list[dict[str, list[float]]]:
     """Values that each job printed, in job order; stops at the first failed job."""
-    workers = workers or os.cpu_count() or 1
+    workers = usable_cores() if workers is None else workers
     if workers < 1:
         raise ObolError(f"worker count must be at least 1, got {workers}")
-    version = ngspice_version()
-    folders = [Path(build) / "runs" / job_key(job, version) for job in jobs]
+    folders = [job_folder(job, build) for job in jobs]
     total = len(jobs)
     results: list[dict[str, list[float]] | None] = [None] * total
     finished = 0
@@ -299,7 +308,8 @@ def run(jobs: list[Job], build: Path = Path("build"), workers: int | None = None
         else:
             waiting.setdefault(folder, []).append(index)
 
-    # run the rest and stop at the first failure once running jobs end
+    # run the rest
+    # A failure cancels the jobs not started yet; running jobs finish first.
     failure: ObolError | None = None
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(_execute, jobs[indices[0]], folder): indices for folder, indices in waiting.items()}
