@@ -9,7 +9,7 @@ from . import kit
 from .errors import ObolError
 from .model import Cell, TimingGroup
 
-# simple attributes taken from the kit's header, in the order they are written
+# header attributes, in written order
 HEADER_ATTRIBUTES = [
     "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
     "default_max_transition", "default_operating_conditions",
@@ -135,7 +135,8 @@ class Tables:
                 raise ObolError(f"{where}: {name} is not {shape[0]} by {shape[1]}")
             if any(not math.isfinite(value) for row in table for value in row):
                 raise ObolError(f"{where}: {name} holds a value that is not a number")
-            # a delay may be negative at a slow input into a small load, a transition never
+            # allow negative delays only
+            # A slow input into a small load gives a negative delay, but never a negative transition.
             if name.endswith("transition") and any(not value > 0 for row in table for value in row):
                 raise ObolError(f"{where}: {name} holds a value that is not positive")
         for axis in (self.transitions, self.loads):
@@ -194,13 +195,16 @@ def _sdf_condition(group: TimingGroup) -> str:
     return " && ".join(f"{pin} == 1'b{value}" for pin, value in group.side)
 
 
-def write(corner: str, header: Header, views: list[CellView], command: str, note: str = "") -> str:
-    """Whole Liberty text of one corner."""
+def write(corner: str, header: Header, views: list[CellView], command: str, source: str, note: str = "") -> str:
+    """Whole Liberty text of one corner; `source` names the revision and ngspice that made it."""
+    if not source.strip():
+        raise ObolError(f"obol_sc_hd__{corner}: no source revision to name in the header")
     name = f"obol_sc_hd__{corner}"
     lines = [
         "/*",
         f" * {name}: sky130_fd_sc_hd cells characterised by obol-noise with ngspice.",
         f" * Generated file, written by: {command}",
+        f" * Source: {source}",
         f" * Header values are read from {header.source.name} of the kit. Every table, capacitance",
         " * and limit below is measured in the project's own ngspice runs.",
     ]
@@ -217,7 +221,8 @@ def write(corner: str, header: Header, views: list[CellView], command: str, note
     for group in (header.operating_conditions, header.driver_template, header.driver_waveform):
         lines += _reindent(group, 1)
 
-    # one delay template for each grid, since ABC wants a table's index to match its template's
+    # write a template for each grid
+    # ABC's reader asserts when a table's index differs from its template's.
     templates: dict[tuple, str] = {}
     for view in views:
         for _, tables in view.groups:
@@ -248,7 +253,7 @@ def _cell(view: CellView, templates: dict) -> list[str]:
     ]
 
     # supply pins
-    pg = {
+    supplies = {
         "VGND": ("primary_ground", "VNB", None),
         "VNB": ("pwell", None, "device_layer"),
         "VPB": ("nwell", None, "device_layer"),
@@ -257,7 +262,7 @@ def _cell(view: CellView, templates: dict) -> list[str]:
     for supply in SUPPLY_PINS:
         if supply not in cell.ports:
             raise ObolError(f"{cell.name}: no supply port {supply}")
-        kind, bias, connection = pg[supply]
+        kind, bias, connection = supplies[supply]
         lines.append(f'    pg_pin ("{supply}") {{')
         lines.append(f"      pg_type : {kind};")
         if bias:

@@ -51,43 +51,71 @@ def test_area_by_hand():
         liberty.lef_area("nokit_cell")
 
 
-def _tables(values=None, delays=None):
-    table = values or [[0.01, 0.02], [0.03, 0.05]]
-    delay = delays or table
-    return liberty.Tables([0.01, 0.04], [0.0005, 0.002], delay, table, delay, table)
+SOURCE = "revision 0123abc with ngspice-45"
 
 
-def _view(tables):
+def _tables(slews=None, delays=None):
+    slew = slews or [[0.01, 0.02], [0.03, 0.05]]
+    delay = delays or [[0.012, 0.021], [0.034, 0.056]]
+    return liberty.Tables([0.01, 0.04], [0.0005, 0.002], delay, slew, delay, slew)
+
+
+def _view(tables, capacitance=(0.0023, 0.0022)):
     cell = Cell("sky130_fd_sc_hd__inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), ())
     group = TimingGroup("inv_1", "A", "Y", "negative_unate", ())
-    return liberty.CellView(cell, {"Y": "!A"}, 3.7536, {"A": (0.0023, 0.0022)}, {"Y": 0.07}, [(group, tables)])
+    return liberty.CellView(cell, {"Y": "!A"}, 3.7536, {"A": capacitance}, {"Y": 0.07}, [(group, tables)])
+
+
+def _write(views, command="test", source=SOURCE):
+    return liberty.write(CORNER, liberty.read_header(CORNER), views, command, source)
 
 
 def test_writer_holds_tables_and_names_its_command():
-    text = liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables())], "obol-noise liberty")
+    text = _write([_view(_tables())], "obol-noise liberty")
     assert "written by: obol-noise liberty" in text
+    assert f" * Source: {SOURCE}\n" in text
     assert "library (obol_sc_hd__tt_025C_1v80)" in text
     assert 'related_pin : "A";' in text and "timing_sense : negative_unate;" in text
     assert "max_capacitance : 0.07;" in text
     assert "rise_capacitance : 0.0023;" in text and "fall_capacitance : 0.0022;" in text
 
 
-@pytest.mark.parametrize("values", [
+@pytest.mark.parametrize("capacitance, greater", [((0.0023, 0.0022), 0.0023), ((0.0021, 0.0024), 0.0024)])
+def test_capacitance_is_the_greater_of_rise_and_fall(capacitance, greater):
+    print(f"rise and fall capacitance {capacitance[0]} and {capacitance[1]} pF")
+    text = _write([_view(_tables(), capacitance)])
+    assert f"      capacitance : {greater:g};" in text
+
+
+def test_writer_needs_a_source_revision():
+    print("writing a library with no source revision")
+    with pytest.raises(ObolError, match="no source revision"):
+        _write([_view(_tables())], source=" ")
+
+
+@pytest.mark.parametrize("slews", [
     [[0.01, 0.02]],                    # one row short
-    [[0.01, 0.02], [0.03, -0.05]],     # a negative delay
+    [[0.01, 0.02], [0.03, -0.05]],     # a negative slew
     [[0.01, 0.02], [0.03, 0.0]],       # a zero slew
 ])
-def test_writer_refuses_bad_tables(values):
+def test_writer_refuses_bad_slews(slews):
+    print(f"writing slews {slews} beside valid delays")
     with pytest.raises(ObolError):
-        liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables(values))], "test")
+        _write([_view(_tables(slews))])
+
+
+def test_writer_refuses_a_short_delay_table():
+    print("writing a delay table one row short")
+    with pytest.raises(ObolError, match="cell_rise is not 2 by 2"):
+        _write([_view(_tables(delays=[[0.01, 0.02]]))])
 
 
 def test_writer_takes_a_negative_delay_but_no_nan():
     print("a delay of -5 ps at a slow input into a small load")
-    text = liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables(delays=[[0.01, 0.02], [-0.005, 0.05]]))], "t")
+    text = _write([_view(_tables(delays=[[0.01, 0.02], [-0.005, 0.05]]))])
     assert "-0.005" in text
     with pytest.raises(ObolError, match="not a number"):
-        liberty.write(CORNER, liberty.read_header(CORNER), [_view(_tables(delays=[[0.01, 0.02], [float("nan"), 0.05]]))], "t")
+        _write([_view(_tables(delays=[[0.01, 0.02], [float("nan"), 0.05]]))])
 
 
 def test_writer_writes_when_and_sdf_cond():
@@ -96,5 +124,5 @@ def test_writer_writes_when_and_sdf_cond():
     group = TimingGroup("nand2_1", "A", "Y", "negative_unate", (("B", 1),))
     view = liberty.CellView(cell, {"Y": "!(A&B)"}, 3.75, {"A": (0.002, 0.002), "B": (0.002, 0.002)}, {"Y": 0.07},
                             [(group, _tables())])
-    text = liberty.write(CORNER, liberty.read_header(CORNER), [view], "test")
+    text = _write([view])
     assert 'when : "B";' in text and "sdf_cond : \"B == 1'b1\";" in text
