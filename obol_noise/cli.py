@@ -11,7 +11,8 @@ from .errors import ObolError
 def _arcs(args) -> int:
     from . import netlist, sensitize
 
-    # read every cell before printing, so a bad one prints nothing
+    # read every cell first
+    # A bad cell then prints nothing.
     cells = [netlist.read_cell(name) for name in (args.cells or kit.ALL_CELLS)]
     print("\n\n".join(sensitize.arcs_table(cell) for cell in cells))
     return 0
@@ -26,6 +27,7 @@ def _liberty(args) -> int:
         build=Path(args.build),
         output=Path(args.output) if args.output else None,
         workers=args.workers,
+        pending_list=Path(args.pending),
     )
 
 
@@ -38,7 +40,7 @@ def _pending(args) -> int:
 PASSED_ON = {
     "path": "timed path: OpenSTA against ngspice",
     "yosys": "map a design with the Liberty alone",
-    "sta-read": "OpenSTA reads Liberty and SDF files with no warning",
+    "sta-read": "OpenSTA reads SDF and SPEF files with their netlist and Liberty, with no warning",
 }
 
 
@@ -51,6 +53,11 @@ def _passed_on(name: str, argv: list[str]) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+
+    # flush every progress line
+    # A CI log is a pipe, which would otherwise hold the lines until the run ends.
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)
     if argv and argv[0] in PASSED_ON:
         return _passed_on(argv[0], argv[1:])
     parser = argparse.ArgumentParser(prog="obol-noise", description=__doc__)
@@ -67,7 +74,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--cells", nargs="+", help=f"cells (default: {' '.join(kit.CELLS)})")
     command.add_argument("--build", default="build", help="build folder for runs, cache and output")
     command.add_argument("--output", help="Liberty file (default: BUILD/lib/obol_sc_hd__CORNER.lib)")
-    command.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a usable core)")
+    command.add_argument("--pending", default="signoff/pending",
+                         help="open-items list that must hold every left-out cell (default: signoff/pending)")
     command.set_defaults(run=_liberty)
 
     # own checks, each with its own options

@@ -1,6 +1,12 @@
 """Command-line tests"""
 
+import subprocess
+import sys
+from pathlib import Path
+
 from obol_noise import cli
+
+REPOSITORY = Path(__file__).resolve().parents[1]
 
 
 def test_arcs_prints_the_cells_table(capsys):
@@ -36,3 +42,14 @@ def test_liberty_of_an_unknown_corner_fails(tmp_path, capsys):
 def test_pending_of_a_missing_list_fails(tmp_path, capsys):
     assert cli.main(["pending", "--list", str(tmp_path / "pending")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_progress_lines_are_flushed_into_a_pipe():
+    print("running obol-noise pending with its output into a pipe")
+    script = ("import sys\nfrom obol_noise import cli\nstatus = cli.main(['pending'])\n"
+              "print('line buffering', sys.stdout.line_buffering, file=sys.stderr)\nsys.exit(status)\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=REPOSITORY, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "line buffering True" in done.stderr
+    assert "open rows" in done.stdout

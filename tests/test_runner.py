@@ -250,3 +250,40 @@ def test_garbled_cache_fails(tmp_path):
     print("garbled cached result")
     with pytest.raises(ObolError, match="is garbled"):
         runner.run([job], build, 1)
+
+
+def test_pool_takes_the_usable_cores(tmp_path, monkeypatch):
+    print("sizing the pool on a process pinned to cores 0 and 3 of many")
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0, 3})
+    monkeypatch.setattr(runner.os, "cpu_count", lambda: 8)
+    sizes = []
+
+    class Pool(runner.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            sizes.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    monkeypatch.setattr(runner, "ThreadPoolExecutor", Pool)
+    assert runner.usable_cores() == 2
+    runner.run([rc_job(tmp_path)], tmp_path / "build", log=print)
+    runner.run([rc_job(tmp_path, level="0.4")], tmp_path / "build", workers=1, log=print)
+    assert sizes == [2, 1]
+
+
+def test_job_folder_holds_the_run(tmp_path):
+    print("finding a job's run folder after it ran")
+    job = rc_job(tmp_path)
+    runner.run([job], tmp_path / "build", 1, print)
+    folder = runner.job_folder(job, tmp_path / "build")
+    assert (folder / "result.json").is_file() and (folder / "deck.sp").read_text() == job.deck
+
+
+def test_zero_workers_fail(tmp_path):
+    print("running with no worker")
+    with pytest.raises(ObolError, match="at least 1"):
+        runner.run([rc_job(tmp_path)], tmp_path / "build", workers=0, log=print)
+
+
+def test_ngspice_release_is_named():
+    print("reading the ngspice release name")
+    assert runner.ngspice_release().startswith("ngspice-")
