@@ -1,7 +1,9 @@
 Design review findings
 ======================
 
-The findings below come from the design review of the plan, held before the design work, and from a second set of cases read from the plan and the specification. This table gives each finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
+The findings below come from the design review of the plan, from a second set of cases read from the plan and the specification, and from the characterisation of the first cells. Each row gives the finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
+
+The figures in the plan review's failing cases come from the plan's prototype runs and estimates, which are not in this repository. A figure from this repository names the test or the run that makes it.
 
 Plan review
 -----------
@@ -61,7 +63,7 @@ Plan review
      - Compiled adaptive-step kernel, early stop, shared flat top, bisection to 0.25 ps.
      - Not built yet (``review:R9``).
    * - R10
-     - ``reset`` after ``alterparam`` was thought to repay the model load; 28 points took 0.14 s each beyond the load.
+     - ``reset`` after ``alterparam`` reloads the stored deck, which could repay the model load at every point. In the plan's prototype, 28 points took 0.14 s each beyond the load.
      - high
      - None to the cost model. Sources and loads change with ``alter`` inside one deck an arc.
      - Timing decks change sources and loads with ``alter`` (``obol_noise/decks/``). The knob part is not built yet (``review:R10``).
@@ -122,7 +124,7 @@ Second review
      - o21ai_4 pin B1 falls through 1.5R in the rule's state A1&A2 but through 2R in A1&!A2, so one `when` per arc makes setup optimistic and hides the weaker noise state. B1 of a2111oi_1 has the same gap in its pull-up.
      - high
      - Every side state in which the pin changes the output is a timing group of its own, with all four tables at that state. The rule's states keep their rule edges for noise.
-     - ``tests/test_sensitize.py`` (o21ai_4 B1 has three groups, a2111oi_1 B1 three). The case held in ngspice: at 0.04 ns and 10 fF, B1's fall delay is 33.0 ps in A1&A2 and 44.5 ps in A1&!A2 (``tests/test_timing.py``). The four cells built here have one state an arc. Timing of o21ai_4 and a2111oi_1 and noise for every state are not built yet (``build:cell:o21ai_4``, ``build:cell:a2111oi_1``, ``build:noise:every-side-state``).
+     - ``tests/test_sensitize.py`` (o21ai_4 B1 has three groups, a2111oi_1 B1 three). ``test_every_side_state_of_o21ai_4_b1_is_timed`` in ``tests/test_timing.py`` asserts that B1's fall delay at 0.04 ns and 10 fF is more than 1.2 times longer in A1&!A2 than in A1&A2. The four cells built here have one state an arc. Timing of o21ai_4 and a2111oi_1 and noise for every state are not built yet (``build:cell:o21ai_4``, ``build:cell:a2111oi_1``, ``build:noise:every-side-state``).
    * - 2
      - Noise tables at the ss and ff corners would have only tt curves behind them, and heights at 1.80 V can exceed a 1.60 V supply.
      - high
@@ -133,3 +135,31 @@ Second review
      - high
      - Fit the lower envelope of all the pin's NRCs of one polarity, held at or below every point, and test it on a pin with two unequal arcs.
      - Not built yet (``build:noise:hyperbolic-envelope``).
+
+First cells
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The plan's nine points an axis do not reach half the bound everywhere. inv_1's fall delay at a 1.5 ns input grows roughly as the square root of the load, and the refinement of inv_1 A went on adding points past nine on both axes.
+     - high
+     - An axis holds up to 17 points. No bound was widened.
+     - ``reports/timing_tt_025C_1v80.md`` (inv_1 A at 17 by 17, every group's worst midpoint within half the bound). ``test_refinement_adds_nothing_to_a_full_axis`` in ``tests/test_timing.py`` holds the cap.
+   * - C2
+     - The inner nodes of a stack are held only by leakage, so an input edge that follows another edge in the same transient sees them part-way, and its delay is not the one from rest.
+     - high
+     - Each input edge of a grid point starts from its own DC operating point.
+     - ``test_stacked_edge_starts_from_its_operating_point`` in ``tests/test_timing.py`` (nor3_2 A against a plain deck with one cell for each edge, within 1%).
+   * - C3
+     - ABC's default ``&nf`` mapper stops with "ABC failed with status B" on a library with no buffer cell, with nand2_1 present too.
+     - medium
+     - Yosys maps with ABC's classic ``map`` (``synth/map.tcl``).
+     - ``tests/test_flows.py`` (the project's Liberty maps, and a library with no inverter and no two-input cell fails).

@@ -162,11 +162,11 @@ def _cover(minterms: list[int], size: int) -> list[tuple[int, int]]:
     while cubes:
         used: set[tuple[int, int]] = set()
         larger: set[tuple[int, int]] = set()
-        for (mask1, bits1), (mask2, bits2) in combinations(sorted(cubes), 2):
-            difference = bits1 ^ bits2
-            if mask1 == mask2 and difference and difference & (difference - 1) == 0:
-                larger.add((mask1 & ~difference, bits1 & ~difference))
-                used.update({(mask1, bits1), (mask2, bits2)})
+        for (first_mask, first_bits), (second_mask, second_bits) in combinations(sorted(cubes), 2):
+            difference = first_bits ^ second_bits
+            if first_mask == second_mask and difference and difference & (difference - 1) == 0:
+                larger.add((first_mask & ~difference, first_bits & ~difference))
+                used.update({(first_mask, first_bits), (second_mask, second_bits)})
         primes |= cubes - used
         cubes = larger
 

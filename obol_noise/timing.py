@@ -12,7 +12,7 @@ from .runner import Job, run
 
 DECKS = Path(__file__).parent / "decks"
 
-# first grid, transitions in ns and loads in pF
+# first grid (ns, pF)
 FIRST_TRANSITIONS = (0.01, 0.04, 0.15, 0.5, 1.5)
 SMALLEST_LOAD = 0.0005
 FIRST_LOAD_COUNT = 5
@@ -23,7 +23,7 @@ CHUNK_POINTS = 250
 BOUND_FRACTION = 0.025
 BOUND_FLOOR = 0.001
 
-# the table's transition is the 20% to 80% share of a straight ramp
+# slew share of the full ramp
 RAMP_SHARE = 0.6
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -40,7 +40,7 @@ SETTLE_FLOOR = 0.3e-9
 # load gives an output edge far shorter than the load alone suggests.
 RAMP_STEP_SHARE = 0.05
 
-# an edge starts only from an output within this share of VDD of its rail
+# settled output, share of VDD
 SETTLE_FRACTION = 0.002
 
 # pin capacitance point
@@ -244,7 +244,8 @@ def assess(transitions, loads, values: dict[tuple[float, float], dict[str, float
             errors.append(MidpointError(name, kind, transition, load, values[(transition, load)][name], interpolated))
     errors.sort(key=lambda error: -error.ratio)
 
-    # split every missing interval, worst first, while its axis has room
+    # split missing intervals
+    # The worst go first, while their axis has room.
     wanted_transitions: dict[float, None] = {}
     wanted_loads: dict[float, None] = {}
     for error in errors:
@@ -478,7 +479,8 @@ def pin_job(cell: Cell, groups: list[TimingGroup], corner: kit.Corner) -> tuple[
                    f"  alter @vin_{name}[pulse] = [ $&low_{name} $&high_{name} {_spice(START)} {_spice(ramp)} "
                    f"{_spice(ramp)} {_spice(PIN_SETTLE)} 1 ]"]
 
-    # measure every source and output, the deck's reader picks the moving pin
+    # measure every source and output
+    # The reader takes the moving pin's values.
     measures, prints = [], []
     for pin in cell.inputs:
         name = pin.lower()
@@ -518,7 +520,7 @@ def read_pins(cell: Cell, first: dict[str, TimingGroup], values, vdd: float, job
         group = first[pin]
         output = group.output.lower()
 
-        # check the output moved and settled with each edge
+        # check the output settled
         start_rail = vdd if _edges(group)[0] == "fall" else 0.0
         other_rail = vdd - start_rail
         where = f"{job}, pin {pin}"
@@ -526,7 +528,7 @@ def read_pins(cell: Cell, first: dict[str, TimingGroup], values, vdd: float, job
         check_settled(_series(values, f"settle_second_{output}", count, job)[index], other_rail, vdd, f"{where} before the falling edge")
         check_settled(_series(values, f"settle_end_{output}", count, job)[index], start_rail, vdd, f"{where} at the end")
 
-        # convert the charge drawn over each swing to pF
+        # convert charge to pF
         rise[pin] = -_series(values, f"charge_rise_{name}", count, job)[index] / vdd * 1e12
         fall[pin] = _series(values, f"charge_fall_{name}", count, job)[index] / vdd * 1e12
         for edge, value in (("rising", rise[pin]), ("falling", fall[pin])):
@@ -700,7 +702,7 @@ def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.
         _check_cell(cell, groups)
     vdd = corner.vdd
 
-    # search maximum loads and measure pin capacitance together
+    # search loads, measure pins
     log(f"maximum load and pin capacitance of {', '.join(cell.short for cell, _ in cells)}")
     jobs, plans, pin_jobs = [], [], []
     for cell, groups in cells:
@@ -720,7 +722,8 @@ def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.
                 f"(pin {search.pin}, {search.transition:g} ns input {search.input_edge})")
         loads.append((max_capacitance, searches))
 
-    # refine every group's grid until its midpoints pass or no missing interval can be split
+    # refine every grid
+    # A grid is done when its midpoints pass or no missing interval can be split.
     grids = [(cell, _Grid(group, first_loads(max_capacitance[group.output])), max_capacitance)
              for (cell, groups), (max_capacitance, _) in zip(cells, loads) for group in groups]
     rounds = 0
@@ -735,7 +738,8 @@ def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.
                                     max_capacitance[grid.group.output], f"round {rounds} part {part + 1} "))
                 owners.append((number, chunk))
 
-        # run the largest jobs first, so no core idles at the end of a round
+        # run the largest jobs first
+        # Large jobs start first so that no core idles at the end of a round.
         order = sorted(range(len(jobs)), key=lambda index: -len(owners[index][1]))
         results = run([jobs[index] for index in order], build, workers, log)
         for index, values in zip(order, results):

@@ -7,63 +7,63 @@ from obol_noise.stages import find_stages, leaves
 
 CASES = Path(__file__).parent / "cases"
 
-NEG = "negative_unate"
-POS = "positive_unate"
+NEGATIVE = "negative_unate"
+POSITIVE = "positive_unate"
 BOTH = ("rise", "fall")
 
 # every timing group of the plan: pin, output, sense, when, rule edges
 GROUPS = {
     "a2111oi_1": [
-        ("A1", "Y", NEG, "A2&!B1&!C1&!D1", BOTH),
-        ("A2", "Y", NEG, "A1&!B1&!C1&!D1", BOTH),
-        ("B1", "Y", NEG, "!A1&!A2&!C1&!D1", BOTH),
-        ("B1", "Y", NEG, "!A1&A2&!C1&!D1", ()),
-        ("B1", "Y", NEG, "A1&!A2&!C1&!D1", ()),
-        ("C1", "Y", NEG, "!A1&!A2&!B1&!D1", BOTH),
-        ("C1", "Y", NEG, "!A1&A2&!B1&!D1", ()),
-        ("C1", "Y", NEG, "A1&!A2&!B1&!D1", ()),
-        ("D1", "Y", NEG, "!A1&!A2&!B1&!C1", BOTH),
-        ("D1", "Y", NEG, "!A1&A2&!B1&!C1", ()),
-        ("D1", "Y", NEG, "A1&!A2&!B1&!C1", ()),
+        ("A1", "Y", NEGATIVE, "A2&!B1&!C1&!D1", BOTH),
+        ("A2", "Y", NEGATIVE, "A1&!B1&!C1&!D1", BOTH),
+        ("B1", "Y", NEGATIVE, "!A1&!A2&!C1&!D1", BOTH),
+        ("B1", "Y", NEGATIVE, "!A1&A2&!C1&!D1", ()),
+        ("B1", "Y", NEGATIVE, "A1&!A2&!C1&!D1", ()),
+        ("C1", "Y", NEGATIVE, "!A1&!A2&!B1&!D1", BOTH),
+        ("C1", "Y", NEGATIVE, "!A1&A2&!B1&!D1", ()),
+        ("C1", "Y", NEGATIVE, "A1&!A2&!B1&!D1", ()),
+        ("D1", "Y", NEGATIVE, "!A1&!A2&!B1&!C1", BOTH),
+        ("D1", "Y", NEGATIVE, "!A1&A2&!B1&!C1", ()),
+        ("D1", "Y", NEGATIVE, "A1&!A2&!B1&!C1", ()),
     ],
     "mux2i_1": [
-        ("A0", "Y", NEG, "!A1&!S", ("rise",)),
-        ("A0", "Y", NEG, "A1&!S", ("fall",)),
-        ("A1", "Y", NEG, "!A0&S", ("rise",)),
-        ("A1", "Y", NEG, "A0&S", ("fall",)),
-        ("S", "Y", NEG, "!A0&A1", BOTH),
-        ("S", "Y", POS, "A0&!A1", BOTH),
+        ("A0", "Y", NEGATIVE, "!A1&!S", ("rise",)),
+        ("A0", "Y", NEGATIVE, "A1&!S", ("fall",)),
+        ("A1", "Y", NEGATIVE, "!A0&S", ("rise",)),
+        ("A1", "Y", NEGATIVE, "A0&S", ("fall",)),
+        ("S", "Y", NEGATIVE, "!A0&A1", BOTH),
+        ("S", "Y", POSITIVE, "A0&!A1", BOTH),
     ],
     "nor3_2": [
-        ("A", "Y", NEG, "!B&!C", BOTH),
-        ("B", "Y", NEG, "!A&!C", BOTH),
-        ("C", "Y", NEG, "!A&!B", BOTH),
+        ("A", "Y", NEGATIVE, "!B&!C", BOTH),
+        ("B", "Y", NEGATIVE, "!A&!C", BOTH),
+        ("C", "Y", NEGATIVE, "!A&!B", BOTH),
     ],
     "o21ai_4": [
-        ("A1", "Y", NEG, "!A2&B1", BOTH),
-        ("A2", "Y", NEG, "!A1&B1", BOTH),
-        ("B1", "Y", NEG, "!A1&A2", ()),
-        ("B1", "Y", NEG, "A1&!A2", ()),
-        ("B1", "Y", NEG, "A1&A2", BOTH),
+        ("A1", "Y", NEGATIVE, "!A2&B1", BOTH),
+        ("A2", "Y", NEGATIVE, "!A1&B1", BOTH),
+        ("B1", "Y", NEGATIVE, "!A1&A2", ()),
+        ("B1", "Y", NEGATIVE, "A1&!A2", ()),
+        ("B1", "Y", NEGATIVE, "A1&A2", BOTH),
     ],
     "xor2_1": [
-        ("A", "X", POS, "!B", BOTH),
-        ("A", "X", NEG, "B", BOTH),
-        ("B", "X", POS, "!A", BOTH),
-        ("B", "X", NEG, "A", BOTH),
+        ("A", "X", POSITIVE, "!B", BOTH),
+        ("A", "X", NEGATIVE, "B", BOTH),
+        ("B", "X", POSITIVE, "!A", BOTH),
+        ("B", "X", NEGATIVE, "A", BOTH),
     ],
     "nand4_1": [
-        ("A", "Y", NEG, "B&C&D", BOTH),
-        ("B", "Y", NEG, "A&C&D", BOTH),
-        ("C", "Y", NEG, "A&B&D", BOTH),
-        ("D", "Y", NEG, "A&B&C", BOTH),
+        ("A", "Y", NEGATIVE, "B&C&D", BOTH),
+        ("B", "Y", NEGATIVE, "A&C&D", BOTH),
+        ("C", "Y", NEGATIVE, "A&B&D", BOTH),
+        ("D", "Y", NEGATIVE, "A&B&C", BOTH),
     ],
     "inv_1": [
-        ("A", "Y", NEG, "", BOTH),
+        ("A", "Y", NEGATIVE, "", BOTH),
     ],
     "nand2_1": [
-        ("A", "Y", NEG, "B", BOTH),
-        ("B", "Y", NEG, "A", BOTH),
+        ("A", "Y", NEGATIVE, "B", BOTH),
+        ("B", "Y", NEGATIVE, "A", BOTH),
     ],
 }
 
@@ -120,7 +120,7 @@ def test_buffer_is_positive_through_two_stages():
     cell = netlist.read_cell("case_buffer", CASES / "buffer.spice")
     groups = sensitize.timing_groups(cell)
     print("buffer groups", groups)
-    assert [(group.pin, group.sense, group.when, group.rule) for group in groups] == [("A", POS, "", BOTH)]
+    assert [(group.pin, group.sense, group.when, group.rule) for group in groups] == [("A", POSITIVE, "", BOTH)]
 
 
 def test_arcs_table_text():
@@ -130,8 +130,8 @@ def test_arcs_table_text():
     assert lines[0] == "sky130_fd_sc_hd__mux2i_1"
     assert lines[1] == "function Y = !((A0&!S) | (A1&S))"
     assert lines[3].split() == ["pin", "output", "sense", "when", "rule"]
-    assert lines[4].split() == ["A0", "Y", NEG, "!A1&!S", "rise"]
-    assert lines[9].split() == ["S", "Y", POS, "A0&!A1", "rise", "fall"]
+    assert lines[4].split() == ["A0", "Y", NEGATIVE, "!A1&!S", "rise"]
+    assert lines[9].split() == ["S", "Y", POSITIVE, "A0&!A1", "rise", "fall"]
     assert len(lines) == 10
 
 
@@ -139,10 +139,10 @@ def test_arcs_table_marks_groups_without_rule_edges():
     text = sensitize.arcs_table(netlist.read_cell("o21ai_4"))
     print(text)
     rows = [line.split() for line in text.splitlines()[4:]]
-    assert rows[2] == ["B1", "Y", NEG, "!A1&A2", "-"]
-    assert rows[4] == ["B1", "Y", NEG, "A1&A2", "rise", "fall"]
+    assert rows[2] == ["B1", "Y", NEGATIVE, "!A1&A2", "-"]
+    assert rows[4] == ["B1", "Y", NEGATIVE, "A1&A2", "rise", "fall"]
     inverter = sensitize.arcs_table(netlist.read_cell("inv_1")).splitlines()
-    assert inverter[4].split() == ["A", "Y", NEG, "-", "rise", "fall"]
+    assert inverter[4].split() == ["A", "Y", NEGATIVE, "-", "rise", "fall"]
 
 
 def test_stack_rule_one_side_device_each_way():

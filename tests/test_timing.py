@@ -138,7 +138,8 @@ def test_refinement_takes_the_worst_when_the_axis_is_nearly_full():
 
 
 def test_refinement_adds_nothing_to_a_full_axis():
-    print("miss along a full transition axis")
+    print("miss along a full transition axis of 17 points")
+    assert timing.AXIS_LIMIT == 17
     transitions = [0.01 * (index + 1) for index in range(timing.AXIS_LIMIT)]
     loads = [0.001, 0.004]
     points = timing.grid_points(transitions, loads) + [point[1:] for point in timing.midpoints(transitions, loads)]
@@ -394,8 +395,8 @@ def test_inv_1_group_against_the_plain_deck(tmp_path):
 
 
 def test_stacked_edge_starts_from_its_operating_point(tmp_path):
-    # After a recent edge the PMOS stack's inner nodes of nor3_2 still sit near the
-    # threshold, and the rising output came out 5% fast; from DC it is the slowest.
+    # Each edge must start from rest, as a plain deck with one cell for each edge does,
+    # because the PMOS stack's inner nodes of nor3_2 keep a recent edge's level.
     group = TimingGroup("nor3_2", "A", "Y", "negative_unate", (("B", 0), ("C", 0)), ("rise", "fall"))
     point = (0.1225, 0.001673)
     jobs = [timing.arc_job(NOR3_2, group, TT, THRESHOLDS, [point], 0.09),

@@ -3,7 +3,8 @@
 .include "{{cells}}"
 .temp {{temp}}
 
-* Tighten the local error control, which otherwise moves delays at large loads by up to 0.5%.
+* tighten the local error control
+* The default tolerances move delays and transitions at large loads.
 .options reltol=1e-4 trtol=1
 
 * supply and held inputs
@@ -20,7 +21,7 @@ set numdgt=12
 * load the grid points
 {{vectors}}
 
-* run every point, each input edge from its own operating point
+* run every point
 * Each edge starts from DC, because the inner nodes of a stack settle by leakage
 * over microseconds and a recent edge leaves them where the slowest state would not.
 let point = 0

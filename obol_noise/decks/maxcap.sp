@@ -3,7 +3,8 @@
 .include "{{cells}}"
 .temp {{temp}}
 
-* Tighten the local error control, which otherwise moves delays at large loads by up to 0.5%.
+* tighten the local error control
+* The default tolerances move delays and transitions at large loads.
 .options reltol=1e-4 trtol=1
 
 * supply and held inputs
@@ -20,7 +21,7 @@ set numdgt=12
 * load the searches
 {{vectors}}
 
-* search the load for each input ramp and edge
+* search every ramp and edge
 let search = 0
 let load = 0
 let previous_load = 0

@@ -3,7 +3,8 @@
 .include "{{cells}}"
 .temp {{temp}}
 
-* Tighten the local error control, which otherwise moves delays at large loads by up to 0.5%.
+* tighten the local error control
+* The charge integrals take the same tolerances as the timing decks.
 .options reltol=1e-4 trtol=1
 
 * supply and inputs
@@ -17,7 +18,7 @@ vpwr vpwr 0 {{vdd}}
 .control
 set numdgt=12
 
-* load the input levels of each pin's run
+* load the input levels
 {{vectors}}
 
 * move one pin at a time, rising first
@@ -27,7 +28,7 @@ while pin < {{count}}
   save {{saves}}
   tran {{step}} {{stop}} 0 {{step}}
 
-  * integrate every source current over each swing
+  * integrate the source currents
 {{measures}}
 
   set index = "$&pin"
