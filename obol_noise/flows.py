@@ -25,12 +25,26 @@ DEFAULT_LIBERTY = Path("build/lib/obol_sc_hd__tt_025C_1v80.lib")
 FLAG = re.compile(r"\b(warning|error)", re.IGNORECASE)
 CELL = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.MULTILINE)
 MODULE = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
+MAPPED = "obol mapped"
+PROOF_PASSED = "obol proof passed"
+READS = (".sdf", ".spef")
 
 
 @dataclass(frozen=True)
 class YosysResult:
     liberty: Path
     cells: dict[str, int]
+    proved: bool
+    problems: tuple[str, ...]
+
+    @property
+    def passed(self) -> bool:
+        return not self.problems
+
+
+@dataclass(frozen=True)
+class ProofResult:
+    netlist: Path
     problems: tuple[str, ...]
 
     @property
@@ -40,6 +54,7 @@ class YosysResult:
 
 @dataclass(frozen=True)
 class ReadResult:
+    liberty: Path
     files: tuple[Path, ...]
     problems: tuple[str, ...]
 
@@ -105,11 +120,28 @@ def judge_stat(stat: dict, top: str, cells: set[str], liberty: Path) -> list[str
     return problems
 
 
+def judge_proof(text: str, code: int, netlist: Path, design: Path, log: Path) -> list[str]:
+    """Problems of a Yosys proof log: a failed proof, or a run that stopped before the proof passed."""
+    lines = text.splitlines()
+    if code == 0 and PROOF_PASSED in lines:
+        return []
+    errors = [line.strip() for line in lines if line.startswith("ERROR")]
+    reason = ", ".join(dict.fromkeys(errors)) or f"Yosys stopped before the proof ended (status {code})"
+    return [f"proof of {netlist.name} against {design.name} failed: {reason} (see {log})"]
+
+
+def proof_settings(liberty: Path, netlist: Path, design: Path, top: str) -> dict[str, str]:
+    """The environment of synth/prove.tcl, which synth/map.tcl also reads."""
+    return {"TMPDIR": "/tmp", "OBOL_DESIGN": str(design.resolve()), "OBOL_TOP": top,
+            "OBOL_LIBERTY": str(liberty.resolve()), "OBOL_NETLIST": str(netlist.resolve())}
+
+
 def check_yosys(liberty: Path, work: Path | None = None, design: Path = DESIGN, top: str = TOP) -> YosysResult:
-    """Map the design with the Liberty alone and judge Yosys's cell count."""
+    """Map the design with the Liberty alone, judge Yosys's cell count and prove the mapped netlist equal."""
     yosys = tool("yosys")
     script = existing(SYNTH / "map.tcl", "Yosys script")
-    existing(design, "design")
+    existing(SYNTH / "prove.tcl", "Yosys proof script")
+    design = existing(Path(design), "design")
     liberty = Path(liberty)
     cells = library_cells(liberty)
     if work is None:
@@ -124,80 +156,112 @@ def check_yosys(liberty: Path, work: Path | None = None, design: Path = DESIGN, 
     copy = work / f"{liberty.stem}-{digest}.lib"
     shutil.copyfile(liberty, copy)
 
-    # map and count
+    # map, count and prove
     stat_path = work / "stat.json"
+    netlist = work / f"{top}_mapped.v"
     stat_path.unlink(missing_ok=True)
-    env = {"TMPDIR": "/tmp", "OBOL_DESIGN": str(design.resolve()), "OBOL_TOP": top,
-           "OBOL_LIBERTY": str(copy.resolve()), "OBOL_STAT": str(stat_path.resolve())}
-    print(f"yosys: mapping {design.name} with {liberty}", flush=True)
-    code, text = run([yosys, "-c", str(script)], work, env, work / "yosys.log")
-    if code != 0:
+    netlist.unlink(missing_ok=True)
+    settings = proof_settings(copy, netlist, design, top)
+    settings["OBOL_STAT"] = str(stat_path.resolve())
+    log = work / "yosys.log"
+    print(f"yosys: mapping {design.name} with {liberty} and proving it equal", flush=True)
+    code, text = run([yosys, "-c", str(script)], work, settings, log)
+    if MAPPED not in text.splitlines():
         errors = [line.strip() for line in text.splitlines() if "ERROR" in line or "ABC: Error" in line]
         errors = list(dict.fromkeys(errors)) or [f"status {code}"]
-        return YosysResult(liberty, {}, tuple(f"Yosys stopped mapping {top} with {liberty.name}: {line}"
-                                              for line in errors))
+        return YosysResult(liberty, {}, False, tuple(f"Yosys stopped mapping {top} with {liberty.name}: {line}"
+                                                     for line in errors))
 
     # judge the count
     if not stat_path.is_file():
-        raise ObolError(f"Yosys wrote no stat output for {top}; see {work / 'yosys.log'}")
+        raise ObolError(f"Yosys wrote no stat output for {top}; see {log}")
     try:
         stat = json.loads(stat_path.read_text())
     except json.JSONDecodeError as error:
         raise ObolError(f"garbled Yosys stat output {stat_path}: {error}") from None
     problems = judge_stat(stat, top, cells, liberty)
     module = stat["modules"].get("\\" + top, stat["modules"].get(top))
-    return YosysResult(liberty, dict(module["num_cells_by_type"]), tuple(problems))
+
+    # judge the proof
+    proof = judge_proof(text, code, netlist, design, log)
+    return YosysResult(liberty, dict(module["num_cells_by_type"]), not proof, tuple(problems + proof))
 
 
-def read_jobs(files: list[Path]) -> list[tuple[Path, dict[str, str]]]:
-    """The environment of one OpenSTA read for each file; an SDF is read with its netlist and Liberty."""
+def prove_netlist(liberty: Path, netlist: Path, design: Path = DESIGN, top: str = TOP,
+                  work: Path | None = None) -> ProofResult:
+    """Prove a mapped netlist of the Liberty's cells equal to the design, in Yosys."""
+    yosys = tool("yosys")
+    script = existing(SYNTH / "prove.tcl", "Yosys proof script")
+    liberty = existing(Path(liberty), "Liberty file")
+    netlist = existing(Path(netlist), "mapped netlist")
+    design = existing(Path(design), "design")
+    if work is None:
+        with tempfile.TemporaryDirectory(prefix="obol-proof-") as folder:
+            return prove_netlist(liberty, netlist, design, top, Path(folder))
+    work.mkdir(parents=True, exist_ok=True)
+
+    # prove and judge
+    log = work / f"{netlist.stem}-proof.log"
+    print(f"yosys: proving {netlist.name} equal to {design.name} with {liberty.name}", flush=True)
+    code, text = run([yosys, "-c", str(script)], work, proof_settings(liberty, netlist, design, top), log)
+    return ProofResult(netlist, tuple(judge_proof(text, code, netlist, design, log)))
+
+
+def read_jobs(liberty: Path, files: list[Path]) -> list[tuple[Path, dict[str, str]]]:
+    """The environment of one OpenSTA read for each SDF or SPEF file, with its netlist and the Liberty."""
     if not files:
-        raise ObolError("no file to read")
+        raise ObolError("no SDF or SPEF file to read")
     files = [Path(file) for file in files]
-    libraries = {file.stem: file for file in files if file.suffix == ".lib"}
+    liberty = existing(Path(liberty), "Liberty file")
+
+    # refuse Liberty and unknown files
+    for file in files:
+        if file.suffix == ".lib":
+            raise ObolError(f"{file}: Liberty files are read by the sign-off tool's own liberty check, "
+                            "so give a Liberty file here only as the library that links the netlists")
+        if file.suffix not in READS:
+            raise ObolError(f"no OpenSTA read for {file}, expected .sdf or .spef")
+
+    # pair each file with its netlist
     jobs = []
     for file in files:
         existing(file, "file to read")
-        if file.suffix == ".lib":
-            jobs.append((file, {"OBOL_LIBERTY": str(file.resolve())}))
-        elif file.suffix == ".sdf":
-            netlist = existing(file.with_suffix(".v"), f"netlist beside {file.name}")
-            if file.stem not in libraries:
-                raise ObolError(f"{file} needs the Liberty file {file.stem}.lib in the same list")
-            modules = MODULE.findall(netlist.read_text())
-            if len(modules) != 1:
-                raise ObolError(f"{netlist} holds {len(modules)} modules, not one")
-            jobs.append((file, {"OBOL_LIBERTY": str(libraries[file.stem].resolve()),
-                                "OBOL_NETLIST": str(netlist.resolve()), "OBOL_TOP": modules[0],
-                                "OBOL_SDF": str(file.resolve())}))
-        else:
-            raise ObolError(f"no OpenSTA read for {file}; expected .lib or .sdf")
+        netlist = existing(file.with_suffix(".v"), f"netlist beside {file.name}")
+        modules = MODULE.findall(netlist.read_text())
+        if len(modules) != 1:
+            raise ObolError(f"{netlist} holds {len(modules)} modules, not one")
+        jobs.append((file, {"OBOL_LIBERTY": str(liberty.resolve()), "OBOL_NETLIST": str(netlist.resolve()),
+                            "OBOL_TOP": modules[0], "OBOL_READ": str(file.resolve())}))
     return jobs
 
 
-def check_sta_reads(files: list[Path], work: Path | None = None) -> ReadResult:
-    """Read every Liberty and SDF file in OpenSTA and fail on any warning or error line."""
+def check_sta_reads(liberty: Path, files: list[Path], work: Path | None = None) -> ReadResult:
+    """Read every SDF and SPEF file onto its netlist in OpenSTA and fail on any warning or error line."""
     sta = tool("sta")
     script = existing(STA / "read.tcl", "OpenSTA script")
-    jobs = read_jobs(files)
+    jobs = read_jobs(liberty, files)
     if work is None:
         with tempfile.TemporaryDirectory(prefix="obol-sta-") as folder:
-            return check_sta_reads(files, Path(folder))
+            return check_sta_reads(liberty, files, Path(folder))
     work.mkdir(parents=True, exist_ok=True)
 
+    # read each file and judge its log
+    # The Liberty is read in every run only to link the netlist, but its
+    # warning lines count like any other.
     problems = []
-    for index, (file, env) in enumerate(jobs):
-        print(f"sta: reading {file}", flush=True)
+    for index, (file, settings) in enumerate(jobs):
+        print(f"sta: reading {file} with {Path(liberty).name}", flush=True)
         log = work / f"{index:02d}-{file.name}.log"
-        code, text = run([sta, "-no_init", "-no_splash", "-exit", str(script)], work, env, log)
+        code, text = run([sta, "-no_init", "-no_splash", "-exit", str(script)], work, settings, log)
         problems += [f"{file}: {line}" for line in flagged(text)]
         if code != 0 or "obol done" not in text.splitlines():
             problems.append(f"{file}: OpenSTA stopped before the end of the read (status {code}); see {log}")
-    return ReadResult(tuple(Path(file) for file in files), tuple(problems))
+    return ReadResult(Path(liberty), tuple(Path(file) for file in files), tuple(problems))
 
 
 def main_yosys(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="obol-noise yosys", description="Map a design with the Liberty alone.")
+    parser = argparse.ArgumentParser(prog="obol-noise yosys",
+                                     description="Map a design with the Liberty alone and prove the mapped netlist equal.")
     parser.add_argument("--liberty", type=Path, default=DEFAULT_LIBERTY)
     parser.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
@@ -209,24 +273,29 @@ def main_yosys(argv: list[str] | None = None) -> int:
 
     for name, count in sorted(result.cells.items()):
         print(f"  {name:32s} {count:4d}")
+    print(f"mapped {TOP} equal to {DESIGN.name}: " + ("proved" if result.proved else "not proved"))
     for problem in result.problems:
         print(f"FAIL {problem}")
-    print("yosys mapping: " + ("PASS" if result.passed else "FAIL"))
+    print("yosys mapping and proof: " + ("PASS" if result.passed else "FAIL"))
     return 0 if result.passed else 1
 
 
 def main_reads(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="obol-noise reads", description="Read Liberty and SDF files in OpenSTA.")
-    parser.add_argument("files", type=Path, nargs="+", help="Liberty files, and SDF files with a netlist beside them")
+    parser = argparse.ArgumentParser(prog="obol-noise sta-read",
+                                     description="Read SDF and SPEF files onto their netlists in OpenSTA.")
+    parser.add_argument("--liberty", type=Path, required=True, help="the Liberty file that links the netlists")
+    parser.add_argument("files", type=Path, nargs="+",
+                        help="SDF and SPEF files, each with its netlist of the same stem (.v) beside it")
     parser.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
     try:
-        result = check_sta_reads(args.files, args.build / "flows" / "sta")
+        result = check_sta_reads(args.liberty, args.files, args.build / "flows" / "sta")
     except ObolError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     for problem in result.problems:
         print(f"FAIL {problem}")
-    print(f"OpenSTA reads of {len(result.files)} file(s): " + ("PASS" if result.passed else "FAIL"))
+    print(f"OpenSTA reads of {len(result.files)} file(s) with {result.liberty.name}: "
+          + ("PASS" if result.passed else "FAIL"))
     return 0 if result.passed else 1

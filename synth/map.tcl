@@ -1,4 +1,4 @@
-# Map a design onto one Liberty library
+# Map a design onto one Liberty library and prove it equal
 
 # read and flatten the design
 yosys read_verilog $::env(OBOL_DESIGN)
@@ -13,3 +13,12 @@ yosys opt_clean
 
 # count the cells
 yosys tee -q -o $::env(OBOL_STAT) stat -json -liberty $::env(OBOL_LIBERTY)
+
+# write the mapped netlist
+# Enumerating turns ABC's generated names into plain ones such as _12_.
+yosys rename -enumerate
+yosys write_verilog -noattr $::env(OBOL_NETLIST)
+yosys log "obol mapped"
+
+# prove it equal to the design
+source [file join [file dirname [info script]] prove.tcl]

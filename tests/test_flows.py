@@ -12,21 +12,24 @@ CASES = Path(__file__).parent / "cases"
 
 # Yosys mapping
 
-def test_project_liberty_maps(tmp_path, project_liberty):
+def test_project_liberty_maps_and_proves(tmp_path, project_liberty):
     liberty = project_liberty
-    print(f"mapping equal4 with {liberty}")
+    print(f"mapping equal4 with {liberty} and proving it equal")
     result = flows.check_yosys(liberty, tmp_path)
     print(result.cells)
     assert result.passed, "\n".join(result.problems)
+    assert result.proved
     assert set(result.cells) <= flows.library_cells(liberty)
 
 
-def test_case_library_maps(tmp_path):
-    print("mapping equal4 with the three-cell case library")
+def test_case_library_maps_and_proves(tmp_path):
+    print("mapping equal4 with the three-cell case library and proving it equal")
     result = flows.check_yosys(CASES / "mappable.lib", tmp_path)
     print(result.cells)
     assert result.passed, "\n".join(result.problems)
+    assert result.proved
     assert set(result.cells) == {"case_inv", "case_nand2", "case_nor2"}
+    assert (tmp_path / "equal4_mapped.v").is_file()
 
 
 def test_library_without_nand2_and_inv_fails(tmp_path):
@@ -34,6 +37,7 @@ def test_library_without_nand2_and_inv_fails(tmp_path):
     result = flows.check_yosys(CASES / "no_nand2.lib", tmp_path)
     print(result.problems)
     assert not result.passed
+    assert not result.proved
     assert any("ABC" in problem and "no_nand2.lib" in problem for problem in result.problems)
 
 
@@ -61,6 +65,65 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     with pytest.raises(ObolError, match="yosys is not on PATH"):
         flows.check_yosys(CASES / "mappable.lib", tmp_path)
+
+
+# Yosys proofs
+
+def test_mapped_case_proves_equal(tmp_path):
+    print("proving the committed mapped netlist of equal4 equal to the design")
+    result = flows.prove_netlist(CASES / "mappable.lib", CASES / "equal4_mapped.v", work=tmp_path)
+    assert result.passed, "\n".join(result.problems)
+
+
+def test_swapped_case_fails_the_proof(tmp_path):
+    print("proving the mapped netlist with one cell type swapped")
+    result = flows.prove_netlist(CASES / "mappable.lib", CASES / "equal4_swapped.v", work=tmp_path)
+    print(result.problems)
+    assert not result.passed
+    assert any("proof of equal4_swapped.v" in problem and "proof did fail" in problem
+               for problem in result.problems)
+
+
+def netlist_body(path: Path) -> list[str]:
+    return [line for line in path.read_text().splitlines() if not line.startswith("//")]
+
+
+def test_swapped_case_differs_in_one_cell_type():
+    print("comparing the mapped and swapped netlists line by line")
+    mapped = netlist_body(CASES / "equal4_mapped.v")
+    swapped = netlist_body(CASES / "equal4_swapped.v")
+    assert len(mapped) == len(swapped)
+    changed = [(before, after) for before, after in zip(mapped, swapped) if before != after]
+    assert len(changed) == 1, changed
+    before, after = (line.split() for line in changed[0])
+    assert before[1:] == after[1:]
+    assert {before[0], after[0]} == {"case_nand2", "case_nor2"}
+
+
+def test_proof_with_foreign_cell_fails(tmp_path):
+    print("proving a netlist that uses a cell the library does not hold")
+    netlist = tmp_path / "foreign.v"
+    netlist.write_text((CASES / "equal4_mapped.v").read_text().replace("case_nor2 _44_", "case_xor2 _44_"))
+    result = flows.prove_netlist(CASES / "mappable.lib", netlist, work=tmp_path)
+    print(result.problems)
+    assert not result.passed
+    assert any("proof of foreign.v" in problem and "case_xor2" in problem for problem in result.problems)
+
+
+def test_proof_of_missing_netlist_fails(tmp_path):
+    print("proving a missing netlist")
+    with pytest.raises(ObolError, match="missing mapped netlist"):
+        flows.prove_netlist(CASES / "mappable.lib", tmp_path / "absent.v", work=tmp_path)
+
+
+def test_proof_log_needs_the_pass_line():
+    print("judging made-up proof logs")
+    netlist, design, log = Path("n.v"), Path("d.v"), Path("proof.log")
+    assert flows.judge_proof("obol mapped\nobol proof passed\n", 0, netlist, design, log) == []
+    assert flows.judge_proof("obol mapped\n", 0, netlist, design, log)
+    assert flows.judge_proof("obol proof passed\n", 1, netlist, design, log)
+    problems = flows.judge_proof("ERROR: Called with -verify and proof did fail!\n", 1, netlist, design, log)
+    assert problems and "proof did fail" in problems[0]
 
 
 CELLS = {"case_inv", "case_nand2"}
@@ -95,35 +158,45 @@ def test_garbled_stat_fails(garbled):
 
 # OpenSTA reads
 
-def test_project_liberty_reads_clean(tmp_path, project_liberty):
-    liberty = project_liberty
-    print(f"reading {liberty} in OpenSTA")
-    result = flows.check_sta_reads([liberty], tmp_path)
+def beside_netlist(sdf: Path, folder: Path) -> Path:
+    """A copy of an SDF case with the case netlist beside it under the same stem."""
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / sdf.name
+    copy.write_text(sdf.read_text())
+    (folder / f"{sdf.stem}.v").write_text((CASES / "sdf_chain.v").read_text())
+    return copy
+
+
+def test_clean_sdf_reads_clean(tmp_path):
+    print("reading the clean SDF onto the case chain in OpenSTA")
+    sdf = beside_netlist(CASES / "sdf_clean.sdf", tmp_path / "files")
+    result = flows.check_sta_reads(CASES / "mappable.lib", [sdf], tmp_path)
     assert result.passed, "\n".join(result.problems)
 
 
-def test_case_library_reads_clean(tmp_path):
-    print("reading the three-cell case library in OpenSTA")
-    assert flows.check_sta_reads([CASES / "mappable.lib"], tmp_path).passed
-
-
-def test_warning_fails_and_names_file(tmp_path):
-    print("reading a library with an unknown related pin next to a clean one")
-    result = flows.check_sta_reads([CASES / "mappable.lib", CASES / "unknown_related_pin.lib"], tmp_path)
+@pytest.mark.parametrize("name, message", [
+    ("sdf_unknown_instance.sdf", "instance u9 not found"),
+    ("sdf_unknown_iopath.sdf", "IOPATH Y -> A not found"),
+])
+def test_warning_fails_and_names_file(tmp_path, name, message):
+    print(f"reading {name} next to the clean SDF")
+    clean = beside_netlist(CASES / "sdf_clean.sdf", tmp_path / "files")
+    sdf = beside_netlist(CASES / name, tmp_path / "files")
+    result = flows.check_sta_reads(CASES / "mappable.lib", [clean, sdf], tmp_path)
     print(result.problems)
     assert not result.passed
-    assert all("unknown_related_pin.lib: " in problem for problem in result.problems)
-    assert any("Warning" in problem for problem in result.problems)
+    assert all(problem.startswith(f"{sdf}: ") for problem in result.problems)
+    assert any("Warning" in problem and message in problem for problem in result.problems)
 
 
 def test_syntax_error_fails(tmp_path):
-    print("reading a truncated library")
-    liberty = tmp_path / "truncated.lib"
-    liberty.write_text((CASES / "mappable.lib").read_text()[:2000])
-    result = flows.check_sta_reads([liberty], tmp_path)
+    print("reading a truncated SDF")
+    sdf = beside_netlist(CASES / "sdf_truncated.sdf", tmp_path / "files")
+    result = flows.check_sta_reads(CASES / "mappable.lib", [sdf], tmp_path)
     print(result.problems)
     assert not result.passed
-    assert any("Error" in problem for problem in result.problems)
+    assert any("Error" in problem and "syntax error" in problem for problem in result.problems)
+    assert any("stopped before the end" in problem for problem in result.problems)
 
 
 def flagged_count(text: str) -> int:
@@ -141,28 +214,54 @@ def test_flagged_lines():
 
 
 def test_read_jobs_need_their_files(tmp_path):
-    print("pairing SDF files with their netlists and libraries")
-    liberty = tmp_path / "lib_a.lib"
-    liberty.write_text((CASES / "mappable.lib").read_text())
-    sdf = tmp_path / "lib_a.sdf"
+    print("pairing SDF and SPEF files with their netlists")
+    liberty = CASES / "mappable.lib"
+    sdf = tmp_path / "chain.sdf"
     sdf.write_text("(DELAYFILE)\n")
-    with pytest.raises(ObolError, match="netlist beside"):
-        flows.read_jobs([liberty, sdf])
-    (tmp_path / "lib_a.v").write_text("// chain\nmodule chain (in, out);\nendmodule\n")
-    with pytest.raises(ObolError, match="needs the Liberty file lib_a.lib"):
-        flows.read_jobs([sdf])
-    jobs = flows.read_jobs([liberty, sdf])
-    assert jobs[1][1]["OBOL_TOP"] == "chain"
+    with pytest.raises(ObolError, match="netlist beside chain.sdf"):
+        flows.read_jobs(liberty, [sdf])
+    (tmp_path / "chain.v").write_text("// chain\nmodule chain (in, out);\nendmodule\n")
+    jobs = flows.read_jobs(liberty, [sdf])
+    assert jobs[0][1]["OBOL_TOP"] == "chain"
+    assert jobs[0][1]["OBOL_NETLIST"] == str((tmp_path / "chain.v").resolve())
+    assert jobs[0][1]["OBOL_LIBERTY"] == str(liberty.resolve())
+    (tmp_path / "twice.v").write_text("module one ();\nendmodule\nmodule two ();\nendmodule\n")
+    (tmp_path / "twice.sdf").write_text("(DELAYFILE)\n")
+    with pytest.raises(ObolError, match="holds 2 modules, not one"):
+        flows.read_jobs(liberty, [tmp_path / "twice.sdf"])
     with pytest.raises(ObolError, match="missing file to read"):
-        flows.read_jobs([tmp_path / "absent.lib"])
-    with pytest.raises(ObolError, match="expected .lib or .sdf"):
-        flows.read_jobs([tmp_path / "lib_a.v"])
-    with pytest.raises(ObolError, match="no file"):
-        flows.read_jobs([])
+        flows.read_jobs(liberty, [tmp_path / "absent.sdf"])
+    with pytest.raises(ObolError, match="missing Liberty file"):
+        flows.read_jobs(tmp_path / "absent.lib", [sdf])
+    with pytest.raises(ObolError, match="expected .sdf or .spef"):
+        flows.read_jobs(liberty, [tmp_path / "chain.v"])
+    with pytest.raises(ObolError, match="no SDF or SPEF file"):
+        flows.read_jobs(liberty, [])
+
+
+def test_spef_job_reads_with_its_netlist(tmp_path):
+    print("pairing a SPEF file with its netlist")
+    spef = tmp_path / "chain.spef"
+    spef.write_text("*SPEF \"IEEE 1481-1998\"\n")
+    (tmp_path / "chain.v").write_text("module chain (in, out);\nendmodule\n")
+    [(file, settings)] = flows.read_jobs(CASES / "mappable.lib", [spef])
+    assert file == spef
+    assert settings["OBOL_READ"] == str(spef.resolve())
+    assert settings["OBOL_NETLIST"] == str((tmp_path / "chain.v").resolve())
+    assert settings["OBOL_TOP"] == "chain"
+
+
+def test_liberty_among_files_is_refused(tmp_path):
+    print("giving a Liberty file among the files to read")
+    with pytest.raises(ObolError, match="read by the sign-off tool's own liberty check"):
+        flows.read_jobs(CASES / "mappable.lib", [CASES / "mappable.lib"])
+    with pytest.raises(ObolError, match="read by the sign-off tool's own liberty check"):
+        flows.check_sta_reads(CASES / "mappable.lib", [CASES / "sdf_clean.sdf", CASES / "no_nand2.lib"], tmp_path)
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):
     print("reading with an empty PATH")
+    sdf = beside_netlist(CASES / "sdf_clean.sdf", tmp_path / "files")
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     with pytest.raises(ObolError, match="sta is not on PATH"):
-        flows.check_sta_reads([CASES / "mappable.lib"], tmp_path)
+        flows.check_sta_reads(CASES / "mappable.lib", [sdf], tmp_path)
