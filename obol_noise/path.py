@@ -10,12 +10,13 @@ from pathlib import Path
 
 import numpy
 
-from . import flows, kit, netlist
+from . import flows, kit, netlist, runner
 from .errors import ObolError
+from .runner import Job
+from .timing import render
 
-DECK = Path(__file__).resolve().parent / "decks" / "path.sp"
+DECK = "path.sp"        # template in obol_noise/decks
 STA_SCRIPT = flows.STA / "path.tcl"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset strict_errorhandling\n"
 
 
 @dataclass(frozen=True)
@@ -43,16 +44,8 @@ STAGE_BOUND = 0.03      # lone stages summed against the ngspice chain
 SDF_TOLERANCE = 1e-4    # ns between the SDF-annotated and the computed arrival
 
 # Each lone stage is driven by the waveform recorded at its input in the chain,
-# because a ramp of the same 20/80 time reaches the rail sooner and left the sum
-# of the lone stages 3.9% (rise) and 3.6% (fall) short of the chain. The stage
-# drives a copy of the next cell, whose output drives a copy of the cell after
-# it as in the chain. With the next cell's output left open instead, the sum is
-# 0.37% (rise) and 0.18% (fall) short. Measured on the kit's cells, the sum is
-# within 0.002% of the chain on both edges. A swapped edge moves it by 44% or
-# more, and doubling the shortest stage of an edge by 12% or more.
-
-# Thinning the chain's waveforms to 0.1 mV moves each lone stage by less than
-# 0.005 ps against replaying every recorded point.
+# because a ramp with the same transition time has a different shape and so gives
+# a different delay. It drives copies of the next cells so that its load matches the chain's.
 WAVES = "waves.txt"     # stage inputs written by the chain deck
 THIN_TOLERANCE = 1e-4   # V a kept segment may stray from the recorded points it skips
 THIN_SPAN = 500         # recorded points at most between two kept ones
@@ -64,6 +57,7 @@ FIRST_EDGE = 0.2e-9
 SECOND_EDGE = 2.2e-9
 STOP = 4.0e-9
 STEP = 1e-12
+DONE = "done_tran"      # last time point of the transient, which the runner checks against STOP
 
 
 @dataclass(frozen=True)
@@ -107,7 +101,7 @@ class Comparison:
 @dataclass(frozen=True)
 class PathResult:
     liberty: Path
-    folder: Path                             # netlist, SDF, logs and decks
+    folder: Path                             # netlist, SDF and OpenSTA logs
     sta: Comparison                          # OpenSTA against the ngspice chain
     stages: Comparison                       # lone stages summed against the ngspice chain
     sdf: dict[str, float]                    # OpenSTA arrivals with the written SDF read back
@@ -118,8 +112,7 @@ class PathResult:
 
     @property
     def sdf_passed(self) -> bool:
-        computed = {figure.edge: figure.measured for figure in self.sta.figures}
-        return all(abs(self.sdf[edge] - computed[edge]) <= SDF_TOLERANCE for edge in EDGES)
+        return sdf_agrees({figure.edge: figure.measured for figure in self.sta.figures}, self.sdf)
 
     @property
     def passed(self) -> bool:
@@ -137,6 +130,16 @@ def compare(measured: dict[str, float], reference: dict[str, float], bound: floa
             raise ObolError(f"{edge} delays must be positive numbers, got {value} against {base}")
         figures.append(EdgeFigure(edge, value, base))
     return Comparison(tuple(figures), bound)
+
+
+def sdf_agrees(computed: dict[str, float], annotated: dict[str, float], tolerance: float = SDF_TOLERANCE) -> bool:
+    """Whether each edge's SDF-annotated arrival is within `tolerance` ns of the computed one."""
+    for edge in EDGES:
+        if edge not in computed or edge not in annotated:
+            raise ObolError(f"no {edge} arrival to compare with the SDF read back")
+        if not (math.isfinite(computed[edge]) and math.isfinite(annotated[edge])):
+            raise ObolError(f"{edge} arrivals must be numbers, got {annotated[edge]} against {computed[edge]}")
+    return all(abs(annotated[edge] - computed[edge]) <= tolerance for edge in EDGES)
 
 
 def flip(edge: str) -> str:
@@ -313,15 +316,19 @@ def wave_source(name: str, node: str, wave: Waveform) -> list[str]:
 def delay_measure(name: str, source: str, source_edge: str, target: str, target_edge: str, level: float) -> list[str]:
     return [f"meas tran {name} TRIG v({source}) VAL={level:g} {source_edge.upper()}=1 "
             f"TARG v({target}) VAL={level:g} {target_edge.upper()}=1",
-            f'echo "obol {name} $&{name}"']
+            f"print {name}"]
 
 
 def fill_deck(corner: kit.Corner, circuit: list[str], measures: list[str], record: list[str]) -> str:
-    template = flows.existing(DECK, "deck template").read_text()
-    return template.format(models=kit.model_library(), process=corner.process, cells=kit.cell_netlist(),
-                           temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", circuit="\n".join(circuit),
-                           step=f"{STEP:g}", stop=f"{STOP:g}", measures="\n".join(measures),
-                           record="".join(f"\n{line}" for line in record) + ("\n" if record else ""))
+    return render(DECK, models=kit.model_library().resolve(), process=corner.process,
+                  cells=kit.cell_netlist().resolve(), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+                  circuit="\n".join(circuit), step=f"{STEP:g}", stop=f"{STOP:g}", measures="\n".join(measures),
+                  record="".join(f"\n{line}" for line in record) + ("\n" if record else ""), done=DONE)
+
+
+def deck_job(name: str, deck: str) -> Job:
+    """A runner job of a path deck, whose transient must reach STOP."""
+    return Job(name, deck, (kit.model_library().resolve(), kit.cell_netlist().resolve()), {DONE: STOP})
 
 
 def chain_deck(corner: kit.Corner, levels: Thresholds, ports: dict[str, list[str]]) -> str:
@@ -343,7 +350,7 @@ def chain_deck(corner: kit.Corner, levels: Thresholds, ports: dict[str, list[str
                                       net(index), net_edge(edge, index), levels.delay * vdd)
 
     # record each stage's input at every time point
-    record = ["* record the stage inputs", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+    record = ["* record the stage inputs", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {WAVES} " + " ".join(f"v({net(index)})" for index in range(len(CHAIN)))]
     return fill_deck(corner, circuit, measures, record)
 
@@ -379,40 +386,21 @@ def stages_deck(corner: kit.Corner, levels: Thresholds, ports: dict[str, list[st
     return fill_deck(corner, circuit, measures, [])
 
 
-def parse_spice(text: str, deck: Path) -> dict[str, float]:
-    values = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "obol":
-            try:
-                values[fields[1]] = float(fields[2])
-            except ValueError:
-                raise ObolError(f"garbled ngspice value in {deck}: {line.strip()}") from None
-    last = values.get("last")
-    if last is None or last < STOP * (1 - 1e-6):
-        raise ObolError(f"the transient of {deck} stopped at {last} s, before {STOP} s")
-    return values
-
-
-def spice_value(values: dict[str, float], name: str, deck: Path) -> float:
-    """A measured value in seconds; a failed measurement prints no number."""
-    value = values.get(name)
-    if value is None or not math.isfinite(value) or value <= 0:
-        raise ObolError(f"ngspice measured no {name} in {deck}; see {deck.with_suffix('.log')}")
+def spice_value(values: dict[str, list[float]], name: str, where: str) -> float:
+    """The one positive value in seconds that a job printed under `name`."""
+    found = values.get(name.lower(), [])
+    if len(found) != 1:
+        raise ObolError(f"ngspice printed {len(found)} values of {name}, not one, in {where}")
+    value = found[0]
+    if not math.isfinite(value) or value <= 0:
+        raise ObolError(f"ngspice printed {name} = {value}, not a positive number, in {where}")
     return value
 
 
-def run_spice(deck_text: str, folder: Path) -> tuple[dict[str, float], Path]:
-    ngspice = flows.tool("ngspice")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / "deck.sp"
-    deck.write_text(deck_text)
-    code, text = flows.run([ngspice, "-b", deck.name], folder, {"OMP_NUM_THREADS": "1"}, folder / "deck.log")
-    if code != 0:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise ObolError(f"ngspice stopped with status {code} on {deck}:\n{tail}")
-    return parse_spice(text, deck), deck
+def run_job(job: Job, build: Path) -> tuple[dict[str, list[float]], Path]:
+    """Values of one job run by the runner, and its run folder."""
+    values = runner.run([job], build, workers=1, log=lambda line: print(f"path: {line}", flush=True))[0]
+    return values, runner.job_folder(job, build)
 
 
 def parse_arrivals(text: str, source: str) -> dict[str, float]:
@@ -479,10 +467,10 @@ def run_sta(liberty: Path, netlist: Path, folder: Path, log: str, sdf_out: Path 
 
 def check(liberty: Path, build: Path) -> PathResult:
     """Compare OpenSTA's chain delay with ngspice's, and ngspice's chain with its lone stages."""
-    liberty = Path(liberty)
+    liberty, build = Path(liberty), Path(build)
     corner, levels = read_header(liberty)
     ports = subcircuit_ports({stage.cell for stage in CHAIN})
-    folder = Path(build) / "path"
+    folder = build / "path"
     folder.mkdir(parents=True, exist_ok=True)
     seconds = {}
 
@@ -504,14 +492,18 @@ def check(liberty: Path, build: Path) -> PathResult:
     seconds["OpenSTA, read SDF"] = time.perf_counter() - start
 
     # simulate the chain
+    # The lone stages replay the chain's waveforms, so the two jobs run one after the other.
     start = time.perf_counter()
     print("path: ngspice on the chain", flush=True)
-    (folder / "chain" / WAVES).unlink(missing_ok=True)
-    values, deck = run_spice(chain_deck(corner, levels, ports), folder / "chain")
-    chain = {edge: spice_value(values, f"delay_{edge}", deck) * 1e9 for edge in EDGES}
-    chain_stages = {edge: tuple(spice_value(values, f"stage{index}_{edge}", deck) * 1e9
+    job = deck_job("path chain", chain_deck(corner, levels, ports))
+    values, run_folder = run_job(job, build)
+    where = f"job {job.name} in {run_folder}"
+    chain = {edge: spice_value(values, f"delay_{edge}", where) * 1e9 for edge in EDGES}
+    chain_stages = {edge: tuple(spice_value(values, f"stage{index}_{edge}", where) * 1e9
                                 for index in range(1, len(CHAIN) + 1)) for edge in EDGES}
-    recorded = read_waves(folder / "chain" / WAVES, [net(index) for index in range(len(CHAIN))])
+    if not (run_folder / WAVES).is_file():
+        raise ObolError(f"{where} left no {WAVES}; remove that folder to run the chain again")
+    recorded = read_waves(run_folder / WAVES, [net(index) for index in range(len(CHAIN))])
     seconds["ngspice, chain"] = time.perf_counter() - start
 
     # simulate each stage alone
@@ -520,8 +512,10 @@ def check(liberty: Path, build: Path) -> PathResult:
     kept = ", ".join(str(len(wave.times)) for wave in waves.values())
     print(f"path: ngspice on the lone stages, driven by {kept} of {len(recorded[net(0)].times)} chain points",
           flush=True)
-    values, deck = run_spice(stages_deck(corner, levels, ports, waves), folder / "stages")
-    lone = {edge: tuple(spice_value(values, f"lone{index}_{edge}", deck) * 1e9
+    job = deck_job("path lone stages", stages_deck(corner, levels, ports, waves))
+    values, run_folder = run_job(job, build)
+    where = f"job {job.name} in {run_folder}"
+    lone = {edge: tuple(spice_value(values, f"lone{index}_{edge}", where) * 1e9
                         for index in range(1, len(CHAIN) + 1)) for edge in EDGES}
     seconds["ngspice, lone stages"] = time.perf_counter() - start
 

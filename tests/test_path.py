@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from obol_noise import flows, kit, path
+from obol_noise import flows, kit, path, runner
 from obol_noise.errors import ObolError
 
 CASES = Path(__file__).parent / "cases"
@@ -99,20 +99,176 @@ def test_garbled_or_missing_arrival_fails(text, message):
         path.parse_arrivals(text, "log")
 
 
-# ngspice output
+# SDF arrivals
 
-def test_spice_output_needs_last_point_and_values():
-    print("parsing ngspice output without its last time point and without a value")
-    with pytest.raises(ObolError, match="stopped at"):
-        path.parse_spice("obol delay_rise 1.8e-10\n", Path("deck.sp"))
-    with pytest.raises(ObolError, match="stopped at"):
-        path.parse_spice("obol delay_rise 1.8e-10\nobol last 2e-09\n", Path("deck.sp"))
-    values = path.parse_spice("obol delay_rise 1.8e-10\nobol delay_fall\nobol last 4e-09\n", Path("deck.sp"))
-    assert path.spice_value(values, "delay_rise", Path("deck.sp")) == 1.8e-10
-    with pytest.raises(ObolError, match="no delay_fall"):
-        path.spice_value(values, "delay_fall", Path("deck.sp"))
-    with pytest.raises(ObolError, match="garbled"):
-        path.parse_spice("obol delay_rise 1.8e-1O\nobol last 4e-09\n", Path("deck.sp"))
+TOLERANCE_NS = 1e-4
+ARRIVALS = {"rise": 0.226297, "fall": 0.406680}
+
+
+def test_sdf_tolerance_is_a_tenth_of_a_picosecond():
+    print("checking that the SDF tolerance is 1e-4 ns")
+    assert path.SDF_TOLERANCE == TOLERANCE_NS
+
+
+@pytest.mark.parametrize("edge", path.EDGES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sdf_arrival_just_inside_tolerance_passes(edge, sign):
+    print(f"annotating the {edge} arrival {'above' if sign > 0 else 'below'} by 0.99 of the tolerance")
+    annotated = dict(ARRIVALS)
+    annotated[edge] += sign * 0.99 * TOLERANCE_NS
+    assert path.sdf_agrees(ARRIVALS, annotated)
+
+
+@pytest.mark.parametrize("edge", path.EDGES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sdf_arrival_just_past_tolerance_fails(edge, sign):
+    print(f"annotating the {edge} arrival {'above' if sign > 0 else 'below'} by 1.01 of the tolerance")
+    annotated = dict(ARRIVALS)
+    annotated[edge] += sign * 1.01 * TOLERANCE_NS
+    assert not path.sdf_agrees(ARRIVALS, annotated)
+
+
+def test_sdf_missing_or_bad_arrival_fails():
+    print("comparing SDF arrivals with an edge missing on either side and a nan")
+    with pytest.raises(ObolError, match="no fall arrival"):
+        path.sdf_agrees(ARRIVALS, {"rise": ARRIVALS["rise"]})
+    with pytest.raises(ObolError, match="no rise arrival"):
+        path.sdf_agrees({"fall": ARRIVALS["fall"]}, ARRIVALS)
+    with pytest.raises(ObolError, match="must be numbers"):
+        path.sdf_agrees(ARRIVALS, {"rise": ARRIVALS["rise"], "fall": float("nan")})
+
+
+def test_path_result_fails_on_sdf_past_tolerance(tmp_path):
+    print("judging a path result whose SDF fall arrival is 1.01 of the tolerance late")
+    chain = {"rise": 0.23, "fall": 0.41}
+    stages = (0.046, 0.046, 0.046, 0.046, 0.046)
+    sta = path.compare(ARRIVALS, chain, path.BOUND)
+    lone = path.compare({"rise": 0.23, "fall": 0.23}, {"rise": 0.23, "fall": 0.23}, path.STAGE_BOUND)
+    late = {"rise": ARRIVALS["rise"], "fall": ARRIVALS["fall"] + 1.01 * TOLERANCE_NS}
+    close = {"rise": ARRIVALS["rise"], "fall": ARRIVALS["fall"] + 0.99 * TOLERANCE_NS}
+    figures = {"rise": stages, "fall": stages}
+    result = path.PathResult(tmp_path / "a.lib", tmp_path, sta, lone, late, figures, figures, (), {})
+    assert not result.sdf_passed and not result.passed
+    result = path.PathResult(tmp_path / "a.lib", tmp_path, sta, lone, close, figures, figures, (), {})
+    assert result.sdf_passed and result.passed
+
+
+# ngspice jobs
+
+def test_spice_value_needs_one_positive_number():
+    print("reading runner values that are missing, doubled, zero and nan")
+    values = {"delay_rise": [1.8e-10], "delay_fall": [], "stage1_rise": [1e-11, 2e-11],
+              "stage2_rise": [0.0], "stage3_rise": [float("nan")]}
+    assert path.spice_value(values, "delay_rise", "job chain") == 1.8e-10
+    assert path.spice_value(values, "DELAY_RISE", "job chain") == 1.8e-10
+    with pytest.raises(ObolError, match="printed 0 values of delay_fall, not one, in job chain"):
+        path.spice_value(values, "delay_fall", "job chain")
+    with pytest.raises(ObolError, match="printed 0 values of stage5_fall"):
+        path.spice_value(values, "stage5_fall", "job chain")
+    with pytest.raises(ObolError, match="printed 2 values of stage1_rise"):
+        path.spice_value(values, "stage1_rise", "job chain")
+    with pytest.raises(ObolError, match="not a positive number"):
+        path.spice_value(values, "stage2_rise", "job chain")
+    with pytest.raises(ObolError, match="not a positive number"):
+        path.spice_value(values, "stage3_rise", "job chain")
+
+
+def chain_job() -> runner.Job:
+    corner = kit.corner("tt_025C_1v80")
+    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
+    return path.deck_job("path chain", path.chain_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports))
+
+
+def printed_log(job: runner.Job, done: float | None = path.STOP) -> str:
+    """A log that prints 10 ps for every measure of the job's deck and `done` as its last time point."""
+    lines = [f"{name} = 1.000000000000e-11" for name in re.findall(r"^meas tran (\w+) ", job.deck, re.MULTILINE)]
+    if done is not None:
+        lines.append(f"{path.DONE} = {done:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_chain_job_prints_values_and_done_line():
+    print("writing the chain job and checking its prints, done line and files")
+    job = chain_job()
+    assert job.checks == {"done_tran": 4e-09}
+    assert job.files == (kit.model_library().resolve(), kit.cell_netlist().resolve())
+    assert f'.lib "{kit.model_library().resolve()}" tt\n' in job.deck
+    assert f'.include "{kit.cell_netlist().resolve()}"\n' in job.deck
+    assert "\nlet done_tran = time[length(time) - 1]\nprint done_tran\n" in job.deck
+
+    # each measure prints its value right after it
+    measures = re.findall(r"^meas tran (\w+) .*\nprint (\w+)$", job.deck, re.MULTILINE)
+    assert len(measures) == 12 and all(name == printed for name, printed in measures)
+
+
+def test_stages_job_checks_done_line():
+    print("writing the lone stage job and checking its done line")
+    corner = kit.corner("tt_025C_1v80")
+    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
+    job = path.deck_job("path lone stages", path.stages_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports,
+                                                             made_up_waves()))
+    assert job.checks == {"done_tran": 4e-09}
+    assert "\nprint done_tran\n" in job.deck and "\nprint lone5_fall\n" in job.deck
+
+
+def test_runner_accepts_full_chain_log():
+    print("judging a made-up chain log that prints every value and the stop time")
+    job = chain_job()
+    values = runner.check_log(job, printed_log(job), 0)
+    assert path.spice_value(values, "stage5_fall", job.name) == 1e-11
+
+
+@pytest.mark.parametrize("done, message", [
+    (path.STOP * 0.5, "ended at 2e-09"),
+    (path.STOP * (1 - 1e-6), "ended at"),
+    (None, "analysis end done_tran is missing"),
+])
+def test_runner_rejects_short_or_unfinished_chain(done, message):
+    print(f"judging a made-up chain log that should fail with: {message}")
+    job = chain_job()
+    with pytest.raises(ObolError, match=message):
+        runner.check_log(job, printed_log(job, done), 0)
+
+
+def test_runner_rejects_failed_measure():
+    print("judging a made-up chain log with a failed measure")
+    job = chain_job()
+    failed = (" meas tran stage3_fall trig v(n2) val=0.9 fall=1 targ v(n3) val=0.9 rise=1 failed!\n"
+              "Warning from checkvalid: vector stage3_fall is not available or has zero length.\n")
+    log = printed_log(job).replace("stage3_fall = 1.000000000000e-11\n", failed)
+    with pytest.raises(ObolError, match="error line in log: meas tran stage3_fall .* failed!"):
+        runner.check_log(job, log, 0)
+
+
+def fake_sta(liberty, netlist, folder, log, sdf_out=None, sdf_in=None):
+    """OpenSTA's arrivals without running it, writing an empty SDF when asked."""
+    if sdf_out is not None:
+        sdf_out.write_text("")
+    return dict(ARRIVALS), []
+
+
+def test_check_fails_on_value_the_runner_did_not_return(tmp_path, monkeypatch):
+    print("running the path check with a chain job that returned no stage3_fall")
+    monkeypatch.setattr(path, "run_sta", fake_sta)
+
+    def chain_without_value(job, build):
+        values = runner.check_log(job, printed_log(job), 0)
+        del values["stage3_fall"]
+        return values, tmp_path / "run"
+
+    monkeypatch.setattr(path, "run_job", chain_without_value)
+    with pytest.raises(ObolError, match="printed 0 values of stage3_fall, not one, in job path chain"):
+        path.check(corner_liberty(tmp_path), tmp_path / "build")
+
+
+def test_check_fails_without_chain_waveforms(tmp_path, monkeypatch):
+    print("running the path check with a chain job folder that holds no waves.txt")
+    monkeypatch.setattr(path, "run_sta", fake_sta)
+    (tmp_path / "run").mkdir()
+    monkeypatch.setattr(path, "run_job", lambda job, build: (runner.check_log(job, printed_log(job), 0),
+                                                             tmp_path / "run"))
+    with pytest.raises(ObolError, match="job path chain in .* left no waves.txt"):
+        path.check(corner_liberty(tmp_path), tmp_path / "build")
 
 
 # Liberty header
@@ -403,8 +559,9 @@ def test_tampered_sdf_moves_arrival(measured, tmp_path):
     assert abs(arrivals["fall"] - computed["fall"] - fall) < 5e-6
 
 
-def test_sdf_and_liberty_read_clean(measured):
-    print("reading the Liberty and the chain's SDF in OpenSTA")
-    folder = measured.folder
-    result = flows.check_sta_reads([measured.liberty, folder / f"{measured.liberty.stem}.sdf"])
+def test_sdf_reads_clean(measured):
+    print("reading the chain's SDF and its netlist in OpenSTA")
+    sdf = measured.folder / f"{measured.liberty.stem}.sdf"
+    assert sdf.with_suffix(".v").is_file()
+    result = flows.check_sta_reads(measured.liberty, [sdf])
     assert result.passed, "\n".join(result.problems)
