@@ -69,6 +69,14 @@ def ngspice_version() -> str:
     return result.stdout
 
 
+def ngspice_release() -> str:
+    """The release name that the version text gives, such as ngspice-45."""
+    found = re.search(r"\bngspice-[\w.]+", ngspice_version())
+    if found is None:
+        raise ObolError(f"{NGSPICE} --version names no ngspice release")
+    return found.group(0)
+
+
 def _unquote(text: str) -> str:
     return text.strip().strip("\"'")
 
