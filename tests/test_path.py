@@ -112,20 +112,12 @@ def test_sdf_tolerance_is_a_tenth_of_a_picosecond():
 
 @pytest.mark.parametrize("edge", path.EDGES)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_sdf_arrival_just_inside_tolerance_passes(edge, sign):
-    print(f"annotating the {edge} arrival {'above' if sign > 0 else 'below'} by 0.99 of the tolerance")
+@pytest.mark.parametrize("share, agrees", [(0.99, True), (1.01, False)])
+def test_sdf_arrival_at_the_tolerance(edge, sign, share, agrees):
+    print(f"annotating the {edge} arrival {'above' if sign > 0 else 'below'} by {share} of the tolerance")
     annotated = dict(ARRIVALS)
-    annotated[edge] += sign * 0.99 * TOLERANCE_NS
-    assert path.sdf_agrees(ARRIVALS, annotated)
-
-
-@pytest.mark.parametrize("edge", path.EDGES)
-@pytest.mark.parametrize("sign", [1, -1])
-def test_sdf_arrival_just_past_tolerance_fails(edge, sign):
-    print(f"annotating the {edge} arrival {'above' if sign > 0 else 'below'} by 1.01 of the tolerance")
-    annotated = dict(ARRIVALS)
-    annotated[edge] += sign * 1.01 * TOLERANCE_NS
-    assert not path.sdf_agrees(ARRIVALS, annotated)
+    annotated[edge] += sign * share * TOLERANCE_NS
+    assert path.sdf_agrees(ARRIVALS, annotated) is agrees
 
 
 def test_sdf_missing_or_bad_arrival_fails():
