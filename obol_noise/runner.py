@@ -31,11 +31,15 @@ ERROR_PATTERNS = [
     re.compile(r"\bmeas(ure)?\b.*\bfailed\b", re.IGNORECASE),
     re.compile(r"no such command", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available or has zero length", re.IGNORECASE),
 ]
 
 VALUE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
+
+# Part of every job key, so that results kept in another form are run again.
+RESULT_FORMAT = "values with cpu_seconds"
 
 
 class LogFailure(ObolError):
@@ -56,6 +60,19 @@ class Job:
         for name in self.checks:
             if not name.startswith("done_"):
                 raise ObolError(f"job {self.name}: check {name} does not name a done_ line")
+
+
+@dataclass(frozen=True)
+class Usage:
+    """What one job cost when ngspice ran it."""
+    transients: int     # analyses that printed a done_ line
+    cpu: float          # s of ngspice user and system time
+    cached: bool        # served from the cache in this run
+
+
+def transients(values: dict[str, list[float]]) -> int:
+    """Analyses of a job: each prints one done_ value."""
+    return sum(len(numbers) for name, numbers in values.items() if name.startswith("done_"))
 
 
 @lru_cache(maxsize=None)
@@ -174,6 +191,7 @@ def job_key(job: Job, version: str) -> str:
     # hash names and contents
     hasher = hashlib.sha256()
     hasher.update(version.encode())
+    hasher.update(b"\0format\0" + RESULT_FORMAT.encode())
     hasher.update(b"\0spiceinit\0" + SPICEINIT.encode())
     hasher.update(b"\0deck\0" + job.deck.encode())
     for path in sorted(files):
@@ -233,7 +251,7 @@ def _tail(path: Path) -> str:
     return "\n".join(path.read_text(errors="replace").splitlines()[-LOG_TAIL:])
 
 
-def _execute(job: Job, folder: Path) -> tuple[dict[str, list[float]], float]:
+def _execute(job: Job, folder: Path) -> tuple[dict[str, list[float]], float, float]:
     result_path = folder / "result.json"
     deck_path = folder / "deck.sp"
     log_path = folder / "deck.log"
@@ -246,15 +264,24 @@ def _execute(job: Job, folder: Path) -> tuple[dict[str, list[float]], float]:
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # run ngspice with one thread
+    # wait4 gives this child's own CPU time, which the pool's other threads don't share.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
     with open(log_path, "w") as log_file:
         try:
-            process = subprocess.run([NGSPICE, "-b", deck_path.name], cwd=folder, env=environment,
-                                     stdout=log_file, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            process = subprocess.Popen([NGSPICE, "-b", deck_path.name], cwd=folder, env=environment,
+                                       stdout=log_file, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise ObolError(f"ngspice not found as {NGSPICE}") from None
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
     seconds = time.monotonic() - started
+    cpu = usage.ru_utime + usage.ru_stime
 
     # judge the log, then keep the result
     try:
@@ -263,20 +290,24 @@ def _execute(job: Job, folder: Path) -> tuple[dict[str, list[float]], float]:
         raise ObolError(f"ngspice job {job.name} failed: {failure}\ndeck: {deck_path}\n"
                         f"last lines of {log_path}:\n{_tail(log_path)}") from None
     temporary = folder / "result.json.partial"
-    temporary.write_text(json.dumps({"name": job.name, "values": values}))
+    temporary.write_text(json.dumps({"name": job.name, "values": values, "cpu_seconds": cpu}))
     os.replace(temporary, result_path)
-    return values, seconds
+    return values, seconds, cpu
 
 
-def _cached(folder: Path) -> dict[str, list[float]] | None:
+def _cached(folder: Path) -> tuple[dict[str, list[float]], float] | None:
     result_path = folder / "result.json"
     if not result_path.is_file():
         return None
     try:
         stored = json.loads(result_path.read_text())
-        return {name: [float(value) for value in numbers] for name, numbers in stored["values"].items()}
+        values = {name: [float(value) for value in numbers] for name, numbers in stored["values"].items()}
+        cpu = float(stored["cpu_seconds"])
     except (ValueError, KeyError, TypeError, AttributeError):
         raise ObolError(f"cached result {result_path} is garbled; remove its folder to run it again") from None
+    if not (math.isfinite(cpu) and cpu >= 0.0):
+        raise ObolError(f"cached result {result_path} gives a CPU time of {cpu}; remove its folder to run it again")
+    return values, cpu
 
 
 def usable_cores() -> int:
@@ -291,12 +322,18 @@ def job_folder(job: Job, build: Path = Path("build")) -> Path:
 
 def run(jobs: list[Job], build: Path = Path("build"), workers: int | None = None, log=print) -> list[dict[str, list[float]]]:
     """Values that each job printed, in job order; stops at the first failed job."""
+    return [values for values, _ in run_with_usage(jobs, build, workers, log)]
+
+
+def run_with_usage(jobs: list[Job], build: Path = Path("build"), workers: int | None = None,
+                   log=print) -> list[tuple[dict[str, list[float]], Usage]]:
+    """Values and cost of each job, in job order; stops at the first failed job."""
     workers = usable_cores() if workers is None else workers
     if workers < 1:
         raise ObolError(f"worker count must be at least 1, got {workers}")
     folders = [job_folder(job, build) for job in jobs]
     total = len(jobs)
-    results: list[dict[str, list[float]] | None] = [None] * total
+    results: list[tuple[dict[str, list[float]], Usage] | None] = [None] * total
     finished = 0
     counts = {"run": 0, "cached": 0, "failed": 0}
 
@@ -310,7 +347,8 @@ def run(jobs: list[Job], build: Path = Path("build"), workers: int | None = None
     for index, folder in enumerate(folders):
         stored = _cached(folder)
         if stored is not None:
-            results[index] = stored
+            values, cpu = stored
+            results[index] = (values, Usage(transients(values), cpu, True))
             counts["cached"] += 1
             report(index, "cached")
         else:
@@ -326,7 +364,7 @@ def run(jobs: list[Job], build: Path = Path("build"), workers: int | None = None
                 continue
             indices = futures[future]
             try:
-                values, seconds = future.result()
+                values, seconds, cpu = future.result()
             except ObolError as error:
                 if failure is None:
                     failure = error
@@ -336,8 +374,11 @@ def run(jobs: list[Job], build: Path = Path("build"), workers: int | None = None
                     counts["failed"] += 1
                     report(index, "FAILED")
                 continue
-            for index in indices:
-                results[index] = values
+
+            # charge a shared run to its first job only
+            for number, index in enumerate(indices):
+                results[index] = (values, Usage(transients(values) if number == 0 else 0,
+                                                cpu if number == 0 else 0.0, number > 0))
                 counts["run"] += 1
                 report(index, f"done {seconds:.1f} s")
 

@@ -129,7 +129,8 @@ def test_log_error_lines_fail():
              "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-22: trouble with node out",
              "run simulation(s) aborted",
              "frobnicate: no such command available in ngspice",
-             "Error: no such vector delay"]
+             "Error: no such vector delay",
+             "Warning from checkvalid: vector b_high_rise_slew is not available or has zero length."]
     for line in lines:
         print(f"log line: {line}")
         with pytest.raises(ObolError, match="error line in log"):
@@ -287,3 +288,75 @@ def test_zero_workers_fail(tmp_path):
 def test_ngspice_release_is_named():
     print("reading the ngspice release name")
     assert runner.ngspice_release().startswith("ngspice-")
+
+
+# job cost
+
+def repeated_done(count: int) -> str:
+    """Control lines that run the transient `count` times more, each printing its end."""
+    lines = ["print done_0"]
+    for _ in range(count - 1):
+        lines += ["tran 0.02p 1n 0 0.02p", "meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1",
+                  "let done_0 = time[length(time) - 1]", "print done_0"]
+    return "\n".join(lines)
+
+
+def test_transients_are_counted_from_done_lines():
+    print("counting done_ values of two analyses and one other value")
+    assert runner.transients({"done_rise_0": [1e-9], "done_fall_0": [1e-9], "delay": [1e-12, 2e-12]}) == 2
+    assert runner.transients({"done_0": [1e-9, 1e-9, 1e-9]}) == 3
+    assert runner.transients({"delay": [1e-12]}) == 0
+
+
+def test_usage_counts_each_transient_and_its_cpu(tmp_path):
+    import resource
+
+    build = tmp_path / "build"
+    jobs = [rc_job(tmp_path, name="one"), rc_job(tmp_path, name="three", done=repeated_done(3))]
+    print("running an RC job with one transient and one with three, one worker")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results = runner.run_with_usage(jobs, build, 1, print)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    usages = [usage for _, usage in results]
+    print(f"usage {usages}, children's CPU {children:.3f} s")
+    assert children > 0.4, "the jobs are too short for the comparison to catch a factor of 2"
+    assert [usage.transients for usage in usages] == [1, 3]
+    assert not any(usage.cached for usage in usages)
+
+    # compare with the children's total that the kernel keeps
+    assert all(usage.cpu > 0.0 for usage in usages)
+    assert sum(usage.cpu for usage in usages) == pytest.approx(children, rel=0.05, abs=0.02)
+
+    print("serving both from the cache with their recorded cost")
+    again = [usage for _, usage in runner.run_with_usage(jobs, build, 1, print)]
+    assert [usage.transients for usage in again] == [1, 3]
+    assert [usage.cpu for usage in again] == [usage.cpu for usage in usages]
+    assert all(usage.cached for usage in again)
+
+
+def test_shared_run_is_charged_once(tmp_path):
+    print("two equal jobs share one run")
+    job = rc_job(tmp_path)
+    usages = [usage for _, usage in runner.run_with_usage([job, job], tmp_path / "build", 1, print)]
+    assert [usage.transients for usage in usages] == [1, 0]
+    assert usages[1].cpu == 0.0 and usages[0].cpu > 0.0
+
+
+@pytest.mark.parametrize("stored", ['"cpu_seconds": -1.0', '"cpu_seconds": "x"', None])
+def test_cached_result_with_a_bad_cpu_time_fails(tmp_path, stored):
+    import json
+
+    build = tmp_path / "build"
+    job = rc_job(tmp_path)
+    runner.run([job], build, 1)
+    result = next((build / "runs").glob("*/result.json"))
+    kept = json.loads(result.read_text())
+    del kept["cpu_seconds"]
+    text = json.dumps(kept)
+    if stored:
+        text = text[:-1] + ", " + stored + "}"
+    result.write_text(text)
+    print(f"cached result with {stored or 'no CPU time'}")
+    with pytest.raises(ObolError, match="garbled|CPU time"):
+        runner.run([job], build, 1)
