@@ -8,7 +8,7 @@ from pathlib import Path
 from . import kit
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .runner import Job, run
+from .runner import Job, Usage, run, run_with_usage
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -42,6 +42,12 @@ RAMP_STEP_SHARE = 0.05
 
 # settled output, share of VDD
 SETTLE_FRACTION = 0.002
+
+# longer windows for points whose output has not settled
+# A deep stack's inner nodes add charge that the load alone does not predict:
+# a2111oi_1 rising through four PMOS at 0.5 fF is still 13 mV short after 0.5 ns.
+SETTLE_RETRIES = 2
+SETTLE_EXTENSION = 4
 
 # pin capacitance point
 PIN_TRANSITION = 0.04
@@ -138,6 +144,8 @@ class GroupTiming:
     fall_transition: list[list[float]]
     worst: MidpointError
     misses: list[MidpointError]
+    transients: int = 0     # ngspice analyses of the group's load search and grid
+    cpu: float = 0.0        # s of ngspice CPU time for them
 
     @property
     def pending(self) -> bool:
@@ -152,6 +160,8 @@ class CellTiming:
     fall_capacitance: dict[str, float]
     groups: list[GroupTiming]
     searches: list[Search]
+    pin_transients: int = 0     # ngspice analyses of the pin capacitance deck
+    pin_cpu: float = 0.0
 
 
 def _round(value: float) -> float:
@@ -547,21 +557,24 @@ class PointWindow:
     step: float     # s, maximum step
 
 
-def point_window(transition: float, load: float, max_capacitance: float, thresholds: Thresholds) -> PointWindow:
+def point_window(transition: float, load: float, max_capacitance: float, thresholds: Thresholds,
+                 extension: int = 1) -> PointWindow:
     """Ramp, window and step of one grid point, scaled by the output transition expected at its load."""
+    if extension < 1:
+        raise ObolError(f"window extension {extension} is less than 1")
     ramp = _round(transition * 1e-9 / RAMP_SHARE)
     expected = thresholds.max_transition * 1e-9 * load / max_capacitance
-    settle = SETTLE_SCALE * expected + SETTLE_FLOOR
+    settle = extension * (SETTLE_SCALE * expected + SETTLE_FLOOR)
     stop = _round(START + ramp + settle)
     step = _round(max(RAMP_STEP_SHARE * ramp, expected) / STEP_DIVISOR)
     return PointWindow(ramp, stop, stop, step)
 
 
 def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thresholds,
-            points: list[tuple[float, float]], max_capacitance: float, label: str = "") -> Job:
+            points: list[tuple[float, float]], max_capacitance: float, label: str = "", extension: int = 1) -> Job:
     """One deck that runs every given point of a group, each input edge in a transient of its own."""
     vdd = corner.vdd
-    windows = [point_window(transition, load, max_capacitance, thresholds) for transition, load in points]
+    windows = [point_window(transition, load, max_capacitance, thresholds, extension) for transition, load in points]
     after_rise, after_fall = _edges(group)
     first_from, first_to = _slew_levels(after_rise, vdd, thresholds)
     second_from, second_to = _slew_levels(after_fall, vdd, thresholds)
@@ -594,8 +607,13 @@ def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thre
     return Job(name, deck, _job_files(), checks)
 
 
-def read_points(group: TimingGroup, points, values, corner: kit.Corner, thresholds: Thresholds, job: str) -> dict[tuple[float, float], dict[str, float]]:
-    """Liberty tables' values at each point, in ns."""
+def read_points(group: TimingGroup, points, values, corner: kit.Corner, thresholds: Thresholds, job: str,
+                unsettled: list | None = None) -> dict[tuple[float, float], dict[str, float]]:
+    """Liberty tables' values at each point, in ns.
+
+    A point whose output has not settled fails, or, when `unsettled` is a list,
+    is left out and added to it with the reason.
+    """
     vdd = corner.vdd
     count = len(points)
     after_rise, _ = _edges(group)
@@ -606,10 +624,16 @@ def read_points(group: TimingGroup, points, values, corner: kit.Corner, threshol
     found = {}
     for index, (transition, load) in enumerate(points):
         where = f"{job} at {transition:g} ns, {load:g} pF"
-        check_settled(series["settle_first"][index], start_rail, vdd, f"{where} before the rising input")
-        check_settled(series["settle_rise_end"][index], vdd - start_rail, vdd, f"{where} after the rising input")
-        check_settled(series["settle_second"][index], vdd - start_rail, vdd, f"{where} before the falling input")
-        check_settled(series["settle_end"][index], start_rail, vdd, f"{where} after the falling input")
+        try:
+            check_settled(series["settle_first"][index], start_rail, vdd, f"{where} before the rising input")
+            check_settled(series["settle_rise_end"][index], vdd - start_rail, vdd, f"{where} after the rising input")
+            check_settled(series["settle_second"][index], vdd - start_rail, vdd, f"{where} before the falling input")
+            check_settled(series["settle_end"][index], start_rail, vdd, f"{where} after the falling input")
+        except ObolError as error:
+            if unsettled is None:
+                raise
+            unsettled.append(((transition, load), str(error)))
+            continue
 
         # map input edges to the output's tables
         rising = (series["delay_in_rise"][index] * 1e9, series["slew_in_rise"][index] * 1e9 * thresholds.slew_derate)
@@ -670,13 +694,22 @@ def _chunks(points: list) -> list[list]:
 
 
 class _Grid:
-    def __init__(self, group: TimingGroup, loads: list[float]):
+    def __init__(self, cell: Cell, group: TimingGroup, max_capacitance: float, transitions, loads, fixed: bool):
+        self.cell = cell
         self.group = group
-        self.transitions = [_round(value) for value in FIRST_TRANSITIONS]
-        self.loads = list(loads)
+        self.max_capacitance = max_capacitance
+        self.transitions = [_round(value) for value in transitions]
+        self.loads = [_round(value) for value in loads]
+        self.fixed = fixed
         self.values: dict[tuple[float, float], dict[str, float]] = {}
         self.assessment: Assessment | None = None
         self.finished = False
+        self.transients = 0
+        self.cpu = 0.0
+
+    def charge(self, usage: Usage):
+        self.transients += usage.transients
+        self.cpu += usage.cpu
 
     def missing(self) -> list[tuple[float, float]]:
         wanted = grid_points(self.transitions, self.loads) + [point[1:] for point in midpoints(self.transitions, self.loads)]
@@ -686,7 +719,41 @@ class _Grid:
         tables = {name: [[self.values[(transition, load)][name] for load in self.loads] for transition in self.transitions]
                   for name in TABLES}
         return GroupTiming(self.group, list(self.transitions), list(self.loads), worst=self.assessment.worst,
-                           misses=self.assessment.misses, **tables)
+                           misses=self.assessment.misses, transients=self.transients, cpu=self.cpu, **tables)
+
+
+def _run_points(tasks: list[tuple[_Grid, list[tuple[float, float]]]], corner: kit.Corner, thresholds: Thresholds,
+                label: str, build: Path, workers: int | None, log):
+    """Simulate each grid's points, and run again with a longer window those whose output has not settled."""
+    for attempt in range(SETTLE_RETRIES + 1):
+        extension = SETTLE_EXTENSION ** attempt
+        jobs, owners = [], []
+        for grid, points in tasks:
+            for part, chunk in enumerate(_chunks(points)):
+                name = f"{label} part {part + 1} " + (f"window x{extension} " if extension > 1 else "")
+                jobs.append(arc_job(grid.cell, grid.group, corner, thresholds, chunk, grid.max_capacitance, name,
+                                    extension))
+                owners.append((grid, chunk))
+
+        # run the largest jobs first
+        # Large jobs start first so that no core idles at the end of a round.
+        order = sorted(range(len(jobs)), key=lambda index: -len(owners[index][1]))
+        results = run_with_usage([jobs[index] for index in order], build, workers, log)
+        again: dict[int, tuple[_Grid, list]] = {}
+        for index, (values, usage) in zip(order, results):
+            grid, chunk = owners[index]
+            grid.charge(usage)
+            unsettled: list = []
+            grid.values.update(read_points(grid.group, chunk, values, corner, thresholds, jobs[index].name, unsettled))
+            for point, reason in unsettled:
+                if attempt == SETTLE_RETRIES:
+                    raise ObolError(f"{reason}, after {SETTLE_RETRIES} longer windows")
+                log(f"{grid.cell.short} {grid.group.pin} {grid.group.when or '-'}: not settled, "
+                    f"running again with a window x{SETTLE_EXTENSION ** (attempt + 1)}: {reason}")
+                again.setdefault(id(grid), (grid, []))[1].append(point)
+        if not again:
+            return
+        tasks = list(again.values())
 
 
 def characterise_cell(cell: Cell, groups: list[TimingGroup], corner: kit.Corner, thresholds: Thresholds,
@@ -695,26 +762,45 @@ def characterise_cell(cell: Cell, groups: list[TimingGroup], corner: kit.Corner,
     return characterise_cells([(cell, groups)], corner, thresholds, build, workers, log)[0]
 
 
+def group_key(group: TimingGroup) -> tuple[str, str, str, str]:
+    """A timing group's place in a library: cell, pin, output and when."""
+    return (group.cell, group.pin, group.output, group.when)
+
+
 def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.Corner, thresholds: Thresholds,
-                       build: Path = Path("build"), workers: int | None = None, log=print) -> list[CellTiming]:
-    """Tables, maximum loads and pin capacitances of several cells, their jobs sharing one pool."""
+                       build: Path = Path("build"), workers: int | None = None, log=print,
+                       grids: dict[tuple[str, str, str, str], tuple[list[float], list[float]]] | None = None
+                       ) -> list[CellTiming]:
+    """Tables, maximum loads and pin capacitances of several cells, their jobs sharing one pool.
+
+    With `grids`, each group is simulated once on its given transitions and loads
+    with their midpoints, and the midpoint test is reported but adds no point.
+    """
     for cell, groups in cells:
         _check_cell(cell, groups)
+        for group in groups:
+            if grids is not None and group_key(group) not in grids:
+                raise ObolError(f"no given grid for {cell.short} {group.pin} to {group.output} "
+                                f"when {group.when or 'always'}")
     vdd = corner.vdd
 
     # search loads, measure pins
     log(f"maximum load and pin capacitance of {', '.join(cell.short for cell, _ in cells)}")
-    jobs, plans, pin_jobs = [], [], []
+    jobs, plans = [], []
     for cell, groups in cells:
         search_jobs, cell_plans = _search_jobs(cell, groups, corner, thresholds)
         pins, first = pin_job(cell, groups, corner)
         jobs += search_jobs + [pins]
         plans.append((search_jobs, cell_plans, pins, first))
-    results = iter(run(jobs, build, workers, log))
-    loads, capacitances = [], []
+    results = iter(run_with_usage(jobs, build, workers, log))
+    loads, capacitances, search_usage = [], [], {}
     for (cell, groups), (search_jobs, cell_plans, pins, first) in zip(cells, plans):
-        searches = _read_search_jobs(search_jobs, cell_plans, [next(results) for _ in search_jobs], thresholds)
-        capacitances.append(read_pins(cell, first, next(results), vdd, pins.name))
+        searched = [next(results) for _ in search_jobs]
+        for group, (_, usage) in zip(groups, searched):
+            search_usage[id(group)] = usage
+        searches = _read_search_jobs(search_jobs, cell_plans, [values for values, _ in searched], thresholds)
+        pin_values, pin_usage = next(results)
+        capacitances.append((*read_pins(cell, first, pin_values, vdd, pins.name), pin_usage))
         least = least_capacitance(searches)
         max_capacitance = {output: _round(search.load) for output, search in least.items()}
         for output, search in least.items():
@@ -722,36 +808,33 @@ def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.
                 f"(pin {search.pin}, {search.transition:g} ns input {search.input_edge})")
         loads.append((max_capacitance, searches))
 
+    # start every grid
+    all_grids: list[_Grid] = []
+    for (cell, groups), (max_capacitance, _) in zip(cells, loads):
+        for group in groups:
+            limit = max_capacitance[group.output]
+            if grids is None:
+                grid = _Grid(cell, group, limit, FIRST_TRANSITIONS, first_loads(limit), fixed=False)
+            else:
+                transitions, given_loads = grids[group_key(group)]
+                grid = _Grid(cell, group, limit, transitions, given_loads, fixed=True)
+            grid.charge(search_usage[id(group)])
+            all_grids.append(grid)
+
     # refine every grid
     # A grid is done when its midpoints pass or no missing interval can be split.
-    grids = [(cell, _Grid(group, first_loads(max_capacitance[group.output])), max_capacitance)
-             for (cell, groups), (max_capacitance, _) in zip(cells, loads) for group in groups]
     rounds = 0
-    while not all(grid.finished for _, grid, _ in grids):
+    while not all(grid.finished for grid in all_grids):
         rounds += 1
-        active = [entry for entry in grids if not entry[1].finished]
-        jobs, owners = [], []
-        for number, (cell, grid, max_capacitance) in enumerate(active):
-            points = grid.missing()
-            for part, chunk in enumerate(_chunks(points)):
-                jobs.append(arc_job(cell, grid.group, corner, thresholds, chunk,
-                                    max_capacitance[grid.group.output], f"round {rounds} part {part + 1} "))
-                owners.append((number, chunk))
-
-        # run the largest jobs first
-        # Large jobs start first so that no core idles at the end of a round.
-        order = sorted(range(len(jobs)), key=lambda index: -len(owners[index][1]))
-        results = run([jobs[index] for index in order], build, workers, log)
-        for index, values in zip(order, results):
-            number, chunk = owners[index]
-            cell, grid, _ = active[number]
-            grid.values.update(read_points(grid.group, chunk, values, corner, thresholds, jobs[index].name))
-        for cell, grid, _ in active:
+        active = [grid for grid in all_grids if not grid.finished]
+        _run_points([(grid, grid.missing()) for grid in active], corner, thresholds, f"round {rounds}",
+                    build, workers, log)
+        for grid in active:
             grid.assessment = assess(grid.transitions, grid.loads, grid.values)
             worst = grid.assessment.worst
-            log(f"{cell.short} {grid.group.pin} {grid.group.when or '-'}: grid {len(grid.transitions)}x{len(grid.loads)}, "
+            log(f"{grid.cell.short} {grid.group.pin} {grid.group.when or '-'}: grid {len(grid.transitions)}x{len(grid.loads)}, "
                 f"{len(grid.assessment.misses)} misses, worst {worst.describe()}")
-            if refinement_finished(grid.transitions, grid.loads, grid.assessment):
+            if grid.fixed or refinement_finished(grid.transitions, grid.loads, grid.assessment):
                 grid.finished = True
                 continue
             grid.transitions = sorted(grid.transitions + list(grid.assessment.add_transitions))
@@ -759,8 +842,9 @@ def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.
 
     # gather each cell's results
     found = []
-    for (cell, groups), (max_capacitance, searches), (rise, fall) in zip(cells, loads, capacitances):
-        cell_grids = [grid for owner, grid, _ in grids if owner is cell]
+    for (cell, groups), (max_capacitance, searches), (rise, fall, pin_usage) in zip(cells, loads, capacitances):
+        cell_grids = [grid for grid in all_grids if grid.cell is cell]
         found.append(CellTiming(kit.short_name(cell.name), max_capacitance, rise, fall,
-                                [grid.result() for grid in cell_grids], searches))
+                                [grid.result() for grid in cell_grids], searches,
+                                pin_usage.transients, pin_usage.cpu))
     return found

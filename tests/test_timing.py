@@ -425,3 +425,136 @@ def test_every_side_state_of_o21ai_4_b1_is_timed(tmp_path):
                     for when, job, values in zip(("A1&A2", "A1&!A2"), jobs, results))
     print(f"cell_fall {rule * 1e3:.1f} ps in A1&A2, {single * 1e3:.1f} ps in A1&!A2")
     assert single > 1.2 * rule
+
+
+# longer windows for unsettled points
+
+def test_window_extension_lengthens_only_the_settling():
+    base = timing.point_window(0.04, 0.001, 0.1, THRESHOLDS)
+    longer = timing.point_window(0.04, 0.001, 0.1, THRESHOLDS, 4)
+    print(f"stop {base.stop:.4g} s, four times the settling {longer.stop:.4g} s")
+    settle = base.stop - timing.START - base.ramp
+    assert longer.stop == pytest.approx(timing.START + base.ramp + 4 * settle, rel=1e-5)
+    assert (longer.ramp, longer.step) == (base.ramp, base.step)
+    with pytest.raises(ObolError, match="less than 1"):
+        timing.point_window(0.04, 0.001, 0.1, THRESHOLDS, 0)
+
+
+def test_read_points_collects_unsettled_points():
+    points = [(0.01, 0.0005), (0.04, 0.0005)]
+    unsettled = []
+    print("second point 13 mV short of the rail after the falling input")
+    found = timing.read_points(NAND2_1_A, points, point_values(2, settle_end=[1.8, 1.787]), TT, THRESHOLDS,
+                               "made up", unsettled)
+    assert list(found) == [points[0]]
+    assert [point for point, _ in unsettled] == [points[1]] and "after the falling input" in unsettled[0][1]
+
+
+def _grid(group=NAND2_1_A):
+    return timing._Grid(NAND2_1, group, 0.1, [0.01, 0.04], [0.0005, 0.002], fixed=True)
+
+
+def _fake_runs(monkeypatch, short_rounds: int):
+    """Each run's last point stays 13 mV short of its rail for the first `short_rounds` runs."""
+    calls = []
+
+    def run_with_usage(jobs, build, workers, log):
+        results = []
+        for job in jobs:
+            count = int(job.name.split(" points")[0].split()[-1])
+            short = len(calls) < short_rounds
+            settle = [1.8] * (count - 1) + [1.787 if short else 1.8]
+            results.append((point_values(count, settle_end=settle), runner.Usage(2 * count, 0.5, False)))
+        calls.append([job.name for job in jobs])
+        return results
+
+    monkeypatch.setattr(timing, "run_with_usage", run_with_usage)
+    return calls
+
+
+@pytest.mark.parametrize("short_rounds", [1, 2])
+def test_unsettled_points_run_again_with_longer_windows(monkeypatch, short_rounds):
+    calls = _fake_runs(monkeypatch, short_rounds)
+    grid = _grid()
+    points = [(0.01, 0.0005), (0.04, 0.002)]
+    print(f"last point unsettled in the first {short_rounds} runs")
+    timing._run_points([(grid, points)], TT, THRESHOLDS, "round 1", Path("unused"), 1, print)
+    assert len(calls) == short_rounds + 1
+    assert f"window x{timing.SETTLE_EXTENSION ** short_rounds}" in calls[-1][0]
+    assert set(grid.values) == set(points)
+    assert grid.transients == 4 + 2 * short_rounds and grid.cpu == pytest.approx(0.5 * (short_rounds + 1))
+
+
+def test_point_unsettled_after_every_retry_fails(monkeypatch):
+    calls = _fake_runs(monkeypatch, timing.SETTLE_RETRIES + 1)
+    print(f"last point unsettled in all {timing.SETTLE_RETRIES + 1} runs")
+    with pytest.raises(ObolError, match=f"after {timing.SETTLE_RETRIES} longer windows"):
+        timing._run_points([(_grid(), [(0.01, 0.0005), (0.04, 0.002)])], TT, THRESHOLDS, "round 1",
+                           Path("unused"), 1, print)
+    assert len(calls) == timing.SETTLE_RETRIES + 1
+
+
+def test_given_grids_must_cover_every_group():
+    grids = {timing.group_key(NAND2_1_A): ([0.01, 0.04], [0.0005, 0.002])}
+    print("characterising nand2_1 with a grid for pin A only")
+    with pytest.raises(ObolError, match="no given grid for nand2_1 B"):
+        timing.characterise_cells([(NAND2_1, [NAND2_1_A, NAND2_1_B])], TT, THRESHOLDS, Path("unused"), 1, print,
+                                  grids=grids)
+
+
+def _deck_numbers(deck: str, name: str) -> list[float]:
+    line = next(line for line in deck.splitlines() if line.startswith(f"compose {name} values"))
+    return [float(value) for value in line.split()[3:-1]]
+
+
+def _fake_cell_runs(monkeypatch):
+    """Search, pin and grid jobs of nand2_1, with a delay that bends so that midpoints miss."""
+    calls = []
+
+    def run_with_usage(jobs, build, workers, log):
+        results = []
+        for job in jobs:
+            if "max load" in job.name:
+                values = {}
+                for index in range(4):
+                    values |= {f"found_{index}": [1.0], f"iterations_{index}": [1.0],
+                               f"done_search_{index}": [job.checks[f"done_search_{index}"]],
+                               f"load_{index}": [0.1e-12], f"slew_{index}": [1.5e-9]}
+            elif "pin capacitance" in job.name:
+                values = {f"charge_{edge}_{pin}": [sign * 3.6e-15] * 2 for edge, sign in (("rise", -1), ("fall", 1))
+                          for pin in ("a", "b")}
+                values |= {f"settle_{when}_y": [level] * 2 for when, level in
+                           (("first", 1.8), ("second", 0.0), ("end", 1.8))}
+            else:
+                transitions = [ramp * 0.6e9 for ramp in _deck_numbers(job.deck, "ramps")]
+                loads = [load * 1e12 for load in _deck_numbers(job.deck, "loads")]
+                values = point_values(len(loads))
+                values["delay_in_rise"] = [(0.01 + transition ** 2 + 3 * load) * 1e-9
+                                           for transition, load in zip(transitions, loads)]
+                values |= {name: [job.checks[name]] for name in job.checks}
+            results.append((values, runner.Usage(1, 0.25, False)))
+        calls.append(len(jobs))
+        return results
+
+    monkeypatch.setattr(timing, "run_with_usage", run_with_usage)
+    return calls
+
+
+def test_given_grid_runs_one_round_and_keeps_its_misses(monkeypatch):
+    calls = _fake_cell_runs(monkeypatch)
+    grids = {timing.group_key(group): ([0.01, 0.5, 1.5], [0.0005, 0.01, 0.1]) for group in (NAND2_1_A, NAND2_1_B)}
+    print("characterising nand2_1 on a given 3 by 3 grid whose delay bends")
+    result = timing.characterise_cells([(NAND2_1, [NAND2_1_A, NAND2_1_B])], TT, THRESHOLDS, Path("unused"), 1,
+                                       print, grids=grids)[0]
+    assert len(calls) == 2
+    for group_timing in result.groups:
+        assert (group_timing.transitions, group_timing.loads) == grids[timing.group_key(group_timing.group)]
+        assert group_timing.misses and group_timing.misses[0].table == "cell_fall"
+        assert group_timing.transients == 2 and group_timing.cpu == pytest.approx(0.5)
+    assert (result.pin_transients, result.pin_cpu) == (1, 0.25)
+
+    print("the same cell refined from the first grid adds points")
+    calls.clear()
+    refined = timing.characterise_cells([(NAND2_1, [NAND2_1_A, NAND2_1_B])], TT, THRESHOLDS, Path("unused"), 1,
+                                        print)[0]
+    assert len(calls) > 2 and len(refined.groups[0].transitions) > len(timing.FIRST_TRANSITIONS)
