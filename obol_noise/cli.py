@@ -21,6 +21,18 @@ def _arcs(args) -> int:
 def _liberty(args) -> int:
     from . import build
 
+    if args.sample:
+        if args.cells:
+            raise ObolError("--sample rebuilds the cells that kit.SAMPLE names and takes no --cells")
+        return build.sample_file(
+            corner=args.corner,
+            build=Path(args.build),
+            committed=Path(args.grids or f"liberty/obol_sc_hd__{args.corner}.lib"),
+            output=Path(args.output) if args.output else None,
+            workers=args.workers,
+        )
+    if args.grids:
+        raise ObolError("--grids is given only with --sample")
     return build.liberty_file(
         corner=args.corner,
         cells=args.cells or kit.CELLS,
@@ -75,6 +87,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--build", default="build", help="build folder for runs, cache and output")
     command.add_argument("--output", help="Liberty file (default: BUILD/lib/obol_sc_hd__CORNER.lib)")
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a usable core)")
+    command.add_argument("--sample", action="store_true",
+                         help=f"rebuild only {', '.join(kit.SAMPLE)} on the committed grids, as CI does")
+    command.add_argument("--grids", help="library whose grids --sample takes (default: liberty/obol_sc_hd__CORNER.lib)")
     command.add_argument("--pending", default="signoff/pending",
                          help="open-items list that must hold every left-out cell (default: signoff/pending)")
     command.set_defaults(run=_liberty)

@@ -24,7 +24,11 @@ CORNERS = {
 }
 
 # cells characterised so far, in the order they are written
-CELLS = ["inv_1", "nand2_1", "nand4_1", "nor3_2"]
+CELLS = ["inv_1", "nand2_1", "nand4_1", "nor3_2", "a2111oi_1", "mux2i_1", "o21ai_4", "xor2_1"]
+
+# cells that CI rebuilds on the committed grids
+# Yosys needs inv_1 and nand2_1 to map; nand4_1 is a stack and xor2_1 has two stages.
+SAMPLE = ["inv_1", "nand2_1", "nand4_1", "xor2_1"]
 
 # the six cells of the specification and the two helpers
 ALL_CELLS = ["a2111oi_1", "mux2i_1", "nor3_2", "o21ai_4", "xor2_1", "nand4_1", "inv_1", "nand2_1"]

@@ -1,5 +1,6 @@
 """Liberty header reading and writing"""
 
+import hashlib
 import math
 import re
 from dataclasses import dataclass, field
@@ -178,6 +179,12 @@ def _template_name(tables: Tables, templates: dict) -> str:
     return templates[(tuple(tables.transitions), tuple(tables.loads))]
 
 
+def template_name(transitions: list[float], loads: list[float]) -> str:
+    """A grid's template name, taken from its indexes so that any subset of cells keeps it."""
+    text = _index(transitions) + _index(loads)
+    return "obol_delay_" + hashlib.sha256(text.encode()).hexdigest()[:10]
+
+
 def _table(name: str, tables: Tables, values: list[list[float]], indent: str, template: str) -> list[str]:
     rows = [indent + "    " + _index(row) for row in values]
     return [
@@ -228,7 +235,7 @@ def write(corner: str, header: Header, views: list[CellView], command: str, sour
         for _, tables in view.groups:
             key = (tuple(tables.transitions), tuple(tables.loads))
             if key not in templates:
-                templates[key] = f"obol_delay_{len(templates) + 1}"
+                templates[key] = template_name(tables.transitions, tables.loads)
                 lines += [
                     f"  lu_table_template ({templates[key]}) {{",
                     "    variable_1 : input_net_transition;",
@@ -318,3 +325,84 @@ def _cell(view: CellView, templates: dict) -> list[str]:
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+# reading written libraries
+
+def _bodies(text: str, head: str, source: str) -> list[tuple[re.Match, str]]:
+    """Each group whose head matches, with its text between the braces; nested matches are skipped."""
+    found = []
+    end = 0
+    for match in re.finditer(head, text):
+        if match.start() < end:
+            continue
+        start = text.find("{", match.end() - 1)
+        if start < 0:
+            raise ObolError(f"{source}: group {match.group(0).strip()!r} has no body")
+        depth = 0
+        for position in range(start, len(text)):
+            if text[position] == "{":
+                depth += 1
+            elif text[position] == "}":
+                depth -= 1
+                if depth == 0:
+                    break
+        else:
+            raise ObolError(f"{source}: unbalanced braces in group {match.group(0).strip()!r}")
+        found.append((match, text[start + 1:position]))
+        end = position + 1
+    return found
+
+
+def _numbers(text: str, source: str) -> list[float]:
+    try:
+        return [float(value) for value in text.split(",")]
+    except ValueError:
+        raise ObolError(f"{source}: index {text!r} holds a value that is not a number") from None
+
+
+def cell_texts(path: Path) -> dict[str, str]:
+    """Each cell group's whole text, by cell name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ObolError(f"no Liberty file {path}")
+    text = path.read_text()
+    cells = {}
+    for match in re.finditer(r'^  cell \("?([\w]+)"?\) \{$', text, re.MULTILINE):
+        body = _bodies(text[match.start():], r'cell \("?[\w]+"?\) \{', str(path))[0][1]
+        cells[match.group(1)] = match.group(0) + body + "}"
+    if not cells:
+        raise ObolError(f"{path} holds no cell")
+    return cells
+
+
+def read_grids(path: Path) -> dict[tuple[str, str, str, str], tuple[list[float], list[float]]]:
+    """Transitions and loads of every timing group that a written library holds.
+
+    Keys are (cell, pin, output, when) with the cell's short name; the four tables
+    of a group must share one grid.
+    """
+    grids = {}
+    for name, cell_text in cell_texts(path).items():
+        cell = kit.short_name(name)
+        for pin_match, pin_body in _bodies(cell_text, r'\bpin \("?(\w+)"?\) \{', str(path)):
+            for _, timing in _bodies(pin_body, r"\btiming \(\) \{", str(path)):
+                where = f"{path}: {name} pin {pin_match.group(1)}"
+                related = re.findall(r'related_pin : "(\w+)";', timing)
+                if len(related) != 1:
+                    raise ObolError(f"{where}: a timing group names {len(related)} related pins")
+                when = re.findall(r'\bwhen : "([^"]*)";', timing)
+                if len(when) > 1:
+                    raise ObolError(f"{where}: a timing group holds {len(when)} when states")
+                tables = re.findall(r'index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);', timing)
+                if len(tables) != 4:
+                    raise ObolError(f"{where}, related pin {related[0]}: {len(tables)} tables, expected 4")
+                if len(set(tables)) != 1:
+                    raise ObolError(f"{where}, related pin {related[0]}: the tables' indexes differ")
+                key = (cell, related[0], pin_match.group(1), when[0] if when else "")
+                if key in grids:
+                    raise ObolError(f"{where}: two timing groups of related pin {related[0]} when {key[3] or '-'}")
+                grids[key] = (_numbers(tables[0][0], where), _numbers(tables[0][1], where))
+    if not grids:
+        raise ObolError(f"{path} holds no timing group")
+    return grids

@@ -182,3 +182,78 @@ def test_revision_outside_a_checkout_fails(tmp_path):
     print("naming the revision of a folder that is no git checkout")
     with pytest.raises(ObolError, match="no revision to name"):
         build.revision(tmp_path)
+
+
+# CI sample
+
+def test_full_build_writes_the_sample_beside_it(tmp_path, monkeypatch):
+    print("building nand2_1 with nand2_1 as the whole sample")
+    monkeypatch.setattr(timing, "characterise_cells", _characterised(0.5))
+    monkeypatch.setattr(build.kit, "SAMPLE", ["nand2_1"])
+    output = tmp_path / "case.lib"
+    assert build.liberty_file("tt_025C_1v80", ["nand2_1"], tmp_path, output, 1, tmp_path / "absent", print) == 0
+    sample = build.sample_path(output)
+    assert sample.name == "case_sample.lib"
+    assert liberty.cell_texts(sample) == liberty.cell_texts(output)
+
+    print("a sample cell left out of the build writes no sample")
+    sample.unlink()
+    monkeypatch.setattr(build.kit, "SAMPLE", ["nand2_1", "inv_1"])
+    assert build.liberty_file("tt_025C_1v80", ["nand2_1"], tmp_path, output, 1, tmp_path / "absent", print) == 0
+    assert not sample.exists()
+
+
+def _sample_run(tmp_path, monkeypatch, ratio_a):
+    """The sample command on a committed nand2_1, with group A at `ratio_a` of half the bound."""
+    monkeypatch.setattr(build.kit, "SAMPLE", ["nand2_1"])
+    monkeypatch.setattr(timing, "characterise_cells", _characterised(0.5))
+    committed = tmp_path / "committed.lib"
+    assert build.liberty_file("tt_025C_1v80", ["nand2_1"], tmp_path, committed, 1, tmp_path / "absent", print) == 0
+    given = {}
+
+    def characterise(cells, corner, levels, build_folder, workers, log, grids=None):
+        given.update(grids)
+        return [_cell_timing(ratio_a, 0.5)]
+
+    monkeypatch.setattr(timing, "characterise_cells", characterise)
+    lines = []
+    output = tmp_path / "sample" / "rebuilt_sample.lib"
+    status = build.sample_file("tt_025C_1v80", tmp_path, committed, output, 1, lines.append)
+    return status, given, output, lines
+
+
+def test_sample_passes_on_the_committed_grids(tmp_path, monkeypatch):
+    print("rebuilding the sample with every midpoint inside half the bound")
+    status, given, output, lines = _sample_run(tmp_path, monkeypatch, 0.99)
+    assert status == 0
+    assert given == {("nand2_1", "A", "Y", "B"): ([0.01, 0.04], [0.0005, 0.002]),
+                     ("nand2_1", "B", "Y", "A"): ([0.01, 0.04], [0.0005, 0.002])}
+    assert len(liberty.read_grids(output)) == 2
+    assert "Simulated on the grids of" in output.with_suffix(".md").read_text()
+
+
+def test_sample_midpoint_past_half_the_bound_fails(tmp_path, monkeypatch):
+    print("rebuilding the sample with group A's midpoint at 1.01 of half the bound")
+    status, _, output, lines = _sample_run(tmp_path, monkeypatch, 1.01)
+    assert status == 1
+    assert any(line.startswith("FAIL midpoint on the committed grid: nand2_1 A") for line in lines)
+    assert len(liberty.read_grids(output)) == 2
+
+
+def test_sample_without_a_committed_library_fails(tmp_path, monkeypatch):
+    print("rebuilding the sample with no committed library")
+    monkeypatch.setattr(build.kit, "SAMPLE", ["nand2_1"])
+    with pytest.raises(ObolError, match="no Liberty file"):
+        build.sample_file("tt_025C_1v80", tmp_path, tmp_path / "absent.lib", None, 1, print)
+
+
+def test_report_gives_each_group_its_cost():
+    result = _cell_timing(0.5, 0.5)
+    result.groups[0].transients, result.groups[0].cpu = 120, 31.5
+    result.groups[1].transients, result.groups[1].cpu = 80, 20.25
+    result.pin_transients, result.pin_cpu = 2, 1.0
+    text = build.report("tt_025C_1v80", [result], {}, "test", "revision 0123abc", 65.4, 3.2)
+    print(text)
+    assert "| 120 | 31.5 |" in text and "| 80 | 20.2 |" in text and "| 2 | 1.0 |" in text
+    assert "| ngspice transients | 202 |" in text and "| ngspice CPU time | 53 s |" in text
+    assert "| wall time | 65 s |" in text and "| CPU time of obol-noise itself | 3 s |" in text

@@ -126,3 +126,82 @@ def test_writer_writes_when_and_sdf_cond():
                             [(group, _tables())])
     text = _write([view])
     assert 'when : "B";' in text and "sdf_cond : \"B == 1'b1\";" in text
+
+
+# template names and the grid reader
+
+def _nand2_view(loads=(0.0005, 0.002)):
+    cell = Cell("sky130_fd_sc_hd__nand2_1", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), ("Y",), ())
+    tables = liberty.Tables([0.01, 0.04, 0.15], list(loads), [[0.01, 0.02], [0.03, 0.04], [0.05, 0.07]],
+                            [[0.011, 0.021], [0.031, 0.041], [0.051, 0.071]],
+                            [[0.012, 0.022], [0.032, 0.042], [0.052, 0.072]],
+                            [[0.013, 0.023], [0.033, 0.043], [0.053, 0.073]])
+    groups = [(TimingGroup("nand2_1", "A", "Y", "negative_unate", (("B", 1),)), tables),
+              (TimingGroup("nand2_1", "B", "Y", "negative_unate", (("A", 1),)), _tables())]
+    return liberty.CellView(cell, {"Y": "!(A&B)"}, 3.75, {"A": (0.002, 0.002), "B": (0.002, 0.002)}, {"Y": 0.07},
+                            groups)
+
+
+def test_template_names_follow_the_grid_alone():
+    print("naming the templates of two grids, and of the same grid twice")
+    first = liberty.template_name([0.01, 0.04], [0.0005, 0.002])
+    assert first == liberty.template_name([0.01, 0.04], [0.0005, 0.002])
+    assert first != liberty.template_name([0.01, 0.04], [0.0005, 0.003])
+    assert first != liberty.template_name([0.01, 0.05], [0.0005, 0.002])
+
+
+def test_a_cell_reads_the_same_in_a_library_of_fewer_cells(tmp_path):
+    print("writing inv_1 and nand2_1 together and nand2_1 alone")
+    both, alone = tmp_path / "both.lib", tmp_path / "alone.lib"
+    both.write_text(_write([_view(_tables()), _nand2_view()]))
+    alone.write_text(_write([_nand2_view()]))
+    name = "sky130_fd_sc_hd__nand2_1"
+    assert list(liberty.cell_texts(both)) == ["sky130_fd_sc_hd__inv_1", name]
+    assert liberty.cell_texts(alone)[name] == liberty.cell_texts(both)[name]
+
+
+def test_grids_read_back_from_a_written_library(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(_write([_view(_tables()), _nand2_view()]))
+    print("reading the grids of three timing groups")
+    grids = liberty.read_grids(path)
+    assert grids == {
+        ("inv_1", "A", "Y", ""): ([0.01, 0.04], [0.0005, 0.002]),
+        ("nand2_1", "A", "Y", "B"): ([0.01, 0.04, 0.15], [0.0005, 0.002]),
+        ("nand2_1", "B", "Y", "A"): ([0.01, 0.04], [0.0005, 0.002]),
+    }
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('index_2("0.0005, 0.002");', 'index_2("0.0005, 0.003");', 1), "indexes differ"),
+    (lambda text: text.replace('index_1("0.01, 0.04");', 'index_1("0.01, x");'), "not a number"),
+    (lambda text: text.replace('related_pin : "A";', "", 1), "0 related pins"),
+    (lambda text: text.replace('when : "A";', 'when : "A";\n        when : "A";'), "2 when states"),
+    (lambda text: text[:text.rindex("  }\n}\n")], "unbalanced braces"),
+    (lambda text: text.split("  cell (")[0] + "}\n", "holds no cell"),
+])
+def test_garbled_library_grids_fail(tmp_path, change, message):
+    path = tmp_path / "case.lib"
+    path.write_text(change(_write([_view(_tables()), _nand2_view()])))
+    print(f"reading a garbled library, expecting {message!r}")
+    with pytest.raises(ObolError, match=message):
+        liberty.read_grids(path)
+
+
+def test_missing_library_grids_fail(tmp_path):
+    print("reading the grids of a library that is not there")
+    with pytest.raises(ObolError, match="no Liberty file"):
+        liberty.read_grids(tmp_path / "absent.lib")
+
+
+def test_committed_sample_cells_equal_the_full_library():
+    full = Path(__file__).parents[1] / "liberty" / "obol_sc_hd__tt_025C_1v80.lib"
+    sample = full.with_name("obol_sc_hd__tt_025C_1v80_sample.lib")
+    print(f"comparing the cells of {sample.name} with {full.name}")
+    from obol_noise import kit
+
+    cells = liberty.cell_texts(sample)
+    assert sorted(cells) == sorted(kit.full_name(name) for name in kit.SAMPLE)
+    whole = liberty.cell_texts(full)
+    for name, text in cells.items():
+        assert text == whole[name], f"{name} differs between the sample and the full library"
