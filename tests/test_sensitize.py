@@ -97,7 +97,8 @@ def test_side_lists_every_other_input_in_port_order():
         assert group.cell == "mux2i_1"
 
 
-def test_series_side_input_held_controlling_breaks_the_rule():
+def test_no_group_holds_a_series_side_input_controlling():
+    # The series-input fault itself is caught by tests/test_rule_states.py.
     print("nand4_1 pin A with D low: no group, since A cannot move Y")
     groups = sensitize.timing_groups(netlist.read_cell("nand4_1"))
     assert all(group.side_dict()["D"] == 1 for group in groups if group.pin == "A")
