@@ -51,7 +51,7 @@ def _pending(args) -> int:
 
 PASSED_ON = {
     "path": "timed path: OpenSTA against ngspice",
-    "yosys": "map a design with the Liberty alone and prove it equal to its RTL",
+    "yosys": "map the designs with the Liberty alone and prove each equal to its RTL",
     "sta-read": "OpenSTA reads SDF and SPEF files with their netlist and Liberty, with no warning",
 }
 

@@ -19,6 +19,8 @@ SYNTH = REPOSITORY / "synth"
 STA = REPOSITORY / "sta"
 DESIGN = SYNTH / "equal4.v"
 TOP = "equal4"
+# the designs that `obol-noise yosys` maps, by top module
+DESIGNS = {"equal4": DESIGN, "parity_mux": SYNTH / "parity_mux.v"}
 DEFAULT_LIBERTY = Path("build/lib/obol_sc_hd__tt_025C_1v80.lib")
 
 # a log line that names a warning or an error, in any case
@@ -261,23 +263,48 @@ def check_sta_reads(liberty: Path, files: list[Path], work: Path | None = None) 
 
 def main_yosys(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="obol-noise yosys",
-                                     description="Map a design with the Liberty alone and prove the mapped netlist equal.")
+                                     description="Map each design with the Liberty alone and prove the mapped netlist equal.")
     parser.add_argument("--liberty", type=Path, default=DEFAULT_LIBERTY)
     parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--design", choices=list(DESIGNS), action="append",
+                        help="map only this design, by top module; give it again for more (default: every design)")
     args = parser.parse_args(argv)
+    tops = list(dict.fromkeys(args.design or DESIGNS))
+
+    # read the library once
     try:
-        result = check_yosys(args.liberty, args.build / "flows" / "yosys")
+        library_cells(args.liberty)
     except ObolError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    for name, count in sorted(result.cells.items()):
-        print(f"  {name:32s} {count:4d}")
-    print(f"mapped {TOP} equal to {DESIGN.name}: " + ("proved" if result.proved else "not proved"))
-    for problem in result.problems:
-        print(f"FAIL {problem}")
-    print("yosys mapping and proof: " + ("PASS" if result.passed else "FAIL"))
-    return 0 if result.passed else 1
+    # map and prove each design in its own folder
+    # A design that stops with an error is reported, and the others still run.
+    verdicts = {}
+    for top in tops:
+        design = DESIGNS[top]
+        try:
+            result = check_yosys(args.liberty, args.build / "flows" / "yosys" / top, design, top)
+        except ObolError as error:
+            print(f"error: {top}: {error}", file=sys.stderr)
+            verdicts[top] = "ERROR"
+            continue
+        print(f"{top} cells from stat:")
+        for name, count in sorted(result.cells.items()):
+            print(f"  {name:32s} {count:4d}")
+        print(f"mapped {top} equal to {design.name}: " + ("proved" if result.proved else "not proved"))
+        for problem in result.problems:
+            print(f"FAIL {top}: {problem}")
+        verdicts[top] = "PASS" if result.passed else "FAIL"
+
+    # sum up
+    for top, verdict in verdicts.items():
+        print(f"yosys mapping and proof of {top}: {verdict}")
+    passed = all(verdict == "PASS" for verdict in verdicts.values())
+    print("yosys mapping and proof: " + ("PASS" if passed else "FAIL"))
+    if "ERROR" in verdicts.values():
+        return 2
+    return 0 if passed else 1
 
 
 def main_reads(argv: list[str] | None = None) -> int:

@@ -7,7 +7,9 @@ yosys synth -flatten -top $::env(OBOL_TOP)
 # map with the classic ABC mapper
 # The default ABC script maps with &nf, which crashes (ABC status B) on a
 # library that has no buffer and a cell of more than two inputs. The classic
-# map command needs only an inverter and a two-input NAND.
+# map command needs an inverter, a two-input NAND and at least three cell
+# functions. It maps for delay first, with each pin's delay derived from the
+# Liberty tables, and recovers area off the critical path.
 yosys abc -liberty $::env(OBOL_LIBERTY) -script "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;dch,-f;map"
 yosys opt_clean
 

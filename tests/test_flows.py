@@ -22,6 +22,16 @@ def test_project_liberty_maps_and_proves(tmp_path, project_liberty):
     assert set(result.cells) <= flows.library_cells(liberty)
 
 
+def test_project_liberty_maps_and_proves_parity_mux(tmp_path, project_liberty):
+    liberty = project_liberty
+    print(f"mapping parity_mux with {liberty} and proving it equal")
+    result = flows.check_yosys(liberty, tmp_path, flows.DESIGNS["parity_mux"], "parity_mux")
+    print(result.cells)
+    assert result.passed, "\n".join(result.problems)
+    assert result.proved
+    assert set(result.cells) <= flows.library_cells(liberty)
+
+
 def test_case_library_maps_and_proves(tmp_path):
     print("mapping equal4 with the three-cell case library and proving it equal")
     result = flows.check_yosys(CASES / "mappable.lib", tmp_path)
@@ -30,6 +40,16 @@ def test_case_library_maps_and_proves(tmp_path):
     assert result.proved
     assert set(result.cells) == {"case_inv", "case_nand2", "case_nor2"}
     assert (tmp_path / "equal4_mapped.v").is_file()
+
+
+def test_parity_mux_maps_and_proves(tmp_path):
+    print("mapping parity_mux with the three-cell case library and proving it equal")
+    result = flows.check_yosys(CASES / "mappable.lib", tmp_path, flows.DESIGNS["parity_mux"], "parity_mux")
+    print(result.cells)
+    assert result.passed, "\n".join(result.problems)
+    assert result.proved
+    assert set(result.cells) <= {"case_inv", "case_nand2", "case_nor2"}
+    assert (tmp_path / "parity_mux_mapped.v").is_file()
 
 
 def test_library_without_nand2_and_inv_fails(tmp_path):
@@ -100,6 +120,35 @@ def test_swapped_case_differs_in_one_cell_type():
     assert {before[0], after[0]} == {"case_nand2", "case_nor2"}
 
 
+def test_parity_mux_mapped_case_proves_equal(tmp_path):
+    print("proving the committed mapped netlist of parity_mux equal to the design")
+    result = flows.prove_netlist(CASES / "mappable.lib", CASES / "parity_mux_mapped.v",
+                                 flows.DESIGNS["parity_mux"], "parity_mux", tmp_path)
+    assert result.passed, "\n".join(result.problems)
+
+
+def test_parity_mux_swapped_case_fails_the_proof(tmp_path):
+    print("proving the mapped netlist of parity_mux with one cell type swapped")
+    result = flows.prove_netlist(CASES / "mappable.lib", CASES / "parity_mux_swapped.v",
+                                 flows.DESIGNS["parity_mux"], "parity_mux", tmp_path)
+    print(result.problems)
+    assert not result.passed
+    assert any("proof of parity_mux_swapped.v" in problem and "proof did fail" in problem
+               for problem in result.problems)
+
+
+def test_parity_mux_swapped_case_differs_in_one_cell_type():
+    print("comparing the mapped and swapped netlists of parity_mux line by line")
+    mapped = netlist_body(CASES / "parity_mux_mapped.v")
+    swapped = netlist_body(CASES / "parity_mux_swapped.v")
+    assert len(mapped) == len(swapped)
+    changed = [(before, after) for before, after in zip(mapped, swapped) if before != after]
+    assert len(changed) == 1, changed
+    before, after = (line.split() for line in changed[0])
+    assert before[1:] == after[1:]
+    assert {before[0], after[0]} == {"case_nand2", "case_nor2"}
+
+
 def test_proof_with_foreign_cell_fails(tmp_path):
     print("proving a netlist that uses a cell the library does not hold")
     netlist = tmp_path / "foreign.v"
@@ -154,6 +203,86 @@ def test_garbled_stat_fails(garbled):
     print(f"judging garbled stat output {garbled}")
     with pytest.raises(ObolError, match="stat output"):
         flows.judge_stat(garbled, "equal4", CELLS, Path("x.lib"))
+
+
+# Yosys command
+
+def registered(top: str, folder: Path) -> Path:
+    """A design of the given top whose output is a flip-flop, which the case library cannot map."""
+    folder.mkdir(parents=True, exist_ok=True)
+    design = folder / f"{top}.v"
+    design.write_text(f"module {top} (\n  input clock,\n  input [7:0] data,\n  output reg parity\n);\n\n"
+                      "  always @(posedge clock)\n    parity <= ^data;\n\nendmodule\n")
+    return design
+
+
+def test_command_maps_and_proves_both_designs(tmp_path, capsys):
+    print("running obol-noise yosys with the case library")
+    code = flows.main_yosys(["--liberty", str(CASES / "mappable.lib"), "--build", str(tmp_path)])
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0
+    for top, design in flows.DESIGNS.items():
+        assert f"{top} cells from stat:" in output
+        assert f"mapped {top} equal to {design.name}: proved" in output
+        assert f"yosys mapping and proof of {top}: PASS" in output
+        assert (tmp_path / "flows" / "yosys" / top / f"{top}_mapped.v").is_file()
+    assert "case_nand2" in output
+    assert output.rstrip().endswith("yosys mapping and proof: PASS")
+
+
+def test_command_maps_one_design(tmp_path, capsys):
+    print("running obol-noise yosys on parity_mux alone")
+    code = flows.main_yosys(["--liberty", str(CASES / "mappable.lib"), "--build", str(tmp_path),
+                             "--design", "parity_mux"])
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0
+    assert "yosys mapping and proof of parity_mux: PASS" in output
+    assert "equal4" not in output
+    assert not (tmp_path / "flows" / "yosys" / "equal4").exists()
+
+
+@pytest.mark.parametrize("failing", ["equal4", "parity_mux"])
+def test_command_fails_when_one_design_fails(tmp_path, capsys, monkeypatch, failing):
+    print(f"running obol-noise yosys with {failing} replaced by a registered design")
+    designs = dict(flows.DESIGNS)
+    designs[failing] = registered(failing, tmp_path / "designs")
+    monkeypatch.setattr(flows, "DESIGNS", designs)
+    code = flows.main_yosys(["--liberty", str(CASES / "mappable.lib"), "--build", str(tmp_path / "build")])
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 1
+    passing = next(top for top in designs if top != failing)
+    assert f"yosys mapping and proof of {passing}: PASS" in output
+    assert f"yosys mapping and proof of {failing}: FAIL" in output
+    assert f"FAIL {failing}: 1 internal cell(s) $_DFF_P_ left unmapped" in output
+    assert f"mapped {failing} equal to {failing}.v: not proved" in output
+    assert output.rstrip().endswith("yosys mapping and proof: FAIL")
+
+
+def test_command_stops_on_missing_design(tmp_path, capsys, monkeypatch):
+    print("running obol-noise yosys with parity_mux's design missing")
+    designs = dict(flows.DESIGNS)
+    designs["parity_mux"] = tmp_path / "absent.v"
+    monkeypatch.setattr(flows, "DESIGNS", designs)
+    code = flows.main_yosys(["--liberty", str(CASES / "mappable.lib"), "--build", str(tmp_path)])
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert code == 2
+    assert "yosys mapping and proof of equal4: PASS" in captured.out
+    assert "yosys mapping and proof of parity_mux: ERROR" in captured.out
+    assert "error: parity_mux: missing design" in captured.err
+
+
+def test_command_with_missing_liberty_fails(tmp_path, capsys):
+    print("running obol-noise yosys with a missing Liberty file")
+    code = flows.main_yosys(["--liberty", str(tmp_path / "absent.lib"), "--build", str(tmp_path)])
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert code == 2
+    assert captured.err.count("missing Liberty file") == 1
+    assert "cells from stat" not in captured.out
 
 
 # OpenSTA reads
