@@ -16,7 +16,7 @@ if {[info exists ::env(OBOL_SDF_IN)]} {
   read_sdf $::env(OBOL_SDF_IN)
 }
 
-# print the arrival for each input edge
+# print the arrival at the end and at every pin for each input edge
 foreach {edge output_edge} $::env(OBOL_EDGES) {
   set ends [find_timing_paths -${edge}_from $input_port -${output_edge}_to $output_port \
               -unconstrained -group_path_count 1]
@@ -25,8 +25,22 @@ foreach {edge output_edge} $::env(OBOL_EDGES) {
     continue
   }
   set points [get_property [lindex $ends 0] points]
+  foreach point $points {
+    set pin [get_full_name [get_property $point pin]]
+    puts "obol point $edge $pin [format %.6f [get_property $point arrival]]"
+  }
   set arrival [get_property [lindex $points end] arrival]
   puts "obol arrival $edge [format %.6f $arrival]"
+}
+
+# print every timing group of each stage's arc
+# A group's full name ends with its `when`, which OpenSTA prints with * for AND.
+foreach {from to} $::env(OBOL_STAGES) {
+  foreach arc [get_timing_edges -from $from -to $to] {
+    set rise [format %.6f [get_property $arc delay_max_rise]]
+    set fall [format %.6f [get_property $arc delay_max_fall]]
+    puts "obol group $from $to [get_property $arc sense] $rise $fall [get_full_name $arc]"
+  }
 }
 
 # write the path's delays

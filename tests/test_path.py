@@ -12,6 +12,13 @@ from obol_noise.errors import ObolError
 
 CASES = Path(__file__).parent / "cases"
 ONES = {"rise": 1.0, "fall": 1.0}
+LEVELS = path.Thresholds(0.5, 0.2, 0.8)
+
+
+def plan(chain: path.Chain) -> tuple[dict[str, list[str]], dict[str, tuple[str, ...]]]:
+    """Port order of each cell of the chain and the edge on each net for both input edges."""
+    cells = path.read_cells(chain)
+    return {name: list(cell.ports) for name, cell in cells.items()}, path.chain_edges(chain, cells)
 
 
 def corner_liberty(folder: Path, text_change=None) -> Path:
@@ -130,18 +137,29 @@ def test_sdf_missing_or_bad_arrival_fails():
         path.sdf_agrees(ARRIVALS, {"rise": ARRIVALS["rise"], "fall": float("nan")})
 
 
+def made_up_result(folder: Path, sdf: dict[str, float], arcs: tuple[path.StageArc, ...] | None = None,
+                   chain: path.Chain = path.FIRST) -> path.PathResult:
+    """A path result of five 0.046 ns stages whose OpenSTA arrivals are ARRIVALS and whose stages take their tied groups."""
+    spice = {"rise": 0.23, "fall": 0.41}
+    stages = (0.046, 0.046, 0.046, 0.046, 0.046)
+    sta = path.compare(ARRIVALS, spice, path.BOUND)
+    lone = path.compare({"rise": 0.23, "fall": 0.23}, {"rise": 0.23, "fall": 0.23}, path.STAGE_BOUND)
+    figures = {"rise": stages, "fall": stages}
+    if arcs is None:
+        group = path.ArcGroup((), "negative_unate", 0.046, 0.046)
+        arcs = tuple(path.StageArc(index, stage, edge, "rise", 0.046, group, group)
+                     for index, stage in enumerate(chain.stages, start=1) for edge in path.EDGES)
+    return path.PathResult(folder / "a.lib", folder, chain, sta, lone, sdf, figures, figures,
+                           path.compare_stages(figures, figures), arcs, ())
+
+
 def test_path_result_fails_on_sdf_past_tolerance(tmp_path):
     print("judging a path result whose SDF fall arrival is 1.01 of the tolerance late")
-    chain = {"rise": 0.23, "fall": 0.41}
-    stages = (0.046, 0.046, 0.046, 0.046, 0.046)
-    sta = path.compare(ARRIVALS, chain, path.BOUND)
-    lone = path.compare({"rise": 0.23, "fall": 0.23}, {"rise": 0.23, "fall": 0.23}, path.STAGE_BOUND)
     late = {"rise": ARRIVALS["rise"], "fall": ARRIVALS["fall"] + 1.01 * TOLERANCE_NS}
     close = {"rise": ARRIVALS["rise"], "fall": ARRIVALS["fall"] + 0.99 * TOLERANCE_NS}
-    figures = {"rise": stages, "fall": stages}
-    result = path.PathResult(tmp_path / "a.lib", tmp_path, sta, lone, late, figures, figures, (), {})
+    result = made_up_result(tmp_path, late)
     assert not result.sdf_passed and not result.passed
-    result = path.PathResult(tmp_path / "a.lib", tmp_path, sta, lone, close, figures, figures, (), {})
+    result = made_up_result(tmp_path, close)
     assert result.sdf_passed and result.passed
 
 
@@ -165,10 +183,10 @@ def test_spice_value_needs_one_positive_number():
         path.spice_value(values, "stage3_rise", "job chain")
 
 
-def chain_job() -> runner.Job:
+def chain_job(chain: path.Chain = path.FIRST) -> runner.Job:
     corner = kit.corner("tt_025C_1v80")
-    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
-    return path.deck_job("path chain", path.chain_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports))
+    ports, edges = plan(chain)
+    return path.deck_job("path chain", path.chain_deck(corner, LEVELS, chain, ports, edges))
 
 
 def printed_log(job: runner.Job, done: float | None = path.STOP) -> str:
@@ -196,8 +214,8 @@ def test_chain_job_prints_values_and_done_line():
 def test_stages_job_checks_done_line():
     print("writing the lone stage job and checking its done line")
     corner = kit.corner("tt_025C_1v80")
-    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
-    job = path.deck_job("path lone stages", path.stages_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports,
+    ports, edges = plan(path.FIRST)
+    job = path.deck_job("path lone stages", path.stages_deck(corner, LEVELS, path.FIRST, ports, edges,
                                                              made_up_waves()))
     assert job.checks == {"done_tran": 4e-09}
     assert "\nprint done_tran\n" in job.deck and "\nprint lone5_fall\n" in job.deck
@@ -232,35 +250,50 @@ def test_runner_rejects_failed_measure():
         runner.check_log(job, log, 0)
 
 
-def fake_sta(liberty, netlist, folder, log, sdf_out=None, sdf_in=None):
+def made_up_sta_run(chain: path.Chain, arrivals: dict[str, float] = ARRIVALS) -> path.StaRun:
+    """An OpenSTA run whose stages share each arrival evenly and whose one group per stage is the tied one."""
+    count = len(chain.stages)
+    points = {edge: {} for edge in path.EDGES}
+    groups = {}
+    for index, stage in enumerate(chain.stages, start=1):
+        share = {edge: arrivals[edge] / count for edge in path.EDGES}
+        for edge in path.EDGES:
+            points[edge][path.pin_name(index, stage.pin)] = share[edge] * (index - 1)
+            points[edge][path.pin_name(index, stage.output)] = share[edge] * index
+        groups[(path.pin_name(index, stage.pin), path.pin_name(index, stage.output))] = (
+            path.ArcGroup(stage.side, "negative_unate", share["fall"], share["rise"]),)
+    return path.StaRun(dict(arrivals), points, groups, [])
+
+
+def fake_sta(liberty, netlist, folder, log, chain, edges, sdf_out=None, sdf_in=None):
     """OpenSTA's arrivals without running it, writing an empty SDF when asked."""
     if sdf_out is not None:
         sdf_out.write_text("")
-    return dict(ARRIVALS), []
+    return made_up_sta_run(chain)
 
 
 def test_check_fails_on_value_the_runner_did_not_return(tmp_path, monkeypatch):
     print("running the path check with a chain job that returned no stage3_fall")
     monkeypatch.setattr(path, "run_sta", fake_sta)
 
-    def chain_without_value(job, build):
+    def chain_without_value(job, build, log=print):
         values = runner.check_log(job, printed_log(job), 0)
         del values["stage3_fall"]
         return values, tmp_path / "run"
 
     monkeypatch.setattr(path, "run_job", chain_without_value)
     with pytest.raises(ObolError, match="printed 0 values of stage3_fall, not one, in job path chain"):
-        path.check(corner_liberty(tmp_path), tmp_path / "build")
+        path.check(corner_liberty(tmp_path), tmp_path / "build", path.FIRST)
 
 
 def test_check_fails_without_chain_waveforms(tmp_path, monkeypatch):
     print("running the path check with a chain job folder that holds no waves.txt")
     monkeypatch.setattr(path, "run_sta", fake_sta)
     (tmp_path / "run").mkdir()
-    monkeypatch.setattr(path, "run_job", lambda job, build: (runner.check_log(job, printed_log(job), 0),
-                                                             tmp_path / "run"))
+    monkeypatch.setattr(path, "run_job", lambda job, build, log=print: (runner.check_log(job, printed_log(job), 0),
+                                                                        tmp_path / "run"))
     with pytest.raises(ObolError, match="job path chain in .* left no waves.txt"):
-        path.check(corner_liberty(tmp_path), tmp_path / "build")
+        path.check(corner_liberty(tmp_path), tmp_path / "build", path.FIRST)
 
 
 # Liberty header
@@ -268,7 +301,7 @@ def test_check_fails_without_chain_waveforms(tmp_path, monkeypatch):
 def test_missing_liberty_fails(tmp_path):
     print("running the path check on a missing Liberty file")
     with pytest.raises(ObolError, match="missing Liberty file"):
-        path.check(tmp_path / "absent.lib", tmp_path)
+        path.check(tmp_path / "absent.lib", tmp_path, path.FIRST)
 
 
 def test_header_thresholds(tmp_path):
@@ -313,7 +346,7 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     kit.pdk_root()
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     with pytest.raises(ObolError, match="sta is not on PATH"):
-        path.check(liberty, tmp_path / "build")
+        path.check(liberty, tmp_path / "build", path.FIRST)
 
 
 # decks and netlist
@@ -321,8 +354,8 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
 def test_chain_deck_ramp_and_ports():
     print("writing the chain deck")
     corner = kit.corner("tt_025C_1v80")
-    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
-    deck = path.chain_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports)
+    ports, edges = plan(path.FIRST)
+    deck = path.chain_deck(corner, LEVELS, path.FIRST, ports, edges)
 
     # the full ramp of a 0.05 ns transition by 20/80 lasts 0.05/0.6 ns
     full = path.FIRST_EDGE + 0.05e-9 / 0.6
@@ -340,22 +373,22 @@ def test_chain_deck_ramp_and_ports():
     assert "\nwrdata waves.txt v(in) v(n1) v(n2) v(n3) v(n4)\n" in deck
 
 
-def made_up_waves() -> dict[str, path.Waveform]:
+def made_up_waves(chain: path.Chain = path.FIRST) -> dict[str, path.Waveform]:
     """One edge each way on every chain net, opposite to the net before and 10 ps after it."""
     waves = {}
-    for index in range(len(path.CHAIN)):
+    for index in range(len(chain.stages)):
         shift = 10e-12 * index
         rest, swing = (1.8, 0.0) if index % 2 else (0.0, 1.8)
         times = (0.0, 2e-10 + shift, 2.5e-10 + shift, 2.2e-9 + shift, 2.25e-9 + shift, 4e-9)
-        waves[path.net(index)] = path.Waveform(times, (rest, rest, swing, swing, rest, rest))
+        waves[chain.net(index)] = path.Waveform(times, (rest, rest, swing, swing, rest, rest))
     return waves
 
 
 def test_stage_deck_replays_chain_waveforms():
     print("writing the lone stage deck from made-up chain waveforms")
     corner = kit.corner("tt_025C_1v80")
-    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
-    deck = path.stages_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports, made_up_waves())
+    ports, edges = plan(path.FIRST)
+    deck = path.stages_deck(corner, LEVELS, path.FIRST, ports, edges, made_up_waves())
 
     # stage 2 replays the chain's n1, which falls first
     assert ("vs2 s2_0 0 pwl(\n"
@@ -376,11 +409,11 @@ def test_stage_deck_replays_chain_waveforms():
 def test_stage_deck_without_waveform_fails():
     print("writing the lone stage deck with no waveform at n2")
     corner = kit.corner("tt_025C_1v80")
-    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
+    ports, edges = plan(path.FIRST)
     waves = made_up_waves()
     del waves["n2"]
     with pytest.raises(ObolError, match="no chain waveform at n2 to drive stage 3"):
-        path.stages_deck(corner, path.Thresholds(0.5, 0.2, 0.8), ports, waves)
+        path.stages_deck(corner, LEVELS, path.FIRST, ports, edges, waves)
 
 
 # chain waveforms
@@ -476,42 +509,461 @@ def test_wave_source_lines():
 
 def test_netlist_ties_side_inputs(tmp_path):
     print("writing the chain netlist")
-    ports = path.subcircuit_ports({stage.cell for stage in path.CHAIN})
+    ports, _ = plan(path.FIRST)
     netlist = tmp_path / "chain.v"
-    path.write_netlist(netlist, ports)
+    path.write_netlist(netlist, path.FIRST, ports)
     text = netlist.read_text()
     assert "sky130_fd_sc_hd__nand4_1 u2 (.A(n1), .B(1'b1), .C(1'b1), .D(1'b1), .Y(n2));" in text
     assert "sky130_fd_sc_hd__nor3_2 u3 (.A(n2), .B(1'b0), .C(1'b0), .Y(n3));" in text
 
 
-# whole path on the project's Liberty
+# edges along the chain
+
+@pytest.mark.parametrize("senses, rising, falling", [
+    (["positive_unate", "negative_unate"], ("rise", "rise", "fall"), ("fall", "fall", "rise")),
+    (["negative_unate", "positive_unate"], ("rise", "fall", "fall"), ("fall", "rise", "rise")),
+    (["negative_unate", "negative_unate"], ("rise", "fall", "rise"), ("fall", "rise", "fall")),
+    (["positive_unate", "positive_unate"], ("rise", "rise", "rise"), ("fall", "fall", "fall")),
+])
+def test_edges_follow_each_stage_sense(senses, rising, falling):
+    print(f"propagating both input edges through {' then '.join(senses)}")
+    assert path.propagate("rise", senses) == rising
+    assert path.propagate("fall", senses) == falling
+
+
+def test_edges_through_non_unate_or_unknown_fail():
+    print("propagating through a non_unate stage and with a made-up edge")
+    with pytest.raises(ObolError, match="stage 2 is non_unate, so no single edge passes it"):
+        path.propagate("rise", ["negative_unate", "non_unate"])
+    with pytest.raises(ObolError, match="unknown edge high"):
+        path.propagate("high", ["negative_unate"])
+
+
+@pytest.mark.parametrize("stage, when, sense", [
+    (path.Stage("xor2_1", "A", (("B", 1),), "X"), "B", "negative_unate"),
+    (path.Stage("xor2_1", "A", (("B", 0),), "X"), "!B", "positive_unate"),
+    (path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0))), "A0&!A1", "positive_unate"),
+    (path.Stage("mux2i_1", "S", (("A1", 1), ("A0", 0))), "!A0&A1", "negative_unate"),
+    (path.Stage("inv_1", "A"), "", "negative_unate"),
+])
+def test_tied_state_gives_group_and_sense(stage, when, sense):
+    print(f"finding the group of {stage.label} when {when or '-'}")
+    group = path.tied_group(stage, path.read_cells(path.Chain("case", (stage,)))[stage.cell])
+    assert (group.when, group.sense) == (when, sense)
+
+
+@pytest.mark.parametrize("stage, message", [
+    (path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 1))), "S does not move Y when A0&A1"),
+    (path.Stage("mux2i_1", "S", (("A0", 1),)), "S needs A0 A1 tied, the chain ties A0"),
+    (path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0), ("A0", 0))), "S needs A0 A1 tied"),
+    (path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 2))), "tied to 0 or 1"),
+    (path.Stage("mux2i_1", "B", (("A0", 1), ("A1", 0))), "has no input B"),
+    (path.Stage("xor2_1", "A", (("B", 1),)), "has no output Y"),
+])
+def test_untimed_tied_state_fails(stage, message):
+    print(f"finding the group of {stage.label} tied to {stage.side}, which should fail with: {message}")
+    cell = path.read_cells(path.Chain("case", (stage,)))[stage.cell]
+    with pytest.raises(ObolError, match=message):
+        path.tied_group(stage, cell)
+
+
+def test_second_path_edges():
+    print("propagating both input edges along the second path")
+    _, edges = plan(path.SECOND)
+    assert edges == {"rise": ("rise", "fall", "fall", "rise", "fall", "rise"),
+                     "fall": ("fall", "rise", "rise", "fall", "rise", "fall")}
+
+
+# stage delays against ngspice
+
+def test_stage_figures_and_worst_in_both_orders():
+    print("comparing three stages for both edges and picking the worst stage")
+    reference = {"rise": (0.1, 0.2, 0.3), "fall": (0.1, 0.2, 0.3)}
+    figures = path.compare_stages({"rise": (0.11, 0.2, 0.3), "fall": (0.1, 0.17, 0.3)}, reference)
+    assert [(figure.index, figure.edge) for figure in figures] == [(1, "rise"), (2, "rise"), (3, "rise"),
+                                                                   (1, "fall"), (2, "fall"), (3, "fall")]
+    worst = path.worst_stage(figures)
+    assert (worst.index, worst.edge) == (2, "fall") and worst.error == pytest.approx(-0.15)
+    figures = path.compare_stages({"rise": (0.1, 0.2, 0.3), "fall": (0.12, 0.19, 0.3)}, reference)
+    worst = path.worst_stage(figures)
+    assert (worst.index, worst.edge) == (1, "fall") and worst.error == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({"rise": (0.1, 0.2)}, "no fall stage delays"),
+    ({"rise": (0.1, 0.2), "fall": (0.1,)}, "1 fall stage delays against 2"),
+    ({"rise": (0.1, 0.0), "fall": (0.1, 0.2)}, "stage 2 rise delays must be positive numbers"),
+    ({"rise": (0.1, 0.2), "fall": (float("nan"), 0.2)}, "stage 1 fall delays must be positive numbers"),
+])
+def test_missing_or_bad_stage_delay_fails(measured, message):
+    print(f"comparing stage delays that should fail with: {message}")
+    with pytest.raises(ObolError, match=message):
+        path.compare_stages(measured, {"rise": (0.1, 0.2), "fall": (0.1, 0.2)})
+
+
+def test_worst_of_no_stage_fails():
+    print("picking the worst of no stage")
+    with pytest.raises(ObolError, match="no stage delays"):
+        path.worst_stage(())
+
+
+POINTS = ("obol point rise in 0.000000\nobol point rise u1/A 0.000000\nobol point rise u1/X 0.031000\n"
+          "obol point rise u2/S 0.031000\nobol point rise u2/Y 0.075000\nobol point rise out 0.075000\n"
+          "obol point fall in 0.000000\nobol point fall u1/A 0.000000\nobol point fall u1/X 0.040000\n"
+          "obol point fall u2/S 0.040000\nobol point fall u2/Y 0.090000\nobol point fall out 0.090000\n")
+TWO = path.Chain("two", (path.Stage("xor2_1", "A", (("B", 1),), "X"), path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0)))))
+
+
+def test_stage_delays_from_points():
+    print("reading the points of both paths and taking each stage's delay")
+    delays = path.stage_delays(TWO, path.parse_points(POINTS, "log"), "log")
+    assert delays["rise"] == pytest.approx((0.031, 0.044))
+    assert delays["fall"] == pytest.approx((0.040, 0.050))
+
+
+@pytest.mark.parametrize("text, message", [
+    (POINTS.replace("u2/Y 0.090000", "u2/Y 0.09.0"), "garbled OpenSTA line"),
+    (POINTS.replace("u2/Y 0.090000", "u2/Y"), "garbled OpenSTA line"),
+    (POINTS.replace("u2/Y 0.090000", "u2/Y -0.090000"), "garbled OpenSTA line"),
+    (POINTS.replace("point fall u1/X", "point high u1/X"), "garbled OpenSTA line"),
+    (POINTS.replace("u2/S 0.040000", "u1/X 0.040000"), "printed u1/X twice on the fall path"),
+    ("".join(line + "\n" for line in POINTS.splitlines() if " fall " not in line), "no pins of the path of a fall"),
+])
+def test_garbled_or_missing_points_fail(text, message):
+    print(f"reading path points that should fail with: {message}")
+    with pytest.raises(ObolError, match=message):
+        path.parse_points(text, "log")
+
+
+def test_stage_off_the_path_fails():
+    print("taking stage delays from a path that skips u2/S")
+    points = path.parse_points(POINTS.replace("fall u2/S", "fall u3/S"), "log")
+    with pytest.raises(ObolError, match="path of a fall input edge does not pass u2/S in log"):
+        path.stage_delays(TWO, points, "log")
+
+
+# timing groups taken by OpenSTA
+
+GROUPS = ("obol group u1/A u1/X positive_unate 0.040000 0.045000 u1/A -> u1/X combinational !B\n"
+          "obol group u1/A u1/X negative_unate 0.030000 0.031000 u1/A -> u1/X combinational B\n"
+          "obol group u2/S u2/Y negative_unate 0.060000 0.070000 u2/S -> u2/Y combinational !A0*A1\n"
+          "obol group u2/S u2/Y positive_unate 0.050000 0.044000 u2/S -> u2/Y combinational (A0*!A1)\n")
+
+
+def test_groups_parse():
+    print("reading the timing groups of two stages")
+    groups = path.parse_groups(GROUPS + "obol group u3/A u3/Y negative_unate 0.1 0.2 u3/A -> u3/Y combinational\n",
+                               "log")
+    assert [group.when for group in groups[("u1/A", "u1/X")]] == ["!B", "B"]
+    assert groups[("u2/S", "u2/Y")][1] == path.ArcGroup((("A0", 1), ("A1", 0)), "positive_unate", 0.05, 0.044)
+    assert groups[("u3/A", "u3/Y")][0].state == ()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("(A1*!A2)*!C1", (("A1", 1), ("A2", 0), ("C1", 0))),
+    ("B&C", (("B", 1), ("C", 1))),
+    ("!B", (("B", 0),)),
+    ("", ()),
+])
+def test_condition_parse(text, message):
+    print(f"reading the condition {text or '(none)'}")
+    assert path.parse_condition(text, "log") == message
+
+
+@pytest.mark.parametrize("text", ["A|B", "!(A*B)", "A*!A", "A**B", "A+B"])
+def test_condition_not_a_product_fails(text):
+    print(f"reading the condition {text}, which is no product of distinct pins")
+    with pytest.raises(ObolError, match=f"condition {re.escape(text)} in log"):
+        path.parse_condition(text, "log")
+
+
+@pytest.mark.parametrize("line", [
+    "obol group u1/A u1/X positive_unate 0.04 u1/A -> u1/X combinational !B",
+    "obol group u1/A u1/X positive_unate 0.04 0.0x5 u1/A -> u1/X combinational !B",
+    "obol group u1/A u1/X positive_unate 0.04 0.045 u1/A -> u2/X combinational !B",
+    "obol group u1/A u1/X positive_unate 0.04 0.045 u1/A -> u1/X combinational !B extra",
+    "obol group u1/A u1/X non_unate 0.04 0.045 u1/A -> u1/X combinational !B",
+    "obol group u1/A u1/X positive_unate 0.04 nan u1/A -> u1/X combinational !B",
+    "obol group u1/A u1/X positive_unate 0.04 0.0 u1/A -> u1/X combinational !B",
+])
+def test_garbled_group_fails(line):
+    print(f"reading the garbled group line: {line}")
+    with pytest.raises(ObolError, match="garbled OpenSTA line in log"):
+        path.parse_groups(line + "\n", "log")
+
+
+def two_stage_arcs(first: float, second: float) -> tuple[path.StageArc, ...]:
+    """Arcs of TWO whose stages take `first` and `second` ns on both input edges."""
+    _, edges = plan(TWO)
+    delays = {"rise": (first, second), "fall": (first, second)}
+    return path.stage_arcs(TWO, edges, delays, path.parse_groups(GROUPS, "log"), "log")
+
+
+def test_stages_take_tied_groups():
+    print("matching each stage's delay with the group of its tied state")
+    arcs = two_stage_arcs(0.031, 0.044)
+    rise = [arc for arc in arcs if arc.edge == "rise"]
+    assert [(arc.output_edge, arc.tied.when, arc.worst.when) for arc in rise] == [("fall", "B", "!B"),
+                                                                                  ("fall", "A0&!A1", "!A0&A1")]
+    assert [arc.takes_tied for arc in rise] == [True, True]
+    fall = [arc for arc in arcs if arc.edge == "fall"]
+    assert [arc.output_edge for arc in fall] == ["rise", "rise"]
+    assert [arc.takes_tied for arc in fall] == [False, False]
+
+
+def test_stage_taking_worst_group_fails(tmp_path):
+    print("judging a path whose mux2i_1 S stage took the worst group, not the tied one")
+    arcs = [arc for arc in two_stage_arcs(0.031, 0.070) if arc.edge == "rise"]
+    assert [arc.takes_tied for arc in arcs] == [True, False]
+    assert arcs[1].delay == arcs[1].worst.delay("fall")
+    result = made_up_result(tmp_path, dict(ARRIVALS), tuple(arcs), TWO)
+    assert not result.arcs_passed and not result.passed
+    assert any(line.endswith("NOT the tied group") for line in path.report(result))
+
+
+@pytest.mark.parametrize("share, taken", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tied_group_at_the_tolerance(share, taken, sign):
+    print(f"matching a stage delay {share} of the tolerance {'above' if sign > 0 else 'below'} its group")
+    arc = two_stage_arcs(0.031 + sign * share * path.ARC_TOLERANCE, 0.044)[0]
+    assert arc.takes_tied is taken
+
+
+def test_worst_group_in_both_orders():
+    print("picking the worst group with the longer group listed first and last")
+    _, edges = plan(TWO)
+    delays = {"rise": (0.031, 0.044), "fall": (0.031, 0.044)}
+    groups = path.parse_groups(GROUPS, "log")
+    for order in (1, -1):
+        turned = {key: value[::order] for key, value in groups.items()}
+        arcs = path.stage_arcs(TWO, edges, delays, turned, "log")
+        assert [arc.worst.when for arc in arcs if arc.edge == "rise"] == ["!B", "!A0&A1"]
+
+
+def test_no_tied_group_fails():
+    print("matching stages whose tied group OpenSTA did not print, or printed twice")
+    _, edges = plan(TWO)
+    delays = {"rise": (0.031, 0.044), "fall": (0.031, 0.044)}
+    without = path.parse_groups(GROUPS.replace("combinational (A0*!A1)", "combinational (!A0*!A1)"), "log")
+    with pytest.raises(ObolError, match="printed 0 timing groups from u2/S to u2/Y when A0&!A1, not one"):
+        path.stage_arcs(TWO, edges, delays, without, "log")
+    doubled = path.parse_groups(GROUPS.replace("combinational !B", "combinational B"), "log")
+    with pytest.raises(ObolError, match="printed 2 timing groups from u1/A to u1/X when B, not one"):
+        path.stage_arcs(TWO, edges, delays, doubled, "log")
+    missing = path.parse_groups("".join(line + "\n" for line in GROUPS.splitlines() if "u2/S" not in line), "log")
+    with pytest.raises(ObolError, match="no timing group from u2/S to u2/Y"):
+        path.stage_arcs(TWO, edges, delays, missing, "log")
+
+
+def test_tied_group_of_other_sense_fails():
+    print("matching a mux2i_1 S stage whose tied group OpenSTA calls negative_unate")
+    _, edges = plan(TWO)
+    delays = {"rise": (0.031, 0.044), "fall": (0.031, 0.044)}
+    turned = path.parse_groups(GROUPS.replace("positive_unate 0.050000", "negative_unate 0.050000"), "log")
+    with pytest.raises(ObolError, match="when A0&!A1 is negative_unate, the chain takes it as positive_unate"):
+        path.stage_arcs(TWO, edges, delays, turned, "log")
+
+
+def test_no_arcs_fails(tmp_path):
+    print("judging a path result that holds no stage arcs")
+    result = made_up_result(tmp_path, dict(ARRIVALS), ())
+    assert not result.arcs_passed and not result.passed
+
+
+# OpenSTA on the case library of two xor2_1 groups a pin, tables 0.1/0.12 ns (!B) and 0.3/0.33 ns (B)
+WHEN_CASE = CASES / "path_when_groups.lib"
+WHEN_CHAIN = path.Chain("when", (path.Stage("xor2_1", "A", (("B", 0),), "X"),
+                                 path.Stage("xor2_1", "A", (("B", 0),), "X")))
+
+
+def test_opensta_takes_tied_group(tmp_path):
+    print("timing two xor2_1 stages with B tied low in OpenSTA")
+    ports, edges = plan(WHEN_CHAIN)
+    netlist = tmp_path / "tied.v"
+    path.write_netlist(netlist, WHEN_CHAIN, ports)
+    run = path.run_sta(WHEN_CASE, netlist, tmp_path, "tied.log", WHEN_CHAIN, edges)
+    assert not run.problems
+    assert run.arrivals == pytest.approx({"rise": 0.2, "fall": 0.24}, abs=1e-6)
+    arcs = path.stage_arcs(WHEN_CHAIN, edges, path.stage_delays(WHEN_CHAIN, run.points, "tied"), run.groups, "tied")
+    assert [(arc.tied.when, arc.worst.when, arc.takes_tied) for arc in arcs] == [("!B", "B", True)] * 4
+
+
+def test_opensta_takes_worst_group_with_free_side(tmp_path):
+    print("timing the same stages with B left free in OpenSTA")
+    _, edges = plan(WHEN_CHAIN)
+    run = path.run_sta(WHEN_CASE, CASES / "path_when_free.v", tmp_path, "free.log", WHEN_CHAIN, edges)
+    assert not run.problems
+    assert run.arrivals == pytest.approx({"rise": 0.63, "fall": 0.63}, abs=1e-6)
+    arcs = path.stage_arcs(WHEN_CHAIN, edges, path.stage_delays(WHEN_CHAIN, run.points, "free"), run.groups, "free")
+    assert not any(arc.takes_tied for arc in arcs)
+
+
+def test_cell_missing_from_liberty_names_it(tmp_path):
+    print("timing the second path on the case library, which holds xor2_1 alone")
+    ports, edges = plan(path.SECOND)
+    netlist = tmp_path / "chain.v"
+    path.write_netlist(netlist, path.SECOND, ports)
+    with pytest.raises(ObolError, match="(?s)no path for a rise input edge.*module sky130_fd_sc_hd__mux2i_1 not found"):
+        path.run_sta(WHEN_CASE, netlist, tmp_path, "missing.log", path.SECOND, edges)
+
+
+# second path decks and netlist
+
+def test_second_chain_deck_follows_senses():
+    print("writing the second path's chain deck")
+    corner = kit.corner("tt_025C_1v80")
+    ports, edges = plan(path.SECOND)
+    deck = path.chain_deck(corner, LEVELS, path.SECOND, ports, edges)
+    assert "x1 in vpwr 0 0 vpwr vpwr n1 sky130_fd_sc_hd__xor2_1" in deck
+    assert "x2 vpwr 0 n1 0 0 vpwr vpwr n2 sky130_fd_sc_hd__mux2i_1" in deck
+    assert "x3 vpwr 0 n2 0 0 0 0 vpwr vpwr n3 sky130_fd_sc_hd__a2111oi_1" in deck
+    assert "x4 vpwr 0 n3 0 0 vpwr vpwr n4 sky130_fd_sc_hd__o21ai_4" in deck
+
+    # xor2_1 inverts, mux2i_1 S follows, the rest invert, so a rising input gives a rising end
+    assert "meas tran delay_rise TRIG v(in) VAL=0.9 RISE=1 TARG v(out) VAL=0.9 RISE=1" in deck
+    assert "meas tran stage1_rise TRIG v(in) VAL=0.9 RISE=1 TARG v(n1) VAL=0.9 FALL=1" in deck
+    assert "meas tran stage2_rise TRIG v(n1) VAL=0.9 FALL=1 TARG v(n2) VAL=0.9 FALL=1" in deck
+    assert "meas tran stage3_fall TRIG v(n2) VAL=0.9 RISE=1 TARG v(n3) VAL=0.9 FALL=1" in deck
+    assert "meas tran delay_fall TRIG v(in) VAL=0.9 FALL=1 TARG v(out) VAL=0.9 FALL=1" in deck
+
+
+def test_second_stage_deck_follows_senses():
+    print("writing the second path's lone stage deck")
+    corner = kit.corner("tt_025C_1v80")
+    ports, edges = plan(path.SECOND)
+    deck = path.stages_deck(corner, LEVELS, path.SECOND, ports, edges, made_up_waves(path.SECOND))
+    assert "meas tran lone2_rise TRIG v(s2_0) VAL=0.9 FALL=1 TARG v(s2_1) VAL=0.9 FALL=1" in deck
+    assert "meas tran lone2_fall TRIG v(s2_0) VAL=0.9 RISE=1 TARG v(s2_1) VAL=0.9 RISE=1" in deck
+    assert "xs2_3 s2_1 vpwr 0 0 0 0 0 vpwr vpwr s2_2 sky130_fd_sc_hd__a2111oi_1" not in deck
+    assert "xs2_3 vpwr 0 s2_1 0 0 0 0 vpwr vpwr s2_2 sky130_fd_sc_hd__a2111oi_1" in deck
+
+
+def test_decks_need_an_edge_on_each_net():
+    print("writing a chain deck with one edge short")
+    corner = kit.corner("tt_025C_1v80")
+    ports, edges = plan(path.SECOND)
+    edges["fall"] = edges["fall"][:-1]
+    with pytest.raises(ObolError, match="needs an edge on each of its 6 nets for a fall input"):
+        path.chain_deck(corner, LEVELS, path.SECOND, ports, edges)
+
+
+def test_second_netlist_ties_side_inputs(tmp_path):
+    print("writing the second path's netlist")
+    ports, _ = plan(path.SECOND)
+    netlist = tmp_path / "chain.v"
+    path.write_netlist(netlist, path.SECOND, ports)
+    text = netlist.read_text()
+    assert "sky130_fd_sc_hd__xor2_1 u1 (.A(in), .B(1'b1), .X(n1));" in text
+    assert "sky130_fd_sc_hd__mux2i_1 u2 (.A0(1'b1), .A1(1'b0), .S(n1), .Y(n2));" in text
+    assert ("sky130_fd_sc_hd__a2111oi_1 u3 (.A1(1'b1), .A2(1'b0), .B1(n2), .C1(1'b0), .D1(1'b0), .Y(n3));"
+            in text)
+    assert "sky130_fd_sc_hd__o21ai_4 u4 (.A1(1'b1), .A2(1'b0), .B1(n3), .Y(n4));" in text
+
+
+# report and command
+
+def test_report_shows_each_stage_beside_path(tmp_path):
+    print("reporting a made-up result of the first path")
+    lines = path.report(made_up_result(tmp_path, dict(ARRIVALS)))
+    text = "\n".join(lines)
+    print(text)
+    stage_rows = [line for line in lines if re.match(r"^[1-5]\s+\S+ \S+.*(\s+0\.0460\s+0\.0460\s+\+0\.00){2}$", line)]
+    assert len(stage_rows) == 5
+    assert re.search(r"^path\s+0\.2263\s+0\.2300\s+-1\.61\s+0\.4067\s+0\.4100\s+-0\.81$", text, re.MULTILINE)
+    assert "worst stage, OpenSTA against the ngspice chain: stage 1 inv_1 A, rise input, +0.00%" in text
+    assert "OpenSTA takes the group of the tied state at every stage, within 1e-05 ns: PASS" in text
+    assert lines[-1] == "first path: PASS"
+
+
+def fake_check(outcomes: dict[str, object]):
+    """A path check that returns a made-up result, failing or stopping by path name."""
+    def check(liberty, build, chain):
+        outcome = outcomes[chain.name]
+        if isinstance(outcome, ObolError):
+            raise outcome
+        sdf = dict(ARRIVALS) if outcome == "PASS" else {"rise": 0.0, "fall": 0.0}
+        return made_up_result(Path(build), sdf, chain=chain)
+    return check
+
+
+@pytest.mark.parametrize("outcomes, code", [
+    ({"first": "PASS", "second": "PASS"}, 0),
+    ({"first": "PASS", "second": "FAIL"}, 1),
+    ({"first": "FAIL", "second": "PASS"}, 1),
+    ({"first": ObolError("made up"), "second": "PASS"}, 2),
+    ({"first": "PASS", "second": ObolError("made up")}, 2),
+])
+def test_command_passes_only_when_both_paths_pass(tmp_path, monkeypatch, capsys, outcomes, code):
+    print(f"running the command on made-up paths {outcomes}")
+    monkeypatch.setattr(path, "check", fake_check(outcomes))
+    assert path.main_path(["--liberty", "a.lib", "--build", str(tmp_path)]) == code
+    output = capsys.readouterr().out
+    for name, outcome in outcomes.items():
+        assert f"timed path {name}: {'ERROR' if isinstance(outcome, ObolError) else outcome}" in output
+
+
+def test_command_runs_one_path_by_name(tmp_path, monkeypatch, capsys):
+    print("running the command on the second path only")
+    monkeypatch.setattr(path, "check", fake_check({"first": ObolError("not run"), "second": "PASS"}))
+    assert path.main_path(["--liberty", "a.lib", "--build", str(tmp_path), "--path", "second"]) == 0
+    assert "timed path first" not in capsys.readouterr().out
+
+
+# whole paths on the project's Liberty
 
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory, project_liberty):
-    liberty = project_liberty
-    print(f"running the timed path on {liberty}")
-    result = path.check(liberty, tmp_path_factory.mktemp("build"))
-    print("\n".join(path.report(result)))
+def timed(tmp_path_factory, project_liberty):
+    """Each path's result on the project's Liberty, run on first use; a path that stops stops each of its tests."""
+    done = {}
+
+    def result(name: str) -> path.PathResult:
+        if name not in done:
+            chain = next(chain for chain in path.CHAINS if chain.name == name)
+            print(f"running the {name} timed path on {project_liberty}")
+            try:
+                done[name] = path.check(project_liberty, tmp_path_factory.mktemp(f"build_{name}"), chain)
+            except ObolError as error:
+                done[name] = error
+            if isinstance(done[name], path.PathResult):
+                print("\n".join(path.report(done[name])))
+        if isinstance(done[name], ObolError):
+            raise done[name]
+        return done[name]
     return result
 
 
+@pytest.fixture(params=[chain.name for chain in path.CHAINS])
+def measured(request, timed):
+    return timed(request.param)
+
+
 def test_opensta_matches_ngspice(measured):
-    print("checking OpenSTA against ngspice")
+    print(f"checking OpenSTA against ngspice on the {measured.chain.name} path")
     assert measured.sta.passed, "\n".join(path.report(measured))
 
 
 def test_sdf_reads_back(measured):
-    print("checking the SDF arrivals and the OpenSTA logs")
+    print(f"checking the SDF arrivals and the OpenSTA logs of the {measured.chain.name} path")
     assert measured.sdf_passed and not measured.problems, "\n".join(path.report(measured))
 
 
+def test_opensta_takes_tied_groups(measured):
+    print(f"checking the timing group OpenSTA took at each stage of the {measured.chain.name} path")
+    for arc in measured.arcs:
+        print(f"stage {arc.index} {arc.stage.label} {arc.edge} in: {arc.delay:.6f} ns on the path, "
+              f"{arc.tied.delay(arc.output_edge):.6f} ns when {arc.tied.when}, "
+              f"worst {arc.worst.delay(arc.output_edge):.6f} ns when {arc.worst.when}")
+    assert len(measured.arcs) == 2 * len(measured.chain.stages)
+    assert measured.arcs_passed, "\n".join(path.report(measured))
+
+
 def test_lone_stages_sum_to_chain(measured):
-    print("checking the lone stages against the chain")
+    print(f"checking the lone stages against the {measured.chain.name} chain")
     assert measured.stages.passed, "\n".join(path.report(measured))
 
 
 def test_lone_stages_catch_swapped_edge(measured):
-    print("swapping the chain's edges under the lone stage sums")
+    print(f"swapping the {measured.chain.name} chain's edges under the lone stage sums")
     sums = {figure.edge: figure.measured for figure in measured.stages.figures}
     chain = {figure.edge: figure.reference for figure in measured.stages.figures}
     swapped = {"rise": chain["fall"], "fall": chain["rise"]}
@@ -519,7 +971,7 @@ def test_lone_stages_catch_swapped_edge(measured):
 
 
 def test_lone_stages_catch_doubled_stage(measured):
-    print("doubling each lone stage in turn")
+    print(f"doubling each lone stage of the {measured.chain.name} path in turn")
     chain = {figure.edge: figure.reference for figure in measured.stages.figures}
     for edge in path.EDGES:
         for index, value in enumerate(measured.lone_stages[edge]):
@@ -529,31 +981,98 @@ def test_lone_stages_catch_doubled_stage(measured):
             assert not comparison.passed, f"stage {index + 1} {edge} doubled gives {comparison.worst.error:+.3f}"
 
 
-def test_tampered_sdf_moves_arrival(measured, tmp_path):
-    print("doubling the nand4_1 delays in the SDF and reading it back")
-    liberty = measured.liberty
-    folder = measured.folder
-    sdf = folder / f"{liberty.stem}.sdf"
-    netlist = folder / f"{liberty.stem}.v"
-    text = sdf.read_text()
-    start = text.index('(CELLTYPE "sky130_fd_sc_hd__nand4_1")')
-    head, tail = text[:start], text[start:]
-    match = re.search(r"\(IOPATH A Y \(([\d.]+)::([\d.]+)\) \(([\d.]+)::([\d.]+)\)\)", tail)
-    rise, fall = float(match.group(1)), float(match.group(3))
-    tail = tail.replace(match.group(0), f"(IOPATH A Y ({2 * rise:.6f}::{2 * rise:.6f}) ({2 * fall:.6f}::{2 * fall:.6f}))", 1)
+def tamper(text: str, index: int, stage: path.Stage, state: tuple[tuple[str, int], ...]) -> tuple[str, dict[str, float]]:
+    """SDF text with one group's delays doubled on stage `index`, and that group's max delays by output edge.
+
+    OpenSTA writes each delay as min::max, which differ where the min and max
+    slews at the stage's input differ.
+    """
+    start = text.index(f"(INSTANCE u{index})")
+    condition = " && ".join(f"{pin} == 1'b{value}" for pin, value in state)
+    pattern = (re.escape(f"(COND {condition}") + r"\s+" if state else "")
+    pattern += rf"\(IOPATH {stage.pin} {stage.output} \(([\d.]+)::([\d.]+)\) \(([\d.]+)::([\d.]+)\)\)"
+    match = re.compile(pattern).search(text, start)
+    assert match and text.find("(INSTANCE", start + 1, match.start()) == -1, f"no IOPATH of u{index} when {condition}"
+    values = [float(match.group(number)) for number in range(1, 5)]
+    doubled = re.sub(r"\(([\d.]+)::([\d.]+)\) \(([\d.]+)::([\d.]+)\)\)$",
+                     "({:.6f}::{:.6f}) ({:.6f}::{:.6f}))".format(*(2 * value for value in values)), match.group(0))
+    return text[:match.start()] + doubled + text[match.end():], {"rise": values[1], "fall": values[3]}
+
+
+def read_tampered(measured: path.PathResult, tmp_path: Path, text: str) -> path.StaRun:
+    liberty, folder = measured.liberty, measured.folder
     tampered = tmp_path / "tampered.sdf"
-    tampered.write_text(head + tail)
-    shutil.copyfile(netlist, tmp_path / "chain.v")
-    arrivals, problems = path.run_sta(liberty, tmp_path / "chain.v", tmp_path, "tampered.log", sdf_in=tampered)
+    tampered.write_text(text)
+    shutil.copyfile(folder / f"{liberty.stem}.v", tmp_path / "chain.v")
+    _, edges = plan(measured.chain)
+    return path.run_sta(liberty, tmp_path / "chain.v", tmp_path, "tampered.log", measured.chain, edges,
+                        sdf_in=tampered)
+
+
+def test_tampered_sdf_moves_arrival(measured, tmp_path):
+    stage = measured.chain.stages[1]
+    print(f"doubling the {stage.label} delays of the tied group in the SDF and reading it back")
+    text = (measured.folder / f"{measured.liberty.stem}.sdf").read_text()
+    tampered, delays = tamper(text, 2, stage, stage.side)
+    run = read_tampered(measured, tmp_path, tampered)
+    _, edges = plan(measured.chain)
     computed = {figure.edge: figure.measured for figure in measured.sta.figures}
-    assert not problems
-    assert abs(arrivals["rise"] - computed["rise"] - rise) < 5e-6
-    assert abs(arrivals["fall"] - computed["fall"] - fall) < 5e-6
+    assert not run.problems
+    for edge in path.EDGES:
+        assert abs(run.arrivals[edge] - computed[edge] - delays[edges[edge][2]]) < 5e-6
+
+
+def test_tampered_untied_groups_leave_arrival(timed, tmp_path):
+    measured = timed("second")
+    print("doubling the delays of every other group of each second path stage in the SDF and reading it back")
+    text = (measured.folder / f"{measured.liberty.stem}.sdf").read_text()
+    tampered = text
+    count = 0
+    for index, stage in enumerate(measured.chain.stages, start=1):
+        arcs = [arc for arc in measured.arcs if arc.index == index]
+        groups = path.parse_groups((measured.folder / "sta_write.log").read_text(), "log")
+        for group in groups[(path.pin_name(index, stage.pin), path.pin_name(index, stage.output))]:
+            if group != arcs[0].tied:
+                tampered, _ = tamper(tampered, index, stage, group.state)
+                count += 1
+    print(f"doubled {count} groups")
+    assert count >= 4
+    run = read_tampered(measured, tmp_path, tampered)
+    computed = {figure.edge: figure.measured for figure in measured.sta.figures}
+    assert not run.problems
+    for edge in path.EDGES:
+        assert abs(run.arrivals[edge] - computed[edge]) < 5e-6
+
+
+def test_free_side_inputs_lengthen_second_path(timed, tmp_path):
+    measured = timed("second")
+    print("timing the second path in OpenSTA with every side input left free")
+    text = (measured.folder / f"{measured.liberty.stem}.v").read_text()
+    sides = []
+
+    # turn each tied side input into an input port
+    def free(match: re.Match) -> str:
+        sides.append(f"side{len(sides) + 1}")
+        return sides[-1]
+
+    text = re.sub(r"1'b[01]", free, text)
+    text = text.replace("module chain (in, out);", f"module chain (in, out, {', '.join(sides)});")
+    text = text.replace("  input in;", f"  input in, {', '.join(sides)};")
+    netlist = tmp_path / "free.v"
+    netlist.write_text(text)
+    _, edges = plan(measured.chain)
+    run = path.run_sta(measured.liberty, netlist, tmp_path, "free.log", measured.chain, edges)
+    tied = {figure.edge: figure.measured for figure in measured.sta.figures}
+    print(f"tied {tied}, free {run.arrivals}, ns")
+    assert len(sides) == 9 and not run.problems
+    for edge in path.EDGES:
+        assert run.arrivals[edge] > tied[edge] + path.SDF_TOLERANCE
 
 
 def test_sdf_reads_clean(measured):
-    print("reading the chain's SDF and its netlist in OpenSTA")
+    print(f"reading the {measured.chain.name} chain's SDF and its netlist in OpenSTA")
     sdf = measured.folder / f"{measured.liberty.stem}.sdf"
     assert sdf.with_suffix(".v").is_file()
+    assert sdf.parent.name == measured.chain.name
     result = flows.check_sta_reads(measured.liberty, [sdf])
     assert result.passed, "\n".join(result.problems)
