@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings below come from the design review of the plan, from a second set of cases read from the plan and the specification, and from the characterisation of the first cells. Each row gives the finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
+The findings below come from the design review of the plan, from a second set of cases read from the plan and the specification, from a third review of the plan's changes after the first cells, and from the characterisation of the cells. Each row gives the finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
 
 The figures in the plan review's failing cases come from the plan's prototype runs and estimates, which are not in this repository. A figure from this repository names the test or the run that makes it.
 
@@ -136,6 +136,39 @@ Second review
      - Fit the lower envelope of all the pin's NRCs of one polarity, held at or below every point, and test it on a pin with two unequal arcs.
      - Not built yet (``build:noise:hyperbolic-envelope``).
 
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - With every Boolean-difference state a timing group, a rule that holds a series side input at its controlling value changes no `when` and no table, so no check of the Liberty file can see it.
+     - high
+     - The rule's state for each arc and input edge is compared with a table read from the netlists, in an own test that the fault runs as its command.
+     - ``tests/test_rule_states.py`` against ``tests/cases/rule_states.txt`` (36 groups of the eight cells). ``tests/faults/series_input_controlling.patch`` is the ``[[fault]]`` entry of ``signoff/sc_hd.toml``, and ``test_series_input_fault_is_caught`` applies it to a copy of the package. The NRC report and the noise benches that will also read the rule's states are not built yet (``build:noise:nrc``).
+   * - R20
+     - A CI rebuild of two cells is no library that Yosys, the timed paths or ``signoff`` can use, and ``[[rebuilt]]`` can't compare a file with fewer cells than the committed one.
+     - high
+     - CI rebuilds inv_1, nand2_1, nand4_1 and xor2_1 (``kit.SAMPLE``) on the committed grids with the midpoint test as a check. The full build also writes ``liberty/obol_sc_hd__tt_025C_1v80_sample.lib``, which ``[[rebuilt]]`` pairs with the CI rebuild. ``signoff``, both timed paths, Yosys and the SDF reads judge the committed full library.
+     - ``obol-noise liberty --sample`` in ``.ci/run``. ``test_committed_sample_cells_equal_the_full_library`` in ``tests/test_liberty.py``, and the sample tests in ``tests/test_build.py`` (a midpoint at 0.99 and 1.01 of half the bound).
+   * - R21
+     - A side state outside the rule had no noise group, though o21ai_4 B1 in A1&!A2 holds Y low through one device instead of two.
+     - medium
+     - Every timing group gets both pulse polarities.
+     - Not built yet (``review:R21``).
+   * - R22
+     - A worker with another ngspice would fill the cache under the client's key.
+     - medium
+     - A worker computes the key from its own ngspice and kit, and the client rejects a result whose key differs. The committed Liberty and reports name the ngspice release.
+     - The release in the header: ``Source:`` line of ``liberty/obol_sc_hd__tt_025C_1v80.lib`` and of the report, written by ``build.liberty_file``. The Dask option is not built yet (``review:R22``).
+
 First cells
 -----------
 
@@ -163,3 +196,8 @@ First cells
      - medium
      - Yosys maps with ABC's classic ``map`` (``synth/map.tcl``).
      - ``tests/test_flows.py`` (the project's Liberty maps, and a library with no inverter and no two-input cell fails).
+   * - C4
+     - a2111oi_1's output rises through four series PMOS devices, whose inner nodes add charge that the load alone does not predict. At 0.01 ns and 0.5 fF it was still 13.3 mV below the rail, past the 3.6 mV settling limit, at the end of a window scaled by the load.
+     - medium
+     - A point whose output has not settled runs again with its settling time 4 and then 16 times longer, and a point that is still not settled fails the build. Only the points that did not settle run again, with the same ramp and time step.
+     - ``test_unsettled_points_run_again_with_longer_windows`` and ``test_point_unsettled_after_every_retry_fails`` in ``tests/test_timing.py``. The full build's log lists every point that ran again, all of them a2111oi_1 groups at small loads.
