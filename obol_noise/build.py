@@ -77,7 +77,7 @@ def revision(folder: Path = SOURCE) -> str:
 
 
 def report(corner: str, results: list[timing.CellTiming], left_out: dict[str, list[Miss]], command: str,
-           source: str, wall: float, process_cpu: float, grids: str = "") -> str:
+           source: str, wall: float, process_cpu: float, grids: str = "", workers: int = 0) -> str:
     """Short Markdown report of grids, refinement errors, capacitances and ngspice cost."""
     lines = [
         f"# Timing characterisation at {corner}",
@@ -92,7 +92,7 @@ def report(corner: str, results: list[timing.CellTiming], left_out: dict[str, li
         "| ngspice transients | ngspice CPU (s) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    transients, cpu = 0, 0.0
+    transients, cpu, jobs, cached = 0, 0.0, 0, 0
     for result in results:
         for group_timing in result.groups:
             group = group_timing.group
@@ -103,9 +103,13 @@ def report(corner: str, results: list[timing.CellTiming], left_out: dict[str, li
                          f"{group_timing.transients} | {group_timing.cpu:.1f} |")
             transients += group_timing.transients
             cpu += group_timing.cpu
+            jobs += group_timing.jobs
+            cached += group_timing.cached
         lines.append(f"| {result.cell} | all | pin capacitance | | | | {result.pin_transients} | {result.pin_cpu:.1f} |")
         transients += result.pin_transients
         cpu += result.pin_cpu
+        jobs += 1
+        cached += result.pin_cached
     lines += [
         "",
         "A group's transients and CPU time count its maximum-load search and every grid and midpoint point. "
@@ -113,10 +117,12 @@ def report(corner: str, results: list[timing.CellTiming], left_out: dict[str, li
         "",
         "| Whole run | Value |",
         "|---|---|",
+        f"| ngspice jobs | {jobs}, of which {cached} served from the cache |",
         f"| ngspice transients | {transients} |",
         f"| ngspice CPU time | {cpu:.0f} s |",
         f"| CPU time of obol-noise itself | {process_cpu:.0f} s |",
         f"| wall time | {wall:.0f} s |",
+        f"| parallel ngspice runs | {workers or runner.usable_cores()} |",
     ]
     lines += ["", "| Cell | Pin | Rise capacitance (fF) | Fall capacitance (fF) | max_capacitance (fF) |", "|---|---|---|---|---|"]
     for result in results:
@@ -222,7 +228,7 @@ def liberty_file(corner: str, cells: list[str], build: Path, output: Path | None
         log(f"no CI sample written: it needs {', '.join(kit.SAMPLE)} in the library")
     wall = time.monotonic() - started
     output.with_suffix(".md").write_text(report(corner, results, left_out, command, source, wall,
-                                                time.process_time() - process_started))
+                                                time.process_time() - process_started, workers=workers or 0))
     log(f"wrote {output} with {len(views)} cells in {wall:.0f} s")
 
     # hold left-out cells to the open-items list
@@ -272,7 +278,8 @@ def sample_file(corner: str, build: Path, committed: Path, output: Path | None, 
                                  note=f"CI sample of {committed.name}: {', '.join(kit.SAMPLE)}"))
     wall = time.monotonic() - started
     output.with_suffix(".md").write_text(report(corner, results, {}, command, source, wall,
-                                                time.process_time() - process_started, str(committed)))
+                                                time.process_time() - process_started, str(committed),
+                                                workers or 0))
     log(f"wrote {output} with {len(views)} cells in {wall:.0f} s")
 
     # fail on a midpoint past half the bound

@@ -146,6 +146,8 @@ class GroupTiming:
     misses: list[MidpointError]
     transients: int = 0     # ngspice analyses of the group's load search and grid
     cpu: float = 0.0        # s of ngspice CPU time for them
+    jobs: int = 0           # ngspice jobs behind them
+    cached: int = 0         # of those, served from the cache
 
     @property
     def pending(self) -> bool:
@@ -162,6 +164,7 @@ class CellTiming:
     searches: list[Search]
     pin_transients: int = 0     # ngspice analyses of the pin capacitance deck
     pin_cpu: float = 0.0
+    pin_cached: bool = False
 
 
 def _round(value: float) -> float:
@@ -706,10 +709,14 @@ class _Grid:
         self.finished = False
         self.transients = 0
         self.cpu = 0.0
+        self.jobs = 0
+        self.cached = 0
 
     def charge(self, usage: Usage):
         self.transients += usage.transients
         self.cpu += usage.cpu
+        self.jobs += 1
+        self.cached += usage.cached
 
     def missing(self) -> list[tuple[float, float]]:
         wanted = grid_points(self.transitions, self.loads) + [point[1:] for point in midpoints(self.transitions, self.loads)]
@@ -719,7 +726,8 @@ class _Grid:
         tables = {name: [[self.values[(transition, load)][name] for load in self.loads] for transition in self.transitions]
                   for name in TABLES}
         return GroupTiming(self.group, list(self.transitions), list(self.loads), worst=self.assessment.worst,
-                           misses=self.assessment.misses, transients=self.transients, cpu=self.cpu, **tables)
+                           misses=self.assessment.misses, transients=self.transients, cpu=self.cpu, jobs=self.jobs,
+                           cached=self.cached, **tables)
 
 
 def _run_points(tasks: list[tuple[_Grid, list[tuple[float, float]]]], corner: kit.Corner, thresholds: Thresholds,
@@ -846,5 +854,5 @@ def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.
         cell_grids = [grid for grid in all_grids if grid.cell is cell]
         found.append(CellTiming(kit.short_name(cell.name), max_capacitance, rise, fall,
                                 [grid.result() for grid in cell_grids], searches,
-                                pin_usage.transients, pin_usage.cpu))
+                                pin_usage.transients, pin_usage.cpu, pin_usage.cached))
     return found

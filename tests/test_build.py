@@ -249,11 +249,13 @@ def test_sample_without_a_committed_library_fails(tmp_path, monkeypatch):
 
 def test_report_gives_each_group_its_cost():
     result = _cell_timing(0.5, 0.5)
-    result.groups[0].transients, result.groups[0].cpu = 120, 31.5
-    result.groups[1].transients, result.groups[1].cpu = 80, 20.25
-    result.pin_transients, result.pin_cpu = 2, 1.0
+    result.groups[0].transients, result.groups[0].cpu, result.groups[0].jobs = 120, 31.5, 3
+    result.groups[1].transients, result.groups[1].cpu, result.groups[1].jobs = 80, 20.25, 2
+    result.groups[1].cached = 2
+    result.pin_transients, result.pin_cpu, result.pin_cached = 2, 1.0, True
     text = build.report("tt_025C_1v80", [result], {}, "test", "revision 0123abc", 65.4, 3.2)
     print(text)
     assert "| 120 | 31.5 |" in text and "| 80 | 20.2 |" in text and "| 2 | 1.0 |" in text
+    assert "| ngspice jobs | 6, of which 3 served from the cache |" in text
     assert "| ngspice transients | 202 |" in text and "| ngspice CPU time | 53 s |" in text
     assert "| wall time | 65 s |" in text and "| CPU time of obol-noise itself | 3 s |" in text

@@ -551,6 +551,7 @@ def test_given_grid_runs_one_round_and_keeps_its_misses(monkeypatch):
         assert (group_timing.transitions, group_timing.loads) == grids[timing.group_key(group_timing.group)]
         assert group_timing.misses and group_timing.misses[0].table == "cell_fall"
         assert group_timing.transients == 2 and group_timing.cpu == pytest.approx(0.5)
+        assert (group_timing.jobs, group_timing.cached) == (2, 0)
     assert (result.pin_transients, result.pin_cpu) == (1, 0.25)
 
     print("the same cell refined from the first grid adds points")
