@@ -200,4 +200,4 @@ First cells
      - a2111oi_1's output rises through four series PMOS devices, whose inner nodes add charge that the load alone does not predict. At 0.01 ns and 0.5 fF it was still 13.3 mV below the rail, past the 3.6 mV settling limit, at the end of a window scaled by the load.
      - medium
      - A point whose output has not settled runs again with its settling time 4 and then 16 times longer, and a point that is still not settled fails the build. Only the points that did not settle run again, with the same ramp and time step.
-     - ``test_unsettled_points_run_again_with_longer_windows`` and ``test_point_unsettled_after_every_retry_fails`` in ``tests/test_timing.py``. The full build's log lists every point that ran again, all of them a2111oi_1 groups at small loads.
+     - ``test_unsettled_points_run_again_with_longer_windows`` and ``test_point_unsettled_after_every_retry_fails`` in ``tests/test_timing.py``. In ``obol-noise liberty`` at cc8bb86, 284 points of a2111oi_1 groups at loads from 0.5 to 1.2 fF ran again, and every one settled in the window 4 times longer.

@@ -14,22 +14,31 @@ pip install -e ".[test]"
 
 ## Characterise
 
-Write the Liberty file of every cell built so far at tt_025C_1v80 with:
+Write the Liberty file of every cell at tt_025C_1v80 with:
 
 ```
 obol-noise liberty
 ```
 
-It writes `build/lib/obol_sc_hd__tt_025C_1v80.lib` and a short report beside it (`.md`) with each timing group's grid and worst midpoint error, and prints a line for each finished ngspice job. Runs are cached under `build/runs/` by a hash of the deck, every file it includes or names, and the ngspice version, so an interrupted run resumes where it stopped and a changed model is never served stale. The Liberty header and the report name the source revision and the ngspice release that made them, so you must build from a git checkout, and a revision marked "with local changes" was built from a tree that differed from it. The committed copy is `liberty/obol_sc_hd__tt_025C_1v80.lib`.
+It writes `build/lib/obol_sc_hd__tt_025C_1v80.lib`, the CI sample `build/lib/obol_sc_hd__tt_025C_1v80_sample.lib` and a short report beside the library (`.md`), and prints a line for each finished ngspice job. The report gives each timing group's grid, its worst midpoint error, and the ngspice transients and CPU time that the group took, and for the whole run its jobs, transients, CPU and wall time. Runs are cached under `build/runs/` by a hash of the deck, every file it includes or names, and the ngspice version, so an interrupted run resumes where it stopped and a changed model is never served stale. The Liberty header and the report name the source revision and the ngspice release that made them, so you must build from a git checkout, and a revision marked "with local changes" was built from a tree that differed from it. The committed copies are `liberty/obol_sc_hd__tt_025C_1v80.lib`, `liberty/obol_sc_hd__tt_025C_1v80_sample.lib` and `reports/timing_tt_025C_1v80.md`.
 
 The pool runs one ngspice job on each core that the process may use, so `taskset -c 0,1` gives two workers. A cell whose timing group still misses its bound after refinement is left out of the file, and the command then exits with 1 unless `signoff/pending` holds the cell's row, `sc_hd:liberty:sky130_fd_sc_hd__CELL/CORNER/present`, with the measured error that the command prints (for example "1.25 of the bound").
+
+The CI sample is inv_1, nand2_1, nand4_1 and xor2_1 (`SAMPLE` in `obol_noise/kit.py`). Inverter and two-input NAND let Yosys map the sample library, nand4_1 is a stack and xor2_1 has two stages. Rebuild it as CI does with:
+
+```
+obol-noise liberty --sample
+```
+
+It simulates the sample's timing groups on the grids of the committed library, with every midpoint, and adds no point. It writes `build/lib/obol_sc_hd__tt_025C_1v80_sample.lib` and exits with 1 when a midpoint misses half the arc bound on a committed grid. `signoff` holds that file to the committed sample within 1% or 0.5 ps.
 
 | Command | What it does |
 |---|---|
 | `obol-noise arcs [CELL ...]` | prints the function, timing groups, senses and `when` states of the six cells and both helpers |
-| `obol-noise liberty [--corner C] [--cells ...] [--workers N] [--pending F]` | characterises the cells in ngspice and writes Liberty |
-| `obol-noise path [--liberty F]` | times a chain of five kit cells in OpenSTA and in ngspice, within 10%, and reads the SDF that OpenSTA writes back |
-| `obol-noise yosys [--liberty F]` | maps `synth/equal4.v` with the Liberty alone and proves the mapped netlist equal to it in the same Yosys run |
+| `obol-noise liberty [--corner C] [--cells ...] [--workers N] [--pending F]` | characterises the cells in ngspice, refining each grid, and writes Liberty and the CI sample |
+| `obol-noise liberty --sample [--grids F]` | rebuilds the CI sample on the grids of the committed library, or of F |
+| `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the `when` group of each stage's tied side inputs, and reads the SDF that OpenSTA writes back |
+| `obol-noise yosys [--liberty F] [--design NAME]` | maps `synth/equal4.v` and `synth/parity_mux.v` with the Liberty alone and proves each mapped netlist equal to its design in the same Yosys run |
 | `obol-noise sta-read --liberty F FILE ...` | OpenSTA reads each SDF or SPEF file onto its netlist (the `.v` of the same name beside it) with no error and no warning |
 | `obol-noise pending` | prints `signoff/pending` and fails when an accuracy check stands on it |
 
@@ -37,36 +46,49 @@ OpenSTA and Yosys read the Liberty files themselves in `signoff`'s `liberty` che
 
 ## Cells and arcs
 
-| Cell | Function | Characterised |
-|---|---|---|
-| inv_1 | !A | tt_025C_1v80 |
-| nand2_1 | !(A&B) | tt_025C_1v80 |
-| nand4_1 | !(A&B&C&D) | tt_025C_1v80 |
-| nor3_2 | !(A\|B\|C) | tt_025C_1v80 |
-| a2111oi_1, mux2i_1, o21ai_4, xor2_1 | see `obol-noise arcs` | arcs only |
+| Cell | Function | Timing groups | Characterised |
+|---|---|---|---|
+| inv_1 | !A | 1 | tt_025C_1v80 |
+| nand2_1 | !(A&B) | 2 | tt_025C_1v80 |
+| nand4_1 | !(A&B&C&D) | 4 | tt_025C_1v80 |
+| nor3_2 | !(A\|B\|C) | 3 | tt_025C_1v80 |
+| a2111oi_1 | !((A1&A2)\|B1\|C1\|D1) | 11 | tt_025C_1v80 |
+| mux2i_1 | !(S?A1:A0) | 6 | tt_025C_1v80 |
+| o21ai_4 | !((A1\|A2)&B1) | 5 | tt_025C_1v80 |
+| xor2_1 | A^B | 4 | tt_025C_1v80 |
 
-Every side state in which a pin changes the output is a timing group of its own, with a full-state `when` and a matching `sdf_cond`, so OpenSTA takes the worst of them on an unconditioned path. The states that the series and parallel stack rule gives are marked with their input edges in `obol-noise arcs`; the noise groups will be measured at those. For the four cells built so far every pin has one such state, and o21ai_4 B1 and a2111oi_1 B1, C1 and D1 have three each.
+Every side state in which a pin changes the output is a timing group of its own, with a full-state `when` and a matching `sdf_cond`, so OpenSTA takes the worst of them on an unconditioned path and the group of the tied state where side inputs are constant. A non-unate pin (xor2_1 A and B, mux2i_1 S) has one group for each sense. The states that the series and parallel stack rule gives are marked with their input edges in `obol-noise arcs`, and the noise groups will be measured at those. o21ai_4 B1 and a2111oi_1 B1, C1 and D1 have three states each, of which the rule gives one. mux2i_1 A0 and A1 have two, the rule giving one to a rising and the other to a falling input. `tests/cases/rule_states.txt` holds every group's state and rule edges as read from the netlists, and `tests/test_rule_states.py` holds the code to it.
 
 ## Timing method
 
-A delay runs from the input's 50% crossing to the output's 50% crossing, and a transition is the 20% to 80% time times the slew derate, as the kit's header sets them. The input is a straight ramp whose full swing lasts the table's transition divided by 0.6, and the load is a capacitor on the output. Each input edge starts from its own DC operating point, because the inner nodes of a stack are held only by leakage and a preceding edge would leave them part-way.
+A delay runs from the input's 50% crossing to the output's 50% crossing, and a transition is the 20% to 80% time times the slew derate, as the kit's header sets them. The input is a straight ramp whose full swing lasts the table's transition divided by 0.6, and the load is a capacitor on the output. Each input edge starts from its own DC operating point, because the inner nodes of a stack and the inner net of a two-stage cell would otherwise keep a preceding edge's level. Each transient ends once the output is expected to have settled, from the point's load. A point whose output is still more than 0.2% of VDD from its rail at the end runs again with its settling time 4 and then 16 times longer, and the build stops when it has still not settled. The deep PMOS stack of a2111oi_1 needs this at small loads.
 
 `max_capacitance` is the load at which the output transition reaches the header's `default_max_transition` of 1.5 ns, the least over the pin's timing groups and both input edges at 0.01 and 1.5 ns. The first grid has the transitions 0.01, 0.04, 0.15, 0.5 and 1.5 ns and five loads from 0.5 fF to `max_capacitance`, evenly on a log scale. Every interval's midpoint along each axis and at each cell centre is simulated and compared with bilinear interpolation, and the midpoint joins its axis where it misses by more than half the arc bound (2.5% or 1 ps). This repeats until every midpoint passes or no missing interval can be split. An axis holds 17 points at most. `doc/design_review.rst` gives the findings behind these choices.
 
-Yosys maps with ABC's classic `map` command (`synth/map.tcl`), because ABC's default `&nf` mapper stops with "ABC failed with status B" on a library without a buffer cell, and this library has none.
+Yosys maps with ABC's classic `map` command (`synth/map.tcl`), because ABC's default `&nf` mapper stops with "ABC failed with status B" on a library without a buffer cell, and this library has none. `map` derives each pin's delay from the Liberty tables and maps for delay first, so it picks xor2_1 for the parity tree of `synth/parity_mux.v` only where that tree is off the slowest path. The design's 16-input multiplexer makes it so.
 
 ## Results at tt_025C_1v80
 
-The figures below come from one run of `.ci/run` on a clean clone at revision 04d9c65, pinned with `taskset -c 0,1` and with an empty HOME. Its rebuild, `obol-noise liberty --corner tt_025C_1v80`, wrote a file whose tables equal the committed ones, so every figure holds for `liberty/obol_sc_hd__tt_025C_1v80.lib` too.
+The figures below come from one run of `.ci/run` on a clean clone at revision 30d03a8, pinned with `taskset -c 0,1` and with an empty HOME, except the grids and the midpoint errors, which come from the committed report `reports/timing_tt_025C_1v80.md` (`obol-noise liberty` at cc8bb86 on eight cores). `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
 
 | Figure | Bound | Value | Run |
 |---|---|---|---|
-| kit median error, plain netlists | 25% | 8.37% of 8328 entries, inv_1 furthest at 10.5% | `signoff run signoff/sc_hd.toml`, `reference` |
-| worst arc error | 5% or 2 ps | 0.25 of the bound, nand4_1 A rise slew between grid points (168.3 ps against 170.5 ps in ngspice) | `signoff run signoff/sc_hd.toml`, `arcs`, 80 delay and slew items |
-| timed path inv_1, nand4_1, nor3_2, nand2_1, inv_1, OpenSTA against ngspice | 10% | rising input -4.31% (0.1790 against 0.1871 ns), falling input -2.97% (0.3298 against 0.3399 ns) | `obol-noise path` |
-| grids after refinement (transitions by loads) | 17 by 17 | inv_1 A 17x17; nand2_1 A 15x16, B 13x15; nand4_1 A 12x15, B 12x15, C 12x14, D 11x13; nor3_2 A 13x16, B 14x16, C 15x17 | `obol-noise liberty` |
-| worst midpoint error after refinement | half the arc bound | 0.99 of it, nand4_1 D rise_transition at 0.2375 ns and 12.55 fF | `obol-noise liberty` |
-| Yosys mapping of `synth/equal4.v`, from `stat` | library cells only, proved equal | 8 inv_1, 10 nand2_1, 1 nand4_1, 1 nor3_2, proved equal | `obol-noise yosys` |
+| kit median error, plain netlists | 25% | 13.25% of 26472 entries | `signoff run signoff/sc_hd.toml`, `reference` |
+| kit median error of each cell, from `signoff`'s `models/reference.tt_025C_1v80.csv` | none of its own | inv_1 10.52%, nand2_1 6.35%, nand4_1 8.16%, nor3_2 9.50%, a2111oi_1 20.73%, mux2i_1 8.49%, o21ai_4 18.45%, xor2_1 9.72% | the same run |
+| worst arc error | 5% or 2 ps | 0.45 of the bound, a2111oi_1 D1 when !A1&A2&!B1&!C1, fall slew between grid points (19.71 ps against 18.80 ps in ngspice) | `signoff run signoff/sc_hd.toml`, `arcs`, 288 delay and slew items |
+| first timed path inv_1, nand4_1 A, nor3_2 A, nand2_1 A, inv_1, OpenSTA against ngspice | 10% | rising input -4.31% (0.1790 against 0.1871 ns), falling input -2.97% (0.3298 against 0.3399 ns); worst stage the last inv_1 on the rising input, -10.22% | `obol-noise path` |
+| second timed path xor2_1 A, mux2i_1 S, a2111oi_1 B1, o21ai_4 B1, inv_1, OpenSTA against ngspice | 10% | rising input -1.80% (0.6946 against 0.7074 ns), falling input -2.49% (0.4046 against 0.4149 ns); worst stage the last inv_1 on the falling input, -18.41% | `obol-noise path` |
+| lone stages summed against each chain in ngspice | 3% | first path 0.00%, second path -0.02% | `obol-noise path` |
+| grids after refinement, new cells (transitions by loads) | 17 by 17 | a2111oi_1 A1 11x15, A2 9x14, B1 12x16 in each of its three states, C1 13x16, 13x16 and 12x16, D1 12x16, 12x16 and 13x16; mux2i_1 A0 and A1 12x15 and 14x16, S 11x15 and 7x7; o21ai_4 A1 12x16, A2 13x16, B1 16x17, 14x16 and 17x17; xor2_1 A 8x8 and 11x15, B 7x8 and 12x15 | `obol-noise liberty` |
+| grids after refinement, first cells | 17 by 17 | inv_1 A 17x17; nand2_1 A 15x16, B 13x15; nand4_1 A 12x15, B 12x15, C 12x14, D 11x13; nor3_2 A 13x16, B 14x16, C 15x17 | `obol-noise liberty` |
+| worst midpoint error after refinement | half the arc bound | 1.00 of it (rounded), a2111oi_1 C1 when A1&!A2&!B1&!D1, fall_transition at 0.025 ns and 0.5 fF | `obol-noise liberty` |
+| worst midpoint of the CI sample on the committed grids | half the arc bound | 0.99 of it, nand4_1 D rise_transition at 0.2375 ns and 12.55 fF | `obol-noise liberty --sample` |
+| Yosys mapping of the committed library, from `stat` | library cells only, proved equal | `equal4`: 4 inv_1, 4 nand2_1, 1 nand4_1, 1 nor3_2, 2 xor2_1; `parity_mux`: 23 inv_1, 9 mux2i_1, 15 nand2_1, 2 nand4_1, 1 nor3_2, 5 o21ai_4, 4 xor2_1; both proved equal | `obol-noise yosys` |
+| Yosys mapping of the rebuilt sample, from `stat` | library cells only, proved equal | `equal4`: 7 inv_1, 6 nand2_1, 1 nand4_1, 2 xor2_1; `parity_mux`: 17 inv_1, 45 nand2_1, 7 xor2_1; both proved equal | `obol-noise yosys` |
+| series-input fault | caught | caught in 5.2 s ("rule state differs") | `signoff run signoff/sc_hd.toml`, `faults` |
+| full rebuild of the eight cells, 36 timing groups | none | 1101 s wall on eight workers, 7207 s of ngspice CPU in 217 jobs and 52118 transients | `obol-noise liberty` at cc8bb86, report's whole-run table |
+
+The single stages of a path have no bound of their own, and the last inv_1 of each path is the furthest from the chain.
 
 ## Test
 
@@ -76,11 +98,11 @@ Run the tests with:
 python3 -m pytest -q
 ```
 
-The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice, so the suite takes a few minutes.
+The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice, so the suite takes about three minutes on two cores.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that the project needs on the machine. `signoff run signoff/sc_hd.toml` judges the Liberty files that the configuration names against fresh ngspice runs and the kit's tables, and holds the rebuilt file to the committed one within 1% or 0.5 ps. Only a last line of SIGNOFF PASS is signed off.
+The project is signed off by `signoff`, a tool that the project needs on the machine. `signoff run signoff/sc_hd.toml` judges the committed Liberty file of the eight cells against fresh ngspice runs and the kit's tables, and holds the rebuilt CI sample to the committed sample within 1% or 0.5 ps. It also plants the series-input fault (`tests/faults/series_input_controlling.patch`) in a copy of the project, where `tests/test_rule_states.py` must fail. Only a last line of SIGNOFF PASS is signed off.
 
 ## Open items
 
@@ -98,16 +120,17 @@ A key that starts with any other name fails as garbled.
 
 ## CI
 
-`.ci/run` checks the tools and the kit, installs the package, runs the tests, rebuilds the tt Liberty into `build/`, runs the timed path, the Yosys mapping with its proof and the OpenSTA read of the path's SDF on the rebuilt file, runs `signoff run signoff/sc_hd.toml`, and prints `signoff/pending`. It fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list.
+`.ci/run` checks the tools and the kit, installs the package and runs the tests. It then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. Last come `signoff run signoff/sc_hd.toml`, which judges the committed library, holds the rebuilt sample to the committed sample and plants the series-input fault, and the printout of `signoff/pending`. It fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
-The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 04d9c65, with an empty HOME.
+The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 30d03a8, with an empty HOME.
 
 | Step | Time on two cores |
 |---|---|
-| install | 8 s |
-| unit tests | 68 s |
-| rebuild tt_025C_1v80, four cells | 637 s |
-| timed path, Yosys mapping and proof, OpenSTA read of the SDF | 19 s |
-| `signoff run signoff/sc_hd.toml` | 5 s |
+| install | 11 s |
+| unit tests | 186 s |
+| rebuild of the CI sample on the committed grids, 11 timing groups | 639 s |
+| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 53 s |
+| `signoff run signoff/sc_hd.toml`, with the fault | 21 s |
 | open items | 0 s |
-| whole run | 737 s |
+| timing part, sample rebuild to `signoff` | 713 s |
+| whole run | 910 s |
