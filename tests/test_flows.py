@@ -108,10 +108,11 @@ def netlist_body(path: Path) -> list[str]:
     return [line for line in path.read_text().splitlines() if not line.startswith("//")]
 
 
-def test_swapped_case_differs_in_one_cell_type():
-    print("comparing the mapped and swapped netlists line by line")
-    mapped = netlist_body(CASES / "equal4_mapped.v")
-    swapped = netlist_body(CASES / "equal4_swapped.v")
+@pytest.mark.parametrize("design", ["equal4", "parity_mux"])
+def test_swapped_case_differs_in_one_cell_type(design):
+    print(f"comparing the mapped and swapped netlists of {design} line by line")
+    mapped = netlist_body(CASES / f"{design}_mapped.v")
+    swapped = netlist_body(CASES / f"{design}_swapped.v")
     assert len(mapped) == len(swapped)
     changed = [(before, after) for before, after in zip(mapped, swapped) if before != after]
     assert len(changed) == 1, changed
@@ -135,18 +136,6 @@ def test_parity_mux_swapped_case_fails_the_proof(tmp_path):
     assert not result.passed
     assert any("proof of parity_mux_swapped.v" in problem and "proof did fail" in problem
                for problem in result.problems)
-
-
-def test_parity_mux_swapped_case_differs_in_one_cell_type():
-    print("comparing the mapped and swapped netlists of parity_mux line by line")
-    mapped = netlist_body(CASES / "parity_mux_mapped.v")
-    swapped = netlist_body(CASES / "parity_mux_swapped.v")
-    assert len(mapped) == len(swapped)
-    changed = [(before, after) for before, after in zip(mapped, swapped) if before != after]
-    assert len(changed) == 1, changed
-    before, after = (line.split() for line in changed[0])
-    assert before[1:] == after[1:]
-    assert {before[0], after[0]} == {"case_nand2", "case_nor2"}
 
 
 def test_proof_with_foreign_cell_fails(tmp_path):
