@@ -43,12 +43,8 @@ class Header:
         return float(self.attributes[name])
 
 
-def _group(text: str, opener: str, source: Path) -> str:
-    """Text of the first group whose head matches opener, braces balanced."""
-    match = re.search(opener, text)
-    if not match:
-        raise ObolError(f"{source}: header has no group matching {opener!r}")
-    start = text.index("{", match.start())
+def _closing(text: str, start: int, source, what: str) -> int:
+    """Position of the brace that closes the one at `start`."""
     depth = 0
     for position in range(start, len(text)):
         if text[position] == "{":
@@ -56,8 +52,16 @@ def _group(text: str, opener: str, source: Path) -> str:
         elif text[position] == "}":
             depth -= 1
             if depth == 0:
-                return text[match.start():position + 1]
-    raise ObolError(f"{source}: unbalanced braces in group {opener!r}")
+                return position
+    raise ObolError(f"{source}: unbalanced braces in group {what!r}")
+
+
+def _group(text: str, opener: str, source: Path) -> str:
+    """Text of the first group whose head matches opener, braces balanced."""
+    match = re.search(opener, text)
+    if not match:
+        raise ObolError(f"{source}: header has no group matching {opener!r}")
+    return text[match.start():_closing(text, text.index("{", match.start()), source, opener) + 1]
 
 
 def read_header(corner: str, path: Path | None = None) -> Header:
@@ -339,16 +343,7 @@ def _bodies(text: str, head: str, source: str) -> list[tuple[re.Match, str]]:
         start = text.find("{", match.end() - 1)
         if start < 0:
             raise ObolError(f"{source}: group {match.group(0).strip()!r} has no body")
-        depth = 0
-        for position in range(start, len(text)):
-            if text[position] == "{":
-                depth += 1
-            elif text[position] == "}":
-                depth -= 1
-                if depth == 0:
-                    break
-        else:
-            raise ObolError(f"{source}: unbalanced braces in group {match.group(0).strip()!r}")
+        position = _closing(text, start, source, match.group(0).strip())
         found.append((match, text[start + 1:position]))
         end = position + 1
     return found
@@ -367,10 +362,8 @@ def cell_texts(path: Path) -> dict[str, str]:
     if not path.is_file():
         raise ObolError(f"no Liberty file {path}")
     text = path.read_text()
-    cells = {}
-    for match in re.finditer(r'^  cell \("?([\w]+)"?\) \{$', text, re.MULTILINE):
-        body = _bodies(text[match.start():], r'cell \("?[\w]+"?\) \{', str(path))[0][1]
-        cells[match.group(1)] = match.group(0) + body + "}"
+    cells = {match.group(1): match.group(0) + body + "}"
+             for match, body in _bodies(text, r'(?m)^  cell \("?(\w+)"?\) \{$', str(path))}
     if not cells:
         raise ObolError(f"{path} holds no cell")
     return cells
