@@ -298,7 +298,10 @@ def render(template: str, **fields) -> str:
 
 def _compose(name: str, numbers) -> str:
     # Pad the list with one unused zero, because ngspice cannot index a vector of length one.
-    return f"compose {name} values " + " ".join(_spice(number) for number in list(numbers) + [0.0])
+    # Wrap negative numbers, because ngspice reads "-2.7 -2.5" as one difference.
+    # Adding 0.0 turns -0.0 into 0.0, which would print as "-0".
+    texts = [f"({_spice(number)})" if number < 0 else _spice(number + 0.0) for number in list(numbers) + [0.0]]
+    return f"compose {name} values " + " ".join(texts)
 
 
 def _check_ports(cell: Cell):

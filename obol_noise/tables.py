@@ -1,0 +1,573 @@
+"""Device current and charge tables"""
+
+import json
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+from .errors import ObolError
+from .runner import Job, job_folder, run_with_usage
+from .timing import _compose, _spice, render
+
+# quantities of a table, in order
+DRAIN_CURRENT, BULK_CURRENT, GATE_CHARGE, DRAIN_CHARGE, SOURCE_CHARGE, BULK_CHARGE = range(6)
+QUANTITIES = ("drain_current", "bulk_current", "gate_charge", "drain_charge", "source_charge", "bulk_charge")
+
+POLARITY = {"nfet": 1.0, "pfet": -1.0}
+
+
+@dataclass
+class DeviceTable:
+    """One device type and size at one condition.
+
+    Voltages and values are scaled by the polarity (1 for nfet, -1 for pfet), so a pfet's
+    table reads like an nfet's. The drain-source axis starts at 0 V; the solver swaps drain
+    and source where the scaled drain-source voltage is negative. Currents flow into the
+    terminal and charges sit on it.
+    """
+    model: str
+    kind: str
+    w: float                 # um
+    l: float                 # um
+    temp: float              # C
+    gate: np.ndarray         # gate-source axis, V
+    drain: np.ndarray        # drain-source axis, V
+    bulk: np.ndarray         # bulk-source axis, V
+    values: np.ndarray       # (quantity, gate, drain, bulk): A and C
+    overlap: tuple[float, float, float] = (0.0, 0.0, 0.0)   # cgso, cgdo, cgbo in F
+    junction: np.ndarray | None = None   # rows of scaled voltage, source and drain junction capacitance
+
+    @property
+    def polarity(self) -> float:
+        return POLARITY[self.kind]
+
+    def check(self) -> None:
+        """Fail on axes that are not strictly rising or values that do not fit them."""
+        for name, axis in (("gate", self.gate), ("drain", self.drain), ("bulk", self.bulk)):
+            if axis.ndim != 1 or len(axis) < 4 or not np.all(np.diff(axis) > 0.0):
+                raise ObolError(f"{self.model} table: the {name} axis needs four or more rising values")
+        shape = (len(QUANTITIES), len(self.gate), len(self.drain), len(self.bulk))
+        if self.values.shape != shape:
+            raise ObolError(f"{self.model} table: values have shape {self.values.shape}, expected {shape}")
+        if not np.all(np.isfinite(self.values)):
+            raise ObolError(f"{self.model} table holds a value that is not finite")
+
+
+# devices of the eight cells: kit model, kind, W and L in um
+DEVICES = {
+    "sky130_fd_pr__nfet_01v8": ("nfet", 0.65, 0.15),
+    "sky130_fd_pr__pfet_01v8_hvt": ("pfet", 1.0, 0.15),
+}
+
+# conditions of the noise study: tt models at three temperatures
+PROCESS = "tt"
+TEMPERATURES = (-40.0, 27.0, 125.0)
+
+# voltage span past each rail at the highest VDD of the study
+# A net between two off devices in series is thrown past the rail by its neighbours' gate
+# coupling: xor2_1's first-stage PMOS net reaches 0.64 V above a 1.8 V VDD under a full
+# pulse on A in ngspice, about 0.72 V at 2.016 V, so 0.6 V is not enough.
+VDD_MAX = 1.12 * 1.80
+MARGIN = 1.0
+
+# steps inside the rails and beyond
+FINE_STEP = 0.05
+BULK_STEP = 0.1
+COARSE_STEP = 0.2
+JUNCTION_STEP = 0.01
+
+# bulk step where the junctions are forward biased
+# The diode current grows about 300 times every 0.2 V there, and a cubic over 0.2 V steps
+# turns its sign between grid points.
+FORWARD_STEP = 0.05
+
+# AC check: bias of every table, frequency and bound
+CHECK_BIAS = (1.0, 0.5, -0.3)
+CHECK_FREQUENCY = 1e8
+CHECK_BOUND = 0.02
+
+TERMINALS = ("g", "d", "s", "b")
+AC_ROWS = ("g", "b")
+CHARGE_ROWS = ("d", "s")
+
+# voltage step of the charge differences at the check bias
+CHARGE_STEP = 1e-3
+SCALED_COLUMNS = 10
+
+
+@dataclass(frozen=True)
+class CapacitanceCheck:
+    """One capacitance of a table against a second ngspice measurement of the same device."""
+    charge: str          # terminal whose charge moves
+    voltage: str         # terminal that is driven
+    table: float         # F, from the table's charges
+    reference: float     # F, from the second measurement
+    method: str          # "AC" or "charges"
+
+    @property
+    def error(self) -> float:
+        return abs(self.table - self.reference) / abs(self.reference)
+
+    @property
+    def gated(self) -> bool:
+        # BSIM4's AC capacitances split the channel charge between drain and source
+        # differently from the charges that its transient integrates, so the drain and
+        # source rows are held to ngspice's own charges and their AC figures only listed.
+        return self.method == "charges" or self.charge in AC_ROWS
+
+    def describe(self) -> str:
+        where = "by AC" if self.method == "AC" else "from ngspice's charges"
+        return (f"dQ{self.charge}/dV{self.voltage} {self.table * 1e15:.4g} fF from the table against "
+                f"{self.reference * 1e15:.4g} fF {where}, {self.error:.2%}")
+
+
+@dataclass
+class BuiltTable:
+    table: DeviceTable
+    checks: list[CapacitanceCheck]
+    key: str
+    cached: bool
+    cpu: float               # s of ngspice CPU that swept it, in this run or the cached one
+
+    @property
+    def worst(self) -> CapacitanceCheck:
+        """The held capacitance furthest from its second measurement."""
+        return worst_check([check for check in self.checks if check.gated])
+
+    @property
+    def worst_partition(self) -> CapacitanceCheck:
+        """The drain or source capacitance furthest from the AC one, which is listed only."""
+        return worst_check([check for check in self.checks if not check.gated])
+
+
+def worst_check(checks: list[CapacitanceCheck]) -> CapacitanceCheck:
+    if not checks:
+        raise ObolError("no capacitance checks to judge")
+    return max(checks, key=lambda check: check.error)
+
+
+def axis(low: float, high: float, inner_low: float, inner_high: float, fine: float, coarse: float,
+         upper: float | None = None) -> np.ndarray:
+    """Fine steps over the inner span, then coarse steps out to the ends; `upper` is the step above it."""
+    first = math.floor(inner_low / fine + 1e-9)
+    last = math.ceil(inner_high / fine - 1e-9)
+    points = [index * fine for index in range(first, last + 1)]
+    while points[0] > low + 1e-9:
+        points.insert(0, points[0] - coarse)
+    while points[-1] < high - 1e-9:
+        points.append(points[-1] + (coarse if upper is None else upper))
+    return np.round(np.array(points), 9)
+
+
+def axes() -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Gate-source, drain-source and bulk-source axes, each covering every node pair."""
+    span = VDD_MAX + 2 * MARGIN
+    gate = axis(-span, span, -VDD_MAX, VDD_MAX, FINE_STEP, COARSE_STEP)
+    drain = axis(0.0, span, 0.0, VDD_MAX, FINE_STEP, COARSE_STEP)
+    bulk = axis(-(VDD_MAX + MARGIN), MARGIN, -VDD_MAX, 0.0, BULK_STEP, COARSE_STEP, FORWARD_STEP)
+    return gate, drain, bulk
+
+
+def _fine(axis_values: np.ndarray) -> np.ndarray:
+    count = round((axis_values[-1] - axis_values[0]) / FINE_STEP)
+    return np.round(axis_values[0] + FINE_STEP * np.arange(count + 1), 9)
+
+
+def _junction_span(gate, drain, bulk) -> tuple[tuple[float, float], tuple[float, float]]:
+    """Scaled bulk-source and bulk-drain spans that the table can ask for."""
+    return (bulk[0], bulk[-1]), (bulk[0] - drain[-1], bulk[-1])
+
+
+def device_of(model: str) -> tuple[str, float, float]:
+    if model not in DEVICES:
+        raise ObolError(f"no device table is defined for {model}; known: {', '.join(DEVICES)}")
+    return DEVICES[model]
+
+
+def check_device(name: str, model: str, w: float, l: float) -> None:
+    """Fail on a device whose model or size has no table."""
+    kind, width, length = device_of(model)
+    if abs(w - width) > 1e-9 or abs(l - length) > 1e-9:
+        raise ObolError(f"device {name} ({model} W={w:g} L={l:g}) has no table; the tables hold "
+                        f"W={width:g} L={length:g}")
+
+
+def _ac_runs(polarity: float) -> str:
+    lines = []
+    for driven in TERMINALS:
+        lines += [f"alter v{driven} acmag = 1",
+                  f"ac lin 1 {CHECK_FREQUENCY:.6g} {CHECK_FREQUENCY:.6g}"]
+        for charge in TERMINALS:
+            lines.append(f"let cap_{charge}_{driven} = -imag(i(v{charge})) / (2 * pi * {CHECK_FREQUENCY:.6g})")
+            lines.append(f"print cap_{charge}_{driven}")
+        lines += [f"let done_ac_{driven} = real(frequency)",
+                  f"print done_ac_{driven}", "destroy all", f"alter v{driven} acmag = 0", ""]
+    return "\n".join(lines)
+
+
+def table_job(model: str, temp: float) -> Job:
+    """One deck that sweeps a device's currents, charges and junctions and checks one bias by AC."""
+    kind, w, l = device_of(model)
+    polarity = POLARITY[kind]
+    gate, drain, bulk = axes()
+    gate_fine, drain_fine = _fine(gate), _fine(drain)
+    (source_low, source_high), (drain_low, drain_high) = _junction_span(gate, drain, bulk)
+    x, y, z = CHECK_BIAS
+
+    # sweep the scaled voltages upward, whatever the polarity
+    # The source sits at ground, so a junction's scaled voltage w is -polarity x the swept node.
+    deck = render(
+        "device.sp",
+        title=f"{model} W={w:g} L={l:g} {PROCESS} {temp:g} C",
+        models=str(kit.model_library().resolve()),
+        process=PROCESS,
+        temp=f"{temp:g}",
+        model=model,
+        w=f"{w:g}",
+        l=f"{l:g}",
+        device=f"@m.x1.m{model}",
+        bulks=_compose("bulks", [polarity * value for value in bulk]),
+        bulk_count=len(bulk),
+        drain_start=_spice(polarity * drain_fine[0]),
+        drain_stop=_spice(polarity * drain_fine[-1]),
+        drain_step=_spice(polarity * FINE_STEP),
+        gate_start=_spice(polarity * gate_fine[0]),
+        gate_stop=_spice(polarity * gate_fine[-1]),
+        gate_step=_spice(polarity * FINE_STEP),
+        source_start=_spice(-polarity * source_low),
+        source_stop=_spice(-polarity * source_high),
+        drain_junction_start=_spice(-polarity * drain_low),
+        drain_junction_stop=_spice(-polarity * drain_high),
+        junction_step=_spice(-polarity * JUNCTION_STEP),
+        check_gate=_spice(polarity * x),
+        check_drain=_spice(polarity * y),
+        check_bulk=_spice(polarity * z),
+        ac_runs=_ac_runs(polarity),
+        charge_runs=_charge_runs(polarity).replace("{device}", f"@m.x1.m{model}"),
+    )
+    checks = {"done_op": 1.0}
+    checks.update({f"done_sweep_{index}": polarity * gate_fine[-1] for index in range(len(bulk))})
+    checks["done_source_junction"] = -polarity * source_high
+    checks["done_drain_junction"] = -polarity * drain_high
+    checks.update({f"done_ac_{driven}": CHECK_FREQUENCY for driven in TERMINALS})
+    checks["done_charges"] = 1.0
+    return Job(f"{model} table {temp:g} C", deck, (kit.model_library().resolve(),), checks)
+
+
+def _read_columns(path: Path, columns: int, rows: int) -> np.ndarray:
+    if not path.is_file():
+        raise ObolError(f"{path} is missing; remove its run folder {path.parent} to sweep again")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ObolError(f"{path} is garbled: {error}") from None
+    if data.shape != (rows, columns):
+        raise ObolError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
+                        f"expected {rows} of {columns}")
+    if not np.all(np.isfinite(data)):
+        raise ObolError(f"{path} holds a value that is not finite")
+    return data
+
+
+def _junction_charge(path: Path, low: float, high: float, polarity: float) -> tuple[np.ndarray, np.ndarray]:
+    """Scaled junction voltage and the charge integrated from 0 V along it."""
+    count = round((high - low) / JUNCTION_STEP) + 1
+    data = _read_columns(path, 2, count)
+    swept, capacitance = data[:, 0], data[:, 1]
+    voltage = -polarity * swept
+    expected = low + JUNCTION_STEP * np.arange(count)
+    if np.max(np.abs(voltage - expected)) > 1e-6:
+        raise ObolError(f"{path}: the swept voltages are not the expected ones")
+
+    # integrate by trapezoids from the point at 0 V
+    steps = np.diff(voltage) * 0.5 * (capacitance[1:] + capacitance[:-1])
+    charge = np.concatenate(([0.0], np.cumsum(steps)))
+    zero = int(np.argmin(np.abs(voltage)))
+    if abs(voltage[zero]) > 1e-6:
+        raise ObolError(f"{path}: the junction sweep misses 0 V")
+    return voltage, charge - charge[zero]
+
+
+def _junction_capacitances(folder: Path, source_voltage: np.ndarray, drain_voltage: np.ndarray) -> np.ndarray:
+    """Both junctions' capacitance over the source junction's span."""
+    source = np.loadtxt(folder / "source_junction.txt", ndmin=2)[:, 1]
+    drain = np.loadtxt(folder / "drain_junction.txt", ndmin=2)[:, 1]
+    return np.vstack((source_voltage, source, np.interp(source_voltage, drain_voltage, drain)))
+
+
+def _single_value(values: dict[str, list[float]], name: str, job: str) -> float:
+    found = values.get(name)
+    if not found or len(found) != 1:
+        raise ObolError(f"{job}: expected one value of {name}, found {len(found or [])}")
+    return found[0]
+
+
+def read_table(job: Job, values: dict[str, list[float]], folder: Path, temp: float) -> tuple[DeviceTable, list[CapacitanceCheck]]:
+    """Assemble a table from a finished job: intrinsic, overlap and junction charge, then check it by AC."""
+    model = job.name.split()[0]
+    kind, w, l = device_of(model)
+    polarity = POLARITY[kind]
+    gate, drain, bulk = axes()
+    gate_fine, drain_fine = _fine(gate), _fine(drain)
+
+    # read the sweep
+    rows = len(bulk) * len(gate_fine) * len(drain_fine)
+    data = _read_columns(folder / "sweep.txt", SCALED_COLUMNS, rows)
+    data = data.reshape(len(bulk), len(gate_fine), len(drain_fine), SCALED_COLUMNS)
+    grids = np.meshgrid(bulk, gate_fine, drain_fine, indexing="ij")
+    for column, grid, name in ((1, grids[1], "gate"), (2, grids[2], "drain"), (3, grids[0], "bulk")):
+        if np.max(np.abs(polarity * data[..., column] - grid)) > 1e-6:
+            raise ObolError(f"{folder / 'sweep.txt'}: the {name} voltages are not the expected grid")
+
+    # keep the table's points
+    gate_index = np.searchsorted(gate_fine, gate - 1e-9)
+    drain_index = np.searchsorted(drain_fine, drain - 1e-9)
+    data = data[:, gate_index][:, :, drain_index]
+    data = np.transpose(data, (3, 1, 2, 0))
+    x, y, z = np.meshgrid(gate, drain, bulk, indexing="ij")
+
+    # scale the currents; keep the intrinsic charges as printed
+    # BSIM4 in ngspice prints a pfet's qg, qd, qs and qb already multiplied by -1
+    # (measured: qg of 1.058 fC at Vgs -1 V, rising as the gate falls), so they are scaled.
+    values_out = np.empty((len(QUANTITIES), len(gate), len(drain), len(bulk)))
+    values_out[DRAIN_CURRENT] = -polarity * data[4]
+    values_out[BULK_CURRENT] = -polarity * data[5]
+    values_out[GATE_CHARGE] = data[6]
+    values_out[DRAIN_CHARGE] = data[7]
+    values_out[SOURCE_CHARGE] = data[8]
+    values_out[BULK_CHARGE] = data[9]
+
+    # add the overlap charges
+    cgso = _single_value(values, "cgso", job.name)
+    cgdo = _single_value(values, "cgdo", job.name)
+    cgbo = _single_value(values, "cgbo", job.name)
+    source_overlap, drain_overlap, bulk_overlap = cgso * x, cgdo * (x - y), cgbo * (x - z)
+    values_out[GATE_CHARGE] += source_overlap + drain_overlap + bulk_overlap
+    values_out[SOURCE_CHARGE] -= source_overlap
+    values_out[DRAIN_CHARGE] -= drain_overlap
+    values_out[BULK_CHARGE] -= bulk_overlap
+
+    # add the junction charges
+    (source_low, source_high), (drain_low, drain_high) = _junction_span(gate, drain, bulk)
+    source_voltage, source_charge = _junction_charge(folder / "source_junction.txt", source_low, source_high, polarity)
+    drain_voltage, drain_charge = _junction_charge(folder / "drain_junction.txt", drain_low, drain_high, polarity)
+    junction = _junction_capacitances(folder, source_voltage, drain_voltage)
+    bulk_source = np.interp(z, source_voltage, source_charge)
+    bulk_drain = np.interp(z - y, drain_voltage, drain_charge)
+    values_out[BULK_CHARGE] += bulk_source + bulk_drain
+    values_out[SOURCE_CHARGE] -= bulk_source
+    values_out[DRAIN_CHARGE] -= bulk_drain
+
+    table = DeviceTable(model, kind, w, l, temp, gate, drain, bulk, values_out, (cgso, cgdo, cgbo), junction)
+    table.check()
+    return table, capacitance_checks(table, values, job.name)
+
+
+def table_capacitances(table: DeviceTable, bias: tuple[float, float, float]) -> dict[tuple[str, str], float]:
+    """dQ/dV of every terminal pair at a grid point, by central differences on the table."""
+    indices = []
+    for axis_values, value, name in ((table.gate, bias[0], "gate"), (table.drain, bias[1], "drain"),
+                                     (table.bulk, bias[2], "bulk")):
+        index = int(np.argmin(np.abs(axis_values - value)))
+        if abs(axis_values[index] - value) > 1e-9 or index == 0 or index == len(axis_values) - 1:
+            raise ObolError(f"{table.model} table: check bias {value:g} V is no inner point of the {name} axis")
+        indices.append(index)
+    charges = {"g": GATE_CHARGE, "d": DRAIN_CHARGE, "s": SOURCE_CHARGE, "b": BULK_CHARGE}
+    axes_values = (table.gate, table.drain, table.bulk)
+    found = {}
+    for terminal, quantity in charges.items():
+        slopes = []
+        for dimension in range(3):
+            lower, upper = list(indices), list(indices)
+            lower[dimension] -= 1
+            upper[dimension] += 1
+            span = axes_values[dimension][upper[dimension]] - axes_values[dimension][lower[dimension]]
+            slopes.append((table.values[(quantity, *upper)] - table.values[(quantity, *lower)]) / span)
+        found[(terminal, "g")], found[(terminal, "d")], found[(terminal, "b")] = slopes
+
+        # the source moves every scaled voltage the other way
+        found[(terminal, "s")] = -sum(slopes)
+    return found
+
+
+def _charge_runs(polarity: float) -> str:
+    """Operating points a step either side of the check bias on each terminal, and one at it."""
+    x, y, z = CHECK_BIAS
+    bias = {"g": x, "d": y, "b": z}
+    lines = []
+    for driven in ("g", "d", "b"):
+        for side, sign in (("up", 1.0), ("down", -1.0)):
+            moved = dict(bias)
+            moved[driven] += sign * CHARGE_STEP
+            lines += [f"alter v{terminal} dc = {_spice(polarity * moved[terminal])}" for terminal in ("g", "d", "b")]
+            lines.append("op")
+            for charge in CHARGE_ROWS:
+                name = f"charge_{charge}_{driven}_{side}"
+                lines += [f"let {name} = {{device}}[q{charge}]", f"print {name}"]
+            lines.append("destroy all")
+    lines += [f"alter v{terminal} dc = {_spice(polarity * bias[terminal])}" for terminal in ("g", "d", "b")]
+    lines += ["op", "let junction_d = {device}[capbd]", "let junction_s = {device}[capbs]",
+              "let done_charges = 1", "print junction_d", "print junction_s", "print done_charges", "destroy all"]
+    return "\n".join(lines)
+
+
+def charge_capacitances(values: dict[str, list[float]], overlap: tuple[float, float, float], polarity: float,
+                        job: str) -> dict[tuple[str, str], float]:
+    """Drain and source rows from ngspice's intrinsic charges a step either side of the bias, with the
+    overlap and the junction capacitance that ngspice gives at the bias."""
+    cgso, cgdo, _ = overlap
+    found = {}
+    for charge in CHARGE_ROWS:
+        for driven in ("g", "d", "b"):
+            up = _single_value(values, f"charge_{charge}_{driven}_up", job)
+            down = _single_value(values, f"charge_{charge}_{driven}_down", job)
+            found[(charge, driven)] = (up - down) / (2 * CHARGE_STEP)
+    junction_d = _single_value(values, "junction_d", job)
+    junction_s = _single_value(values, "junction_s", job)
+
+    # add the overlap and junction terms as the table adds them
+    found[("d", "g")] -= cgdo
+    found[("d", "d")] += cgdo + junction_d
+    found[("d", "b")] -= junction_d
+    found[("s", "g")] -= cgso
+    found[("s", "b")] -= junction_s
+    for charge in CHARGE_ROWS:
+        found[(charge, "s")] = -(found[(charge, "g")] + found[(charge, "d")] + found[(charge, "b")])
+    return found
+
+
+def capacitance_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -> list[CapacitanceCheck]:
+    """Gate and bulk rows against AC, drain and source rows against ngspice's charges, and the
+    drain and source rows against AC as a listed figure."""
+    found = table_capacitances(table, CHECK_BIAS)
+    charges = charge_capacitances(values, table.overlap, table.polarity, job)
+    checks = []
+    for charge in TERMINALS:
+        for driven in TERMINALS:
+            ac = _single_value(values, f"cap_{charge}_{driven}", job)
+            if ac == 0.0:
+                raise ObolError(f"{job}: the AC capacitance {charge}/{driven} is zero")
+            checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], ac, "AC"))
+            if charge in CHARGE_ROWS:
+                if charges[(charge, driven)] == 0.0:
+                    raise ObolError(f"{job}: the capacitance {charge}/{driven} from ngspice's charges is zero")
+                checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], charges[(charge, driven)],
+                                               "charges"))
+    return checks
+
+
+def miss_key(table: DeviceTable, check: CapacitanceCheck) -> str:
+    """Open-items key of a capacitance that misses its bound."""
+    return f"noise:capacitance:{table.model}/{table.temp:g}C/dQ{check.charge}/dV{check.voltage}"
+
+
+def judge(result: BuiltTable, listed: set[str] = frozenset(), log=print) -> None:
+    """Hold every capacitance of a table to its second measurement; a miss must stand on the list."""
+    misses = [check for check in result.checks if check.gated and check.error > CHECK_BOUND]
+    for check in misses:
+        key = miss_key(result.table, check)
+        state = "listed" if key in listed else "NOT LISTED"
+        log(f"MISS {key} ({state}): {check.describe()}, bound {CHECK_BOUND:.0%}")
+    unlisted = [check for check in misses if miss_key(result.table, check) not in listed]
+    if unlisted:
+        raise ObolError(f"{result.table.model} table at {result.table.temp:g} C misses the capacitance check: "
+                        f"{unlisted[0].describe()}, bound {CHECK_BOUND:.0%}, and {miss_key(result.table, unlisted[0])} "
+                        f"stands on no row of the open-items list")
+
+
+def _stored(path: Path) -> DeviceTable | None:
+    if not path.is_file():
+        return None
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            header = json.loads(str(data["header"]))
+            table = DeviceTable(header["model"], header["kind"], header["w"], header["l"], header["temp"],
+                                data["gate"], data["drain"], data["bulk"], data["values"],
+                                tuple(header["overlap"]), data["junction"])
+    except (OSError, ValueError, KeyError) as error:
+        raise ObolError(f"stored table {path} is garbled ({error}); remove it to assemble it again") from None
+    table.check()
+    return table
+
+
+def _store(table: DeviceTable, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    header = json.dumps({"model": table.model, "kind": table.kind, "w": table.w, "l": table.l, "temp": table.temp,
+                         "overlap": list(table.overlap)})
+    partial = path.with_suffix(".partial.npz")
+    np.savez(partial, header=np.array(header), gate=table.gate, drain=table.drain, bulk=table.bulk,
+             values=table.values, junction=table.junction)
+    os.replace(partial, path)
+
+
+def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int | None = None,
+                 log=print, listed: set[str] = frozenset()) -> list[BuiltTable]:
+    """Sweep, assemble and check the table of every device at every temperature."""
+    for temp in temps:
+        if not -55.0 <= temp <= 150.0:
+            raise ObolError(f"temperature {temp:g} C is outside -55 to 150 C")
+    plans = [(model, float(temp)) for temp in temps for model in DEVICES]
+    jobs = [table_job(model, temp) for model, temp in plans]
+
+    # run the sweeps, each job one table
+    log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points")
+    results = run_with_usage(jobs, build, workers, log)
+
+    built = []
+    for (model, temp), job, (values, usage) in zip(plans, jobs, results):
+        folder = job_folder(job, build)
+        key = folder.name
+        path = Path(build) / "tables" / f"{model}_{temp:g}C_{key}.npz"
+
+        # assemble once, then serve the stored table
+        table = _stored(path)
+        if table is None:
+            table, checks = read_table(job, values, folder, temp)
+            _store(table, path)
+        else:
+            checks = capacitance_checks(table, values, job.name)
+        result = BuiltTable(table, checks, key, usage.cached, usage.cpu)
+
+        log(f"{model} {temp:g} C: worst capacitance {result.worst.describe()}; "
+            f"listed only: {result.worst_partition.describe()}")
+        judge(result, listed, log)
+        built.append(result)
+    return built
+
+
+def load_tables(temp: float, build: Path = Path("build"), workers: int | None = None,
+                log=print, listed: set[str] = frozenset()) -> dict[str, DeviceTable]:
+    """Tables of every device at one temperature, keyed by kit model, built where missing."""
+    return {result.table.model: result.table for result in build_tables((temp,), build, workers, log, listed)}
+
+
+def listed_keys(path: Path) -> set[str]:
+    """Keys of the open-items list."""
+    from . import pending
+
+    if not Path(path).is_file():
+        raise ObolError(f"missing open-items list {path}")
+    return {key for key, _ in pending.rows(Path(path).read_text(), str(path))}
+
+
+def added_charge(table: DeviceTable, terminal: str, gate_to_terminal: float, bulk_to_terminal: float) -> float:
+    """Overlap and junction charge on a drain or source terminal, scaled, at scaled gate and bulk voltages
+    measured from that terminal."""
+    if table.junction is None:
+        raise ObolError(f"{table.model} table holds no junction sweep")
+    cgso, cgdo, _ = table.overlap
+    overlap = cgso if terminal == "source" else cgdo
+    row = 1 if terminal == "source" else 2
+    voltage, capacitance = table.junction[0], table.junction[row]
+    if not voltage[0] <= bulk_to_terminal <= voltage[-1]:
+        raise ObolError(f"{table.model}: bulk at {bulk_to_terminal:g} V from the {terminal} is outside its junction sweep")
+
+    # integrate the junction from 0 V
+    points = np.linspace(0.0, bulk_to_terminal, 201)
+    values = np.interp(points, voltage, capacitance)
+    junction = float(np.sum(np.diff(points) * 0.5 * (values[1:] + values[:-1])))
+    return -overlap * gate_to_terminal - junction
