@@ -43,6 +43,17 @@ def _liberty(args) -> int:
     )
 
 
+def _tables(args) -> int:
+    from . import tables
+
+    built = tables.build_tables(tuple(args.temp or tables.TEMPERATURES), Path(args.build), args.workers,
+                                listed=tables.listed_keys(Path(args.pending)))
+    for result in built:
+        state = "cached" if result.cached else "swept"
+        print(f"{result.table.model} {result.table.temp:g} C {state}: worst capacitance {result.worst.describe()}")
+    return 0
+
+
 def _pending(args) -> int:
     from . import pending
 
@@ -53,13 +64,15 @@ PASSED_ON = {
     "path": "timed path: OpenSTA against ngspice",
     "yosys": "map the designs with the Liberty alone and prove each equal to its RTL",
     "sta-read": "OpenSTA reads SDF and SPEF files with their netlist and Liberty, with no warning",
+    "solver-check": "the noise solver against ngspice on noise pulses, with its report and benchmark",
 }
 
 
 def _passed_on(name: str, argv: list[str]) -> int:
-    from . import flows, path
+    from . import flows, path, solver_check
 
-    entry = {"path": path.main_path, "yosys": flows.main_yosys, "sta-read": flows.main_reads}[name]
+    entry = {"path": path.main_path, "yosys": flows.main_yosys, "sta-read": flows.main_reads,
+             "solver-check": solver_check.main}[name]
     return entry(argv)
 
 
@@ -93,6 +106,15 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--pending", default="signoff/pending",
                          help="open-items list that must hold every left-out cell (default: signoff/pending)")
     command.set_defaults(run=_liberty)
+
+    # tables
+    command = commands.add_parser("tables", help="sweep the device current and charge tables in ngspice")
+    command.add_argument("--temp", type=float, nargs="+", help="temperatures in C (default: -40 27 125)")
+    command.add_argument("--build", default="build", help="build folder for runs and tables")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a usable core)")
+    command.add_argument("--pending", default="signoff/pending",
+                         help="open-items list that must hold every capacitance that misses (default: signoff/pending)")
+    command.set_defaults(run=_tables)
 
     # own checks, each with its own options
     for name, text in PASSED_ON.items():
