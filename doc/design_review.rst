@@ -31,7 +31,7 @@ Plan review
      - In xor2_1 with B high, pin A acts only through the second stage, so a chained solver saw no movement.
      - high
      - Each stage is solved device by device, so every device sees its own gate.
-     - The arcs of xor2_1 through both stages: ``tests/test_sensitize.py``. The solver is not built yet (``review:R3``).
+     - ``obol-noise solver-check`` runs xor2_1 A with B high through both stages, 12 pulses at 2 and 12 fF of both polarities, against ngspice (``reports/solver_tt_027C.md``). The arcs of xor2_1 through both stages: ``tests/test_sensitize.py``.
    * - R4
      - In mux2i_1 the data pins are parallel in both networks, so the rule applied to both at once left no state.
      - high
@@ -41,7 +41,7 @@ Plan review
      - On o21ai_4 pin B1 the output moves 0.2 to 0.3 V past the rail, beyond tables that stopped at the rails.
      - medium
      - Device tables span 0.6 V beyond each rail at the highest VDD and stop the solver with an error when a state leaves them.
-     - Not built yet (``review:R5``).
+     - ``tables.axes`` spans 1.0 V past each rail at 2.016 V, wider than the plan's 0.6 V (finding N3); ``test_axes_reach_past_every_rail`` in ``tests/test_tables.py``. A state that leaves a table stops the solver with the device, its nets, their voltages and the axis: ``tests/test_solver.py``. The table3d playback's log check is not built yet (``build:noise:playback``).
    * - R6
      - nand4_1 pin A's full-height critical duration grows from under 40 ps to about 0.5 ns along the load axis.
      - medium
@@ -61,7 +61,7 @@ Plan review
      - A fixed 0.25 ps step makes an NRC take about 5 s.
      - high
      - Compiled adaptive-step kernel, early stop, shared flat top, bisection to 0.25 ps.
-     - Not built yet (``review:R9``).
+     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/solver.py``, ``tests/test_solver.py``. The shared flat top and the 0.25 ps bisection belong to the NRC, not built yet (``review:R9``).
    * - R10
      - ``reset`` after ``alterparam`` reloads the stored deck, which could repay the model load at every point. In the plan's prototype, 28 points took 0.14 s each beyond the load.
      - high
@@ -81,17 +81,17 @@ Plan review
      - A single output node was 36% to 47% too fast for nand4_1 pin D.
      - high
      - Pull-up and pull-down networks solved device by device with the inner stack nodes as states.
-     - Not built yet (``review:R13``).
+     - ``obol-noise solver-check`` holds the device-level solver to ngspice on nand4_1 pins A and D, 24 pulses (``reports/solver_tt_027C.md``); CI runs pin D at 2 fF. The stack's rest voltages are within 4 mV of ngspice's operating point (same report).
    * - R14
      - BSIM4's reported charges leave out about 1.4 fF of overlap and junction charge at the output of nand4_1.
      - high
      - Overlap and junction charges are added to each table and one bias point is checked by AC.
-     - Not built yet (``review:R14``).
+     - ``tables.read_table`` adds both charges. Every table's 16 capacitances at one bias are held within 2% of AC (gate and bulk rows) and of ngspice's own charges (drain and source rows, finding N2) in ``obol-noise tables``; a miss stands in ``signoff/pending`` under ``noise:capacitance:``. The added charge at nand4_1's output is in ``reports/solver_tt_027C.md``. ``tests/test_tables.py`` holds the check at 0.99 and 1.01 of its bound and a junction integral by hand.
    * - R15
      - The inner nodes of nand4_1 rest with a 50 to 150 us time constant, so a passing pulse never settles.
      - high
      - A settling window of three delays plus 50 ps, and an early stop once the stage outputs return.
-     - Not built yet (``review:R15``).
+     - The solver and ``obol_noise/decks/pulse.sp`` both end at the pulse's end plus three delays and 50 ps (``pulse.settling_time``), and the solver stops early once its stage outputs return: ``tests/test_solver.py``.
    * - R16
      - ``table3d`` clamps negative drain-source voltages, and every NMOS drain of nand4_1 is on the ground side.
      - medium
@@ -106,7 +106,7 @@ Plan review
      - A device-level kernel needs 0.1 to 0.2 s an NRC.
      - medium
      - Local error control and brackets from neighbouring points; the speed-up is measured by a benchmark.
-     - Not built yet (``review:R18``).
+     - The benchmark of ``obol-noise solver-check --report`` times one bisection's 40 pulses in the solver and in ngspice (``reports/solver_tt_027C.md``). The solver is about 30 times faster, short of the 100-times floor (``review:R18``).
 
 Second review
 -------------
@@ -201,3 +201,46 @@ First cells
      - medium
      - A point whose output has not settled runs again with its settling time 4 and then 16 times longer, and a point that is still not settled fails the build. Only the points that did not settle run again, with the same ramp and time step.
      - ``test_unsettled_points_run_again_with_longer_windows`` and ``test_point_unsettled_after_every_retry_fails`` in ``tests/test_timing.py``. In ``obol-noise liberty`` at cc8bb86, 284 points of a2111oi_1 groups at loads from 0.5 to 1.2 fF ran again, and every one settled in the window 4 times longer.
+
+Device tables and solver
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - BSIM4 in ngspice-45 prints a pfet's ``qg``, ``qd``, ``qs`` and ``qb`` already multiplied by -1: ``qg`` is 1.058 fC at Vgs = -1 V and rises as the gate falls. Scaled once more by the table's polarity, the pfet table missed the AC check by 200% on ``dQg/dVb``.
+     - high
+     - The charges are kept as printed and only the currents are scaled by the polarity.
+     - The capacitance check of every pfet table in ``obol-noise tables`` (worst held pfet entry 1.68%, at 125 C).
+   * - N2
+     - BSIM4's AC capacitances split the channel charge between drain and source differently from the charges that its transient integrates. On the nfet at Vgs 1.0, Vds 0.5 and Vbs -0.3 V, ngspice's own ``qd`` 1 mV either side gives ``dQd/dVs`` = 0.180 fF, its AC analysis 0.201 fF. The gate and bulk rows agree within 1.2%.
+     - medium
+     - The drain and source rows are held to ngspice's charges a step either side, with the overlap and the junction capacitance that ngspice gives at the bias; their AC figures are listed only. The nfet's ``dQs/dVd`` at that bias is four decades below its row and misses a relative bound; it stands in ``signoff/pending``.
+     - ``obol-noise tables`` and ``tests/test_tables.py`` (``test_charge_capacitances_by_hand``).
+   * - N3
+     - A net between two off devices in series is thrown past the rail by its neighbours' gate coupling. In ngspice, xor2_1's first-stage PMOS net ``a_117_297#`` reaches 2.443 V, 0.64 V above a 1.8 V VDD, 30 ps into a full-height rising pulse on A with B high at 2 fF, and left the plan's 0.6 V span.
+     - high
+     - The tables span 1.0 V past each rail at 2.016 V.
+     - xor2_1 A with B high in ``reports/solver_tt_027C.md``.
+   * - N4
+     - Where a junction is forward biased its current grows about 300 times every 0.2 V, and a cubic over 0.2 V bulk steps gave a bulk current of the wrong sign between grid points.
+     - medium
+     - The bulk axis takes 0.05 V steps above 0 V.
+     - ``test_axes_reach_past_every_rail`` in ``tests/test_tables.py``.
+   * - N5
+     - ngspice's ``compose`` reads ``-2.7 -2.5`` as one difference, so a list of negative bulk voltages collapsed into one value.
+     - medium
+     - Negative numbers are written in parentheses.
+     - ``test_compose_keeps_negative_numbers_apart`` in ``tests/test_tables.py``.
+   * - N6
+     - A 1e-12 S conductance across every channel, as a SPICE gmin, moved nand4_1's leakage-held stack nets 7 to 12 mV from ngspice's operating point. ngspice's own gmin sits across the junctions and is already in the table's currents.
+     - low
+     - The solver adds no conductance; its DC solve steps in pseudo time on the node charges instead.
+     - The rest states in ``reports/solver_tt_027C.md`` (within 4 mV).

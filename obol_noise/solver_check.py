@@ -241,11 +241,9 @@ def run_cases(selected: list[Case], device_tables: dict, build: Path, workers: i
 
 
 def revision() -> str:
-    try:
-        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        return found.stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+    from .build import revision as source_revision
+
+    return source_revision()
 
 
 # benchmark
