@@ -297,7 +297,8 @@ sys.path.insert(0, {package!r})
 started = time.perf_counter()
 from obol_noise import netlist, pulse, solver, solver_check, tables
 imported = time.perf_counter() - started
-device_tables = tables.load_tables({temp!r}, Path({build!r}), workers=1, log=lambda text: None)
+device_tables = tables.load_tables({temp!r}, Path({build!r}), workers=1, log=lambda text: None,
+                                   listed=tables.listed_keys(Path({pending!r})))
 cell = netlist.read_cell({cell!r})
 circuit = solver.build_circuit(cell, solver_check.group_of(cell, {pin!r}, {side!r}), device_tables, {vdd!r}, {load!r})
 started = time.perf_counter()
@@ -306,7 +307,7 @@ print("first_call", imported, time.perf_counter() - started)
 """
 
 
-def first_calls(case: Case, settle: float, build: Path) -> tuple[float, float]:
+def first_calls(case: Case, settle: float, build: Path, pending_list: Path) -> tuple[float, float]:
     """The first pulse of a fresh process: with Numba compiling, then with its cache, in a copy of the package."""
     import shutil
     import sys
@@ -316,6 +317,7 @@ def first_calls(case: Case, settle: float, build: Path) -> tuple[float, float]:
         shutil.copytree(Path(__file__).parent, Path(folder) / "obol_noise",
                         ignore=shutil.ignore_patterns("__pycache__"))
         script = FIRST_CALL.format(package=folder, temp=CONDITION.temp, build=str(Path(build).resolve()),
+                                   pending=str(Path(pending_list).resolve()),
                                    cell=case.cell, pin=case.group.pin, side=case.group.side, vdd=CONDITION.vdd,
                                    load=case.load, polarity=case.polarity, settle=settle)
         found = []
@@ -329,8 +331,8 @@ def first_calls(case: Case, settle: float, build: Path) -> tuple[float, float]:
 
 
 def run_benchmark(case: Case, device_tables: dict, table_load: float, table_sweep_cpu: float, build: Path,
-                  workers: int | None, liberty_path: Path = LIBERTY, steps: int = BISECTION_STEPS,
-                  log=print) -> Benchmark:
+                  workers: int | None, pending_list: Path, liberty_path: Path = LIBERTY,
+                  steps: int = BISECTION_STEPS, log=print) -> Benchmark:
     """The solver and ngspice on the same pulses of one bisection, side by side."""
     from .runner import job_folder, run
 
@@ -342,7 +344,7 @@ def run_benchmark(case: Case, device_tables: dict, table_load: float, table_swee
     started = time.perf_counter()
     circuit = solver.build_circuit(cell, case.group, device_tables, vdd, case.load)
     circuit_build = time.perf_counter() - started
-    compile_call, cached_call = first_calls(case, settle, build)
+    compile_call, cached_call = first_calls(case, settle, build, pending_list)
     log(f"first pulse of a fresh process: {compile_call:.2f} s compiling, {cached_call:.3f} s from Numba's cache")
 
     # time the solver on the bisection's pulses
@@ -611,7 +613,7 @@ def main(argv: list[str]) -> int:
             bench_case = next(case for case in selected
                               if (case.cell, case.group.pin, case.load) == ("nand4_1", "D", LOADS[0]))
             bench = run_benchmark(bench_case, device_tables, table_time, sweep_cpu, build, args.workers,
-                                  liberty_path)
+                                  Path(args.pending), liberty_path)
             command = "obol-noise solver-check " + " ".join(argv)
             text = report(results, built, bench, added, rests, command.strip(), ngspice_release())
             Path(args.report).parent.mkdir(parents=True, exist_ok=True)
