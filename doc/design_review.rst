@@ -106,7 +106,7 @@ Plan review
      - A device-level kernel needs 0.1 to 0.2 s an NRC.
      - medium
      - Local error control and brackets from neighbouring points; the speed-up is measured by a benchmark.
-     - The benchmark of ``obol-noise solver-check --report`` times one bisection's 40 pulses in the solver and in ngspice (``reports/solver_tt_027C.md``). The solver is about 30 times faster, short of the 100-times floor (``review:R18``).
+     - The benchmark of ``obol-noise solver-check --report`` times one bisection's 40 pulses in the solver and in ngspice (``reports/solver_tt_027C.md``). In that run the solver is 16 times faster on the 40 pulses and 10 times on one, short of the 100-times floor (``review:R18``).
 
 Second review
 -------------

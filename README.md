@@ -1,6 +1,6 @@
 # obol-noise
 
-obol-noise characterises sky130_fd_sc_hd combinational cells from the kit's transistor netlists. It derives each cell's function, its arcs and the side states that sensitise them, runs the cell in ngspice with the kit's device models, and writes a Liberty timing view with conditional arcs and NLDM delay and transition tables. Noise rejection curves and the susceptibility psi for glitch sign-off come in later releases, and everything not built yet stands in `signoff/pending`.
+obol-noise characterises sky130_fd_sc_hd combinational cells from the kit's transistor netlists. It derives each cell's function, its arcs and the side states that sensitise them, runs the cell in ngspice with the kit's device models, and writes a Liberty timing view with conditional arcs and NLDM delay and transition tables. For glitch sign-off it sweeps device current and charge tables in ngspice and drives each cell device by device from them in its own transient noise solver. Noise rejection curves and the susceptibility psi come in later releases, and everything not built yet stands in `signoff/pending`.
 
 Every table, capacitance and limit in the written Liberty comes from the project's own ngspice runs. Only the header values (units, thresholds, slew derate, driver waveform, voltage map and operating conditions) are read from the kit's Liberty file of the same corner, and the cell area from the SIZE in the kit's LEF.
 
@@ -40,6 +40,8 @@ It simulates the sample's timing groups on the grids of the committed library, w
 | `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the `when` group of each stage's tied side inputs, and reads the SDF that OpenSTA writes back |
 | `obol-noise yosys [--liberty F] [--design NAME]` | maps `synth/equal4.v` and `synth/parity_mux.v` with the Liberty alone and proves each mapped netlist equal to its design in the same Yosys run |
 | `obol-noise sta-read --liberty F FILE ...` | OpenSTA reads each SDF or SPEF file onto its netlist (the `.v` of the same name beside it) with no error and no warning |
+| `obol-noise tables [--temp T ...] [--pending F]` | sweeps the device current and charge tables in ngspice at tt and -40, 27 and 125 C, and checks each table's capacitances at one bias |
+| `obol-noise solver-check [--ci] [--report F]` | runs noise pulses in the solver and in ngspice and compares the output's largest deviation and the failure time; `--ci` runs nand4_1 D at 2 fF only, `--report` adds the benchmark |
 | `obol-noise pending` | prints `signoff/pending` and fails when an accuracy check stands on it |
 
 OpenSTA and Yosys read the Liberty files themselves in `signoff`'s `liberty` check, so `sta-read` takes only the files that `signoff` does not judge.
@@ -67,6 +69,20 @@ A delay runs from the input's 50% crossing to the output's 50% crossing, and a t
 
 Yosys maps with ABC's classic `map` command (`synth/map.tcl`), because ABC's default `&nf` mapper stops with "ABC failed with status B" on a library without a buffer cell, and this library has none. `map` derives each pin's delay from the Liberty tables and maps for delay first, so it picks xor2_1 for the parity tree of `synth/parity_mux.v` only where that tree is off the slowest path. The design's 16-input multiplexer makes it so.
 
+## Noise solver
+
+The solver drives every net of a cell that is not a supply or an input: the output, the inner nodes of each stack and the inner net of a two-stage cell. Each device comes from a table of its drain and bulk currents and its four terminal charges against its gate-source, drain-source and bulk-source voltages, and the load is a capacitor on the output. Sweep the tables with:
+
+```
+obol-noise tables
+```
+
+The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, and 0.05 V where a junction is forward biased. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. At one bias each table's 16 capacitances are held within 2% of a second ngspice run of the same device, and a capacitance that misses must stand in `signoff/pending`. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
+
+A noise pulse leaves the input's held rail by a height H along a 10 ps edge, stays there, and returns along a second 10 ps edge, and its duration is measured at half height. The side inputs sit at the timing group's `when` state. The cell fails when its output reaches (1 - 0.25) VDD from a high rest or 0.25 VDD from a low one, within the pulse and a window of three times the arc's delay at that load plus 50 ps. The solver integrates the nodal charge equations with variable-step BDF2 and Newton in a Numba kernel, with steps of at most 1 ps on the edges and near the failure level, and it stops at a failure, at the window's end, or once every stage output has moved back toward rest for 20 steps.
+
+`obol-noise solver-check` chooses three pulses for each case from the solver's own curve, one that fails early, one 3% above the critical height and one at 80% of it, and runs them in the solver and in ngspice on the kit's netlist. The ngspice deck (`obol_noise/decks/pulse.sp`) has its own failure test in ngspice's control language. The largest deviation of the output from rest must agree within 2% of VDD and the failure times within 5% or 2 ps, whichever is larger. A case that misses must stand in `signoff/pending` as `noise:solver:CELL.PIN`. With `--report` the command also runs a benchmark, which times the 40 pulses of one bisection in the solver and in ngspice, and writes `reports/solver_tt_027C.md`.
+
 ## Results at tt_025C_1v80
 
 The figures below come from one run of `.ci/run` on a clean clone at revision 30d03a8, pinned with `taskset -c 0,1` and with an empty HOME, except the grids and the midpoint errors, which come from the committed report `reports/timing_tt_025C_1v80.md` (`obol-noise liberty` at cc8bb86 on eight cores). `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
@@ -87,6 +103,10 @@ The figures below come from one run of `.ci/run` on a clean clone at revision 30
 | Yosys mapping of the rebuilt sample, from `stat` | library cells only, proved equal | `equal4`: 7 inv_1, 6 nand2_1, 1 nand4_1, 2 xor2_1; `parity_mux`: 17 inv_1, 45 nand2_1, 7 xor2_1; both proved equal | `obol-noise yosys` |
 | series-input fault | caught | caught in 5.2 s ("rule state differs") | `signoff run signoff/sc_hd.toml`, `faults` |
 | full rebuild of the eight cells, 36 timing groups | none | 1101 s wall on eight workers, 7207 s of ngspice CPU in 217 jobs and 52118 transients | `obol-noise liberty` at cc8bb86, report's whole-run table |
+| solver against ngspice, 36 pulses on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C | deviation 2% of VDD, failure time 5% or 2 ps | all pass; worst deviation error -0.39% of VDD (nand4_1 A), worst failure-time error -0.19 ps against 3.22 ps (xor2_1 A) | `obol-noise solver-check --report` at 7d22f30, `reports/solver_tt_027C.md` |
+| device table capacitances at one bias, both devices at -40, 27 and 125 C | 2% | every entry within 1.68% except the nfet's dQs/dVd, four decades below its row, at each temperature (listed in `signoff/pending`) | `obol-noise tables` |
+| added overlap and junction charge at nand4_1's output over a full swing | none | 1.29 fF against the 2 fF load | `reports/solver_tt_027C.md` |
+| solver speed against ngspice, one bisection's 40 pulses on nand4_1 D at 2 fF | 100 times (the plan's floor) | 16 times (1.82 against 28.6 ms a pulse); 10 times on one pulse | `reports/solver_tt_027C.md` |
 
 The single stages of a path have no bound of their own, and the last inv_1 of each path is the furthest from the chain.
 
