@@ -122,7 +122,7 @@ The tests that need the project's Liberty read the committed file, or the one th
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that the project needs on the machine. `signoff run signoff/sc_hd.toml` judges the committed Liberty file of the eight cells against fresh ngspice runs and the kit's tables, and holds the rebuilt CI sample to the committed sample within 1% or 0.5 ps. It also plants the series-input fault (`tests/faults/series_input_controlling.patch`) in a copy of the project, where `tests/test_rule_states.py` must fail. Only a last line of SIGNOFF PASS is signed off.
+The project is signed off by `signoff`, a tool that the project needs on the machine. `signoff run signoff/sc_hd.toml` judges the committed Liberty file of the eight cells against fresh ngspice runs and the kit's tables, and holds the rebuilt CI sample to the committed sample within 1% or 0.5 ps. It also plants two faults in copies of the project: the series-input fault (`tests/faults/series_input_controlling.patch`), where `tests/test_rule_states.py` must fail, and eta applied to the wrong rail (`tests/faults/eta_wrong_rail.patch`), where the solver's linear RC test in `tests/test_solver.py` must fail. Only a last line of SIGNOFF PASS is signed off.
 
 ## Open items
 
