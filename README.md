@@ -102,6 +102,7 @@ The figures below come from one run of `.ci/run` on a clean clone at revision 30
 | Yosys mapping of the committed library, from `stat` | library cells only, proved equal | `equal4`: 4 inv_1, 4 nand2_1, 1 nand4_1, 1 nor3_2, 2 xor2_1; `parity_mux`: 23 inv_1, 9 mux2i_1, 15 nand2_1, 2 nand4_1, 1 nor3_2, 5 o21ai_4, 4 xor2_1; both proved equal | `obol-noise yosys` |
 | Yosys mapping of the rebuilt sample, from `stat` | library cells only, proved equal | `equal4`: 7 inv_1, 6 nand2_1, 1 nand4_1, 2 xor2_1; `parity_mux`: 17 inv_1, 45 nand2_1, 7 xor2_1; both proved equal | `obol-noise yosys` |
 | series-input fault | caught | caught in 5.2 s ("rule state differs") | `signoff run signoff/sc_hd.toml`, `faults` |
+| eta on the wrong rail | caught | caught ("FAILED tests/test_solver.py::test_rc_follows_closed_form"); both faults took 59.9 s | `signoff run signoff/sc_hd.toml`, `faults`, in the CI run at db668e9 |
 | full rebuild of the eight cells, 36 timing groups | none | 1101 s wall on eight workers, 7207 s of ngspice CPU in 217 jobs and 52118 transients | `obol-noise liberty` at cc8bb86, report's whole-run table |
 | solver against ngspice, 36 pulses on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C | deviation 2% of VDD, failure time 5% or 2 ps | all pass; worst deviation error -0.39% of VDD (nand4_1 A), worst failure-time error -0.19 ps against 3.22 ps (xor2_1 A) | `obol-noise solver-check --report` at 7d22f30, `reports/solver_tt_027C.md` |
 | device table capacitances at one bias, both devices at -40, 27 and 125 C | 2% | every entry within 1.68% except the nfet's dQs/dVd, four decades below its row, at each temperature (listed in `signoff/pending`) | `obol-noise tables` |
@@ -118,7 +119,7 @@ Run the tests with:
 python3 -m pytest -q
 ```
 
-The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice, so the suite takes about three minutes on two cores.
+The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels, so the suite takes three to four and a half minutes on two cores.
 
 ## Sign-off
 
@@ -140,17 +141,18 @@ A key that starts with any other name fails as garbled.
 
 ## CI
 
-`.ci/run` checks the tools and the kit, installs the package and runs the tests. It then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. Last come `signoff run signoff/sc_hd.toml`, which judges the committed library, holds the rebuilt sample to the committed sample and plants the series-input fault, and the printout of `signoff/pending`. It fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
+`.ci/run` checks the tools and the kit, installs the package and runs the tests. It then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. `obol-noise solver-check --ci` sweeps the 27 C device tables of both devices, checks their capacitances, and holds the solver to ngspice on nand4_1 pin D at 2 fF with both pulse polarities, failing on any miss. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
-The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 30d03a8, with an empty HOME.
+The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision db668e9, with an empty HOME. The machine is shared, and the same steps took 10% to 20% less in the run at c4dd125.
 
 | Step | Time on two cores |
 |---|---|
-| install | 11 s |
-| unit tests | 186 s |
-| rebuild of the CI sample on the committed grids, 11 timing groups | 639 s |
-| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 53 s |
-| `signoff run signoff/sc_hd.toml`, with the fault | 21 s |
+| install | 10 s |
+| unit tests | 255 s |
+| rebuild of the CI sample on the committed grids, 11 timing groups | 542 s |
+| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 39 s |
+| `signoff run signoff/sc_hd.toml`, with both faults | 71 s |
+| device tables at 27 C and the solver against ngspice on nand4_1 D, Numba's compile included | 48 s |
 | open items | 0 s |
-| timing part, sample rebuild to `signoff` | 713 s |
-| whole run | 910 s |
+| timing part, sample rebuild to `signoff` | 652 s |
+| whole run | 965 s |
