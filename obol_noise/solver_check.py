@@ -33,6 +33,7 @@ BISECTION_STEPS = 40
 DURATION_RESOLUTION = 0.25e-12
 HEIGHT_RESOLUTION = 0.25e-3
 LONGEST = 2e-9
+LOWEST_HEIGHT = 0.02
 EARLY_DURATION_SHARE = 3.0
 BOUNDARY_DURATION_SHARE = 2.0
 BOUNDARY_HEIGHT_SHARE = 1.03
@@ -180,7 +181,7 @@ def choose_pulses(circuit, polarity: str, vdd: float, settle: float) -> tuple[fl
 
     def at_height(height):
         return fails(circuit, Pulse(polarity, height, duration), settle)
-    critical = bisect(0.02 * vdd, vdd, HEIGHT_RESOLUTION, at_height) if not at_height(0.02 * vdd) else 0.02 * vdd
+    critical = bisect(LOWEST_HEIGHT * vdd, vdd, HEIGHT_RESOLUTION, at_height)
 
     pulses = [
         ("early", Pulse(polarity, vdd, min(EARLY_DURATION_SHARE * full, LONGEST))),

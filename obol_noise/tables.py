@@ -11,7 +11,7 @@ import numpy as np
 from . import kit
 from .errors import ObolError
 from .runner import Job, job_folder, run_with_usage
-from .timing import _compose, _spice, render
+from .timing import _compose, _single, _spice, render
 
 # quantities of a table, in order
 DRAIN_CURRENT, BULK_CURRENT, GATE_CHARGE, DRAIN_CHARGE, SOURCE_CHARGE, BULK_CHARGE = range(6)
@@ -188,14 +188,6 @@ def device_of(model: str) -> tuple[str, float, float]:
     return DEVICES[model]
 
 
-def check_device(name: str, model: str, w: float, l: float) -> None:
-    """Fail on a device whose model or size has no table."""
-    kind, width, length = device_of(model)
-    if abs(w - width) > 1e-9 or abs(l - length) > 1e-9:
-        raise ObolError(f"device {name} ({model} W={w:g} L={l:g}) has no table; the tables hold "
-                        f"W={width:g} L={length:g}")
-
-
 def _ac_runs(polarity: float) -> str:
     lines = []
     for driven in TERMINALS:
@@ -299,13 +291,6 @@ def _junction_capacitances(folder: Path, source_voltage: np.ndarray, drain_volta
     return np.vstack((source_voltage, source, np.interp(source_voltage, drain_voltage, drain)))
 
 
-def _single_value(values: dict[str, list[float]], name: str, job: str) -> float:
-    found = values.get(name)
-    if not found or len(found) != 1:
-        raise ObolError(f"{job}: expected one value of {name}, found {len(found or [])}")
-    return found[0]
-
-
 def read_table(job: Job, values: dict[str, list[float]], folder: Path, temp: float) -> tuple[DeviceTable, list[CapacitanceCheck]]:
     """Assemble a table from a finished job: intrinsic, overlap and junction charge, then check it by AC."""
     model = job.name.split()[0]
@@ -342,9 +327,9 @@ def read_table(job: Job, values: dict[str, list[float]], folder: Path, temp: flo
     values_out[BULK_CHARGE] = data[9]
 
     # add the overlap charges
-    cgso = _single_value(values, "cgso", job.name)
-    cgdo = _single_value(values, "cgdo", job.name)
-    cgbo = _single_value(values, "cgbo", job.name)
+    cgso = _single(values, "cgso", job.name)
+    cgdo = _single(values, "cgdo", job.name)
+    cgbo = _single(values, "cgbo", job.name)
     source_overlap, drain_overlap, bulk_overlap = cgso * x, cgdo * (x - y), cgbo * (x - z)
     values_out[GATE_CHARGE] += source_overlap + drain_overlap + bulk_overlap
     values_out[SOURCE_CHARGE] -= source_overlap
@@ -423,11 +408,11 @@ def charge_capacitances(values: dict[str, list[float]], overlap: tuple[float, fl
     found = {}
     for charge in CHARGE_ROWS:
         for driven in ("g", "d", "b"):
-            up = _single_value(values, f"charge_{charge}_{driven}_up", job)
-            down = _single_value(values, f"charge_{charge}_{driven}_down", job)
+            up = _single(values, f"charge_{charge}_{driven}_up", job)
+            down = _single(values, f"charge_{charge}_{driven}_down", job)
             found[(charge, driven)] = (up - down) / (2 * CHARGE_STEP)
-    junction_d = _single_value(values, "junction_d", job)
-    junction_s = _single_value(values, "junction_s", job)
+    junction_d = _single(values, "junction_d", job)
+    junction_s = _single(values, "junction_s", job)
 
     # add the overlap and junction terms as the table adds them
     found[("d", "g")] -= cgdo
@@ -448,7 +433,7 @@ def capacitance_checks(table: DeviceTable, values: dict[str, list[float]], job: 
     checks = []
     for charge in TERMINALS:
         for driven in TERMINALS:
-            ac = _single_value(values, f"cap_{charge}_{driven}", job)
+            ac = _single(values, f"cap_{charge}_{driven}", job)
             if ac == 0.0:
                 raise ObolError(f"{job}: the AC capacitance {charge}/{driven} is zero")
             checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], ac, "AC"))

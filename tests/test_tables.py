@@ -60,14 +60,6 @@ def test_device_of_unknown_kit_model_fails():
         tables.device_of("nokit_nfet")
 
 
-def test_device_of_other_size_fails_with_its_name():
-    tables.check_device("X0", NFET, 0.65, 0.15)
-    with pytest.raises(ObolError, match=r"X3 .*W=0.42"):
-        tables.check_device("X3", NFET, 0.42, 0.15)
-    with pytest.raises(ObolError, match=r"X4 .*L=0.18"):
-        tables.check_device("X4", NFET, 0.65, 0.18)
-
-
 def test_table_check_rejects_bad_shapes_and_values():
     table = synthetic()
     table.check()
