@@ -369,13 +369,9 @@ def cell_texts(path: Path) -> dict[str, str]:
     return cells
 
 
-def read_grids(path: Path) -> dict[tuple[str, str, str, str], tuple[list[float], list[float]]]:
-    """Transitions and loads of every timing group that a written library holds.
-
-    Keys are (cell, pin, output, when) with the cell's short name; the four tables
-    of a group must share one grid.
-    """
-    grids = {}
+def _timing_groups(path: Path):
+    """Each timing group of a written library: its key (cell, pin, output, when), a place name and its text."""
+    keys = set()
     for name, cell_text in cell_texts(path).items():
         cell = kit.short_name(name)
         for pin_match, pin_body in _bodies(cell_text, r'\bpin \("?(\w+)"?\) \{', str(path)):
@@ -387,49 +383,50 @@ def read_grids(path: Path) -> dict[tuple[str, str, str, str], tuple[list[float],
                 when = re.findall(r'\bwhen : "([^"]*)";', timing)
                 if len(when) > 1:
                     raise ObolError(f"{where}: a timing group holds {len(when)} when states")
-                tables = re.findall(r'index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);', timing)
-                if len(tables) != 4:
-                    raise ObolError(f"{where}, related pin {related[0]}: {len(tables)} tables, expected 4")
-                if len(set(tables)) != 1:
-                    raise ObolError(f"{where}, related pin {related[0]}: the tables' indexes differ")
                 key = (cell, related[0], pin_match.group(1), when[0] if when else "")
-                if key in grids:
+                if key in keys:
                     raise ObolError(f"{where}: two timing groups of related pin {related[0]} when {key[3] or '-'}")
-                grids[key] = (_numbers(tables[0][0], where), _numbers(tables[0][1], where))
-    if not grids:
+                keys.add(key)
+                yield key, f"{where}, related pin {related[0]}", timing
+    if not keys:
         raise ObolError(f"{path} holds no timing group")
+
+
+def read_grids(path: Path) -> dict[tuple[str, str, str, str], tuple[list[float], list[float]]]:
+    """Transitions and loads of every timing group that a written library holds.
+
+    Keys are (cell, pin, output, when) with the cell's short name; the four tables
+    of a group must share one grid.
+    """
+    grids = {}
+    for key, where, timing in _timing_groups(path):
+        tables = re.findall(r'index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);', timing)
+        if len(tables) != 4:
+            raise ObolError(f"{where}: {len(tables)} tables, expected 4")
+        if len(set(tables)) != 1:
+            raise ObolError(f"{where}: the tables' indexes differ")
+        grids[key] = (_numbers(tables[0][0], where), _numbers(tables[0][1], where))
     return grids
 
 
 def read_delays(path: Path) -> dict[tuple[str, str, str, str], dict[str, tuple[list[float], list[float], list[list[float]]]]]:
     """cell_rise and cell_fall of every timing group, keyed as read_grids keys them."""
     delays = {}
-    for name, cell_text in cell_texts(path).items():
-        cell = kit.short_name(name)
-        for pin_match, pin_body in _bodies(cell_text, r'\bpin \("?(\w+)"?\) \{', str(path)):
-            for _, timing in _bodies(pin_body, r"\btiming \(\) \{", str(path)):
-                where = f"{path}: {name} pin {pin_match.group(1)}"
-                related = re.findall(r'related_pin : "(\w+)";', timing)
-                when = re.findall(r'\bwhen : "([^"]*)";', timing)
-                if len(related) != 1 or len(when) > 1:
-                    raise ObolError(f"{where}: a timing group names {len(related)} related pins and {len(when)} when states")
-                key = (cell, related[0], pin_match.group(1), when[0] if when else "")
-                found = {}
-                for table_match, body in _bodies(timing, r'\b(cell_rise|cell_fall) \("?\w+"?\) \{', str(path)):
-                    table = table_match.group(1)
-                    indexes = re.findall(r'index_([12])\("([^"]*)"\);', body)
-                    rows = re.findall(r'"([^"]*)"', body[body.find("values"):])
-                    if [number for number, _ in indexes] != ["1", "2"] or not rows:
-                        raise ObolError(f"{where}: {table} needs index_1, index_2 and values")
-                    transitions = _numbers(indexes[0][1], where)
-                    loads = _numbers(indexes[1][1], where)
-                    values = [_numbers(row, where) for row in rows]
-                    if len(values) != len(transitions) or any(len(row) != len(loads) for row in values):
-                        raise ObolError(f"{where}: {table} values do not fit its indexes")
-                    found[table] = (transitions, loads, values)
-                if set(found) != {"cell_rise", "cell_fall"}:
-                    raise ObolError(f"{where}, related pin {related[0]}: cell_rise or cell_fall is missing")
-                delays[key] = found
-    if not delays:
-        raise ObolError(f"{path} holds no timing group")
+    for key, where, timing in _timing_groups(path):
+        found = {}
+        for table_match, body in _bodies(timing, r'\b(cell_rise|cell_fall) \("?\w+"?\) \{', where):
+            table = table_match.group(1)
+            indexes = re.findall(r'index_([12])\("([^"]*)"\);', body)
+            rows = re.findall(r'"([^"]*)"', body[body.find("values"):])
+            if [number for number, _ in indexes] != ["1", "2"] or not rows:
+                raise ObolError(f"{where}: {table} needs index_1, index_2 and values")
+            transitions = _numbers(indexes[0][1], where)
+            loads = _numbers(indexes[1][1], where)
+            values = [_numbers(row, where) for row in rows]
+            if len(values) != len(transitions) or any(len(row) != len(loads) for row in values):
+                raise ObolError(f"{where}: {table} values do not fit its indexes")
+            found[table] = (transitions, loads, values)
+        if set(found) != {"cell_rise", "cell_fall"}:
+            raise ObolError(f"{where}: cell_rise or cell_fall is missing")
+        delays[key] = found
     return delays
