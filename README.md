@@ -127,17 +127,31 @@ The project is signed off by `signoff`, a tool that the project needs on the mac
 
 ## Open items
 
-Everything not met or not built yet stands in `signoff/pending`, one row each, and CI prints it. No accuracy check may stand there, and `obol-noise pending` fails when one does. The first part of a key says what the row is.
+Everything not met or not built yet stands in `signoff/pending`, one row each, and CI prints it. A row is a key and a reason of three words or more. The first part of a key names a `signoff` configuration (`sc_hd`, `nrc`) or a part of the project, and the second part a check of it. `build:`, `fault:` and `review:` take any item name. No accuracy check may stand on the list, and `obol-noise pending` fails when one does.
 
 | Key | What the row is | May stand on the list |
 |---|---|---|
-| `sc_hd:liberty:sky130_fd_sc_hd__CELL/CORNER/present` | a cell left out of a corner's Liberty file, with its measured error | yes |
-| `build:`, `fault:`, `review:` | a part not built, a fault not planted, a review finding whose test is not built | yes |
-| `sc_hd:arcs`, `sc_hd:reference`, `nrc:spec` | `signoff`'s delay, slew, kit median, NRC and psi checks | no |
-| `path:` | the timed paths | no |
-| `noise:nrc`, `noise:psi`, `noise:playback` | the project's own NRC, psi and playback comparisons with ngspice | no |
+| `sc_hd:liberty` | a cell or corner left out of a Liberty file, as `sc_hd:liberty:sky130_fd_sc_hd__CELL/CORNER/present`, with its measured error | yes |
+| `sc_hd:faults` | a planted fault of `signoff/sc_hd.toml` that its test does not catch yet | yes |
+| `sc_hd:logic` | `signoff`'s outputs of the Liberty function against ngspice | no |
+| `sc_hd:arcs` | `signoff`'s delays and slews against ngspice | no |
+| `sc_hd:reference` | `signoff`'s kit median | no |
+| `sc_hd:rebuilt` | the rebuilt CI sample against the committed one | no |
+| `nrc:spec` | `signoff`'s NRC and psi rows | no |
+| `nrc:faults` | a planted fault of `signoff/nrc.toml` that its rows do not catch yet | yes |
+| `build:` | a part not built yet | yes |
+| `fault:` | a fault not planted yet | yes |
+| `review:` | a design-review finding whose test is not built yet | yes |
+| `path:` | the timed paths against ngspice | no |
+| `noise:nrc` | noise rejection curves against ngspice | no |
+| `noise:psi` | psi against ngspice's | no |
+| `noise:playback` | the device tables played back in ngspice against the transistor netlist | no |
+| `noise:solver` | the solver against ngspice on noise pulses (`obol-noise solver-check`) | no |
+| `noise:capacitance` | the device tables' gate and bulk capacitances against ngspice's AC (`obol-noise tables`) | no |
+| `noise:charge` | the device tables' intrinsic charges against ngspice's (`obol-noise tables`) | no |
+| `noise:current` | the device tables' currents between grid lines against ngspice | no |
 
-A key that starts with any other name fails as garbled.
+A key whose first or second part is not in the table fails as garbled.
 
 ## CI
 
