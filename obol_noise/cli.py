@@ -46,11 +46,13 @@ def _liberty(args) -> int:
 def _tables(args) -> int:
     from . import tables
 
-    built = tables.build_tables(tuple(args.temp or tables.TEMPERATURES), Path(args.build), args.workers,
-                                listed=tables.listed_keys(Path(args.pending)))
+    built = tables.build_tables(tuple(args.temp or tables.TEMPERATURES), Path(args.build), args.workers)
     for result in built:
         state = "cached" if result.cached else "swept"
-        print(f"{result.table.model} {result.table.temp:g} C {state}: worst capacitance {result.worst.describe()}")
+        charges = "; ".join(result.worst_charge(bias).describe() for bias in tables.CHARGE_BIASES)
+        print(f"{result.table.model} {result.table.temp:g} C {state}: worst held capacitance "
+              f"{result.worst_ac.describe()}; worst charges {charges}; worst reported drain or source row by AC "
+              f"{result.worst_partition.describe()}")
     return 0
 
 
@@ -112,8 +114,6 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--temp", type=float, nargs="+", help="temperatures in C (default: -40 27 125)")
     command.add_argument("--build", default="build", help="build folder for runs and tables")
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a usable core)")
-    command.add_argument("--pending", default="signoff/pending",
-                         help="open-items list that must hold every capacitance that misses (default: signoff/pending)")
     command.set_defaults(run=_tables)
 
     # own checks, each with its own options

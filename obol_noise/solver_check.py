@@ -298,8 +298,7 @@ sys.path.insert(0, {package!r})
 started = time.perf_counter()
 from obol_noise import netlist, pulse, solver, solver_check, tables
 imported = time.perf_counter() - started
-device_tables = tables.load_tables({temp!r}, Path({build!r}), workers=1, log=lambda text: None,
-                                   listed=tables.listed_keys(Path({pending!r})))
+device_tables = tables.load_tables({temp!r}, Path({build!r}), workers=1, log=lambda text: None)
 cell = netlist.read_cell({cell!r})
 circuit = solver.build_circuit(cell, solver_check.group_of(cell, {pin!r}, {side!r}), device_tables, {vdd!r}, {load!r})
 started = time.perf_counter()
@@ -565,8 +564,7 @@ def main(argv: list[str]) -> int:
     try:
         # build or read the tables
         started = time.perf_counter()
-        built = tables.build_tables((CONDITION.temp,), build, args.workers,
-                                    listed=tables.listed_keys(Path(args.pending)))
+        built = tables.build_tables((CONDITION.temp,), build, args.workers)
         table_time = time.perf_counter() - started
         device_tables = {result.table.model: result.table for result in built}
 

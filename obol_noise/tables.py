@@ -94,7 +94,12 @@ TERMINALS = ("g", "d", "s", "b")
 AC_ROWS = ("g", "b")
 CHARGE_ROWS = ("d", "s")
 
-# voltage step of the charge differences at the check bias
+# charge check: a grid node and a bias between grid lines on every axis, and the axis step that moves each terminal
+CHARGE_BIASES = {"grid": CHECK_BIAS, "between": (1.025, 0.525, -0.25)}
+BIAS_TEXT = {"grid": "at the check bias", "between": "between grid lines"}
+TERMINAL_STEPS = {"g": FINE_STEP, "d": FINE_STEP, "s": FINE_STEP, "b": BULK_STEP}
+
+# voltage step of ngspice's charge differences
 CHARGE_STEP = 1e-3
 SCALED_COLUMNS = 10
 
@@ -108,16 +113,18 @@ class CapacitanceCheck:
     reference: float     # F, from the second measurement
     method: str          # "AC" or "charges"
 
+    key = "noise:capacitance"
+
     @property
     def error(self) -> float:
         return abs(self.table - self.reference) / abs(self.reference)
 
     @property
     def gated(self) -> bool:
-        # BSIM4's AC capacitances split the channel charge between drain and source
-        # differently from the charges that its transient integrates, so the drain and
-        # source rows are held to ngspice's own charges and their AC figures only listed.
-        return self.method == "charges" or self.charge in AC_ROWS
+        # Capacitances enter only the solver's Newton matrix, so a table is held on its charges.
+        # The gate and bulk rows carry the added overlap and junction terms, which ngspice prints
+        # no charge for, so they are held by AC too. The drain and source rows are reported.
+        return self.method == "AC" and self.charge in AC_ROWS
 
     def describe(self) -> str:
         where = "by AC" if self.method == "AC" else "from ngspice's charges"
@@ -125,28 +132,67 @@ class CapacitanceCheck:
                 f"{self.reference * 1e15:.4g} fF {where}, {self.error:.2%}")
 
 
+@dataclass(frozen=True)
+class ChargeCheck:
+    """One terminal's intrinsic charge from the table against ngspice's at one bias, judged on the
+    charge that one grid step moves on that terminal."""
+    terminal: str
+    bias: str            # a key of CHARGE_BIASES
+    table: float         # C, the table's charge less its overlap and junction terms
+    reference: float     # C, ngspice's own charge of the terminal
+    step_charge: float   # C, the terminal's own capacitance from ngspice times its axis step
+
+    key = "noise:charge"
+    gated = True
+
+    @property
+    def error(self) -> float:
+        """The difference as a share of the step's charge."""
+        return abs(self.table - self.reference) / abs(self.step_charge)
+
+    def describe(self) -> str:
+        return (f"q{self.terminal} {BIAS_TEXT[self.bias]} {self.table * 1e15:.6g} fC from the table against "
+                f"{self.reference * 1e15:.6g} fC from ngspice, {self.error:.3%} of the "
+                f"{self.step_charge * 1e15:.4g} fC that one step moves ({self.error / CHECK_BOUND:.3f} of the bound)")
+
+
 @dataclass
 class BuiltTable:
     table: DeviceTable
-    checks: list[CapacitanceCheck]
+    checks: list[CapacitanceCheck | ChargeCheck]
     key: str
     cached: bool
     cpu: float               # s of ngspice CPU that swept it, in this run or the cached one
 
     @property
-    def worst(self) -> CapacitanceCheck:
-        """The held capacitance furthest from its second measurement."""
+    def worst(self) -> CapacitanceCheck | ChargeCheck:
+        """The held figure furthest from its bound."""
         return worst_check([check for check in self.checks if check.gated])
 
     @property
+    def worst_ac(self) -> CapacitanceCheck:
+        """The held capacitance furthest from its AC one."""
+        return worst_check([check for check in self.checks if isinstance(check, CapacitanceCheck) and check.gated])
+
+    def worst_charge(self, bias: str) -> ChargeCheck:
+        """The charge furthest from ngspice's at one bias of CHARGE_BIASES."""
+        return worst_check([check for check in self.checks if isinstance(check, ChargeCheck) and check.bias == bias])
+
+    @property
+    def reported(self) -> list[CapacitanceCheck]:
+        """The drain and source capacitances, by AC and from ngspice's charges, which gate nothing."""
+        return [check for check in self.checks if not check.gated]
+
+    @property
     def worst_partition(self) -> CapacitanceCheck:
-        """The drain or source capacitance furthest from the AC one, which is listed only."""
-        return worst_check([check for check in self.checks if not check.gated])
+        """The drain or source capacitance furthest from the AC one, which is reported only."""
+        return worst_check([check for check in self.reported if check.method == "AC"])
 
 
-def worst_check(checks: list[CapacitanceCheck]) -> CapacitanceCheck:
+def worst_check(checks: list) -> CapacitanceCheck | ChargeCheck:
+    """The check of the largest error."""
     if not checks:
-        raise ObolError("no capacitance checks to judge")
+        raise ObolError("no table checks to judge")
     return max(checks, key=lambda check: check.error)
 
 
@@ -275,13 +321,17 @@ def _junction_charge(path: Path, low: float, high: float, polarity: float) -> tu
     if np.max(np.abs(voltage - expected)) > 1e-6:
         raise ObolError(f"{path}: the swept voltages are not the expected ones")
 
-    # integrate by trapezoids from the point at 0 V
+    return voltage, _integrate(voltage, capacitance, str(path))
+
+
+def _integrate(voltage: np.ndarray, capacitance: np.ndarray, source: str) -> np.ndarray:
+    """Junction charge by trapezoids, zero at the point at 0 V."""
     steps = np.diff(voltage) * 0.5 * (capacitance[1:] + capacitance[:-1])
     charge = np.concatenate(([0.0], np.cumsum(steps)))
     zero = int(np.argmin(np.abs(voltage)))
     if abs(voltage[zero]) > 1e-6:
-        raise ObolError(f"{path}: the junction sweep misses 0 V")
-    return voltage, charge - charge[zero]
+        raise ObolError(f"{source}: the junction sweep misses 0 V")
+    return charge - charge[zero]
 
 
 def _junction_capacitances(folder: Path, source_voltage: np.ndarray, drain_voltage: np.ndarray) -> np.ndarray:
@@ -291,8 +341,9 @@ def _junction_capacitances(folder: Path, source_voltage: np.ndarray, drain_volta
     return np.vstack((source_voltage, source, np.interp(source_voltage, drain_voltage, drain)))
 
 
-def read_table(job: Job, values: dict[str, list[float]], folder: Path, temp: float) -> tuple[DeviceTable, list[CapacitanceCheck]]:
-    """Assemble a table from a finished job: intrinsic, overlap and junction charge, then check it by AC."""
+def read_table(job: Job, values: dict[str, list[float]], folder: Path,
+               temp: float) -> tuple[DeviceTable, list[CapacitanceCheck | ChargeCheck]]:
+    """Assemble a table from a finished job: intrinsic, overlap and junction charge, then check it."""
     model = job.name.split()[0]
     kind, w, l = device_of(model)
     polarity = POLARITY[kind]
@@ -349,7 +400,7 @@ def read_table(job: Job, values: dict[str, list[float]], folder: Path, temp: flo
 
     table = DeviceTable(model, kind, w, l, temp, gate, drain, bulk, values_out, (cgso, cgdo, cgbo), junction)
     table.check()
-    return table, capacitance_checks(table, values, job.name)
+    return table, table_checks(table, values, job.name)
 
 
 def table_capacitances(table: DeviceTable, bias: tuple[float, float, float]) -> dict[tuple[str, str], float]:
@@ -380,56 +431,109 @@ def table_capacitances(table: DeviceTable, bias: tuple[float, float, float]) -> 
 
 
 def _charge_runs(polarity: float) -> str:
-    """Operating points a step either side of the check bias on each terminal, and one at it."""
-    x, y, z = CHECK_BIAS
-    bias = {"g": x, "d": y, "b": z}
+    """Operating points at each charge bias and a step either side of it on each terminal."""
     lines = []
-    for driven in ("g", "d", "b"):
-        for side, sign in (("up", 1.0), ("down", -1.0)):
-            moved = dict(bias)
-            moved[driven] += sign * CHARGE_STEP
-            lines += [f"alter v{terminal} dc = {_spice(polarity * moved[terminal])}" for terminal in ("g", "d", "b")]
-            lines.append("op")
-            for charge in CHARGE_ROWS:
-                name = f"charge_{charge}_{driven}_{side}"
-                lines += [f"let {name} = {{device}}[q{charge}]", f"print {name}"]
-            lines.append("destroy all")
-    lines += [f"alter v{terminal} dc = {_spice(polarity * bias[terminal])}" for terminal in ("g", "d", "b")]
-    lines += ["op", "let junction_d = {device}[capbd]", "let junction_s = {device}[capbs]",
-              "let done_charges = 1", "print junction_d", "print junction_s", "print done_charges", "destroy all"]
+    for label, (x, y, z) in CHARGE_BIASES.items():
+        bias = {"g": x, "d": y, "b": z}
+        for driven in ("g", "d", "b"):
+            for side, sign in (("up", 1.0), ("down", -1.0)):
+                moved = dict(bias)
+                moved[driven] += sign * CHARGE_STEP
+                lines += [f"alter v{terminal} dc = {_spice(polarity * moved[terminal])}"
+                          for terminal in ("g", "d", "b")]
+                lines.append("op")
+                for charge in TERMINALS:
+                    value = f"q{charge}_{label}_{driven}_{side}"
+                    lines += [f"let {value} = {{device}}[q{charge}]", f"print {value}"]
+                lines.append("destroy all")
+        lines += [f"alter v{terminal} dc = {_spice(polarity * bias[terminal])}" for terminal in ("g", "d", "b")]
+        lines.append("op")
+        for charge in TERMINALS:
+            lines += [f"let q{charge}_{label} = {{device}}[q{charge}]", f"print q{charge}_{label}"]
+        lines += [f"let capbd_{label} = {{device}}[capbd]", f"let capbs_{label} = {{device}}[capbs]",
+                  f"print capbd_{label}", f"print capbs_{label}", "destroy all"]
+    lines[-1:] = ["let done_charges = 1", "print done_charges", "destroy all"]
     return "\n".join(lines)
 
 
-def charge_capacitances(values: dict[str, list[float]], overlap: tuple[float, float, float], polarity: float,
-                        job: str) -> dict[tuple[str, str], float]:
-    """Drain and source rows from ngspice's intrinsic charges a step either side of the bias, with the
+def charge_capacitances(values: dict[str, list[float]], overlap: tuple[float, float, float], job: str,
+                        bias: str = "grid") -> dict[tuple[str, str], float]:
+    """Every capacitance from ngspice's intrinsic charges a step either side of a charge bias, with the
     overlap and the junction capacitance that ngspice gives at the bias."""
-    cgso, cgdo, _ = overlap
+    cgso, cgdo, cgbo = overlap
     found = {}
-    for charge in CHARGE_ROWS:
+    for charge in TERMINALS:
         for driven in ("g", "d", "b"):
-            up = _single(values, f"charge_{charge}_{driven}_up", job)
-            down = _single(values, f"charge_{charge}_{driven}_down", job)
+            up = _single(values, f"q{charge}_{bias}_{driven}_up", job)
+            down = _single(values, f"q{charge}_{bias}_{driven}_down", job)
             found[(charge, driven)] = (up - down) / (2 * CHARGE_STEP)
-    junction_d = _single(values, "junction_d", job)
-    junction_s = _single(values, "junction_s", job)
+    junction_d = _single(values, f"capbd_{bias}", job)
+    junction_s = _single(values, f"capbs_{bias}", job)
 
     # add the overlap and junction terms as the table adds them
+    found[("g", "g")] += cgso + cgdo + cgbo
+    found[("g", "d")] -= cgdo
+    found[("g", "b")] -= cgbo
     found[("d", "g")] -= cgdo
     found[("d", "d")] += cgdo + junction_d
     found[("d", "b")] -= junction_d
     found[("s", "g")] -= cgso
     found[("s", "b")] -= junction_s
-    for charge in CHARGE_ROWS:
+    found[("b", "g")] -= cgbo
+    found[("b", "d")] -= junction_d
+    found[("b", "b")] += cgbo + junction_d + junction_s
+    for charge in TERMINALS:
         found[(charge, "s")] = -(found[(charge, "g")] + found[(charge, "d")] + found[(charge, "b")])
     return found
 
 
-def capacitance_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -> list[CapacitanceCheck]:
-    """Gate and bulk rows against AC, drain and source rows against ngspice's charges, and the
-    drain and source rows against AC as a listed figure."""
+def added_charges(table: DeviceTable, x: float, y: float, z: float) -> np.ndarray:
+    """Overlap and junction charge that the table adds to the gate, drain, source and bulk at a scaled bias."""
+    if table.junction is None:
+        raise ObolError(f"{table.model} table holds no junction sweep")
+    cgso, cgdo, cgbo = table.overlap
+    voltage = table.junction[0]
+    for value, name in ((z, "bulk-source"), (z - y, "bulk-drain")):
+        if not voltage[0] <= value <= voltage[-1]:
+            raise ObolError(f"{table.model}: {name} voltage {value:g} V is outside its junction sweep")
+
+    # integrate both junctions as the table did
+    source_charge = _integrate(voltage, table.junction[1], f"{table.model} table")
+    drain_charge = _integrate(voltage, table.junction[2], f"{table.model} table")
+    bulk_source = float(np.interp(z, voltage, source_charge))
+    bulk_drain = float(np.interp(z - y, voltage, drain_charge))
+    source_overlap, drain_overlap, bulk_overlap = cgso * x, cgdo * (x - y), cgbo * (x - z)
+    return np.array([source_overlap + drain_overlap + bulk_overlap,
+                     -drain_overlap - bulk_drain,
+                     -source_overlap - bulk_source,
+                     -bulk_overlap + bulk_source + bulk_drain])
+
+
+def charge_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -> list[ChargeCheck]:
+    """Each terminal's intrinsic charge, read through the solver's interpolation, against ngspice's at every
+    charge bias."""
+    from .interpolation import interpolate
+
+    checks = []
+    for bias, (x, y, z) in CHARGE_BIASES.items():
+        found, _ = interpolate(table, x, y, z)
+        added = added_charges(table, x, y, z)
+        own = charge_capacitances(values, table.overlap, job, bias)
+        for terminal, quantity, extra in zip(TERMINALS, (GATE_CHARGE, DRAIN_CHARGE, SOURCE_CHARGE, BULK_CHARGE), added):
+            step_charge = own[(terminal, terminal)] * TERMINAL_STEPS[terminal]
+            if not step_charge > 0.0:
+                raise ObolError(f"{job}: the own capacitance of terminal {terminal} {BIAS_TEXT[bias]} is "
+                                f"{own[(terminal, terminal)]:.4g} F, not positive")
+            reference = _single(values, f"q{terminal}_{bias}", job)
+            checks.append(ChargeCheck(terminal, bias, float(found[quantity]) - float(extra), reference, step_charge))
+    return checks
+
+
+def table_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -> list[CapacitanceCheck | ChargeCheck]:
+    """Gate and bulk rows against AC, and every terminal's charge against ngspice's, which are held; the drain
+    and source rows against AC and against ngspice's charges, which are reported."""
     found = table_capacitances(table, CHECK_BIAS)
-    charges = charge_capacitances(values, table.overlap, table.polarity, job)
+    charges = charge_capacitances(values, table.overlap, job)
     checks = []
     for charge in TERMINALS:
         for driven in TERMINALS:
@@ -442,26 +546,19 @@ def capacitance_checks(table: DeviceTable, values: dict[str, list[float]], job: 
                     raise ObolError(f"{job}: the capacitance {charge}/{driven} from ngspice's charges is zero")
                 checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], charges[(charge, driven)],
                                                "charges"))
-    return checks
+    return checks + charge_checks(table, values, job)
 
 
-def miss_key(table: DeviceTable, check: CapacitanceCheck) -> str:
-    """Open-items key of a capacitance that misses its bound."""
-    return f"noise:capacitance:{table.model}/{table.temp:g}C/dQ{check.charge}/dV{check.voltage}"
-
-
-def judge(result: BuiltTable, listed: set[str] = frozenset(), log=print) -> None:
-    """Hold every capacitance of a table to its second measurement; a miss must stand on the list."""
+def judge(result: BuiltTable, log=print) -> None:
+    """Hold a table's gate and bulk capacitances and its charges to ngspice; any miss fails, because these are
+    accuracy checks, which never stand on the open-items list."""
     misses = [check for check in result.checks if check.gated and check.error > CHECK_BOUND]
+    where = f"{result.table.model} table at {result.table.temp:g} C"
     for check in misses:
-        key = miss_key(result.table, check)
-        state = "listed" if key in listed else "NOT LISTED"
-        log(f"MISS {key} ({state}): {check.describe()}, bound {CHECK_BOUND:.0%}")
-    unlisted = [check for check in misses if miss_key(result.table, check) not in listed]
-    if unlisted:
-        raise ObolError(f"{result.table.model} table at {result.table.temp:g} C misses the capacitance check: "
-                        f"{unlisted[0].describe()}, bound {CHECK_BOUND:.0%}, and {miss_key(result.table, unlisted[0])} "
-                        f"stands on no row of the open-items list")
+        log(f"MISS {check.key} {where}: {check.describe()}, bound {CHECK_BOUND:.0%}")
+    if misses:
+        raise ObolError(f"{where} misses {len(misses)} held check(s), first {misses[0].key}: "
+                        f"{misses[0].describe()}, bound {CHECK_BOUND:.0%}")
 
 
 def _stored(path: Path) -> DeviceTable | None:
@@ -490,7 +587,7 @@ def _store(table: DeviceTable, path: Path) -> None:
 
 
 def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int | None = None,
-                 log=print, listed: set[str] = frozenset()) -> list[BuiltTable]:
+                 log=print) -> list[BuiltTable]:
     """Sweep, assemble and check the table of every device at every temperature."""
     for temp in temps:
         if not -55.0 <= temp <= 150.0:
@@ -514,29 +611,39 @@ def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int |
             table, checks = read_table(job, values, folder, temp)
             _store(table, path)
         else:
-            checks = capacitance_checks(table, values, job.name)
+            checks = table_checks(table, values, job.name)
         result = BuiltTable(table, checks, key, usage.cached, usage.cpu)
 
-        log(f"{model} {temp:g} C: worst capacitance {result.worst.describe()}; "
-            f"listed only: {result.worst_partition.describe()}")
-        judge(result, listed, log)
+        # print the held figures, then the reported ones
+        log(f"{model} {temp:g} C: worst held capacitance {result.worst_ac.describe()}")
+        for bias, (x, y, z) in CHARGE_BIASES.items():
+            log(f"{model} {temp:g} C: worst charge at Vgs {x:g}, Vds {y:g}, Vbs {z:g} V (scaled): "
+                f"{result.worst_charge(bias).describe()}")
+        for check in result.reported:
+            log(f"{model} {temp:g} C: reported {check.describe()}")
+        judge(result, log)
         built.append(result)
     return built
 
 
 def load_tables(temp: float, build: Path = Path("build"), workers: int | None = None,
-                log=print, listed: set[str] = frozenset()) -> dict[str, DeviceTable]:
+                log=print) -> dict[str, DeviceTable]:
     """Tables of every device at one temperature, keyed by kit model, built where missing."""
-    return {result.table.model: result.table for result in build_tables((temp,), build, workers, log, listed)}
+    return {result.table.model: result.table for result in build_tables((temp,), build, workers, log)}
 
 
 def listed_keys(path: Path) -> set[str]:
-    """Keys of the open-items list."""
+    """Keys of the open-items list, which must hold no accuracy check."""
     from . import pending
 
     if not Path(path).is_file():
         raise ObolError(f"missing open-items list {path}")
-    return {key for key, _ in pending.rows(Path(path).read_text(), str(path))}
+    found = pending.rows(Path(path).read_text(), str(path))
+    accuracy = pending.accuracy_rows(found)
+    if accuracy:
+        raise ObolError(f"{path} holds the accuracy check {accuracy[0][0]}, which never stands on the open-items "
+                        f"list; fix the miss instead")
+    return {key for key, _ in found}
 
 
 def added_charge(table: DeviceTable, terminal: str, gate_to_terminal: float, bulk_to_terminal: float) -> float:

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from obol_noise import cli
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -53,3 +55,11 @@ def test_progress_lines_are_flushed_into_a_pipe():
     assert done.returncode == 0, done.stderr
     assert "line buffering True" in done.stderr
     assert "open rows" in done.stdout
+
+
+def test_tables_take_no_open_items_list(capsys):
+    print("obol-noise tables --pending signoff/pending")
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["tables", "--pending", "signoff/pending"])
+    assert raised.value.code == 2
+    assert "--pending" in capsys.readouterr().err

@@ -1,5 +1,6 @@
 """Device table tests"""
 
+import inspect
 import math
 
 import numpy as np
@@ -12,17 +13,33 @@ from obol_noise.timing import _compose
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
+# intrinsic charges of the made-up table: coefficients of x, y and z, in C/V
+INTRINSIC = {"g": (3e-16, -1e-16, -2e-16), "d": (-1.5e-16, 2.5e-16, -0.5e-16), "b": (-0.7e-16, -0.4e-16, 4e-16)}
+INTRINSIC["s"] = tuple(-sum(row[axis] for row in INTRINSIC.values()) for axis in range(3))
+OVERLAP = (0.2e-16, 0.3e-16, 0.05e-16)
+JUNCTIONS = (0.6e-16, 0.9e-16)       # drain and source junction capacitance, F
+
+
+def intrinsic(terminal: str, x: float, y: float, z: float):
+    gate, drain, bulk = INTRINSIC[terminal]
+    return gate * x + drain * y + bulk * z
+
+
 def synthetic(kind: str = "nfet") -> tables.DeviceTable:
-    """A table with linear charges, so every capacitance is known."""
+    """A table with linear intrinsic charges and constant overlap and junction capacitances, so every
+    capacitance and charge is known."""
     gate, drain, bulk = tables.axes()
     x, y, z = np.meshgrid(gate, drain, bulk, indexing="ij")
+    cgso, cgdo, cgbo = OVERLAP
+    junction_d, junction_s = JUNCTIONS
     values = np.zeros((len(tables.QUANTITIES), len(gate), len(drain), len(bulk)))
-    values[tables.GATE_CHARGE] = 3e-16 * x - 1e-16 * y - 2e-16 * z
-    values[tables.DRAIN_CHARGE] = -1.5e-16 * x + 2.5e-16 * y - 0.5e-16 * z
-    values[tables.BULK_CHARGE] = -0.7e-16 * x - 0.4e-16 * y + 4e-16 * z
-    values[tables.SOURCE_CHARGE] = -(values[tables.GATE_CHARGE] + values[tables.DRAIN_CHARGE]
-                                     + values[tables.BULK_CHARGE])
-    return tables.DeviceTable(NFET, kind, 0.65, 0.15, 27.0, gate, drain, bulk, values)
+    values[tables.GATE_CHARGE] = intrinsic("g", x, y, z) + cgso * x + cgdo * (x - y) + cgbo * (x - z)
+    values[tables.DRAIN_CHARGE] = intrinsic("d", x, y, z) - cgdo * (x - y) - junction_d * (z - y)
+    values[tables.SOURCE_CHARGE] = intrinsic("s", x, y, z) - cgso * x - junction_s * z
+    values[tables.BULK_CHARGE] = intrinsic("b", x, y, z) - cgbo * (x - z) + junction_s * z + junction_d * (z - y)
+    voltage = np.round(np.arange(round(bulk[0] * 100), round(bulk[-1] * 100) + 1) * 0.01, 9)
+    junction = np.vstack((voltage, np.full_like(voltage, junction_s), np.full_like(voltage, junction_d)))
+    return tables.DeviceTable(NFET, kind, 0.65, 0.15, 27.0, gate, drain, bulk, values, OVERLAP, junction)
 
 
 def test_axes_reach_past_every_rail():
@@ -126,13 +143,15 @@ def test_junction_charge_fails_on_wrong_voltages(tmp_path):
 
 
 def test_table_capacitances_of_linear_charges_are_exact():
+    cgso, cgdo, cgbo = OVERLAP
+    junction_d, junction_s = JUNCTIONS
     found = tables.table_capacitances(synthetic(), tables.CHECK_BIAS)
-    assert found[("g", "g")] == pytest.approx(3e-16)
-    assert found[("g", "d")] == pytest.approx(-1e-16)
-    assert found[("g", "b")] == pytest.approx(-2e-16)
-    assert found[("g", "s")] == pytest.approx(0.0, abs=1e-30)
+    assert found[("g", "g")] == pytest.approx(3e-16 + cgso + cgdo + cgbo)
+    assert found[("g", "d")] == pytest.approx(-1e-16 - cgdo)
+    assert found[("g", "b")] == pytest.approx(-2e-16 - cgbo)
+    assert found[("g", "s")] == pytest.approx(-cgso)
     assert found[("d", "s")] == pytest.approx(-0.5e-16)
-    assert found[("b", "b")] == pytest.approx(4e-16)
+    assert found[("b", "b")] == pytest.approx(4e-16 + cgbo + junction_d + junction_s)
 
 
 def test_table_capacitances_need_an_inner_grid_point():
@@ -149,80 +168,196 @@ def ac_values(found, scale=1.0):
     return {f"cap_{charge}_{driven}": [value * scale] for (charge, driven), value in found.items()}
 
 
-def charge_values(found, overlap=(0.0, 0.0, 0.0), junctions=(0.0, 0.0)):
-    """ngspice's printed charges a step either side of the bias, for capacitances `found` of the
-    drain and source rows, with the overlap and junction terms taken back out."""
-    cgso, cgdo, _ = overlap
-    junction_d, junction_s = junctions
-    intrinsic = {key: value for key, value in found.items() if key[0] in ("d", "s") and key[1] != "s"}
-    intrinsic[("d", "g")] += cgdo
-    intrinsic[("d", "d")] -= cgdo + junction_d
-    intrinsic[("d", "b")] += junction_d
-    intrinsic[("s", "g")] += cgso
-    intrinsic[("s", "b")] += junction_s
-    values = {"junction_d": [junction_d], "junction_s": [junction_s]}
-    for (charge, driven), value in intrinsic.items():
-        values[f"charge_{charge}_{driven}_up"] = [value * tables.CHARGE_STEP]
-        values[f"charge_{charge}_{driven}_down"] = [-value * tables.CHARGE_STEP]
+def charge_values(scale_drain: float = 1.0, shifts: dict | None = None) -> dict[str, list[float]]:
+    """What ngspice prints at each charge bias for the made-up table: the four intrinsic charges at the
+    bias, moved by `shifts` (C, by terminal and bias), and a step either side on each terminal, with the
+    drain row's differences scaled."""
+    shifts = shifts or {}
+    junction_d, junction_s = JUNCTIONS
+    values = {}
+    for bias, (x, y, z) in tables.CHARGE_BIASES.items():
+        values[f"capbd_{bias}"] = [junction_d]
+        values[f"capbs_{bias}"] = [junction_s]
+        for terminal in tables.TERMINALS:
+            values[f"q{terminal}_{bias}"] = [intrinsic(terminal, x, y, z) + shifts.get((terminal, bias), 0.0)]
+            scale = scale_drain if terminal == "d" else 1.0
+            for axis, driven in enumerate(("g", "d", "b")):
+                for side, sign in (("up", 1.0), ("down", -1.0)):
+                    moved = [x, y, z]
+                    moved[axis] += sign * tables.CHARGE_STEP
+                    values[f"q{terminal}_{bias}_{driven}_{side}"] = [intrinsic(terminal, *moved) * scale]
     return values
 
 
-def built(scale_gate: float = 1.0, scale_drain: float = 1.0, scale_ac_drain: float = 1.0) -> tables.BuiltTable:
+def own_capacitance(terminal: str) -> float:
+    """The terminal's own capacitance in the made-up table, overlap and junction included."""
+    cgso, cgdo, cgbo = OVERLAP
+    junction_d, junction_s = JUNCTIONS
+    gate, drain, bulk = INTRINSIC[terminal]
+    return {"g": gate + cgso + cgdo + cgbo, "d": drain + cgdo + junction_d,
+            "s": -(gate + drain + bulk) + cgso + junction_s, "b": bulk + cgbo + junction_d + junction_s}[terminal]
+
+
+def built(scale_gate: float = 1.0, scale_drain: float = 1.0, scale_ac_drain: float = 1.0,
+          shifts: dict | None = None) -> tables.BuiltTable:
     table = synthetic()
     found = tables.table_capacitances(table, tables.CHECK_BIAS)
     values = ac_values(found)
     values["cap_g_g"] = [found[("g", "g")] * scale_gate]
     values["cap_d_g"] = [found[("d", "g")] * scale_ac_drain]
-    reference = {key: value * (scale_drain if key[0] == "d" else 1.0) for key, value in found.items()}
-    values.update(charge_values(reference))
-    return tables.BuiltTable(table, tables.capacitance_checks(table, values, "job"), "key", False, 0.0)
+    values.update(charge_values(scale_drain, shifts))
+    return tables.BuiltTable(table, tables.table_checks(table, values, "job"), "key", False, 0.0)
+
+
+def test_between_bias_is_off_every_grid_line_inside_the_fine_steps():
+    gate, drain, bulk = tables.axes()
+    x, y, z = tables.CHARGE_BIASES["between"]
+    for axis, value, step in ((gate, x, 0.05), (drain, y, 0.05), (bulk, z, 0.1)):
+        print(f"placing {value:g} V between the grid lines")
+        above = int(np.searchsorted(axis, value))
+        assert axis[above - 1] < value < axis[above]
+        assert axis[above] - axis[above - 1] == pytest.approx(step)
+    assert tables.CHARGE_BIASES["grid"] == tables.CHECK_BIAS
+
+
+def test_deck_prints_every_charge_value_that_the_check_reads():
+    print("reading the print lines of the charge runs")
+    printed = {line.split()[1] for line in tables._charge_runs(1.0).splitlines() if line.startswith("print ")}
+    assert printed == set(charge_values()) | {"done_charges"}
+    assert "alter vg dc = -1.025" in tables._charge_runs(-1.0)
+
+
+def test_capacitances_from_ngspice_charges_are_exact_on_linear_charges():
+    for bias in tables.CHARGE_BIASES:
+        print(f"capacitances from the charges {tables.BIAS_TEXT[bias]}")
+        found = tables.charge_capacitances(charge_values(), OVERLAP, "job", bias)
+        reference = tables.table_capacitances(synthetic(), tables.CHECK_BIAS)
+        for key, value in reference.items():
+            assert found[key] == pytest.approx(value, rel=1e-6, abs=1e-24), key
+
+
+def test_intrinsic_charge_is_read_back_at_both_biases():
+    result = built()
+    charges = [check for check in result.checks if isinstance(check, tables.ChargeCheck)]
+    assert sorted((check.bias, check.terminal) for check in charges) == sorted(
+        (bias, terminal) for bias in tables.CHARGE_BIASES for terminal in tables.TERMINALS)
+    for check in charges:
+        print(f"q{check.terminal} {tables.BIAS_TEXT[check.bias]}: {check.describe()}")
+        assert check.table == pytest.approx(intrinsic(check.terminal, *tables.CHARGE_BIASES[check.bias]),
+                                            rel=1e-9, abs=1e-27)
+        step = 0.1 if check.terminal == "b" else 0.05
+        assert check.step_charge == pytest.approx(own_capacitance(check.terminal) * step, rel=1e-6)
+        assert check.error < 1e-6
+    tables.judge(result)
+
+
+@pytest.mark.parametrize("bias", ["grid", "between"])
+@pytest.mark.parametrize("terminal", ["g", "d", "s", "b"])
+def test_charge_check_passes_just_inside_the_bound_and_fails_just_past_it(bias, terminal):
+    step = (0.1 if terminal == "b" else 0.05) * own_capacitance(terminal)
+    for sign in (1.0, -1.0):
+        print(f"q{terminal} {tables.BIAS_TEXT[bias]} off by {sign * 1.9:+g}% and {sign * 2.1:+g}% of a step")
+        tables.judge(built(shifts={(terminal, bias): sign * 0.019 * step}))
+        result = built(shifts={(terminal, bias): sign * 0.021 * step})
+        assert result.worst.key == "noise:charge" and result.worst.error == pytest.approx(0.021, rel=1e-4)
+        with pytest.raises(ObolError, match=rf"noise:charge: q{terminal} {tables.BIAS_TEXT[bias]} .*bound 2%"):
+            tables.judge(result)
+
+
+@pytest.mark.parametrize("name", ["qs_between", "qg_grid", "qb_grid_d_up", "qd_between_g_down", "capbd_between",
+                                  "capbs_grid"])
+def test_missing_charge_print_fails(name):
+    print(f"reading the charge check without {name}")
+    table = synthetic()
+    values = ac_values(tables.table_capacitances(table, tables.CHECK_BIAS)) | charge_values()
+    del values[name]
+    with pytest.raises(ObolError, match=name):
+        tables.table_checks(table, values, "job")
+
+
+def test_own_capacitance_that_is_not_positive_fails():
+    print("reading a gate whose own capacitance from ngspice's charges is negative")
+    table = synthetic()
+    values = ac_values(tables.table_capacitances(table, tables.CHECK_BIAS)) | charge_values()
+    values["qg_between_g_up"], values["qg_between_g_down"] = values["qg_between_g_down"], values["qg_between_g_up"]
+    with pytest.raises(ObolError, match="not positive"):
+        tables.table_checks(table, values, "job")
 
 
 def test_capacitance_check_passes_just_inside_the_bound_and_fails_just_past_it():
+    print("holding dQg/dVg by AC at 1.9% and 2.1%")
     tables.judge(built(scale_gate=1.0 / 1.019))
-    with pytest.raises(ObolError, match=r"dQg/dVg .*bound 2%"):
+    with pytest.raises(ObolError, match=r"noise:capacitance: dQg/dVg .*bound 2%"):
         tables.judge(built(scale_gate=1.0 / 1.021))
-    tables.judge(built(scale_drain=1.0 / 1.019))
-    with pytest.raises(ObolError, match=r"dQd/dV. .*from ngspice's charges.*bound 2%"):
-        tables.judge(built(scale_drain=1.0 / 1.021))
 
 
-def test_listed_miss_passes_and_is_printed():
-    result = built(scale_gate=1.0 / 1.05)
-    key = "noise:capacitance:sky130_fd_pr__nfet_01v8/27C/dQg/dVg"
-    assert tables.miss_key(result.table, result.worst) == key
+def test_judge_fails_on_any_miss_and_takes_no_list():
+    print("judging a table whose dQg/dVg misses by 5%")
+    for function in (tables.judge, tables.build_tables, tables.load_tables):
+        assert "listed" not in inspect.signature(function).parameters
     printed = []
-    tables.judge(result, {key}, printed.append)
-    assert printed and printed[0].startswith(f"MISS {key} (listed)")
-    with pytest.raises(ObolError, match="stands on no row"):
-        tables.judge(result, {"noise:capacitance:other"}, printed.append)
+    with pytest.raises(ObolError, match="misses 1 held check"):
+        tables.judge(built(scale_gate=1.0 / 1.05), printed.append)
+    assert len(printed) == 1 and printed[0].startswith("MISS noise:capacitance sky130_fd_pr__nfet_01v8 table at 27 C")
 
 
-def test_ac_figure_of_the_drain_row_is_listed_not_held():
-    result = built(scale_ac_drain=1.5)
+def test_listed_keys_refuse_an_accuracy_row(tmp_path):
+    print("reading an open-items list that holds a charge row")
+    path = tmp_path / "pending"
+    path.write_text("build:noise:psi  not built yet\n")
+    assert tables.listed_keys(path) == {"build:noise:psi"}
+    path.write_text("build:noise:psi  not built yet\nnoise:charge:x  missed by five percent\n")
+    with pytest.raises(ObolError, match="accuracy check noise:charge:x"):
+        tables.listed_keys(path)
+    with pytest.raises(ObolError, match="missing"):
+        tables.listed_keys(tmp_path / "none")
+
+
+def test_drain_and_source_capacitances_are_reported_not_held():
+    print("judging a table whose drain row misses by 5% from the charges and 50% by AC")
+    result = built(scale_drain=1.0 / 1.05, scale_ac_drain=1.5)
     tables.judge(result)
+    assert {(check.charge, check.method) for check in result.reported} == {
+        (terminal, method) for terminal in ("d", "s") for method in ("AC", "charges")}
+    assert len(result.reported) == 16
     assert result.worst_partition.charge == "d" and result.worst_partition.voltage == "g"
     assert result.worst_partition.error == pytest.approx(1 / 3)
+    drain = [check for check in result.reported if check.method == "charges" and check.charge == "d"]
+    assert max(check.error for check in drain) == pytest.approx(0.05, rel=1e-3)
 
 
 def test_charge_capacitances_by_hand():
     # hand values: dQd/dVg = (-1e-19 - 1e-19) / 2 mV - cgdo 0.1 fF = -0.2 fF; dQs/dVb = 0 - capbs 0.3 fF
-    values = {"junction_d": [0.2e-15], "junction_s": [0.3e-15]}
-    for charge in ("d", "s"):
+    values = {"capbd_grid": [0.2e-15], "capbs_grid": [0.3e-15]}
+    for charge in tables.TERMINALS:
         for driven in ("g", "d", "b"):
-            values[f"charge_{charge}_{driven}_up"] = [0.0]
-            values[f"charge_{charge}_{driven}_down"] = [0.0]
-    values["charge_d_g_up"], values["charge_d_g_down"] = [-1e-19], [1e-19]
-    found = tables.charge_capacitances(values, (0.05e-15, 0.1e-15, 0.0), 1.0, "job")
+            values[f"q{charge}_grid_{driven}_up"] = [0.0]
+            values[f"q{charge}_grid_{driven}_down"] = [0.0]
+    values["qd_grid_g_up"], values["qd_grid_g_down"] = [-1e-19], [1e-19]
+    found = tables.charge_capacitances(values, (0.05e-15, 0.1e-15, 0.02e-15), "job")
     assert found[("d", "g")] == pytest.approx(-0.2e-15)
     assert found[("d", "d")] == pytest.approx(0.3e-15)
     assert found[("d", "b")] == pytest.approx(-0.2e-15)
     assert found[("d", "s")] == pytest.approx(0.1e-15)
     assert found[("s", "g")] == pytest.approx(-0.05e-15)
     assert found[("s", "b")] == pytest.approx(-0.3e-15)
-    del values["junction_s"]
-    with pytest.raises(ObolError, match="junction_s"):
-        tables.charge_capacitances(values, (0.05e-15, 0.1e-15, 0.0), 1.0, "job")
+    assert found[("g", "g")] == pytest.approx(0.17e-15)
+    assert found[("b", "b")] == pytest.approx(0.52e-15)
+    assert found[("b", "s")] == pytest.approx(-0.3e-15)
+    del values["capbs_grid"]
+    with pytest.raises(ObolError, match="capbs_grid"):
+        tables.charge_capacitances(values, (0.05e-15, 0.1e-15, 0.0), "job")
+
+
+def check_pair(kind: str, small_error: float, large_error: float):
+    if kind == "AC":
+        return (tables.CapacitanceCheck("g", "g", 1.0 + small_error, 1.0, "AC"),
+                tables.CapacitanceCheck("b", "d", 1.0 + large_error, 1.0, "AC"))
+    if kind == "reported":
+        return (tables.CapacitanceCheck("d", "g", 1.0 + small_error, 1.0, "AC"),
+                tables.CapacitanceCheck("s", "d", 1.0 + large_error, 1.0, "AC"))
+    return (tables.ChargeCheck("g", kind, 1e-16 + small_error * 1e-17, 1e-16, 1e-17),
+            tables.ChargeCheck("s", kind, 1e-16 - large_error * 1e-17, 1e-16, 1e-17))
 
 
 def test_worst_check_picks_the_largest_error_in_either_order():
@@ -234,17 +369,50 @@ def test_worst_check_picks_the_largest_error_in_either_order():
         tables.worst_check([])
 
 
+@pytest.mark.parametrize("kind", ["AC", "reported", "grid", "between"])
+def test_worst_figures_of_a_table_in_either_order(kind):
+    table = synthetic()
+    small, large = check_pair(kind, 0.01, 0.015)
+    others = [other for pair in (check_pair(name, 0.001, 0.002) for name in ("AC", "reported", "grid", "between")
+                                 if name != kind) for other in pair]
+    for order in ((small, large), (large, small)):
+        print(f"picking the worst {kind} figure of {order[0].error:.3f} and {order[1].error:.3f}")
+        result = tables.BuiltTable(table, others + list(order), "key", False, 0.0)
+        worst = {"AC": lambda: result.worst_ac, "reported": lambda: result.worst_partition,
+                 "grid": lambda: result.worst_charge("grid"), "between": lambda: result.worst_charge("between")}[kind]()
+        assert worst is large
+        if kind != "reported":
+            assert result.worst is large
+
+
 def test_capacitance_checks_fail_on_a_missing_or_zero_ac_value():
     table = synthetic()
     found = tables.table_capacitances(table, tables.CHECK_BIAS)
-    values = ac_values(found) | charge_values(found)
+    values = ac_values(found) | charge_values()
     del values["cap_b_s"]
     with pytest.raises(ObolError, match="cap_b_s"):
-        tables.capacitance_checks(table, values, "job")
-    values = ac_values(found) | charge_values(found)
+        tables.table_checks(table, values, "job")
+    values = ac_values(found) | charge_values()
     values["cap_g_s"] = [0.0]
     with pytest.raises(ObolError, match="zero"):
-        tables.capacitance_checks(table, values, "job")
+        tables.table_checks(table, values, "job")
+
+
+def test_added_charges_by_hand():
+    # hand values at 1 V gate, 0.5 V drain and -0.3 V bulk, from the made-up overlap and junctions
+    cgso, cgdo, cgbo = OVERLAP
+    junction_d, junction_s = JUNCTIONS
+    found = tables.added_charges(synthetic(), 1.0, 0.5, -0.3)
+    assert found[0] == pytest.approx(cgso * 1.0 + cgdo * 0.5 + cgbo * 1.3)
+    assert found[1] == pytest.approx(-cgdo * 0.5 + junction_d * 0.8)
+    assert found[2] == pytest.approx(-cgso * 1.0 + junction_s * 0.3)
+    assert found[3] == pytest.approx(-cgbo * 1.3 - junction_s * 0.3 - junction_d * 0.8)
+    with pytest.raises(ObolError, match="outside its junction sweep"):
+        tables.added_charges(synthetic(), 1.0, 0.5, 2.0)
+    table = synthetic()
+    table.junction = None
+    with pytest.raises(ObolError, match="no junction sweep"):
+        tables.added_charges(table, 1.0, 0.5, -0.3)
 
 
 def test_added_charge_by_hand():
