@@ -46,12 +46,24 @@ class LogFailure(ObolError):
     """A finished ngspice run whose exit code or log shows a failure."""
 
 
+# values that a deck prints for each run of a loop that may stop at a failure
+RUN_CHECKS = ("run_stop", "run_end", "run_fired", "run_crossing")
+
+
 @dataclass
 class Job:
+    """One ngspice deck with the analysis ends that its log must show.
+
+    `checks` maps each done_ line to the stop its analysis must reach. A deck that runs a loop of
+    transients, each of which may stop once the output fails, sets `stop_step` to its largest time
+    step; each such run prints run_stop, run_end, run_fired and run_crossing, and ends at its stop
+    unless its stop fired, and then within one largest step after the crossing.
+    """
     name: str
     deck: str
     files: tuple[Path, ...]
     checks: dict[str, float] = field(default_factory=dict)
+    stop_step: float | None = None
 
     def __post_init__(self):
         self.files = tuple(Path(path) for path in self.files)
@@ -60,6 +72,8 @@ class Job:
         for name in self.checks:
             if not name.startswith("done_"):
                 raise ObolError(f"job {self.name}: check {name} does not name a done_ line")
+        if self.stop_step is not None and not (math.isfinite(self.stop_step) and self.stop_step > 0.0):
+            raise ObolError(f"job {self.name}: largest step must be above 0 s, got {self.stop_step}")
 
 
 @dataclass(frozen=True)
@@ -71,8 +85,8 @@ class Usage:
 
 
 def transients(values: dict[str, list[float]]) -> int:
-    """Analyses of a job: each prints one done_ value."""
-    return sum(len(numbers) for name, numbers in values.items() if name.startswith("done_"))
+    """Analyses of a job: each prints one done_ or run_end value."""
+    return sum(len(numbers) for name, numbers in values.items() if name.startswith("done_") or name == "run_end")
 
 
 @lru_cache(maxsize=None)
@@ -242,7 +256,32 @@ def check_log(job: Job, log: str, exit_code: int) -> dict[str, list[float]]:
     for name, numbers in values.items():
         if not all(math.isfinite(number) for number in numbers):
             raise LogFailure(f"{name} is not a finite number")
+    check_runs(job, values)
     return values
+
+
+def check_runs(job: Job, values: dict[str, list[float]]) -> None:
+    """Each run of a stopping loop reached its stop, or its stop fired just after the crossing."""
+    printed = {name: values.get(name, []) for name in RUN_CHECKS}
+    if job.stop_step is None:
+        if any(printed.values()):
+            raise LogFailure(f"{', '.join(name for name, numbers in printed.items() if numbers)} printed, but the job "
+                             f"declares no stopping runs")
+        return
+    counts = {len(numbers) for numbers in printed.values()}
+    if counts == {0}:
+        raise LogFailure("the job runs stopping transients but printed none")
+    if len(counts) != 1:
+        raise LogFailure("the runs printed " + ", ".join(f"{len(numbers)} {name}" for name, numbers in printed.items()))
+    for index, (stop, end, fired, crossing) in enumerate(zip(*(printed[name] for name in RUN_CHECKS))):
+        if fired not in (0.0, 1.0):
+            raise LogFailure(f"run {index}: run_fired = {fired:g}, not 0 or 1")
+        if not fired:
+            if abs(end - stop) > STOP_TOLERANCE * abs(stop):
+                raise LogFailure(f"run {index} ended at {end:.9g}, expected {stop:.9g}, and its stop did not fire")
+        elif not (crossing <= end <= min(stop, crossing + job.stop_step * (1.0 + STOP_TOLERANCE))):
+            raise LogFailure(f"run {index} stopped at {end:.9g}, not within one step of {job.stop_step:.3g} after its "
+                             f"crossing at {crossing:.9g}")
 
 
 def _tail(path: Path) -> str:
@@ -326,8 +365,11 @@ def run(jobs: list[Job], build: Path = Path("build"), workers: int | None = None
 
 
 def run_with_usage(jobs: list[Job], build: Path = Path("build"), workers: int | None = None,
-                   log=print) -> list[tuple[dict[str, list[float]], Usage]]:
-    """Values and cost of each job, in job order; stops at the first failed job."""
+                   log=print, refresh: bool = False) -> list[tuple[dict[str, list[float]], Usage]]:
+    """Values and cost of each job, in job order; stops at the first failed job.
+
+    With `refresh`, every job runs again, whatever its folder holds.
+    """
     workers = usable_cores() if workers is None else workers
     if workers < 1:
         raise ObolError(f"worker count must be at least 1, got {workers}")
@@ -345,7 +387,7 @@ def run_with_usage(jobs: list[Job], build: Path = Path("build"), workers: int | 
     # serve finished folders from the cache
     waiting: dict[Path, list[int]] = {}
     for index, folder in enumerate(folders):
-        stored = _cached(folder)
+        stored = None if refresh else _cached(folder)
         if stored is not None:
             values, cpu = stored
             results[index] = (values, Usage(transients(values), cpu, True))

@@ -360,3 +360,63 @@ def test_cached_result_with_a_bad_cpu_time_fails(tmp_path, stored):
     print(f"cached result with {stored or 'no CPU time'}")
     with pytest.raises(ObolError, match="garbled|CPU time"):
         runner.run([job], build, 1)
+
+
+# runs that may stop at a failure
+
+def stopping_job(step=1e-12) -> Job:
+    return Job("stopping", "* stopping\n.end\n", (), {"done_bisections": 1.0}, stop_step=step)
+
+
+def run_lines(*runs) -> str:
+    """Log lines of runs given as (stop, end, fired, crossing)."""
+    lines = ["done_bisections = 1"]
+    for stop, end, fired, crossing in runs:
+        lines += [f"run_stop = {stop!r}", f"run_end = {end!r}", f"run_fired = {fired!r}", f"run_crossing = {crossing!r}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_run_ends_at_its_stop_or_one_step_after_its_crossing():
+    print("a run to its stop, and one whose stop fired 0.99 ps after the crossing")
+    text = run_lines((2e-10, 2e-10, 0.0, 0.0), (2e-10, 7.099e-11, 1.0, 7.0e-11))
+    values = runner.check_log(stopping_job(), text, 0)
+    assert runner.transients(values) == 3
+
+
+@pytest.mark.parametrize("run, message", [
+    ((2e-10, 7.101e-11, 1.0, 7.0e-11), "not within one step"),      # 1.01 ps after the crossing
+    ((2e-10, 6.99e-11, 1.0, 7.0e-11), "not within one step"),       # before the crossing
+    ((2e-10, 1.5e-10, 0.0, 0.0), "its stop did not fire"),          # short without a stop
+    ((2e-10, 2e-10, 0.5, 0.0), "not 0 or 1"),
+])
+def test_a_short_or_late_run_fails(run, message):
+    print(f"run {run}: {message}")
+    with pytest.raises(ObolError, match=message):
+        runner.check_log(stopping_job(), run_lines((2e-10, 2e-10, 0.0, 0.0), run), 0)
+
+
+def test_run_lines_must_be_complete_and_declared():
+    text = run_lines((2e-10, 2e-10, 0.0, 0.0))
+    with pytest.raises(ObolError, match="printed none"):
+        runner.check_log(stopping_job(), "done_bisections = 1\n", 0)
+    with pytest.raises(ObolError, match="1 run_stop, 0 run_end"):
+        runner.check_log(stopping_job(), text.replace("run_end = 2e-10\n", ""), 0)
+    with pytest.raises(ObolError, match="declares no stopping runs"):
+        runner.check_log(Job("plain", "* plain\n.end\n", (), {"done_bisections": 1.0}), text, 0)
+    with pytest.raises(ObolError, match="largest step must be above 0 s"):
+        stopping_job(step=0.0)
+
+
+def test_refresh_runs_a_cached_job_again(tmp_path):
+    build = tmp_path / "build"
+    print("first run, then a cached one, then a refreshed one")
+    run_logged([rc_job(tmp_path)], build)
+    log_path = next((build / "runs").glob("*/deck.log"))
+    written = log_path.stat().st_mtime_ns
+    lines = []
+    runner.run_with_usage([rc_job(tmp_path)], build, 1, lines.append)
+    assert lines[-1] == "1 jobs: 0 run, 1 cached" and log_path.stat().st_mtime_ns == written
+    lines.clear()
+    (values, usage), = runner.run_with_usage([rc_job(tmp_path)], build, 1, lines.append, refresh=True)
+    assert lines[-1] == "1 jobs: 1 run, 0 cached" and not usage.cached
+    assert log_path.stat().st_mtime_ns != written
