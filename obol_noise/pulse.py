@@ -8,6 +8,11 @@ from .errors import ObolError
 EDGE = 10e-12
 START = 20e-12
 
+# flat top of the narrowest pulse in an ngspice deck
+# ngspice takes a pulse width of 0 as the whole run, so a pulse of duration EDGE, whose top
+# is 0, would hold its full height to the end.
+SHORTEST_TOP = 1e-16
+
 # failure share of VDD
 ETA = 0.25
 

@@ -1,19 +1,21 @@
 """Noise pulses in ngspice"""
 
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import bisection, kit
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import EDGE, ETA, POLARITIES, START, Pulse, failure_level
+from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, Pulse, failure_level
 from .runner import Job, run
 from .timing import (_check_group, _check_ports, _compose, _header, _held_levels, _job_files, _node, _round, _sources,
                      _spice, render)
 
 DECK = "pulse.sp"
+BISECTION_DECK = "bisect.sp"
 
 # largest transient step in seconds
 STEP = 1e-12
@@ -24,14 +26,21 @@ VALUES = ("steady", "level", "deviation", "failed", "failure_time", "done")
 # waveform file of a recorded pulse, in the job's folder
 WAVES = "waves_{}.txt"
 
-# ngspice's CPU time line around the pulses
-CLOCK_COMMAND = "rusage totalcputime"
-CLOCK_LINE = re.compile(r"^Total elapsed time \(seconds\) = (\S+)", re.MULTILINE)
+# ngspice's own CPU time and step counts around the pulses
+# ngspice's rusage gives wall-clock times only (its totalcputime and trantime grow while the
+# process waits for a core), so the deck copies its own /proc stat file, whose utime and stime
+# count CPU alone. ngspice replaces $$ by its own process number.
+CLOCK_FILES = ("clock_start.txt", "clock_end.txt")
+CLOCK_COUNTS = "rusage accept rejected traniter"
+COUNT_LINES = {"accepted": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.MULTILINE),
+               "rejected": re.compile(r"^Rejected timepoints = (\d+)\s*$", re.MULTILINE),
+               "iterations": re.compile(r"^Transient iterations = (\d+)\s*$", re.MULTILINE)}
 
 # Let the deck's level differ from Python's by the rounding of a 12-digit print.
 LEVEL_TOLERANCE = 1e-9
 
 PULSE_VALUE = re.compile(r"^(" + "|".join(VALUES) + r")_(\d+)$")
+BISECTION_VALUE = re.compile(r"^(steady|level|low|high|steps|outcome)_(\d+)$")
 
 
 @dataclass(frozen=True)
@@ -102,7 +111,7 @@ def _deck(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, pulse
     vectors = [
         _compose("rests", [pulse.rest(vdd) for pulse in pulses]),
         _compose("peaks", [pulse.peak(vdd) for pulse in pulses]),
-        _compose("widths", [pulse.duration - EDGE for pulse in pulses]),
+        _compose("widths", [max(pulse.duration - EDGE, SHORTEST_TOP) for pulse in pulses]),
         _compose("stops", stops),
     ]
     record_lines = ["set wr_singlescale", "set wr_vecnames", f"wrdata {WAVES.format('{$index}')} v({pin}) v({output})"]
@@ -123,7 +132,8 @@ def _deck(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, pulse
         step=_spice(STEP),
         eta=_spice(ETA),
         record="".join(f"\n  {line}" for line in record_lines) if record else "",
-        clock=f"{CLOCK_COMMAND}\n" if clock else "",
+        clock_start=clock_lines(0) if clock else "",
+        clock_end=clock_lines(1) if clock else "",
     )
 
 
@@ -238,17 +248,198 @@ def run_rest(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, bu
     return read_rest(values, cell, job.name)
 
 
-def read_clock(log: Path) -> float:
-    """CPU seconds that ngspice spent between the two clock lines of a clocked pulse job."""
+def clock_lines(which: int) -> str:
+    """Deck lines that keep ngspice's CPU counters and print its step counts, at the start (0) or end (1)."""
+    return f"shell cp /proc/$$/stat {CLOCK_FILES[which]}\n{CLOCK_COUNTS}\n"
+
+
+@dataclass(frozen=True)
+class Clock:
+    """ngspice's own cost between the two clock points of a job."""
+    cpu: float          # s of user and system time
+    accepted: int       # transient time points
+    rejected: int
+    iterations: int     # Newton iterations of the transients
+
+
+def _cpu_seconds(path: Path) -> float:
+    """User and system time that a copied /proc stat file gives."""
+    if not path.is_file():
+        raise ObolError(f"no clock file {path}; the job ran without its clock lines")
+    text = path.read_text()
+
+    # skip the command name, which may hold spaces
+    fields = text[text.rfind(")") + 1:].split()
+    if ")" not in text or len(fields) < 13:
+        raise ObolError(f"{path} is no /proc stat line: {text[:80]!r}")
+    try:
+        user, system = int(fields[11]), int(fields[12])
+    except ValueError:
+        raise ObolError(f"{path}: utime and stime are not counts") from None
+    return (user + system) / os.sysconf("SC_CLK_TCK")
+
+
+def read_clock(folder: Path) -> Clock:
+    """CPU time and step counts that a clocked job spent between its two clock points."""
+    log = Path(folder) / "deck.log"
     if not log.is_file():
         raise ObolError(f"no ngspice log at {log}")
-    found = CLOCK_LINE.findall(log.read_text(errors="replace"))
-    if len(found) != 2:
-        raise ObolError(f"{log}: {len(found)} CPU time lines, expected 2 around the pulses")
-    try:
-        first, second = (float(value) for value in found)
-    except ValueError:
-        raise ObolError(f"{log}: a CPU time line holds no number") from None
+    text = log.read_text(errors="replace")
+    first, second = (_cpu_seconds(Path(folder) / name) for name in CLOCK_FILES)
     if not 0.0 <= first <= second:
-        raise ObolError(f"{log}: CPU times {first} and {second} do not rise")
-    return second - first
+        raise ObolError(f"{folder}: CPU times {first} and {second} do not rise")
+    counts = {}
+    for name, pattern in COUNT_LINES.items():
+        found = [int(value) for value in pattern.findall(text)]
+        if len(found) != 2:
+            raise ObolError(f"{log}: {len(found)} lines of {name} time points, expected 2 around the pulses")
+        if found[1] < found[0]:
+            raise ObolError(f"{log}: {name} counts {found[0]} and {found[1]} do not rise")
+        counts[name] = found[1] - found[0]
+    return Clock(second - first, counts["accepted"], counts["rejected"], counts["iterations"])
+
+
+# bisections in ngspice
+
+# values that each run and each bisection print
+RUN_VALUES = ("duration", "stop", "end", "failed", "fired", "crossing")
+BISECTION_VALUES = ("steady", "level", "low", "high", "steps", "outcome")
+
+
+@dataclass(frozen=True)
+class Request:
+    """A bisection on duration at one height and polarity, between two durations."""
+    polarity: str
+    height: float       # V
+    low: float = bisection.SHORTEST
+    high: float = bisection.LONGEST
+
+    def pulse(self, duration: float) -> Pulse:
+        return Pulse(self.polarity, self.height, duration)
+
+
+@dataclass(frozen=True)
+class Run:
+    """One pulse of a bisection as the deck printed it."""
+    duration: float
+    failed: bool
+    fired: bool
+    crossing: float | None
+    end: float
+
+
+@dataclass
+class BisectionRun:
+    """A bisection's end in ngspice, with its runs."""
+    request: Request
+    steady: float
+    level: float
+    result: bisection.Bisection
+    runs: list[Run]
+
+
+def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, requests: list[Request],
+                  settle: float, name: str | None = None, clock: bool = False) -> Job:
+    """One deck that bisects the critical duration of each request in ngspice's control language.
+
+    Each run stops once the output reaches the failure level, and prints whether that stop fired.
+    """
+    _check_ports(cell)
+    _check_group(cell, group)
+    if not requests:
+        raise ObolError(f"{cell.short} {group.pin}: no bisections to run")
+    if not (math.isfinite(load) and load > 0.0):
+        raise ObolError(f"load must be above 0 F, got {load}")
+    if not (math.isfinite(settle) and settle > 0.0):
+        raise ObolError(f"settling window must be above 0 s, got {settle}")
+    vdd = corner.vdd
+    for request in requests:
+        request.pulse(request.high)
+        if not (request.height <= vdd and bisection.SHORTEST <= request.low < request.high):
+            raise ObolError(f"{cell.short} {group.pin}: a bisection of {request.height:g} V from "
+                            f"{request.low * 1e12:g} to {request.high * 1e12:g} ps does not fit a {vdd:g} V cell")
+    vectors = [
+        _compose("rests", [request.pulse(request.low).rest(vdd) for request in requests]),
+        _compose("peaks", [request.pulse(request.low).peak(vdd) for request in requests]),
+        _compose("lows", [request.low for request in requests]),
+        _compose("highs", [request.high for request in requests]),
+    ]
+    deck = render(
+        BISECTION_DECK,
+        **_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
+        sources=_sources(cell, _held_levels(group, vdd)),
+        output=_node(cell, group.output),
+        source=f"vin_{group.pin.lower()}",
+        load=_spice(load),
+        vectors="\n".join(vectors),
+        count=len(requests),
+        start=_spice(START),
+        edge=_spice(EDGE),
+        settle=_spice(settle),
+        step=_spice(STEP),
+        eta=_spice(ETA),
+        top=_spice(SHORTEST_TOP),
+        resolution=_spice(bisection.DURATION_RESOLUTION),
+        limit=bisection.STEP_LIMIT,
+        clock_start=clock_lines(0) if clock else "",
+        clock_end=clock_lines(1) if clock else "",
+    )
+    if name is None:
+        name = f"{cell.short} {group.pin} {group.when or '-'} {len(requests)} bisections at {load * 1e15:g} fF"
+    return Job(name, deck, _job_files(), {"done_bisections": float(len(requests))}, stop_step=STEP)
+
+
+def read_bisections(values: dict[str, list[float]], requests: list[Request], settle: float, corner: kit.Corner,
+                    job_name: str) -> list[BisectionRun]:
+    """Each bisection as the deck ran it, replayed run by run and checked against its printed end."""
+    vdd = corner.vdd
+    lists = {name: values.get(f"run_{name}", []) for name in RUN_VALUES}
+    count = len(lists["duration"])
+    if count == 0 or any(len(numbers) != count for numbers in lists.values()):
+        raise ObolError(f"{job_name}: ngspice printed {', '.join(f'{len(numbers)} run_{name}' for name, numbers in lists.items())}; "
+                        f"every run prints each once")
+
+    # read every run
+    runs = []
+    for index in range(count):
+        duration, stop, end, failed, fired, crossing = (lists[name][index] for name in RUN_VALUES)
+        where = f"{job_name}, run {index} ({duration * 1e12:.4g} ps)"
+        if failed not in (0.0, 1.0) or fired not in (0.0, 1.0):
+            raise ObolError(f"{where}: failed = {failed:g} and fired = {fired:g}, not 0 or 1")
+        expected = START + EDGE + duration + settle
+        if not bisection.same_digits(stop, expected):
+            raise ObolError(f"{where}: the deck stops at {stop:.9g} s, not at the pulse's end plus the window, "
+                            f"{expected:.9g} s")
+        if fired and not failed:
+            raise ObolError(f"{where}: its stop fired but the output never reached the failure level")
+        if failed and not START <= crossing <= end:
+            raise ObolError(f"{where}: failure time {crossing:.6g} s lies outside its run from {START:.6g} to {end:.6g} s")
+        if not failed and crossing != 0.0:
+            raise ObolError(f"{where}: passed but printed a failure time of {crossing:.6g} s")
+        runs.append(Run(duration, bool(failed), bool(fired), crossing if failed else None, end))
+
+    # replay each bisection from its runs
+    found, used = [], 0
+    for number, request in enumerate(requests):
+        where = f"{job_name}, bisection {number} ({request.polarity} {request.height:g} V)"
+        steady, level, low, high, steps, outcome = (_number(values, f"{name}_{number}", where)
+                                                    for name in BISECTION_VALUES)
+        if abs(level - failure_level(steady, vdd)) > LEVEL_TOLERANCE * vdd:
+            raise ObolError(f"{where}: failure level {level:.6g} V differs from {failure_level(steady, vdd):.6g} V "
+                            f"for a resting output of {steady:.6g} V")
+        result, taken = bisection.replay(request.low, request.high, bisection.DURATION_RESOLUTION,
+                                         [(run.duration, run.failed) for run in runs[used:]], where)
+        printed = (low, high, steps, outcome)
+        if (abs(result.low - low) > 1e-9 * result.low or abs(result.high - high) > 1e-9 * result.high
+                or result.steps != steps or result.outcome != outcome):
+            raise ObolError(f"{where}: the deck ended at {printed}, but its runs give "
+                            f"{(result.low, result.high, result.steps, result.outcome)}")
+        found.append(BisectionRun(request, steady, level, result, runs[used:used + taken]))
+        used += taken
+    if used != count:
+        raise ObolError(f"{job_name}: {count - used} runs are left after the last bisection")
+    for name in values:
+        match = BISECTION_VALUE.match(name)
+        if match and int(match.group(2)) >= len(requests):
+            raise ObolError(f"{job_name}: {name} is printed but the job runs {len(requests)} bisections")
+    return found

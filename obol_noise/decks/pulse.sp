@@ -36,7 +36,7 @@ op
 destroy all
 
 * run every pulse
-{{clock}}* Each pulse starts from the DC operating point at rest, because the inner nodes of a
+{{clock_start}}* Each pulse starts from the DC operating point at rest, because the inner nodes of a
 * stack settle by leakage over microseconds and an earlier pulse leaves them elsewhere.
 let number = 0
 while number < {{count}}
@@ -90,5 +90,5 @@ while number < {{count}}
   destroy all
   let number = number + 1
 end
-{{clock}}.endc
+{{clock_end}}.endc
 .end

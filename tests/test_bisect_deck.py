@@ -1,0 +1,183 @@
+"""ngspice bisection deck and its reader"""
+
+import math
+
+import pytest
+
+from obol_noise import bisection, kit, netlist, reference, runner, sensitize
+from obol_noise.errors import ObolError
+from obol_noise.pulse import EDGE, START
+
+TT_27 = kit.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
+VDD = TT_27.vdd
+LOAD = 2e-15
+SETTLE = 170e-12
+NAND4_1 = netlist.read_cell("nand4_1")
+NAND4_1_D = next(group for group in sensitize.timing_groups(NAND4_1) if group.pin == "D")
+REQUESTS = [reference.Request("rise", 1.8), reference.Request("rise", 1.08)]
+
+# made-up critical durations of the two requests
+EDGES = (36e-12, 81.4e-12)
+
+
+def test_deck_fills_every_field_and_declares_its_stops():
+    print("render nand4_1 D with two bisections")
+    job = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS, SETTLE)
+    deck = job.deck
+    assert "{{" not in deck and "}}" not in deck
+    assert deck.startswith("* Noise bisections nand4_1 D to Y when A&B&C\n")
+    assert "\ncompose peaks values 1.8 1.08 0\n" in deck and "\ncompose lows values 1e-11 1e-11 0\n" in deck
+    assert "\ncompose highs values 2e-09 2e-09 0\n" in deck
+    assert "\n      stop when v(out_y) lt $&level\n" in deck and "\n    delete all\n" in deck
+    assert "\n    let stop = 2e-11 + 1e-11 + duration + 1.7e-10\n" in deck
+    assert "\n      if bracket le 2.5e-13\n" in deck and "\n        if steps ge 40\n" in deck
+    assert "\n    if width lt 1e-16\n" in deck
+    assert "shell cp" not in deck
+    assert job.checks == {"done_bisections": 2.0} and job.stop_step == 1e-12
+
+    print("the clocked deck copies its CPU counters around the bisections")
+    clocked = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS, SETTLE, clock=True).deck
+    assert "\nshell cp /proc/$$/stat clock_start.txt\nrusage accept rejected traniter\n" in clocked
+    assert "\nshell cp /proc/$$/stat clock_end.txt\nrusage accept rejected traniter\n" in clocked
+    assert clocked.index("clock_start.txt") < clocked.index("while job") < clocked.index("clock_end.txt")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"requests": []}, "no bisections"),
+    ({"requests": [reference.Request("rise", 1.9)]}, "does not fit a 1.8 V cell"),
+    ({"requests": [reference.Request("rise", 1.8, 5e-12)]}, "does not fit"),
+    ({"requests": [reference.Request("up", 1.8)]}, "polarity must be rise or fall"),
+    ({"settle": 0.0}, "settling window must be above 0 s"),
+    ({"load": math.nan}, "load must be above 0 F"),
+])
+def test_bisection_job_rejects_garbled_requests(change, message):
+    print(f"request that should fail with: {message}")
+    request = dict(cell=NAND4_1, group=NAND4_1_D, corner=TT_27, load=LOAD, requests=REQUESTS, settle=SETTLE) | change
+    with pytest.raises(ObolError, match=message):
+        reference.bisection_job(**request)
+
+
+def printed(edges=EDGES) -> dict[str, list[float]]:
+    """What the deck prints for made-up cells that fail from each edge on, rising to a failure 30 ps after
+    the pulse's start."""
+    values = {f"run_{name}": [] for name in reference.RUN_VALUES}
+    for number, (request, edge) in enumerate(zip(REQUESTS, edges)):
+        def failing(duration):
+            failed = duration >= edge
+            stop = bisection.round_value(START + EDGE + duration + SETTLE)
+            crossing = START + 30e-12 if failed else 0.0
+            for name, value in (("duration", duration), ("stop", stop), ("end", crossing + 0.4e-12 if failed else stop),
+                                ("failed", float(failed)), ("fired", float(failed)), ("crossing", crossing)):
+                values[f"run_{name}"].append(value)
+            return duration, failed
+        found = bisection.bisect(request.low, request.high, bisection.DURATION_RESOLUTION, failing)
+        for name, value in (("steady", VDD), ("level", 1.35), ("low", found.low), ("high", found.high),
+                            ("steps", found.steps), ("outcome", found.outcome)):
+            values[f"{name}_{number}"] = [float(value)]
+    values["done_bisections"] = [2.0]
+    return values
+
+
+def read(values):
+    return reference.read_bisections(values, REQUESTS, SETTLE, TT_27, "made up")
+
+
+def test_read_bisections_replays_each_bisection():
+    found = read(printed())
+    for run, edge in zip(found, EDGES):
+        print(f"{run.request}: {run.result.describe()} in {len(run.runs)} runs")
+        assert run.result.converged and run.result.low < edge <= run.result.high
+        assert run.runs[0].duration == 10e-12 and run.runs[1].duration == 2e-9
+        assert run.steady == VDD and run.level == 1.35
+    assert sum(len(run.runs) for run in found) == len(printed()["run_duration"])
+
+
+def test_read_bisections_names_a_bracket_of_one_outcome():
+    found = read(printed((5e-12, 3e-9)))
+    assert found[0].result.outcome == bisection.LOW_FAILS and len(found[0].runs) == 1
+    assert found[1].result.outcome == bisection.HIGH_PASSES and len(found[1].runs) == 2
+
+
+def garbled(change) -> dict[str, list[float]]:
+    values = printed()
+    change(values)
+    return values
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda values: values["run_end"].pop(), "every run prints each once"),
+    (lambda values: values["run_stop"].__setitem__(3, 5e-10), "not at the pulse's end plus the window"),
+    (lambda values: values["run_fired"].__setitem__(0, 1.0), "never reached the failure level"),
+    (lambda values: values["run_failed"].__setitem__(1, 0.5), "not 0 or 1"),
+    (lambda values: values["run_crossing"].__setitem__(1, 1e-11), "lies outside its run"),
+    (lambda values: values["run_crossing"].__setitem__(0, 3e-11), "passed but printed a failure time"),
+    (lambda values: values["high_0"].__setitem__(0, 36.5e-12), "but its runs give"),
+    (lambda values: [values["run_duration"].__setitem__(2, 1.2e-9), values["run_stop"].__setitem__(2, 1.4e-9)],
+     "but the bisection asks for"),
+    (lambda values: values["steps_1"].__setitem__(0, 12.0), "but its runs give"),
+    (lambda values: values["level_0"].__setitem__(0, 0.45), "failure level 0.45 V differs"),
+    (lambda values: values.pop("outcome_1"), "printed 0 values of outcome_1"),
+    (lambda values: values.__setitem__("steps_2", [1.0]), "steps_2 is printed but the job runs 2 bisections"),
+    (lambda values: [values[f"run_{name}"].append(values[f"run_{name}"][-1]) for name in reference.RUN_VALUES],
+     "runs are left after the last bisection"),
+])
+def test_read_bisections_rejects_garbled_prints(change, message):
+    print(f"print that should fail with: {message}")
+    with pytest.raises(ObolError, match=message):
+        read(garbled(change))
+
+
+# clock
+
+def stat_line(user: int, system: int) -> str:
+    """A /proc stat line whose command name holds a space and a parenthesis."""
+    fields = ["S", "1", "2", "3", "0", "-1", "4194304", "81", "0", "0", "0", str(user), str(system)] + ["0"] * 30
+    return "12100 (ngspice (b)) " + " ".join(fields) + "\n"
+
+
+def clocked_folder(tmp_path, start=(100, 20), end=(180, 25), counts=((151, 3, 385), (12392, 89, 35323))):
+    (tmp_path / "clock_start.txt").write_text(stat_line(*start))
+    (tmp_path / "clock_end.txt").write_text(stat_line(*end))
+    lines = []
+    for accepted, rejected, iterations in counts:
+        lines += [f"Accepted timepoints = {accepted}", "", f"Rejected timepoints = {rejected}", "",
+                  f"Transient iterations = {iterations}"]
+    (tmp_path / "deck.log").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_read_clock_takes_cpu_and_steps_between_its_two_points(tmp_path):
+    # hand value: 85 ticks at 100 a second
+    clock = reference.read_clock(clocked_folder(tmp_path))
+    assert clock.cpu == pytest.approx(85 / __import__("os").sysconf("SC_CLK_TCK"))
+    assert (clock.accepted, clock.rejected, clock.iterations) == (12241, 86, 34938)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"end": (90, 20)}, "do not rise"),
+    ({"counts": ((151, 3, 385),)}, "1 lines of accepted time points"),
+    ({"counts": ((151, 3, 385), (150, 89, 35323))}, "accepted counts 151 and 150 do not rise"),
+])
+def test_read_clock_rejects_garbled_clocks(tmp_path, options, message):
+    with pytest.raises(ObolError, match=message):
+        reference.read_clock(clocked_folder(tmp_path, **options))
+
+
+def test_read_clock_needs_its_files(tmp_path):
+    folder = clocked_folder(tmp_path)
+    (folder / "clock_end.txt").write_text("12100 (ngspice) S 1\n")
+    with pytest.raises(ObolError, match="is no /proc stat line"):
+        reference.read_clock(folder)
+    (folder / "clock_end.txt").unlink()
+    with pytest.raises(ObolError, match="no clock file"):
+        reference.read_clock(folder)
+    with pytest.raises(ObolError, match="no ngspice log"):
+        reference.read_clock(tmp_path / "missing")
+
+
+def test_runner_accepts_the_printed_runs():
+    print("the made-up prints through the runner's own check")
+    text = "".join(f"{name} = {value!r}\n" for name, numbers in printed().items() for value in numbers)
+    job = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS, SETTLE)
+    values = runner.check_log(job, text, 0)
+    assert len(read(values)) == 2
