@@ -64,8 +64,8 @@ ENDINGS = {PAUSED: "paused", WINDOW: "window", SETTLED: "settled", FAILED: "fail
 
 # control entries
 (VDD, LEVEL, HIGH, WINDOW_END, UNTIL, STOP, FIRST_CORNER, SECOND_CORNER, THIRD_CORNER, FOURTH_CORNER,
- REST, PEAK, STEADY) = range(13)
-CONTROL_SIZE = 13
+ REST, PEAK, STEADY, EARLY) = range(14)
+CONTROL_SIZE = 14
 
 # counters of a state; PIECE counts the accepted points since the last corner, up to three
 STEPS, REJECTED, NEWTON, PIECE, TOWARD, FAILED_FLAG, RECORDED, LEFT, DEVICE, AXIS = range(10)
@@ -309,11 +309,12 @@ def start_state(circuit: Circuit, pulse: Pulse) -> State:
 
 
 def simulate(circuit: Circuit, pulse: Pulse, settle: float, stop_on_failure: bool = True,
-             start: State | None = None, until: float | None = None) -> Outcome:
+             start: State | None = None, until: float | None = None, stop_when_settled: bool = True) -> Outcome:
     """One pulse on the pin from the rest state, or from a saved state of a pulse that matches it so far.
 
     The run ends at a failure (with stop_on_failure), once the stage outputs settle after the
-    pulse, at pulse.end() + settle, or at `until`, where its state can be saved for a restart.
+    pulse (with stop_when_settled), at pulse.end() + settle, or at `until`, where its state can
+    be saved for a restart.
     """
     if not (math.isfinite(settle) and settle > 0.0):
         raise ObolError(f"settling window must be above 0 s, got {settle}")
@@ -344,6 +345,7 @@ def simulate(circuit: Circuit, pulse: Pulse, settle: float, stop_on_failure: boo
     control[WINDOW_END] = window
     control[UNTIL] = window if until is None else until
     control[STOP] = 1.0 if stop_on_failure else 0.0
+    control[EARLY] = 1.0 if stop_when_settled else 0.0
     control[FIRST_CORNER:FOURTH_CORNER + 1] = corners
     control[REST] = pulse.rest(vdd)
     control[PEAK] = pulse.peak(vdd)
@@ -832,7 +834,7 @@ def _advance(axis_nodes, layout, values, device_table, polarity, terminals, volt
                 if distance > abs(history[1, node] - rest[node]) and distance > newton_tolerance:
                     toward = False
             counts[TOWARD] = counts[TOWARD] + 1 if toward else 0
-            if counts[TOWARD] >= SETTLED_STEPS:
+            if counts[TOWARD] >= SETTLED_STEPS and control[EARLY] > 0.5:
                 return SETTLED
 
 
