@@ -1,14 +1,16 @@
 """Noise solver against ngspice"""
 
+import os
 import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, liberty, netlist, reference, sensitize, solver, tables
+from . import bisection, kit, liberty, netlist, reference, sensitize, solver, tables
+from .bisection import Bisection, LONGEST, SHORTEST
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import EDGE, START, Pulse, settling_time
+from .pulse import START, Pulse, settling_time
 from .timing import bilinear
 
 # condition of the check
@@ -23,25 +25,20 @@ POLARITIES = ("rise", "fall")
 # the cases that CI runs and gates
 CI_CASES = (("nand4_1", "D", None, 2e-15),)
 
-# bounds: deviation as a share of VDD, failure time as a share or a floor
+# heights of the critical-duration comparison, as shares of VDD
+# 0.6 VDD is 1.08 V, between the tables' 0.05 V gate lines.
+HEIGHT_SHARES = (1.0, 0.6)
+
+# bounds: deviation as a share of VDD; failure time and critical duration as a share or a floor
 DEVIATION_BOUND = 0.02
 TIME_BOUND = 0.05
 TIME_FLOOR = 2e-12
 
-# pulse choice: bisection counts and the shares of the critical values
-BISECTION_STEPS = 40
-DURATION_RESOLUTION = 0.25e-12
-HEIGHT_RESOLUTION = 0.25e-3
-LONGEST = 2e-9
-LOWEST_HEIGHT = 0.02
-EARLY_DURATION_SHARE = 3.0
-BOUNDARY_DURATION_SHARE = 2.0
-BOUNDARY_HEIGHT_SHARE = 1.03
-PASS_HEIGHT_SHARE = 0.8
-KINDS = ("early", "boundary", "pass")
-
-# the benchmark's one-pulse time is the median of repeats
-ONE_PULSE_REPEATS = 5
+# pulses placed from ngspice's critical durations
+# A pulse on the boundary itself splits by a fraction of a millivolt, so the boundary pulses
+# stand 3% either side of it.
+EARLY_SHARE = 3.0
+BOUNDARY_SHARES = (0.97, 1.03)
 
 
 @dataclass(frozen=True)
@@ -101,18 +98,80 @@ class PulseFigure:
 
 
 @dataclass
+class DurationFigure:
+    """The critical duration at one height, bisected in the solver and in ngspice."""
+    case: Case
+    height: float
+    solver: Bisection
+    ngspice: Bisection
+
+    @property
+    def bound(self) -> float:
+        if not self.ngspice.converged:
+            return TIME_FLOOR
+        return max(TIME_BOUND * self.ngspice.critical, TIME_FLOOR)
+
+    @property
+    def error(self) -> float | None:
+        """Difference of the critical durations, in seconds, when both bisections converged."""
+        if self.solver.converged and self.ngspice.converged:
+            return self.solver.critical - self.ngspice.critical
+        return None
+
+    @property
+    def share(self) -> float | None:
+        """The error as a share of its bound."""
+        return None if self.error is None else abs(self.error) / self.bound
+
+    def problems(self) -> list[str]:
+        for name, found in (("solver", self.solver), ("ngspice", self.ngspice)):
+            if found.outcome == bisection.STEP_LIMIT_REACHED:
+                return [f"the {name}'s bisection found {found.describe()}"]
+        if self.solver.outcome != self.ngspice.outcome:
+            return [f"the solver's critical duration is {self.solver.describe()} where ngspice's is "
+                    f"{self.ngspice.describe()}"]
+        if self.error is not None and abs(self.error) > self.bound:
+            return [f"critical duration differs by {self.error * 1e12:+.2f} ps, more than {self.bound * 1e12:.2f} ps"]
+        return []
+
+    @property
+    def passed(self) -> bool:
+        return not self.problems()
+
+
+@dataclass
 class CaseResult:
     case: Case
     settle: float
-    full_duration: float
-    critical_height: float
+    durations: list[DurationFigure] = field(default_factory=list)
     figures: list[PulseFigure] = field(default_factory=list)
     rest_solver: dict[str, float] = field(default_factory=dict)
     rest_ngspice: dict[str, float] = field(default_factory=dict)
 
     @property
     def passed(self) -> bool:
-        return all(figure.passed for figure in self.figures)
+        return all(figure.passed for figure in self.durations + self.figures)
+
+
+# worst figures, each from unrounded values
+
+def worst_deviation(figures: list[PulseFigure]) -> PulseFigure:
+    """The pulse whose largest deviation differs most from ngspice's."""
+    if not figures:
+        raise ObolError("no pulses to pick a worst deviation from")
+    return max(figures, key=lambda figure: abs(figure.deviation_error))
+
+
+def worst_time(figures: list[PulseFigure]) -> PulseFigure | None:
+    """The pulse whose failure time lies furthest from ngspice's as a share of its bound."""
+    timed = [figure for figure in figures if figure.time_error is not None]
+    return max(timed, key=lambda figure: abs(figure.time_error) / figure.time_bound) if timed else None
+
+
+def worst_duration(figures: list[DurationFigure]) -> DurationFigure | None:
+    """The critical duration furthest from ngspice's as a share of its bound."""
+    compared = [figure for figure in figures if figure.share is not None]
+    return max(compared, key=lambda figure: figure.share) if compared else None
 
 
 def group_of(cell: Cell, pin: str, side) -> TimingGroup:
@@ -148,47 +207,47 @@ def fails(circuit, pulse: Pulse, settle: float) -> bool:
     return solver.simulate(circuit, pulse, settle, stop_on_failure=True).failed
 
 
-def bisect(low: float, high: float, resolution: float, failing) -> float:
-    """Smallest failing value between a passing low and a failing high, both simulated."""
-    if failing(low):
-        raise ObolError(f"bracket end {low:g} already fails")
-    if not failing(high):
-        raise ObolError(f"bracket end {high:g} does not fail")
-    for _ in range(BISECTION_STEPS):
-        if high - low <= resolution:
-            return high
-        middle = 0.5 * (low + high)
-        if failing(middle):
-            high = middle
-        else:
-            low = middle
-    raise ObolError(f"bisection did not reach {resolution:g} within {BISECTION_STEPS} steps")
+def requests_of(case: Case, vdd: float) -> list[reference.Request]:
+    """The bisections of a case: its polarity at each height of the comparison."""
+    return [reference.Request(case.polarity, bisection.round_value(share * vdd)) for share in HEIGHT_SHARES]
 
 
-def choose_pulses(circuit, polarity: str, vdd: float, settle: float) -> tuple[float, float, list[tuple[str, Pulse]]]:
-    """Three pulses from the solver's own curve: one that fails early, one at the boundary, one that passes."""
-    def at_duration(duration):
-        return fails(circuit, Pulse(polarity, vdd, duration), settle)
+def solver_bisection(circuit, request: reference.Request, settle: float, count=None) -> Bisection:
+    """The critical duration at one height as the solver bisects it, stopping each pulse at its failure.
 
-    # find the full-height critical duration
-    if at_duration(EDGE):
-        full = EDGE
-    else:
-        full = bisect(EDGE, LONGEST, DURATION_RESOLUTION, at_duration)
+    `count(outcome)` is called with each pulse's outcome.
+    """
+    def failing(duration: float) -> tuple[float, bool]:
+        outcome = solver.simulate(circuit, request.pulse(duration), settle, stop_on_failure=True)
+        if count is not None:
+            count(outcome)
+        return duration, outcome.failed
 
-    # find the critical height at a longer duration
-    duration = min(BOUNDARY_DURATION_SHARE * full, LONGEST)
+    return bisection.bisect(request.low, request.high, bisection.DURATION_RESOLUTION, failing)
 
-    def at_height(height):
-        return fails(circuit, Pulse(polarity, height, duration), settle)
-    critical = bisect(LOWEST_HEIGHT * vdd, vdd, HEIGHT_RESOLUTION, at_height)
 
-    pulses = [
-        ("early", Pulse(polarity, vdd, min(EARLY_DURATION_SHARE * full, LONGEST))),
-        ("boundary", Pulse(polarity, min(BOUNDARY_HEIGHT_SHARE * critical, vdd), duration)),
-        ("pass", Pulse(polarity, PASS_HEIGHT_SHARE * critical, duration)),
-    ]
-    return full, critical, pulses
+def choose_pulses(vdd: float, runs: list[reference.BisectionRun]) -> list[tuple[str, Pulse]]:
+    """Pulses placed from ngspice's critical durations: one that fails early at full height, and one 3%
+    either side of each critical duration, or the longest pulse where nothing fails by it."""
+    pulses = []
+    full = runs[0]
+    if full.request.height != bisection.round_value(vdd):
+        raise ObolError(f"the first bisection is at {full.request.height:g} V, not at VDD")
+    polarity = full.request.polarity
+    if full.result.converged:
+        pulses.append(("early", Pulse(polarity, vdd, min(bisection.round_value(EARLY_SHARE * full.result.critical),
+                                                         LONGEST))))
+    elif full.result.outcome == bisection.LOW_FAILS:
+        pulses.append(("early", Pulse(polarity, vdd, SHORTEST)))
+    for run in runs:
+        height = run.request.height
+        if run.result.converged:
+            for share in BOUNDARY_SHARES:
+                duration = min(max(bisection.round_value(share * run.result.critical), SHORTEST), LONGEST)
+                pulses.append((f"{share:g} D", Pulse(polarity, height, duration)))
+        elif run.result.outcome == bisection.HIGH_PASSES:
+            pulses.append(("longest", Pulse(polarity, height, LONGEST)))
+    return pulses
 
 
 def cases(selection=None) -> list[Case]:
@@ -207,30 +266,43 @@ def cases(selection=None) -> list[Case]:
 
 def run_cases(selected: list[Case], device_tables: dict, build: Path, workers: int | None,
               liberty_path: Path = LIBERTY, log=print) -> list[CaseResult]:
-    """Choose each case's pulses with the solver, then run them in both."""
+    """Bisect each case's critical durations in ngspice and in the solver, then run pulses placed
+    from ngspice's durations in both."""
+    from .runner import run
+
     vdd = CONDITION.vdd
     delays = liberty.read_delays(liberty_path)
     cells = {case.cell: netlist.read_cell(case.cell) for case in selected}
-    results, jobs = [], []
+    settles = [settling_time(arc_delay(delays, case.group, case.polarity, case.load)) for case in selected]
 
-    # choose the pulses and simulate them in the solver
-    for number, case in enumerate(selected, 1):
-        cell = cells[case.cell]
-        settle = settling_time(arc_delay(delays, case.group, case.polarity, case.load))
-        circuit = solver.build_circuit(cell, case.group, device_tables, vdd, case.load)
-        full, critical, pulses = choose_pulses(circuit, case.polarity, vdd, settle)
-        log(f"[{number}/{len(selected)}] {case.label}: full-height duration {full * 1e12:.2f} ps, "
-            f"critical height {critical:.4f} V at {min(BOUNDARY_DURATION_SHARE * full, LONGEST) * 1e12:.2f} ps")
-        result = CaseResult(case, settle, full, critical)
-        for kind, pulse in pulses:
+    # bisect in ngspice
+    jobs = [reference.bisection_job(cells[case.cell], case.group, CONDITION, case.load, requests_of(case, vdd),
+                                    settle, name=f"{case.label} bisections")
+            for case, settle in zip(selected, settles)]
+    found = run(jobs, build, workers, log)
+    bisections = [reference.read_bisections(values, requests_of(case, vdd), settle, CONDITION, job.name)
+                  for case, settle, job, values in zip(selected, settles, jobs, found)]
+
+    # bisect in the solver, then run the chosen pulses
+    results, jobs = [], []
+    for number, (case, settle, runs) in enumerate(zip(selected, settles, bisections), 1):
+        circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, vdd, case.load)
+        result = CaseResult(case, settle)
+        for run_of in runs:
+            own = solver_bisection(circuit, run_of.request, settle)
+            result.durations.append(DurationFigure(case, run_of.request.height, own, run_of.result))
+        log(f"[{number}/{len(selected)}] {case.label}: critical durations "
+            + ", ".join(f"{figure.height:g} V {figure.solver.describe()} against {figure.ngspice.describe()}"
+                        for figure in result.durations))
+        for kind, pulse in choose_pulses(vdd, runs):
             outcome = solver.simulate(circuit, pulse, settle, stop_on_failure=False)
             result.figures.append(PulseFigure(case, kind, pulse, vdd, outcome, None))
         results.append(result)
-        jobs.append(reference.pulse_job(cell, case.group, CONDITION, case.load, [pulse for _, pulse in pulses],
-                                        settle, name=f"{case.label} pulses"))
+        jobs.append(reference.pulse_job(cells[case.cell], case.group, CONDITION, case.load,
+                                        [figure.pulse for figure in result.figures], settle,
+                                        name=f"{case.label} pulses"))
 
     # run the same pulses in ngspice
-    from .runner import run
     values = run(jobs, build, workers, log)
     for result, job, found in zip(results, jobs, values):
         runs = reference.read_pulses(found, [figure.pulse for figure in result.figures], CONDITION, job.name)
@@ -249,46 +321,82 @@ def revision() -> str:
 
 # benchmark
 
+@dataclass(frozen=True)
+class Side:
+    """What one tool spent on a list of pulses."""
+    cpu: float           # s of user and system time
+    pulses: int
+    accepted: int        # time points
+    rejected: int
+    iterations: int      # Newton iterations
+
+    def describe(self) -> str:
+        return (f"{self.cpu * 1e3:.1f} ms CPU, {self.pulses} pulses, {self.accepted} accepted and {self.rejected} "
+                f"rejected steps, {self.iterations} Newton iterations")
+
+
 @dataclass
 class Benchmark:
     case: Case
-    pulses: list[Pulse]
-    compile_call: float        # s, the first pulse of a fresh process that compiles the kernels
+    heights: list[float]
+    production_solver: Side
+    production_ngspice: Side
+    kernel_solver: Side
+    kernel_ngspice: Side
+    compile_call: float        # s, a fresh process up to its first pulse, compiling the kernels
     cached_call: float         # s, the same with Numba's cache
-    one_pulse: float           # s, the solver's time for one pulse
-    all_pulses: float          # s, for every pulse of the bisection
-    steps: int
-    newton: int
     circuit_build: float       # s
-    table_load: float          # s, reading the stored tables
+    table_load: float          # s, reading or sweeping the tables
     table_sweep_cpu: float     # s of ngspice CPU that swept the tables
-    ngspice_one: float         # s of ngspice CPU for the first pulse, after the model load
-    ngspice_all: float         # s of ngspice CPU for every pulse, after the model load
-    ngspice_job: float         # s of ngspice CPU for the whole job of every pulse
-    cached: bool               # ngspice's times come from an earlier run's logs
+    ngspice_setup: float       # s of ngspice CPU outside the clocked bisections: model load and rest states
 
     @property
-    def ratio_one(self) -> float:
-        return self.ngspice_one / self.one_pulse
+    def production_ratio(self) -> float:
+        return self.production_ngspice.cpu / self.production_solver.cpu
 
     @property
-    def ratio_all(self) -> float:
-        return self.ngspice_all / self.all_pulses
+    def kernel_ratio(self) -> float:
+        return self.kernel_ngspice.cpu / self.kernel_solver.cpu
 
 
-def bisection_pulses(circuit, polarity: str, vdd: float, settle: float, steps: int) -> list[Pulse]:
-    """The pulses that a bisection on duration at full height runs, both bracket ends first."""
-    low, high = EDGE, LONGEST
-    pulses = [Pulse(polarity, vdd, low), Pulse(polarity, vdd, high)]
-    while len(pulses) < steps:
-        middle = 0.5 * (low + high)
-        pulse = Pulse(polarity, vdd, middle)
-        pulses.append(pulse)
-        if fails(circuit, pulse, settle):
-            high = middle
-        else:
-            low = middle
-    return pulses
+class Counter:
+    """Steps and Newton iterations of the solver's pulses."""
+
+    def __init__(self):
+        self.pulses = self.accepted = self.rejected = self.iterations = 0
+
+    def __call__(self, outcome) -> None:
+        self.pulses += 1
+        self.accepted += outcome.steps
+        self.rejected += outcome.rejected
+        self.iterations += outcome.newton
+
+    def side(self, cpu: float) -> Side:
+        return Side(cpu, self.pulses, self.accepted, self.rejected, self.iterations)
+
+
+def production_run(cell: Cell, case: Case, device_tables: dict, requests: list[reference.Request],
+                   settle: float) -> tuple[Side, list[Bisection]]:
+    """The solver's bisections as the NRC runs them: each pulse stops at its failure or once settled,
+    and every pulse starts from the circuit's one rest state. The circuit is built anew, so its
+    rest state is solved inside the clock."""
+    circuit = solver.build_circuit(cell, case.group, device_tables, CONDITION.vdd, case.load)
+    counter = Counter()
+    started = time.process_time()
+    found = [solver_bisection(circuit, request, settle, counter) for request in requests]
+    return counter.side(time.process_time() - started), found
+
+
+def kernel_run(cell: Cell, case: Case, device_tables: dict, pulses: list[Pulse], settle: float) -> Side:
+    """The solver on a fixed list of pulses, each run to the end of its window from a rest state
+    solved again, as ngspice's pulse deck runs them."""
+    circuit = solver.build_circuit(cell, case.group, device_tables, CONDITION.vdd, case.load)
+    counter = Counter()
+    started = time.process_time()
+    for pulse in pulses:
+        circuit.rest_states.clear()
+        counter(solver.simulate(circuit, pulse, settle, stop_on_failure=False, stop_when_settled=False))
+    return counter.side(time.process_time() - started)
 
 
 FIRST_CALL = """
@@ -297,86 +405,86 @@ from pathlib import Path
 sys.path.insert(0, {package!r})
 started = time.perf_counter()
 from obol_noise import netlist, pulse, solver, solver_check, tables
-imported = time.perf_counter() - started
 device_tables = tables.load_tables({temp!r}, Path({build!r}), workers=1, log=lambda text: None)
 cell = netlist.read_cell({cell!r})
 circuit = solver.build_circuit(cell, solver_check.group_of(cell, {pin!r}, {side!r}), device_tables, {vdd!r}, {load!r})
-started = time.perf_counter()
 solver.simulate(circuit, pulse.Pulse({polarity!r}, {vdd!r}, 3 * pulse.EDGE), {settle!r})
-print("first_call", imported, time.perf_counter() - started)
+print("first_call", time.perf_counter() - started)
 """
 
 
-def first_calls(case: Case, settle: float, build: Path, pending_list: Path) -> tuple[float, float]:
-    """The first pulse of a fresh process: with Numba compiling, then with its cache, in a copy of the package."""
-    import shutil
+def first_calls(case: Case, settle: float, build: Path) -> tuple[float, float]:
+    """A fresh process from import to its first pulse: with Numba compiling into an empty cache, then
+    with that cache."""
     import sys
     import tempfile
 
     with tempfile.TemporaryDirectory(prefix="obol-kernels-") as folder:
-        shutil.copytree(Path(__file__).parent, Path(folder) / "obol_noise",
-                        ignore=shutil.ignore_patterns("__pycache__"))
-        script = FIRST_CALL.format(package=folder, temp=CONDITION.temp, build=str(Path(build).resolve()),
-                                   pending=str(Path(pending_list).resolve()),
-                                   cell=case.cell, pin=case.group.pin, side=case.group.side, vdd=CONDITION.vdd,
-                                   load=case.load, polarity=case.polarity, settle=settle)
+        script = FIRST_CALL.format(package=str(Path(__file__).parent.parent), temp=CONDITION.temp,
+                                   build=str(Path(build).resolve()), cell=case.cell, pin=case.group.pin,
+                                   side=case.group.side, vdd=CONDITION.vdd, load=case.load, polarity=case.polarity,
+                                   settle=settle)
+        environment = dict(os.environ, NUMBA_CACHE_DIR=folder)
         found = []
         for _ in range(2):
-            done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=folder)
+            done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=folder,
+                                  env=environment)
             lines = [line.split() for line in done.stdout.splitlines() if line.startswith("first_call ")]
             if done.returncode != 0 or len(lines) != 1:
                 raise ObolError(f"first-call measurement failed:\n{done.stderr[-2000:]}")
-            found.append(float(lines[0][2]))
+            found.append(float(lines[0][1]))
     return found[0], found[1]
 
 
 def run_benchmark(case: Case, device_tables: dict, table_load: float, table_sweep_cpu: float, build: Path,
-                  workers: int | None, pending_list: Path, liberty_path: Path = LIBERTY,
-                  steps: int = BISECTION_STEPS, log=print) -> Benchmark:
-    """The solver and ngspice on the same pulses of one bisection, side by side."""
-    from .runner import job_folder, run
+                  workers: int | None, liberty_path: Path = LIBERTY, log=print) -> Benchmark:
+    """The production figure and the kernel figure of one case, both tools by CPU, ngspice run anew."""
+    from .runner import job_folder, run_with_usage
 
     vdd = CONDITION.vdd
     cell = netlist.read_cell(case.cell)
     settle = settling_time(arc_delay(liberty.read_delays(liberty_path), case.group, case.polarity, case.load))
+    requests = requests_of(case, vdd)
 
-    # time the circuit and the first call
+    # time the circuit build and a fresh process's first pulse
     started = time.perf_counter()
-    circuit = solver.build_circuit(cell, case.group, device_tables, vdd, case.load)
+    solver.build_circuit(cell, case.group, device_tables, vdd, case.load)
     circuit_build = time.perf_counter() - started
-    compile_call, cached_call = first_calls(case, settle, build, pending_list)
+    compile_call, cached_call = first_calls(case, settle, build)
     log(f"first pulse of a fresh process: {compile_call:.2f} s compiling, {cached_call:.3f} s from Numba's cache")
 
-    # time the solver on the bisection's pulses
-    pulses = bisection_pulses(circuit, case.polarity, vdd, settle, steps)
-    repeats = []
-    for _ in range(ONE_PULSE_REPEATS):
-        started = time.perf_counter()
-        solver.simulate(circuit, pulses[0], settle)
-        repeats.append(time.perf_counter() - started)
-    one_pulse = sorted(repeats)[len(repeats) // 2]
-    total_steps = total_newton = 0
-    started = time.perf_counter()
-    for pulse in pulses:
-        outcome = solver.simulate(circuit, pulse, settle)
-        total_steps += outcome.steps
-        total_newton += outcome.newton
-    all_pulses = time.perf_counter() - started
-    log(f"solver: {one_pulse * 1e3:.3f} ms for one pulse, {all_pulses * 1e3:.2f} ms for {len(pulses)}, "
-        f"{total_steps} steps, {total_newton} Newton iterations")
+    # run ngspice's bisections with the stop, outside the cache
+    job = reference.bisection_job(cell, case.group, CONDITION, case.load, requests, settle,
+                                  name=f"{case.label} benchmark bisections", clock=True)
+    values, usage = run_with_usage([job], build, workers, log, refresh=True)[0]
+    clock = reference.read_clock(job_folder(job, build))
+    runs = reference.read_bisections(values, requests, settle, CONDITION, job.name)
+    production_ngspice = Side(clock.cpu, sum(len(found.runs) for found in runs), clock.accepted, clock.rejected,
+                              clock.iterations)
+    ngspice_setup = usage.cpu - clock.cpu
 
-    # run the same pulses in ngspice with its own CPU clock
-    jobs = [reference.pulse_job(cell, case.group, CONDITION, case.load, pulses[:1], settle,
-                                name=f"{case.label} benchmark 1 pulse", clock=True),
-            reference.pulse_job(cell, case.group, CONDITION, case.load, pulses, settle,
-                                name=f"{case.label} benchmark {len(pulses)} pulses", clock=True)]
-    from .runner import run_with_usage
-    results = run_with_usage(jobs, build, workers, log)
-    ngspice_one = reference.read_clock(job_folder(jobs[0], build) / "deck.log")
-    ngspice_all = reference.read_clock(job_folder(jobs[1], build) / "deck.log")
-    log(f"ngspice: {ngspice_one * 1e3:.1f} ms for one pulse, {ngspice_all * 1e3:.0f} ms for {len(pulses)}")
-    return Benchmark(case, pulses, compile_call, cached_call, one_pulse, all_pulses, total_steps, total_newton, circuit_build,
-                     table_load, table_sweep_cpu, ngspice_one, ngspice_all, results[1][1].cpu, results[0][1].cached or results[1][1].cached)
+    # run the solver's bisections as the NRC runs them
+    solver.simulate(solver.build_circuit(cell, case.group, device_tables, vdd, case.load), requests[0].pulse(SHORTEST),
+                    settle)
+    production_solver, own = production_run(cell, case, device_tables, requests, settle)
+    for request, mine, theirs in zip(requests, own, runs):
+        log(f"production: {request.height:g} V {mine.describe()} in {len(mine.tried)} pulses, ngspice "
+            f"{theirs.result.describe()} in {len(theirs.runs)}")
+    log(f"production: solver {production_solver.describe()}; ngspice {production_ngspice.describe()}")
+
+    # run ngspice's pulses again, each to the end of its window
+    pulses = [found.request.pulse(pulse_run.duration) for found in runs for pulse_run in found.runs]
+    job = reference.pulse_job(cell, case.group, CONDITION, case.load, pulses, settle,
+                              name=f"{case.label} benchmark {len(pulses)} pulses", clock=True)
+    run_with_usage([job], build, workers, log, refresh=True)
+    clock = reference.read_clock(job_folder(job, build))
+    kernel_ngspice = Side(clock.cpu, len(pulses), clock.accepted, clock.rejected, clock.iterations)
+    kernel_solver = kernel_run(cell, case, device_tables, pulses, settle)
+    log(f"kernel: solver {kernel_solver.describe()}; ngspice {kernel_ngspice.describe()}")
+
+    return Benchmark(case, [request.height for request in requests], production_solver, production_ngspice,
+                     kernel_solver, kernel_ngspice, compile_call, cached_call, circuit_build, table_load,
+                     table_sweep_cpu, ngspice_setup)
 
 
 # added charge at an output
@@ -408,62 +516,48 @@ def rest_levels(cell: Cell, group: TimingGroup, polarity: str, rest: dict[str, f
     return levels
 
 
-# misses and the open-items list
-
-def pending_key(case: Case) -> str:
-    return f"noise:solver:{case.cell}.{case.group.pin}"
-
-
-def check_pending(results: list[CaseResult], keys: set[str]) -> list[str]:
-    """Problems with the list: a miss without its row, or a row of a pin whose cases all pass."""
-    problems = []
-    missed = {pending_key(result.case) for result in results if not result.passed}
-    ran = {pending_key(result.case) for result in results}
-    for key in sorted(missed - keys):
-        problems.append(f"{key} misses but stands on no row of the open-items list")
-    for key in sorted((keys & ran) - missed):
-        problems.append(f"{key} stands on the open-items list but every case of it passes; remove the row")
-    return problems
-
-
 # report
 
 def _ps(value: float | None) -> str:
     return "-" if value is None else f"{(value - START) * 1e12:.2f}"
 
 
+def _duration_row(figure: DurationFigure) -> str:
+    error = "-" if figure.error is None else f"{figure.error * 1e12:+.2f}"
+    share = "-" if figure.share is None else f"{figure.share:.3f}"
+    verdict = "pass" if figure.passed else "MISS: " + "; ".join(figure.problems())
+    return (f"| {figure.case.label} | {figure.height:g} | {figure.ngspice.describe()} | {figure.solver.describe()} | "
+            f"{error} | {figure.bound * 1e12:.2f} | {share} | {verdict} |")
+
+
 def report(results: list[CaseResult], built: list, bench: Benchmark | None, added: dict[str, float],
-           rests: list[tuple[str, str, dict[str, float], dict[str, float]]], command: str, version: str) -> str:
-    vdd = CONDITION.vdd
+           rests: list[tuple[str, dict[str, float], dict[str, float]]], command: str, version: str) -> str:
     lines = [
         "# Noise solver against ngspice, tt at 27 C",
         "",
         f"Generated by `{command}` at revision {revision()} with {version}. The solver integrates every net of the",
-        "cell that is not a supply or an input from the device tables below; ngspice runs the kit's netlist with the",
-        "same pulses in `obol_noise/decks/pulse.sp`, whose failure test is its own. Failure times count from the",
-        f"pulse's start at {START * 1e12:g} ps. The settling window is three times the arc's delay at the load and the",
-        f"smallest transition of `{LIBERTY}` (25 C) plus 50 ps.",
+        "cell that is not a supply or an input from the device tables below. ngspice runs the kit's netlist in",
+        "`obol_noise/decks/bisect.sp`, which bisects the critical durations in its control language, and in",
+        "`obol_noise/decks/pulse.sp`, which runs single pulses. Both decks hold their own failure test. Failure",
+        f"times count from the pulse's start at {START * 1e12:g} ps. The settling window is three times the arc's",
+        f"delay at the load and the smallest transition of `{LIBERTY}` (25 C) plus 50 ps.",
         "",
         "## Device tables",
         "",
-        "Each table's capacitances at one bias are held within 2% of a second ngspice measurement of the same",
-        "device: the gate and bulk rows of an AC analysis, the drain and source rows of ngspice's own charges 1 mV",
-        "either side with the overlap and junction capacitance that ngspice gives there. The drain and source rows",
-        "by AC are listed only, because BSIM4's AC capacitances split the channel charge between drain and source",
-        "differently from the charges that its transient integrates (see `doc/design_review.rst`, N2). A miss",
-        "stands on `signoff/pending`.",
+        "The gate and bulk rows of each table's capacitances are held within 2% of ngspice's AC analysis at the",
+        "check bias, and each terminal's intrinsic charge within 2% of the charge that one grid step moves, at the",
+        "check bias and between grid lines. The drain and source capacitances enter only the solver's Newton",
+        "matrix and are reported. A miss fails the command.",
         "",
-        "| Device | Temperature (C) | Points | Worst held capacitance that passes | Misses | Worst drain or source row by AC |",
+        "| Device | Temperature (C) | Points | Worst gate or bulk row by AC | Worst charge between grid lines | "
+        "Worst reported drain or source row by AC |",
         "|---|---|---|---|---|---|",
     ]
     for result in built:
         table = result.table
         points = f"{len(table.gate)} x {len(table.drain)} x {len(table.bulk)}"
-        held = [check for check in result.checks if check.gated]
-        passing = [check for check in held if check.error <= tables.CHECK_BOUND]
-        misses = [check.describe() for check in held if check.error > tables.CHECK_BOUND]
-        lines.append(f"| {table.model} | {table.temp:g} | {points} | {tables.worst_check(passing).describe()} | "
-                     f"{'; '.join(misses) or 'none'} | {result.worst_partition.describe()} |")
+        lines.append(f"| {table.model} | {table.temp:g} | {points} | {result.worst_ac.describe()} | "
+                     f"{result.worst_charge('between').describe()} | {result.worst_partition.describe()} |")
 
     lines += ["", "## Added overlap and junction charge", "",
               "Charge that the tables add to the intrinsic charge at the output as it swings from 0 V to VDD,",
@@ -471,18 +565,30 @@ def report(results: list[CaseResult], built: list, bench: Benchmark | None, adde
               "offset, so the figure holds for either level of D.", "",
               "| Cell | Net | Gates | Added capacitance (fF) | Load (fF) |", "|---|---|---|---|---|"]
     for label, value in added.items():
-        lines.append(f"{label} | {value * 1e15:.3f} | 2 |")
+        lines.append(f"| {label} | {value * 1e15:.3f} | 2 |")
 
-    lines += ["", "## Rest state", "", "DC voltages before each pulse polarity, solver against ngspice's operating point.",
+    lines += ["", "## Rest state", "", "DC voltages before each pulse, solver against ngspice's operating point.",
               "", "| Case | Net | Solver (V) | ngspice (V) | Difference (mV) |", "|---|---|---|---|---|"]
-    for label, polarity, own, theirs in rests:
+    for label, own, theirs in rests:
         for net in theirs:
-            lines.append(f"| {label} {polarity} | {net} | {own[net]:.4f} | {theirs[net]:.4f} | "
+            lines.append(f"| {label} | {net} | {own[net]:.4f} | {theirs[net]:.4f} | "
                          f"{(own[net] - theirs[net]) * 1e3:+.2f} |")
 
+    lines += ["", "## Critical durations", "",
+              f"Each is bisected on duration from {SHORTEST * 1e12:g} ps to {LONGEST * 1e9:g} ns to "
+              f"{bisection.DURATION_RESOLUTION * 1e12:g} ps, in the solver and in ngspice, at full height and at "
+              f"{HEIGHT_SHARES[1]:g} VDD. Bound: {TIME_BOUND:.0%} of ngspice's duration or {TIME_FLOOR * 1e12:g} ps, "
+              "whichever is larger.", "",
+              "| Case | Height (V) | ngspice (ps) | Solver (ps) | Error (ps) | Bound (ps) | Share of the bound | Result |",
+              "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        lines += [_duration_row(figure) for figure in result.durations]
+
     lines += ["", "## Pulses", "",
-              f"Bounds: largest deviation within {DEVIATION_BOUND:.0%} of VDD, failure time within {TIME_BOUND:.0%} or "
-              f"{TIME_FLOOR * 1e12:g} ps, whichever is larger.", "",
+              f"An early pulse at full height and {EARLY_SHARE:g} times ngspice's critical duration, and pulses at "
+              f"{BOUNDARY_SHARES[0]:g} and {BOUNDARY_SHARES[1]:g} times each critical duration (D). Bounds: largest "
+              f"deviation within {DEVIATION_BOUND:.0%} of VDD, failure time within {TIME_BOUND:.0%} of ngspice's or "
+              f"{TIME_FLOOR * 1e12:g} ps, whichever is larger, and the same outcome in both.", "",
               "| Case | Pulse | Height (V) | Duration (ps) | ngspice deviation (V) | Solver deviation (V) | "
               "Deviation error (% VDD) | ngspice failure (ps) | Solver failure (ps) | Failure error (ps) | Result |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -497,47 +603,77 @@ def report(results: list[CaseResult], built: list, bench: Benchmark | None, adde
                 f"{'-' if error is None else f'{error * 1e12:+.2f}'} | {verdict} |")
 
     lines += ["", "## Worst errors by cell and pin", "",
-              "| Cell | Pin | Worst deviation error (% VDD) | Worst failure-time error | Cases | Misses |",
-              "|---|---|---|---|---|---|"]
-    pins: dict[tuple[str, str], list[PulseFigure]] = {}
+              "Each worst is the largest absolute error: the deviation in percent of VDD, the failure time and the",
+              "critical duration as a share of their own bounds.", "",
+              "| Cell | Pin | Worst deviation error (% VDD) | Worst failure-time error (share of its bound) | "
+              "Worst critical-duration error (share of its bound) | Cases | Misses |",
+              "|---|---|---|---|---|---|---|"]
+    pins: dict[tuple[str, str], list[CaseResult]] = {}
     for result in results:
-        pins.setdefault((result.case.cell, result.case.group.pin), []).extend(result.figures)
-    for (cell, pin), figures in pins.items():
-        deviation = max(figures, key=lambda figure: abs(figure.deviation_error))
-        timed = [figure for figure in figures if figure.time_error is not None]
-        if timed:
-            worst = max(timed, key=lambda figure: abs(figure.time_error) / figure.time_bound)
-            time_text = (f"{worst.time_error * 1e12:+.2f} ps against {worst.time_bound * 1e12:.2f} ps "
-                         f"({worst.case.polarity} {worst.case.load * 1e15:g} fF {worst.kind})")
-        else:
-            time_text = "-"
-        misses = sum(1 for figure in figures if not figure.passed)
+        pins.setdefault((result.case.cell, result.case.group.pin), []).append(result)
+    for (cell, pin), found in pins.items():
+        figures = [figure for result in found for figure in result.figures]
+        durations = [figure for result in found for figure in result.durations]
+        deviation = worst_deviation(figures)
+        timed = worst_time(figures)
+        time_text = "-" if timed is None else (
+            f"{abs(timed.time_error) / timed.time_bound:.3f} ({timed.time_error * 1e12:+.2f} ps against "
+            f"{timed.time_bound * 1e12:.2f} ps, {timed.case.polarity} {timed.case.load * 1e15:g} fF {timed.kind})")
+        longest = worst_duration(durations)
+        duration_text = "-" if longest is None else (
+            f"{longest.share:.3f} ({longest.error * 1e12:+.2f} ps against {longest.bound * 1e12:.2f} ps, "
+            f"{longest.case.polarity} {longest.case.load * 1e15:g} fF at {longest.height:g} V)")
+        misses = sum(1 for figure in figures + durations if not figure.passed)
         lines.append(f"| {cell} | {pin} | {deviation.deviation_error:+.2%} ({deviation.case.polarity} "
-                     f"{deviation.case.load * 1e15:g} fF {deviation.kind}) | {time_text} | {len(figures)} | {misses} |")
+                     f"{deviation.case.load * 1e15:g} fF {deviation.kind}) | {time_text} | {duration_text} | "
+                     f"{len(found)} | {misses} |")
 
     if bench is not None:
-        lines += ["", "## Speed", "",
-                  f"The benchmark runs the {len(bench.pulses)} pulses of one bisection on duration at full height "
-                  f"({bench.case.label}) in the solver and in ngspice, one after the other in one run. ngspice's time is "
-                  "its own CPU time between the model load and the end of the last pulse (`rusage totalcputime`)."
-                  + (" ngspice's times come from cached logs of an earlier run of the same decks." if bench.cached else ""),
-                  "", "| Figure | Solver | ngspice | Ratio |", "|---|---|---|---|",
-                  f"| One pulse | {bench.one_pulse * 1e3:.3f} ms | {bench.ngspice_one * 1e3:.1f} ms | {bench.ratio_one:.0f} |",
-                  f"| {len(bench.pulses)} pulses | {bench.all_pulses * 1e3:.2f} ms | {bench.ngspice_all * 1e3:.0f} ms | "
-                  f"{bench.ratio_all:.0f} |",
-                  "", "Where the solver's time goes:", "",
-                  "| Item | Time |", "|---|---|",
-                  f"| First pulse of a fresh process, compiling the kernels | {bench.compile_call:.2f} s |",
-                  f"| First pulse of a fresh process, kernels from Numba's cache | {bench.cached_call:.3f} s |",
-                  f"| Circuit build from the tables | {bench.circuit_build * 1e3:.2f} ms |",
-                  f"| Reading the stored tables | {bench.table_load:.3f} s |",
-                  f"| ngspice sweep of the tables (CPU, both devices) | {bench.table_sweep_cpu:.1f} s |",
-                  f"| Steps and Newton iterations of the {len(bench.pulses)} pulses | {bench.steps} steps, "
-                  f"{bench.newton} iterations, {bench.all_pulses / max(bench.newton, 1) * 1e6:.2f} us an iteration |",
-                  f"| ngspice job of the {len(bench.pulses)} pulses, model load included (CPU) | {bench.ngspice_job:.2f} s |",
-                  "",
-                  f"The plan's floor is 100 times faster than ngspice and its target 1,000 times."]
+        lines += _speed(bench)
     return "\n".join(lines) + "\n"
+
+
+def _speed(bench: Benchmark) -> list[str]:
+    heights = " and ".join(f"{height:g} V" for height in bench.heights)
+    production, kernel = (bench.production_solver, bench.production_ngspice), (bench.kernel_solver, bench.kernel_ngspice)
+
+    def row(name: str, sides: tuple[Side, Side], ratio: float) -> str:
+        own, theirs = sides
+        return (f"| {name} | {own.pulses} / {theirs.pulses} | {own.cpu * 1e3:.1f} | {theirs.cpu * 1e3:.1f} | {ratio:.1f} | "
+                f"{own.accepted}, {own.rejected}, {own.iterations} | {theirs.accepted}, {theirs.rejected}, "
+                f"{theirs.iterations} |")
+
+    return [
+        "", "## Speed", "",
+        f"Both figures run {bench.case.label} at {heights}, and both tools are timed by their own CPU time: the solver "
+        "by the process's CPU clock, ngspice by the user and system time of its /proc stat file, copied by the deck "
+        "before and after the pulses. Each ngspice job runs anew, outside the cache. Model loading, the rest states "
+        "before the clock and the solver's compilation are apart, below.",
+        "",
+        "The production figure, which the plan's floor of 100 judges, runs the bisections as the NRC runs them. "
+        "ngspice's deck stops each pulse once its output reaches the failure level (`stop when`). The solver stops "
+        "each pulse at its failure or once its stage outputs have settled, and starts every pulse from one rest "
+        "state. The kernel figure runs the pulses of ngspice's bisections as one fixed list, each to the end of its "
+        "window from a rest state solved anew, in both tools. It is reported only.",
+        "",
+        "| Figure | Pulses (solver / ngspice) | Solver CPU (ms) | ngspice CPU (ms) | Ratio | "
+        "Solver steps (accepted, rejected, Newton iterations) | ngspice steps (accepted, rejected, iterations) |",
+        "|---|---|---|---|---|---|---|",
+        row("Production: bisections with the stop", production, bench.production_ratio),
+        row("Kernel: fixed pulses to the window's end", kernel, bench.kernel_ratio),
+        "",
+        "Costs kept apart from both figures:",
+        "",
+        "| Item | Time |",
+        "|---|---|",
+        f"| A fresh process up to its first pulse, compiling the kernels | {bench.compile_call:.2f} s |",
+        f"| A fresh process up to its first pulse, kernels from Numba's cache | {bench.cached_call:.3f} s |",
+        f"| Circuit build from the tables | {bench.circuit_build * 1e3:.2f} ms |",
+        f"| Reading or sweeping the tables in this run | {bench.table_load:.3f} s |",
+        f"| ngspice sweep of the tables (CPU, both devices) | {bench.table_sweep_cpu:.1f} s |",
+        f"| ngspice outside the clock in the production job: model load and rest states (CPU) | "
+        f"{bench.ngspice_setup:.2f} s |",
+    ]
 
 
 # command
@@ -549,13 +685,13 @@ def main(argv: list[str]) -> int:
     from .runner import ngspice_release
 
     parser = argparse.ArgumentParser(prog="obol-noise solver-check",
-                                     description="compare the noise solver with ngspice on noise pulses")
-    parser.add_argument("--ci", action="store_true", help="run only CI's cases and fail on any miss")
+                                     description="compare the noise solver with ngspice on critical durations and "
+                                                 "noise pulses")
+    parser.add_argument("--ci", action="store_true", help="run only CI's cases")
     parser.add_argument("--report", help="write the Markdown report here, with the benchmark")
     parser.add_argument("--build", default="build", help="build folder for runs and tables")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a usable core)")
     parser.add_argument("--liberty", default=str(LIBERTY), help="library whose delays set the settling windows")
-    parser.add_argument("--pending", default="signoff/pending", help="open-items list that names every miss")
     args = parser.parse_args(argv)
     if args.ci and args.report:
         print("obol-noise solver-check: error: --ci runs a subset and writes no report", file=sys.stderr)
@@ -572,28 +708,18 @@ def main(argv: list[str]) -> int:
         selected = cases(CI_CASES if args.ci else None)
         results = run_cases(selected, device_tables, build, args.workers, liberty_path)
         for result in results:
+            for duration in result.durations:
+                state = "pass" if duration.passed else "MISS " + "; ".join(duration.problems())
+                print(f"{result.case.label} critical duration at {duration.height:g} V: solver "
+                      f"{duration.solver.describe()}, ngspice {duration.ngspice.describe()}: {state}")
             for figure in result.figures:
                 state = "pass" if figure.passed else "MISS " + "; ".join(figure.problems())
                 time_text = "-" if figure.time_error is None else f"{figure.time_error * 1e12:+.2f} ps"
-                print(f"{result.case.label} {figure.kind}: deviation {figure.solver.deviation:.4f} V against "
+                print(f"{result.case.label} {figure.kind} {figure.pulse.height:g} V "
+                      f"{figure.pulse.duration * 1e12:.2f} ps: deviation {figure.solver.deviation:.4f} V against "
                       f"{figure.ngspice.deviation:.4f} V ({figure.deviation_error:+.2%} of VDD), failure time "
                       f"{time_text}: {state}")
         misses = [result for result in results if not result.passed]
-
-        if args.ci:
-            if misses:
-                print(f"FAIL {len(misses)} of {len(results)} cases miss")
-                return 1
-            print(f"PASS all {len(results)} cases")
-            return 0
-
-        # hold the misses to the open-items list
-        keys = tables.listed_keys(Path(args.pending))
-        problems = check_pending(results, keys)
-        for problem in problems:
-            print(f"FAIL {problem}")
-        print(f"{len(results) - len(misses)} of {len(results)} cases pass; misses: "
-              f"{', '.join(sorted({pending_key(result.case) for result in misses})) or 'none'}")
 
         if args.report:
             # measure the added charge and the rest states
@@ -601,24 +727,30 @@ def main(argv: list[str]) -> int:
             cell = netlist.read_cell("nand4_1")
             for result in results:
                 case = result.case
-                rests.append((case.label, "rest", result.rest_solver, result.rest_ngspice))
+                rests.append((case.label, result.rest_solver, result.rest_ngspice))
                 if (case.cell, case.group.pin, case.polarity, case.load) == ("nand4_1", "D", "rise", LOADS[0]):
                     levels = rest_levels(cell, case.group, case.polarity, result.rest_solver, CONDITION.vdd)
-                    added["| nand4_1 | Y | A, B and C high, D low"] = added_capacitance(
+                    added["nand4_1 | Y | A, B and C high, D low"] = added_capacitance(
                         cell, device_tables, "Y", levels, CONDITION.vdd)
 
             # run the benchmark and write
             sweep_cpu = sum(result.cpu for result in built)
             bench_case = next(case for case in selected
-                              if (case.cell, case.group.pin, case.load) == ("nand4_1", "D", LOADS[0]))
-            bench = run_benchmark(bench_case, device_tables, table_time, sweep_cpu, build, args.workers,
-                                  Path(args.pending), liberty_path)
+                              if (case.cell, case.group.pin, case.polarity, case.load) == ("nand4_1", "D", "rise",
+                                                                                           LOADS[0]))
+            bench = run_benchmark(bench_case, device_tables, table_time, sweep_cpu, build, args.workers, liberty_path)
             command = "obol-noise solver-check " + " ".join(argv)
             text = report(results, built, bench, added, rests, command.strip(), ngspice_release())
             Path(args.report).parent.mkdir(parents=True, exist_ok=True)
             Path(args.report).write_text(text)
             print(f"wrote {args.report}")
-        return 1 if problems else 0
+
+        if misses:
+            print(f"FAIL {len(misses)} of {len(results)} cases miss: "
+                  f"{', '.join(result.case.label for result in misses)}")
+            return 1
+        print(f"PASS all {len(results)} cases")
+        return 0
     except ObolError as error:
         print(f"obol-noise solver-check: error: {error}", file=sys.stderr)
         return 1

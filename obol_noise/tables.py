@@ -632,20 +632,6 @@ def load_tables(temp: float, build: Path = Path("build"), workers: int | None = 
     return {result.table.model: result.table for result in build_tables((temp,), build, workers, log)}
 
 
-def listed_keys(path: Path) -> set[str]:
-    """Keys of the open-items list, which must hold no accuracy check."""
-    from . import pending
-
-    if not Path(path).is_file():
-        raise ObolError(f"missing open-items list {path}")
-    found = pending.rows(Path(path).read_text(), str(path))
-    accuracy = pending.accuracy_rows(found)
-    if accuracy:
-        raise ObolError(f"{path} holds the accuracy check {accuracy[0][0]}, which never stands on the open-items "
-                        f"list; fix the miss instead")
-    return {key for key, _ in found}
-
-
 def added_charge(table: DeviceTable, terminal: str, gate_to_terminal: float, bulk_to_terminal: float) -> float:
     """Overlap and junction charge on a drain or source terminal, scaled, at scaled gate and bulk voltages
     measured from that terminal."""

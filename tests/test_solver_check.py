@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from obol_noise import liberty, netlist, solver_check
+from obol_noise import bisection, liberty, netlist, reference, solver_check, tables
 from obol_noise.errors import ObolError
 from obol_noise.pulse import START, Pulse
 
@@ -12,9 +12,9 @@ VDD = 1.8
 
 
 def figure(solver_deviation, ngspice_deviation, solver_time=None, ngspice_time=None):
-    case = SimpleNamespace(label="case")
+    case = SimpleNamespace(label="case", polarity="rise", load=2e-15)
     return solver_check.PulseFigure(
-        case, "boundary", Pulse("rise", 1.0, 50e-12), VDD,
+        case, "1.03 D", Pulse("rise", 1.0, 50e-12), VDD,
         SimpleNamespace(deviation=solver_deviation, failed=solver_time is not None, failure_time=solver_time),
         SimpleNamespace(deviation=ngspice_deviation, failed=ngspice_time is not None, failure_time=ngspice_time))
 
@@ -41,29 +41,6 @@ def test_failure_time_share_and_floor():
 def test_one_failing_and_one_passing_is_a_miss_in_both_orders():
     assert "the solver fails where ngspice passes" in figure(1.0, 1.0, START + 50e-12, None).problems()
     assert "the solver passes where ngspice fails" in figure(1.0, 1.0, None, START + 50e-12).problems()
-
-
-def test_bisection_finds_the_edge_and_simulates_both_ends():
-    seen = []
-
-    def failing(value):
-        seen.append(value)
-        return value >= 0.37
-
-    assert solver_check.bisect(0.0, 1.0, 1e-3, failing) == pytest.approx(0.37, abs=1e-3)
-    assert seen[:2] == [0.0, 1.0]
-
-
-def test_bisection_fails_on_a_bracket_of_one_outcome():
-    with pytest.raises(ObolError, match="already fails"):
-        solver_check.bisect(0.0, 1.0, 1e-3, lambda value: True)
-    with pytest.raises(ObolError, match="does not fail"):
-        solver_check.bisect(0.0, 1.0, 1e-3, lambda value: False)
-
-
-def test_bisection_stops_at_its_step_count():
-    with pytest.raises(ObolError, match="steps"):
-        solver_check.bisect(0.0, 1.0, 1e-30, lambda value: value > 0.5)
 
 
 def test_output_edge_follows_the_sense():
@@ -106,26 +83,6 @@ def test_read_delays_fails_on_a_missing_table(tmp_path, project_liberty):
         liberty.read_delays(path)
 
 
-def result_of(cell, pin, passed):
-    case = SimpleNamespace(cell=cell, group=SimpleNamespace(pin=pin))
-    return SimpleNamespace(case=case, passed=passed)
-
-
-def test_every_miss_needs_its_row_and_a_passing_pin_none():
-    results = [result_of("nand4_1", "A", True), result_of("nand4_1", "D", False), result_of("xor2_1", "A", True)]
-    assert solver_check.check_pending(results, {"noise:solver:nand4_1.D"}) == []
-    problems = solver_check.check_pending(results, set())
-    assert problems == ["noise:solver:nand4_1.D misses but stands on no row of the open-items list"]
-    problems = solver_check.check_pending(results, {"noise:solver:nand4_1.D", "noise:solver:xor2_1.A"})
-    assert problems == ["noise:solver:xor2_1.A stands on the open-items list but every case of it passes; remove the row"]
-
-
-def test_one_miss_among_a_pins_cases_keeps_its_row():
-    results = [result_of("nand4_1", "D", True), result_of("nand4_1", "D", False)]
-    assert solver_check.check_pending(results, {"noise:solver:nand4_1.D"}) == []
-    assert solver_check.check_pending(list(reversed(results)), {"noise:solver:nand4_1.D"}) == []
-
-
 def test_added_capacitance_of_an_inverter_output_by_hand():
     # hand value: overlap 0.1 + 0.2 fF and junctions 0.3 + 0.4 fF, all constant: 1.0 fF
     import numpy as np
@@ -143,45 +100,140 @@ def test_added_capacitance_of_an_inverter_output_by_hand():
     assert solver_check.added_capacitance(cell, found, "Y", levels, VDD) == pytest.approx(1.0e-15, rel=1e-6)
 
 
-def test_read_clock_takes_the_cpu_between_its_two_lines(tmp_path):
-    from obol_noise import reference
-    log = tmp_path / "deck.log"
-    log.write_text("Total elapsed time (seconds) = 7.512 \nnoise\nTotal elapsed time (seconds) = 8.912 \n")
-    assert reference.read_clock(log) == pytest.approx(1.4)
-    log.write_text("Total elapsed time (seconds) = 7.512 \n")
-    with pytest.raises(ObolError, match="1 CPU time lines"):
-        reference.read_clock(log)
-    log.write_text("Total elapsed time (seconds) = 8.9 \nTotal elapsed time (seconds) = 7.5 \n")
-    with pytest.raises(ObolError, match="do not rise"):
-        reference.read_clock(log)
-    log.write_text("Total elapsed time (seconds) = 7.5x \nTotal elapsed time (seconds) = 8.5 \n")
-    with pytest.raises(ObolError, match="no number"):
-        reference.read_clock(log)
-    with pytest.raises(ObolError, match="no ngspice log"):
-        reference.read_clock(tmp_path / "missing.log")
 
 
-def test_bisection_pulses_start_with_both_ends_and_halve_the_bracket(monkeypatch):
-    # a made-up cell that fails from 37 ps on
-    monkeypatch.setattr(solver_check, "fails", lambda circuit, pulse, settle: pulse.duration >= 37e-12)
-    pulses = solver_check.bisection_pulses(None, "rise", VDD, 50e-12, 12)
-    assert len(pulses) == 12
-    assert [pulse.duration for pulse in pulses[:2]] == [solver_check.EDGE, solver_check.LONGEST]
-    assert pulses[2].duration == pytest.approx(0.5 * (solver_check.EDGE + solver_check.LONGEST))
-    assert abs(pulses[-1].duration - 37e-12) < 2 * (solver_check.LONGEST - solver_check.EDGE) / 2 ** 10
-    assert all(pulse.height == VDD and pulse.polarity == "rise" for pulse in pulses)
+# critical durations
+
+def found(critical=None, outcome=bisection.CONVERGED):
+    """A bisection's end at a critical duration, or of another outcome."""
+    if critical is None:
+        return bisection.Bisection(outcome, 10e-12, 2e-9, 0)
+    return bisection.Bisection(outcome, critical - 0.2e-12, critical, 13)
 
 
-def test_three_pulses_from_the_solvers_own_curve(monkeypatch):
-    # a made-up cell: fails when height x (duration - 5 ps) exceeds 1.8 V x 25 ps
-    def fails(circuit, pulse, settle):
-        return pulse.height * (pulse.duration - 5e-12) >= VDD * 25e-12
-    monkeypatch.setattr(solver_check, "fails", fails)
-    full, critical, pulses = solver_check.choose_pulses(None, "fall", VDD, 50e-12)
-    assert full == pytest.approx(30e-12, abs=0.3e-12)
-    assert critical == pytest.approx(VDD * 25e-12 / (2 * full - 5e-12), abs=1e-3)
-    kinds = dict(pulses)
-    assert kinds["early"].height == VDD and kinds["early"].duration == pytest.approx(3 * full)
-    assert kinds["boundary"].height == pytest.approx(1.03 * critical) and fails(None, kinds["boundary"], 0)
-    assert kinds["pass"].height == pytest.approx(0.8 * critical) and not fails(None, kinds["pass"], 0)
-    assert kinds["boundary"].duration == kinds["pass"].duration == pytest.approx(2 * full)
+def duration(solver_critical, ngspice_critical, solver_outcome=bisection.CONVERGED,
+             ngspice_outcome=bisection.CONVERGED):
+    case = SimpleNamespace(label="case", polarity="rise", load=2e-15)
+    return solver_check.DurationFigure(case, VDD, found(solver_critical, solver_outcome),
+                                       found(ngspice_critical, ngspice_outcome))
+
+
+def test_critical_duration_share_and_floor():
+    # 100 ps: 5 ps is the bound; 30 ps: the 2 ps floor holds
+    for solver_critical, ngspice_critical, passes in ((104.9e-12, 100e-12, True), (105.1e-12, 100e-12, False),
+                                                      (94.9e-12, 100e-12, False), (31.9e-12, 30e-12, True),
+                                                      (32.1e-12, 30e-12, False), (27.9e-12, 30e-12, False)):
+        print(f"solver {solver_critical * 1e12:g} ps against ngspice {ngspice_critical * 1e12:g} ps")
+        figure_of = duration(solver_critical, ngspice_critical)
+        assert figure_of.passed == passes
+        assert figure_of.share == pytest.approx(abs(solver_critical - ngspice_critical) /
+                                                max(0.05 * ngspice_critical, 2e-12))
+
+
+def test_critical_duration_outcomes_must_agree_in_both_orders():
+    for solver_outcome, ngspice_outcome in ((bisection.LOW_FAILS, bisection.CONVERGED),
+                                            (bisection.CONVERGED, bisection.LOW_FAILS),
+                                            (bisection.HIGH_PASSES, bisection.CONVERGED),
+                                            (bisection.CONVERGED, bisection.HIGH_PASSES)):
+        figure_of = duration(None if solver_outcome else 50e-12, None if ngspice_outcome else 50e-12,
+                             solver_outcome, ngspice_outcome)
+        print(figure_of.problems())
+        assert not figure_of.passed and "where ngspice's is" in figure_of.problems()[0]
+    assert duration(None, None, bisection.HIGH_PASSES, bisection.HIGH_PASSES).passed
+    assert duration(None, None, bisection.LOW_FAILS, bisection.LOW_FAILS).passed
+    limit = duration(None, None, bisection.STEP_LIMIT_REACHED, bisection.STEP_LIMIT_REACHED)
+    assert limit.problems() == ["the solver's bisection found no convergence within 40 steps"]
+
+
+def test_worst_picks_take_the_largest_error_in_either_order():
+    small, large = figure(1.0, 1.0 + 0.004 * VDD), figure(1.0, 1.0 - 0.011 * VDD)
+    for order in ([small, large], [large, small]):
+        assert solver_check.worst_deviation(order) is large
+
+    # failure times by their share of the bound: 1 ps of 2 ps beats 3 ps of 10 ps
+    late, early = START + 200e-12, START + 20e-12
+    share_large, share_small = figure(1.0, 1.0, early + 1e-12, early), figure(1.0, 1.0, late - 3e-12, late)
+    for order in ([share_small, share_large], [share_large, share_small], [figure(1.0, 1.0)] + [share_small, share_large]):
+        assert solver_check.worst_time(order) is share_large
+    assert solver_check.worst_time([figure(1.0, 1.0)]) is None
+
+    # critical durations by their share, and a bisection of another outcome takes no part
+    near, far = duration(101e-12, 100e-12), duration(31.5e-12, 30e-12)
+    for order in ([near, far], [far, near], [duration(None, None, 2, 2), near, far]):
+        assert solver_check.worst_duration(order) is far
+    with pytest.raises(ObolError, match="no pulses"):
+        solver_check.worst_deviation([])
+
+
+def bisection_run(height, critical, outcome=bisection.CONVERGED):
+    return reference.BisectionRun(reference.Request("fall", height), VDD, 0.45, found(critical, outcome), [])
+
+
+def test_pulses_stand_either_side_of_ngspice_s_critical_durations():
+    pulses = solver_check.choose_pulses(VDD, [bisection_run(1.8, 30.89e-12), bisection_run(1.08, 237.86e-12)])
+    print(pulses)
+    kinds = [(kind, pulse.height, pulse.duration) for kind, pulse in pulses]
+    assert kinds == [("early", 1.8, pytest.approx(92.67e-12)),
+                     ("0.97 D", 1.8, pytest.approx(29.9633e-12)), ("1.03 D", 1.8, pytest.approx(31.8167e-12)),
+                     ("0.97 D", 1.08, pytest.approx(230.724e-12)), ("1.03 D", 1.08, pytest.approx(244.996e-12))]
+    assert all(pulse.polarity == "fall" for _, pulse in pulses)
+
+    print("a full height that fails at 10 ps and a height that fails nowhere")
+    pulses = solver_check.choose_pulses(VDD, [bisection_run(1.8, None, bisection.LOW_FAILS),
+                                              bisection_run(1.08, None, bisection.HIGH_PASSES)])
+    assert [(kind, pulse.height, pulse.duration) for kind, pulse in pulses] == [("early", 1.8, 10e-12),
+                                                                               ("longest", 1.08, 2e-9)]
+    with pytest.raises(ObolError, match="not at VDD"):
+        solver_check.choose_pulses(VDD, [bisection_run(1.08, 100e-12)])
+
+
+def test_ci_case_has_a_height_between_table_grid_lines():
+    gate = tables.axes()[0]
+    heights = [request.height for request in solver_check.requests_of(
+        SimpleNamespace(polarity="rise"), solver_check.CONDITION.vdd)]
+    print(f"heights {heights}")
+    assert heights == [1.8, 1.08]
+    assert min(abs(gate - 1.08)) > 0.02 and min(abs(gate - 1.8)) < 1e-9
+
+
+def test_solver_bisection_stops_each_pulse_at_its_failure(monkeypatch):
+    calls = []
+
+    def simulate(circuit, pulse, settle, stop_on_failure=True, **options):
+        calls.append((pulse, stop_on_failure, options))
+        return SimpleNamespace(failed=pulse.duration >= 37e-12, steps=10, rejected=1, newton=12)
+
+    monkeypatch.setattr(solver_check.solver, "simulate", simulate)
+    counter = solver_check.Counter()
+    result = solver_check.solver_bisection(None, reference.Request("rise", 1.08), 50e-12, counter)
+    assert result.converged and result.low < 37e-12 <= result.high
+    assert all(stop and options == {} for _, stop, options in calls)
+    assert calls[0][0] == Pulse("rise", 1.08, 10e-12) and calls[1][0] == Pulse("rise", 1.08, 2e-9)
+    assert counter.side(0.5) == solver_check.Side(0.5, len(calls), 10 * len(calls), len(calls), 12 * len(calls))
+
+
+def test_kernel_run_solves_each_rest_anew_and_runs_to_the_window(monkeypatch):
+    circuit = SimpleNamespace(rest_states={0.0: "kept"})
+    seen = []
+
+    def simulate(circuit, pulse, settle, stop_on_failure=True, stop_when_settled=True):
+        seen.append((dict(circuit.rest_states), stop_on_failure, stop_when_settled))
+        circuit.rest_states[0.0] = "solved"
+        return SimpleNamespace(failed=False, steps=5, rejected=0, newton=6)
+
+    monkeypatch.setattr(solver_check.solver, "build_circuit", lambda *arguments: circuit)
+    monkeypatch.setattr(solver_check.solver, "simulate", simulate)
+    case = SimpleNamespace(group=None, load=2e-15)
+    side = solver_check.kernel_run(None, case, {}, [Pulse("rise", 1.8, 30e-12)] * 3, 50e-12)
+    assert seen == [({}, False, False)] * 3
+    assert (side.pulses, side.accepted, side.iterations) == (3, 15, 18)
+
+
+def test_benchmark_ratios_by_hand():
+    # hand values: 1.05 s of ngspice against 7 ms is 150; 4.2 s against 60 ms is 70
+    case = SimpleNamespace(label="case")
+    bench = solver_check.Benchmark(case, [1.8], solver_check.Side(7e-3, 30, 1, 0, 1), solver_check.Side(1.05, 30, 1, 0, 1),
+                                   solver_check.Side(60e-3, 30, 1, 0, 1), solver_check.Side(4.2, 30, 1, 0, 1),
+                                   20.0, 0.3, 0.01, 0.5, 60.0, 5.5)
+    assert bench.production_ratio == pytest.approx(150.0)
+    assert bench.kernel_ratio == pytest.approx(70.0)

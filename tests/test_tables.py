@@ -301,18 +301,6 @@ def test_judge_fails_on_any_miss_and_takes_no_list():
     assert len(printed) == 1 and printed[0].startswith("MISS noise:capacitance sky130_fd_pr__nfet_01v8 table at 27 C")
 
 
-def test_listed_keys_refuse_an_accuracy_row(tmp_path):
-    print("reading an open-items list that holds a charge row")
-    path = tmp_path / "pending"
-    path.write_text("build:noise:psi  not built yet\n")
-    assert tables.listed_keys(path) == {"build:noise:psi"}
-    path.write_text("build:noise:psi  not built yet\nnoise:charge:x  missed by five percent\n")
-    with pytest.raises(ObolError, match="accuracy check noise:charge:x"):
-        tables.listed_keys(path)
-    with pytest.raises(ObolError, match="missing"):
-        tables.listed_keys(tmp_path / "none")
-
-
 def test_drain_and_source_capacitances_are_reported_not_held():
     print("judging a table whose drain row misses by 5% from the charges and 50% by AC")
     result = built(scale_drain=1.0 / 1.05, scale_ac_drain=1.5)
