@@ -416,6 +416,8 @@ def read_delays(path: Path) -> dict[tuple[str, str, str, str], dict[str, tuple[l
         found = {}
         for table_match, body in _bodies(timing, r'\b(cell_rise|cell_fall) \("?\w+"?\) \{', where):
             table = table_match.group(1)
+            if table in found:
+                raise ObolError(f"{where}: a second {table} table")
             indexes = re.findall(r'index_([12])\("([^"]*)"\);', body)
             rows = re.findall(r'"([^"]*)"', body[body.find("values"):])
             if [number for number, _ in indexes] != ["1", "2"] or not rows:

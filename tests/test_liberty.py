@@ -188,6 +188,34 @@ def test_garbled_library_grids_fail(tmp_path, change, message):
         liberty.read_grids(path)
 
 
+def test_delays_read_back_from_a_written_library(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(_write([_view(_tables()), _nand2_view()]))
+    print("reading the delay tables of three timing groups")
+    delays = liberty.read_delays(path)
+    assert delays[("inv_1", "A", "Y", "")]["cell_rise"] == ([0.01, 0.04], [0.0005, 0.002],
+                                                            [[0.012, 0.021], [0.034, 0.056]])
+    assert delays[("nand2_1", "A", "Y", "B")]["cell_fall"] == ([0.01, 0.04, 0.15], [0.0005, 0.002],
+                                                               [[0.012, 0.022], [0.032, 0.042], [0.052, 0.072]])
+
+
+def second_table(text: str, table: str) -> str:
+    """Library text with a garbled copy of the first `table` table placed right after it."""
+    start = text.index(f"        {table} (")
+    end = text.index("\n        }\n", start) + len("\n        }\n")
+    copy = text[start:end].replace("0.0", "0.9")
+    return text[:end] + copy + text[end:]
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+def test_second_delay_table_of_one_kind_fails(tmp_path, table):
+    path = tmp_path / "case.lib"
+    path.write_text(second_table(_write([_view(_tables()), _nand2_view()]), table))
+    print(f"reading a timing group that holds a garbled second {table} table")
+    with pytest.raises(ObolError, match=f"inv_1 pin Y, related pin A: a second {table} table"):
+        liberty.read_delays(path)
+
+
 def test_missing_library_grids_fail(tmp_path):
     print("reading the grids of a library that is not there")
     with pytest.raises(ObolError, match="no Liberty file"):
