@@ -10,7 +10,7 @@ from obol_noise import netlist, sensitize, solver
 from obol_noise.errors import ObolError
 from obol_noise.interpolation import LANES
 from obol_noise.model import Cell, Device, TimingGroup
-from obol_noise.pulse import EDGE, START, Pulse
+from obol_noise.pulse import EDGE, START, Pulse, failure_level
 from obol_noise.stages import find_stages
 from obol_noise.tables import DeviceTable
 
@@ -123,6 +123,18 @@ def kit_circuit(name, tables, pin="A"):
     return solver.build_circuit(cell, group, tables, VDD, KIT_LOAD)
 
 
+def rc_level(polarity: str) -> float:
+    """Failure level of the RC output, eta x VDD from the rail it rests at: high before a falling pulse."""
+    return 0.75 * VDD if polarity == "fall" else 0.25 * VDD
+
+
+def crossing_agrees(outcome, pulse: Pulse) -> bool:
+    """Whether a run failed within 0.1% of the time at which the closed form crosses the level that eta sets."""
+    crossing = rc_crossing(pulse, rc_level(pulse.polarity), pulse.polarity == "fall")
+    print(f"failure at {outcome.failure_time} s, closed form crossing at {crossing:.6e} s")
+    return outcome.failed and outcome.failure_time == pytest.approx(crossing, rel=1e-3)
+
+
 @pytest.mark.parametrize("polarity", ["rise", "fall"])
 def test_rc_follows_closed_form(polarity):
     circuit = rc_circuit()
@@ -135,15 +147,23 @@ def test_rc_follows_closed_form(polarity):
           f"largest error {np.max(np.abs(outcome.output - exact)) * 1e3:.3f} mV")
 
     # fail at the crossing of the closed form
-    high = polarity == "fall"
-    assert outcome.level == pytest.approx(0.75 * VDD if high else 0.25 * VDD)
-    crossing = rc_crossing(pulse, outcome.level, high)
-    assert outcome.failed
-    assert outcome.failure_time == pytest.approx(crossing, rel=1e-3)
+    assert outcome.level == pytest.approx(rc_level(polarity))
+    assert crossing_agrees(outcome, pulse)
     stopped = solver.simulate(circuit, pulse, SETTLE)
     assert stopped.ended == "failed"
-    assert stopped.failure_time == pytest.approx(crossing, rel=1e-3)
+    assert crossing_agrees(stopped, pulse)
     assert stopped.times[-1] < outcome.times[-1]
+
+
+@pytest.mark.parametrize("polarity", ["rise", "fall"])
+def test_rc_crossing_catches_a_level_from_the_other_rail(monkeypatch, polarity):
+    # Take each level from the rail the output does not rest at, as tests/faults/eta_wrong_rail.patch does.
+    print(f"RC {polarity} pulse with the failure level of the other rail")
+    monkeypatch.setattr(solver, "failure_level", lambda steady, vdd: failure_level(vdd - steady, vdd))
+    pulse = Pulse(polarity, VDD, 30e-12)
+    outcome = solver.simulate(rc_circuit(), pulse, SETTLE, stop_on_failure=False)
+    assert outcome.level == pytest.approx(rc_level("rise" if polarity == "fall" else "fall"))
+    assert not crossing_agrees(outcome, pulse)
 
 
 def test_rc_small_pulse_passes():
