@@ -376,16 +376,28 @@ def test_settling_ends_early_and_the_window_bounds_the_run(kit_tables):
     assert bounded.ended == "window" and bounded.times[-1] == pulse.end() + 5e-12
 
 
-def test_nand4_pulse_time(kit_tables):
+# steps and Newton iterations that nand4_1 A takes for each pulse, and their limit
+# The kernel took 56, 64 and 38 steps and 61, 66 and 41 Newton iterations at d55dab9. A quarter
+# more leaves room for a small change of the step control, while a doubled count fails.
+PULSE_COUNTS = [(Pulse("rise", VDD, 100e-12), 56, 61), (Pulse("rise", 0.4, 50e-12), 64, 66),
+                (Pulse("fall", VDD, 100e-12), 38, 41)]
+COUNT_MARGIN = 1.25
+
+
+def test_nand4_pulse_counts(kit_tables):
     circuit = kit_circuit("nand4_1", kit_tables)
-    for pulse in (Pulse("rise", VDD, 100e-12), Pulse("rise", 0.4, 50e-12), Pulse("fall", VDD, 100e-12)):
+    for pulse, steps, newton in PULSE_COUNTS:
         outcome = solver.simulate(circuit, pulse, SETTLE)
+
+        # time the pulse for the log only
         runs = 20
         begin = time.perf_counter()
         for _ in range(runs):
             solver.simulate(circuit, pulse, SETTLE)
         each = (time.perf_counter() - begin) / runs
         print(f"\nnand4_1 {pulse.polarity} {pulse.height:g} V {pulse.duration * 1e12:g} ps: {outcome.ended} at "
-              f"{outcome.times[-1] * 1e12:.1f} ps, {outcome.steps} steps, {outcome.rejected} rejected, "
-              f"{outcome.newton} Newton iterations, {each * 1e3:.3f} ms")
-        assert each < 0.05
+              f"{outcome.times[-1] * 1e12:.1f} ps, {outcome.steps} steps (limit {math.floor(COUNT_MARGIN * steps)}), "
+              f"{outcome.rejected} rejected, {outcome.newton} Newton iterations "
+              f"(limit {math.floor(COUNT_MARGIN * newton)}), {each * 1e3:.3f} ms")
+        assert outcome.steps <= COUNT_MARGIN * steps
+        assert outcome.newton <= COUNT_MARGIN * newton
