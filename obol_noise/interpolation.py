@@ -1,6 +1,9 @@
 """Device table interpolation"""
 
 import hashlib
+import os
+import tempfile
+from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +16,34 @@ from .tables import QUANTITIES, DeviceTable
 # Numba keys a cached kernel on its own file only, so the solver's kernel would keep running
 # an old interpolation or quantity order after an edit of this file or tables.py.
 KERNEL_SOURCES = ("interpolation.py", "solver.py", "tables.py")
-_digest = hashlib.sha256(b"".join((Path(__file__).parent / name).read_bytes() for name in KERNEL_SOURCES))
-config.CACHE_DIR = str(Path(__file__).parent / "__pycache__" / f"kernels-{_digest.hexdigest()[:16]}")
+KERNEL_DIGEST = hashlib.sha256(b"".join((Path(__file__).parent / name).read_bytes()
+                                        for name in KERNEL_SOURCES)).hexdigest()[:16]
+
+
+def kernel_cache(environment: Mapping[str, str] = os.environ) -> Path:
+    """Folder of the compiled kernels: in NUMBA_CACHE_DIR when it is set, else in the user's cache folder."""
+    if environment.get("NUMBA_CACHE_DIR"):
+        base = Path(environment["NUMBA_CACHE_DIR"]).absolute()
+    elif Path(environment.get("XDG_CACHE_HOME", "")).is_absolute():
+        base = Path(environment["XDG_CACHE_HOME"]) / "obol-noise"
+    elif Path(environment.get("HOME", "")).is_absolute():
+        base = Path(environment["HOME"]) / ".cache" / "obol-noise"
+    else:
+        raise ObolError("no folder for Numba's cache: set NUMBA_CACHE_DIR, or XDG_CACHE_HOME or HOME to an absolute path")
+    return base / f"kernels-{KERNEL_DIGEST}"
+
+
+# point Numba's cache at a writable folder
+# Numba falls back to the package's own __pycache__ when it can't write to its folder, and that
+# one is keyed by each kernel's file alone, so an unwritable folder stops the import instead.
+KERNEL_CACHE = kernel_cache()
+try:
+    KERNEL_CACHE.mkdir(parents=True, exist_ok=True)
+    tempfile.TemporaryFile(dir=KERNEL_CACHE).close()
+except OSError as error:
+    raise ObolError(f"Numba's cache folder {KERNEL_CACHE} is not writable ({error}); "
+                    f"set NUMBA_CACHE_DIR to a folder that is") from None
+config.CACHE_DIR = str(KERNEL_CACHE)
 
 # lookup status: inside, or the axis that was left
 INSIDE, GATE_LEFT, DRAIN_LEFT, BULK_LEFT = range(4)

@@ -1,6 +1,11 @@
 """Table interpolation tests"""
 
+import hashlib
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -215,3 +220,58 @@ def test_slope_weights_are_three_point_formulas():
         first = min(max(node - 1, 0), len(axis) - 3)
         assert weights[node] @ square[first:first + 3] == pytest.approx(2 * axis[node], abs=1e-12)
         assert weights[node] @ np.ones(3) == pytest.approx(0.0, abs=1e-12)
+
+
+# Numba's cache folder
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CACHE_VARIABLES = ("NUMBA_CACHE_DIR", "XDG_CACHE_HOME", "HOME")
+
+
+def sources_digest() -> str:
+    package = REPOSITORY / "obol_noise"
+    return hashlib.sha256(b"".join((package / name).read_bytes()
+                                   for name in ("interpolation.py", "solver.py", "tables.py"))).hexdigest()[:16]
+
+
+def import_in(environment: dict[str, str]) -> subprocess.CompletedProcess:
+    """Import the solver in a fresh process with only the given cache variables set, and print Numba's cache folder."""
+    clean = {name: value for name, value in os.environ.items() if name not in CACHE_VARIABLES}
+    script = "import numba\nfrom obol_noise import solver\nprint('cache', numba.config.CACHE_DIR)"
+    return subprocess.run([sys.executable, "-c", script], cwd=REPOSITORY, env=clean | environment,
+                          capture_output=True, text=True)
+
+
+def absolute(folder: Path, variables: dict[str, str]) -> dict[str, str]:
+    """Variables with every value that names a folder made absolute under `folder`; empty and ./ values kept."""
+    return {name: value if not value or value.startswith("./") else str(folder / value)
+            for name, value in variables.items()}
+
+
+# A relative XDG_CACHE_HOME is ignored, as the XDG base directory specification asks.
+@pytest.mark.parametrize("variables, base", [
+    ({"NUMBA_CACHE_DIR": "numba", "XDG_CACHE_HOME": "xdg", "HOME": "home"}, "numba"),
+    ({"XDG_CACHE_HOME": "xdg", "HOME": "home"}, "xdg/obol-noise"),
+    ({"NUMBA_CACHE_DIR": "", "XDG_CACHE_HOME": "", "HOME": "home"}, "home/.cache/obol-noise"),
+    ({"XDG_CACHE_HOME": "./xdg", "HOME": "home"}, "home/.cache/obol-noise"),
+])
+def test_kernel_cache_folder_follows_the_environment(tmp_path, variables, base):
+    environment = absolute(tmp_path, variables)
+    print(f"importing the solver with {environment}")
+    done = import_in(environment)
+    assert done.returncode == 0, done.stderr
+    expected = tmp_path / base / f"kernels-{sources_digest()}"
+    assert done.stdout.splitlines() == [f"cache {expected}"]
+    assert expected.is_dir()
+
+
+@pytest.mark.parametrize("variables, message", [
+    ({"HOME": ""}, "no folder for Numba's cache"),
+    ({"NUMBA_CACHE_DIR": "a_file", "HOME": "home"}, "is not writable"),
+])
+def test_kernel_cache_without_a_writable_folder_stops_the_import(tmp_path, variables, message):
+    (tmp_path / "a_file").write_text("")
+    environment = absolute(tmp_path, variables)
+    print(f"importing the solver with {environment}, expecting: {message}")
+    done = import_in(environment)
+    assert done.returncode != 0 and message in done.stderr
