@@ -6,6 +6,7 @@ import tempfile
 from pathlib import Path
 
 from obol_noise import build, kit, runner
+from obol_noise.errors import ObolError
 
 LOG = Path(__file__).with_name("pulse_inv_1.txt")
 COMMAND = "python3 -m tests.cases.make_pulse_log"
@@ -23,7 +24,7 @@ def logged_digest(text: str) -> str:
     """The deck digest that a written log's header gives."""
     found = DIGEST_LINE.findall(text)
     if len(found) != 1:
-        raise ValueError(f"the log's header gives {len(found)} deck digests, not one")
+        raise ObolError(f"the log's header gives {len(found)} deck digests, not one")
     return found[0]
 
 
