@@ -1,5 +1,6 @@
 """Noise pulses in ngspice"""
 
+import hashlib
 import math
 import time
 from pathlib import Path
@@ -10,6 +11,7 @@ import pytest
 from obol_noise import kit, netlist, reference, runner, sensitize
 from obol_noise.errors import ObolError
 from obol_noise.pulse import EDGE, START, Pulse, failure_level, settling_time
+from tests.cases import make_pulse_log
 
 CASES = Path(__file__).parent / "cases"
 TT_27 = kit.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
@@ -30,7 +32,7 @@ LONG = [Pulse("rise", VDD, 2e-9), Pulse("fall", VDD, 2e-9)]
 INV_1_PULSES = FULL + SMALL + LONG
 NAND4_1_PULSES = FULL + SMALL
 
-# expect the values of tests/cases/pulse_inv_1.txt
+# expect the values of tests/cases/pulse_inv_1.txt, which python3 -m tests.cases.make_pulse_log writes
 LOGGED = {
     "steady": [1.799999996445, 4.672139569431e-09] * 3,
     "deviation": [2.05860735261, 2.070310848903, 0.06315624166422, 0.02501179049021, 2.058607483696, 2.0703159208],
@@ -107,6 +109,32 @@ def read_log(text: str) -> list[reference.PulseRun]:
 
 def logged() -> str:
     return (CASES / "pulse_inv_1.txt").read_text()
+
+
+def test_log_header_gives_the_deck_that_renders_now():
+    print("compare the deck digest of the inv_1 log with the deck that reference renders now")
+    text = logged()
+    assert text.startswith("* Generated file: ")
+    assert f"* Written by {make_pulse_log.COMMAND} " in text
+    digest = make_pulse_log.deck_digest(inv_1_job().deck)
+    print(f"  logged {make_pulse_log.logged_digest(text)}, rendered {digest}")
+    assert make_pulse_log.logged_digest(text) == digest, f"rewrite the log with {make_pulse_log.COMMAND}"
+
+
+def test_deck_digest_follows_the_deck_but_not_the_kit_folder():
+    deck = inv_1_job().deck
+    print("digest of the inv_1 deck, of a deck one degree warmer, and of one naming the kit by $PDK_ROOT")
+    assert make_pulse_log.deck_digest(deck.replace("\n.temp 27\n", "\n.temp 28\n")) != make_pulse_log.deck_digest(deck)
+    named = deck.replace(str(kit.pdk_root().resolve()), "$PDK_ROOT")
+    assert "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" in named
+    assert make_pulse_log.deck_digest(deck) == hashlib.sha256(named.encode()).hexdigest()
+
+
+@pytest.mark.parametrize("text, count", [("* no digest\n", 0), (2 * make_pulse_log.header("* deck\n"), 2)])
+def test_log_header_needs_one_deck_digest(text, count):
+    print(f"a header with {count} deck digests")
+    with pytest.raises(ObolError, match=f"gives {count} deck digests"):
+        make_pulse_log.logged_digest(text)
 
 
 def test_read_pulses_reads_every_pulse():
