@@ -190,6 +190,18 @@ class StaRun:
 
 
 @dataclass(frozen=True)
+class StaTiming:
+    """The chain timed in OpenSTA with its SDF written, and again with that SDF read back."""
+    netlist: Path
+    sdf: Path
+    written: StaRun
+    annotated: StaRun
+    stage_delays: dict[str, tuple[float, ...]]  # ns of each stage on OpenSTA's path
+    arcs: tuple[StageArc, ...]
+    seconds: dict[str, float]
+
+
+@dataclass(frozen=True)
 class PathResult:
     liberty: Path
     folder: Path                             # netlist, SDF and OpenSTA logs
@@ -214,9 +226,14 @@ class PathResult:
         return bool(self.arcs) and all(arc.takes_tied for arc in self.arcs)
 
     @property
+    def blind_spots(self) -> list[str]:
+        """Changes of the lone stages that the stage bound would let pass."""
+        return blind_spots(self.lone_stages, {figure.edge: figure.reference for figure in self.stages.figures})
+
+    @property
     def passed(self) -> bool:
         return (self.sta.passed and self.stages.passed and self.sdf_passed and self.arcs_passed
-                and not self.problems)
+                and not self.blind_spots and not self.problems)
 
 
 def compare(measured: dict[str, float], reference: dict[str, float], bound: float) -> Comparison:
@@ -252,6 +269,21 @@ def worst_stage(figures: tuple[StageFigure, ...]) -> StageFigure:
     if not figures:
         raise ObolError("no stage delays to pick the worst of")
     return max(figures, key=lambda figure: abs(figure.error))
+
+
+def blind_spots(lone: dict[str, tuple[float, ...]], chain: dict[str, float]) -> list[str]:
+    """The chain's edges swapped, or one lone stage doubled, where the stage bound would still pass the sums."""
+    sums = {edge: sum(lone[edge]) for edge in EDGES}
+    found = []
+    if compare(sums, {"rise": chain["fall"], "fall": chain["rise"]}, STAGE_BOUND).passed:
+        found.append("the chain's rise and fall delays swapped")
+    for edge in EDGES:
+        for index, value in enumerate(lone[edge], start=1):
+            doubled = dict(sums)
+            doubled[edge] += value
+            if compare(doubled, chain, STAGE_BOUND).passed:
+                found.append(f"stage {index} doubled on a {edge} input")
+    return found
 
 
 def sdf_agrees(computed: dict[str, float], annotated: dict[str, float], tolerance: float = SDF_TOLERANCE) -> bool:
@@ -749,20 +781,14 @@ def run_sta(liberty: Path, netlist: Path, folder: Path, log: str, chain: Chain, 
         raise ObolError("\n".join([str(error), *problems])) from None
 
 
-def check(liberty: Path, build: Path, chain: Chain) -> PathResult:
-    """Compare OpenSTA's chain delay with ngspice's, and ngspice's chain with its lone stages."""
-    liberty, build = Path(liberty), Path(build)
-    corner, levels = read_header(liberty)
+def time_in_sta(liberty: Path, folder: Path, chain: Chain, log=print) -> StaTiming:
+    """Time the chain in OpenSTA on the Liberty file, write its netlist and SDF into the folder, and read the SDF back."""
+    liberty = Path(liberty)
     cells = read_cells(chain)
     ports = {name: list(cell.ports) for name, cell in cells.items()}
     edges = chain_edges(chain, cells)
-    folder = build / "path" / chain.name
     folder.mkdir(parents=True, exist_ok=True)
-    count = len(chain.stages)
     seconds = {}
-
-    def log(line: str) -> None:
-        print(f"path {chain.name}: {line}", flush=True)
 
     # time the chain in OpenSTA and write its SDF
     start = time.perf_counter()
@@ -774,15 +800,35 @@ def check(liberty: Path, build: Path, chain: Chain) -> PathResult:
     written = run_sta(liberty, netlist, folder, "sta_write.log", chain, edges, sdf_out=sdf)
     flows.existing(sdf, "SDF written by OpenSTA")
     source = str(folder / "sta_write.log")
-    sta_stages = stage_delays(chain, written.points, source)
-    arcs = stage_arcs(chain, edges, sta_stages, written.groups, source)
+    delays = stage_delays(chain, written.points, source)
+    arcs = stage_arcs(chain, edges, delays, written.groups, source)
     seconds["OpenSTA, write SDF"] = time.perf_counter() - start
 
     # read the SDF back
     start = time.perf_counter()
     annotated = run_sta(liberty, netlist, folder, "sta_read.log", chain, edges, sdf_in=sdf)
-    problems = written.problems + annotated.problems
     seconds["OpenSTA, read SDF"] = time.perf_counter() - start
+    return StaTiming(netlist, sdf, written, annotated, delays, arcs, seconds)
+
+
+def check(liberty: Path, build: Path, chain: Chain) -> PathResult:
+    """Compare OpenSTA's chain delay with ngspice's, and ngspice's chain with its lone stages."""
+    liberty, build = Path(liberty), Path(build)
+    corner, levels = read_header(liberty)
+    cells = read_cells(chain)
+    ports = {name: list(cell.ports) for name, cell in cells.items()}
+    edges = chain_edges(chain, cells)
+    folder = build / "path" / chain.name
+    count = len(chain.stages)
+
+    def log(line: str) -> None:
+        print(f"path {chain.name}: {line}", flush=True)
+
+    # time the chain in OpenSTA
+    sta = time_in_sta(liberty, folder, chain, log)
+    written, annotated, sta_stages, arcs = sta.written, sta.annotated, sta.stage_delays, sta.arcs
+    problems = written.problems + annotated.problems
+    seconds = dict(sta.seconds)
 
     # simulate the chain
     # The lone stages replay the chain's waveforms, so the two jobs run one after the other.
@@ -880,6 +926,9 @@ def report(result: PathResult) -> list[str]:
     lines.append(f"OpenSTA takes the group of the tied state at every stage, within {ARC_TOLERANCE:g} ns: "
                  f"{verdict(result.arcs_passed)}")
     lines.append(f"SDF read back within {SDF_TOLERANCE:g} ns: {verdict(result.sdf_passed)}")
+    lines.append(f"lone stage sums fail with the chain's edges swapped and with each stage doubled: "
+                 f"{verdict(not result.blind_spots)}")
+    lines += [f"FAIL the stage bound passes {spot}" for spot in result.blind_spots]
     lines += [f"FAIL {problem}" for problem in result.problems]
     lines += [f"{step}: {value:.1f} s" for step, value in result.seconds.items()]
     lines.append(f"{chain.name} path: {verdict(result.passed)}")

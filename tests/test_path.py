@@ -138,19 +138,54 @@ def test_sdf_missing_or_bad_arrival_fails():
 
 
 def made_up_result(folder: Path, sdf: dict[str, float], arcs: tuple[path.StageArc, ...] | None = None,
-                   chain: path.Chain = path.FIRST) -> path.PathResult:
-    """A path result of five 0.046 ns stages whose OpenSTA arrivals are ARRIVALS and whose stages take their tied groups."""
+                   chain: path.Chain = path.FIRST, figures: dict[str, tuple[float, ...]] | None = None
+                   ) -> path.PathResult:
+    """A path result whose OpenSTA arrivals are ARRIVALS and whose stages take their tied groups.
+
+    Its five stages take 0.046 ns each on a rising input and 0.082 ns on a falling one,
+    alone and in the chain, unless `figures` gives the lone stages.
+    """
     spice = {"rise": 0.23, "fall": 0.41}
     stages = (0.046, 0.046, 0.046, 0.046, 0.046)
     sta = path.compare(ARRIVALS, spice, path.BOUND)
-    lone = path.compare({"rise": 0.23, "fall": 0.23}, {"rise": 0.23, "fall": 0.23}, path.STAGE_BOUND)
-    figures = {"rise": stages, "fall": stages}
+    figures = figures or {"rise": stages, "fall": (0.082, 0.082, 0.082, 0.082, 0.082)}
+    lone = path.compare({edge: sum(figures[edge]) for edge in path.EDGES}, spice, path.STAGE_BOUND)
     if arcs is None:
         group = path.ArcGroup((), "negative_unate", 0.046, 0.046)
         arcs = tuple(path.StageArc(index, stage, edge, "rise", 0.046, group, group)
                      for index, stage in enumerate(chain.stages, start=1) for edge in path.EDGES)
     return path.PathResult(folder / "a.lib", folder, chain, sta, lone, sdf, figures, figures,
                            path.compare_stages(figures, figures), arcs, ())
+
+
+# lone stage sums that would miss a swap or a doubled stage
+
+@pytest.mark.parametrize("fall, caught", [(1.0301, True), (1.0299, False)])
+def test_swapped_chain_edges_just_past_the_stage_bound(fall, caught):
+    print(f"swapping chain delays of 1 and {fall} ns under lone stage sums equal to them")
+    lone = {"rise": (0.5, 0.5), "fall": (0.5, fall - 0.5)}
+    spots = path.blind_spots(lone, {"rise": 1.0, "fall": fall})
+    assert ("the chain's rise and fall delays swapped" not in spots) is caught
+
+
+@pytest.mark.parametrize("edge", path.EDGES)
+@pytest.mark.parametrize("share, caught", [(0.0301, True), (0.0299, False)])
+def test_doubled_stage_just_past_the_stage_bound(edge, share, caught):
+    chain = {"rise": 1.0, "fall": 2.0}
+    print(f"doubling a lone stage of {share} of the {chain[edge]} ns chain on a {edge} input")
+    lone = {"rise": (0.5, 0.5), "fall": (1.0, 1.0)}
+    lone[edge] = (share * chain[edge], (1 - share) * chain[edge])
+    spots = path.blind_spots(lone, chain)
+    assert spots == ([] if caught else [f"stage 1 doubled on a {edge} input"])
+
+
+def test_path_result_fails_on_a_blind_spot(tmp_path):
+    print("judging a path result whose first lone stage takes 0.005 ns of 0.23 ns on a rising input")
+    stages = {"rise": (0.005, 0.0565, 0.0565, 0.0565, 0.0555), "fall": (0.082, 0.082, 0.082, 0.082, 0.082)}
+    result = made_up_result(tmp_path, dict(ARRIVALS), figures=stages)
+    assert result.stages.passed and result.blind_spots == ["stage 1 doubled on a rise input"]
+    assert not result.passed
+    assert "FAIL the stage bound passes stage 1 doubled on a rise input" in path.report(result)
 
 
 def test_path_result_fails_on_sdf_past_tolerance(tmp_path):
@@ -867,11 +902,13 @@ def test_report_shows_each_stage_beside_path(tmp_path):
     lines = path.report(made_up_result(tmp_path, dict(ARRIVALS)))
     text = "\n".join(lines)
     print(text)
-    stage_rows = [line for line in lines if re.match(r"^[1-5]\s+\S+ \S+.*(\s+0\.0460\s+0\.0460\s+\+0\.00){2}$", line)]
+    stage_rows = [line for line in lines
+                  if re.match(r"^[1-5]\s+\S+ \S+.*\s+0\.0460\s+0\.0460\s+\+0\.00\s+0\.0820\s+0\.0820\s+\+0\.00$", line)]
     assert len(stage_rows) == 5
     assert re.search(r"^path\s+0\.2263\s+0\.2300\s+-1\.61\s+0\.4067\s+0\.4100\s+-0\.81$", text, re.MULTILINE)
     assert "worst stage, OpenSTA against the ngspice chain: stage 1 inv_1 A, rise input, +0.00%" in text
     assert "OpenSTA takes the group of the tied state at every stage, within 1e-05 ns: PASS" in text
+    assert "lone stage sums fail with the chain's edges swapped and with each stage doubled: PASS" in text
     assert lines[-1] == "first path: PASS"
 
 
@@ -909,26 +946,26 @@ def test_command_runs_one_path_by_name(tmp_path, monkeypatch, capsys):
     assert "timed path first" not in capsys.readouterr().out
 
 
-# whole paths on the project's Liberty
+# both paths on the project's Liberty in OpenSTA
+# The ngspice side of each path, OpenSTA against the chain and the lone stages against it, runs in
+# CI's `obol-noise path` step, which fails unless every check of path.PathResult.passed holds.
 
 @pytest.fixture(scope="module")
 def timed(tmp_path_factory, project_liberty):
-    """Each path's result on the project's Liberty, run on first use; a path that stops stops each of its tests."""
+    """Each path timed in OpenSTA on the project's Liberty, run on first use; a path that stops stops each of its tests."""
     done = {}
 
-    def result(name: str) -> path.PathResult:
+    def result(name: str) -> tuple[path.Chain, path.StaTiming]:
+        chain = next(chain for chain in path.CHAINS if chain.name == name)
         if name not in done:
-            chain = next(chain for chain in path.CHAINS if chain.name == name)
-            print(f"running the {name} timed path on {project_liberty}")
+            print(f"timing the {name} path in OpenSTA on {project_liberty}")
             try:
-                done[name] = path.check(project_liberty, tmp_path_factory.mktemp(f"build_{name}"), chain)
+                done[name] = path.time_in_sta(project_liberty, tmp_path_factory.mktemp("path") / name, chain)
             except ObolError as error:
                 done[name] = error
-            if isinstance(done[name], path.PathResult):
-                print("\n".join(path.report(done[name])))
         if isinstance(done[name], ObolError):
             raise done[name]
-        return done[name]
+        return chain, done[name]
     return result
 
 
@@ -937,48 +974,23 @@ def measured(request, timed):
     return timed(request.param)
 
 
-def test_opensta_matches_ngspice(measured):
-    print(f"checking OpenSTA against ngspice on the {measured.chain.name} path")
-    assert measured.sta.passed, "\n".join(path.report(measured))
-
-
 def test_sdf_reads_back(measured):
-    print(f"checking the SDF arrivals and the OpenSTA logs of the {measured.chain.name} path")
-    assert measured.sdf_passed and not measured.problems, "\n".join(path.report(measured))
+    chain, sta = measured
+    print(f"checking the SDF arrivals and the OpenSTA logs of the {chain.name} path: "
+          f"{sta.written.arrivals} computed, {sta.annotated.arrivals} read back")
+    assert path.sdf_agrees(sta.written.arrivals, sta.annotated.arrivals)
+    assert not sta.written.problems and not sta.annotated.problems
 
 
 def test_opensta_takes_tied_groups(measured):
-    print(f"checking the timing group OpenSTA took at each stage of the {measured.chain.name} path")
-    for arc in measured.arcs:
+    chain, sta = measured
+    print(f"checking the timing group OpenSTA took at each stage of the {chain.name} path")
+    for arc in sta.arcs:
         print(f"stage {arc.index} {arc.stage.label} {arc.edge} in: {arc.delay:.6f} ns on the path, "
               f"{arc.tied.delay(arc.output_edge):.6f} ns when {arc.tied.when}, "
               f"worst {arc.worst.delay(arc.output_edge):.6f} ns when {arc.worst.when}")
-    assert len(measured.arcs) == 2 * len(measured.chain.stages)
-    assert measured.arcs_passed, "\n".join(path.report(measured))
-
-
-def test_lone_stages_sum_to_chain(measured):
-    print(f"checking the lone stages against the {measured.chain.name} chain")
-    assert measured.stages.passed, "\n".join(path.report(measured))
-
-
-def test_lone_stages_catch_swapped_edge(measured):
-    print(f"swapping the {measured.chain.name} chain's edges under the lone stage sums")
-    sums = {figure.edge: figure.measured for figure in measured.stages.figures}
-    chain = {figure.edge: figure.reference for figure in measured.stages.figures}
-    swapped = {"rise": chain["fall"], "fall": chain["rise"]}
-    assert not path.compare(sums, swapped, path.STAGE_BOUND).passed
-
-
-def test_lone_stages_catch_doubled_stage(measured):
-    print(f"doubling each lone stage of the {measured.chain.name} path in turn")
-    chain = {figure.edge: figure.reference for figure in measured.stages.figures}
-    for edge in path.EDGES:
-        for index, value in enumerate(measured.lone_stages[edge]):
-            sums = {other: sum(measured.lone_stages[other]) for other in path.EDGES}
-            sums[edge] += value
-            comparison = path.compare(sums, chain, path.STAGE_BOUND)
-            assert not comparison.passed, f"stage {index + 1} {edge} doubled gives {comparison.worst.error:+.3f}"
+    assert len(sta.arcs) == 2 * len(chain.stages)
+    assert all(arc.takes_tied for arc in sta.arcs)
 
 
 def tamper(text: str, index: int, stage: path.Stage, state: tuple[tuple[str, int], ...]) -> tuple[str, dict[str, float]]:
@@ -999,55 +1011,50 @@ def tamper(text: str, index: int, stage: path.Stage, state: tuple[tuple[str, int
     return text[:match.start()] + doubled + text[match.end():], {"rise": values[1], "fall": values[3]}
 
 
-def read_tampered(measured: path.PathResult, tmp_path: Path, text: str) -> path.StaRun:
-    liberty, folder = measured.liberty, measured.folder
+def read_tampered(liberty: Path, chain: path.Chain, sta: path.StaTiming, tmp_path: Path, text: str) -> path.StaRun:
     tampered = tmp_path / "tampered.sdf"
     tampered.write_text(text)
-    shutil.copyfile(folder / f"{liberty.stem}.v", tmp_path / "chain.v")
-    _, edges = plan(measured.chain)
-    return path.run_sta(liberty, tmp_path / "chain.v", tmp_path, "tampered.log", measured.chain, edges,
-                        sdf_in=tampered)
+    shutil.copyfile(sta.netlist, tmp_path / "chain.v")
+    _, edges = plan(chain)
+    return path.run_sta(liberty, tmp_path / "chain.v", tmp_path, "tampered.log", chain, edges, sdf_in=tampered)
 
 
-def test_tampered_sdf_moves_arrival(measured, tmp_path):
-    stage = measured.chain.stages[1]
+def test_tampered_sdf_moves_arrival(measured, project_liberty, tmp_path):
+    chain, sta = measured
+    stage = chain.stages[1]
     print(f"doubling the {stage.label} delays of the tied group in the SDF and reading it back")
-    text = (measured.folder / f"{measured.liberty.stem}.sdf").read_text()
-    tampered, delays = tamper(text, 2, stage, stage.side)
-    run = read_tampered(measured, tmp_path, tampered)
-    _, edges = plan(measured.chain)
-    computed = {figure.edge: figure.measured for figure in measured.sta.figures}
+    tampered, delays = tamper(sta.sdf.read_text(), 2, stage, stage.side)
+    run = read_tampered(project_liberty, chain, sta, tmp_path, tampered)
+    _, edges = plan(chain)
     assert not run.problems
     for edge in path.EDGES:
-        assert abs(run.arrivals[edge] - computed[edge] - delays[edges[edge][2]]) < 5e-6
+        assert abs(run.arrivals[edge] - sta.written.arrivals[edge] - delays[edges[edge][2]]) < 5e-6
 
 
-def test_tampered_untied_groups_leave_arrival(timed, tmp_path):
-    measured = timed("second")
+def test_tampered_untied_groups_leave_arrival(timed, project_liberty, tmp_path):
+    chain, sta = timed("second")
     print("doubling the delays of every other group of each second path stage in the SDF and reading it back")
-    text = (measured.folder / f"{measured.liberty.stem}.sdf").read_text()
-    tampered = text
+    tampered = sta.sdf.read_text()
     count = 0
-    for index, stage in enumerate(measured.chain.stages, start=1):
-        arcs = [arc for arc in measured.arcs if arc.index == index]
-        groups = path.parse_groups((measured.folder / "sta_write.log").read_text(), "log")
+    groups = path.parse_groups((sta.netlist.parent / "sta_write.log").read_text(), "log")
+    for index, stage in enumerate(chain.stages, start=1):
+        arcs = [arc for arc in sta.arcs if arc.index == index]
         for group in groups[(path.pin_name(index, stage.pin), path.pin_name(index, stage.output))]:
             if group != arcs[0].tied:
                 tampered, _ = tamper(tampered, index, stage, group.state)
                 count += 1
     print(f"doubled {count} groups")
     assert count >= 4
-    run = read_tampered(measured, tmp_path, tampered)
-    computed = {figure.edge: figure.measured for figure in measured.sta.figures}
+    run = read_tampered(project_liberty, chain, sta, tmp_path, tampered)
     assert not run.problems
     for edge in path.EDGES:
-        assert abs(run.arrivals[edge] - computed[edge]) < 5e-6
+        assert abs(run.arrivals[edge] - sta.written.arrivals[edge]) < 5e-6
 
 
-def test_free_side_inputs_lengthen_second_path(timed, tmp_path):
-    measured = timed("second")
+def test_free_side_inputs_lengthen_second_path(timed, project_liberty, tmp_path):
+    chain, sta = timed("second")
     print("timing the second path in OpenSTA with every side input left free")
-    text = (measured.folder / f"{measured.liberty.stem}.v").read_text()
+    text = sta.netlist.read_text()
     sides = []
 
     # turn each tied side input into an input port
@@ -1060,19 +1067,18 @@ def test_free_side_inputs_lengthen_second_path(timed, tmp_path):
     text = text.replace("  input in;", f"  input in, {', '.join(sides)};")
     netlist = tmp_path / "free.v"
     netlist.write_text(text)
-    _, edges = plan(measured.chain)
-    run = path.run_sta(measured.liberty, netlist, tmp_path, "free.log", measured.chain, edges)
-    tied = {figure.edge: figure.measured for figure in measured.sta.figures}
-    print(f"tied {tied}, free {run.arrivals}, ns")
+    _, edges = plan(chain)
+    run = path.run_sta(project_liberty, netlist, tmp_path, "free.log", chain, edges)
+    print(f"tied {sta.written.arrivals}, free {run.arrivals}, ns")
     assert len(sides) == 9 and not run.problems
     for edge in path.EDGES:
-        assert run.arrivals[edge] > tied[edge] + path.SDF_TOLERANCE
+        assert run.arrivals[edge] > sta.written.arrivals[edge] + path.SDF_TOLERANCE
 
 
-def test_sdf_reads_clean(measured):
-    print(f"reading the {measured.chain.name} chain's SDF and its netlist in OpenSTA")
-    sdf = measured.folder / f"{measured.liberty.stem}.sdf"
-    assert sdf.with_suffix(".v").is_file()
-    assert sdf.parent.name == measured.chain.name
-    result = flows.check_sta_reads(measured.liberty, [sdf])
+def test_sdf_reads_clean(measured, project_liberty):
+    chain, sta = measured
+    print(f"reading the {chain.name} chain's SDF and its netlist in OpenSTA")
+    assert sta.sdf.with_suffix(".v").is_file()
+    assert sta.sdf.parent.name == chain.name
+    result = flows.check_sta_reads(project_liberty, [sta.sdf])
     assert result.passed, "\n".join(result.problems)
