@@ -81,23 +81,54 @@ def two_stage_groups(name: str):
     return cell, groups
 
 
+def without(text: str, start: str) -> str:
+    """Deck text without the one line that begins with start."""
+    lines = text.splitlines(keepends=True)
+    found = [line for line in lines if line.startswith(start)]
+    assert len(found) == 1, f"{len(found)} lines begin with {start}"
+    return "".join(line for line in lines if line is not found[0])
+
+
+def silent_job() -> Job:
+    """The xor2_1 A plain deck that measures one slew but does not print it."""
+    text = without((CASES / "xor2_1_a_edges.sp").read_text(), "print b_high_rise_slew")
+    return plain_job("xor2_1 A no slew print", "xor2_1_a_edges.sp", *POINT, deck=text)
+
+
+@pytest.fixture(scope="module")
+def two_stage_runs(tmp_path_factory):
+    """Values of both plain decks, the silent deck and each state's arc deck, run in one pool of two workers."""
+    jobs = {}
+    for name, (pin, case, _) in TWO_STAGE.items():
+        jobs[(name, "plain")] = plain_job(f"{name} {pin} plain", case, *POINT)
+    jobs[("xor2_1", "silent")] = silent_job()
+    for name, (_, _, states) in TWO_STAGE.items():
+        cell, groups = two_stage_groups(name)
+        for when in states:
+            jobs[(name, when)] = timing.arc_job(cell, groups[when], TT, THRESHOLDS, [POINT], MAX_CAPACITANCE)
+
+    # start the plain decks first, because they run longest
+    print(f"run {', '.join(job.name for job in jobs.values())}")
+    values = runner.run(list(jobs.values()), tmp_path_factory.mktemp("two_stage"), 2)
+    return {key: (job, found) for (key, job), found in zip(jobs.items(), values)}
+
+
 @pytest.mark.parametrize("name", list(TWO_STAGE))
-def test_two_stage_edges_start_from_their_operating_point(tmp_path, name):
+def test_two_stage_edges_start_from_their_operating_point(two_stage_runs, name):
     # The inner net between the stages starts from its own DC level for each edge,
     # as it does in the plain deck with one cell for each edge.
-    pin, case, states = TWO_STAGE[name]
-    cell, groups = two_stage_groups(name)
-    jobs = [timing.arc_job(cell, groups[when], TT, THRESHOLDS, [POINT], MAX_CAPACITANCE) for when in states]
-    jobs.append(plain_job(f"{name} {pin} plain", case, *POINT))
-    print(f"run {name} {pin} in {', '.join(states)} at {POINT[0]} ns, {POINT[1]} pF and the plain deck")
-    *arcs, plain = runner.run(jobs, tmp_path, 2)
+    pin, _, states = TWO_STAGE[name]
+    _, groups = two_stage_groups(name)
+    plain_deck, plain = two_stage_runs[(name, "plain")]
+    print(f"compare {name} {pin} in {', '.join(states)} at {POINT[0]} ns, {POINT[1]} pF with the plain deck")
 
     # compare every table with the plain deck's own cell
     # Print every figure before the first assertion, so a miss shows them all.
     compared, splits = [], []
-    for (when, (_, prefix)), job, arc in zip(states.items(), jobs, arcs):
+    for when, (_, prefix) in states.items():
+        job, arc = two_stage_runs[(name, when)]
         found = timing.read_points(groups[when], [POINT], arc, TT, THRESHOLDS, job.name)[POINT]
-        expected = plain_tables(plain, prefix, jobs[-1].name)
+        expected = plain_tables(plain, prefix, plain_deck.name)
         for table in timing.TABLES:
             difference = (found[table] / expected[table] - 1) * 100
             print(f"  {name} {pin} when {when} {table}: {found[table] * 1e3:.3f} ps, "
@@ -131,14 +162,6 @@ def test_plain_decks_fill_every_field():
         plain_job("xor2_1 A fixed load", "xor2_1_a_edges.sp", *POINT, deck=text)
 
 
-def without(text: str, start: str) -> str:
-    """Deck text without the one line that begins with start."""
-    lines = text.splitlines(keepends=True)
-    found = [line for line in lines if line.startswith(start)]
-    assert len(found) == 1, f"{len(found)} lines begin with {start}"
-    return "".join(line for line in lines if line is not found[0])
-
-
 def test_plain_deck_without_a_measure_fails_in_the_runner(tmp_path):
     # ngspice-45 only warns when it prints a vector that no measure made.
     print("xor2_1 A deck without the measure of one slew")
@@ -149,11 +172,10 @@ def test_plain_deck_without_a_measure_fails_in_the_runner(tmp_path):
     print(caught.value)
 
 
-def test_plain_deck_without_a_value_fails_in_the_reader(tmp_path):
+def test_plain_deck_without_a_value_fails_in_the_reader(two_stage_runs):
     print("xor2_1 A deck that measures one slew but does not print it")
-    text = without((CASES / "xor2_1_a_edges.sp").read_text(), "print b_high_rise_slew")
-    silent = plain_job("xor2_1 A no slew print", "xor2_1_a_edges.sp", *POINT, deck=text)
-    values = runner.run([silent], tmp_path, 1)[0]
+    silent, values = two_stage_runs[("xor2_1", "silent")]
+    assert "\nmeas tran b_high_rise_slew " in silent.deck and "print b_high_rise_slew" not in silent.deck
     with pytest.raises(ObolError, match="expected one value of b_high_rise_slew, found 0") as caught:
         plain_tables(values, "b_high", silent.name)
     print(caught.value)
