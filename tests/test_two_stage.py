@@ -23,7 +23,9 @@ POINT = (0.1225, 0.0042)
 MAX_CAPACITANCE = 0.07
 
 # plain deck step and stop, seconds
+# The garbled decks only have to fail, so they take a step ten times longer.
 PLAIN_STEP = 0.2e-12
+GARBLED_STEP = 2e-12
 PLAIN_STOP = 1.5e-9
 
 # pin through the inner net, plain deck, and each state's sense and measurement prefix
@@ -51,12 +53,13 @@ def fill(text: str, fields: dict) -> str:
     return text
 
 
-def plain_job(name: str, case: str, transition: float, load: float, deck: str | None = None) -> Job:
+def plain_job(name: str, case: str, transition: float, load: float, deck: str | None = None,
+              step: float = PLAIN_STEP) -> Job:
     """A plain deck: one cell for each state and input edge, each ramp from rest."""
     start = 20e-12
     fields = {"models": kit.model_library(), "cells": kit.cell_netlist(), "start": f"{start:.6g}",
               "end": f"{start + transition * 1e-9 / 0.6:.6g}", "load": f"{load * 1e-12:.6g}",
-              "step": f"{PLAIN_STEP:.6g}", "stop": f"{PLAIN_STOP:.6g}"}
+              "step": f"{step:.6g}", "stop": f"{PLAIN_STOP:.6g}"}
     text = fill((CASES / case).read_text() if deck is None else deck, fields)
     return Job(name, text, (kit.model_library(), kit.cell_netlist()), {"done_0": PLAIN_STOP})
 
@@ -92,7 +95,7 @@ def without(text: str, start: str) -> str:
 def silent_job() -> Job:
     """The xor2_1 A plain deck that measures one slew but does not print it."""
     text = without((CASES / "xor2_1_a_edges.sp").read_text(), "print b_high_rise_slew")
-    return plain_job("xor2_1 A no slew print", "xor2_1_a_edges.sp", *POINT, deck=text)
+    return plain_job("xor2_1 A no slew print", "xor2_1_a_edges.sp", *POINT, deck=text, step=GARBLED_STEP)
 
 
 @pytest.fixture(scope="module")
@@ -166,7 +169,7 @@ def test_plain_deck_without_a_measure_fails_in_the_runner(tmp_path):
     # ngspice-45 only warns when it prints a vector that no measure made.
     print("xor2_1 A deck without the measure of one slew")
     text = without((CASES / "xor2_1_a_edges.sp").read_text(), "meas tran b_high_rise_slew ")
-    garbled = plain_job("xor2_1 A no slew measure", "xor2_1_a_edges.sp", *POINT, deck=text)
+    garbled = plain_job("xor2_1 A no slew measure", "xor2_1_a_edges.sp", *POINT, deck=text, step=GARBLED_STEP)
     with pytest.raises(ObolError, match="b_high_rise_slew") as caught:
         runner.run([garbled], tmp_path, 1)
     print(caught.value)
