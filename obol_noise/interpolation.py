@@ -33,16 +33,21 @@ def kernel_cache(environment: Mapping[str, str] = os.environ) -> Path:
     return base / f"kernels-{KERNEL_DIGEST}"
 
 
+def writable(folder: Path) -> Path:
+    """The folder, made when missing, once a file can be written in it."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        tempfile.TemporaryFile(dir=folder).close()
+    except OSError as error:
+        raise ObolError(f"Numba's cache folder {folder} is not writable ({error}); "
+                        f"set NUMBA_CACHE_DIR to a folder that is") from None
+    return folder
+
+
 # point Numba's cache at a writable folder
 # Numba falls back to the package's own __pycache__ when it can't write to its folder, and that
 # one is keyed by each kernel's file alone, so an unwritable folder stops the import instead.
-KERNEL_CACHE = kernel_cache()
-try:
-    KERNEL_CACHE.mkdir(parents=True, exist_ok=True)
-    tempfile.TemporaryFile(dir=KERNEL_CACHE).close()
-except OSError as error:
-    raise ObolError(f"Numba's cache folder {KERNEL_CACHE} is not writable ({error}); "
-                    f"set NUMBA_CACHE_DIR to a folder that is") from None
+KERNEL_CACHE = writable(kernel_cache())
 config.CACHE_DIR = str(KERNEL_CACHE)
 
 # lookup status: inside, or the axis that was left

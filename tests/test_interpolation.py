@@ -242,21 +242,40 @@ def import_in(environment: dict[str, str]) -> subprocess.CompletedProcess:
                           capture_output=True, text=True)
 
 
-def absolute(folder: Path, variables: dict[str, str]) -> dict[str, str]:
-    """Variables with every value that names a folder made absolute under `folder`; empty and ./ values kept."""
-    return {name: value if not value or value.startswith("./") else str(folder / value)
-            for name, value in variables.items()}
-
-
 # A relative XDG_CACHE_HOME is ignored, as the XDG base directory specification asks.
-@pytest.mark.parametrize("variables, base", [
-    ({"NUMBA_CACHE_DIR": "numba", "XDG_CACHE_HOME": "xdg", "HOME": "home"}, "numba"),
-    ({"XDG_CACHE_HOME": "xdg", "HOME": "home"}, "xdg/obol-noise"),
-    ({"NUMBA_CACHE_DIR": "", "XDG_CACHE_HOME": "", "HOME": "home"}, "home/.cache/obol-noise"),
-    ({"XDG_CACHE_HOME": "./xdg", "HOME": "home"}, "home/.cache/obol-noise"),
+@pytest.mark.parametrize("environment, base", [
+    ({"NUMBA_CACHE_DIR": "/numba", "XDG_CACHE_HOME": "/xdg", "HOME": "/home"}, "/numba"),
+    ({"XDG_CACHE_HOME": "/xdg", "HOME": "/home"}, "/xdg/obol-noise"),
+    ({"NUMBA_CACHE_DIR": "", "XDG_CACHE_HOME": "", "HOME": "/home"}, "/home/.cache/obol-noise"),
+    ({"XDG_CACHE_HOME": "xdg", "HOME": "/home"}, "/home/.cache/obol-noise"),
 ])
-def test_kernel_cache_folder_follows_the_environment(tmp_path, variables, base):
-    environment = absolute(tmp_path, variables)
+def test_kernel_cache_folder_follows_the_environment(environment, base):
+    print(f"kernel cache folder with {environment}")
+    assert interpolation.kernel_cache(environment) == Path(base) / f"kernels-{sources_digest()}"
+
+
+@pytest.mark.parametrize("environment", [{"HOME": ""}, {"HOME": "home"}, {}])
+def test_kernel_cache_needs_an_absolute_folder(environment):
+    print(f"kernel cache folder with {environment}")
+    with pytest.raises(ObolError, match="no folder for Numba's cache"):
+        interpolation.kernel_cache(environment)
+
+
+def test_kernel_cache_must_be_writable(tmp_path):
+    print("kernel cache folders that are missing, and one that is a file")
+    assert interpolation.writable(tmp_path / "a" / "b") == tmp_path / "a" / "b"
+    assert (tmp_path / "a" / "b").is_dir()
+    (tmp_path / "file").write_text("")
+    with pytest.raises(ObolError, match="is not writable"):
+        interpolation.writable(tmp_path / "file")
+
+
+@pytest.mark.parametrize("variables, base", [
+    ({"NUMBA_CACHE_DIR": "numba", "HOME": "home"}, "numba"),
+    ({"HOME": "home"}, "home/.cache/obol-noise"),
+])
+def test_numba_takes_the_kernel_cache_at_import(tmp_path, variables, base):
+    environment = {name: str(tmp_path / value) for name, value in variables.items()}
     print(f"importing the solver with {environment}")
     done = import_in(environment)
     assert done.returncode == 0, done.stderr
@@ -265,13 +284,8 @@ def test_kernel_cache_folder_follows_the_environment(tmp_path, variables, base):
     assert expected.is_dir()
 
 
-@pytest.mark.parametrize("variables, message", [
-    ({"HOME": ""}, "no folder for Numba's cache"),
-    ({"NUMBA_CACHE_DIR": "a_file", "HOME": "home"}, "is not writable"),
-])
-def test_kernel_cache_without_a_writable_folder_stops_the_import(tmp_path, variables, message):
-    (tmp_path / "a_file").write_text("")
-    environment = absolute(tmp_path, variables)
-    print(f"importing the solver with {environment}, expecting: {message}")
-    done = import_in(environment)
-    assert done.returncode != 0 and message in done.stderr
+def test_unwritable_kernel_cache_stops_the_import(tmp_path):
+    (tmp_path / "file").write_text("")
+    print("importing the solver with NUMBA_CACHE_DIR at a file")
+    done = import_in({"NUMBA_CACHE_DIR": str(tmp_path / "file"), "HOME": str(tmp_path)})
+    assert done.returncode != 0 and "is not writable" in done.stderr
