@@ -1,6 +1,11 @@
 """Table interpolation tests"""
 
+import hashlib
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -215,3 +220,72 @@ def test_slope_weights_are_three_point_formulas():
         first = min(max(node - 1, 0), len(axis) - 3)
         assert weights[node] @ square[first:first + 3] == pytest.approx(2 * axis[node], abs=1e-12)
         assert weights[node] @ np.ones(3) == pytest.approx(0.0, abs=1e-12)
+
+
+# Numba's cache folder
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CACHE_VARIABLES = ("NUMBA_CACHE_DIR", "XDG_CACHE_HOME", "HOME")
+
+
+def sources_digest() -> str:
+    package = REPOSITORY / "obol_noise"
+    return hashlib.sha256(b"".join((package / name).read_bytes()
+                                   for name in ("interpolation.py", "solver.py", "tables.py"))).hexdigest()[:16]
+
+
+def import_in(environment: dict[str, str]) -> subprocess.CompletedProcess:
+    """Import the solver in a fresh process with only the given cache variables set, and print Numba's cache folder."""
+    clean = {name: value for name, value in os.environ.items() if name not in CACHE_VARIABLES}
+    script = "import numba\nfrom obol_noise import solver\nprint('cache', numba.config.CACHE_DIR)"
+    return subprocess.run([sys.executable, "-c", script], cwd=REPOSITORY, env=clean | environment,
+                          capture_output=True, text=True)
+
+
+# A relative XDG_CACHE_HOME is ignored, as the XDG base directory specification asks.
+@pytest.mark.parametrize("environment, base", [
+    ({"NUMBA_CACHE_DIR": "/numba", "XDG_CACHE_HOME": "/xdg", "HOME": "/home"}, "/numba"),
+    ({"XDG_CACHE_HOME": "/xdg", "HOME": "/home"}, "/xdg/obol-noise"),
+    ({"NUMBA_CACHE_DIR": "", "XDG_CACHE_HOME": "", "HOME": "/home"}, "/home/.cache/obol-noise"),
+    ({"XDG_CACHE_HOME": "xdg", "HOME": "/home"}, "/home/.cache/obol-noise"),
+])
+def test_kernel_cache_folder_follows_the_environment(environment, base):
+    print(f"kernel cache folder with {environment}")
+    assert interpolation.kernel_cache(environment) == Path(base) / f"kernels-{sources_digest()}"
+
+
+@pytest.mark.parametrize("environment", [{"HOME": ""}, {"HOME": "home"}, {}])
+def test_kernel_cache_needs_an_absolute_folder(environment):
+    print(f"kernel cache folder with {environment}")
+    with pytest.raises(ObolError, match="no folder for Numba's cache"):
+        interpolation.kernel_cache(environment)
+
+
+def test_kernel_cache_must_be_writable(tmp_path):
+    print("kernel cache folders that are missing, and one that is a file")
+    assert interpolation.writable(tmp_path / "a" / "b") == tmp_path / "a" / "b"
+    assert (tmp_path / "a" / "b").is_dir()
+    (tmp_path / "file").write_text("")
+    with pytest.raises(ObolError, match="is not writable"):
+        interpolation.writable(tmp_path / "file")
+
+
+@pytest.mark.parametrize("variables, base", [
+    ({"NUMBA_CACHE_DIR": "numba", "HOME": "home"}, "numba"),
+    ({"HOME": "home"}, "home/.cache/obol-noise"),
+])
+def test_numba_takes_the_kernel_cache_at_import(tmp_path, variables, base):
+    environment = {name: str(tmp_path / value) for name, value in variables.items()}
+    print(f"importing the solver with {environment}")
+    done = import_in(environment)
+    assert done.returncode == 0, done.stderr
+    expected = tmp_path / base / f"kernels-{sources_digest()}"
+    assert done.stdout.splitlines() == [f"cache {expected}"]
+    assert expected.is_dir()
+
+
+def test_unwritable_kernel_cache_stops_the_import(tmp_path):
+    (tmp_path / "file").write_text("")
+    print("importing the solver with NUMBA_CACHE_DIR at a file")
+    done = import_in({"NUMBA_CACHE_DIR": str(tmp_path / "file"), "HOME": str(tmp_path)})
+    assert done.returncode != 0 and "is not writable" in done.stderr

@@ -23,7 +23,9 @@ POINT = (0.1225, 0.0042)
 MAX_CAPACITANCE = 0.07
 
 # plain deck step and stop, seconds
+# The garbled decks only have to fail, so they take a step ten times longer.
 PLAIN_STEP = 0.2e-12
+GARBLED_STEP = 2e-12
 PLAIN_STOP = 1.5e-9
 
 # pin through the inner net, plain deck, and each state's sense and measurement prefix
@@ -51,12 +53,13 @@ def fill(text: str, fields: dict) -> str:
     return text
 
 
-def plain_job(name: str, case: str, transition: float, load: float, deck: str | None = None) -> Job:
+def plain_job(name: str, case: str, transition: float, load: float, deck: str | None = None,
+              step: float = PLAIN_STEP) -> Job:
     """A plain deck: one cell for each state and input edge, each ramp from rest."""
     start = 20e-12
     fields = {"models": kit.model_library(), "cells": kit.cell_netlist(), "start": f"{start:.6g}",
               "end": f"{start + transition * 1e-9 / 0.6:.6g}", "load": f"{load * 1e-12:.6g}",
-              "step": f"{PLAIN_STEP:.6g}", "stop": f"{PLAIN_STOP:.6g}"}
+              "step": f"{step:.6g}", "stop": f"{PLAIN_STOP:.6g}"}
     text = fill((CASES / case).read_text() if deck is None else deck, fields)
     return Job(name, text, (kit.model_library(), kit.cell_netlist()), {"done_0": PLAIN_STOP})
 
@@ -81,23 +84,54 @@ def two_stage_groups(name: str):
     return cell, groups
 
 
+def without(text: str, start: str) -> str:
+    """Deck text without the one line that begins with start."""
+    lines = text.splitlines(keepends=True)
+    found = [line for line in lines if line.startswith(start)]
+    assert len(found) == 1, f"{len(found)} lines begin with {start}"
+    return "".join(line for line in lines if line is not found[0])
+
+
+def silent_job() -> Job:
+    """The xor2_1 A plain deck that measures one slew but does not print it."""
+    text = without((CASES / "xor2_1_a_edges.sp").read_text(), "print b_high_rise_slew")
+    return plain_job("xor2_1 A no slew print", "xor2_1_a_edges.sp", *POINT, deck=text, step=GARBLED_STEP)
+
+
+@pytest.fixture(scope="module")
+def two_stage_runs(tmp_path_factory):
+    """Values of both plain decks, the silent deck and each state's arc deck, run in one pool of two workers."""
+    jobs = {}
+    for name, (pin, case, _) in TWO_STAGE.items():
+        jobs[(name, "plain")] = plain_job(f"{name} {pin} plain", case, *POINT)
+    jobs[("xor2_1", "silent")] = silent_job()
+    for name, (_, _, states) in TWO_STAGE.items():
+        cell, groups = two_stage_groups(name)
+        for when in states:
+            jobs[(name, when)] = timing.arc_job(cell, groups[when], TT, THRESHOLDS, [POINT], MAX_CAPACITANCE)
+
+    # start the plain decks first, because they run longest
+    print(f"run {', '.join(job.name for job in jobs.values())}")
+    values = runner.run(list(jobs.values()), tmp_path_factory.mktemp("two_stage"), 2)
+    return {key: (job, found) for (key, job), found in zip(jobs.items(), values)}
+
+
 @pytest.mark.parametrize("name", list(TWO_STAGE))
-def test_two_stage_edges_start_from_their_operating_point(tmp_path, name):
+def test_two_stage_edges_start_from_their_operating_point(two_stage_runs, name):
     # The inner net between the stages starts from its own DC level for each edge,
     # as it does in the plain deck with one cell for each edge.
-    pin, case, states = TWO_STAGE[name]
-    cell, groups = two_stage_groups(name)
-    jobs = [timing.arc_job(cell, groups[when], TT, THRESHOLDS, [POINT], MAX_CAPACITANCE) for when in states]
-    jobs.append(plain_job(f"{name} {pin} plain", case, *POINT))
-    print(f"run {name} {pin} in {', '.join(states)} at {POINT[0]} ns, {POINT[1]} pF and the plain deck")
-    *arcs, plain = runner.run(jobs, tmp_path, 2)
+    pin, _, states = TWO_STAGE[name]
+    _, groups = two_stage_groups(name)
+    plain_deck, plain = two_stage_runs[(name, "plain")]
+    print(f"compare {name} {pin} in {', '.join(states)} at {POINT[0]} ns, {POINT[1]} pF with the plain deck")
 
     # compare every table with the plain deck's own cell
     # Print every figure before the first assertion, so a miss shows them all.
     compared, splits = [], []
-    for (when, (_, prefix)), job, arc in zip(states.items(), jobs, arcs):
+    for when, (_, prefix) in states.items():
+        job, arc = two_stage_runs[(name, when)]
         found = timing.read_points(groups[when], [POINT], arc, TT, THRESHOLDS, job.name)[POINT]
-        expected = plain_tables(plain, prefix, jobs[-1].name)
+        expected = plain_tables(plain, prefix, plain_deck.name)
         for table in timing.TABLES:
             difference = (found[table] / expected[table] - 1) * 100
             print(f"  {name} {pin} when {when} {table}: {found[table] * 1e3:.3f} ps, "
@@ -131,29 +165,20 @@ def test_plain_decks_fill_every_field():
         plain_job("xor2_1 A fixed load", "xor2_1_a_edges.sp", *POINT, deck=text)
 
 
-def without(text: str, start: str) -> str:
-    """Deck text without the one line that begins with start."""
-    lines = text.splitlines(keepends=True)
-    found = [line for line in lines if line.startswith(start)]
-    assert len(found) == 1, f"{len(found)} lines begin with {start}"
-    return "".join(line for line in lines if line is not found[0])
-
-
 def test_plain_deck_without_a_measure_fails_in_the_runner(tmp_path):
     # ngspice-45 only warns when it prints a vector that no measure made.
     print("xor2_1 A deck without the measure of one slew")
     text = without((CASES / "xor2_1_a_edges.sp").read_text(), "meas tran b_high_rise_slew ")
-    garbled = plain_job("xor2_1 A no slew measure", "xor2_1_a_edges.sp", *POINT, deck=text)
+    garbled = plain_job("xor2_1 A no slew measure", "xor2_1_a_edges.sp", *POINT, deck=text, step=GARBLED_STEP)
     with pytest.raises(ObolError, match="b_high_rise_slew") as caught:
         runner.run([garbled], tmp_path, 1)
     print(caught.value)
 
 
-def test_plain_deck_without_a_value_fails_in_the_reader(tmp_path):
+def test_plain_deck_without_a_value_fails_in_the_reader(two_stage_runs):
     print("xor2_1 A deck that measures one slew but does not print it")
-    text = without((CASES / "xor2_1_a_edges.sp").read_text(), "print b_high_rise_slew")
-    silent = plain_job("xor2_1 A no slew print", "xor2_1_a_edges.sp", *POINT, deck=text)
-    values = runner.run([silent], tmp_path, 1)[0]
+    silent, values = two_stage_runs[("xor2_1", "silent")]
+    assert "\nmeas tran b_high_rise_slew " in silent.deck and "print b_high_rise_slew" not in silent.deck
     with pytest.raises(ObolError, match="expected one value of b_high_rise_slew, found 0") as caught:
         plain_tables(values, "b_high", silent.name)
     print(caught.value)
