@@ -65,14 +65,15 @@ PASSED_ON = {
     "yosys": "map the designs with the Liberty alone and prove each equal to its RTL",
     "sta-read": "OpenSTA reads SDF and SPEF files with their netlist and Liberty, with no warning",
     "solver-check": "the noise solver against ngspice on noise pulses, with its report and benchmark",
+    "pin-window": "the pin capacitance window against a driver's delay in ngspice",
 }
 
 
 def _passed_on(name: str, argv: list[str]) -> int:
-    from . import flows, path, solver_check
+    from . import flows, path, pin_window, solver_check
 
     entry = {"path": path.main_path, "yosys": flows.main_yosys, "sta-read": flows.main_reads,
-             "solver-check": solver_check.main}[name]
+             "solver-check": solver_check.main, "pin-window": pin_window.main}[name]
     return entry(argv)
 
 

@@ -54,6 +54,11 @@ PIN_TRANSITION = 0.04
 PIN_LOAD = 0.002
 PIN_SETTLE = 1e-9
 
+# share of the input swing, from the ramp's start, whose charge gives the pin capacitance
+# The charge up to the 50% crossing is what a driver delivers by its own delay point,
+# and `obol-noise pin-window` holds this window to a driver's delay against others.
+PIN_WINDOW = 0.5
+
 # maximum load search
 SEARCH_LIMIT = 24
 SEARCH_TOLERANCE = 1e-4
@@ -475,40 +480,40 @@ def read_searches(group: TimingGroup, searches, values, thresholds: Thresholds, 
 # pin capacitance
 
 def pin_job(cell: Cell, groups: list[TimingGroup], corner: kit.Corner) -> tuple[Job, dict[str, TimingGroup]]:
-    """One deck that moves each input in turn with the others at its first group's side state."""
+    """One deck that moves each input in turn with the others at its first group's side state, each edge from DC."""
     vdd = corner.vdd
     first = {pin: next(group for group in groups if group.pin == pin) for pin in cell.inputs}
     ramp = _round(PIN_TRANSITION * 1e-9 / RAMP_SHARE)
-    second = _round(START + ramp + PIN_SETTLE)
-    stop = _round(second + ramp + PIN_SETTLE)
+    stop = _round(START + ramp + PIN_SETTLE)
     step = _round(ramp / STEP_DIVISOR)
+    window_end = _round(START + PIN_WINDOW * ramp)
 
     # list each source's levels over the runs
-    vectors, alters = [], []
+    vectors, levels, alters = [], [], {"rise": [], "fall": []}
     for source_pin in cell.inputs:
         name = source_pin.lower()
         lows = [0.0 if pin == source_pin else _held_levels(first[pin], vdd)[source_pin] for pin in cell.inputs]
         highs = [vdd if pin == source_pin else low for pin, low in zip(cell.inputs, lows)]
         vectors += [_compose(f"lows_{name}", lows), _compose(f"highs_{name}", highs)]
-        alters += [f"  let low_{name} = lows_{name}[pin]",
-                   f"  let high_{name} = highs_{name}[pin]",
-                   f"  alter @vin_{name}[pulse] = [ $&low_{name} $&high_{name} {_spice(START)} {_spice(ramp)} "
-                   f"{_spice(ramp)} {_spice(PIN_SETTLE)} 1 ]"]
+        levels += [f"  let low_{name} = lows_{name}[pin]", f"  let high_{name} = highs_{name}[pin]"]
+        for edge, (begin, end) in (("rise", ("low", "high")), ("fall", ("high", "low"))):
+            alters[edge].append(f"  alter @vin_{name}[pulse] = [ $&{begin}_{name} $&{end}_{name} {_spice(START)} "
+                                f"{_spice(ramp)} {_spice(ramp)} {_spice(stop)} 1 ]")
 
     # measure every source and output
     # The reader takes the moving pin's values.
-    measures, prints = [], []
-    for pin in cell.inputs:
-        name = pin.lower()
-        measures += [f"  meas tran charge_rise_{name} integ i(vin_{name}) from={_spice(START)} to={_spice(START + ramp)}",
-                     f"  meas tran charge_fall_{name} integ i(vin_{name}) from={_spice(second)} to={_spice(second + ramp)}"]
-        prints += [f"  print charge_rise_{name}", f"  print charge_fall_{name}"]
-    for output in cell.outputs:
-        node = _node(cell, output)
-        measures += [f"  meas tran settle_second_{output.lower()} find v({node}) at={_spice(second)}",
-                     f"  let settle_first_{output.lower()} = v({node})[0]",
-                     f"  let settle_end_{output.lower()} = v({node})[length(time) - 1]"]
-        prints += [f"  print settle_{when}_{output.lower()}" for when in ("first", "second", "end")]
+    measures, prints = {"rise": [], "fall": []}, {"rise": [], "fall": []}
+    for edge in ("rise", "fall"):
+        for pin in cell.inputs:
+            name = pin.lower()
+            measures[edge].append(f"  meas tran charge_{edge}_{name} integ i(vin_{name}) "
+                                  f"from={_spice(START)} to={_spice(window_end)}")
+            prints[edge].append(f"  print charge_{edge}_{name}")
+        for output in cell.outputs:
+            node, name = _node(cell, output), output.lower()
+            measures[edge] += [f"  let settle_{edge}_start_{name} = v({node})[0]",
+                               f"  let settle_{edge}_end_{name} = v({node})[length(time) - 1]"]
+            prints[edge] += [f"  print settle_{edge}_start_{name}", f"  print settle_{edge}_end_{name}"]
     saves = [f"vin_{pin.lower()}#branch" for pin in cell.inputs] + [f"v({_node(cell, output)})" for output in cell.outputs]
     deck = render(
         "pincap.sp",
@@ -517,18 +522,23 @@ def pin_job(cell: Cell, groups: list[TimingGroup], corner: kit.Corner) -> tuple[
         loads="\n".join(f"cload_{output.lower()} {_node(cell, output)} 0 {_spice(PIN_LOAD * 1e-12)}" for output in cell.outputs),
         vectors="\n".join(vectors),
         count=len(cell.inputs),
-        alters="\n".join(alters),
+        levels="\n".join(levels),
+        rise_alters="\n".join(alters["rise"]),
+        fall_alters="\n".join(alters["fall"]),
         saves=" ".join(saves),
         step=_spice(step),
         stop=_spice(stop),
-        measures="\n".join(measures),
-        prints="\n".join(prints),
+        rise_measures="\n".join(measures["rise"]),
+        fall_measures="\n".join(measures["fall"]),
+        rise_prints="\n".join(prints["rise"]),
+        fall_prints="\n".join(prints["fall"]),
     )
-    checks = {f"done_{index}": stop for index in range(len(cell.inputs))}
+    checks = {f"done_{edge}_{index}": stop for index in range(len(cell.inputs)) for edge in ("rise", "fall")}
     return Job(f"{cell.short} pin capacitance", deck, _job_files(), checks), first
 
 
 def read_pins(cell: Cell, first: dict[str, TimingGroup], values, vdd: float, job: str) -> tuple[dict[str, float], dict[str, float]]:
+    """Rise and fall capacitance of each input in pF, from the charge over the first PIN_WINDOW of its swing."""
     count = len(cell.inputs)
     rise, fall = {}, {}
     for index, pin in enumerate(cell.inputs):
@@ -537,18 +547,22 @@ def read_pins(cell: Cell, first: dict[str, TimingGroup], values, vdd: float, job
         output = group.output.lower()
 
         # check the output settled
-        start_rail = vdd if _edges(group)[0] == "fall" else 0.0
-        other_rail = vdd - start_rail
+        # Each edge runs alone, so the output must start and end at a rail in both runs.
+        after_rise = vdd if _edges(group)[0] == "rise" else 0.0
         where = f"{job}, pin {pin}"
-        check_settled(_series(values, f"settle_first_{output}", count, job)[index], start_rail, vdd, f"{where} before the rising edge")
-        check_settled(_series(values, f"settle_second_{output}", count, job)[index], other_rail, vdd, f"{where} before the falling edge")
-        check_settled(_series(values, f"settle_end_{output}", count, job)[index], start_rail, vdd, f"{where} at the end")
+        for edge, start_rail in (("rise", vdd - after_rise), ("fall", after_rise)):
+            text = "rising" if edge == "rise" else "falling"
+            check_settled(_series(values, f"settle_{edge}_start_{output}", count, job)[index], start_rail, vdd,
+                          f"{where} before the {text} edge")
+            check_settled(_series(values, f"settle_{edge}_end_{output}", count, job)[index], vdd - start_rail, vdd,
+                          f"{where} after the {text} edge")
 
         # convert charge to pF
-        rise[pin] = -_series(values, f"charge_rise_{name}", count, job)[index] / vdd * 1e12
-        fall[pin] = _series(values, f"charge_fall_{name}", count, job)[index] / vdd * 1e12
+        swing = PIN_WINDOW * vdd
+        rise[pin] = -_series(values, f"charge_rise_{name}", count, job)[index] / swing * 1e12
+        fall[pin] = _series(values, f"charge_fall_{name}", count, job)[index] / swing * 1e12
         for edge, value in (("rising", rise[pin]), ("falling", fall[pin])):
-            if not value > 0.0:
+            if not (math.isfinite(value) and value > 0.0):
                 raise ObolError(f"{where}: {edge} edge drew a charge giving {value:.6g} pF, not a positive capacitance")
     return rise, fall
 

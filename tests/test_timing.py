@@ -320,14 +320,73 @@ def test_read_searches_rejects_unfinished_search():
             timing.read_searches(INV_1_A, plan, good | change, THRESHOLDS, "made up")
 
 
+def pin_values(**changes) -> dict[str, list[float]]:
+    """Pin deck values of inv_1 A: 0.0036 pC over the first half of either edge, the output at its rails."""
+    values = {"charge_rise_a": [-1.62e-15], "charge_fall_a": [1.62e-15],
+              "settle_rise_start_y": [1.8], "settle_rise_end_y": [0.0],
+              "settle_fall_start_y": [0.0], "settle_fall_end_y": [1.8]}
+    return values | changes
+
+
+def test_read_pins_converts_the_first_half_charge():
+    print("1.62 fC over the first 0.9 V of each edge")
+    assert timing.PIN_WINDOW == 0.5
+    rise, fall = timing.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_fall_a=[1.8e-15]), 1.8, "made up")
+    assert rise["A"] == pytest.approx(0.0018) and fall["A"] == pytest.approx(0.002)
+
+
 def test_read_pins_rejects_wrong_sign():
-    values = {"charge_rise_a": [-3.6e-15], "charge_fall_a": [3.6e-15], "settle_first_y": [1.8],
-              "settle_second_y": [0.0], "settle_end_y": [1.8]}
-    rise, fall = timing.read_pins(INV_1, {"A": INV_1_A}, values, 1.8, "made up")
-    assert rise["A"] == pytest.approx(0.002) and fall["A"] == pytest.approx(0.002)
     print("falling edge that gives charge back")
-    with pytest.raises(ObolError, match="not a positive capacitance"):
-        timing.read_pins(INV_1, {"A": INV_1_A}, values | {"charge_fall_a": [-3.6e-15]}, 1.8, "made up")
+    with pytest.raises(ObolError, match="falling edge drew a charge giving -0.002 pF"):
+        timing.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_fall_a=[-1.8e-15]), 1.8, "made up")
+    print("rising edge that gives charge back")
+    with pytest.raises(ObolError, match="rising edge drew a charge giving -0.0018 pF"):
+        timing.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_rise_a=[1.62e-15]), 1.8, "made up")
+
+
+def test_read_pins_rejects_missing_and_garbled_values():
+    for name in ("charge_rise_a", "charge_fall_a", "settle_fall_start_y", "settle_rise_end_y"):
+        print(f"no {name}")
+        values = pin_values()
+        del values[name]
+        with pytest.raises(ObolError, match=f"expected 1 values of {name}"):
+            timing.read_pins(INV_1, {"A": INV_1_A}, values, 1.8, "made up")
+    print("two values of one charge")
+    with pytest.raises(ObolError, match="expected 1 values of charge_rise_a, found 2"):
+        timing.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_rise_a=[-1.62e-15] * 2), 1.8, "made up")
+    for garbled in (math.nan, math.inf):
+        print(f"a charge of {garbled}")
+        with pytest.raises(ObolError, match="not a positive capacitance"):
+            timing.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_fall_a=[garbled]), 1.8, "made up")
+
+
+def test_read_pins_checks_each_edge_from_its_own_start():
+    # 3.6 mV is the settling limit at 1.8 V.
+    print("output 3.5 mV from its rail before the falling edge")
+    timing.read_pins(INV_1, {"A": INV_1_A}, pin_values(settle_fall_start_y=[0.0035]), 1.8, "made up")
+    for name, level, message in (("settle_fall_start_y", 0.0037, "before the falling edge"),
+                                 ("settle_rise_start_y", 1.7963, "before the rising edge"),
+                                 ("settle_rise_end_y", 0.0037, "after the rising edge"),
+                                 ("settle_fall_end_y", 1.7963, "after the falling edge")):
+        print(f"{name} at {level} V")
+        with pytest.raises(ObolError, match=message):
+            timing.read_pins(INV_1, {"A": INV_1_A}, pin_values(**{name: [level]}), 1.8, "made up")
+
+
+def test_pin_deck_runs_each_edge_from_dc():
+    job, first = timing.pin_job(NAND2_1, [NAND2_1_A, NAND2_1_B], TT)
+    print(f"checks {sorted(job.checks)}")
+    stop = job.checks["done_rise_0"]
+    assert job.checks == {f"done_{edge}_{index}": stop for edge in ("rise", "fall") for index in range(2)}
+    assert sum(line.startswith("  tran ") for line in job.deck.splitlines()) == 2 and first == {"A": NAND2_1_A, "B": NAND2_1_B}
+
+    # integrate from the ramp's start to its middle
+    ramp = timing.PIN_TRANSITION * 1e-9 / timing.RAMP_SHARE
+    window = f"from={timing.START:.6g} to={timing.START + ramp / 2:.6g}"
+    for edge in ("rise", "fall"):
+        assert f"meas tran charge_{edge}_a integ i(vin_a) {window}" in job.deck
+    assert "alter @vin_a[pulse] = [ $&low_a $&high_a" in job.deck
+    assert "alter @vin_a[pulse] = [ $&high_a $&low_a" in job.deck
 
 
 # ngspice runs of the kit's inv_1
@@ -336,7 +395,8 @@ def hand_job(name: str, transition: float, load: float, step: float, stop: float
     """The plain inv_1 deck: one cell for each input edge, each from its operating point."""
     start = 20e-12
     fields = {"models": kit.model_library(), "cells": kit.cell_netlist(), "start": f"{start:.6g}",
-              "end": f"{start + transition * 1e-9 / 0.6:.6g}", "load": f"{load * 1e-12:.6g}",
+              "end": f"{start + transition * 1e-9 / 0.6:.6g}", "middle": f"{start + transition * 1e-9 / 1.2:.6g}",
+              "load": f"{load * 1e-12:.6g}",
               "step": f"{step:.6g}", "stop": f"{stop:.6g}"}
     deck = (CASES / case).read_text()
     for field, value in fields.items():
@@ -385,13 +445,17 @@ def test_inv_1_group_against_the_plain_deck(tmp_path):
         # keep rise and fall apart by more than the bound, so a swap fails
         assert abs(found[point]["cell_rise"] / found[point]["cell_fall"] - 1) > 0.05
 
+    # integrate the plain deck's current over the first half of each ramp, 0.9 V
     print("pin capacitance against the plain deck's charge")
     rise, fall = timing.read_pins(INV_1, {"A": INV_1_A}, pins, TT.vdd, jobs[1].name)
-    plain_rise = -plain[2]["rise_charge"][0] / 1.8 * 1e12
-    plain_fall = plain[2]["fall_charge"][0] / 1.8 * 1e12
+    plain_rise = -plain[2]["rise_charge"][0] / 0.9 * 1e12
+    plain_fall = plain[2]["fall_charge"][0] / 0.9 * 1e12
     print(f"  rise {rise['A']:.6f} pF, plain {plain_rise:.6f} pF; fall {fall['A']:.6f} pF, plain {plain_fall:.6f} pF")
     assert rise["A"] == pytest.approx(plain_rise, rel=0.01)
     assert fall["A"] == pytest.approx(plain_fall, rel=0.01)
+
+    # keep rise and fall apart by more than the tolerance, so a swapped edge fails
+    assert abs(rise["A"] / fall["A"] - 1) > 0.05
 
 
 def test_stacked_edge_starts_from_its_operating_point(tmp_path):
@@ -521,10 +585,10 @@ def _fake_cell_runs(monkeypatch):
                                f"done_search_{index}": [job.checks[f"done_search_{index}"]],
                                f"load_{index}": [0.1e-12], f"slew_{index}": [1.5e-9]}
             elif "pin capacitance" in job.name:
-                values = {f"charge_{edge}_{pin}": [sign * 3.6e-15] * 2 for edge, sign in (("rise", -1), ("fall", 1))
+                values = {f"charge_{edge}_{pin}": [sign * 1.8e-15] * 2 for edge, sign in (("rise", -1), ("fall", 1))
                           for pin in ("a", "b")}
                 values |= {f"settle_{when}_y": [level] * 2 for when, level in
-                           (("first", 1.8), ("second", 0.0), ("end", 1.8))}
+                           (("rise_start", 1.8), ("rise_end", 0.0), ("fall_start", 0.0), ("fall_end", 1.8))}
             else:
                 transitions = [ramp * 0.6e9 for ramp in _deck_numbers(job.deck, "ramps")]
                 loads = [load * 1e12 for load in _deck_numbers(job.deck, "loads")]
