@@ -201,6 +201,11 @@ First cells
      - medium
      - A point whose output has not settled runs again with its settling time 4 and then 16 times longer, and a point that is still not settled fails the build. Only the points that did not settle run again, with the same ramp and time step.
      - ``test_unsettled_points_run_again_with_longer_windows`` and ``test_point_unsettled_after_every_retry_fails`` in ``tests/test_timing.py``. In ``obol-noise liberty`` at cc8bb86, 284 points of a2111oi_1 groups at loads from 0.5 to 1.2 fF ran again, and every one settled in the window 4 times longer.
+   * - C5
+     - The pin capacitance was the input charge over the whole 0.04 ns ramp at 2 fF, and the falling edge started where the rising one had left the cell. With each driven pin of both timed paths driven by the stage before it, at the path's load, 2 fF and 20 fF (48 pin edges), a capacitor of that value gave the driver's delay 2.25% off on average and 6.56% at worst. The charge until the output settled gave 4.95% and 13.04%. On inv_1 A rising these windows give 1.963 and 2.056 fF, where 1.785 to 1.906 fF give the driver's delay.
+     - medium
+     - The pin capacitance is the charge from the ramp's start to its 50% crossing over half the swing, and each edge starts from its own DC operating point. It gives the driver's delay within 0.84% on average and 5.45% at worst (a2111oi_1 B1 rising into o21ai_4 B1), but the driver's 20% to 80% transition is 5.70% short on average, against 3.41% with the whole ramp. OpenSTA's first stage, which a ramp drives, moved from +3.58% and -3.06% to -0.93% and -0.23% on the first path and from +2.66% and +2.45% to -0.41% and +0.05% on the second. The path totals moved from -4.31% and -2.97% to -6.38% and -3.93%, and from -1.80% and -2.49% to -5.26% and -4.76%. The last stage, inv_1 A at the path's exact 5 fF, stays 6% to 12% fast on the first path and 17% to 20% fast on the second path's falling input with each of the four windows put into a copy of the library, so those errors come from its input waveform and not from a pin capacitance.
+     - ``obol-noise pin-window``, which fails unless the deck's window gives the least mean delay error over the 48 pin edges, and ``tests/test_pin_window.py``. ``test_inv_1_group_against_the_plain_deck`` and the ``read_pins`` tests in ``tests/test_timing.py``. ``reports/timing_tt_025C_1v80.md`` at 73c5917.
 
 Device tables and solver
 ------------------------
