@@ -61,7 +61,7 @@ Plan review
      - A fixed 0.25 ps step makes an NRC take about 5 s.
      - high
      - Compiled adaptive-step kernel, early stop, shared flat top, bisection to 0.25 ps.
-     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/solver.py``, ``tests/test_solver.py``. The shared flat top and the 0.25 ps bisection belong to the NRC, not built yet (``review:R9``).
+     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/solver.py``, ``tests/test_solver.py``. The bisection to 0.25 ps in at most 40 steps, with both bracket ends simulated: ``obol_noise/bisection.py``, ``tests/test_bisection.py``, run by ``obol-noise solver-check``. The shared flat top belongs to the NRC, not built yet (``review:R9``).
    * - R10
      - ``reset`` after ``alterparam`` reloads the stored deck, which could repay the model load at every point. In the plan's prototype, 28 points took 0.14 s each beyond the load.
      - high
@@ -86,7 +86,7 @@ Plan review
      - BSIM4's reported charges leave out about 1.4 fF of overlap and junction charge at the output of nand4_1.
      - high
      - Overlap and junction charges are added to each table and one bias point is checked by AC.
-     - ``tables.read_table`` adds both charges. Every table's 16 capacitances at one bias are held within 2% of AC (gate and bulk rows) and of ngspice's own charges (drain and source rows, finding N2) in ``obol-noise tables``; a miss stands in ``signoff/pending`` under ``noise:capacitance:``. The added charge at nand4_1's output is in ``reports/solver_tt_027C.md``. ``tests/test_tables.py`` holds the check at 0.99 and 1.01 of its bound and a junction integral by hand.
+     - ``tables.read_table`` adds both charges. ``obol-noise tables`` holds the gate and bulk rows of every table's capacitances within 2% of AC at one bias, and fails on a miss; the drain and source rows are reported (R24). The added charge at nand4_1's output is in ``reports/solver_tt_027C.md``. ``tests/test_tables.py`` holds the check just inside and just past its bound and a junction integral by hand.
    * - R15
      - The inner nodes of nand4_1 rest with a 50 to 150 us time constant, so a passing pulse never settles.
      - high
@@ -106,7 +106,7 @@ Plan review
      - A device-level kernel needs 0.1 to 0.2 s an NRC.
      - medium
      - Local error control and brackets from neighbouring points; the speed-up is measured by a benchmark.
-     - The benchmark of ``obol-noise solver-check --report`` times one bisection's 40 pulses in the solver and in ngspice (``reports/solver_tt_027C.md``). In that run the solver is 16 times faster on the 40 pulses and 10 times on one, short of the 100-times floor (``review:R18``).
+     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is PRODUCTION times, short of the 100-times floor (``review:R18``).
 
 Second review
 -------------
@@ -169,6 +169,39 @@ Third review
      - A worker computes the key from its own ngspice and kit, and the client rejects a result whose key differs. The committed Liberty and reports name the ngspice release.
      - The release in the header: ``Source:`` line of ``liberty/obol_sc_hd__tt_025C_1v80.lib`` and of the report, written by ``build.liberty_file``. The Dask option is not built yet (``review:R22``).
 
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Between the 0.05 V gate lines the interpolated nfet current near threshold misses by up to 28.9% at -40 C, and the one check bias sits in saturation, where it agrees within 0.02%.
+     - high
+     - Currents and charges checked between grid lines through subthreshold, moderate inversion and forward-biased junctions at every table temperature, and the current interpolated as asinh of the current over a reference current.
+     - The terminal charges are held between grid lines at one bias off every axis (``obol-noise tables``, ``tests/test_tables.py``). The current scans and the new interpolation are not built yet (``review:R23``).
+   * - R24
+     - The nfet's ``dQs/dVd`` at the check bias is about 1e-5 fF, four decades below its row, and a relative bound judged it a 405% miss, though only the Newton matrix reads it.
+     - medium
+     - The gate is on charges, each within 2% of the charge one grid step moves on its terminal, with the gate and bulk rows still held by AC. The capacitances are reported.
+     - ``obol-noise tables`` and ``tests/test_tables.py``. The copy with the capacitances alone perturbed is not built yet (``review:R24``).
+   * - R25
+     - ngspice stops a transient at the failure with ``stop when``, but the runner failed every run short of its stop time, and a run that died early would have passed as a stop.
+     - medium
+     - The deck prints whether each run's stop fired; the runner accepts a short run only then, and only within one largest step after the crossing. The breakpoint is deleted after each run.
+     - ``obol_noise/decks/bisect.sp``; ``runner.check_runs`` with ``tests/test_runner.py`` (a run 0.99 and 1.01 ps after its crossing, one before it, and a short run whose stop did not fire).
+   * - R26
+     - The benchmark timed the solver by wall clock against ngspice from a cached log, with early stops and a reused rest state on the solver's side only, and named no figure for the floor.
+     - medium
+     - The production ratio, which the floor judges, and the kernel figure, reported only, both by CPU, with ngspice run outside the cache and both tools' step counts.
+     - ``solver_check.run_benchmark`` and the Speed section of ``reports/solver_tt_027C.md``; the ratio by hand in ``tests/test_solver_check.py``. ngspice's ``rusage`` times proved to be wall-clock times (finding N8).
+
 First cells
 -----------
 
@@ -227,7 +260,7 @@ Device tables and solver
    * - N2
      - BSIM4's AC capacitances split the channel charge between drain and source differently from the charges that its transient integrates. On the nfet at Vgs 1.0, Vds 0.5 and Vbs -0.3 V, ngspice's own ``qd`` 1 mV either side gives ``dQd/dVs`` = 0.180 fF, its AC analysis 0.201 fF. The gate and bulk rows agree within 1.2%.
      - medium
-     - The drain and source rows are held to ngspice's charges a step either side, with the overlap and the junction capacitance that ngspice gives at the bias; their AC figures are listed only. The nfet's ``dQs/dVd`` at that bias is four decades below its row and misses a relative bound; it stands in ``signoff/pending``.
+     - The drain and source rows are compared with ngspice's charges a step either side, with the overlap and the junction capacitance that ngspice gives at the bias, and by AC. Both figures are reported, not held, because these capacitances enter only the solver's Newton matrix (R24); the terminal charges are held instead.
      - ``obol-noise tables`` and ``tests/test_tables.py`` (``test_charge_capacitances_by_hand``).
    * - N3
      - A net between two off devices in series is thrown past the rail by its neighbours' gate coupling. In ngspice, xor2_1's first-stage PMOS net ``a_117_297#`` reaches 2.443 V, 0.64 V above a 1.8 V VDD, 30 ps into a full-height rising pulse on A with B high at 2 fF, and left the plan's 0.6 V span.
@@ -249,3 +282,13 @@ Device tables and solver
      - low
      - The solver adds no conductance; its DC solve steps in pseudo time on the node charges instead.
      - The rest states in ``reports/solver_tt_027C.md`` (within 4 mV).
+   * - N7
+     - ngspice takes a pulse width of 0 as the whole run, so the 10 ps pulse, whose top is 0, held its full height to the end. On nand4_1 D at 2 fF it failed in ngspice's bisection, though a triangle of 1.8 V moves the output by 35 mV.
+     - high
+     - The decks give the narrowest pulse a top of 1e-16 s.
+     - ``obol_noise/decks/bisect.sp`` and ``reference.pulse_job``; ``tests/test_bisect_deck.py``. The solver check's critical durations at full height (``reports/solver_tt_027C.md``).
+   * - N8
+     - ngspice-45's ``rusage totalcputime`` and ``trantime`` grow while the process waits for a core: with a busy loop on the same core, 200 transients of inv_1 gave a ``trantime`` of 4.79 s against 1.78 s alone, while the process's user time grew by 1.3 s. The benchmark had read ngspice's wall clock as its CPU.
+     - medium
+     - The clocked decks copy ngspice's own ``/proc`` stat file before and after the pulses, and its user and system time are read from the copies.
+     - ``reference.read_clock`` and ``tests/test_bisect_deck.py``.

@@ -37,11 +37,12 @@ It simulates the sample's timing groups on the grids of the committed library, w
 | `obol-noise arcs [CELL ...]` | prints the function, timing groups, senses and `when` states of the six cells and both helpers |
 | `obol-noise liberty [--corner C] [--cells ...] [--workers N] [--pending F]` | characterises the cells in ngspice, refining each grid, and writes Liberty and the CI sample |
 | `obol-noise liberty --sample [--grids F]` | rebuilds the CI sample on the grids of the committed library, or of F |
-| `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the `when` group of each stage's tied side inputs, and reads the SDF that OpenSTA writes back |
+| `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the `when` group of each stage's tied side inputs and that the lone stages sum to each chain, and reads the SDF that OpenSTA writes back |
 | `obol-noise yosys [--liberty F] [--design NAME]` | maps `synth/equal4.v` and `synth/parity_mux.v` with the Liberty alone and proves each mapped netlist equal to its design in the same Yosys run |
+| `obol-noise pin-window` | compares the pin capacitance windows with a driver's delay into each pin of both timed paths in ngspice, and fails unless the library's window is the best |
 | `obol-noise sta-read --liberty F FILE ...` | OpenSTA reads each SDF or SPEF file onto its netlist (the `.v` of the same name beside it) with no error and no warning |
-| `obol-noise tables [--temp T ...] [--pending F]` | sweeps the device current and charge tables in ngspice at tt and -40, 27 and 125 C, and checks each table's capacitances at one bias |
-| `obol-noise solver-check [--ci] [--report F]` | runs noise pulses in the solver and in ngspice and compares the output's largest deviation and the failure time; `--ci` runs nand4_1 D at 2 fF only, `--report` adds the benchmark |
+| `obol-noise tables [--temp T ...]` | sweeps the device current and charge tables in ngspice at tt and -40, 27 and 125 C, holds each table's gate and bulk capacitances and its terminal charges to ngspice, and fails on a miss |
+| `obol-noise solver-check [--ci] [--report F]` | bisects critical durations in the solver and in ngspice and compares them, then runs pulses placed from ngspice's durations in both and compares the output's largest deviation and the failure time, and fails on a miss; `--ci` runs nand4_1 D at 2 fF only, `--report` adds the benchmark |
 | `obol-noise pending` | prints `signoff/pending` and fails when an accuracy check stands on it |
 
 OpenSTA and Yosys read the Liberty files themselves in `signoff`'s `liberty` check, so `sta-read` takes only the files that `signoff` does not judge.
@@ -65,6 +66,8 @@ Every side state in which a pin changes the output is a timing group of its own,
 
 A delay runs from the input's 50% crossing to the output's 50% crossing, and a transition is the 20% to 80% time times the slew derate, as the kit's header sets them. The input is a straight ramp whose full swing lasts the table's transition divided by 0.6, and the load is a capacitor on the output. Each input edge starts from its own DC operating point, because the inner nodes of a stack and the inner net of a two-stage cell would otherwise keep a preceding edge's level. Each transient ends once the output is expected to have settled, from the point's load. A point whose output is still more than 0.2% of VDD from its rail at the end runs again with its settling time 4 and then 16 times longer, and the build stops when it has still not settled. The deep PMOS stack of a2111oi_1 needs this at small loads.
 
+A pin capacitance is the charge that the input source gives from the start of a 0.04 ns ramp to its 50% crossing, divided by half the swing, with a 2 fF load and the other inputs at the pin's first timing group, for a rising and a falling edge, each from its own DC operating point. This window reproduces a driver's delay best. `obol-noise pin-window` drives each pin of both timed paths from the stage before it, at the path's load, 2 fF and 20 fF, and compares the driver's delay into the real pin with a capacitor of each window's value. The first half of the edge gives 0.84% on average, the whole ramp 2.25% and the charge until the output settles 4.95%, and the command fails unless the library's window gives the least error. The driver's 20% to 80% transition then comes out 5.70% short on average (`doc/design_review.rst`, C5).
+
 `max_capacitance` is the load at which the output transition reaches the header's `default_max_transition` of 1.5 ns, the least over the pin's timing groups and both input edges at 0.01 and 1.5 ns. The first grid has the transitions 0.01, 0.04, 0.15, 0.5 and 1.5 ns and five loads from 0.5 fF to `max_capacitance`, evenly on a log scale. Every interval's midpoint along each axis and at each cell centre is simulated and compared with bilinear interpolation, and the midpoint joins its axis where it misses by more than half the arc bound (2.5% or 1 ps). This repeats until every midpoint passes or no missing interval can be split. An axis holds 17 points at most. `doc/design_review.rst` gives the findings behind these choices.
 
 Yosys maps with ABC's classic `map` command (`synth/map.tcl`), because ABC's default `&nf` mapper stops with "ABC failed with status B" on a library without a buffer cell, and this library has none. `map` derives each pin's delay from the Liberty tables and maps for delay first, so it picks xor2_1 for the parity tree of `synth/parity_mux.v` only where that tree is off the slowest path. The design's 16-input multiplexer makes it so.
@@ -77,11 +80,15 @@ The solver drives every net of a cell that is not a supply or an input: the outp
 obol-noise tables
 ```
 
-The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, and 0.05 V where a junction is forward biased. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. At one bias each table's 16 capacitances are held within 2% of a second ngspice run of the same device, and a capacitance that misses must stand in `signoff/pending`. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
+The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, and 0.05 V where a junction is forward biased. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. Each table is held to a second ngspice run of the same device, and the command fails on any miss. The gate and bulk rows of its capacitances, which carry the added terms, must agree with an AC analysis within 2% at one bias (Vgs 1.0, Vds 0.5 and Vbs -0.3 V, scaled). Each terminal's intrinsic charge must agree with ngspice's `qg`, `qd`, `qs` and `qb` within 2% of the charge that one grid step moves on that terminal, at that bias and at one bias between grid lines on every axis (Vgs 1.025, Vds 0.525 and Vbs -0.25 V), read through the solver's interpolation. The drain and source capacitances enter only the solver's Newton matrix, so they are printed and not held. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
 
 A noise pulse leaves the input's held rail by a height H along a 10 ps edge, stays there, and returns along a second 10 ps edge, and its duration is measured at half height. The side inputs sit at the timing group's `when` state. The cell fails when its output reaches (1 - 0.25) VDD from a high rest or 0.25 VDD from a low one, within the pulse and a window of three times the arc's delay at that load plus 50 ps. The solver integrates the nodal charge equations with variable-step BDF2 and Newton in a Numba kernel, with steps of at most 1 ps on the edges and near the failure level, and it stops at a failure, at the window's end, or once every stage output has moved back toward rest for 20 steps.
 
-`obol-noise solver-check` chooses three pulses for each case from the solver's own curve, one that fails early, one 3% above the critical height and one at 80% of it, and runs them in the solver and in ngspice on the kit's netlist. The ngspice deck (`obol_noise/decks/pulse.sp`) has its own failure test in ngspice's control language. The largest deviation of the output from rest must agree within 2% of VDD and the failure times within 5% or 2 ps, whichever is larger. A case that misses must stand in `signoff/pending` as `noise:solver:CELL.PIN`. With `--report` the command also runs a benchmark, which times the 40 pulses of one bisection in the solver and in ngspice, and writes `reports/solver_tt_027C.md`.
+`obol-noise solver-check` first bisects each case's critical duration at full height and at 0.6 VDD (1.08 V, between the tables' gate lines), from 10 ps to 2 ns down to 0.25 ps in at most 40 halvings, with both bracket ends simulated. ngspice bisects the same durations in its own control language (`obol_noise/decks/bisect.sp`), with its own failure test, and stops each pulse once the output reaches the failure level. Each such run prints whether its stop fired, and the runner accepts a run that ends short of its window only then, and only within one 1 ps step after the crossing. The solver's critical durations must agree with ngspice's within 5% or 2 ps, whichever is larger. The command then runs five pulses of each case in the solver and in ngspice (`obol_noise/decks/pulse.sp`): one at full height and three times ngspice's full-height duration, which fails early, and one at 0.97 and one at 1.03 of each of ngspice's durations. The largest deviation of the output from rest must agree within 2% of VDD, both tools must agree on whether the pulse fails, and the failure times must agree within 5% or 2 ps. Any miss fails the command.
+
+With `--report` the command also writes `reports/solver_tt_027C.md` with a benchmark of two figures, both by CPU time: the solver's by the process clock, ngspice's from its own `/proc` stat file, which the deck copies before and after the pulses, because ngspice's `rusage` times grow while it waits for a core. The production ratio, which the plan's floor of 100 judges, runs the two bisections of nand4_1 D at 2 fF as the NRC will run them: ngspice's deck with its stop, and the solver stopping each pulse at its failure or once settled, from one rest state. The kernel figure runs the same pulses as a fixed list, each to the end of its window from a rest state solved anew, in both tools, and is reported only. ngspice runs anew for both, outside the cache, and the report gives both tools' step counts and the costs kept apart: model loading, the rest states and Numba's compilation.
+
+Numba keeps the compiled kernels in `NUMBA_CACHE_DIR` when you set it, and otherwise in `obol-noise` under `$XDG_CACHE_HOME` or `~/.cache`, in a folder named by a digest of the kernel sources. The import stops with an error when that folder can't be written.
 
 ## Results at tt_025C_1v80
 
