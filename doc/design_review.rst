@@ -106,7 +106,7 @@ Plan review
      - A device-level kernel needs 0.1 to 0.2 s an NRC.
      - medium
      - Local error control and brackets from neighbouring points; the speed-up is measured by a benchmark.
-     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is PRODUCTION times, short of the 100-times floor (``review:R18``).
+     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is 9.0 at 23b3b54, short of the 100-times floor (``review:R18``).
 
 Second review
 -------------

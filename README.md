@@ -92,15 +92,15 @@ Numba keeps the compiled kernels in `NUMBA_CACHE_DIR` when you set it, and other
 
 ## Results at tt_025C_1v80
 
-The figures below come from one run of `.ci/run` on a clean clone at revision 30d03a8, pinned with `taskset -c 0,1` and with an empty HOME, except the grids and the midpoint errors, which come from the committed report `reports/timing_tt_025C_1v80.md` (`obol-noise liberty` at cc8bb86 on eight cores). `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
+The kit median, the worst arc and the Yosys figures come from one run of `.ci/run` on a clean clone at revision 30d03a8, pinned with `taskset -c 0,1` and with an empty HOME, and the grids and the midpoint errors from the committed report `reports/timing_tt_025C_1v80.md`. Every other row names its own run. `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
 
 | Figure | Bound | Value | Run |
 |---|---|---|---|
 | kit median error, plain netlists | 25% | 13.25% of 26472 entries | `signoff run signoff/sc_hd.toml`, `reference` |
 | kit median error of each cell, from `signoff`'s `models/reference.tt_025C_1v80.csv` | none of its own | inv_1 10.52%, nand2_1 6.35%, nand4_1 8.16%, nor3_2 9.50%, a2111oi_1 20.73%, mux2i_1 8.49%, o21ai_4 18.45%, xor2_1 9.72% | the same run |
 | worst arc error | 5% or 2 ps | 0.45 of the bound, a2111oi_1 D1 when !A1&A2&!B1&!C1, fall slew between grid points (19.71 ps against 18.80 ps in ngspice) | `signoff run signoff/sc_hd.toml`, `arcs`, 288 delay and slew items |
-| first timed path inv_1, nand4_1 A, nor3_2 A, nand2_1 A, inv_1, OpenSTA against ngspice | 10% | rising input -4.31% (0.1790 against 0.1871 ns), falling input -2.97% (0.3298 against 0.3399 ns); worst stage the last inv_1 on the rising input, -10.22% | `obol-noise path` |
-| second timed path xor2_1 A, mux2i_1 S, a2111oi_1 B1, o21ai_4 B1, inv_1, OpenSTA against ngspice | 10% | rising input -1.80% (0.6946 against 0.7074 ns), falling input -2.49% (0.4046 against 0.4149 ns); worst stage the last inv_1 on the falling input, -18.41% | `obol-noise path` |
+| first timed path inv_1, nand4_1 A, nor3_2 A, nand2_1 A, inv_1, OpenSTA against ngspice | 10% | rising input -6.38% (0.1751 against 0.1871 ns), falling input -3.93% (0.3266 against 0.3399 ns); worst stage the last inv_1 on the rising input, -11.67% | `obol-noise path` at bc16ddb |
+| second timed path xor2_1 A, mux2i_1 S, a2111oi_1 B1, o21ai_4 B1, inv_1, OpenSTA against ngspice | 10% | rising input -5.26% (0.6701 against 0.7074 ns), falling input -4.76% (0.3952 against 0.4149 ns); worst stage the last inv_1 on the falling input, -19.48% | `obol-noise path` at bc16ddb |
 | lone stages summed against each chain in ngspice | 3% | first path 0.00%, second path -0.02% | `obol-noise path` |
 | grids after refinement, new cells (transitions by loads) | 17 by 17 | a2111oi_1 A1 11x15, A2 9x14, B1 12x16 in each of its three states, C1 13x16, 13x16 and 12x16, D1 12x16, 12x16 and 13x16; mux2i_1 A0 and A1 12x15 and 14x16, S 11x15 and 7x7; o21ai_4 A1 12x16, A2 13x16, B1 16x17, 14x16 and 17x17; xor2_1 A 8x8 and 11x15, B 7x8 and 12x15 | `obol-noise liberty` |
 | grids after refinement, first cells | 17 by 17 | inv_1 A 17x17; nand2_1 A 15x16, B 13x15; nand4_1 A 12x15, B 12x15, C 12x14, D 11x13; nor3_2 A 13x16, B 14x16, C 15x17 | `obol-noise liberty` |
@@ -110,11 +110,11 @@ The figures below come from one run of `.ci/run` on a clean clone at revision 30
 | Yosys mapping of the rebuilt sample, from `stat` | library cells only, proved equal | `equal4`: 7 inv_1, 6 nand2_1, 1 nand4_1, 2 xor2_1; `parity_mux`: 17 inv_1, 45 nand2_1, 7 xor2_1; both proved equal | `obol-noise yosys` |
 | series-input fault | caught | caught in 5.2 s ("rule state differs") | `signoff run signoff/sc_hd.toml`, `faults` |
 | eta on the wrong rail | caught | caught ("FAILED tests/test_solver.py::test_rc_follows_closed_form"); both faults took 59.9 s | `signoff run signoff/sc_hd.toml`, `faults`, in the CI run at db668e9 |
-| full rebuild of the eight cells, 36 timing groups | none | 1101 s wall on eight workers, 7207 s of ngspice CPU in 217 jobs and 52118 transients | `obol-noise liberty` at cc8bb86, report's whole-run table |
-| solver against ngspice, 36 pulses on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C | deviation 2% of VDD, failure time 5% or 2 ps | all pass; worst deviation error -0.39% of VDD (nand4_1 A), worst failure-time error -0.19 ps against 3.22 ps (xor2_1 A) | `obol-noise solver-check --report` at 7d22f30, `reports/solver_tt_027C.md` |
-| device table capacitances at one bias, both devices at -40, 27 and 125 C | 2% | every entry within 1.68% except the nfet's dQs/dVd, four decades below its row, at each temperature (listed in `signoff/pending`) | `obol-noise tables` |
+| full rebuild of the eight cells, 36 timing groups | none | 1409 s wall on four workers, 5327 s of ngspice CPU in 217 jobs and 52141 transients | `obol-noise liberty` at 73c5917, report's whole-run table |
+| solver against ngspice on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C: 24 critical durations at 1.8 and 1.08 V, and 60 pulses | critical duration 5% or 2 ps; deviation 2% of VDD; failure time 5% or 2 ps | all pass; worst critical-duration error 0.122 of its bound (+0.24 ps against 2.00 ps, nand4_1 D falling at 2 fF and 1.8 V), worst deviation error -0.39% of VDD (nand4_1 A), worst failure-time error 0.076 of its bound (-0.23 ps against 2.98 ps, xor2_1 A) | `obol-noise solver-check --report` at 23b3b54, `reports/solver_tt_027C.md` |
+| device tables of both devices at -40, 27 and 125 C: gate and bulk capacitances by AC, and terminal charges at the check bias and between grid lines | 2%; 2% of one step's charge | worst capacitance 1.22% (pfet dQg/dVd, -40 C); worst charge between grid lines 0.009 of its bound | `obol-noise tables` at 3926b9b |
 | added overlap and junction charge at nand4_1's output over a full swing | none | 1.29 fF against the 2 fF load | `reports/solver_tt_027C.md` |
-| solver speed against ngspice, one bisection's 40 pulses on nand4_1 D at 2 fF | 100 times (the plan's floor) | 16 times (1.82 against 28.6 ms a pulse); 10 times on one pulse | `reports/solver_tt_027C.md` |
+| solver speed against ngspice by CPU, the two bisections of nand4_1 D rising at 2 fF, 30 pulses on each side | 100 times (the plan's floor), production ratio | production ratio 9.0 (72.3 against 650 ms), kernel figure 16.8 (71.0 against 1190 ms); an earlier run of the same code on a quieter machine gave 10.8 and 20.6 | `reports/solver_tt_027C.md` at 23b3b54 |
 
 The single stages of a path have no bound of their own, and the last inv_1 of each path is the furthest from the chain.
 
@@ -126,7 +126,7 @@ Run the tests with:
 python3 -m pytest -q
 ```
 
-The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels, so the suite takes three to four and a half minutes on two cores.
+The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels, so the suite takes about two and a half to three minutes on two cores.
 
 ## Sign-off
 
@@ -162,7 +162,7 @@ A key whose first or second part is not in the table fails as garbled.
 
 ## CI
 
-`.ci/run` checks the tools and the kit, installs the package and runs the tests. It then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. `obol-noise solver-check --ci` sweeps the 27 C device tables of both devices, checks their capacitances, and holds the solver to ngspice on nand4_1 pin D at 2 fF with both pulse polarities, failing on any miss. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
+`.ci/run` checks the tools and the kit, installs the package and runs the tests. It then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. `obol-noise solver-check --ci` sweeps the 27 C device tables of both devices and checks their capacitances and charges, then bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
 The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision db668e9, with an empty HOME. The machine is shared, and the same steps took 10% to 20% less in the run at c4dd125.
 
