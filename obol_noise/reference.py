@@ -10,7 +10,7 @@ from . import bisection, kit
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, Pulse, failure_level
-from .runner import Job, run
+from .runner import Job
 from .timing import (_check_group, _check_ports, _compose, _header, _held_levels, _job_files, _node, _round, _sources,
                      _spice, render)
 
@@ -164,13 +164,6 @@ def pulse_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, p
     return Job(name, deck, _job_files(), checks)
 
 
-def load_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float) -> Job:
-    """The pulse deck with no pulses: the model load and the rest states alone."""
-    deck = _deck(cell, group, corner, load, [], [], False)
-    name = f"{cell.short} {group.pin} {group.when or '-'} rest at {load * 1e15:g} fF"
-    return Job(name, deck, _job_files(), _rest_checks())
-
-
 def _number(values: dict[str, list[float]], name: str, where: str) -> float:
     found = values.get(name, [])
     if len(found) != 1:
@@ -232,20 +225,6 @@ def read_rest(values: dict[str, list[float]], cell: Cell, job_name: str) -> dict
         found[polarity] = {net: _number(values, f"rest_{polarity}_{name}", where)
                            for net, name in rest_names(cell).items()}
     return found
-
-
-def run_pulses(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, pulses: list[Pulse], settle: float,
-               build: Path, workers: int | None, log=print) -> list[PulseRun]:
-    job = pulse_job(cell, group, corner, load, pulses, settle)
-    values = run([job], build, workers, log)[0]
-    return read_pulses(values, pulses, corner, job.name)
-
-
-def run_rest(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, build: Path, workers: int | None,
-             log=print) -> dict[str, dict[str, float]]:
-    job = load_job(cell, group, corner, load)
-    values = run([job], build, workers, log)[0]
-    return read_rest(values, cell, job.name)
 
 
 def clock_lines(which: int) -> str:

@@ -68,13 +68,9 @@ def test_deck_fills_every_field_and_declares_every_end():
                           **{f"done_{index}": pytest.approx(stop, rel=1e-6) for index in range(4)}}
     assert f"\ncompose stops values {' '.join([f'{stop:.6g}'] * 4)} 0\n" in deck
 
-    print("render the recorded deck and the load deck")
+    print("render the recorded deck")
     recorded = reference.pulse_job(NAND4_1, NAND4_1_D, TT_27, LOAD, NAND4_1_PULSES, SETTLE, record=True)
     assert "\n  wrdata waves_{$index}.txt v(in_d) v(out_y)\n" in recorded.deck
-    load = reference.load_job(NAND4_1, NAND4_1_D, TT_27, LOAD)
-    assert "\nwhile number < 0\n" in load.deck and "\ncompose rests values 0\n" in load.deck
-    assert load.checks == {"done_rest_rise": 1.0, "done_rest_fall": 1.0}
-    assert load.deck.split(".control")[0] == deck.split(".control")[0]
 
 
 def test_rest_names_of_the_stack():
@@ -211,19 +207,18 @@ def test_read_rest_needs_every_net():
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    """inv_1 recorded in a folder of its own, nand4_1 D and its rest state, on two workers."""
+    """inv_1 recorded in a folder of its own, and nand4_1 D with the rest state its deck prints, on two workers."""
     build = tmp_path_factory.mktemp("reference")
     jobs = [inv_1_job(record=True),
-            reference.pulse_job(NAND4_1, NAND4_1_D, TT_27, LOAD, NAND4_1_PULSES, SETTLE),
-            reference.load_job(NAND4_1, NAND4_1_D, TT_27, LOAD)]
-    print("run inv_1, nand4_1 D and nand4_1's rest state")
+            reference.pulse_job(NAND4_1, NAND4_1_D, TT_27, LOAD, NAND4_1_PULSES, SETTLE)]
+    print("run inv_1, and nand4_1 D with its rest state")
     started = time.monotonic()
-    inv_1, nand4_1, rest = runner.run(jobs, build, 2)
+    inv_1, nand4_1 = runner.run(jobs, build, 2)
     print(f"ran in {time.monotonic() - started:.1f} s")
     return {
         "inv_1": reference.read_pulses(inv_1, INV_1_PULSES, TT_27, jobs[0].name),
         "nand4_1": reference.read_pulses(nand4_1, NAND4_1_PULSES, TT_27, jobs[1].name),
-        "rest": reference.read_rest(rest, NAND4_1, jobs[2].name),
+        "rest": reference.read_rest(nand4_1, NAND4_1, jobs[1].name),
         "waves": runner.job_folder(jobs[0], build),
     }
 
