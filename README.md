@@ -109,7 +109,7 @@ The kit median, the worst arc and the Yosys figures come from one run of `.ci/ru
 | Yosys mapping of the committed library, from `stat` | library cells only, proved equal | `equal4`: 4 inv_1, 4 nand2_1, 1 nand4_1, 1 nor3_2, 2 xor2_1; `parity_mux`: 23 inv_1, 9 mux2i_1, 15 nand2_1, 2 nand4_1, 1 nor3_2, 5 o21ai_4, 4 xor2_1; both proved equal | `obol-noise yosys` |
 | Yosys mapping of the rebuilt sample, from `stat` | library cells only, proved equal | `equal4`: 7 inv_1, 6 nand2_1, 1 nand4_1, 2 xor2_1; `parity_mux`: 17 inv_1, 45 nand2_1, 7 xor2_1; both proved equal | `obol-noise yosys` |
 | series-input fault | caught | caught in 5.2 s ("rule state differs") | `signoff run signoff/sc_hd.toml`, `faults` |
-| eta on the wrong rail | caught | caught ("FAILED tests/test_solver.py::test_rc_follows_closed_form"); both faults took 59.9 s | `signoff run signoff/sc_hd.toml`, `faults`, in the CI run at db668e9 |
+| eta on the wrong rail | caught | caught by the failure-level assertion of `test_rc_follows_closed_form`; both faults took 68 s | `signoff run signoff/sc_hd.toml`, `faults`, in the CI run at de54119 |
 | full rebuild of the eight cells, 36 timing groups | none | 1409 s wall on four workers, 5327 s of ngspice CPU in 217 jobs and 52141 transients | `obol-noise liberty` at 73c5917, report's whole-run table |
 | solver against ngspice on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C: 24 critical durations at 1.8 and 1.08 V, and 60 pulses | critical duration 5% or 2 ps; deviation 2% of VDD; failure time 5% or 2 ps | all pass; worst critical-duration error 0.122 of its bound (+0.24 ps against 2.00 ps, nand4_1 D falling at 2 fF and 1.8 V), worst deviation error -0.39% of VDD (nand4_1 A), worst failure-time error 0.076 of its bound (-0.23 ps against 2.98 ps, xor2_1 A) | `obol-noise solver-check --report` at 23b3b54, `reports/solver_tt_027C.md` |
 | device tables of both devices at -40, 27 and 125 C: gate and bulk capacitances by AC, and terminal charges at the check bias and between grid lines | 2%; 2% of one step's charge | worst capacitance 1.22% (pfet dQg/dVd, -40 C); worst charge between grid lines 0.009 of its bound | `obol-noise tables` at 3926b9b |
@@ -126,7 +126,7 @@ Run the tests with:
 python3 -m pytest -q
 ```
 
-The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels, so the suite takes about two and a half to three minutes on two cores.
+The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels unless they are in the cache. At de54119 the suite took 214 s on two cores with an empty cache, while the suite of d55dab9 took 255 s on two other cores at the same time, and 232 s in CI, where the solver step has filled the cache.
 
 ## Sign-off
 
@@ -164,16 +164,16 @@ A key whose first or second part is not in the table fails as garbled.
 
 `.ci/run` checks the tools and the kit and installs the package. `obol-noise solver-check --ci` then sweeps the 27 C device tables of both devices and checks their capacitances and charges, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
-The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision db668e9, with an empty HOME. The machine is shared, and the same steps took 10% to 20% less in the run at c4dd125.
+The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision de54119, with an empty HOME. The machine is shared and ran slowly that day: the same sample rebuild took 542 s at db668e9 and 738 s here, with no change to its decks.
 
 | Step | Time on two cores |
 |---|---|
 | install | 10 s |
-| unit tests | 255 s |
-| rebuild of the CI sample on the committed grids, 11 timing groups | 542 s |
-| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 39 s |
-| `signoff run signoff/sc_hd.toml`, with both faults | 71 s |
-| device tables at 27 C and the solver against ngspice on nand4_1 D, Numba's compile included | 48 s |
-| open items | 0 s |
-| timing part, sample rebuild to `signoff` | 652 s |
-| whole run | 965 s |
+| device tables at 27 C and the solver against ngspice on nand4_1 D, Numba's compile included | 111 s |
+| unit tests, kernels from Numba's cache | 232 s |
+| rebuild of the CI sample on the committed grids, 11 timing groups | 738 s |
+| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 63 s |
+| `signoff run signoff/sc_hd.toml`, with both faults | 85 s |
+| open items | 1 s |
+| timing part, sample rebuild to `signoff` | 886 s |
+| whole run | 1240 s |
