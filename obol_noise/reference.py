@@ -99,12 +99,18 @@ def _rest_lines(cell: Cell, polarity: str) -> str:
     return "\n".join(lets + [f"print {name}" for name in names])
 
 
-def _deck(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, pulses: list[Pulse],
-          stops: list[float], record: bool, clock: bool = False) -> str:
+def _check_circuit(cell: Cell, group: TimingGroup, load: float, settle: float) -> None:
+    """Fail on a group of another cell, a load or a settling window that is not above 0."""
     _check_ports(cell)
     _check_group(cell, group)
     if not (math.isfinite(load) and load > 0.0):
         raise ObolError(f"load must be above 0 F, got {load}")
+    if not (math.isfinite(settle) and settle > 0.0):
+        raise ObolError(f"settling window must be above 0 s, got {settle}")
+
+
+def _deck(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, pulses: list[Pulse],
+          stops: list[float], record: bool, clock: bool = False) -> str:
     vdd = corner.vdd
     output = _node(cell, group.output)
     pin = _node(cell, group.pin)
@@ -147,15 +153,14 @@ def pulse_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, p
 
     `load` is in farads and `settle` is the window in seconds after each pulse's end.
     With `record`, each pulse writes the pin and the output to WAVES in the job's folder.
-    With `clock`, ngspice prints its CPU time before and after the pulses (read_clock).
+    With `clock`, the deck keeps ngspice's CPU counters and step counts before and after the pulses (read_clock).
     """
     if not pulses:
         raise ObolError(f"{cell.short} {group.pin}: no pulses to run")
     for pulse in pulses:
         if not isinstance(pulse, Pulse):
             raise ObolError(f"{cell.short} {group.pin}: {pulse!r} is not a Pulse")
-    if not (math.isfinite(settle) and settle > 0.0):
-        raise ObolError(f"settling window must be above 0 s, got {settle}")
+    _check_circuit(cell, group, load, settle)
     stops = [stop_time(pulse, settle) for pulse in pulses]
     deck = _deck(cell, group, corner, load, pulses, stops, record, clock)
     checks = _rest_checks() | {f"done_{index}": stop for index, stop in enumerate(stops)}
@@ -323,14 +328,9 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
 
     Each run stops once the output reaches the failure level, and prints whether that stop fired.
     """
-    _check_ports(cell)
-    _check_group(cell, group)
+    _check_circuit(cell, group, load, settle)
     if not requests:
         raise ObolError(f"{cell.short} {group.pin}: no bisections to run")
-    if not (math.isfinite(load) and load > 0.0):
-        raise ObolError(f"load must be above 0 F, got {load}")
-    if not (math.isfinite(settle) and settle > 0.0):
-        raise ObolError(f"settling window must be above 0 s, got {settle}")
     vdd = corner.vdd
     for request in requests:
         request.pulse(request.high)

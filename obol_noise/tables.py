@@ -341,6 +341,13 @@ def _junction_capacitances(folder: Path, source_voltage: np.ndarray, drain_volta
     return np.vstack((source_voltage, source, np.interp(source_voltage, drain_voltage, drain)))
 
 
+def overlap_charges(overlap: tuple[float, float, float], x, y, z) -> tuple:
+    """Overlap charge on the gate, drain, source and bulk at scaled gate-source, drain-source and bulk-source voltages."""
+    cgso, cgdo, cgbo = overlap
+    source, drain, bulk = cgso * x, cgdo * (x - y), cgbo * (x - z)
+    return source + drain + bulk, -drain, -source, -bulk
+
+
 def read_table(job: Job, values: dict[str, list[float]], folder: Path,
                temp: float) -> tuple[DeviceTable, list[CapacitanceCheck | ChargeCheck]]:
     """Assemble a table from a finished job: intrinsic, overlap and junction charge, then check it."""
@@ -381,11 +388,11 @@ def read_table(job: Job, values: dict[str, list[float]], folder: Path,
     cgso = _single(values, "cgso", job.name)
     cgdo = _single(values, "cgdo", job.name)
     cgbo = _single(values, "cgbo", job.name)
-    source_overlap, drain_overlap, bulk_overlap = cgso * x, cgdo * (x - y), cgbo * (x - z)
-    values_out[GATE_CHARGE] += source_overlap + drain_overlap + bulk_overlap
-    values_out[SOURCE_CHARGE] -= source_overlap
-    values_out[DRAIN_CHARGE] -= drain_overlap
-    values_out[BULK_CHARGE] -= bulk_overlap
+    gate_overlap, drain_overlap, source_overlap, bulk_overlap = overlap_charges((cgso, cgdo, cgbo), x, y, z)
+    values_out[GATE_CHARGE] += gate_overlap
+    values_out[SOURCE_CHARGE] += source_overlap
+    values_out[DRAIN_CHARGE] += drain_overlap
+    values_out[BULK_CHARGE] += bulk_overlap
 
     # add the junction charges
     (source_low, source_high), (drain_low, drain_high) = _junction_span(gate, drain, bulk)
@@ -491,7 +498,6 @@ def added_charges(table: DeviceTable, x: float, y: float, z: float) -> np.ndarra
     """Overlap and junction charge that the table adds to the gate, drain, source and bulk at a scaled bias."""
     if table.junction is None:
         raise ObolError(f"{table.model} table holds no junction sweep")
-    cgso, cgdo, cgbo = table.overlap
     voltage = table.junction[0]
     for value, name in ((z, "bulk-source"), (z - y, "bulk-drain")):
         if not voltage[0] <= value <= voltage[-1]:
@@ -502,11 +508,9 @@ def added_charges(table: DeviceTable, x: float, y: float, z: float) -> np.ndarra
     drain_charge = _integrate(voltage, table.junction[2], f"{table.model} table")
     bulk_source = float(np.interp(z, voltage, source_charge))
     bulk_drain = float(np.interp(z - y, voltage, drain_charge))
-    source_overlap, drain_overlap, bulk_overlap = cgso * x, cgdo * (x - y), cgbo * (x - z)
-    return np.array([source_overlap + drain_overlap + bulk_overlap,
-                     -drain_overlap - bulk_drain,
-                     -source_overlap - bulk_source,
-                     -bulk_overlap + bulk_source + bulk_drain])
+    gate_overlap, drain_overlap, source_overlap, bulk_overlap = overlap_charges(table.overlap, x, y, z)
+    return np.array([gate_overlap, drain_overlap - bulk_drain, source_overlap - bulk_source,
+                     bulk_overlap + bulk_source + bulk_drain])
 
 
 def charge_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -> list[ChargeCheck]:
