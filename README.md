@@ -126,7 +126,7 @@ Run the tests with:
 python3 -m pytest -q
 ```
 
-The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels unless they are in the cache. At de54119 the suite took 214 s on two cores with an empty cache, while the suite of d55dab9 took 255 s on two other cores at the same time, and 232 s in CI, where the solver step has filled the cache.
+The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels unless they are in the cache. At de54119 the suite took 214 s on two cores with an empty cache, while the suite of d55dab9 took 255 s on two other cores at the same time, and 232 s in CI, where the solver step has filled the cache. The CI run at e1d81fc took 170 s for them.
 
 ## Sign-off
 
