@@ -10,7 +10,7 @@ import numpy as np
 from numba import config, njit, uint64
 
 from .errors import ObolError
-from .tables import QUANTITIES, DeviceTable
+from .tables import (BULK_CURRENT, DRAIN_CURRENT, DRAIN_JUNCTION, QUANTITIES, SOURCE_JUNCTION, DeviceTable)
 
 # keep compiled kernels apart by the sources they are built from
 # Numba keys a cached kernel on its own file only, so the solver's kernel would keep running
@@ -61,9 +61,33 @@ AXIS_TEXT = ("gate-source", "drain-source", "bulk-source")
 VOLTAGE, INVERSE_STEP, COEFFICIENTS = 0, 1, 2
 NODE_COLUMNS = COEFFICIENTS + 16
 
-# quantities of a point, and the lanes of a contraction: four bulk nodes by six quantities
+# quantities of a point, and the lanes of a contraction: four bulk nodes by every quantity
 QUANTITY_COUNT = len(QUANTITIES)
 LANES = 4 * QUANTITY_COUNT
+
+# rows of the contraction scratch: a value and a gate slope for each of four drain nodes, then
+# each drain node's quantities, gate slopes and bulk slopes side by side
+NODE_VALUES, NODE_GATE_SLOPES, NODE_BULK_SLOPES = 8, 9, 10
+SUMS_ROWS = 11
+
+# Currents are interpolated as asinh of the current over a reference current. Near and below
+# threshold a current grows e-fold every 20 to 37 mV of gate or bulk voltage, and a cubic in the
+# current itself misses by up to 29% between 0.05 V lines at -40 C.
+# The channel current (the drain terminal's current less its junction's) and the rest of the bulk
+# current (impact ionisation and GIDL) are zero at zero drain-source voltage, so they take asinh
+# along the gate and bulk axes only, and are cubic in the current along the drain axis. The two
+# junction currents take asinh along all three: a forward-biased bulk-drain junction falls e-fold
+# every 20 to 30 mV of drain-source voltage.
+CHANNEL_FIRST, CHANNEL_END = DRAIN_CURRENT, BULK_CURRENT + 1
+JUNCTION_FIRST, JUNCTION_END = DRAIN_JUNCTION, SOURCE_JUNCTION + 1
+assert (CHANNEL_FIRST, CHANNEL_END, JUNCTION_FIRST, JUNCTION_END) == (0, 2, 6, 8)
+
+# reference currents of the asinh: the transform is linear within about its reference and
+# logarithmic far above it
+# A junction current changes sign at zero bias and is a few pA in reverse bias, so its reference
+# sits there and the sign change falls in the linear part. The channel currents keep one sign.
+CHANNEL_REFERENCE = 1e-15
+JUNCTION_REFERENCE = 1e-12
 
 # layout row of one table in the packed arrays
 GATE_START, GATE_COUNT, DRAIN_START, DRAIN_COUNT, BULK_START, BULK_COUNT, VALUE_START = range(7)
@@ -116,10 +140,25 @@ def interval_weights(axis: np.ndarray) -> np.ndarray:
     return weights
 
 
+def packed_values(table: DeviceTable) -> np.ndarray:
+    """The values as the kernel reads them: channel and junction currents as asinh of the current over its
+    reference, charges as they are, with the quantity last."""
+    values = np.array(table.values, dtype=np.float64)
+    drain, bulk = values[DRAIN_CURRENT].copy(), values[BULK_CURRENT].copy()
+    drain_junction, source_junction = values[DRAIN_JUNCTION].copy(), values[SOURCE_JUNCTION].copy()
+
+    # split the junctions from the terminal currents
+    values[DRAIN_CURRENT] = np.arcsinh((drain + drain_junction) / CHANNEL_REFERENCE)
+    values[BULK_CURRENT] = np.arcsinh((bulk - drain_junction - source_junction) / CHANNEL_REFERENCE)
+    values[DRAIN_JUNCTION] = np.arcsinh(drain_junction / JUNCTION_REFERENCE)
+    values[SOURCE_JUNCTION] = np.arcsinh(source_junction / JUNCTION_REFERENCE)
+    return np.ascontiguousarray(np.moveaxis(values, 0, -1))
+
+
 def pack(tables: list[DeviceTable]) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Axis nodes, one layout row per table and flat values, for the compiled lookup.
 
-    Values are stored with the quantity fastest, so the six quantities of a point share cache lines.
+    Values are stored with the quantity fastest, so the quantities of a point share cache lines.
     """
     nodes: list[np.ndarray] = []
     values: list[np.ndarray] = []
@@ -138,18 +177,25 @@ def pack(tables: list[DeviceTable]) -> tuple[np.ndarray, np.ndarray, np.ndarray]
             nodes.append(block)
             node_start += len(axis)
         layout[row, VALUE_START] = value_start
-        values.append(np.ascontiguousarray(np.moveaxis(table.values, 0, -1), dtype=np.float64).ravel())
+        values.append(packed_values(table).ravel())
         value_start += table.values.size
     return np.concatenate(nodes), layout, np.concatenate(values)
 
 
+def scratch(rows: int = 1) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """Weights, intervals of `rows` devices, contraction sums and results for the kernels."""
+    return (np.zeros((3, 2, 4)), np.zeros((rows, 3), dtype=np.int64), np.zeros((SUMS_ROWS, LANES)),
+            np.zeros((QUANTITY_COUNT, 4)))
+
+
 def interpolate(table: DeviceTable, x: float, y: float, z: float) -> tuple[np.ndarray, np.ndarray]:
-    """The six quantities at one point and their partial derivatives in x, y and z, shape (6, 3)."""
+    """Every quantity at one point and its partial derivatives in x, y and z, shape (quantities, 3).
+
+    The drain and bulk current rows are the terminals' currents, junctions included.
+    """
     nodes, layout, values = pack([table])
-    weights = np.zeros((3, 2, 4))
-    intervals = np.zeros((1, 3), dtype=np.int64)
-    sums = np.zeros((3, LANES))
-    result = np.zeros((len(QUANTITIES), 4))
+    weights, intervals, sums, _ = scratch()
+    result = np.zeros((QUANTITY_COUNT, 4))
     status = lookup(nodes, layout, values, 0, float(x), float(y), float(z), weights, intervals, sums, result)
     if status != INSIDE:
         raise ObolError(f"{table.model} table (w={table.w:g} l={table.l:g}): {outside(table, status, (x, y, z))}")
@@ -247,83 +293,146 @@ def _corner(layout, table, intervals, row):
     return corner, plane_step, line_step
 
 
+@njit(cache=True, inline="always")
+def _to_current(sums, row, at, reference):
+    """An asinh-coded value in a scratch row back to amperes; returns reference x cosh, its slope factor."""
+    grown = np.exp(sums[row, at])
+    shrunk = 1.0 / grown
+    sums[row, at] = 0.5 * reference * (grown - shrunk)
+    return 0.5 * reference * (grown + shrunk)
+
+
 @njit(cache=True)
 def contract(layout, table, values, weights, intervals, row, sums, result):
-    """All six quantities at a located point: result[q] holds the value of quantity q and its slopes
-    in x, y and z. `sums` is scratch of shape (3, LANES).
+    """Every quantity at a located point: result[q] holds the value of quantity q and its slopes
+    in x, y and z. `sums` is scratch of shape (SUMS_ROWS, LANES).
+
+    Gate and bulk are contracted first at each of the four drain nodes, the channel currents are
+    turned back into amperes there, and the drain axis comes last. The junction currents are
+    contracted as asinh on all three axes and turned back at the end. The drain and bulk rows
+    then take the junction currents back in, so they hold the terminals' currents.
     """
     corner, plane_step, line_step = _corner(layout, table, intervals, row)
-    d0, d1, d2, d3 = weights[1, 0, 0], weights[1, 0, 1], weights[1, 0, 2], weights[1, 0, 3]
-    s0, s1, s2, s3 = weights[1, 1, 0], weights[1, 1, 1], weights[1, 1, 2], weights[1, 1, 3]
 
-    # Contract drain, then gate, over the lanes of four bulk nodes by six quantities, which lie
-    # side by side in memory so that the loop runs on vector registers. Values are read with
+    # Contract gate at each drain node over the lanes of four bulk nodes by every quantity, which
+    # lie side by side in memory so that the loop runs on vector registers. Values are read with
     # unsigned indices: with a signed one Numba tests every load for a negative index.
-    for lane in range(LANES):
-        sums[0, lane] = 0.0
-        sums[1, lane] = 0.0
-        sums[2, lane] = 0.0
-    for a in range(4):
-        gate = weights[0, 0, a]
-        gate_slope = weights[0, 1, a]
-        first = uint64(corner + a * plane_step)
-        second = first + uint64(line_step)
-        third = second + uint64(line_step)
-        fourth = third + uint64(line_step)
+    for node in range(4):
         for lane in range(LANES):
-            f0 = values[first + uint64(lane)]
-            f1 = values[second + uint64(lane)]
-            f2 = values[third + uint64(lane)]
-            f3 = values[fourth + uint64(lane)]
-            line = d0 * f0 + d1 * f1 + d2 * f2 + d3 * f3
-            sums[0, lane] += gate * line
-            sums[1, lane] += gate_slope * line
-            sums[2, lane] += gate * (s0 * f0 + s1 * f1 + s2 * f2 + s3 * f3)
+            sums[2 * node, lane] = 0.0
+            sums[2 * node + 1, lane] = 0.0
+        for a in range(4):
+            gate = weights[0, 0, a]
+            gate_slope = weights[0, 1, a]
+            first = uint64(corner + a * plane_step + node * line_step)
+            for lane in range(LANES):
+                f = values[first + uint64(lane)]
+                sums[2 * node, lane] += gate * f
+                sums[2 * node + 1, lane] += gate_slope * f
 
-    # contract bulk
+    # contract bulk at each drain node
+    for node in range(4):
+        for quantity in range(QUANTITY_COUNT):
+            value = 0.0
+            along_gate = 0.0
+            along_bulk = 0.0
+            for c in range(4):
+                lane = c * QUANTITY_COUNT + quantity
+                value += weights[2, 0, c] * sums[2 * node, lane]
+                along_gate += weights[2, 0, c] * sums[2 * node + 1, lane]
+                along_bulk += weights[2, 1, c] * sums[2 * node, lane]
+            at = node * QUANTITY_COUNT + quantity
+            sums[NODE_VALUES, at] = value
+            sums[NODE_GATE_SLOPES, at] = along_gate
+            sums[NODE_BULK_SLOPES, at] = along_bulk
+
+    # turn the channel currents back into amperes at each drain node
+    for node in range(4):
+        for quantity in range(CHANNEL_FIRST, CHANNEL_END):
+            at = node * QUANTITY_COUNT + quantity
+            factor = _to_current(sums, NODE_VALUES, at, CHANNEL_REFERENCE)
+            sums[NODE_GATE_SLOPES, at] *= factor
+            sums[NODE_BULK_SLOPES, at] *= factor
+
+    # contract drain
     for quantity in range(QUANTITY_COUNT):
         value = 0.0
         along_gate = 0.0
         along_drain = 0.0
         along_bulk = 0.0
-        for c in range(4):
-            lane = c * QUANTITY_COUNT + quantity
-            value += weights[2, 0, c] * sums[0, lane]
-            along_gate += weights[2, 0, c] * sums[1, lane]
-            along_drain += weights[2, 0, c] * sums[2, lane]
-            along_bulk += weights[2, 1, c] * sums[0, lane]
+        for node in range(4):
+            at = node * QUANTITY_COUNT + quantity
+            value += weights[1, 0, node] * sums[NODE_VALUES, at]
+            along_drain += weights[1, 1, node] * sums[NODE_VALUES, at]
+            along_gate += weights[1, 0, node] * sums[NODE_GATE_SLOPES, at]
+            along_bulk += weights[1, 0, node] * sums[NODE_BULK_SLOPES, at]
         result[quantity, 0] = value
         result[quantity, 1] = along_gate
         result[quantity, 2] = along_drain
         result[quantity, 3] = along_bulk
 
+    # turn the junction currents back into amperes
+    for quantity in range(JUNCTION_FIRST, JUNCTION_END):
+        grown = np.exp(result[quantity, 0])
+        shrunk = 1.0 / grown
+        result[quantity, 0] = 0.5 * JUNCTION_REFERENCE * (grown - shrunk)
+        factor = 0.5 * JUNCTION_REFERENCE * (grown + shrunk)
+        result[quantity, 1] *= factor
+        result[quantity, 2] *= factor
+        result[quantity, 3] *= factor
+
+    # give the terminals their junction currents
+    for k in range(4):
+        result[DRAIN_CURRENT, k] -= result[DRAIN_JUNCTION, k]
+        result[BULK_CURRENT, k] += result[DRAIN_JUNCTION, k] + result[SOURCE_JUNCTION, k]
+
 
 @njit(cache=True)
 def contract_values(layout, table, values, weights, intervals, row, sums, result):
-    """The six values alone at a located point, in result[:, 0]."""
+    """Every value alone at a located point, in result[:, 0], as `contract` finds it."""
     corner, plane_step, line_step = _corner(layout, table, intervals, row)
-    d0, d1, d2, d3 = weights[1, 0, 0], weights[1, 0, 1], weights[1, 0, 2], weights[1, 0, 3]
-    for lane in range(LANES):
-        sums[0, lane] = 0.0
-    for a in range(4):
-        gate = weights[0, 0, a]
-        first = uint64(corner + a * plane_step)
-        second = first + uint64(line_step)
-        third = second + uint64(line_step)
-        fourth = third + uint64(line_step)
+
+    # contract gate at each drain node
+    for node in range(4):
         for lane in range(LANES):
-            sums[0, lane] += gate * (d0 * values[first + uint64(lane)] + d1 * values[second + uint64(lane)]
-                                     + d2 * values[third + uint64(lane)] + d3 * values[fourth + uint64(lane)])
+            sums[2 * node, lane] = 0.0
+        for a in range(4):
+            gate = weights[0, 0, a]
+            first = uint64(corner + a * plane_step + node * line_step)
+            for lane in range(LANES):
+                sums[2 * node, lane] += gate * values[first + uint64(lane)]
+
+    # contract bulk at each drain node
+    for node in range(4):
+        for quantity in range(QUANTITY_COUNT):
+            value = 0.0
+            for c in range(4):
+                value += weights[2, 0, c] * sums[2 * node, c * QUANTITY_COUNT + quantity]
+            sums[NODE_VALUES, node * QUANTITY_COUNT + quantity] = value
+
+    # turn the channel currents back into amperes at each drain node
+    for node in range(4):
+        for quantity in range(CHANNEL_FIRST, CHANNEL_END):
+            _to_current(sums, NODE_VALUES, node * QUANTITY_COUNT + quantity, CHANNEL_REFERENCE)
+
+    # contract drain
     for quantity in range(QUANTITY_COUNT):
         value = 0.0
-        for c in range(4):
-            value += weights[2, 0, c] * sums[0, c * QUANTITY_COUNT + quantity]
+        for node in range(4):
+            value += weights[1, 0, node] * sums[NODE_VALUES, node * QUANTITY_COUNT + quantity]
         result[quantity, 0] = value
+
+    # turn the junction currents back and give them to the terminals
+    for quantity in range(JUNCTION_FIRST, JUNCTION_END):
+        grown = np.exp(result[quantity, 0])
+        result[quantity, 0] = 0.5 * JUNCTION_REFERENCE * (grown - 1.0 / grown)
+    result[DRAIN_CURRENT, 0] -= result[DRAIN_JUNCTION, 0]
+    result[BULK_CURRENT, 0] += result[DRAIN_JUNCTION, 0] + result[SOURCE_JUNCTION, 0]
 
 
 @njit(cache=True)
 def lookup(nodes, layout, values, table, x, y, z, weights, intervals, sums, result):
-    """All six quantities of a table at (x, y, z): result[q] holds the value and its slopes in x, y and z.
+    """Every quantity of a table at (x, y, z): result[q] holds the value and its slopes in x, y and z.
 
     Returns INSIDE, or the axis that the point left; intervals[0] holds the guess and the intervals found.
     """

@@ -8,7 +8,7 @@ from numba import njit
 
 from .errors import ObolError
 # Import interpolation first: it points Numba's cache at a folder of this source's digest.
-from .interpolation import INSIDE, LANES, contract, contract_values, locate, outside, pack
+from .interpolation import INSIDE, LANES, QUANTITY_COUNT, SUMS_ROWS, contract, contract_values, locate, outside, pack
 from .model import Cell, Device, TimingGroup
 from .pulse import Pulse, failure_level
 from .tables import (BULK_CHARGE, BULK_CURRENT, DRAIN_CHARGE, DRAIN_CURRENT, GATE_CHARGE, POLARITY,
@@ -577,8 +577,8 @@ def _node_charges(axis_nodes, layout, values, device_table, polarity, terminals,
     counts[DEVICE] = -1
     _evaluate(axis_nodes, layout, values, device_table, polarity, terminals, voltages, n, load, output, False,
               currents, conductance, charges, capacitance, np.zeros((3, 2, 4)),
-              np.zeros((terminals.shape[0], 3), dtype=np.int64), np.zeros((3, LANES)),
-              np.zeros((6, 4)), np.zeros((2, 4, 4)), counts)
+              np.zeros((terminals.shape[0], 3), dtype=np.int64), np.zeros((SUMS_ROWS, LANES)),
+              np.zeros((QUANTITY_COUNT, 4)), np.zeros((2, 4, 4)), counts)
     return charges
 
 
@@ -600,8 +600,8 @@ def _operating_point(axis_nodes, layout, values, device_table, polarity, termina
     pivots = np.zeros(n, dtype=np.int64)
     weights = np.zeros((3, 2, 4))
     intervals = np.zeros((terminals.shape[0], 3), dtype=np.int64)
-    sums = np.zeros((3, LANES))
-    result = np.zeros((6, 4))
+    sums = np.zeros((SUMS_ROWS, LANES))
+    result = np.zeros((QUANTITY_COUNT, 4))
     stamp = np.zeros((2, 4, 4))
     limit = NEWTON_LIMIT * vdd
     pseudo = DC_FIRST_STEP
@@ -650,8 +650,8 @@ def _advance(axis_nodes, layout, values, device_table, polarity, terminals, volt
     pivots = np.zeros(n, dtype=np.int64)
     weights = np.zeros((3, 2, 4))
     intervals = np.zeros((terminals.shape[0], 3), dtype=np.int64)
-    sums = np.zeros((3, LANES))
-    result = np.zeros((6, 4))
+    sums = np.zeros((SUMS_ROWS, LANES))
+    result = np.zeros((QUANTITY_COUNT, 4))
     stamp = np.zeros((2, 4, 4))
 
     vdd = control[VDD]

@@ -14,8 +14,12 @@ from .runner import Job, job_folder, run_with_usage
 from .timing import _compose, _single, _spice, render
 
 # quantities of a table, in order
-DRAIN_CURRENT, BULK_CURRENT, GATE_CHARGE, DRAIN_CHARGE, SOURCE_CHARGE, BULK_CHARGE = range(6)
-QUANTITIES = ("drain_current", "bulk_current", "gate_charge", "drain_charge", "source_charge", "bulk_charge")
+# The drain and bulk currents are the terminals' currents. The junction currents are parts of
+# them, kept apart so that the interpolation can take each part on its own scale.
+(DRAIN_CURRENT, BULK_CURRENT, GATE_CHARGE, DRAIN_CHARGE, SOURCE_CHARGE, BULK_CHARGE,
+ DRAIN_JUNCTION, SOURCE_JUNCTION) = range(8)
+QUANTITIES = ("drain_current", "bulk_current", "gate_charge", "drain_charge", "source_charge", "bulk_charge",
+              "drain_junction_current", "source_junction_current")
 
 POLARITY = {"nfet": 1.0, "pfet": -1.0}
 
@@ -27,7 +31,8 @@ class DeviceTable:
     Voltages and values are scaled by the polarity (1 for nfet, -1 for pfet), so a pfet's
     table reads like an nfet's. The drain-source axis starts at 0 V; the solver swaps drain
     and source where the scaled drain-source voltage is negative. Currents flow into the
-    terminal and charges sit on it.
+    terminal and charges sit on it; a junction current flows from the bulk into the junction's
+    drain or source.
     """
     model: str
     kind: str
@@ -80,6 +85,12 @@ BULK_STEP = 0.1
 COARSE_STEP = 0.2
 JUNCTION_STEP = 0.01
 
+# drain step below LOW_DRAIN_SPAN
+# Below threshold the drain current saturates as 1 - exp(-Vds / Vt), with Vt 20 mV at -40 C, and
+# a cubic over 0.05 V steps misses it by about 20% at 25 mV. The inner nodes of a stack rest there.
+LOW_DRAIN_STEP = 0.0125
+LOW_DRAIN_SPAN = 0.1
+
 # bulk step where the junctions are forward biased
 # The diode current grows about 300 times every 0.2 V there, and a cubic over 0.2 V steps
 # turns its sign between grid points.
@@ -101,7 +112,7 @@ TERMINAL_STEPS = {"g": FINE_STEP, "d": FINE_STEP, "s": FINE_STEP, "b": BULK_STEP
 
 # voltage step of ngspice's charge differences
 CHARGE_STEP = 1e-3
-SCALED_COLUMNS = 10
+SCALED_COLUMNS = 12
 
 
 @dataclass(frozen=True)
@@ -112,6 +123,7 @@ class CapacitanceCheck:
     table: float         # F, from the table's charges
     reference: float     # F, from the second measurement
     method: str          # "AC" or "charges"
+    bias: str = "grid"   # a key of CHARGE_BIASES
 
     key = "noise:capacitance"
 
@@ -128,8 +140,8 @@ class CapacitanceCheck:
 
     def describe(self) -> str:
         where = "by AC" if self.method == "AC" else "from ngspice's charges"
-        return (f"dQ{self.charge}/dV{self.voltage} {self.table * 1e15:.4g} fF from the table against "
-                f"{self.reference * 1e15:.4g} fF {where}, {self.error:.2%}")
+        return (f"dQ{self.charge}/dV{self.voltage} {BIAS_TEXT[self.bias]} {self.table * 1e15:.4g} fF from the table "
+                f"against {self.reference * 1e15:.4g} fF {where}, {self.error:.2%}")
 
 
 @dataclass(frozen=True)
@@ -213,9 +225,15 @@ def axes() -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Gate-source, drain-source and bulk-source axes, each covering every node pair."""
     span = VDD_MAX + 2 * MARGIN
     gate = axis(-span, span, -VDD_MAX, VDD_MAX, FINE_STEP, COARSE_STEP)
-    drain = axis(0.0, span, 0.0, VDD_MAX, FINE_STEP, COARSE_STEP)
+    drain = np.union1d(axis(0.0, span, 0.0, VDD_MAX, FINE_STEP, COARSE_STEP), _low_drain())
     bulk = axis(-(VDD_MAX + MARGIN), MARGIN, -VDD_MAX, 0.0, BULK_STEP, COARSE_STEP, FORWARD_STEP)
     return gate, drain, bulk
+
+
+def _low_drain() -> np.ndarray:
+    """Drain-source voltages of the low sweep, 0 V to LOW_DRAIN_SPAN."""
+    count = round(LOW_DRAIN_SPAN / LOW_DRAIN_STEP)
+    return np.round(LOW_DRAIN_STEP * np.arange(count + 1), 9)
 
 
 def _fine(axis_values: np.ndarray) -> np.ndarray:
@@ -235,26 +253,29 @@ def device_of(model: str) -> tuple[str, float, float]:
 
 
 def _ac_runs(polarity: float) -> str:
+    """Each terminal driven in turn by AC at each check bias, every terminal's current printed as a capacitance."""
     lines = []
-    for driven in TERMINALS:
-        lines += [f"alter v{driven} acmag = 1",
-                  f"ac lin 1 {CHECK_FREQUENCY:.6g} {CHECK_FREQUENCY:.6g}"]
-        for charge in TERMINALS:
-            lines.append(f"let cap_{charge}_{driven} = -imag(i(v{charge})) / (2 * pi * {CHECK_FREQUENCY:.6g})")
-            lines.append(f"print cap_{charge}_{driven}")
-        lines += [f"let done_ac_{driven} = real(frequency)",
-                  f"print done_ac_{driven}", "destroy all", f"alter v{driven} acmag = 0", ""]
+    for label, bias in CHARGE_BIASES.items():
+        lines += [f"alter v{terminal} dc = {_spice(polarity * value)}" for terminal, value in zip("gdb", bias)]
+        for driven in TERMINALS:
+            lines += [f"alter v{driven} acmag = 1",
+                      f"ac lin 1 {CHECK_FREQUENCY:.6g} {CHECK_FREQUENCY:.6g}"]
+            for charge in TERMINALS:
+                name = f"cap_{charge}_{driven}_{label}"
+                lines.append(f"let {name} = -imag(i(v{charge})) / (2 * pi * {CHECK_FREQUENCY:.6g})")
+                lines.append(f"print {name}")
+            lines += [f"let done_ac_{driven}_{label} = real(frequency)",
+                      f"print done_ac_{driven}_{label}", "destroy all", f"alter v{driven} acmag = 0", ""]
     return "\n".join(lines)
 
 
 def table_job(model: str, temp: float) -> Job:
-    """One deck that sweeps a device's currents, charges and junctions and checks one bias by AC."""
+    """One deck that sweeps a device's currents, charges and junctions and checks each charge bias by AC."""
     kind, w, l = device_of(model)
     polarity = POLARITY[kind]
     gate, drain, bulk = axes()
     gate_fine, drain_fine = _fine(gate), _fine(drain)
     (source_low, source_high), (drain_low, drain_high) = _junction_span(gate, drain, bulk)
-    x, y, z = CHECK_BIAS
 
     # sweep the scaled voltages upward, whatever the polarity
     # The source sits at ground, so a junction's scaled voltage w is -polarity x the swept node.
@@ -273,6 +294,8 @@ def table_job(model: str, temp: float) -> Job:
         drain_start=_spice(polarity * drain_fine[0]),
         drain_stop=_spice(polarity * drain_fine[-1]),
         drain_step=_spice(polarity * FINE_STEP),
+        low_drain_stop=_spice(polarity * LOW_DRAIN_SPAN),
+        low_drain_step=_spice(polarity * LOW_DRAIN_STEP),
         gate_start=_spice(polarity * gate_fine[0]),
         gate_stop=_spice(polarity * gate_fine[-1]),
         gate_step=_spice(polarity * FINE_STEP),
@@ -281,17 +304,15 @@ def table_job(model: str, temp: float) -> Job:
         drain_junction_start=_spice(-polarity * drain_low),
         drain_junction_stop=_spice(-polarity * drain_high),
         junction_step=_spice(-polarity * JUNCTION_STEP),
-        check_gate=_spice(polarity * x),
-        check_drain=_spice(polarity * y),
-        check_bulk=_spice(polarity * z),
         ac_runs=_ac_runs(polarity),
         charge_runs=_charge_runs(polarity).replace("{device}", f"@m.x1.m{model}"),
     )
     checks = {"done_op": 1.0}
     checks.update({f"done_sweep_{index}": polarity * gate_fine[-1] for index in range(len(bulk))})
+    checks.update({f"done_low_{index}": polarity * gate_fine[-1] for index in range(len(bulk))})
     checks["done_source_junction"] = -polarity * source_high
     checks["done_drain_junction"] = -polarity * drain_high
-    checks.update({f"done_ac_{driven}": CHECK_FREQUENCY for driven in TERMINALS})
+    checks.update({f"done_ac_{driven}_{label}": CHECK_FREQUENCY for label in CHARGE_BIASES for driven in TERMINALS})
     checks["done_charges"] = 1.0
     return Job(f"{model} table {temp:g} C", deck, (kit.model_library().resolve(),), checks)
 
@@ -357,25 +378,33 @@ def read_table(job: Job, values: dict[str, list[float]], folder: Path,
     gate, drain, bulk = axes()
     gate_fine, drain_fine = _fine(gate), _fine(drain)
 
-    # read the sweep
-    rows = len(bulk) * len(gate_fine) * len(drain_fine)
-    data = _read_columns(folder / "sweep.txt", SCALED_COLUMNS, rows)
-    data = data.reshape(len(bulk), len(gate_fine), len(drain_fine), SCALED_COLUMNS)
-    grids = np.meshgrid(bulk, gate_fine, drain_fine, indexing="ij")
-    for column, grid, name in ((1, grids[1], "gate"), (2, grids[2], "drain"), (3, grids[0], "bulk")):
-        if np.max(np.abs(polarity * data[..., column] - grid)) > 1e-6:
-            raise ObolError(f"{folder / 'sweep.txt'}: the {name} voltages are not the expected grid")
+    # read both sweeps and check their grids
+    low_drain = _low_drain()
+    sweeps = []
+    for name, drains in (("sweep.txt", drain_fine), ("sweep_low.txt", low_drain)):
+        rows = len(bulk) * len(gate_fine) * len(drains)
+        data = _read_columns(folder / name, SCALED_COLUMNS, rows)
+        data = data.reshape(len(bulk), len(gate_fine), len(drains), SCALED_COLUMNS)
+        grids = np.meshgrid(bulk, gate_fine, drains, indexing="ij")
+        for column, grid, axis_name in ((1, grids[1], "gate"), (2, grids[2], "drain"), (3, grids[0], "bulk")):
+            if np.max(np.abs(polarity * data[..., column] - grid)) > 1e-6:
+                raise ObolError(f"{folder / name}: the {axis_name} voltages are not the expected grid")
+        sweeps.append(data)
 
-    # keep the table's points
+    # keep the table's points, the low drain voltages from the low sweep
     gate_index = np.searchsorted(gate_fine, gate - 1e-9)
-    drain_index = np.searchsorted(drain_fine, drain - 1e-9)
-    data = data[:, gate_index][:, :, drain_index]
-    data = np.transpose(data, (3, 1, 2, 0))
+    low = drain <= LOW_DRAIN_SPAN + 1e-9
+    main = sweeps[0][:, gate_index][:, :, np.searchsorted(drain_fine, drain[~low] - 1e-9)]
+    finer = sweeps[1][:, gate_index][:, :, np.searchsorted(low_drain, drain[low] - 1e-9)]
+    data = np.transpose(np.concatenate((finer, main), axis=2), (3, 1, 2, 0))
     x, y, z = np.meshgrid(gate, drain, bulk, indexing="ij")
 
-    # scale the currents; keep the intrinsic charges as printed
+    # scale the currents; keep the intrinsic charges and junction currents as printed
     # BSIM4 in ngspice prints a pfet's qg, qd, qs and qb already multiplied by -1
     # (measured: qg of 1.058 fC at Vgs -1 V, rising as the gate falls), so they are scaled.
+    # It prints ibd and ibs scaled too, from the bulk into the junction for either type (measured at
+    # 27 C: pfet ibd 4.8 nA at a scaled bulk-drain bias of 0.425 V, equal to the scaled drain current
+    # less the printed id). The terminal currents hold them whatever their sign.
     values_out = np.empty((len(QUANTITIES), len(gate), len(drain), len(bulk)))
     values_out[DRAIN_CURRENT] = -polarity * data[4]
     values_out[BULK_CURRENT] = -polarity * data[5]
@@ -383,6 +412,8 @@ def read_table(job: Job, values: dict[str, list[float]], folder: Path,
     values_out[DRAIN_CHARGE] = data[7]
     values_out[SOURCE_CHARGE] = data[8]
     values_out[BULK_CHARGE] = data[9]
+    values_out[DRAIN_JUNCTION] = data[10]
+    values_out[SOURCE_JUNCTION] = data[11]
 
     # add the overlap charges
     cgso = _single(values, "cgso", job.name)
@@ -533,23 +564,42 @@ def charge_checks(table: DeviceTable, values: dict[str, list[float]], job: str) 
     return checks
 
 
+def interpolated_capacitances(table: DeviceTable, bias: tuple[float, float, float]) -> dict[tuple[str, str], float]:
+    """dQ/dV of every terminal pair at any bias, from the slopes of the solver's interpolation."""
+    from .interpolation import interpolate
+
+    _, slopes = interpolate(table, *bias)
+    found = {}
+    for terminal, quantity in zip(TERMINALS, (GATE_CHARGE, DRAIN_CHARGE, SOURCE_CHARGE, BULK_CHARGE)):
+        along_gate, along_drain, along_bulk = (float(value) for value in slopes[quantity])
+        found[(terminal, "g")], found[(terminal, "d")], found[(terminal, "b")] = along_gate, along_drain, along_bulk
+
+        # the source moves every scaled voltage the other way
+        found[(terminal, "s")] = -(along_gate + along_drain + along_bulk)
+    return found
+
+
 def table_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -> list[CapacitanceCheck | ChargeCheck]:
-    """Gate and bulk rows against AC, and every terminal's charge against ngspice's, which are held; the drain
-    and source rows against AC and against ngspice's charges, which are reported."""
-    found = table_capacitances(table, CHECK_BIAS)
-    charges = charge_capacitances(values, table.overlap, job)
+    """Gate and bulk rows against AC at each charge bias, and every terminal's charge against ngspice's, which
+    are held; the drain and source rows against AC and against ngspice's charges, which are reported."""
     checks = []
-    for charge in TERMINALS:
-        for driven in TERMINALS:
-            ac = _single(values, f"cap_{charge}_{driven}", job)
-            if ac == 0.0:
-                raise ObolError(f"{job}: the AC capacitance {charge}/{driven} is zero")
-            checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], ac, "AC"))
-            if charge in CHARGE_ROWS:
-                if charges[(charge, driven)] == 0.0:
-                    raise ObolError(f"{job}: the capacitance {charge}/{driven} from ngspice's charges is zero")
-                checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], charges[(charge, driven)],
-                                               "charges"))
+    for label, bias in CHARGE_BIASES.items():
+        # the grid bias by central differences on the nodes, the other through the interpolation
+        found = table_capacitances(table, bias) if label == "grid" else interpolated_capacitances(table, bias)
+        charges = charge_capacitances(values, table.overlap, job, label)
+        for charge in TERMINALS:
+            for driven in TERMINALS:
+                name = f"cap_{charge}_{driven}_{label}"
+                ac = _single(values, name, job)
+                if ac == 0.0:
+                    raise ObolError(f"{job}: the AC capacitance {name} is zero")
+                checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], ac, "AC", label))
+                if charge in CHARGE_ROWS:
+                    if charges[(charge, driven)] == 0.0:
+                        raise ObolError(f"{job}: the capacitance {charge}/{driven} {BIAS_TEXT[label]} from "
+                                        f"ngspice's charges is zero")
+                    checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], charges[(charge, driven)],
+                                                   "charges", label))
     return checks + charge_checks(table, values, job)
 
 

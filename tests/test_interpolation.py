@@ -169,7 +169,7 @@ def test_points_past_an_end_fail_and_inside_pass(table, axis):
 
 def scratch():
     """Weights, intervals, sums and result of one lookup."""
-    return (np.zeros((3, 2, 4)), np.zeros((1, 3), dtype=np.int64), np.zeros((3, interpolation.LANES)),
+    return (np.zeros((3, 2, 4)), np.zeros((1, 3), dtype=np.int64), np.zeros((interpolation.SUMS_ROWS, interpolation.LANES)),
             np.zeros((len(QUANTITIES), 4)))
 
 

@@ -8,7 +8,7 @@ import pytest
 
 from obol_noise import netlist, sensitize, solver
 from obol_noise.errors import ObolError
-from obol_noise.interpolation import LANES
+from obol_noise.interpolation import LANES, QUANTITY_COUNT, SUMS_ROWS
 from obol_noise.model import Cell, Device, TimingGroup
 from obol_noise.pulse import EDGE, START, Pulse, failure_level
 from obol_noise.stages import find_stages
@@ -285,8 +285,8 @@ def node_sums(circuit, voltages):
     assert solver._evaluate(circuit.axis_nodes, circuit.layout, circuit.values, circuit.device_table,
                             circuit.polarity, circuit.terminals, voltages, size, circuit.load, circuit.output, True,
                             currents, conductance, charges, capacitance, np.zeros((3, 2, 4)),
-                            np.zeros((len(circuit.devices), 3), dtype=np.int64), np.zeros((3, LANES)),
-                            np.zeros((6, 4)), np.zeros((2, 4, 4)), counts)
+                            np.zeros((len(circuit.devices), 3), dtype=np.int64), np.zeros((SUMS_ROWS, LANES)),
+                            np.zeros((QUANTITY_COUNT, 4)), np.zeros((2, 4, 4)), counts)
     return currents, conductance, charges, capacitance
 
 

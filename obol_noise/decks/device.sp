@@ -26,18 +26,24 @@ print cgbo
 print done_op
 destroy all
 
-* sweep drain and gate at every bulk voltage
+* sweep drain and gate at every bulk voltage, then the low drain voltages in finer steps
 {{bulks}}
 let point = 0
 while point < {{bulk_count}}
   let bulk = bulks[point]
   alter vb dc = $&bulk
   set index = "$&point"
-  save v(g) v(d) v(b) i(vd) i(vb) {{device}}[qg] {{device}}[qd] {{device}}[qs] {{device}}[qb]
+  save v(g) v(d) v(b) i(vd) i(vb) {{device}}[qg] {{device}}[qd] {{device}}[qs] {{device}}[qb] {{device}}[ibd] {{device}}[ibs]
   dc vd {{drain_start}} {{drain_stop}} {{drain_step}} vg {{gate_start}} {{gate_stop}} {{gate_step}}
-  wrdata sweep.txt v(g) v(d) v(b) i(vd) i(vb) {{device}}[qg] {{device}}[qd] {{device}}[qs] {{device}}[qb]
+  wrdata sweep.txt v(g) v(d) v(b) i(vd) i(vb) {{device}}[qg] {{device}}[qd] {{device}}[qs] {{device}}[qb] {{device}}[ibd] {{device}}[ibs]
   let done_sweep_$index = v(g)[length(v(g)) - 1]
   print done_sweep_$index
+  destroy all
+  save v(g) v(d) v(b) i(vd) i(vb) {{device}}[qg] {{device}}[qd] {{device}}[qs] {{device}}[qb] {{device}}[ibd] {{device}}[ibs]
+  dc vd 0 {{low_drain_stop}} {{low_drain_step}} vg {{gate_start}} {{gate_stop}} {{gate_step}}
+  wrdata sweep_low.txt v(g) v(d) v(b) i(vd) i(vb) {{device}}[qg] {{device}}[qd] {{device}}[qs] {{device}}[qb] {{device}}[ibd] {{device}}[ibs]
+  let done_low_$index = v(g)[length(v(g)) - 1]
+  print done_low_$index
   destroy all
   let point = point + 1
 end
@@ -59,13 +65,10 @@ let done_drain_junction = v(d)[length(v(d)) - 1]
 print done_drain_junction
 destroy all
 
-* step each terminal either side of the check bias
+* step each terminal either side of each check bias
 {{charge_runs}}
 
-* drive each terminal in turn at the check bias
-alter vg dc = {{check_gate}}
-alter vd dc = {{check_drain}}
-alter vb dc = {{check_bulk}}
+* drive each terminal in turn at each check bias
 save i(vg) i(vd) i(vs) i(vb)
 {{ac_runs}}
 .endc
