@@ -44,15 +44,35 @@ def _liberty(args) -> int:
 
 
 def _tables(args) -> int:
-    from . import tables
+    from . import table_scans, tables
+    from .build import revision
+    from .runner import ngspice_release
 
-    built = tables.build_tables(tuple(args.temp or tables.TEMPERATURES), Path(args.build), args.workers)
+    if args.report and args.temp:
+        raise ObolError("--report covers every table temperature and takes no --temp")
+
+    def write(built: list) -> None:
+        text = table_scans.report(built, args.line, revision(), ngspice_release())
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+        print(f"wrote {args.report}")
+
+    # write the report of a build that misses, then fail
+    try:
+        built = tables.build_tables(tuple(args.temp or tables.TEMPERATURES), Path(args.build), args.workers)
+    except tables.MissedChecks as missed:
+        if args.report:
+            write(missed.built)
+        raise
     for result in built:
         state = "cached" if result.cached else "swept"
         charges = "; ".join(result.worst_charge(bias).describe() for bias in tables.CHARGE_BIASES)
         print(f"{result.table.model} {result.table.temp:g} C {state}: worst held capacitance "
-              f"{result.worst_ac.describe()}; worst charges {charges}; worst reported drain or source row by AC "
+              f"{result.worst_ac.describe()}; worst charges {charges}; worst current "
+              f"{result.worst_current.describe()}; worst reported drain or source row by AC "
               f"{result.worst_partition.describe()}")
+    if args.report:
+        write(built)
     return 0
 
 
@@ -115,6 +135,7 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--temp", type=float, nargs="+", help="temperatures in C (default: -40 27 125)")
     command.add_argument("--build", default="build", help="build folder for runs and tables")
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a usable core)")
+    command.add_argument("--report", help="write the Markdown report of every check here, also when one misses")
     command.set_defaults(run=_tables)
 
     # own checks, each with its own options
@@ -125,6 +146,7 @@ def main(argv: list[str] | None = None) -> int:
     command.set_defaults(run=_pending)
 
     args = parser.parse_args(argv)
+    args.line = " ".join(["obol-noise", *argv])
     try:
         return args.run(args)
     except ObolError as error:

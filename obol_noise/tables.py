@@ -159,15 +159,43 @@ class ChargeCheck:
 @dataclass
 class BuiltTable:
     table: DeviceTable
-    checks: list[CapacitanceCheck | ChargeCheck]
+    checks: list
     key: str
     cached: bool
     cpu: float               # s of ngspice CPU that swept it, in this run or the cached one
+    floor: object = None     # table_scans.Floor of the current checks
+
+    @staticmethod
+    def share(check) -> float:
+        """A check's error as a share of its bound."""
+        from .table_scans import CurrentCheck
+
+        return check.share if isinstance(check, CurrentCheck) else check.error / CHECK_BOUND
 
     @property
-    def worst(self) -> CapacitanceCheck | ChargeCheck:
+    def worst(self):
         """The held figure furthest from its bound."""
-        return worst_check([check for check in self.checks if check.gated])
+        held = [check for check in self.checks if check.gated]
+        if not held:
+            raise ObolError("no table checks to judge")
+        return max(held, key=self.share)
+
+    def current_check(self, scan: str, quantity: str):
+        """The worst point of one current along one scan."""
+        found = [check for check in self.checks if check.key == "noise:current"
+                 and check.scan == scan and check.quantity == quantity]
+        if len(found) != 1:
+            raise ObolError(f"{self.table.model} table at {self.table.temp:g} C holds {len(found)} {quantity} "
+                            f"current checks of scan {scan}, expected one")
+        return found[0]
+
+    @property
+    def worst_current(self):
+        """The current furthest from ngspice's as a share of its bound."""
+        found = [check for check in self.checks if check.key == "noise:current"]
+        if not found:
+            raise ObolError(f"{self.table.model} table at {self.table.temp:g} C holds no current check")
+        return max(found, key=self.share)
 
     @property
     def worst_ac(self) -> CapacitanceCheck:
@@ -553,16 +581,28 @@ def table_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -
     return checks + charge_checks(table, values, job)
 
 
+class MissedChecks(ObolError):
+    """Tables that miss a held check, with every built table, so that a report can still be written."""
+
+    def __init__(self, text: str, built: list[BuiltTable]):
+        super().__init__(text)
+        self.built = built
+
+
 def judge(result: BuiltTable, log=print) -> None:
-    """Hold a table's gate and bulk capacitances and its charges to ngspice; any miss fails, because these are
-    accuracy checks, which never stand on the open-items list."""
-    misses = [check for check in result.checks if check.gated and check.error > CHECK_BOUND]
+    """Hold a table's gate and bulk capacitances, its charges and its currents to ngspice; any miss fails,
+    because these are accuracy checks, which never stand on the open-items list."""
+    misses = [check for check in result.checks if check.gated and BuiltTable.share(check) > 1.0]
     where = f"{result.table.model} table at {result.table.temp:g} C"
+
+    # the current checks name their own bound
+    def text(check) -> str:
+        return check.describe() if check.key == "noise:current" else f"{check.describe()}, bound {CHECK_BOUND:.0%}"
+
     for check in misses:
-        log(f"MISS {check.key} {where}: {check.describe()}, bound {CHECK_BOUND:.0%}")
+        log(f"MISS {check.key} {where}: {text(check)}")
     if misses:
-        raise ObolError(f"{where} misses {len(misses)} held check(s), first {misses[0].key}: "
-                        f"{misses[0].describe()}, bound {CHECK_BOUND:.0%}")
+        raise ObolError(f"{where} misses {len(misses)} held check(s), first {misses[0].key}: {text(misses[0])}")
 
 
 def _stored(path: Path) -> DeviceTable | None:
@@ -592,19 +632,23 @@ def _store(table: DeviceTable, path: Path) -> None:
 
 def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int | None = None,
                  log=print) -> list[BuiltTable]:
-    """Sweep, assemble and check the table of every device at every temperature."""
+    """Sweep, assemble and check the table of every device at every temperature, and scan its currents."""
+    from . import table_scans
+
     for temp in temps:
         if not -55.0 <= temp <= 150.0:
             raise ObolError(f"temperature {temp:g} C is outside -55 to 150 C")
     plans = [(model, float(temp)) for temp in temps for model in DEVICES]
     jobs = [table_job(model, temp) for model, temp in plans]
+    scans = [table_scans.scan_job(model, temp) for model, temp in plans]
 
-    # run the sweeps, each job one table
-    log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points")
-    results = run_with_usage(jobs, build, workers, log)
+    # run the sweeps and the scans, each job one table or its scans
+    log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points "
+        f"and {len(scans)} current scans")
+    results = run_with_usage(jobs + scans, build, workers, log)
 
     built = []
-    for (model, temp), job, (values, usage) in zip(plans, jobs, results):
+    for (model, temp), job, (values, usage) in zip(plans, jobs, results[:len(jobs)]):
         folder = job_folder(job, build)
         key = folder.name
         path = Path(build) / "tables" / f"{model}_{temp:g}C_{key}.npz"
@@ -625,8 +669,18 @@ def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int |
                 f"{result.worst_charge(bias).describe()}")
         for check in result.reported:
             log(f"{model} {temp:g} C: reported {check.describe()}")
-        judge(result, log)
         built.append(result)
+
+    # hold the currents to the scans, then judge every table
+    table_scans.add_current_checks(built, [job_folder(job, build) for job in scans], log)
+    failures = []
+    for result in built:
+        try:
+            judge(result, log)
+        except ObolError as error:
+            failures.append(str(error))
+    if failures:
+        raise MissedChecks(f"{len(failures)} of {len(built)} tables miss: " + "; ".join(failures), built)
     return built
 
 

@@ -1,0 +1,574 @@
+"""Device table currents against ngspice scans"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import interpolation, kit, liberty, tables
+from .bisection import LONGEST
+from .errors import ObolError
+from .pulse import EDGE, START, settling_time
+from .runner import Job
+from .timing import _spice, bilinear, render
+
+AXES = ("gate", "drain", "bulk")
+SYMBOLS = ("Vgs", "Vds", "Vbs")
+TERMINALS = ("g", "d", "b")
+
+# quantities that the scans hold, and where their rows sit in a table
+QUANTITIES = {"drain": tables.DRAIN_CURRENT, "bulk": tables.BULK_CURRENT}
+
+# share of ngspice's current that a table may miss by, above the floor
+BOUND = 0.02
+
+# node move that an error current below the floor can't cause in the longest window
+MOVE = 1e-3
+
+# the NRC's largest load, and the library whose delays set the settling window
+# The library is the committed 25 C one, and its delays serve every table temperature.
+NRC_LOAD = 12e-15
+LIBERTY_NAME = "liberty/obol_sc_hd__tt_025C_1v80.lib"
+LIBERTY = Path(__file__).resolve().parents[1] / LIBERTY_NAME
+
+# closest that a held voltage may come to a grid line, and the read-back tolerance of a swept one
+ON_LINE = 1e-6
+READ_BACK = 1e-6
+
+# columns of a scan file: the sweep scale, then the saved vectors
+VECTORS = ("v(g)", "v(d)", "v(b)", "i(vd)", "i(vb)")
+COLUMNS = 1 + len(VECTORS)
+
+
+@dataclass(frozen=True)
+class Scan:
+    """One scaled voltage swept between the table's grid lines, the other two held off them."""
+    name: str
+    region: str
+    swept: str                                   # "gate", "drain" or "bulk"
+    start: float                                 # V, scaled
+    stop: float
+    step: float
+    held: tuple[float | None, float | None, float | None]   # gate, drain, bulk in V; None where swept
+
+    def __post_init__(self):
+        if self.swept not in AXES:
+            raise ObolError(f"scan {self.name}: swept axis {self.swept!r} is not one of {', '.join(AXES)}")
+        if [value is None for value in self.held] != [axis == self.swept for axis in AXES]:
+            raise ObolError(f"scan {self.name}: exactly the swept {self.swept} voltage must be left open")
+        if not (self.step > 0.0 and self.stop > self.start):
+            raise ObolError(f"scan {self.name}: needs a positive step from {self.start:g} up to {self.stop:g} V")
+
+    @property
+    def axis(self) -> int:
+        return AXES.index(self.swept)
+
+    @property
+    def count(self) -> int:
+        return round((self.stop - self.start) / self.step) + 1
+
+    def voltages(self) -> np.ndarray:
+        return self.start + self.step * np.arange(self.count)
+
+    def points(self) -> np.ndarray:
+        """Scaled gate, drain and bulk voltages of every point, shape (count, 3)."""
+        found = np.empty((self.count, 3))
+        for axis, value in enumerate(self.held):
+            found[:, axis] = self.voltages() if value is None else value
+        return found
+
+
+# scans in scaled volts, the same for both devices
+SCANS = (
+    Scan("threshold_saturated", "gate from subthreshold to strong inversion, saturated", "gate",
+         -0.2975, 1.2975, 0.005, (None, 0.525, -0.25)),
+    Scan("threshold_low_drain", "gate from subthreshold to strong inversion at the low drain-source voltage of "
+         "a stack's inner device", "gate", -0.2975, 1.2975, 0.005, (None, 0.03125, -1.35)),
+    Scan("drain_below_threshold", "drain in subthreshold", "drain", 0.00125, 0.59875, 0.0025, (0.325, None, -0.25)),
+    Scan("drain_near_threshold", "drain in moderate inversion", "drain", 0.00125, 0.59875, 0.0025,
+         (0.525, None, -0.25)),
+    Scan("source_junction_forward", "bulk through a forward-biased source junction", "bulk", -0.4975, 0.9975, 0.005,
+         (0.025, 0.275, None)),
+    Scan("both_junctions_forward", "bulk through forward-biased source and drain junctions", "bulk",
+         -0.4975, 0.9975, 0.005, (0.025, 0.03125, None)),
+)
+
+
+def point_text(point) -> str:
+    return ", ".join(f"{symbol} {value:g}" for symbol, value in zip(SYMBOLS, point)) + " V"
+
+
+@dataclass(frozen=True)
+class CurrentCheck:
+    """A scan's worst point of one current, the table's value through the solver's interpolation against
+    ngspice's."""
+    device: str
+    temperature: float       # C
+    scan: str
+    quantity: str            # "drain" or "bulk"
+    point: tuple[float, float, float]   # scaled gate, drain and bulk voltage, V
+    swept: str
+    table: float             # A, scaled, into the terminal
+    ngspice: float           # A, scaled, into the terminal
+    floor: float             # A
+
+    key = "noise:current"
+    gated = True
+
+    @property
+    def voltage(self) -> float:
+        """The swept voltage of the point."""
+        return self.point[AXES.index(self.swept)]
+
+    @property
+    def error(self) -> float:
+        return abs(self.table - self.ngspice)
+
+    @property
+    def allowed(self) -> float:
+        return max(BOUND * abs(self.ngspice), self.floor)
+
+    @property
+    def share(self) -> float:
+        return self.error / self.allowed
+
+    @property
+    def passed(self) -> bool:
+        return self.share <= 1.0
+
+    def describe(self) -> str:
+        return (f"scan {self.scan}, {self.quantity} current at {point_text(self.point)} (scaled): "
+                f"{self.table:.5g} A from the table against {self.ngspice:.5g} A from ngspice, off by "
+                f"{self.error:.3g} A, {self.share:.3f} of the bound ({BOUND:.0%} or the floor {self.floor:.3g} A)")
+
+
+def worst_current(checks: list[CurrentCheck]) -> CurrentCheck:
+    """The check of the largest share of its bound."""
+    if not checks:
+        raise ObolError("no current checks to pick a worst from")
+    return max(checks, key=lambda check: check.share)
+
+
+def check_off_grid(scans, axes) -> None:
+    """Refuse a scan whose held voltage lies on a grid line of its axis."""
+    for scan in scans:
+        for name, value, axis in zip(AXES, scan.held, axes):
+            if value is None:
+                continue
+            if np.min(np.abs(np.asarray(axis) - value)) < ON_LINE:
+                raise ObolError(f"scan {scan.name}: its held {name} voltage {value:g} V lies on a grid line of the "
+                                f"table's {name} axis")
+
+
+def _scan_runs(polarity: float) -> str:
+    lines = []
+    for scan in SCANS:
+        swept = TERMINALS[scan.axis]
+        lines.append(f"* {scan.name}: {scan.region}")
+        lines += [f"alter v{terminal} dc = {_spice(polarity * value)}"
+                  for terminal, value in zip(TERMINALS, scan.held) if value is not None]
+        lines += [f"save {' '.join(VECTORS)}",
+                  f"dc v{swept} {_spice(polarity * scan.start)} {_spice(polarity * scan.stop)} "
+                  f"{_spice(polarity * scan.step)}",
+                  f"wrdata {scan.name}.txt {' '.join(VECTORS)}",
+                  f"let done_{scan.name} = v({swept})[length(v({swept})) - 1]",
+                  f"print done_{scan.name}",
+                  "destroy all", ""]
+    return "\n".join(lines)
+
+
+def scan_job(model: str, temp: float) -> Job:
+    """One deck that runs every scan of a device at a temperature."""
+    kind, w, l = tables.device_of(model)
+    polarity = tables.POLARITY[kind]
+    check_off_grid(SCANS, tables.axes())
+    deck = render(
+        "scan.sp",
+        title=f"{model} W={w:g} L={l:g} {tables.PROCESS} {temp:g} C",
+        models=str(kit.model_library().resolve()),
+        process=tables.PROCESS,
+        temp=f"{temp:g}",
+        model=model,
+        w=f"{w:g}",
+        l=f"{l:g}",
+        scan_runs=_scan_runs(polarity),
+    )
+    checks = {f"done_{scan.name}": polarity * float(_spice(scan.stop)) for scan in SCANS}
+    return Job(f"{model} scans {temp:g} C", deck, (kit.model_library().resolve(),), checks)
+
+
+def read_scan(folder: Path, scan: Scan, polarity: float) -> tuple[np.ndarray, np.ndarray]:
+    """Scaled points and the scaled drain and bulk currents of a scan, shape (count, 3) and (2, count)."""
+    path = Path(folder) / f"{scan.name}.txt"
+    if not path.is_file():
+        raise ObolError(f"{path} is missing; remove its run folder {path.parent} to scan again")
+
+    # read every line as numbers
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            row = []
+        if len(row) != COLUMNS:
+            raise ObolError(f"{path} line {number} is garbled: {line.strip()[:80]!r}, expected {COLUMNS} numbers")
+        rows.append(row)
+    if len(rows) != scan.count:
+        raise ObolError(f"{path} holds {len(rows)} rows, expected {scan.count}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ObolError(f"{path} holds a value that is not finite")
+
+    # check the swept and held voltages
+    points = scan.points()
+    scale = polarity * data[:, 0]
+    if np.max(np.abs(scale - points[:, scan.axis])) > READ_BACK:
+        raise ObolError(f"{path}: the sweep scale is not the expected {scan.swept} voltages")
+    for axis, name in enumerate(AXES):
+        if np.max(np.abs(polarity * data[:, 1 + axis] - points[:, axis])) > READ_BACK:
+            raise ObolError(f"{path}: the {name} voltages are not the expected ones")
+
+    # scale the currents into each terminal
+    return points, np.vstack((-polarity * data[:, 4], -polarity * data[:, 5]))
+
+
+def table_values(table: tables.DeviceTable, points: np.ndarray) -> np.ndarray:
+    """The six quantities through the solver's interpolation at each point, shape (count, 6).
+
+    The table is packed once, because `interpolation.interpolate` packs it on every call.
+    """
+    nodes, layout, values = interpolation.pack([table])
+    weights = np.zeros((3, 2, 4))
+    intervals = np.zeros((1, 3), dtype=np.int64)
+    sums = np.zeros((3, interpolation.LANES))
+    result = np.zeros((len(tables.QUANTITIES), 4))
+    found = np.empty((len(points), len(tables.QUANTITIES)))
+    for row, (x, y, z) in enumerate(points):
+        status = interpolation.lookup(nodes, layout, values, 0, float(x), float(y), float(z), weights, intervals,
+                                      sums, result)
+        if status != interpolation.INSIDE:
+            raise ObolError(f"{table.model} table: {interpolation.outside(table, status, (x, y, z))}")
+        found[row] = result[:, 0]
+    return found
+
+
+def current_checks(table: tables.DeviceTable, scan: Scan, points: np.ndarray, currents: np.ndarray,
+                   found: np.ndarray, floor: float) -> list[CurrentCheck]:
+    """The worst point of each current along a scan, from the table's values at its points."""
+    checks = []
+    for row, (quantity, index) in enumerate(QUANTITIES.items()):
+        candidates = [CurrentCheck(table.model, table.temp, scan.name, quantity, tuple(float(value) for value in point),
+                                   scan.swept, float(found[number, index]), float(currents[row, number]), floor)
+                      for number, point in enumerate(points)]
+        checks.append(worst_current(candidates))
+    return checks
+
+
+# floor current
+
+@dataclass(frozen=True)
+class OwnCapacitance:
+    """The own capacitance of a drain or source terminal at one table node."""
+    value: float             # F
+    device: str
+    terminal: str            # "drain" or "source"
+    point: tuple[float, float, float]   # scaled gate, drain and bulk voltage, V
+
+    def describe(self) -> str:
+        return f"{self.device} {self.terminal} at {point_text(self.point)} (scaled)"
+
+
+@dataclass(frozen=True)
+class ArcDelay:
+    """One arc's delay at the smallest transition and the NRC's largest load."""
+    value: float             # s
+    cell: str
+    pin: str
+    output: str
+    when: str
+    table: str               # "cell_rise" or "cell_fall"
+    transition: float        # s
+
+    def describe(self) -> str:
+        when = f" when {self.when}" if self.when else ""
+        return f"{self.cell} {self.pin} to {self.output}{when} {self.table}"
+
+
+@dataclass(frozen=True)
+class Floor:
+    """The current below which no node that the solver integrates moves by MOVE in its longest window."""
+    temperature: float
+    capacitance: OwnCapacitance
+    delay: ArcDelay
+
+    @property
+    def pulse_end(self) -> float:
+        """End of the longest pulse."""
+        return START + EDGE + LONGEST
+
+    @property
+    def settling(self) -> float:
+        return settling_time(self.delay.value)
+
+    @property
+    def window(self) -> float:
+        return self.pulse_end + self.settling
+
+    @property
+    def current(self) -> float:
+        return self.capacitance.value * MOVE / self.window
+
+    def describe(self) -> str:
+        return (f"floor {self.current:.4g} A: {self.capacitance.value * 1e15:.4g} fF ({self.capacitance.describe()}) "
+                f"x {MOVE * 1e3:g} mV / {self.window * 1e12:.1f} ps (pulse end {self.pulse_end * 1e12:g} ps, "
+                f"settling {self.settling * 1e12:.1f} ps after {self.delay.describe()} "
+                f"{self.delay.value * 1e12:.1f} ps)")
+
+
+def _central(values: np.ndarray, axes_values, dimension: int) -> np.ndarray:
+    """Central difference along one axis at every inner node."""
+    upper, lower = [slice(1, -1)] * 3, [slice(1, -1)] * 3
+    upper[dimension], lower[dimension] = slice(2, None), slice(None, -2)
+    span = axes_values[dimension][2:] - axes_values[dimension][:-2]
+    shape = [1, 1, 1]
+    shape[dimension] = len(span)
+    return (values[tuple(upper)] - values[tuple(lower)]) / span.reshape(shape)
+
+
+def smallest_own_capacitance(table: tables.DeviceTable) -> OwnCapacitance:
+    """The least own capacitance of the drain or source over the inner nodes within the rails."""
+    axes_values = (np.asarray(table.gate), np.asarray(table.drain), np.asarray(table.bulk))
+    spans = ((-tables.VDD_MAX, tables.VDD_MAX), (0.0, tables.VDD_MAX), (-tables.VDD_MAX, 0.0))
+    inner = [values[1:-1] for values in axes_values]
+    masks = [(values >= low - 1e-9) & (values <= high + 1e-9) for values, (low, high) in zip(inner, spans)]
+    if not all(mask.any() for mask in masks):
+        raise ObolError(f"{table.model} table: no inner node lies within the rails")
+
+    # take the drain's own capacitance and the source's, which moves every scaled voltage
+    drain = table.values[tables.DRAIN_CHARGE]
+    source = table.values[tables.SOURCE_CHARGE]
+    own = {"drain": _central(drain, axes_values, 1),
+           "source": -sum(_central(source, axes_values, dimension) for dimension in range(3))}
+
+    # find the least in the box
+    found = []
+    for terminal, values in own.items():
+        box = values[np.ix_(*masks)]
+        index = np.unravel_index(int(np.argmin(box)), box.shape)
+        point = tuple(float(axis[mask][position]) for axis, mask, position in zip(inner, masks, index))
+        found.append(OwnCapacitance(float(box[index]), table.model, terminal, point))
+    return min(found, key=lambda capacitance: capacitance.value)
+
+
+def smallest_capacitance(device_tables: list[tables.DeviceTable]) -> OwnCapacitance:
+    """C_min over every device of one temperature; fails unless it is positive."""
+    if not device_tables:
+        raise ObolError("no table to take the smallest capacitance from")
+    least = min((smallest_own_capacitance(table) for table in device_tables), key=lambda found: found.value)
+    if not least.value > 0.0:
+        raise ObolError(f"the smallest own capacitance is {least.value:.4g} F, not positive, at {least.describe()}")
+    return least
+
+
+def longest_delay(delays, load: float = NRC_LOAD) -> ArcDelay:
+    """The largest cell_rise or cell_fall of any arc at its smallest transition and the load, read from the
+    delays that `liberty.read_delays` gives."""
+    found = []
+    picofarads = load * 1e12
+    for (cell, pin, output, when), group in delays.items():
+        for name in ("cell_rise", "cell_fall"):
+            transitions, loads, values = group[name]
+            if not loads[0] <= picofarads <= loads[-1]:
+                raise ObolError(f"load {load * 1e15:g} fF is outside the {cell} {pin} {name} table")
+            delay = bilinear(transitions, loads, values, transitions[0], picofarads) * 1e-9
+            found.append(ArcDelay(delay, cell, pin, output, when, name, transitions[0] * 1e-9))
+    if not found:
+        raise ObolError("no arc delay to take the longest window from")
+    return max(found, key=lambda arc: arc.value)
+
+
+def floors(device_tables: list[tables.DeviceTable], delay: ArcDelay) -> dict[float, Floor]:
+    """The floor of each temperature, from its tables' least capacitance and the longest delay."""
+    temperatures = sorted({table.temp for table in device_tables})
+    return {temp: Floor(temp, smallest_capacitance([table for table in device_tables if table.temp == temp]), delay)
+            for temp in temperatures}
+
+
+# checks of a build
+
+def scan_checks(table: tables.DeviceTable, folder: Path, floor: Floor) -> list[CurrentCheck]:
+    """Both currents of every scan of a table, each at its worst point."""
+    scans = [(scan, *read_scan(folder, scan, table.polarity)) for scan in SCANS]
+
+    # read the table at every point at once, because packing it takes longer than the lookups
+    found = table_values(table, np.vstack([points for _, points, _ in scans]))
+    checks, start = [], 0
+    for scan, points, currents in scans:
+        checks += current_checks(table, scan, points, currents, found[start:start + len(points)], floor.current)
+        start += len(points)
+    return checks
+
+
+def add_current_checks(built: list, folders: list[Path], log=print, liberty_path: Path = LIBERTY) -> None:
+    """Hold every built table's currents to its scans, with the floor of its temperature."""
+    delay = longest_delay(liberty.read_delays(liberty_path))
+    found = floors([result.table for result in built], delay)
+    for temp, floor in found.items():
+        log(f"current floor at {temp:g} C: {floor.describe()}")
+    for result, folder in zip(built, folders, strict=True):
+        table = result.table
+        result.floor = found[table.temp]
+        checks = scan_checks(table, folder, result.floor)
+        result.checks += checks
+        for scan in SCANS:
+            drain, bulk = (result.current_check(scan.name, quantity) for quantity in QUANTITIES)
+            symbol = SYMBOLS[scan.axis]
+            log(f"{table.model} {table.temp:g} C scan {scan.name}: worst drain current at {symbol} {drain.voltage:g} V, "
+                f"{drain.share:.3f} of the bound ({drain.table:.4g} A from the table against {drain.ngspice:.4g} A); "
+                f"worst bulk current at {symbol} {bulk.voltage:g} V, {bulk.share:.3f} of the bound "
+                f"({bulk.table:.4g} against {bulk.ngspice:.4g} A)")
+
+
+# report
+
+def _result(passed: bool) -> str:
+    return "pass" if passed else "MISS"
+
+
+def _relative(check: CurrentCheck) -> str:
+    if check.ngspice == 0.0:
+        return "-"
+    relative = (check.table - check.ngspice) / abs(check.ngspice)
+    return "0.00%" if abs(relative) < 5e-5 else f"{relative:+.2%}"
+
+
+def report(built: list, command: str, revision: str, version: str) -> str:
+    """The tables report: the floor's derivation, each scan's worst points, the held capacitances and charges,
+    and the reported drain and source capacitances."""
+    texts = [f"{temp:g}" for temp in sorted({result.table.temp for result in built})]
+    temperatures = texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + " and " + texts[-1]
+    lines = [
+        f"# Device tables at {tables.PROCESS}",
+        "",
+        f"Generated by `{command}` at revision {revision}, with {version}.",
+        "",
+        "The noise solver reads each device's drain and bulk currents and its four terminal charges from a table "
+        "that ngspice sweeps on a grid of gate-source, drain-source and bulk-source voltages, and interpolates "
+        f"between the grid lines. This report holds the tables at {temperatures} C to further ngspice runs of the "
+        "same devices. Voltages and currents are scaled by the device's polarity, so a pfet reads like an nfet, "
+        "and a current flows into its terminal.",
+        "",
+        "## Rebuild",
+        "",
+        "You rebuild this report from a git checkout with:",
+        "",
+        "```",
+        "obol-noise tables --report reports/tables_tt.md",
+        "```",
+        "",
+        "The command sweeps the tables and the current scans in ngspice, or takes them from `build/runs/`, and "
+        "prints each check as it goes. It writes the report even when a held check misses, with the miss marked, "
+        "and then exits with 1.",
+        "",
+        "## Current floor",
+        "",
+        f"A table's current must agree with ngspice's within {BOUND:.0%} or within the floor current, whichever is "
+        f"larger. Below the floor no node of any of the eight cells moves by {MOVE * 1e3:g} mV in the longest "
+        "window that the solver integrates:",
+        "",
+        "```",
+        f"floor = C_min x {MOVE * 1e3:g} mV / T_max",
+        "```",
+        "",
+        "C_min is the smallest own capacitance of a drain or source terminal of either device at the temperature, "
+        "over the table's inner grid nodes with the gate between -VDD_MAX and VDD_MAX, the drain between 0 and "
+        f"VDD_MAX and the bulk between -VDD_MAX and 0 (VDD_MAX is {tables.VDD_MAX:g} V). The drain's own "
+        "capacitance is dQd/dVds, and the source's is -(dQs/dVgs + dQs/dVds + dQs/dVbs), both by central "
+        "differences of the table's charges, which hold the overlap and junction terms. Every node that the solver "
+        "integrates joins at least one drain or source terminal, so C_min bounds each node's capacitance from "
+        "below.",
+        "",
+        f"T_max is the end of the longest pulse ({START * 1e12:g} ps start, {EDGE * 1e12:g} ps edge and a "
+        f"{LONGEST * 1e9:g} ns duration) plus the settling window after it, three times the arc's delay plus "
+        "50 ps. The delay d_max is the largest cell_rise or cell_fall of any arc of "
+        f"`{LIBERTY_NAME}` at its smallest transition and {NRC_LOAD * 1e15:g} fF, the NRC's largest load. The delays "
+        "are the 25 C library's at every table temperature.",
+        "",
+        "| Temperature (C) | C_min (fF) | Where | d_max (ps) | Arc | Pulse end (ps) | Settling (ps) | "
+        "T_max (ps) | Floor (pA) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    seen = {}
+    for result in built:
+        if result.floor is None:
+            raise ObolError(f"{result.table.model} table at {result.table.temp:g} C holds no current floor")
+        seen[result.table.temp] = result.floor
+    for temp, floor in sorted(seen.items()):
+        capacitance, delay = floor.capacitance, floor.delay
+        lines.append(f"| {temp:g} | {capacitance.value * 1e15:.4f} | {capacitance.describe()} | "
+                     f"{delay.value * 1e12:.1f} | {delay.describe()} at {delay.transition * 1e9:g} ns | "
+                     f"{floor.pulse_end * 1e12:g} | {floor.settling * 1e12:.1f} | {floor.window * 1e12:.1f} | "
+                     f"{floor.current * 1e12:.2f} |")
+
+    # scans and their worst points
+    lines += ["", "## Currents between grid lines", "",
+              "Each scan sweeps one voltage in ngspice's `dc` with the other two held off the table's grid lines "
+              "(`obol_noise/decks/scan.sp`), and the table is read at every point through the solver's "
+              "interpolation. The worst point of each current is the one of the largest share of its bound.", "",
+              "| Scan | Region | Swept | From (V) | To (V) | Step (mV) | Held (V) |", "|---|---|---|---|---|---|---|"]
+    for scan in SCANS:
+        held = ", ".join(f"{symbol} {value:g}" for symbol, value in zip(SYMBOLS, scan.held) if value is not None)
+        lines.append(f"| {scan.name} | {scan.region} | {SYMBOLS[scan.axis]} | {scan.start:g} | {scan.stop:g} | "
+                     f"{scan.step * 1e3:g} | {held} |")
+    for result in built:
+        table = result.table
+        lines += ["", f"### {table.model} at {table.temp:g} C", "",
+                  "| Scan | Current | Worst point (V) | Table (A) | ngspice (A) | Error | Share of the bound | Result |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for scan in SCANS:
+            for quantity in QUANTITIES:
+                check = result.current_check(scan.name, quantity)
+                lines.append(f"| {scan.name} | {quantity} | {SYMBOLS[scan.axis]} {check.voltage:g} | "
+                             f"{check.table:.4e} | {check.ngspice:.4e} | {_relative(check)} | {check.share:.3f} | "
+                             f"{_result(check.passed)} |")
+
+    # capacitances and charges
+    lines += ["", "## Capacitances and charges", "",
+              f"The gate and bulk rows of each table's capacitances, which carry the added overlap and junction "
+              f"terms, are held within {tables.CHECK_BOUND:.0%} of ngspice's AC analysis at Vgs {tables.CHECK_BIAS[0]:g}, "
+              f"Vds {tables.CHECK_BIAS[1]:g} and Vbs {tables.CHECK_BIAS[2]:g} V. Each terminal's intrinsic charge "
+              f"is held within {tables.CHECK_BOUND:.0%} of the charge that one grid step moves on it, at that bias "
+              "and between grid lines.", "",
+              "| Device | Temperature (C) | Worst gate or bulk row by AC | Result | Worst charge at the check bias | "
+              "Result | Worst charge between grid lines | Result |",
+              "|---|---|---|---|---|---|---|---|"]
+    for result in built:
+        table = result.table
+        cells = []
+        for check in (result.worst_ac, result.worst_charge("grid"), result.worst_charge("between")):
+            cells += [check.describe(), _result(check.error <= tables.CHECK_BOUND)]
+        lines.append(f"| {table.model} | {table.temp:g} | " + " | ".join(cells) + " |")
+
+    lines += ["", "## Drain and source capacitances", "",
+              "The drain and source rows enter only the solver's Newton matrix, so they are reported and not held. "
+              "Each is the table's central difference at the check bias against ngspice's AC analysis and against "
+              "ngspice's own charges a 1 mV step either side."]
+    for result in built:
+        table = result.table
+        lines += ["", f"### {table.model} at {table.temp:g} C", "",
+                  "| Capacitance | Table (fF) | AC (fF) | Difference | From ngspice's charges (fF) | Difference |",
+                  "|---|---|---|---|---|---|"]
+        rows: dict[tuple[str, str], dict[str, tables.CapacitanceCheck]] = {}
+        for check in result.reported:
+            rows.setdefault((check.charge, check.voltage), {})[check.method] = check
+        for (charge, voltage), methods in rows.items():
+            if set(methods) != {"AC", "charges"}:
+                raise ObolError(f"{table.model} table at {table.temp:g} C: dQ{charge}/dV{voltage} lacks a reported "
+                                f"figure")
+            ac, charges = methods["AC"], methods["charges"]
+            lines.append(f"| dQ{charge}/dV{voltage} | {ac.table * 1e15:.5g} | {ac.reference * 1e15:.5g} | "
+                         f"{ac.error:.2%} | {charges.reference * 1e15:.5g} | {charges.error:.2%} |")
+    return "\n".join(lines) + "\n"

@@ -41,7 +41,7 @@ It simulates the sample's timing groups on the grids of the committed library, w
 | `obol-noise yosys [--liberty F] [--design NAME]` | maps `synth/equal4.v` and `synth/parity_mux.v` with the Liberty alone and proves each mapped netlist equal to its design in the same Yosys run |
 | `obol-noise pin-window` | compares the pin capacitance windows with a driver's delay into each pin of both timed paths in ngspice, and fails unless the library's window is the best |
 | `obol-noise sta-read --liberty F FILE ...` | OpenSTA reads each SDF or SPEF file onto its netlist (the `.v` of the same name beside it) with no error and no warning |
-| `obol-noise tables [--temp T ...]` | sweeps the device current and charge tables in ngspice at tt and -40, 27 and 125 C, holds each table's gate and bulk capacitances and its terminal charges to ngspice, and fails on a miss |
+| `obol-noise tables [--temp T ...] [--report F]` | sweeps the device current and charge tables in ngspice at tt and -40, 27 and 125 C, holds each table's gate and bulk capacitances, its terminal charges and its currents between grid lines to ngspice, and fails on a miss; `--report` writes every check's worst figure and the current floor's derivation |
 | `obol-noise solver-check [--ci] [--report F]` | bisects critical durations in the solver and in ngspice and compares them, then runs pulses placed from ngspice's durations in both and compares the output's largest deviation and the failure time, and fails on a miss; `--ci` runs nand4_1 D at 2 fF only, `--report` adds the benchmark |
 | `obol-noise pending` | prints `signoff/pending` and fails when an accuracy check stands on it |
 
@@ -80,7 +80,7 @@ The solver drives every net of a cell that is not a supply or an input: the outp
 obol-noise tables
 ```
 
-The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, and 0.05 V where a junction is forward biased. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. Each table is held to a second ngspice run of the same device, and the command fails on any miss. The gate and bulk rows of its capacitances, which carry the added terms, must agree with an AC analysis within 2% at one bias (Vgs 1.0, Vds 0.5 and Vbs -0.3 V, scaled). Each terminal's intrinsic charge must agree with ngspice's `qg`, `qd`, `qs` and `qb` within 2% of the charge that one grid step moves on that terminal, at that bias and at one bias between grid lines on every axis (Vgs 1.025, Vds 0.525 and Vbs -0.25 V), read through the solver's interpolation. The drain and source capacitances enter only the solver's Newton matrix, so they are printed and not held. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
+The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, and 0.05 V where a junction is forward biased. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. Each table is held to a second ngspice run of the same device, and the command fails on any miss. The gate and bulk rows of its capacitances, which carry the added terms, must agree with an AC analysis within 2% at one bias (Vgs 1.0, Vds 0.5 and Vbs -0.3 V, scaled). Each terminal's intrinsic charge must agree with ngspice's `qg`, `qd`, `qs` and `qb` within 2% of the charge that one grid step moves on that terminal, at that bias and at one bias between grid lines on every axis (Vgs 1.025, Vds 0.525 and Vbs -0.25 V), read through the solver's interpolation. The drain and bulk currents, read the same way, must agree with ngspice `dc` scans between grid lines through subthreshold, moderate inversion and forward-biased junctions (`SCANS` in `obol_noise/table_scans.py`) within 2%, or within a floor current where that is larger. The floor is C_min x 1 mV / T_max, below which no node moves by 1 mV in the longest window that the solver integrates. C_min is the smallest own capacitance of a drain or source terminal of either device within the rails, and T_max is the end of a 2 ns pulse plus the settling window of the largest delay of `liberty/obol_sc_hd__tt_025C_1v80.lib` at its smallest transition and 12 fF. `obol-noise tables --report F` writes the floor's derivation, each scan's worst points, the held capacitances and charges and the reported ones to F, also when a check misses. The drain and source capacitances enter only the solver's Newton matrix, so they are printed and not held. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
 
 A noise pulse leaves the input's held rail by a height H along a 10 ps edge, stays there, and returns along a second 10 ps edge, and its duration is measured at half height. The side inputs sit at the timing group's `when` state. The cell fails when its output reaches (1 - 0.25) VDD from a high rest or 0.25 VDD from a low one, within the pulse and a window of three times the arc's delay at that load plus 50 ps. The solver integrates the nodal charge equations with variable-step BDF2 and Newton in a Numba kernel, with steps of at most 1 ps on the edges and near the failure level, and it stops at a failure, at the window's end, or once every stage output has moved back toward rest for 20 steps.
 
@@ -162,7 +162,7 @@ A key whose first or second part is not in the table fails as garbled.
 
 ## CI
 
-`.ci/run` checks the tools and the kit and installs the package. `obol-noise solver-check --ci` then sweeps the 27 C device tables of both devices and checks their capacitances and charges, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
+`.ci/run` checks the tools and the kit and installs the package. `obol-noise solver-check --ci` then sweeps the 27 C device tables of both devices and checks their capacitances, charges and currents, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
 The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision de54119, with an empty HOME. The machine is shared and ran slowly that day: the same sample rebuild took 542 s at db668e9 and 738 s here, with no change to its decks.
 
