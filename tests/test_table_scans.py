@@ -481,3 +481,14 @@ def test_tables_report_is_written_when_a_check_misses(tmp_path, monkeypatch, cap
     captured = capsys.readouterr()
     assert "1 of 2 tables miss" in captured.err and f"wrote {path}" in captured.out
     assert "| 1.200 | MISS |" in path.read_text()
+
+
+def test_tables_report_is_written_when_every_check_passes(tmp_path, monkeypatch, capsys):
+    built = [built_with_checks(made_up(), 0.5), built_with_checks(made_up(PFET), 0.9)]
+    monkeypatch.setattr(tables, "build_tables", lambda temps, build, workers: built)
+    path = tmp_path / "report.md"
+    print("obol-noise tables --report with every check passing")
+    assert cli.main(["tables", "--report", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert f"wrote {path}" in out and "worst current scan threshold_saturated, drain current at Vgs" in out
+    assert "MISS" not in path.read_text()
