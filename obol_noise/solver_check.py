@@ -212,7 +212,8 @@ def requests_of(case: Case, vdd: float) -> list[reference.Request]:
     return [reference.Request(case.polarity, bisection.round_value(share * vdd)) for share in HEIGHT_SHARES]
 
 
-def solver_bisection(circuit, request: reference.Request, settle: float, count=None) -> Bisection:
+def solver_bisection(circuit, request: reference.Request, settle: float, count=None,
+                     resolution: float = bisection.DURATION_RESOLUTION) -> Bisection:
     """The critical duration at one height as the solver bisects it, stopping each pulse at its failure.
 
     `count(outcome)` is called with each pulse's outcome.
@@ -223,7 +224,7 @@ def solver_bisection(circuit, request: reference.Request, settle: float, count=N
             count(outcome)
         return duration, outcome.failed
 
-    return bisection.bisect(request.low, request.high, bisection.DURATION_RESOLUTION, failing)
+    return bisection.bisect(request.low, request.high, resolution, failing)
 
 
 def choose_pulses(vdd: float, runs: list[reference.BisectionRun]) -> list[tuple[str, Pulse]]:
