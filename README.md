@@ -129,7 +129,7 @@ python3 -m pytest -q
 
 The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels unless they are in the cache. At de54119 the suite took 214 s on two cores with an empty cache, while the suite of d55dab9 took 255 s on two other cores at the same time, and 232 s in CI, where the solver step has filled the cache. The CI run at e1d81fc took 170 s for them.
 
-`tests/test_capacitance_perturbation.py` copies the package, applies `tests/cases/capacitances_perturbed.patch`, which stamps every device capacitance into the solver's Newton matrix 1.5 times too large and leaves the charges and currents alone, and bisects the CI case's four critical durations to 1/64 ps in the copy and in the package as found. Each duration must move by less than a tenth of its bound (5% or 2 ps), and the copy must take other step or Newton iteration counts. The copy compiles its own kernels, so the test took 47.7 and 55.0 s on two cores in two runs at ed1b923 on the shared machine. A fresh process of the copy took 39 s to its first pulse with an empty kernel cache and 2.7 s with a filled one. The test's time comes on top of the unit tests' 170 s in the CI run at e1d81fc.
+`tests/test_capacitance_perturbation.py` copies the package, applies `tests/cases/capacitances_perturbed.patch`, which stamps every device capacitance into the solver's Newton matrix 1.5 times too large and leaves the device charges and currents alone, and bisects the CI case's four critical durations to 1/64 ps in the copy and in the package as found. Each duration must move by less than a tenth of its bound (5% or 2 ps), and the copy must take other step or Newton iteration counts. The copy compiles its own kernels, so the test took 47.7 and 55.0 s on two cores in two runs at ed1b923 on the shared machine. A fresh process of the package took 39 s to its first pulse with an empty kernel cache and 2.7 s with a filled one. The test's time comes on top of the unit tests' 170 s in the CI run at e1d81fc.
 
 ## Sign-off
 
