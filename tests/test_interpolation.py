@@ -13,7 +13,14 @@ import pytest
 from obol_noise import interpolation
 from obol_noise.errors import ObolError
 from obol_noise.interpolation import BULK_LEFT, DRAIN_LEFT, GATE_LEFT, INSIDE, interpolate, lookup, pack
-from obol_noise.tables import QUANTITIES, DeviceTable
+from obol_noise.tables import (BULK_CURRENT, DRAIN_CURRENT, DRAIN_JUNCTION, QUANTITIES, SOURCE_JUNCTION,
+                               DeviceTable)
+
+# reference currents of the asinh, written out here rather than imported
+CHANNEL_REFERENCE = 1e-15
+JUNCTION_REFERENCE = 1e-12
+CURRENTS = (DRAIN_CURRENT, BULK_CURRENT, DRAIN_JUNCTION, SOURCE_JUNCTION)
+CHARGES = tuple(q for q in range(len(QUANTITIES)) if q not in CURRENTS)
 
 # nonuniform axes like the kit tables: coarse steps at the ends, fine in the middle
 GATE = np.round(np.concatenate([np.arange(-0.6, -0.2, 0.2), np.arange(-0.2, 1.0, 0.05), np.arange(1.0, 1.81, 0.2)]), 9)
@@ -28,17 +35,40 @@ BULK_STEP_CHANGE = -0.4
 AXES = {"gate": GATE, "drain": DRAIN, "bulk": BULK}
 
 
+def terminal_currents(values, channel, rest, drain_junction, source_junction):
+    """Fill the current rows from their parts: the drain terminal less its junction, the bulk less both."""
+    values[DRAIN_JUNCTION] = drain_junction
+    values[SOURCE_JUNCTION] = source_junction
+    values[DRAIN_CURRENT] = channel - drain_junction
+    values[BULK_CURRENT] = rest + drain_junction + source_junction
+    return values
+
+
 def smooth(x, y, z):
-    """Six smooth functions that are not polynomials, one for each quantity."""
+    """Smooth functions that are not polynomials: charges of either sign, currents shaped like a device's."""
     base = np.sin(1.3 * x + 0.4) * np.exp(0.7 * y) * (1.0 + 0.3 * np.cos(2.0 * z))
-    return np.stack([(q + 1.0) * base + 0.1 * q * x * y - 0.05 * q * z for q in range(len(QUANTITIES))])
+    values = np.stack([(q + 1.0) * base + 0.1 * q * x * y - 0.05 * q * z for q in range(len(QUANTITIES))])
+
+    # a channel current e-fold every 0.1 V of gate, saturating along the drain, and diode junctions
+    channel = 1e-9 * np.exp(x / 0.1 + 0.3 * z) * (1.0 - np.exp(-y / 0.3))
+    rest = -1e-12 * np.exp(0.5 * x - z) * y
+    drain_junction = 1e-13 * (np.exp((z - y) / 0.08) - 1.0)
+    source_junction = 2e-13 * (np.exp(z / 0.08) - 1.0)
+    return terminal_currents(values, channel, rest, drain_junction, source_junction)
 
 
 def quadratic(x, y, z):
-    """Quadratic in each voltage, which the three-point slopes reproduce exactly."""
+    """Charges quadratic in each voltage, and currents whose interpolated forms are quadratic: the channel
+    parts as asinh along gate and bulk, with no drain dependence, and the junctions as asinh along all three.
+    The three-point slopes reproduce them exactly."""
     base = (1.0 + x - 2.0 * y + 0.5 * z + x * x - y * y + 0.3 * z * z + x * y - x * z + 0.2 * y * z
             + x * x * y * y * z * z)
-    return np.stack([base * (q + 1.0) + q for q in range(len(QUANTITIES))])
+    values = np.stack([base * (q + 1.0) + q for q in range(len(QUANTITIES))])
+    channel = CHANNEL_REFERENCE * np.sinh(18.0 + 3.0 * x + 0.5 * z + x * x - 0.4 * z * z + 0.7 * x * z)
+    rest = -CHANNEL_REFERENCE * np.sinh(2.0 - x + z * z)
+    drain_junction = JUNCTION_REFERENCE * np.sinh(1.0 + 4.0 * (z - y) + (z - y) ** 2 + 0.3 * x * y)
+    source_junction = JUNCTION_REFERENCE * np.sinh(0.5 + 5.0 * z + 0.5 * z * z - 0.2 * x * z)
+    return terminal_currents(values, channel, rest, drain_junction, source_junction)
 
 
 def make_table(function, gate=GATE, drain=DRAIN, bulk=BULK) -> DeviceTable:
@@ -70,15 +100,47 @@ def hermite(axis, data, x):
             + (3 * t ** 2 - 2 * t ** 3) * data[k + 1] + (t ** 3 - t ** 2) * step * node_slope(axis, data, k + 1))
 
 
+def tensor(table, cube, x, z, y):
+    """Bulk, then gate at every drain node, then drain."""
+    return hermite(table.drain, gate_bulk(table, cube, x, z), y)
+
+
+def gate_bulk(table, cube, x, z):
+    """Bulk, then gate, at every drain node."""
+    plane = [[hermite(table.bulk, cube[i, j], z) for i in range(len(table.gate))] for j in range(len(table.drain))]
+    return np.array([hermite(table.gate, column, x) for column in plane])
+
+
 def reference(table, x, y, z):
-    """The tensor product as one-axis interpolations in turn: bulk, then drain, then gate."""
-    values = []
-    for quantity in range(len(QUANTITIES)):
-        cube = table.values[quantity]
-        plane = [[hermite(table.bulk, cube[i, j], z) for j in range(len(table.drain))] for i in range(len(table.gate))]
-        line = [hermite(table.drain, row, y) for row in plane]
-        values.append(hermite(table.gate, line, x))
-    return np.array(values)
+    """The interpolation written as one-axis interpolations in turn: charges as they are, the channel
+    parts as asinh along gate and bulk and in amperes along drain, the junctions as asinh along all three."""
+    values = table.values
+    found = np.zeros(len(QUANTITIES))
+    for quantity in CHARGES:
+        found[quantity] = tensor(table, values[quantity], x, z, y)
+
+    # split the terminal currents into their parts
+    drain_junction, source_junction = values[DRAIN_JUNCTION], values[SOURCE_JUNCTION]
+    channel = values[DRAIN_CURRENT] + drain_junction
+    rest = values[BULK_CURRENT] - drain_junction - source_junction
+
+    # interpolate each part on its own scale
+    parts = []
+    for part in (channel, rest):
+        nodes = CHANNEL_REFERENCE * np.sinh(gate_bulk(table, np.arcsinh(part / CHANNEL_REFERENCE), x, z))
+        parts.append(hermite(table.drain, nodes, y))
+    for part in (drain_junction, source_junction):
+        parts.append(JUNCTION_REFERENCE * np.sinh(tensor(table, np.arcsinh(part / JUNCTION_REFERENCE), x, z, y)))
+    channel, rest, drain_junction, source_junction = parts
+    found[DRAIN_JUNCTION], found[SOURCE_JUNCTION] = drain_junction, source_junction
+    found[DRAIN_CURRENT] = channel - drain_junction
+    found[BULK_CURRENT] = rest + drain_junction + source_junction
+    return found
+
+
+def scales(table):
+    """The largest magnitude of each quantity in a table, as a column."""
+    return np.max(np.abs(table.values.reshape(len(QUANTITIES), -1)), axis=1)
 
 
 def inside(axis, interval, share=0.37):
@@ -90,7 +152,7 @@ def test_exact_at_grid_points(table):
         for j in (0, 5, len(DRAIN) - 1):
             for k in (0, 4, len(BULK) - 1):
                 values, _ = interpolate(table, GATE[i], DRAIN[j], BULK[k])
-                assert np.allclose(values, table.values[:, i, j, k], rtol=1e-13, atol=1e-13)
+                assert np.allclose(values, table.values[:, i, j, k], rtol=1e-12, atol=1e-13 * scales(table))
 
 
 @pytest.mark.parametrize("axis", ["gate", "drain", "bulk"])
@@ -103,10 +165,15 @@ def test_off_grid_matches_function_and_reference(table, axis, interval):
     x, y, z = point["gate"], point["drain"], point["bulk"]
 
     values, _ = interpolate(table, x, y, z)
-    assert np.allclose(values, reference(table, x, y, z), rtol=1e-12, atol=1e-12)
+    assert np.allclose(values, reference(table, x, y, z), rtol=1e-10, atol=1e-12 * scales(table))
 
-    # The coarse end intervals of 0.2 V, with one-sided slopes, hold the largest error.
-    assert np.max(np.abs(values - smooth(x, y, z))) <= 1e-3 * np.max(np.abs(table.values))
+    # The coarse end intervals of 0.2 V, with one-sided slopes, hold the charges' largest error. The
+    # junctions' is in the last bulk interval, 2.4%, where the current passes its reference's scale.
+    exact = smooth(x, y, z)
+    for quantity in CHARGES:
+        assert abs(values[quantity] - exact[quantity]) <= 1e-3 * scales(table)[quantity]
+    for quantity in CURRENTS:
+        assert abs(values[quantity] - exact[quantity]) <= 3e-2 * abs(exact[quantity]) + 1e-6 * scales(table)[quantity]
 
 
 def test_quadratic_is_reproduced():
@@ -117,12 +184,12 @@ def test_quadratic_is_reproduced():
         y = generator.uniform(DRAIN[0], DRAIN[-1])
         z = generator.uniform(BULK[0], BULK[-1])
         values, slopes = interpolate(table, x, y, z)
-        assert np.allclose(values, quadratic(x, y, z), rtol=1e-12, atol=1e-12)
+        assert np.allclose(values, quadratic(x, y, z), rtol=1e-10, atol=1e-12 * scales(table))
         step = 1e-6
         for column, shift in enumerate(np.eye(3) * step):
             difference = (quadratic(x + shift[0], y + shift[1], z + shift[2])
                           - quadratic(x - shift[0], y - shift[1], z - shift[2])) / (2 * step)
-            assert np.allclose(slopes[:, column], difference, rtol=1e-7, atol=1e-7)
+            assert np.allclose(slopes[:, column], difference, rtol=1e-6, atol=1e-7 * scales(table))
 
 
 @pytest.mark.parametrize("axis, line", [("gate", 0.4), ("gate", GATE_STEP_CHANGE), ("drain", 0.3),
@@ -135,9 +202,8 @@ def test_value_and_slope_are_continuous(table, axis, line):
     below, below_slopes = interpolate(table, *point)
     point[column] = line + epsilon
     above, above_slopes = interpolate(table, *point)
-    scale = np.max(np.abs(table.values))
-    assert np.max(np.abs(above - below)) <= 1e-7 * scale
-    assert np.max(np.abs(above_slopes - below_slopes)) <= 1e-6 * scale
+    assert np.all(np.abs(above - below) <= 1e-7 * scales(table))
+    assert np.all(np.abs(above_slopes - below_slopes) <= 1e-6 * scales(table)[:, None] / 0.05)
 
 
 def test_slopes_match_finite_differences(table):
@@ -149,7 +215,7 @@ def test_slopes_match_finite_differences(table):
         for column, shift in enumerate(np.eye(3) * step):
             high, _ = interpolate(table, x + shift[0], y + shift[1], z + shift[2])
             low, _ = interpolate(table, x - shift[0], y - shift[1], z - shift[2])
-            assert np.allclose(slopes[:, column], (high - low) / (2 * step), rtol=1e-6, atol=1e-6)
+            assert np.allclose(slopes[:, column], (high - low) / (2 * step), rtol=1e-6, atol=1e-6 * scales(table))
 
 
 @pytest.mark.parametrize("axis", ["gate", "drain", "bulk"])
@@ -209,7 +275,43 @@ def test_values_alone_match_the_full_contraction(table):
                  generator.uniform(BULK[0], BULK[-1]))
         assert lookup(nodes, layout, values, 0, *point, weights, intervals, sums, result) == INSIDE
         interpolation.contract_values(layout, 0, values, weights, intervals, 0, sums, alone)
-        assert np.allclose(alone[:, 0], result[:, 0], rtol=1e-13, atol=1e-13 * np.max(np.abs(table.values)))
+        assert np.allclose(alone[:, 0], result[:, 0], rtol=1e-13, atol=1e-13 * scales(table))
+
+
+def test_exponential_current_between_gate_lines():
+    # A channel current e-fold every 30 mV, as at -40 C below threshold: the asinh takes it
+    # between 0.05 V gate lines, where a cubic in the current misses by tens of percent.
+    def exponential(x, y, z):
+        values = np.ones((len(QUANTITIES),) + np.shape(x))
+        zero = np.zeros(np.shape(x))
+        return terminal_currents(values, 1e-12 * np.exp(x / 0.03 + z / 0.2) * np.minimum(y, 0.05) / 0.05,
+                                 zero, zero, zero)
+
+    table = make_table(exponential)
+    for share in (0.25, 0.5, 0.75):
+        x, y, z = inside(GATE, 12, share), 0.3, inside(BULK, 6, share)
+        print(f"gate {x:.4f} V, bulk {z:.4f} V")
+        values, _ = interpolate(table, x, y, z)
+        exact = exponential(x, y, z)[DRAIN_CURRENT]
+        assert values[DRAIN_CURRENT] == pytest.approx(exact, rel=1e-6)
+
+        # the same table in the current itself, as before
+        cubic = tensor(table, table.values[DRAIN_CURRENT], x, z, y)
+        assert abs(cubic / exact - 1.0) > 0.01
+
+
+def test_packed_values_split_the_junctions_from_the_terminals(table):
+    packed = interpolation.packed_values(table)
+    point = (5, 3, 2)
+    drain, bulk = table.values[DRAIN_CURRENT][point], table.values[BULK_CURRENT][point]
+    drain_junction, source_junction = table.values[DRAIN_JUNCTION][point], table.values[SOURCE_JUNCTION][point]
+    assert packed[point][DRAIN_CURRENT] == pytest.approx(np.arcsinh((drain + drain_junction) / CHANNEL_REFERENCE))
+    assert packed[point][BULK_CURRENT] == pytest.approx(
+        np.arcsinh((bulk - drain_junction - source_junction) / CHANNEL_REFERENCE))
+    assert packed[point][DRAIN_JUNCTION] == pytest.approx(np.arcsinh(drain_junction / JUNCTION_REFERENCE))
+    assert packed[point][SOURCE_JUNCTION] == pytest.approx(np.arcsinh(source_junction / JUNCTION_REFERENCE))
+    for quantity in CHARGES:
+        assert packed[point][quantity] == table.values[quantity][point]
 
 
 def test_slope_weights_are_three_point_formulas():
