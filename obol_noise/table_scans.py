@@ -236,15 +236,12 @@ def read_scan(folder: Path, scan: Scan, polarity: float) -> tuple[np.ndarray, np
 
 
 def table_values(table: tables.DeviceTable, points: np.ndarray) -> np.ndarray:
-    """The six quantities through the solver's interpolation at each point, shape (count, 6).
+    """Every quantity through the solver's interpolation at each point, shape (count, quantities).
 
     The table is packed once, because `interpolation.interpolate` packs it on every call.
     """
     nodes, layout, values = interpolation.pack([table])
-    weights = np.zeros((3, 2, 4))
-    intervals = np.zeros((1, 3), dtype=np.int64)
-    sums = np.zeros((3, interpolation.LANES))
-    result = np.zeros((len(tables.QUANTITIES), 4))
+    weights, intervals, sums, result = interpolation.scratch()
     found = np.empty((len(points), len(tables.QUANTITIES)))
     for row, (x, y, z) in enumerate(points):
         status = interpolation.lookup(nodes, layout, values, 0, float(x), float(y), float(z), weights, intervals,
@@ -445,6 +442,12 @@ def _relative(check: CurrentCheck) -> str:
     return "0.00%" if abs(relative) < 5e-5 else f"{relative:+.2%}"
 
 
+def _bias_text(bias: str) -> str:
+    """A charge bias's scaled voltages."""
+    gate, drain, bulk = tables.CHARGE_BIASES[bias]
+    return f"Vgs {gate:g}, Vds {drain:g}, Vbs {bulk:g} V"
+
+
 def report(built: list, command: str, revision: str, version: str) -> str:
     """The tables report: the floor's derivation, each scan's worst points, the held capacitances and charges,
     and the reported drain and source capacitances."""
@@ -538,10 +541,11 @@ def report(built: list, command: str, revision: str, version: str) -> str:
     # capacitances and charges
     lines += ["", "## Capacitances and charges", "",
               f"The gate and bulk rows of each table's capacitances, which carry the added overlap and junction "
-              f"terms, are held within {tables.CHECK_BOUND:.0%} of ngspice's AC analysis at Vgs {tables.CHECK_BIAS[0]:g}, "
-              f"Vds {tables.CHECK_BIAS[1]:g} and Vbs {tables.CHECK_BIAS[2]:g} V. Each terminal's intrinsic charge "
-              f"is held within {tables.CHECK_BOUND:.0%} of the charge that one grid step moves on it, at that bias "
-              "and between grid lines.", "",
+              f"terms, are held within {tables.CHECK_BOUND:.0%} of ngspice's AC analysis at two biases: the check "
+              f"bias, a grid node at {_bias_text('grid')}, and a bias between grid lines on every axis, "
+              f"{_bias_text('between')}. There the capacitances are the slopes of the solver's interpolation. Each "
+              f"terminal's intrinsic charge is held within {tables.CHECK_BOUND:.0%} of the charge that one grid step "
+              "moves on it, at both biases.", "",
               "| Device | Temperature (C) | Worst gate or bulk row by AC | Result | Worst charge at the check bias | "
               "Result | Worst charge between grid lines | Result |",
               "|---|---|---|---|---|---|---|---|"]
@@ -554,21 +558,24 @@ def report(built: list, command: str, revision: str, version: str) -> str:
 
     lines += ["", "## Drain and source capacitances", "",
               "The drain and source rows enter only the solver's Newton matrix, so they are reported and not held. "
-              "Each is the table's central difference at the check bias against ngspice's AC analysis and against "
-              "ngspice's own charges a 1 mV step either side."]
+              "Each is the table's capacitance at a charge bias, a central difference at the grid node and the "
+              "interpolation's slope between grid lines, against ngspice's AC analysis and against ngspice's own "
+              "charges a 1 mV step either side."]
     for result in built:
         table = result.table
         lines += ["", f"### {table.model} at {table.temp:g} C", "",
-                  "| Capacitance | Table (fF) | AC (fF) | Difference | From ngspice's charges (fF) | Difference |",
-                  "|---|---|---|---|---|---|"]
-        rows: dict[tuple[str, str], dict[str, tables.CapacitanceCheck]] = {}
+                  "| Bias | Capacitance | Table (fF) | AC (fF) | Difference | From ngspice's charges (fF) | "
+                  "Difference |",
+                  "|---|---|---|---|---|---|---|"]
+        rows: dict[tuple[str, str, str], dict[str, tables.CapacitanceCheck]] = {}
         for check in result.reported:
-            rows.setdefault((check.charge, check.voltage), {})[check.method] = check
-        for (charge, voltage), methods in rows.items():
+            rows.setdefault((check.bias, check.charge, check.voltage), {})[check.method] = check
+        for (bias, charge, voltage), methods in rows.items():
             if set(methods) != {"AC", "charges"}:
-                raise ObolError(f"{table.model} table at {table.temp:g} C: dQ{charge}/dV{voltage} lacks a reported "
-                                f"figure")
+                raise ObolError(f"{table.model} table at {table.temp:g} C: dQ{charge}/dV{voltage} "
+                                f"{tables.BIAS_TEXT[bias]} lacks a reported figure")
             ac, charges = methods["AC"], methods["charges"]
-            lines.append(f"| dQ{charge}/dV{voltage} | {ac.table * 1e15:.5g} | {ac.reference * 1e15:.5g} | "
-                         f"{ac.error:.2%} | {charges.reference * 1e15:.5g} | {charges.error:.2%} |")
+            lines.append(f"| {_bias_text(bias)} | dQ{charge}/dV{voltage} | {ac.table * 1e15:.5g} | "
+                         f"{ac.reference * 1e15:.5g} | {ac.error:.2%} | {charges.reference * 1e15:.5g} | "
+                         f"{charges.error:.2%} |")
     return "\n".join(lines) + "\n"

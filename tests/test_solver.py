@@ -12,7 +12,7 @@ from obol_noise.interpolation import LANES, QUANTITY_COUNT, SUMS_ROWS
 from obol_noise.model import Cell, Device, TimingGroup
 from obol_noise.pulse import EDGE, START, Pulse, failure_level
 from obol_noise.stages import find_stages
-from obol_noise.tables import DeviceTable
+from obol_noise.tables import QUANTITIES, DeviceTable
 
 VDD = 1.8
 
@@ -41,7 +41,7 @@ def resistor_table(drain_end=2.4) -> DeviceTable:
     drain = np.linspace(0.0, drain_end, 13)
     bulk = np.linspace(-2.4, 0.4, 15)
     x, y, _ = np.meshgrid(gate, drain, bulk, indexing="ij")
-    values = np.zeros((6,) + x.shape)
+    values = np.zeros((len(QUANTITIES),) + x.shape)
     values[0] = CONDUCTANCE * y
     values[2] = CHANNEL_CAPACITANCE * (2.0 * x - y)
     values[3] = CHANNEL_CAPACITANCE * (y - x)
@@ -102,7 +102,7 @@ def square_law(model, kind, w, l, gain, threshold, overlap, junction) -> DeviceT
     threshold = threshold - 0.1 * z
     overdrive = 0.05 * np.logaddexp(0.0, (x - threshold) / 0.05)
     current = np.where(y < overdrive, gain * (overdrive * y - 0.5 * y * y), 0.5 * gain * overdrive ** 2)
-    values = np.zeros((6,) + x.shape)
+    values = np.zeros((len(QUANTITIES),) + x.shape)
     values[0] = current * (1.0 + 0.1 * y)
     values[2] = overlap * x + overlap * (x - y)
     values[3] = overlap * (y - x) + junction * (y - z)
