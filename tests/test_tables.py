@@ -50,8 +50,11 @@ def test_axes_reach_past_every_rail():
     assert bulk[0] <= -(tables.VDD_MAX + tables.MARGIN) and bulk[-1] >= tables.MARGIN
 
     # fine steps inside the rails, coarse beyond, fine again where the junctions conduct
+    low_drain = drain[drain <= tables.LOW_DRAIN_SPAN + 1e-9]
+    assert np.allclose(np.diff(low_drain), tables.LOW_DRAIN_STEP)
+    assert low_drain[-1] == pytest.approx(tables.LOW_DRAIN_SPAN)
     for axis, fine, low, high, above in ((gate, 0.05, -tables.VDD_MAX, tables.VDD_MAX, 0.2),
-                                         (drain, 0.05, 0.0, tables.VDD_MAX, 0.2),
+                                         (drain[len(low_drain) - 1:], 0.05, tables.LOW_DRAIN_SPAN, tables.VDD_MAX, 0.2),
                                          (bulk, 0.1, -tables.VDD_MAX, 0.0, 0.05)):
         steps = np.diff(axis)
         first, last = math.floor(low / fine - 1e-9) * fine, math.ceil(high / fine - 1e-9) * fine
@@ -165,7 +168,10 @@ def test_table_capacitances_need_an_inner_grid_point():
 
 
 def ac_values(found, scale=1.0):
-    return {f"cap_{charge}_{driven}": [value * scale] for (charge, driven), value in found.items()}
+    """What the AC runs print at both charge biases, where the made-up table's linear charges give the same
+    capacitances."""
+    return {f"cap_{charge}_{driven}_{bias}": [value * scale] for (charge, driven), value in found.items()
+            for bias in tables.CHARGE_BIASES}
 
 
 def charge_values(scale_drain: float = 1.0, shifts: dict | None = None) -> dict[str, list[float]]:
@@ -199,12 +205,14 @@ def own_capacitance(terminal: str) -> float:
 
 
 def built(scale_gate: float = 1.0, scale_drain: float = 1.0, scale_ac_drain: float = 1.0,
-          shifts: dict | None = None) -> tables.BuiltTable:
+          shifts: dict | None = None, bias: str = "grid", scale_bulk: float = 1.0) -> tables.BuiltTable:
+    """The made-up table's checks, with ngspice's AC gate and bulk rows at one bias scaled."""
     table = synthetic()
     found = tables.table_capacitances(table, tables.CHECK_BIAS)
     values = ac_values(found)
-    values["cap_g_g"] = [found[("g", "g")] * scale_gate]
-    values["cap_d_g"] = [found[("d", "g")] * scale_ac_drain]
+    values[f"cap_g_g_{bias}"] = [found[("g", "g")] * scale_gate]
+    values[f"cap_b_d_{bias}"] = [found[("b", "d")] * scale_bulk]
+    values[f"cap_d_g_{bias}"] = [found[("d", "g")] * scale_ac_drain]
     values.update(charge_values(scale_drain, shifts))
     return tables.BuiltTable(table, tables.table_checks(table, values, "job"), "key", False, 0.0)
 
@@ -256,10 +264,11 @@ def test_intrinsic_charge_is_read_back_at_both_biases():
 def test_charge_check_passes_just_inside_the_bound_and_fails_just_past_it(bias, terminal):
     step = (0.1 if terminal == "b" else 0.05) * own_capacitance(terminal)
     for sign in (1.0, -1.0):
-        print(f"q{terminal} {tables.BIAS_TEXT[bias]} off by {sign * 1.9:+g}% and {sign * 2.1:+g}% of a step")
-        tables.judge(built(shifts={(terminal, bias): sign * 0.019 * step}))
-        result = built(shifts={(terminal, bias): sign * 0.021 * step})
-        assert result.worst.key == "noise:charge" and result.worst.error == pytest.approx(0.021, rel=1e-4)
+        # ngspice's charge moves, so the table lies below it for a positive sign
+        print(f"q{terminal} {tables.BIAS_TEXT[bias]} off by {sign * 0.99:+g} and {sign * 1.01:+g} of the bound")
+        tables.judge(built(shifts={(terminal, bias): sign * 0.99 * tables.CHECK_BOUND * step}))
+        result = built(shifts={(terminal, bias): sign * 1.01 * tables.CHECK_BOUND * step})
+        assert result.worst.key == "noise:charge" and result.worst.error == pytest.approx(0.0202, rel=1e-4)
         with pytest.raises(ObolError, match=rf"noise:charge: q{terminal} {tables.BIAS_TEXT[bias]} .*bound 2%"):
             tables.judge(result)
 
@@ -284,11 +293,20 @@ def test_own_capacitance_that_is_not_positive_fails():
         tables.table_checks(table, values, "job")
 
 
-def test_capacitance_check_passes_just_inside_the_bound_and_fails_just_past_it():
-    print("holding dQg/dVg by AC at 1.9% and 2.1%")
-    tables.judge(built(scale_gate=1.0 / 1.019))
-    with pytest.raises(ObolError, match=r"noise:capacitance: dQg/dVg .*bound 2%"):
-        tables.judge(built(scale_gate=1.0 / 1.021))
+@pytest.mark.parametrize("bias", ["grid", "between"])
+@pytest.mark.parametrize("row", ["gate", "bulk"])
+def test_capacitance_check_passes_just_inside_the_bound_and_fails_just_past_it(bias, row):
+    name = "dQg/dVg" if row == "gate" else "dQb/dVd"
+    for sign in (1.0, -1.0):
+        # AC reads the table's value over 1 + share, so the table lies above it for a positive share
+        print(f"holding {name} {tables.BIAS_TEXT[bias]} by AC at {sign * 0.99:+g} and {sign * 1.01:+g} of the bound")
+        inside, past = (1.0 / (1.0 + sign * share * tables.CHECK_BOUND) for share in (0.99, 1.01))
+        tables.judge(built(bias=bias, **{f"scale_{row}": inside}))
+        result = built(bias=bias, **{f"scale_{row}": past})
+        assert result.worst.error == pytest.approx(1.01 * tables.CHECK_BOUND, rel=1e-9)
+        assert result.worst.bias == bias
+        with pytest.raises(ObolError, match=rf"noise:capacitance: {name} {tables.BIAS_TEXT[bias]} .*bound 2%"):
+            tables.judge(result)
 
 
 def test_judge_fails_on_any_miss_and_takes_no_list():
@@ -305,9 +323,10 @@ def test_drain_and_source_capacitances_are_reported_not_held():
     print("judging a table whose drain row misses by 5% from the charges and 50% by AC")
     result = built(scale_drain=1.0 / 1.05, scale_ac_drain=1.5)
     tables.judge(result)
-    assert {(check.charge, check.method) for check in result.reported} == {
-        (terminal, method) for terminal in ("d", "s") for method in ("AC", "charges")}
-    assert len(result.reported) == 16
+    assert {(check.charge, check.method, check.bias) for check in result.reported} == {
+        (terminal, method, bias) for terminal in ("d", "s") for method in ("AC", "charges")
+        for bias in tables.CHARGE_BIASES}
+    assert len(result.reported) == 32
     assert result.worst_partition.charge == "d" and result.worst_partition.voltage == "g"
     assert result.worst_partition.error == pytest.approx(1 / 3)
     drain = [check for check in result.reported if check.method == "charges" and check.charge == "d"]
@@ -377,12 +396,12 @@ def test_capacitance_checks_fail_on_a_missing_or_zero_ac_value():
     table = synthetic()
     found = tables.table_capacitances(table, tables.CHECK_BIAS)
     values = ac_values(found) | charge_values()
-    del values["cap_b_s"]
-    with pytest.raises(ObolError, match="cap_b_s"):
+    del values["cap_b_s_between"]
+    with pytest.raises(ObolError, match="cap_b_s_between"):
         tables.table_checks(table, values, "job")
     values = ac_values(found) | charge_values()
-    values["cap_g_s"] = [0.0]
-    with pytest.raises(ObolError, match="zero"):
+    values["cap_g_s_grid"] = [0.0]
+    with pytest.raises(ObolError, match="cap_g_s_grid is zero"):
         tables.table_checks(table, values, "job")
 
 
