@@ -86,7 +86,7 @@ Plan review
      - BSIM4's reported charges leave out about 1.4 fF of overlap and junction charge at the output of nand4_1.
      - high
      - Overlap and junction charges are added to each table and one bias point is checked by AC.
-     - ``tables.read_table`` adds both charges. ``obol-noise tables`` holds the gate and bulk rows of every table's capacitances within 2% of AC at one bias, and fails on a miss; the drain and source rows are reported (R24). The added charge at nand4_1's output is in ``reports/solver_tt_027C.md``. ``tests/test_tables.py`` holds the check just inside and just past its bound and a junction integral by hand.
+     - ``tables.read_table`` adds both charges. ``obol-noise tables`` holds the gate and bulk rows of every table's capacitances within 2% of AC at the check bias and at a bias between grid lines on every axis, and fails on a miss; the drain and source rows are reported (R24). The figures are in ``reports/tables_tt.md``, and the added charge at nand4_1's output is in ``reports/solver_tt_027C.md``. ``tests/test_tables.py`` holds the gate and bulk rows at 0.99 and 1.01 of the bound, with the table above and below AC, at both biases, and a junction integral by hand.
    * - R15
      - The inner nodes of nand4_1 rest with a 50 to 150 us time constant, so a passing pulse never settles.
      - high
@@ -185,12 +185,12 @@ Fourth review
      - Between the 0.05 V gate lines the interpolated nfet current near threshold misses by up to 28.9% at -40 C, and the one check bias sits in saturation, where it agrees within 0.02%.
      - high
      - Currents and charges checked between grid lines through subthreshold, moderate inversion and forward-biased junctions at every table temperature, and the current interpolated as asinh of the current over a reference current.
-     - The terminal charges are held between grid lines at one bias off every axis (``obol-noise tables``, ``tests/test_tables.py``). The current scans and the new interpolation are not built yet (``review:R23``).
+     - ``obol-noise tables`` holds the drain and bulk currents on six ngspice ``dc`` scans between grid lines (``obol_noise/table_scans.py``) within 2% or a floor of 45.6 pA, and the terminal charges at one bias off every axis, at -40, 27 and 125 C; a miss fails the command. The currents are interpolated as asinh over a reference current (findings N9 and N10). Worst current 0.772 of its bound (nfet drain current at Vbs 0.8725 V, -40 C), against 44.9 times the bound with the cubic in the current: ``reports/tables_tt.md``. Tests in ``tests/test_table_scans.py`` and ``tests/test_interpolation.py``.
    * - R24
      - The nfet's ``dQs/dVd`` at the check bias is about 1e-5 fF, four decades below its row, and a relative bound judged it a 405% miss, though only the Newton matrix reads it.
      - medium
      - The gate is on charges, each within 2% of the charge one grid step moves on its terminal, with the gate and bulk rows still held by AC. The capacitances are reported.
-     - ``obol-noise tables`` and ``tests/test_tables.py``. ``tests/test_capacitance_perturbation.py`` bisects the CI case's four critical durations with every device capacitance of the Newton matrix 1.5 times too large (``tests/cases/capacitances_perturbed.patch``) and against the solver as found, and requires each to move by less than a tenth of its bound. The largest move was 0.010 of the bound (+0.121 ps against 11.92 ps, falling at 1.08 V).
+     - ``obol-noise tables`` and ``tests/test_tables.py``. The three ``noise:capacitance`` rows of ``signoff/pending`` left it because the drain and source capacitances no longer gate, not because a bound moved. ``tests/test_capacitance_perturbation.py`` bisects the CI case's four critical durations with every device capacitance of the Newton matrix 1.5 times too large (``tests/cases/capacitances_perturbed.patch``) and against the solver as found, and requires each to move by less than a tenth of its bound. The largest move was 0.010 of the bound (+0.121 ps against 11.92 ps, falling at 1.08 V).
    * - R25
      - ngspice stops a transient at the failure with ``stop when``, but the runner failed every run short of its stop time, and a run that died early would have passed as a stop.
      - medium
@@ -292,3 +292,13 @@ Device tables and solver
      - medium
      - The clocked decks copy ngspice's own ``/proc`` stat file before and after the pulses, and its user and system time are read from the copies.
      - ``reference.read_clock`` and ``tests/test_bisect_deck.py``.
+   * - N9
+     - The drain terminal's current holds its junction's. Where the drain junction is forward biased, the current changes sign along the bulk axis, and asinh of the terminal current swings from about +14 to -14 within one grid step. A prototype of that interpolation, a script not kept in this repository, on the 125 C nfet table of 363dfc3, at Vgs 0.025 and Vds 0.275 V, gave -290 nA at Vbs 0.9125 V against ngspice's -0.71 nA.
+     - high
+     - The table keeps BSIM4's ``ibd`` and ``ibs`` apart (ngspice prints them for either type from the bulk into the junction). The channel current and the rest of the bulk current, each of one sign, take asinh along gate and bulk and stay in amperes along the drain; the junction currents take asinh along all three axes with a reference of 1 pA, about their reverse leakage, so that their sign change falls in the linear part.
+     - The ``source_junction_forward`` and ``both_junctions_forward`` scans in ``reports/tables_tt.md``; ``tests/test_interpolation.py`` against a one-axis reference.
+   * - N10
+     - Below threshold the drain current saturates as 1 - exp(-Vds / Vt), with Vt 20 mV at -40 C, and a cubic over the 0.05 V drain steps misses it. With the same prototype, asinh along gate and bulk on the tables of 363dfc3, a gate scan at Vds 0.025 V and Vbs -1.35 V missed by 7% to 18% at the three temperatures. The inner devices of a stack rest at such drain-source voltages.
+     - high
+     - The drain axis takes 12.5 mV steps from 0 to 0.1 V, from a second ``dc`` sweep in the table deck.
+     - The ``threshold_low_drain`` and ``drain_*`` scans in ``reports/tables_tt.md``; ``test_axes_reach_past_every_rail`` in ``tests/test_tables.py``.
