@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 import obol_noise
-from obol_noise import bisection, solver_check, tables
+from obol_noise import bisection, solver_check, table_scans, tables
 from obol_noise.bisection import Bisection
 from obol_noise.errors import ObolError
 
@@ -154,6 +154,10 @@ def test_perturbed_capacitances_hardly_move_the_critical_durations(tmp_path, pro
     copy = folder / "repository"
     print("copying", package, "to", copy)
     shutil.copytree(package, copy / "obol_noise", ignore=shutil.ignore_patterns("__pycache__"))
+
+    # give the copy the library whose delays set the current floor of its tables
+    (copy / "liberty").mkdir()
+    shutil.copy(repository / table_scans.LIBERTY_NAME, copy / table_scans.LIBERTY_NAME)
 
     # apply without fuzz, so a patch that no longer fits the source must be remade
     print("applying", PATCH)
