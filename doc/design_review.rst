@@ -190,7 +190,7 @@ Fourth review
      - The nfet's ``dQs/dVd`` at the check bias is about 1e-5 fF, four decades below its row, and a relative bound judged it a 405% miss, though only the Newton matrix reads it.
      - medium
      - The gate is on charges, each within 2% of the charge one grid step moves on its terminal, with the gate and bulk rows still held by AC. The capacitances are reported.
-     - ``obol-noise tables`` and ``tests/test_tables.py``. The three ``noise:capacitance`` rows of ``signoff/pending`` left it because the drain and source capacitances no longer gate, not because a bound moved. ``tests/test_capacitance_perturbation.py`` bisects the CI case's four critical durations with every device capacitance of the Newton matrix 1.5 times too large (``tests/cases/capacitances_perturbed.patch``) and against the solver as found, and requires each to move by less than a tenth of its bound. The largest move at 4122e17 was 0.008 of the bound (+0.015 ps against 2.00 ps falling at 1.8 V, +0.091 ps against 11.92 ps falling at 1.08 V).
+     - ``obol-noise tables`` and ``tests/test_tables.py``. The three ``noise:capacitance`` rows of ``signoff/pending`` left it because the drain and source capacitances no longer gate, not because a bound moved. ``tests/test_capacitance_perturbation.py`` bisects the CI case's four critical durations with every device capacitance of the Newton matrix 1.5 times too large (``tests/cases/capacitances_perturbed.patch``) and against the solver as found, and requires each to move by less than a tenth of its bound. The largest move at 3ad88c7 was 0.008 of the bound (+0.015 ps against 2.00 ps falling at 1.8 V, +0.091 ps against 11.92 ps falling at 1.08 V).
    * - R25
      - ngspice stops a transient at the failure with ``stop when``, but the runner failed every run short of its stop time, and a run that died early would have passed as a stop.
      - medium

@@ -317,34 +317,37 @@ def contract(layout, table, values, weights, intervals, row, sums, result):
     # Contract gate at each drain node over the lanes of four bulk nodes by every quantity, which
     # lie side by side in memory so that the loop runs on vector registers. Values are read with
     # unsigned indices: with a signed one Numba tests every load for a negative index.
+    g0, g1, g2, g3 = weights[0, 0, 0], weights[0, 0, 1], weights[0, 0, 2], weights[0, 0, 3]
+    s0, s1, s2, s3 = weights[0, 1, 0], weights[0, 1, 1], weights[0, 1, 2], weights[0, 1, 3]
     for node in range(4):
+        first = uint64(corner + node * line_step)
+        second = first + uint64(plane_step)
+        third = second + uint64(plane_step)
+        fourth = third + uint64(plane_step)
         for lane in range(LANES):
-            sums[2 * node, lane] = 0.0
-            sums[2 * node + 1, lane] = 0.0
-        for a in range(4):
-            gate = weights[0, 0, a]
-            gate_slope = weights[0, 1, a]
-            first = uint64(corner + a * plane_step + node * line_step)
-            for lane in range(LANES):
-                f = values[first + uint64(lane)]
-                sums[2 * node, lane] += gate * f
-                sums[2 * node + 1, lane] += gate_slope * f
+            f0 = values[first + uint64(lane)]
+            f1 = values[second + uint64(lane)]
+            f2 = values[third + uint64(lane)]
+            f3 = values[fourth + uint64(lane)]
+            sums[2 * node, lane] = g0 * f0 + g1 * f1 + g2 * f2 + g3 * f3
+            sums[2 * node + 1, lane] = s0 * f0 + s1 * f1 + s2 * f2 + s3 * f3
 
-    # contract bulk at each drain node
+    # contract bulk at each drain node, the quantities side by side
     for node in range(4):
         for quantity in range(QUANTITY_COUNT):
-            value = 0.0
-            along_gate = 0.0
-            along_bulk = 0.0
-            for c in range(4):
-                lane = c * QUANTITY_COUNT + quantity
-                value += weights[2, 0, c] * sums[2 * node, lane]
-                along_gate += weights[2, 0, c] * sums[2 * node + 1, lane]
-                along_bulk += weights[2, 1, c] * sums[2 * node, lane]
             at = node * QUANTITY_COUNT + quantity
-            sums[NODE_VALUES, at] = value
-            sums[NODE_GATE_SLOPES, at] = along_gate
-            sums[NODE_BULK_SLOPES, at] = along_bulk
+            sums[NODE_VALUES, at] = 0.0
+            sums[NODE_GATE_SLOPES, at] = 0.0
+            sums[NODE_BULK_SLOPES, at] = 0.0
+        for c in range(4):
+            bulk = weights[2, 0, c]
+            bulk_slope = weights[2, 1, c]
+            for quantity in range(QUANTITY_COUNT):
+                at = node * QUANTITY_COUNT + quantity
+                lane = c * QUANTITY_COUNT + quantity
+                sums[NODE_VALUES, at] += bulk * sums[2 * node, lane]
+                sums[NODE_GATE_SLOPES, at] += bulk * sums[2 * node + 1, lane]
+                sums[NODE_BULK_SLOPES, at] += bulk_slope * sums[2 * node, lane]
 
     # turn the channel currents back into amperes at each drain node
     for node in range(4):
@@ -393,22 +396,24 @@ def contract_values(layout, table, values, weights, intervals, row, sums, result
     corner, plane_step, line_step = _corner(layout, table, intervals, row)
 
     # contract gate at each drain node
+    g0, g1, g2, g3 = weights[0, 0, 0], weights[0, 0, 1], weights[0, 0, 2], weights[0, 0, 3]
     for node in range(4):
+        first = uint64(corner + node * line_step)
+        second = first + uint64(plane_step)
+        third = second + uint64(plane_step)
+        fourth = third + uint64(plane_step)
         for lane in range(LANES):
-            sums[2 * node, lane] = 0.0
-        for a in range(4):
-            gate = weights[0, 0, a]
-            first = uint64(corner + a * plane_step + node * line_step)
-            for lane in range(LANES):
-                sums[2 * node, lane] += gate * values[first + uint64(lane)]
+            sums[2 * node, lane] = (g0 * values[first + uint64(lane)] + g1 * values[second + uint64(lane)]
+                                    + g2 * values[third + uint64(lane)] + g3 * values[fourth + uint64(lane)])
 
-    # contract bulk at each drain node
+    # contract bulk at each drain node, the quantities side by side
     for node in range(4):
         for quantity in range(QUANTITY_COUNT):
-            value = 0.0
-            for c in range(4):
-                value += weights[2, 0, c] * sums[2 * node, c * QUANTITY_COUNT + quantity]
-            sums[NODE_VALUES, node * QUANTITY_COUNT + quantity] = value
+            sums[NODE_VALUES, node * QUANTITY_COUNT + quantity] = 0.0
+        for c in range(4):
+            bulk = weights[2, 0, c]
+            for quantity in range(QUANTITY_COUNT):
+                sums[NODE_VALUES, node * QUANTITY_COUNT + quantity] += bulk * sums[2 * node, c * QUANTITY_COUNT + quantity]
 
     # turn the channel currents back into amperes at each drain node
     for node in range(4):
