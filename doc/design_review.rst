@@ -187,7 +187,7 @@ Fourth review
      - Currents and charges checked between grid lines through subthreshold, moderate inversion and forward-biased junctions at every table temperature, and the current interpolated as asinh of the current over a reference current.
      - ``obol-noise tables`` holds the drain and bulk currents on six ngspice ``dc`` scans between grid lines (``obol_noise/table_scans.py``) within 2% or a floor of 45.6 pA, and the terminal charges at one bias off every axis, at -40, 27 and 125 C; a miss fails the command. The currents are interpolated as asinh over a reference current (findings N9 and N10). Worst current 0.772 of its bound (nfet drain current at Vbs 0.8725 V, -40 C), against 44.9 times the bound with the cubic in the current: ``reports/tables_tt.md``. Tests in ``tests/test_table_scans.py`` and ``tests/test_interpolation.py``.
    * - R24
-     - The nfet's ``dQs/dVd`` at the check bias is about 1e-5 fF, four decades below its row, and a relative bound judged it a 405% miss, though only the Newton matrix reads it.
+     - The nfet's ``dQs/dVd`` at the check bias is about 1e-5 fF, four decades below its row, and a relative bound judged it a 405% miss, though only the Newton matrix and a step's last update read it.
      - medium
      - The gate is on charges, each within 2% of the charge one grid step moves on its terminal, with the gate and bulk rows still held by AC. The capacitances are reported.
      - ``obol-noise tables`` and ``tests/test_tables.py``. The three ``noise:capacitance`` rows of ``signoff/pending`` left it because the drain and source capacitances no longer gate, not because a bound moved. ``tests/test_capacitance_perturbation.py`` bisects the CI case's four critical durations with every device capacitance of the Newton matrix 1.5 times too large (``tests/cases/capacitances_perturbed.patch``) and against the solver as found, and requires each to move by less than a tenth of its bound. The largest move at 3ad88c7 was 0.008 of the bound (+0.015 ps against 2.00 ps falling at 1.8 V, +0.091 ps against 11.92 ps falling at 1.08 V).
@@ -260,7 +260,7 @@ Device tables and solver
    * - N2
      - BSIM4's AC capacitances split the channel charge between drain and source differently from the charges that its transient integrates. On the nfet at Vgs 1.0, Vds 0.5 and Vbs -0.3 V, ngspice's own ``qd`` 1 mV either side gives ``dQd/dVs`` = 0.180 fF, its AC analysis 0.201 fF. The gate and bulk rows agree within 1.2%.
      - medium
-     - The drain and source rows are compared with ngspice's charges a step either side, with the overlap and the junction capacitance that ngspice gives at the bias, and by AC. Both figures are reported, not held, because these capacitances enter only the solver's Newton matrix (R24); the terminal charges are held instead.
+     - The drain and source rows are compared with ngspice's charges a step either side, with the overlap and the junction capacitance that ngspice gives at the bias, and by AC. Both figures are reported, not held, because these capacitances enter the solver only through its Newton matrix, with a step's last update of at most 1e-3 VDD, and the pseudo time steps of its rest state (R24); the terminal charges are held instead.
      - ``obol-noise tables`` and ``tests/test_tables.py`` (``test_charge_capacitances_by_hand``).
    * - N3
      - A net between two off devices in series is thrown past the rail by its neighbours' gate coupling. In ngspice, xor2_1's first-stage PMOS net ``a_117_297#`` reaches 2.443 V, 0.64 V above a 1.8 V VDD, 30 ps into a full-height rising pulse on A with B high at 2 fF, and left the plan's 0.6 V span.

@@ -547,8 +547,11 @@ def report(results: list[CaseResult], built: list, bench: Benchmark | None, adde
         "",
         "The gate and bulk rows of each table's capacitances are held within 2% of ngspice's AC analysis at the",
         "check bias, and each terminal's intrinsic charge within 2% of the charge that one grid step moves, at the",
-        "check bias and between grid lines. The drain and source capacitances enter only the solver's Newton",
-        "matrix and are reported. A miss fails the command.",
+        "check bias and between grid lines. The drain and source capacitances enter the solver only through its",
+        "Newton matrix, which also carries a step's last update of at most 1e-3 VDD into its charges, and through",
+        "the pseudo time steps of its rest state, so they are reported. The currents are held on the scans between",
+        "grid lines of `obol-noise tables` (`reports/tables_tt.md`), which this command runs at 27 C too. A miss",
+        "fails the command.",
         "",
         "| Device | Temperature (C) | Points | Worst gate or bulk row by AC | Worst charge between grid lines | "
         "Worst reported drain or source row by AC |",

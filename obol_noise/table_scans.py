@@ -557,7 +557,9 @@ def report(built: list, command: str, revision: str, version: str) -> str:
         lines.append(f"| {table.model} | {table.temp:g} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Drain and source capacitances", "",
-              "The drain and source rows enter only the solver's Newton matrix, so they are reported and not held. "
+              "The drain and source rows enter the solver through its Newton matrix, which also carries a step's last "
+              "update of at most 1e-3 VDD into its charges, and through the pseudo time steps of its rest state, so "
+              "they are reported and not held. "
               "Each is the table's capacitance at a charge bias, a central difference at the grid node and the "
               "interpolation's slope between grid lines, against ngspice's AC analysis and against ngspice's own "
               "charges a 1 mV step either side."]

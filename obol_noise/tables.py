@@ -133,7 +133,9 @@ class CapacitanceCheck:
 
     @property
     def gated(self) -> bool:
-        # Capacitances enter only the solver's Newton matrix, so a table is held on its charges.
+        # Capacitances enter the solver through its Newton matrix, which also carries a step's last
+        # update (at most 1e-3 VDD) into its charges, and through the rest state's pseudo time steps,
+        # so a table is held on its charges.
         # The gate and bulk rows carry the added overlap and junction terms, which ngspice prints
         # no charge for, so they are held by AC too. The drain and source rows are reported.
         return self.method == "AC" and self.charge in AC_ROWS

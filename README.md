@@ -80,7 +80,7 @@ The solver drives every net of a cell that is not a supply or an input: the outp
 obol-noise tables
 ```
 
-The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, 0.05 V where a junction is forward biased, and 12.5 mV for the drain below 0.1 V, where a current below threshold saturates. The solver reads the charges by cubic interpolation, with continuous slopes, and the currents as asinh of the current over a reference current, which follows a current that grows e-fold every 20 to 37 mV near and below threshold. The junction currents (BSIM4's `ibd` and `ibs`) are kept apart from the channel's, because a forward-biased drain junction turns the drain current's sign: they take the asinh along all three axes with a 1 pA reference, and the channel current and the rest of the bulk current take it along the gate and bulk axes with a 1 fA reference and stay in amperes along the drain. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. Each table is held to a second ngspice run of the same device, and the command fails on any miss. The gate and bulk rows of its capacitances, which carry the added terms, must agree with an AC analysis within 2% at two biases: a grid node (Vgs 1.0, Vds 0.5 and Vbs -0.3 V, scaled) and a bias between grid lines on every axis (Vgs 1.025, Vds 0.525 and Vbs -0.25 V), where the capacitances are the interpolation's slopes. Each terminal's intrinsic charge must agree with ngspice's `qg`, `qd`, `qs` and `qb` within 2% of the charge that one grid step moves on that terminal, at both biases, read through the solver's interpolation. The drain and bulk currents, read the same way, must agree with ngspice `dc` scans between grid lines through subthreshold, moderate inversion and forward-biased junctions (`SCANS` in `obol_noise/table_scans.py`) within 2%, or within a floor current where that is larger. The floor is C_min x 1 mV / T_max, below which no node moves by 1 mV in the longest window that the solver integrates. C_min is the smallest own capacitance of a drain or source terminal of either device within the rails, and T_max is the end of a 2 ns pulse plus the settling window of the largest delay of `liberty/obol_sc_hd__tt_025C_1v80.lib` at its smallest transition and 12 fF. `obol-noise tables --report F` writes the floor's derivation, each scan's worst points, the held capacitances and charges and the reported ones to F, also when a check misses. `reports/tables_tt.md` is that report for the three temperatures. The drain and source capacitances enter only the solver's Newton matrix, so they are printed and not held. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
+The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, 0.05 V where a junction is forward biased, and 12.5 mV for the drain below 0.1 V, where a current below threshold saturates. The solver reads the charges by cubic interpolation, with continuous slopes, and the currents as asinh of the current over a reference current, which follows a current that grows e-fold every 20 to 37 mV near and below threshold. The junction currents (BSIM4's `ibd` and `ibs`) are kept apart from the channel's, because a forward-biased drain junction turns the drain current's sign: they take the asinh along all three axes with a 1 pA reference, and the channel current and the rest of the bulk current take it along the gate and bulk axes with a 1 fA reference and stay in amperes along the drain. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. Each table is held to a second ngspice run of the same device, and the command fails on any miss. The gate and bulk rows of its capacitances, which carry the added terms, must agree with an AC analysis within 2% at two biases: a grid node (Vgs 1.0, Vds 0.5 and Vbs -0.3 V, scaled) and a bias between grid lines on every axis (Vgs 1.025, Vds 0.525 and Vbs -0.25 V), where the capacitances are the interpolation's slopes. Each terminal's intrinsic charge must agree with ngspice's `qg`, `qd`, `qs` and `qb` within 2% of the charge that one grid step moves on that terminal, at both biases, read through the solver's interpolation. The drain and bulk currents, read the same way, must agree with ngspice `dc` scans between grid lines through subthreshold, moderate inversion and forward-biased junctions (`SCANS` in `obol_noise/table_scans.py`) within 2%, or within a floor current where that is larger. The floor is C_min x 1 mV / T_max, below which no node moves by 1 mV in the longest window that the solver integrates. C_min is the smallest own capacitance of a drain or source terminal of either device within the rails, and T_max is the end of a 2 ns pulse plus the settling window of the largest delay of `liberty/obol_sc_hd__tt_025C_1v80.lib` at its smallest transition and 12 fF. `obol-noise tables --report F` writes the floor's derivation, each scan's worst points, the held capacitances and charges and the reported ones to F, also when a check misses. `reports/tables_tt.md` is that report for the three temperatures. The drain and source capacitances enter the solver only through its Newton matrix, which also carries a step's last update of at most 1e-3 VDD into its charges, and through the pseudo time steps of its rest state, so they are printed and not held. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
 
 A noise pulse leaves the input's held rail by a height H along a 10 ps edge, stays there, and returns along a second 10 ps edge, and its duration is measured at half height. The side inputs sit at the timing group's `when` state. The cell fails when its output reaches (1 - 0.25) VDD from a high rest or 0.25 VDD from a low one, within the pulse and a window of three times the arc's delay at that load plus 50 ps. The solver integrates the nodal charge equations with variable-step BDF2 and Newton in a Numba kernel, with steps of at most 1 ps on the edges and near the failure level, and it stops at a failure, at the window's end, or once every stage output has moved back toward rest for 20 steps.
 
@@ -112,7 +112,7 @@ The kit median, the worst arc and the Yosys figures come from one run of `.ci/ru
 | eta on the wrong rail | caught | caught by the failure-level assertion of `test_rc_follows_closed_form`; both faults took 68 s | `signoff run signoff/sc_hd.toml`, `faults`, in the CI run at de54119 |
 | full rebuild of the eight cells, 36 timing groups | none | 1409 s wall on four workers, 5327 s of ngspice CPU in 217 jobs and 52141 transients | `obol-noise liberty` at 73c5917, report's whole-run table |
 | solver against ngspice on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C: 24 critical durations at 1.8 and 1.08 V, and 60 pulses | critical duration 5% or 2 ps; deviation 2% of VDD; failure time 5% or 2 ps | all pass; worst critical-duration error 0.122 of its bound (+0.24 ps against 2.00 ps, nand4_1 D falling at 2 fF and 1.8 V), worst deviation error -0.39% of VDD (nand4_1 A), worst failure-time error 0.076 of its bound (-0.23 ps against 2.98 ps, xor2_1 A) | `obol-noise solver-check --report` at 23b3b54, `reports/solver_tt_027C.md` |
-| device tables of both devices at -40, 27 and 125 C: gate and bulk capacitances by AC and terminal charges, each at the check bias and between grid lines, and drain and bulk currents on six scans between grid lines | 2%; 2% of one step's charge; 2% or the 45.6 pA floor | worst capacitance 1.27% (pfet dQg/dVd between grid lines, 125 C); worst charge 0.009 of its bound (between grid lines); worst current 0.772 of its bound (nfet drain current +1.54% at Vbs 0.8725 V, Vgs 0.025 and Vds 0.275 V, -40 C) | `obol-noise tables --report` at 4122e17, `reports/tables_tt.md` |
+| device tables of both devices at -40, 27 and 125 C: gate and bulk capacitances by AC and terminal charges, each at the check bias and between grid lines, and drain and bulk currents on six scans between grid lines | 2%; 2% of one step's charge; 2% or the 45.6 pA floor | worst capacitance 1.27% (pfet dQg/dVd between grid lines, 125 C); worst charge 0.009 of its bound (between grid lines); worst current 0.772 of its bound (nfet drain current +1.54% at Vbs 0.8725 V, Vgs 0.025 and Vds 0.275 V, -40 C) | `obol-noise tables --report` at c726bd7, `reports/tables_tt.md` |
 | added overlap and junction charge at nand4_1's output over a full swing | none | 1.29 fF against the 2 fF load | `reports/solver_tt_027C.md` |
 | critical durations of nand4_1 D at 2 fF, both polarities at 1.8 and 1.08 V, with every device capacitance of the Newton matrix 1.5 times too large, against the solver as found | a tenth of the critical-duration bound | worst 0.008 of the bound (+0.091 ps against 11.92 ps falling at 1.08 V, +0.015 ps against 2.00 ps falling at 1.8 V), 0.004 rising at 1.08 V, no move rising at 1.8 V; 21 to 44% more Newton iterations on the same pulses | `tests/test_capacitance_perturbation.py` at 3ad88c7 |
 | solver speed against ngspice by CPU, the two bisections of nand4_1 D rising at 2 fF, 30 pulses on each side | 100 times (the plan's floor), production ratio | production ratio 9.0 (72.3 against 650 ms), kernel figure 16.8 (71.0 against 1190 ms); an earlier run of the same code on a quieter machine gave 10.8 and 20.6 | `reports/solver_tt_027C.md` at 23b3b54 |
@@ -165,7 +165,7 @@ A key whose first or second part is not in the table fails as garbled.
 
 ## CI
 
-`.ci/run` checks the tools and the kit and installs the package. `obol-noise solver-check --ci` then sweeps the 27 C device tables of both devices and checks their capacitances, charges and currents, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
+`.ci/run` checks the tools and the kit and installs the package. `obol-noise tables` then sweeps the device tables of both devices at -40, 27 and 125 C and holds their capacitances, charges and currents to ngspice. `obol-noise solver-check --ci` takes the 27 C tables from that step's cache, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
 The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision de54119, with an empty HOME. The machine is shared and ran slowly that day: the same sample rebuild took 542 s at db668e9 and 738 s here, with no change to its decks.
 
