@@ -294,11 +294,12 @@ def _corner(layout, table, intervals, row):
 
 
 @njit(cache=True, inline="always")
-def _to_current(sums, row, at, reference):
-    """An asinh-coded value in a scratch row back to amperes; returns reference x cosh, its slope factor."""
-    grown = np.exp(sums[row, at])
+def _to_current(array, row, at, reference):
+    """An asinh-coded value of a scratch or result array back to amperes; returns reference x cosh, its slope
+    factor."""
+    grown = np.exp(array[row, at])
     shrunk = 1.0 / grown
-    sums[row, at] = 0.5 * reference * (grown - shrunk)
+    array[row, at] = 0.5 * reference * (grown - shrunk)
     return 0.5 * reference * (grown + shrunk)
 
 
@@ -376,10 +377,7 @@ def contract(layout, table, values, weights, intervals, row, sums, result):
 
     # turn the junction currents back into amperes
     for quantity in range(JUNCTION_FIRST, JUNCTION_END):
-        grown = np.exp(result[quantity, 0])
-        shrunk = 1.0 / grown
-        result[quantity, 0] = 0.5 * JUNCTION_REFERENCE * (grown - shrunk)
-        factor = 0.5 * JUNCTION_REFERENCE * (grown + shrunk)
+        factor = _to_current(result, quantity, 0, JUNCTION_REFERENCE)
         result[quantity, 1] *= factor
         result[quantity, 2] *= factor
         result[quantity, 3] *= factor
@@ -429,8 +427,7 @@ def contract_values(layout, table, values, weights, intervals, row, sums, result
 
     # turn the junction currents back and give them to the terminals
     for quantity in range(JUNCTION_FIRST, JUNCTION_END):
-        grown = np.exp(result[quantity, 0])
-        result[quantity, 0] = 0.5 * JUNCTION_REFERENCE * (grown - 1.0 / grown)
+        _to_current(result, quantity, 0, JUNCTION_REFERENCE)
     result[DRAIN_CURRENT, 0] -= result[DRAIN_JUNCTION, 0]
     result[BULK_CURRENT, 0] += result[DRAIN_JUNCTION, 0] + result[SOURCE_JUNCTION, 0]
 
