@@ -167,16 +167,17 @@ A key whose first or second part is not in the table fails as garbled.
 
 `.ci/run` checks the tools and the kit and installs the package. `obol-noise tables` then sweeps the device tables of both devices at -40, 27 and 125 C and holds their capacitances, charges and currents to ngspice. `obol-noise solver-check --ci` takes the 27 C tables from that step's cache, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
-The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision de54119, with an empty HOME. The machine is shared and ran slowly that day: the same sample rebuild took 542 s at db668e9 and 738 s here, with no change to its decks.
+The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 19f01a5, with an empty HOME, on the shared machine.
 
 | Step | Time on two cores |
 |---|---|
-| install | 10 s |
-| device tables at 27 C and the solver against ngspice on nand4_1 D, Numba's compile included | 111 s |
-| unit tests, kernels from Numba's cache | 232 s |
-| rebuild of the CI sample on the committed grids, 11 timing groups | 738 s |
-| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 63 s |
-| `signoff run signoff/sc_hd.toml`, with both faults | 85 s |
-| open items | 1 s |
-| timing part, sample rebuild to `signoff` | 886 s |
-| whole run | 1240 s |
+| install | 11 s |
+| device tables at -40, 27 and 125 C with their current scans, Numba's compile included | 215 s |
+| the solver against ngspice on nand4_1 D, tables from the step before | 55 s |
+| unit tests, kernels from Numba's cache, with the capacitance perturbation test's own compile | 232 s |
+| rebuild of the CI sample on the committed grids, 11 timing groups | 489 s |
+| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 56 s |
+| `signoff run signoff/sc_hd.toml`, with both faults | 98 s |
+| open items | 0 s |
+| timing part, sample rebuild to `signoff` | 643 s |
+| whole run | 1156 s |
