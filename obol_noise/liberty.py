@@ -409,6 +409,17 @@ def read_grids(path: Path) -> dict[tuple[str, str, str, str], tuple[list[float],
     return grids
 
 
+def delay_at(table: tuple[list[float], list[float], list[list[float]]], load: float, where: str) -> float:
+    """A cell_rise or cell_fall table of read_delays at its smallest transition and a load in farads, in seconds."""
+    from .timing import bilinear
+
+    transitions, loads, values = table
+    picofarads = load * 1e12
+    if not loads[0] <= picofarads <= loads[-1]:
+        raise ObolError(f"load {load * 1e15:g} fF is outside the {where} table")
+    return bilinear(transitions, loads, values, transitions[0], picofarads) * 1e-9
+
+
 def read_delays(path: Path) -> dict[tuple[str, str, str, str], dict[str, tuple[list[float], list[float], list[list[float]]]]]:
     """cell_rise and cell_fall of every timing group, keyed as read_grids keys them."""
     delays = {}

@@ -11,7 +11,6 @@ from .bisection import Bisection, LONGEST, SHORTEST
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import START, Pulse, settling_time
-from .timing import bilinear
 
 # condition of the check
 CONDITION = kit.Corner("tt_027C_1v80", "tt", 1.80, 27.0)
@@ -196,11 +195,7 @@ def arc_delay(delays, group: TimingGroup, polarity: str, load: float) -> float:
     key = (group.cell, group.pin, group.output, group.when)
     if key not in delays:
         raise ObolError(f"{LIBERTY} holds no timing group {group.cell} {group.pin} when {group.when}")
-    transitions, loads, values = delays[key]["cell_" + output_edge(group, polarity)]
-    picofarads = load * 1e12
-    if not loads[0] <= picofarads <= loads[-1]:
-        raise ObolError(f"load {load * 1e15:g} fF is outside the {group.cell} {group.pin} table")
-    return bilinear(transitions, loads, values, transitions[0], picofarads) * 1e-9
+    return liberty.delay_at(delays[key]["cell_" + output_edge(group, polarity)], load, f"{group.cell} {group.pin}")
 
 
 def fails(circuit, pulse: Pulse, settle: float) -> bool:

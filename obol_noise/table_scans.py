@@ -10,7 +10,7 @@ from .bisection import LONGEST
 from .errors import ObolError
 from .pulse import EDGE, START, settling_time
 from .runner import Job
-from .timing import _spice, bilinear, render
+from .timing import _spice, render
 
 AXES = ("gate", "drain", "bulk")
 SYMBOLS = ("Vgs", "Vds", "Vbs")
@@ -200,27 +200,7 @@ def scan_job(model: str, temp: float) -> Job:
 def read_scan(folder: Path, scan: Scan, polarity: float) -> tuple[np.ndarray, np.ndarray]:
     """Scaled points and the scaled drain and bulk currents of a scan, shape (count, 3) and (2, count)."""
     path = Path(folder) / f"{scan.name}.txt"
-    if not path.is_file():
-        raise ObolError(f"{path} is missing; remove its run folder {path.parent} to scan again")
-
-    # read every line as numbers
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            row = []
-        if len(row) != COLUMNS:
-            raise ObolError(f"{path} line {number} is garbled: {line.strip()[:80]!r}, expected {COLUMNS} numbers")
-        rows.append(row)
-    if len(rows) != scan.count:
-        raise ObolError(f"{path} holds {len(rows)} rows, expected {scan.count}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ObolError(f"{path} holds a value that is not finite")
+    data = tables._read_columns(path, COLUMNS, scan.count)
 
     # check the swept and held voltages
     points = scan.points()
@@ -374,14 +354,10 @@ def longest_delay(delays, load: float = NRC_LOAD) -> ArcDelay:
     """The largest cell_rise or cell_fall of any arc at its smallest transition and the load, read from the
     delays that `liberty.read_delays` gives."""
     found = []
-    picofarads = load * 1e12
     for (cell, pin, output, when), group in delays.items():
         for name in ("cell_rise", "cell_fall"):
-            transitions, loads, values = group[name]
-            if not loads[0] <= picofarads <= loads[-1]:
-                raise ObolError(f"load {load * 1e15:g} fF is outside the {cell} {pin} {name} table")
-            delay = bilinear(transitions, loads, values, transitions[0], picofarads) * 1e-9
-            found.append(ArcDelay(delay, cell, pin, output, when, name, transitions[0] * 1e-9))
+            delay = liberty.delay_at(group[name], load, f"{cell} {pin} {name}")
+            found.append(ArcDelay(delay, cell, pin, output, when, name, group[name][0][0] * 1e-9))
     if not found:
         raise ObolError("no arc delay to take the longest window from")
     return max(found, key=lambda arc: arc.value)

@@ -172,7 +172,7 @@ def test_missing_short_garbled_or_wrong_scan_fails(tmp_path):
     faults = {
         "garbled": good[:5] + [good[5].replace("e-01", "x-01", 1)] + good[6:],
         "13 numbers": good[:7] + [good[7] + " 1.0"] + good[8:],
-        "line 9 is garbled": good[:8] + [" ".join(good[8].split()[:4])] + good[9:],
+        "a short line": good[:8] + [" ".join(good[8].split()[:4])] + good[9:],
         "239 rows": good[:-1],
         "241 rows": good + [good[-1]],
         "sweep scale": good[:3] + [good[3].replace(good[3].split()[0], "1.0e-02", 1)] + good[4:],
@@ -181,7 +181,7 @@ def test_missing_short_garbled_or_wrong_scan_fails(tmp_path):
     for text, lines in faults.items():
         print(f"reading a scan file that is {text}")
         path.write_text("\n".join(lines) + "\n")
-        pattern = "garbled" if "numbers" in text else text
+        pattern = "garbled" if "numbers" in text or "short" in text else text
         with pytest.raises(ObolError, match=pattern):
             table_scans.read_scan(tmp_path, scan, 1.0)
 
