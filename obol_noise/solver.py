@@ -27,11 +27,16 @@ SIZE_TEXT = "w={w:g} l={l:g}"
 EDGE_STEP = 1e-12
 CORNER_STEP = 0.25e-12
 
+# share of a step by which it may stretch to land on a break
+SLIVER = 1e-3
+
 # shares of VDD: band around the failure level, truncation error of a step, Newton update that
 # ends the iteration, the same for a step's first update, largest Newton update
 # A first update is taken with the Jacobian of the predicted point, so it leaves an error of about
 # its square times the curvature of the device curves, which stays below 5 per volt: under 2e-5 V
-# for a first update of 1e-3 VDD.
+# for a first update of 1e-3 VDD. That holds only where no device's drain and source swap between
+# the two points, because the charge partition makes the node capacitance jump there (from 2.4 to
+# 1.4 fF at an inner node of xor2_1 held at VDD), so a first update across a swap is iterated on.
 BAND = 0.05
 TRUNCATION = 1e-4
 NEWTON_TOLERANCE = 1e-4
@@ -701,7 +706,7 @@ def _advance(axis_nodes, layout, values, device_table, polarity, terminals, volt
             if now < point < following:
                 following = point
         new_time = now + step
-        if new_time >= following - 1e-3 * step:
+        if new_time >= following - SLIVER * step:
             step = following - now
             new_time = following
         elif now + 2.0 * step > following:
@@ -754,7 +759,8 @@ def _advance(axis_nodes, layout, values, device_table, polarity, terminals, volt
                 largest = max(largest, abs(change[i]))
                 change[i] = min(max(change[i], -limit), limit)
                 guess[i] += change[i]
-            if largest <= (first_tolerance if iteration == 0 else newton_tolerance):
+            if largest <= newton_tolerance or (iteration == 0 and largest <= first_tolerance
+                                               and not _swaps(terminals, voltages, guess, n)):
                 converged = True
                 break
             refresh = iteration > 0 and largest > CHORD_RATE * last
@@ -791,7 +797,9 @@ def _advance(axis_nodes, layout, values, device_table, polarity, terminals, volt
         # retake a long step that ends near the failure level
         old_output = history[0, output]
         new_output = guess[output]
-        if counts[FAILED_FLAG] == 0 and step > EDGE_STEP * (1.0 + 1e-9) and (
+        # A step stretched onto a break counts as short, or the retake would shorten it, stretch it
+        # again and never end.
+        if counts[FAILED_FLAG] == 0 and step > EDGE_STEP * (1.0 + SLIVER) * (1.0 + 1e-9) and (
                 abs(new_output - level) <= band or (new_output - level) * (old_output - level) <= 0.0):
             counts[REJECTED] += 1
             measures[NEXT_STEP] = EDGE_STEP
@@ -836,6 +844,19 @@ def _advance(axis_nodes, layout, values, device_table, polarity, terminals, volt
             counts[TOWARD] = counts[TOWARD] + 1 if toward else 0
             if counts[TOWARD] >= SETTLED_STEPS and control[EARLY] > 0.5:
                 return SETTLED
+
+
+@njit(cache=True)
+def _swaps(terminals, voltages, guess, n):
+    """Whether a device's drain-source voltage changes sign from the evaluated point to the updated one."""
+    for device in range(terminals.shape[0]):
+        drain = terminals[device, DRAIN]
+        source = terminals[device, SOURCE]
+        before = voltages[drain] - voltages[source]
+        after = (guess[drain] if drain < n else voltages[drain]) - (guess[source] if source < n else voltages[source])
+        if before * after < 0.0:
+            return True
+    return False
 
 
 @njit(cache=True)
