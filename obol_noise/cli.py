@@ -88,12 +88,18 @@ PASSED_ON = {
     "sta-read": "OpenSTA reads SDF and SPEF files with their netlist and Liberty, with no warning",
     "solver-check": "the noise solver against ngspice on noise pulses, with its report and benchmark",
     "pin-window": "the pin capacitance window against a driver's delay in ngspice",
+    "nrc": "every group's noise rejection curves and psi, against ngspice at 2 fF, with the report",
+    "nrc-bench": "signoff's NRC bench at its corner: solver and ngspice on the fixed sample",
 }
 
 
 def _passed_on(name: str, argv: list[str]) -> int:
     from . import flows, path, pin_window, solver_check
 
+    if name in ("nrc", "nrc-bench"):
+        from . import nrc_check
+
+        return {"nrc": nrc_check.main, "nrc-bench": nrc_check.bench_main}[name](argv)
     entry = {"path": path.main_path, "yosys": flows.main_yosys, "sta-read": flows.main_reads,
              "solver-check": solver_check.main, "pin-window": pin_window.main}[name]
     return entry(argv)
