@@ -1,0 +1,278 @@
+"""Noise rejection curves in ngspice"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bisection, kit, netlist as netlists, nrc, runner
+from .errors import ObolError
+from .model import Cell, TimingGroup
+from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, failure_level
+from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, clock_lines
+from .runner import Job
+from .timing import _compose, _header, _held_levels, _job_files, _node, _sources, _spice, render
+
+DECK = "nrc.sp"
+
+# run kinds as the deck prints them
+HEIGHT_KIND, DURATION_KIND = 0, 1
+KINDS = {HEIGHT_KIND: nrc.HEIGHT, DURATION_KIND: nrc.DURATION}
+
+# values that each run and each bisection print, and the curve's own
+CURVE_RUN_VALUES = ("kind", "height") + RUN_VALUES
+BISECTION_VALUES = ("kind", "fixed", "low", "high", "steps", "outcome")
+CURVE_VALUES = ("curve_steady", "curve_level", "curve_settle")
+DONE = "done_curve"
+
+BISECTION_VALUE = re.compile(r"^(" + "|".join(BISECTION_VALUES) + r")_(\d+)$")
+
+# bisections of a curve that fails at the longest duration
+BISECTION_COUNT = len(nrc.HEIGHT_DURATIONS) + nrc.HEIGHT_COUNT
+
+# header lines that set the corner
+TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
+VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+# lines that would end the deck or open a second control block
+CLOSING_LINE = re.compile(r"^\s*\.(end|control|endc)\s*$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Run:
+    """One pulse of the curve as the deck printed it."""
+    kind: int
+    height: float
+    duration: float
+    failed: bool
+    fired: bool
+    crossing: float | None
+    end: float
+
+
+def _setting(lines: list[str], pattern: re.Pattern, what: str, where: str) -> float:
+    found = [match.group(1) for match in map(pattern.match, lines) if match]
+    if len(found) != 1:
+        raise ObolError(f"{where} sets {what} {len(found)} times, expected once")
+    try:
+        value = float(found[0].strip("{}'\""))
+    except ValueError:
+        raise ObolError(f"{where}: {what} {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ObolError(f"{where}: {what} {found[0]!r} is not a finite number")
+    return value
+
+
+def _pasted(path: Path, what: str) -> tuple[str, list[Path]]:
+    """A file's text for the deck, and the files that its include lines name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ObolError(f"{what} {path} does not exist")
+    text = path.read_text(errors="replace")
+    lines = text.splitlines()
+    for line in lines:
+        if CLOSING_LINE.match(line):
+            raise ObolError(f"{what} {path} holds a {line.strip()} line, which would end the deck's netlist")
+
+    # name every included file
+    # The text is pasted, so a relative path would point into the run's folder.
+    files = []
+    for reference, _ in runner._references(lines, None, f"{what} {path}"):
+        if not reference.is_file():
+            raise ObolError(f"{what} {path} includes {reference}, which does not exist")
+        files.append(reference.resolve())
+    return text.rstrip("\n"), files
+
+
+def _signoff_setup(cell: Cell, corner: kit.Corner, header: Path, netlist: Path) -> tuple[str, tuple[Path, ...]]:
+    """The deck's models, temperature and cells from a sign-off header and netlist."""
+    header_text, header_files = _pasted(header, "header")
+    netlist_text, netlist_files = _pasted(netlist, "netlist")
+
+    # check the corner
+    lines = header_text.splitlines()
+    temp = _setting(lines, TEMP_LINE, ".temp", f"header {header}")
+    if abs(temp - corner.temp) > 1e-9:
+        raise ObolError(f"header {header} sets .temp {temp:g}, but corner {corner.name} is at {corner.temp:g} C")
+    vdd = _setting(lines, VDD_LINE, "vdd", f"header {header}")
+    if abs(vdd - corner.vdd) > 1e-9:
+        raise ObolError(f"header {header} sets vdd={vdd:g}, but corner {corner.name} is at {corner.vdd:g} V")
+
+    # check the cell's subcircuit and its port order
+    try:
+        found = netlists.read_cell(cell.name, Path(netlist))
+    except ObolError as error:
+        raise ObolError(f"netlist {netlist}: {error}") from None
+    if found.ports != cell.ports:
+        raise ObolError(f"netlist {netlist}: {cell.name} has ports {' '.join(found.ports)}, "
+                        f"expected {' '.join(cell.ports)}")
+    files = dict.fromkeys(header_files + netlist_files)
+    return f"{header_text}\n{netlist_text}", tuple(files)
+
+
+def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, polarity: str, settle: float,
+                  header: Path | None = None, netlist: Path | None = None, name: str | None = None,
+                  clock: bool = False) -> Job:
+    """One deck that finds a group's whole NRC of one polarity in ngspice's control language.
+
+    It bisects heights at the curve's fixed durations, then durations at twelve heights that
+    it spaces from its own heights, in the order of `nrc.find_curve`. With `header` and
+    `netlist` (sign-off's files), the deck pastes their text in place of the kit's models,
+    temperature and cells. With `clock`, it keeps ngspice's CPU counters around the curve.
+    """
+    _check_circuit(cell, group, load, settle)
+    if polarity not in POLARITIES:
+        raise ObolError(f"pulse polarity must be rise or fall, got {polarity!r}")
+    if (header is None) != (netlist is None):
+        raise ObolError(f"{cell.short} {group.pin}: a sign-off header and netlist go together")
+    vdd = corner.vdd
+
+    # take the models and cells
+    fields = _header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'} "
+                                   f"{polarity}")
+    if header is None:
+        models = f'.lib "{fields["models"]}" {fields["process"]}\n.include "{fields["cells"]}"\n.temp {fields["temp"]}'
+        files = _job_files()
+    else:
+        models, files = _signoff_setup(cell, corner, Path(header), Path(netlist))
+
+    rest = 0.0 if polarity == "rise" else vdd
+    deck = render(
+        DECK,
+        title=fields["title"],
+        models=models,
+        vdd=fields["vdd"],
+        sources=_sources(cell, _held_levels(group, vdd)),
+        instance=fields["instance"],
+        output=_node(cell, group.output),
+        source=f"vin_{group.pin.lower()}",
+        load=_spice(load),
+        durations=_compose("fixed_durations", nrc.HEIGHT_DURATIONS),
+        rest=_spice(rest),
+        peak="height" if polarity == "rise" else f"{_spice(vdd)} - height",
+        start=_spice(START),
+        edge=_spice(EDGE),
+        shortest_top=_spice(SHORTEST_TOP),
+        settle=_spice(settle),
+        step=_spice(STEP),
+        eta=_spice(ETA),
+        height_floor=_spice(bisection.round_value(nrc.FLOOR_SHARE * vdd)),
+        height_top=_spice(bisection.round_value(vdd)),
+        height_resolution=_spice(bisection.HEIGHT_RESOLUTION),
+        shortest=_spice(bisection.SHORTEST),
+        longest=_spice(bisection.LONGEST),
+        duration_resolution=_spice(bisection.DURATION_RESOLUTION),
+        limit=bisection.STEP_LIMIT,
+        height_count=len(nrc.HEIGHT_DURATIONS),
+        parts=nrc.HEIGHT_COUNT + 1,
+        bisection_count=BISECTION_COUNT,
+        clock_start=clock_lines(0) if clock else "",
+        clock_end=clock_lines(1) if clock else "",
+    )
+    if name is None:
+        name = f"{cell.short} {group.pin} {group.when or '-'} {polarity} curve at {load * 1e15:g} fF"
+    return Job(name, deck, files, {DONE: 1.0}, stop_step=STEP)
+
+
+def _runs(values: dict[str, list[float]], vdd: float, settle: float, job_name: str) -> list[Run]:
+    """Every run as the deck printed it, each checked on its own."""
+    lists = {name: values.get(f"run_{name}", []) for name in CURVE_RUN_VALUES}
+    count = len(lists["kind"])
+    if count == 0 or any(len(numbers) != count for numbers in lists.values()):
+        raise ObolError(f"{job_name}: ngspice printed "
+                        f"{', '.join(f'{len(numbers)} run_{name}' for name, numbers in lists.items())}; "
+                        f"every run prints each once")
+    runs = []
+    for index in range(count):
+        kind, height, duration, stop, end, failed, fired, crossing = (lists[name][index] for name in CURVE_RUN_VALUES)
+        where = f"{job_name}, run {index} ({height:.6g} V, {duration * 1e12:.6g} ps)"
+        if kind not in KINDS:
+            raise ObolError(f"{where}: kind = {kind:g}, not {HEIGHT_KIND} (height) or {DURATION_KIND} (duration)")
+        if failed not in (0.0, 1.0) or fired not in (0.0, 1.0):
+            raise ObolError(f"{where}: failed = {failed:g} and fired = {fired:g}, not 0 or 1")
+        if not (0.0 < height <= vdd * (1.0 + 1e-9) and bisection.SHORTEST <= duration <= bisection.LONGEST):
+            raise ObolError(f"{where}: the pulse lies outside heights of 0 to {vdd:g} V and durations of "
+                            f"{bisection.SHORTEST * 1e12:g} to {bisection.LONGEST * 1e12:g} ps")
+        expected = START + EDGE + duration + settle
+        if not bisection.same_digits(stop, expected):
+            raise ObolError(f"{where}: the deck stops at {stop:.9g} s, not at the pulse's end plus the window, "
+                            f"{expected:.9g} s")
+        if fired and not failed:
+            raise ObolError(f"{where}: its stop fired but the output never reached the failure level")
+        if failed and not START <= crossing <= end:
+            raise ObolError(f"{where}: failure time {crossing:.6g} s lies outside its run from {START:.6g} to "
+                            f"{end:.6g} s")
+        if not failed and crossing != 0.0:
+            raise ObolError(f"{where}: passed but printed a failure time of {crossing:.6g} s")
+        runs.append(Run(int(kind), height, duration, bool(failed), bool(fired), crossing if failed else None, end))
+    return runs
+
+
+def read_reference(values: dict[str, list[float]], cell: Cell, polarity: str, vdd: float, job_name: str) -> nrc.Curve:
+    """The curve that the deck found, replayed run by run through `nrc.find_curve` and checked against
+    every bisection end that it printed."""
+    if polarity not in POLARITIES:
+        raise ObolError(f"{job_name}: pulse polarity must be rise or fall, got {polarity!r}")
+
+    # check the level and the window
+    where = f"{job_name} ({cell.short} {polarity} curve)"
+    steady, level, settle = (_number(values, name, where) for name in CURVE_VALUES)
+    if abs(level - failure_level(steady, vdd)) > LEVEL_TOLERANCE * vdd:
+        raise ObolError(f"{where}: failure level {level:.6g} V differs from {failure_level(steady, vdd):.6g} V "
+                        f"for a resting output of {steady:.6g} V")
+    if not settle > 0.0:
+        raise ObolError(f"{where}: settling window {settle:g} s is not above 0 s")
+    if _number(values, DONE, where) != 1.0:
+        raise ObolError(f"{where}: {DONE} = {values[DONE][0]:g}, but the deck ends its curve with 1")
+    runs = _runs(values, vdd, settle, where)
+
+    # replay the curve from the runs
+    position = 0
+
+    def recorded(kind: int, height: float, duration: float) -> tuple[float, bool]:
+        nonlocal position
+        asked = f"a {KINDS[kind]} run of {height:.9g} V, {duration * 1e12:.9g} ps"
+        if position >= len(runs):
+            raise ObolError(f"the curve asks for {asked} after the last recorded run")
+        run = runs[position]
+        if not (run.kind == kind and bisection.same_digits(run.height, height)
+                and bisection.same_digits(run.duration, duration)):
+            raise ObolError(f"run {position} is a {KINDS[run.kind]} run of {run.height:.9g} V, "
+                            f"{run.duration * 1e12:.9g} ps, but the curve asks for {asked}")
+        position += 1
+        return (run.height if kind == HEIGHT_KIND else run.duration), run.failed
+
+    try:
+        curve = nrc.find_curve(polarity, vdd, lambda duration, height: recorded(HEIGHT_KIND, height, duration),
+                               lambda height, duration: recorded(DURATION_KIND, height, duration))
+    except ObolError as error:
+        raise ObolError(f"{where}: {error}") from None
+
+    # check each printed bisection against the replay
+    expected = ([(HEIGHT_KIND, duration, result) for duration, result in curve.heights.items()]
+                + [(DURATION_KIND, height, result) for height, result in curve.durations])
+    for number, (kind, fixed, result) in enumerate(expected):
+        place = f"{where}, bisection {number} ({KINDS[kind]} at {fixed:.6g})"
+        printed = dict(zip(BISECTION_VALUES, (_number(values, f"{name}_{number}", place) for name in BISECTION_VALUES)))
+        replayed = {"kind": kind, "fixed": fixed, "low": result.low, "high": result.high, "steps": result.steps,
+                    "outcome": result.outcome}
+        for name in ("kind", "steps", "outcome"):
+            if printed[name] != replayed[name]:
+                raise ObolError(f"{place}: the deck printed {name} = {printed[name]:g}, but its runs give "
+                                f"{replayed[name]:g}")
+        if not bisection.same_digits(printed["fixed"], fixed):
+            raise ObolError(f"{place}: the deck printed fixed = {printed['fixed']:.9g}, but the curve asks for "
+                            f"{fixed:.9g}")
+        for name in ("low", "high"):
+            if abs(printed[name] - replayed[name]) > 1e-9 * abs(replayed[name]):
+                raise ObolError(f"{place}: the deck ended at {name} = {printed[name]:.9g}, but its runs give "
+                                f"{replayed[name]:.9g}")
+
+    # reject runs and bisections past the replay
+    if position != len(runs):
+        raise ObolError(f"{where}: {len(runs) - position} runs are left after the last bisection")
+    for name in values:
+        match = BISECTION_VALUE.match(name)
+        if match and int(match.group(2)) >= len(expected):
+            raise ObolError(f"{where}: {name} is printed but the curve runs {len(expected)} bisections")
+    return curve
