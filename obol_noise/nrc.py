@@ -4,8 +4,8 @@ import math
 from dataclasses import dataclass, field
 
 from . import bisection, solver, tables
-from .bisection import (CONVERGED, DURATION_RESOLUTION, HEIGHT_RESOLUTION, HIGH_PASSES, LONGEST, SHORTEST,
-                        Bisection, bisect, round_value)
+from .bisection import (DURATION_RESOLUTION, HEIGHT_RESOLUTION, HIGH_PASSES, LONGEST, SHORTEST, Bisection, bisect,
+                        round_value)
 from .errors import ObolError
 from .pulse import Pulse
 
@@ -76,6 +76,8 @@ def psi(points: list[tuple[float, float]], vdd: float) -> float:
     """Area between VDD and the curve from D_min to D_max in V ns, by the trapezoidal rule."""
     if len(points) < 2:
         raise ObolError(f"psi needs at least two points, got {len(points)}")
+    if not all(math.isfinite(duration) for duration, _ in points):
+        raise ObolError(f"psi needs finite durations, got {[duration for duration, _ in points]}")
     ordered = sorted(points)
     durations = [duration for duration, _ in ordered]
     if durations[0] != SHORTEST or durations[-1] != LONGEST:
@@ -112,19 +114,26 @@ def find_curve(polarity: str, vdd: float, fails_height, fails_duration) -> Curve
         return curve
 
     # bisect durations from the top height down, each from the last passing duration
+    # A curve whose height at D_max lies within a resolution of its top has no span for them.
     bottom = curve.height_at(LONGEST)
-    heights = duration_heights(bottom, min(vdd, curve.height_at(SHORTEST)))
-    curve.durations = durations_at(heights, fails_duration, where)
+    top = min(vdd, curve.height_at(SHORTEST))
+    if top - bottom > HEIGHT_RESOLUTION:
+        curve.durations = durations_at(duration_heights(bottom, top), fails_duration, where)
     return curve
 
 
-def durations_at(heights: list[float], fails_duration, where: str) -> list[tuple[float, Bisection]]:
-    """Critical durations at falling heights, each bracket starting at the last passing duration."""
+def durations_at(heights: list[float], fails_duration, where: str,
+                 strict: bool = True) -> list[tuple[float, Bisection]]:
+    """Critical durations at falling heights, each bracket starting at the last passing duration.
+
+    Strict, a bracket whose ends give one outcome stops with an error. Otherwise it is kept, for
+    heights that another curve chose.
+    """
     found = []
     low = SHORTEST
     for height in heights:
         result = bisect(low, LONGEST, DURATION_RESOLUTION, lambda duration: fails_duration(height, duration))
-        if result.outcome == bisection.STEP_LIMIT_REACHED:
+        if result.outcome == bisection.STEP_LIMIT_REACHED or (strict and not result.converged):
             raise ObolError(f"{where} at {height:g} V: {result.describe()}")
         if result.converged:
             low = result.low
@@ -209,4 +218,4 @@ def solver_durations(circuit, polarity: str, settle: float, heights: list[float]
         return duration, top.fails(duration)
 
     tops: dict[float, FlatTop] = {}
-    return durations_at(heights, fails_duration, f"{polarity} durations")
+    return durations_at(heights, fails_duration, f"{polarity} durations", strict=False)
