@@ -9,7 +9,7 @@ from . import bisection, kit, netlist as netlists, nrc, runner
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, failure_level
-from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, clock_lines
+from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, clock_lines, deck_models
 from .runner import Job
 from .timing import _compose, _header, _held_levels, _job_files, _node, _sources, _spice, render
 
@@ -30,12 +30,6 @@ BISECTION_VALUE = re.compile(r"^(" + "|".join(BISECTION_VALUES) + r")_(\d+)$")
 # bisections of a curve that fails at the longest duration
 BISECTION_COUNT = len(nrc.HEIGHT_DURATIONS) + nrc.HEIGHT_COUNT
 
-# header lines that set the corner
-TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
-VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
-
-# lines that would end the deck or open a second control block
-CLOSING_LINE = re.compile(r"^\s*\.(end|control|endc)\s*$", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -48,66 +42,6 @@ class Run:
     fired: bool
     crossing: float | None
     end: float
-
-
-def _setting(lines: list[str], pattern: re.Pattern, what: str, where: str) -> float:
-    found = [match.group(1) for match in map(pattern.match, lines) if match]
-    if len(found) != 1:
-        raise ObolError(f"{where} sets {what} {len(found)} times, expected once")
-    try:
-        value = float(found[0].strip("{}'\""))
-    except ValueError:
-        raise ObolError(f"{where}: {what} {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ObolError(f"{where}: {what} {found[0]!r} is not a finite number")
-    return value
-
-
-def _pasted(path: Path, what: str) -> tuple[str, list[Path]]:
-    """A file's text for the deck, and the files that its include lines name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ObolError(f"{what} {path} does not exist")
-    text = path.read_text(errors="replace")
-    lines = text.splitlines()
-    for line in lines:
-        if CLOSING_LINE.match(line):
-            raise ObolError(f"{what} {path} holds a {line.strip()} line, which would end the deck's netlist")
-
-    # name every included file
-    # The text is pasted, so a relative path would point into the run's folder.
-    files = []
-    for reference, _ in runner._references(lines, None, f"{what} {path}"):
-        if not reference.is_file():
-            raise ObolError(f"{what} {path} includes {reference}, which does not exist")
-        files.append(reference.resolve())
-    return text.rstrip("\n"), files
-
-
-def _signoff_setup(cell: Cell, corner: kit.Corner, header: Path, netlist: Path) -> tuple[str, tuple[Path, ...]]:
-    """The deck's models, temperature and cells from a sign-off header and netlist."""
-    header_text, header_files = _pasted(header, "header")
-    netlist_text, netlist_files = _pasted(netlist, "netlist")
-
-    # check the corner
-    lines = header_text.splitlines()
-    temp = _setting(lines, TEMP_LINE, ".temp", f"header {header}")
-    if abs(temp - corner.temp) > 1e-9:
-        raise ObolError(f"header {header} sets .temp {temp:g}, but corner {corner.name} is at {corner.temp:g} C")
-    vdd = _setting(lines, VDD_LINE, "vdd", f"header {header}")
-    if abs(vdd - corner.vdd) > 1e-9:
-        raise ObolError(f"header {header} sets vdd={vdd:g}, but corner {corner.name} is at {corner.vdd:g} V")
-
-    # check the cell's subcircuit and its port order
-    try:
-        found = netlists.read_cell(cell.name, Path(netlist))
-    except ObolError as error:
-        raise ObolError(f"netlist {netlist}: {error}") from None
-    if found.ports != cell.ports:
-        raise ObolError(f"netlist {netlist}: {cell.name} has ports {' '.join(found.ports)}, "
-                        f"expected {' '.join(cell.ports)}")
-    files = dict.fromkeys(header_files + netlist_files)
-    return f"{header_text}\n{netlist_text}", tuple(files)
 
 
 def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, polarity: str, settle: float,
@@ -123,18 +57,12 @@ def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
     _check_circuit(cell, group, load, settle)
     if polarity not in POLARITIES:
         raise ObolError(f"pulse polarity must be rise or fall, got {polarity!r}")
-    if (header is None) != (netlist is None):
-        raise ObolError(f"{cell.short} {group.pin}: a sign-off header and netlist go together")
     vdd = corner.vdd
 
     # take the models and cells
     fields = _header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'} "
                                    f"{polarity}")
-    if header is None:
-        models = f'.lib "{fields["models"]}" {fields["process"]}\n.include "{fields["cells"]}"\n.temp {fields["temp"]}'
-        files = _job_files()
-    else:
-        models, files = _signoff_setup(cell, corner, Path(header), Path(netlist))
+    models, files = deck_models(cell, corner, header, netlist, fields)
 
     rest = 0.0 if polarity == "rise" else vdd
     deck = render(

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bisection, kit
+from . import bisection, kit, netlist as netlists, runner
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, Pulse, failure_level
@@ -283,6 +283,88 @@ def read_clock(folder: Path) -> Clock:
     return Clock(second - first, counts["accepted"], counts["rejected"], counts["iterations"])
 
 
+# sign-off header and netlist
+
+# header lines that set the corner
+TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
+VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+# lines that would end the deck or open a second control block
+CLOSING_LINE = re.compile(r"^\s*\.(end|control|endc)\s*$", re.IGNORECASE)
+
+
+def corner_setting(lines: list[str], pattern: re.Pattern, what: str, where: str) -> float:
+    found = [match.group(1) for match in map(pattern.match, lines) if match]
+    if len(found) != 1:
+        raise ObolError(f"{where} sets {what} {len(found)} times, expected once")
+    try:
+        value = float(found[0].strip("{}'\""))
+    except ValueError:
+        raise ObolError(f"{where}: {what} {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ObolError(f"{where}: {what} {found[0]!r} is not a finite number")
+    return value
+
+
+def pasted_text(path: Path, what: str) -> tuple[str, list[Path]]:
+    """A file's text for the deck, and the files that its include lines name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ObolError(f"{what} {path} does not exist")
+    text = path.read_text(errors="replace")
+    lines = text.splitlines()
+    for line in lines:
+        if CLOSING_LINE.match(line):
+            raise ObolError(f"{what} {path} holds a {line.strip()} line, which would end the deck's netlist")
+
+    # name every included file
+    # The text is pasted, so a relative path would point into the run's folder.
+    files = []
+    for reference, _ in runner._references(lines, None, f"{what} {path}"):
+        if not reference.is_file():
+            raise ObolError(f"{what} {path} includes {reference}, which does not exist")
+        files.append(reference.resolve())
+    return text.rstrip("\n"), files
+
+
+def signoff_setup(cell: Cell, corner: kit.Corner, header: Path, netlist: Path) -> tuple[str, tuple[Path, ...]]:
+    """The deck's models, temperature and cells from a sign-off header and netlist."""
+    header_text, header_files = pasted_text(header, "header")
+    netlist_text, netlist_files = pasted_text(netlist, "netlist")
+
+    # check the corner
+    lines = header_text.splitlines()
+    temp = corner_setting(lines, TEMP_LINE, ".temp", f"header {header}")
+    if abs(temp - corner.temp) > 1e-9:
+        raise ObolError(f"header {header} sets .temp {temp:g}, but corner {corner.name} is at {corner.temp:g} C")
+    vdd = corner_setting(lines, VDD_LINE, "vdd", f"header {header}")
+    if abs(vdd - corner.vdd) > 1e-9:
+        raise ObolError(f"header {header} sets vdd={vdd:g}, but corner {corner.name} is at {corner.vdd:g} V")
+
+    # check the cell's subcircuit and its port order
+    try:
+        found = netlists.read_cell(cell.name, Path(netlist))
+    except ObolError as error:
+        raise ObolError(f"netlist {netlist}: {error}") from None
+    if found.ports != cell.ports:
+        raise ObolError(f"netlist {netlist}: {cell.name} has ports {' '.join(found.ports)}, "
+                        f"expected {' '.join(cell.ports)}")
+    files = dict.fromkeys(header_files + netlist_files)
+    return f"{header_text}\n{netlist_text}", tuple(files)
+
+
+def deck_models(cell: Cell, corner: kit.Corner, header: Path | None, netlist: Path | None,
+                fields: dict[str, str]) -> tuple[str, tuple[Path, ...]]:
+    """A deck's model, cell and temperature lines, from the kit or from a sign-off header and netlist."""
+    if (header is None) != (netlist is None):
+        raise ObolError(f"{cell.short}: a sign-off header and netlist go together")
+    if header is None:
+        return (f'.lib "{fields["models"]}" {fields["process"]}\n.include "{fields["cells"]}"\n.temp {fields["temp"]}',
+                _job_files())
+    return signoff_setup(cell, corner, Path(header), Path(netlist))
+
+
+
 # bisections in ngspice
 
 # values that each run and each bisection print
@@ -323,10 +405,13 @@ class BisectionRun:
 
 
 def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, requests: list[Request],
-                  settle: float, name: str | None = None, clock: bool = False) -> Job:
+                  settle: float, name: str | None = None, clock: bool = False, header: Path | None = None,
+                  netlist: Path | None = None) -> Job:
     """One deck that bisects the critical duration of each request in ngspice's control language.
 
     Each run stops once the output reaches the failure level, and prints whether that stop fired.
+    With `header` and `netlist` (sign-off's files), the deck pastes their text in place of the
+    kit's models, temperature and cells.
     """
     _check_circuit(cell, group, load, settle)
     if not requests:
@@ -343,9 +428,14 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         _compose("lows", [request.low for request in requests]),
         _compose("highs", [request.high for request in requests]),
     ]
+    fields = _header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}")
+    models, files = deck_models(cell, corner, header, netlist, fields)
     deck = render(
         BISECTION_DECK,
-        **_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
+        title=fields["title"],
+        models=models,
+        vdd=fields["vdd"],
+        instance=fields["instance"],
         sources=_sources(cell, _held_levels(group, vdd)),
         output=_node(cell, group.output),
         source=f"vin_{group.pin.lower()}",
@@ -365,7 +455,7 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
     )
     if name is None:
         name = f"{cell.short} {group.pin} {group.when or '-'} {len(requests)} bisections at {load * 1e15:g} fF"
-    return Job(name, deck, _job_files(), {"done_bisections": float(len(requests))}, stop_step=STEP)
+    return Job(name, deck, files, {"done_bisections": float(len(requests))}, stop_step=STEP)
 
 
 def read_bisections(values: dict[str, list[float]], requests: list[Request], settle: float, corner: kit.Corner,

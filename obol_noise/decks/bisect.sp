@@ -1,7 +1,5 @@
 * Noise bisections {{title}}
-.lib "{{models}}" {{process}}
-.include "{{cells}}"
-.temp {{temp}}
+{{models}}
 
 * tighten the local error control
 * The failure times take the same tolerances as the timing decks.

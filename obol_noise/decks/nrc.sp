@@ -248,7 +248,8 @@ while going
   end
 
   * space the heights of the duration points after the last height
-  * Where nothing fails at the longest duration, or the span is empty, the curve ends here.
+  * Where nothing fails at the longest duration, or the span is within a height resolution, the
+  * curve ends here.
   if number eq {{height_count}} - 1
     let ceiling = {{vdd}}
     if outcome eq 0
@@ -260,7 +261,8 @@ while going
     if longest_fails eq 0
       let going = 0
     end
-    if bottom ge ceiling
+    let span = ceiling - bottom
+    if span le {{height_resolution}}
       let going = 0
     end
   end
