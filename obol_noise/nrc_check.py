@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bisection, kit, liberty, netlist, nrc, nrc_reference, reference, runner, sensitize, solver, tables
-from .bisection import HIGH_PASSES, LONGEST, LOW_FAILS, SHORTEST, Bisection
+from .bisection import HIGH_PASSES, LONGEST, LOW_FAILS, Bisection
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import POLARITIES, settling_time
@@ -58,13 +58,17 @@ class Case:
 
 
 def reach(result: Bisection) -> float:
-    """The duration that a bisection's end gives: its critical duration, or the window's end it stopped at."""
+    """The duration that a bisection's end gives: its critical duration, or the bracket end it stopped at.
+
+    A bisection whose low end already fails has its critical duration at or below that end, and one
+    whose high end passes at or above it.
+    """
     if result.converged:
         return result.critical
     if result.outcome == HIGH_PASSES:
-        return LONGEST
+        return result.high
     if result.outcome == LOW_FAILS:
-        return SHORTEST
+        return result.low
     raise ObolError(f"a bisection on duration found {result.describe()}")
 
 
@@ -223,9 +227,16 @@ def bench_environment() -> dict[str, str]:
     if missing:
         raise ObolError(f"the bench runs under signoff, which sets {', '.join(missing)}")
     found = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise ObolError(f"{name} is {found[name]!r}, which is no number") from None
+        if not math.isfinite(value):
+            raise ObolError(f"{name} is {found[name]!r}, which is no finite number")
     if found["SIGNOFF_PROCESS"] != PROCESS:
         raise ObolError(f"the device tables are of process {PROCESS}, but the corner's is {found['SIGNOFF_PROCESS']}")
-    if abs(float(found["SIGNOFF_VDD"]) - VDD) > 1e-9:
+    if not abs(float(found["SIGNOFF_VDD"]) - VDD) <= 1e-9:
         raise ObolError(f"the settling windows come from the {VDD:g} V library, but the corner's VDD is "
                         f"{found['SIGNOFF_VDD']} V")
     return found
@@ -409,6 +420,11 @@ def run_benchmark(case: Case, cell: Cell, device_tables: dict, settle: float, co
                      clock.accepted)
 
 
+def _worst_share(figure: CurveFigure) -> str:
+    shares = [point.share for point in figure.points if point.unseen]
+    return f"{max(shares):.3f} of the bound" if shares else "no point between the gate lines"
+
+
 def _ps(value: float) -> str:
     return f"{value * 1e12:.2f}"
 
@@ -454,8 +470,8 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
                   + ", ".join(case.label for case in flat) + ".", ""]
     if missed:
         lines += ["Groups that miss, left out of the psi table below: "
-                  + "; ".join(f"{figure.case.label} (worst duration {max(p.share for p in figure.points if p.unseen):.3f} "
-                              f"of the bound, psi {figure.psi_error:+.2%})" for figure in missed) + ".", ""]
+                  + "; ".join(f"{figure.case.label} (worst duration {_worst_share(figure)}, "
+                              f"psi {figure.psi_error:+.2%})" for figure in missed) + ".", ""]
 
     # psi of every group
     lines += ["## psi", "", "psi in V ns from 10 ps to 2 ns. The rule column gives the pulse polarities whose leading "
@@ -503,6 +519,8 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
             point = max(compared, key=lambda item: item.share)
             duration = f"{point.height:.4f}: {_ps(reach(point.solver))}, {_ps(reach(point.ngspice))}"
             share = f"{point.share:.3f}"
+        elif figure.ngspice.fails:
+            duration, share = "no point between the gate lines", "-"
         else:
             duration, share = "no failure by 2 ns", "-"
         lines.append(f"| {figure.case.label} | {figure.solver.psi:.4f} | {figure.ngspice.psi:.4f} | "
@@ -605,7 +623,6 @@ def main(argv: list[str]) -> int:
         return 1
     missed = [figure for figure in figures if not figure.passed()]
     for figure in missed:
-        print(f"MISS {figure.case.label}: psi {figure.psi_error:+.2%}, worst duration "
-              f"{max((p.share for p in figure.points if p.unseen), default=0.0):.3f} of the bound")
+        print(f"MISS {figure.case.label}: psi {figure.psi_error:+.2%}, worst duration {_worst_share(figure)}")
     print(f"{len(figures) - len(missed)} of {len(figures)} groups within the bounds at {LOADS[0] * 1e15:g} fF")
     return 1 if missed else 0

@@ -401,3 +401,37 @@ def test_nand4_pulse_counts(kit_tables):
               f"(limit {math.floor(COUNT_MARGIN * newton)}), {each * 1e3:.3f} ms")
         assert outcome.steps <= COUNT_MARGIN * steps
         assert outcome.newton <= COUNT_MARGIN * newton
+
+
+# pulses on the 27 C tables that once stopped the solver
+# At 24e1f74 a step stretched onto the pulse's corner near the failure level was retaken, stretched
+# again and never accepted (nand4_1 B, 500 rejected steps at 319 ps), and a first Newton update
+# across the drain-source swap of xor2_1's pfet on a_285_297# was accepted 0.38 mV off, so the
+# steps shrank toward zero (20000 steps at 71 ps).
+SWEPT_CASES = (
+    ("nand4_1", "B", (("A", 1), ("C", 1), ("D", 1)), 5e-15, Pulse("fall", 1.0642, 300e-12), 327.7e-12),
+    ("xor2_1", "A", (("B", 0),), 2e-15, Pulse("rise", 0.793828, 100e-12), 212.0e-12),
+)
+
+
+@pytest.fixture(scope="module")
+def swept_tables():
+    from pathlib import Path
+
+    from obol_noise import tables
+
+    print("reading the 27 C device tables under build/, sweeping them where missing")
+    return tables.load_tables(27.0, Path("build"), workers=2, log=lambda text: None)
+
+
+@pytest.mark.parametrize("cell_name, pin, side, load, pulse, settle", SWEPT_CASES)
+def test_pulses_near_a_corner_or_a_swap_end(swept_tables, cell_name, pin, side, load, pulse, settle):
+    from obol_noise import solver_check
+
+    cell = netlist.read_cell(cell_name)
+    circuit = solver.build_circuit(cell, solver_check.group_of(cell, pin, side), swept_tables, VDD, load)
+    print(f"{cell_name} {pin} {pulse}")
+    outcome = solver.simulate(circuit, pulse, settle)
+    print(f"  ended {outcome.ended} after {outcome.steps} steps and {outcome.rejected} rejected")
+    assert outcome.ended in ("settled", "window", "failed")
+    assert outcome.rejected < 100 and outcome.steps < 1000
