@@ -8,7 +8,7 @@ from pathlib import Path
 from . import bisection, kit, netlist as netlists, nrc, runner
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, failure_level
+from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, WINDOW_GRID, failure_level, window_end
 from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, clock_lines, deck_models
 from .runner import Job
 from .timing import _compose, _header, _held_levels, _job_files, _node, _sources, _spice, render
@@ -82,6 +82,7 @@ def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         edge=_spice(EDGE),
         shortest_top=_spice(SHORTEST_TOP),
         settle=_spice(settle),
+        grid=_spice(WINDOW_GRID),
         step=_spice(STEP),
         eta=_spice(ETA),
         height_floor=_spice(bisection.round_value(nrc.FLOOR_SHARE * vdd)),
@@ -121,7 +122,7 @@ def _runs(values: dict[str, list[float]], vdd: float, settle: float, job_name: s
         if not (0.0 < height <= vdd * (1.0 + 1e-9) and bisection.SHORTEST <= duration <= bisection.LONGEST):
             raise ObolError(f"{where}: the pulse lies outside heights of 0 to {vdd:g} V and durations of "
                             f"{bisection.SHORTEST * 1e12:g} to {bisection.LONGEST * 1e12:g} ps")
-        expected = START + EDGE + duration + settle
+        expected = window_end(START + EDGE + duration, settle)
         if not bisection.same_digits(stop, expected):
             raise ObolError(f"{where}: the deck stops at {stop:.9g} s, not at the pulse's end plus the window, "
                             f"{expected:.9g} s")

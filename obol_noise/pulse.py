@@ -1,5 +1,6 @@
 """Noise pulses and the failure level"""
 
+import math
 from dataclasses import dataclass
 
 from .errors import ObolError
@@ -19,6 +20,12 @@ ETA = 0.25
 # settling window after the pulse: a multiple of the arc's delay and a floor
 SETTLE_DELAYS = 3
 SETTLE_FLOOR = 50e-12
+
+# grid on which every run's window ends
+# ngspice-45 stopped with "Timestep too small" at the very end of a transient whose stop lay half
+# a 1 ps maximum step past a whole picosecond (all 41 stops from 2480.5 to 2560.5 ps on
+# a2111oi_1), so every window ends on the next whole picosecond, in the solver and the decks alike.
+WINDOW_GRID = 1e-12
 
 POLARITIES = ("rise", "fall")
 
@@ -72,6 +79,11 @@ def settling_time(delay: float) -> float:
     if not delay > 0.0:
         raise ObolError(f"arc delay must be above 0 s, got {delay}")
     return SETTLE_DELAYS * delay + SETTLE_FLOOR
+
+
+def window_end(end: float, settle: float) -> float:
+    """End of a run: the pulse's end plus its settling window, up to the next whole picosecond."""
+    return math.ceil((end + settle) / WINDOW_GRID - 1e-6) * WINDOW_GRID
 
 
 def failure_level(steady: float, vdd: float) -> float:

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import bisection, kit, netlist as netlists, runner
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, Pulse, failure_level
+from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, WINDOW_GRID, Pulse, failure_level, window_end
 from .runner import Job
 from .timing import (_check_group, _check_ports, _compose, _header, _held_levels, _job_files, _node, _round, _sources,
                      _spice, render)
@@ -60,7 +60,7 @@ class PulseRun:
 
 def stop_time(pulse: Pulse, settle: float) -> float:
     """End of a pulse's transient, as the deck's vector holds it."""
-    return _round(pulse.end() + settle)
+    return _round(window_end(pulse.end(), settle))
 
 
 def describe(pulse: Pulse) -> str:
@@ -445,6 +445,7 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         start=_spice(START),
         edge=_spice(EDGE),
         settle=_spice(settle),
+        grid=_spice(WINDOW_GRID),
         step=_spice(STEP),
         eta=_spice(ETA),
         top=_spice(SHORTEST_TOP),
@@ -475,7 +476,7 @@ def read_bisections(values: dict[str, list[float]], requests: list[Request], set
         where = f"{job_name}, run {index} ({duration * 1e12:.4g} ps)"
         if failed not in (0.0, 1.0) or fired not in (0.0, 1.0):
             raise ObolError(f"{where}: failed = {failed:g} and fired = {fired:g}, not 0 or 1")
-        expected = START + EDGE + duration + settle
+        expected = window_end(START + EDGE + duration, settle)
         if not bisection.same_digits(stop, expected):
             raise ObolError(f"{where}: the deck stops at {stop:.9g} s, not at the pulse's end plus the window, "
                             f"{expected:.9g} s")

@@ -10,7 +10,7 @@ from .errors import ObolError
 # Import interpolation first: it points Numba's cache at a folder of this source's digest.
 from .interpolation import INSIDE, LANES, QUANTITY_COUNT, SUMS_ROWS, contract, contract_values, locate, outside, pack
 from .model import Cell, Device, TimingGroup
-from .pulse import Pulse, failure_level
+from .pulse import Pulse, failure_level, window_end
 from .tables import (BULK_CHARGE, BULK_CURRENT, DRAIN_CHARGE, DRAIN_CURRENT, GATE_CHARGE, POLARITY,
                      SOURCE_CHARGE, DeviceTable)
 
@@ -318,12 +318,12 @@ def simulate(circuit: Circuit, pulse: Pulse, settle: float, stop_on_failure: boo
     """One pulse on the pin from the rest state, or from a saved state of a pulse that matches it so far.
 
     The run ends at a failure (with stop_on_failure), once the stage outputs settle after the
-    pulse (with stop_when_settled), at pulse.end() + settle, or at `until`, where its state can
+    pulse (with stop_when_settled), at pulse.end() + settle on the next whole picosecond, or at `until`, where its state can
     be saved for a restart.
     """
     if not (math.isfinite(settle) and settle > 0.0):
         raise ObolError(f"settling window must be above 0 s, got {settle}")
-    window = pulse.end() + settle
+    window = window_end(pulse.end(), settle)
     if until is not None and not (math.isfinite(until) and 0.0 < until <= window):
         raise ObolError(f"pause time must lie in the run, 0 to {window * 1e12:g} ps, got {until}")
     vdd = circuit.vdd

@@ -29,7 +29,7 @@ def test_deck_fills_every_field_and_declares_its_stops():
     assert "\ncompose peaks values 1.8 1.08 0\n" in deck and "\ncompose lows values 1e-11 1e-11 0\n" in deck
     assert "\ncompose highs values 2e-09 2e-09 0\n" in deck
     assert "\n      stop when v(out_y) lt $&level\n" in deck and "\n    delete all\n" in deck
-    assert "\n    let stop = 2e-11 + 1e-11 + duration + 1.7e-10\n" in deck
+    assert "\n    let stop = ceil((2e-11 + 1e-11 + duration + 1.7e-10) / 1e-12 - 1e-6) * 1e-12\n" in deck
     assert "\n      if bracket le 2.5e-13\n" in deck and "\n        if steps ge 40\n" in deck
     assert "\n    if width lt 1e-16\n" in deck
     assert "shell cp" not in deck
@@ -181,3 +181,15 @@ def test_runner_accepts_the_printed_runs():
     job = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS, SETTLE)
     values = runner.check_log(job, text, 0)
     assert len(read(values)) == 2
+
+
+def test_window_ends_on_the_next_whole_picosecond():
+    from obol_noise.pulse import window_end
+
+    # a2111oi_1 C1 falling at 2 fF: 2030 ps of pulse and 473.495 ps of window, which ngspice's
+    # six digits made a stop of 2503.5 ps
+    print("window ends")
+    assert window_end(2030e-12, 473.495e-12) == pytest.approx(2504e-12, abs=1e-21)
+    assert window_end(2030e-12, 240e-12) == pytest.approx(2270e-12, abs=1e-21)
+    assert window_end(2030e-12, 240.01e-12) == pytest.approx(2271e-12, abs=1e-21)
+    assert window_end(30e-12, 49.99e-12) == pytest.approx(80e-12, abs=1e-21)

@@ -7,7 +7,7 @@ import pytest
 
 from obol_noise import bisection, kit, netlist, nrc, nrc_reference, runner, sensitize
 from obol_noise.errors import ObolError
-from obol_noise.pulse import EDGE, START, settling_time
+from obol_noise.pulse import EDGE, START, settling_time, window_end
 
 CASES = Path(__file__).parent / "cases"
 TT_27 = kit.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
@@ -37,7 +37,7 @@ def test_deck_fills_every_field_and_declares_its_end():
     assert "\ncompose shape values 0 0 2e-11 1e-11 1e-11 0 1\n" in deck
     assert "\n    let peak = height\n" in deck and "\n    alter @vin_a[pulse] = pulse_values\n" in deck
     assert "\nlet height_low = 0.18\n" in deck and "\n    let high = 1.8\n" in deck
-    assert "\n    let stop = 2e-11 + 1e-11 + duration + 1.7e-10\n" in deck
+    assert "\n    let stop = ceil((2e-11 + 1e-11 + duration + 1.7e-10) / 1e-12 - 1e-6) * 1e-12\n" in deck
     assert "\n    let fixed = ceiling - (number - 5 + 1) * spacing\n" in deck
     assert "\n    let spacing = (ceiling - bottom) / 13\n" in deck and "\n  if number ge 17\n" in deck
     assert "shell cp" not in deck
@@ -144,7 +144,7 @@ def recorder(fails) -> tuple[dict[str, list[float]], object]:
 
     def run(kind: int, height: float, duration: float) -> bool:
         failed = fails(height, duration)
-        stop = bisection.round_value(START + EDGE + duration + SETTLE)
+        stop = bisection.round_value(window_end(START + EDGE + duration, SETTLE))
         crossing = START + 30e-12 if failed else 0.0
         for name, value in (("kind", kind), ("height", height), ("duration", duration), ("stop", stop),
                             ("end", crossing + 0.4e-12 if failed else stop), ("failed", float(failed)),
@@ -231,7 +231,7 @@ def extra_run(values):
 def moved_run(values):
     values["run_height"][3] = 1.2
     values["run_duration"][3] = 1.3e-9
-    values["run_stop"][3] = bisection.round_value(START + EDGE + 1.3e-9 + SETTLE)
+    values["run_stop"][3] = bisection.round_value(window_end(START + EDGE + 1.3e-9, SETTLE))
 
 
 @pytest.mark.parametrize("change, message", [

@@ -70,7 +70,7 @@ while job < {{count}}
     if width lt {{top}}
       let width = {{top}}
     end
-    let stop = {{start}} + {{edge}} + duration + {{settle}}
+    let stop = ceil(({{start}} + {{edge}} + duration + {{settle}}) / {{grid}} - 1e-6) * {{grid}}
     set rounded = "$&stop"
     let stop = $rounded
     alter @{{source}}[pulse] = [ $&rest $&peak {{start}} {{edge}} {{edge}} $&width 1 ]

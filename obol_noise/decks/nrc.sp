@@ -109,7 +109,7 @@ while going
     let peak = {{peak}}
     let pulse_values = shape + peak * peak_place + width * width_place
     alter @{{source}}[pulse] = pulse_values
-    let stop = {{start}} + {{edge}} + duration + {{settle}}
+    let stop = ceil(({{start}} + {{edge}} + duration + {{settle}}) / {{grid}} - 1e-6) * {{grid}}
     set rounded = "$&stop"
     let stop = $rounded
 
