@@ -21,12 +21,12 @@ Plan review
      - Critical durations near D_max of nor3_2 pin A sit within 0.2 mV of the asymptote, so a 2 mV table error moves them by far more than 5%.
      - high
      - Twelve heights spaced between the height at D_max and the top of the curve; the flat tail is judged as heights at five fixed durations, and psi holds the whole curve.
-     - Not built yet (``review:R1``).
+     - ``nrc.find_curve`` and the reference deck ``obol_noise/decks/nrc.sp`` find the heights at 2 ns, 1 ns, 0.3 ns, 0.1 ns and 10 ps and the durations at twelve heights strictly inside the span; ``tests/test_nrc.py`` and ``tests/test_nrc_reference.py``. The heights are reported in mV and psi holds the curve: ``signoff run signoff/nrc.toml`` and ``reports/nrc_tt_027C.md``.
    * - R2
      - At the variation extremes nor3_2 already fails at 10 ps, and a2111oi_1 at 31 fF does not fail within 1 ns.
      - high
      - psi integrates from D_min to D_max with the height at D_min found by bisection; D_max is 2 ns and the noise loads are 2, 5 and 12 fF.
-     - Not built yet (``review:R2``).
+     - ``nrc.psi`` integrates from 10 ps to 2 ns over every point and gives 0 where nothing fails at 2 ns; ``tests/test_nrc.py`` holds it to a hand calculation and to the closed form of a hyperbolic curve. ``obol-noise nrc`` runs the loads 2, 5 and 12 fF and names every curve on which nothing fails (``reports/nrc_tt_027C.md``).
    * - R3
      - In xor2_1 with B high, pin A acts only through the second stage, so a chained solver saw no movement.
      - high
@@ -61,7 +61,7 @@ Plan review
      - A fixed 0.25 ps step makes an NRC take about 5 s.
      - high
      - Compiled adaptive-step kernel, early stop, shared flat top, bisection to 0.25 ps.
-     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/solver.py``, ``tests/test_solver.py``. The bisection to 0.25 ps in at most 40 steps, with both bracket ends simulated: ``obol_noise/bisection.py``, ``tests/test_bisection.py``, run by ``obol-noise solver-check``. The shared flat top belongs to the NRC, not built yet (``review:R9``).
+     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/solver.py``, ``tests/test_solver.py``. The bisection to 0.25 ps in at most 40 steps, with both bracket ends simulated: ``obol_noise/bisection.py``, ``tests/test_bisection.py``, run by ``obol-noise solver-check``. The shared flat top: ``nrc.FlatTop``, held to runs from rest in ``tests/test_nrc.py``.
    * - R10
      - ``reset`` after ``alterparam`` reloads the stored deck, which could repay the model load at every point. In the plan's prototype, 28 points took 0.14 s each beyond the load.
      - high
@@ -152,7 +152,7 @@ Third review
      - With every Boolean-difference state a timing group, a rule that holds a series side input at its controlling value changes no `when` and no table, so no check of the Liberty file can see it.
      - high
      - The rule's state for each arc and input edge is compared with a table read from the netlists, in an own test that the fault runs as its command.
-     - ``tests/test_rule_states.py`` against ``tests/cases/rule_states.txt`` (36 groups of the eight cells). ``tests/faults/series_input_controlling.patch`` is the ``[[fault]]`` entry of ``signoff/sc_hd.toml``, and ``test_series_input_fault_is_caught`` applies it to a copy of the package. The NRC report and the noise benches that will also read the rule's states are not built yet (``build:noise:nrc``).
+     - ``tests/test_rule_states.py`` against ``tests/cases/rule_states.txt`` (36 groups of the eight cells). ``tests/faults/series_input_controlling.patch`` is the ``[[fault]]`` entry of ``signoff/sc_hd.toml``, and ``test_series_input_fault_is_caught`` applies it to a copy of the package. The NRC bench of ``signoff/nrc.toml`` takes the rule's state for each sample pin that names none (``nrc_check.rule_group``, ``tests/test_nrc_check.py``), and ``reports/nrc_tt_027C.md`` gives the rule's state of every pin and polarity.
    * - R20
      - A CI rebuild of two cells is no library that Yosys, the timed paths or ``signoff`` can use, and ``[[rebuilt]]`` can't compare a file with fewer cells than the committed one.
      - high
@@ -162,7 +162,7 @@ Third review
      - A side state outside the rule had no noise group, though o21ai_4 B1 in A1&!A2 holds Y low through one device instead of two.
      - medium
      - Every timing group gets both pulse polarities.
-     - Not built yet (``review:R21``).
+     - ``obol-noise nrc`` finds both polarities of all 33 groups at three loads, and ``reports/nrc_tt_027C.md`` sets each pin's rule state beside the state of the largest psi. o21ai_4 B1 in A1&!A2 falling is a point of the ``signoff/nrc.toml`` bench.
    * - R22
      - A worker with another ngspice would fill the cache under the client's key.
      - medium
@@ -302,3 +302,18 @@ Device tables and solver
      - high
      - The drain axis takes 12.5 mV steps from 0 to 0.1 V, from a second ``dc`` sweep in the table deck.
      - The ``threshold_low_drain`` and ``drain_*`` scans in ``reports/tables_tt.md``; ``test_axes_reach_past_every_rail`` in ``tests/test_tables.py``.
+   * - N11
+     - A step that lands on a pulse corner may stretch by a thousandth to avoid a sliver, and a step longer than 1 ps that ends near the failure level is retaken at 1 ps. A 1 ps step stretched onto a corner was retaken, stretched again and never accepted: nand4_1 B falling at 5 fF, 1.0642 V and 300 ps stopped after 500 rejected steps at 319 ps. In a first solver-only run of all 198 curves at 27 C, a script on the solver of 24e1f74 that is not kept, 15 curves stopped so and one more as in N12.
+     - medium
+     - A step stretched onto a break counts as short (``solver.SLIVER``).
+     - ``test_pulses_near_a_corner_or_a_swap_end`` in ``tests/test_solver.py``, which fails on the solver of 24e1f74.
+   * - N12
+     - A first Newton update of at most 1e-3 VDD was accepted on the grounds that the device curves bend little. Where a device's drain and source swap, the charge partition makes the node capacitance jump, from 2.4 to 1.4 fF at xor2_1's ``a_285_297#`` as it crosses VDD. The predictor then alternated sides, each first update was accepted 0.38 mV off, and the error control shrank the step to 4 fs: xor2_1 A with B low, rising at 2 fF and 0.794 V, ran out of its 20000 steps at 71 ps.
+     - medium
+     - A first update across a drain-source swap is iterated on (``solver._swaps``).
+     - ``test_pulses_near_a_corner_or_a_swap_end`` in ``tests/test_solver.py``; the 198 curves of ``reports/nrc_tt_027C.md``.
+   * - N13
+     - ngspice-45 stopped with "Timestep too small" at the very end of a transient whose stop lay half a 1 ps maximum step past a whole picosecond: all 41 stops from 2480.5 to 2560.5 ps on a2111oi_1, none of the 41 whole ones. The six digits that a control-language variable passes made a2111oi_1 C1's window of 2030 ps and 473.495 ps such a stop.
+     - medium
+     - Every run's window ends on the next whole picosecond, in the solver and in the decks (``pulse.window_end``).
+     - ``test_window_ends_on_the_next_whole_picosecond`` in ``tests/test_bisect_deck.py``; the reference curves of ``reports/nrc_tt_027C.md``.

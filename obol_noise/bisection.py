@@ -15,6 +15,12 @@ DURATION_RESOLUTION = 0.25e-12
 HEIGHT_RESOLUTION = 0.25e-3
 STEP_LIMIT = 40
 
+# relative margin on the resolution
+# Midpoints carry six digits, so a bracket often comes out at the resolution itself, and Python
+# and ngspice then round its width to either side of it. Both end at the resolution times
+# 1 + RESOLUTION_MARGIN.
+RESOLUTION_MARGIN = 1e-6
+
 # outcomes
 CONVERGED, LOW_FAILS, HIGH_PASSES, STEP_LIMIT_REACHED = range(4)
 OUTCOMES = {
@@ -83,7 +89,7 @@ def bisect(low: float, high: float, resolution: float, failing, limit: int = STE
 
     # halve the bracket
     steps = 0
-    while high - low > resolution:
+    while not within(high - low, resolution):
         if steps >= limit:
             return Bisection(STEP_LIMIT_REACHED, low, high, steps, tried)
         middle, failed = run(round_value(0.5 * (low + high)))
@@ -95,6 +101,11 @@ def bisect(low: float, high: float, resolution: float, failing, limit: int = STE
             low = middle
         steps += 1
     return Bisection(CONVERGED, low, high, steps, tried)
+
+
+def within(width: float, resolution: float) -> bool:
+    """Whether a bracket or span is narrow enough to end at the resolution."""
+    return width <= resolution * (1.0 + RESOLUTION_MARGIN)
 
 
 def same_digits(printed: float, value: float) -> bool:

@@ -117,7 +117,7 @@ def find_curve(polarity: str, vdd: float, fails_height, fails_duration) -> Curve
     # A curve whose height at D_max lies within a resolution of its top has no span for them.
     bottom = curve.height_at(LONGEST)
     top = min(vdd, curve.height_at(SHORTEST))
-    if top - bottom > HEIGHT_RESOLUTION:
+    if not bisection.within(top - bottom, HEIGHT_RESOLUTION):
         curve.durations = durations_at(duration_heights(bottom, top), fails_duration, where)
     return curve
 

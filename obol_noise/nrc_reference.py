@@ -88,6 +88,7 @@ def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         height_floor=_spice(bisection.round_value(nrc.FLOOR_SHARE * vdd)),
         height_top=_spice(bisection.round_value(vdd)),
         height_resolution=_spice(bisection.HEIGHT_RESOLUTION),
+        margin=_spice(bisection.RESOLUTION_MARGIN),
         shortest=_spice(bisection.SHORTEST),
         longest=_spice(bisection.LONGEST),
         duration_resolution=_spice(bisection.DURATION_RESOLUTION),

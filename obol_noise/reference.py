@@ -450,6 +450,7 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         eta=_spice(ETA),
         top=_spice(SHORTEST_TOP),
         resolution=_spice(bisection.DURATION_RESOLUTION),
+        margin=_spice(bisection.RESOLUTION_MARGIN),
         limit=bisection.STEP_LIMIT,
         clock_start=clock_lines(0) if clock else "",
         clock_end=clock_lines(1) if clock else "",

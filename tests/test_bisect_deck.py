@@ -6,7 +6,7 @@ import pytest
 
 from obol_noise import bisection, kit, netlist, reference, runner, sensitize
 from obol_noise.errors import ObolError
-from obol_noise.pulse import EDGE, START
+from obol_noise.pulse import EDGE, START, window_end
 
 TT_27 = kit.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
 VDD = TT_27.vdd
@@ -30,7 +30,7 @@ def test_deck_fills_every_field_and_declares_its_stops():
     assert "\ncompose highs values 2e-09 2e-09 0\n" in deck
     assert "\n      stop when v(out_y) lt $&level\n" in deck and "\n    delete all\n" in deck
     assert "\n    let stop = ceil((2e-11 + 1e-11 + duration + 1.7e-10) / 1e-12 - 1e-6) * 1e-12\n" in deck
-    assert "\n      if bracket le 2.5e-13\n" in deck and "\n        if steps ge 40\n" in deck
+    assert "\n      if bracket le 2.5e-13 * (1 + 1e-06)\n" in deck and "\n        if steps ge 40\n" in deck
     assert "\n    if width lt 1e-16\n" in deck
     assert "shell cp" not in deck
     assert job.checks == {"done_bisections": 2.0} and job.stop_step == 1e-12
@@ -64,7 +64,7 @@ def printed(edges=EDGES) -> dict[str, list[float]]:
     for number, (request, edge) in enumerate(zip(REQUESTS, edges)):
         def failing(duration):
             failed = duration >= edge
-            stop = bisection.round_value(START + EDGE + duration + SETTLE)
+            stop = bisection.round_value(window_end(START + EDGE + duration, SETTLE))
             crossing = START + 30e-12 if failed else 0.0
             for name, value in (("duration", duration), ("stop", stop), ("end", crossing + 0.4e-12 if failed else stop),
                                 ("failed", float(failed)), ("fired", float(failed)), ("crossing", crossing)):

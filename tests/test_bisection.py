@@ -96,3 +96,14 @@ def test_replay_fails_on_another_control_flow():
         bisection.replay(10e-12, 2e-9, 1e-12, runs, "case")
     with pytest.raises(ObolError, match="after the last recorded run"):
         bisection.replay(10e-12, 2e-9, 1e-12, runs[:3], "case")
+
+
+def test_a_bracket_at_the_resolution_ends_in_both_roundings():
+    # a2111oi_1 D1 rising at 100 ps: heights of six digits 0.25 mV apart, whose difference lies
+    # a rounding either side of the resolution
+    print("bracket widths at the resolution")
+    width = 0.869398 - 0.869148
+    assert bisection.within(width, bisection.HEIGHT_RESOLUTION)
+    assert bisection.within(bisection.HEIGHT_RESOLUTION * (1 + 0.5e-6), bisection.HEIGHT_RESOLUTION)
+    assert not bisection.within(bisection.HEIGHT_RESOLUTION * (1 + 2e-6), bisection.HEIGHT_RESOLUTION)
+    assert not bisection.within(0.869399 - 0.869148, bisection.HEIGHT_RESOLUTION)

@@ -156,7 +156,7 @@ while job < {{count}}
     * end at the resolution or the step limit
     if phase eq 2
       let bracket = high - low
-      if bracket le {{resolution}}
+      if bracket le {{resolution}} * (1 + {{margin}})
         let phase = 3
       else
         if steps ge {{limit}}

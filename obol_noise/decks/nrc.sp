@@ -198,7 +198,7 @@ while going
     * end at the resolution or the step limit
     if phase eq 2
       let bracket = high - low
-      if bracket le resolution
+      if bracket le resolution * (1 + {{margin}})
         let phase = 3
       else
         if steps ge {{limit}}
@@ -262,7 +262,7 @@ while going
       let going = 0
     end
     let span = ceiling - bottom
-    if span le {{height_resolution}}
+    if span le {{height_resolution}} * (1 + {{margin}})
       let going = 0
     end
   end

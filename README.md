@@ -1,6 +1,6 @@
 # obol-noise
 
-obol-noise characterises sky130_fd_sc_hd combinational cells from the kit's transistor netlists. It derives each cell's function, its arcs and the side states that sensitise them, runs the cell in ngspice with the kit's device models, and writes a Liberty timing view with conditional arcs and NLDM delay and transition tables. For glitch sign-off it sweeps device current and charge tables in ngspice and drives each cell device by device from them in its own transient noise solver. Noise rejection curves and the susceptibility psi come in later releases, and everything not built yet stands in `signoff/pending`.
+obol-noise characterises sky130_fd_sc_hd combinational cells from the kit's transistor netlists. It derives each cell's function, its arcs and the side states that sensitise them, runs the cell in ngspice with the kit's device models, and writes a Liberty timing view with conditional arcs and NLDM delay and transition tables. For glitch sign-off it sweeps device current and charge tables in ngspice, drives each cell device by device from them in its own transient noise solver, and finds each timing group's noise rejection curves (NRCs) and its susceptibility psi, held to ngspice's own bisection. The Liberty noise groups, the variation study and the other corners come in later releases, and everything not built yet stands in `signoff/pending`.
 
 Every table, capacitance and limit in the written Liberty comes from the project's own ngspice runs. Only the header values (units, thresholds, slew derate, driver waveform, voltage map and operating conditions) are read from the kit's Liberty file of the same corner, and the cell area from the SIZE in the kit's LEF.
 
@@ -43,6 +43,8 @@ It simulates the sample's timing groups on the grids of the committed library, w
 | `obol-noise sta-read --liberty F FILE ...` | OpenSTA reads each SDF or SPEF file onto its netlist (the `.v` of the same name beside it) with no error and no warning |
 | `obol-noise tables [--temp T ...] [--report F]` | sweeps the device current and charge tables in ngspice at tt and -40, 27 and 125 C, holds each table's gate and bulk capacitances, its terminal charges and its currents between grid lines to ngspice, and fails on a miss; `--report` writes every check's worst figure and the current floor's derivation |
 | `obol-noise solver-check [--ci] [--report F]` | bisects critical durations in the solver and in ngspice and compares them, then runs pulses placed from ngspice's durations in both and compares the output's largest deviation and the failure time, and fails on a miss; `--ci` runs nand4_1 D at 2 fF only, `--report` adds the benchmark |
+| `obol-noise nrc [--temp T] [--report F]` | finds the NRC and psi of every timing group of the six cells, both pulse polarities and 2, 5 and 12 fF in the solver, every group's curve at 2 fF in ngspice, compares them and times one curve on both sides; fails when a group misses a bound |
+| `obol-noise nrc-bench` | the bench that `signoff run signoff/nrc.toml` runs at each corner; it prints `duration_share`, `psi_error_pct` and `height_error_mv` |
 | `obol-noise pending` | prints `signoff/pending` and fails when an accuracy check stands on it |
 
 OpenSTA and Yosys read the Liberty files themselves in `signoff`'s `liberty` check, so `sta-read` takes only the files that `signoff` does not judge.
@@ -90,6 +92,44 @@ With `--report` the command also writes `reports/solver_tt_027C.md` with a bench
 
 Numba keeps the compiled kernels in `NUMBA_CACHE_DIR` when you set it, and otherwise in `obol-noise` under `$XDG_CACHE_HOME` or `~/.cache`, in a folder named by a digest of the kernel sources. The import stops with an error when that folder can't be written.
 
+## Noise rejection curves
+
+An NRC of a timing group holds, for one pulse polarity, load and condition, the pulses that just fail the cell. You get two kinds of point:
+
+| Point | Found by | Bracket |
+|---|---|---|
+| critical height at 2 ns, 1 ns, 0.3 ns, 0.1 ns and 10 ps, in that order | bisection on height to 0.25 mV | from the last passing height (0.1 VDD for the first) to VDD |
+| critical duration at twelve heights, from the top down | bisection on duration to 0.25 ps | from the last passing duration (10 ps for the first) to 2 ns |
+
+The twelve heights are spaced evenly inside the span from the height at 2 ns to the lower of VDD and the height at 10 ps, endpoints left out, because those two are already height points. A duration at which no height up to VDD fails has the critical height VDD. A curve on which nothing fails at 2 ns has no duration points and psi 0. Every bisection simulates both ends of its bracket first, halves at most 40 times, and stops with an error when a bracket of the curve's own heights gives one outcome at both ends. The solver keeps the state at the end of each height's flat top and starts the next duration of that height from the latest saved state before its own top ends (`nrc.FlatTop`), so a bisection step integrates only its falling edge and window.
+
+psi is the area between VDD and the curve from 10 ps to 2 ns in V ns, by the trapezoidal rule over all its points sorted by duration.
+
+The reference is one ngspice deck a curve (`obol_noise/decks/nrc.sp`) that runs the same bisections in ngspice's control language, in the same order, with its own failure test and its own twelve heights from its own height points. `nrc_reference.read_reference` replays the deck's runs through the same bisection code and fails on any run that the replay does not ask for, on a missing or garbled value, and on runs left over. The solver then bisects its durations again at ngspice's heights, so that both tools' durations are compared at one height.
+
+| Figure | Bound | Where a point counts |
+|---|---|---|
+| critical duration | 5% of ngspice's or 2 ps, whichever is larger | heights more than 0.25 mV from every 0.05 V gate line of the tables, for the input level and its distance from VDD |
+| critical height at the five durations | none, reported in mV | every curve |
+| psi | 5% of ngspice's | every curve |
+
+Where one tool's bisection ends with no failure by 2 ns or with a failure already at its low end, its duration is taken as that bracket end, so the error printed is the least that the runs show. Every run ends at the pulse's end plus the settling window, rounded up to the next whole picosecond in both tools (`pulse.window_end`), because ngspice-45 stopped with "Timestep too small" at stops half a picosecond past a whole one.
+
+`signoff run signoff/nrc.toml` holds the solver to ngspice at tt and 1.80 V at -40, 27 and 125 C. Its bench, `obol-noise nrc-bench`, runs whole curves of nand4_1 D and of xor2_1 A with B high, both polarities, and one critical duration at 1.08 V (0.6 VDD) of o21ai_4 B1 in A1&!A2 falling, mux2i_1 A0 rising, nor3_2 A falling and a2111oi_1 D1 rising, all at 2 fF (`WHOLE` and `SINGLE` in `obol_noise/nrc_check.py`). Where the sample names no side state, it takes the state that the stack rule gives for the pulse's leading edge. The bench reads signoff's header and netlist and pastes their text into its decks, so the run cache is keyed by their contents, and it takes the device tables of its corner's temperature from `build/tables/`. The settling windows come from the arcs' delays in the committed 25 C library at every temperature. The spec rows `duration` (worst share of the bound, at most 1) and `psi` (worst error, at most 5%) hold the figures. Two faults are planted in copies of the project, and each must fail the `duration` row:
+
+| Fault | Patch |
+|---|---|
+| the solver's failure test measured from the other rail | `tests/faults/eta_wrong_rail.patch` |
+| the solver's output node with 1000 times its load | `tests/faults/output_cap_1000.patch` |
+
+Write the full report at 27 C with:
+
+```
+obol-noise nrc --report reports/nrc_tt_027C.md
+```
+
+It finds 198 curves in the solver (33 groups, both polarities, three loads) and 66 in ngspice at 2 fF, and writes psi for each, the stack rule's state of each pin and polarity against the state of the largest psi, every group's comparison at 2 fF with its worst point, and the speed benchmark. The curves' points go to `build/nrc/` as CSV. A group that misses a bound is left out of the psi table, named in the report, and the command exits with 1.
+
 ## Results at tt_025C_1v80
 
 The kit median, the worst arc and the Yosys figures come from one run of `.ci/run` on a clean clone at revision 30d03a8, pinned with `taskset -c 0,1` and with an empty HOME, and the grids and the midpoint errors from the committed report `reports/timing_tt_025C_1v80.md`. Every other row names its own run. `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
@@ -133,7 +173,7 @@ The tests that need the project's Liberty read the committed file, or the one th
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that the project needs on the machine. `signoff run signoff/sc_hd.toml` judges the committed Liberty file of the eight cells against fresh ngspice runs and the kit's tables, and holds the rebuilt CI sample to the committed sample within 1% or 0.5 ps. It also plants two faults in copies of the project: the series-input fault (`tests/faults/series_input_controlling.patch`), where `tests/test_rule_states.py` must fail, and eta applied to the wrong rail (`tests/faults/eta_wrong_rail.patch`), where the solver's linear RC test in `tests/test_solver.py` must fail. Only a last line of SIGNOFF PASS is signed off.
+The project is signed off by `signoff`, a tool that the project needs on the machine. `signoff run signoff/sc_hd.toml` judges the committed Liberty file of the eight cells against fresh ngspice runs and the kit's tables, and holds the rebuilt CI sample to the committed sample within 1% or 0.5 ps. It also plants two faults in copies of the project: the series-input fault (`tests/faults/series_input_controlling.patch`), where `tests/test_rule_states.py` must fail, and eta applied to the wrong rail (`tests/faults/eta_wrong_rail.patch`), where the solver's linear RC test in `tests/test_solver.py` must fail. `signoff run signoff/nrc.toml` runs the NRC bench at -40, 27 and 125 C, holds its figures with the `duration` and `psi` rows, and plants eta on the wrong rail again and the output load times 1000, where the `duration` row must fail (section Noise rejection curves). Only a last line of SIGNOFF PASS is signed off.
 
 ## Open items
 
