@@ -106,7 +106,7 @@ Plan review
      - A device-level kernel needs 0.1 to 0.2 s an NRC.
      - medium
      - Local error control and brackets from neighbouring points; the speed-up is measured by a benchmark.
-     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is 8.1 at 6105c90, short of the 100-times floor (``review:R18``). It was 9.0 at 23b3b54: the asinh interpolation of the currents (R23) makes each lookup dearer, with the same step counts.
+     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is 8.1 at 6105c90, short of the 100-times floor (``review:R18``). It was 9.0 at 23b3b54: the asinh interpolation of the currents (R23) makes each lookup dearer, with the same step counts. ``obol-noise nrc --report`` times one whole curve, nand4_1 D rising at 2 fF, in the solver with its shared flat tops and in the reference deck, both by CPU: 15.4 in ``reports/nrc_tt_027C.md`` at 3f15379 (593 against 9140 ms), also short of the floor.
 
 Second review
 -------------
