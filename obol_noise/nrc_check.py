@@ -14,7 +14,7 @@ from .bisection import HIGH_PASSES, LONGEST, LOW_FAILS, Bisection
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import POLARITIES, settling_time
-from .solver_check import LIBERTY, group_of, output_edge
+from .solver_check import LIBERTY, Case, group_of, output_edge
 
 # loads of the curves; the bench and the reference runs of the report take the first
 LOADS = (2e-15, 5e-15, 12e-15)
@@ -43,18 +43,6 @@ PSI_BOUND = 0.05
 # conditions of the curves
 PROCESS = "tt"
 VDD = 1.80
-
-
-@dataclass(frozen=True)
-class Case:
-    cell: str
-    group: TimingGroup
-    polarity: str
-    load: float
-
-    @property
-    def label(self) -> str:
-        return f"{self.cell} {self.group.pin} when {self.group.when} {self.polarity} {self.load * 1e15:g} fF"
 
 
 def reach(result: Bisection) -> float:

@@ -1,17 +1,16 @@
 """Noise rejection curves in ngspice"""
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bisection, kit, netlist as netlists, nrc, runner
+from . import bisection, kit, nrc
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, WINDOW_GRID, failure_level, window_end
-from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, clock_lines, deck_models
+from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, WINDOW_GRID, failure_level
+from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, check_run, clock_lines, deck_models
 from .runner import Job
-from .timing import _compose, _header, _held_levels, _job_files, _node, _sources, _spice, render
+from .timing import _compose, _header, _held_levels, _node, _sources, _spice, render
 
 DECK = "nrc.sp"
 
@@ -118,22 +117,10 @@ def _runs(values: dict[str, list[float]], vdd: float, settle: float, job_name: s
         where = f"{job_name}, run {index} ({height:.6g} V, {duration * 1e12:.6g} ps)"
         if kind not in KINDS:
             raise ObolError(f"{where}: kind = {kind:g}, not {HEIGHT_KIND} (height) or {DURATION_KIND} (duration)")
-        if failed not in (0.0, 1.0) or fired not in (0.0, 1.0):
-            raise ObolError(f"{where}: failed = {failed:g} and fired = {fired:g}, not 0 or 1")
         if not (0.0 < height <= vdd * (1.0 + 1e-9) and bisection.SHORTEST <= duration <= bisection.LONGEST):
             raise ObolError(f"{where}: the pulse lies outside heights of 0 to {vdd:g} V and durations of "
                             f"{bisection.SHORTEST * 1e12:g} to {bisection.LONGEST * 1e12:g} ps")
-        expected = window_end(START + EDGE + duration, settle)
-        if not bisection.same_digits(stop, expected):
-            raise ObolError(f"{where}: the deck stops at {stop:.9g} s, not at the pulse's end plus the window, "
-                            f"{expected:.9g} s")
-        if fired and not failed:
-            raise ObolError(f"{where}: its stop fired but the output never reached the failure level")
-        if failed and not START <= crossing <= end:
-            raise ObolError(f"{where}: failure time {crossing:.6g} s lies outside its run from {START:.6g} to "
-                            f"{end:.6g} s")
-        if not failed and crossing != 0.0:
-            raise ObolError(f"{where}: passed but printed a failure time of {crossing:.6g} s")
+        check_run(where, duration, settle, stop, end, failed, fired, crossing)
         runs.append(Run(int(kind), height, duration, bool(failed), bool(fired), crossing if failed else None, end))
     return runs
 

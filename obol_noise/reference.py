@@ -460,6 +460,23 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
     return Job(name, deck, files, {"done_bisections": float(len(requests))}, stop_step=STEP)
 
 
+def check_run(where: str, duration: float, settle: float, stop: float, end: float, failed: float, fired: float,
+              crossing: float) -> None:
+    """A stopping run's printed window, flags and failure time, as the deck printed them."""
+    if failed not in (0.0, 1.0) or fired not in (0.0, 1.0):
+        raise ObolError(f"{where}: failed = {failed:g} and fired = {fired:g}, not 0 or 1")
+    expected = window_end(START + EDGE + duration, settle)
+    if not bisection.same_digits(stop, expected):
+        raise ObolError(f"{where}: the deck stops at {stop:.9g} s, not at the pulse's end plus the window, "
+                        f"{expected:.9g} s")
+    if fired and not failed:
+        raise ObolError(f"{where}: its stop fired but the output never reached the failure level")
+    if failed and not START <= crossing <= end:
+        raise ObolError(f"{where}: failure time {crossing:.6g} s lies outside its run from {START:.6g} to {end:.6g} s")
+    if not failed and crossing != 0.0:
+        raise ObolError(f"{where}: passed but printed a failure time of {crossing:.6g} s")
+
+
 def read_bisections(values: dict[str, list[float]], requests: list[Request], settle: float, corner: kit.Corner,
                     job_name: str) -> list[BisectionRun]:
     """Each bisection as the deck ran it, replayed run by run and checked against its printed end."""
@@ -474,19 +491,8 @@ def read_bisections(values: dict[str, list[float]], requests: list[Request], set
     runs = []
     for index in range(count):
         duration, stop, end, failed, fired, crossing = (lists[name][index] for name in RUN_VALUES)
-        where = f"{job_name}, run {index} ({duration * 1e12:.4g} ps)"
-        if failed not in (0.0, 1.0) or fired not in (0.0, 1.0):
-            raise ObolError(f"{where}: failed = {failed:g} and fired = {fired:g}, not 0 or 1")
-        expected = window_end(START + EDGE + duration, settle)
-        if not bisection.same_digits(stop, expected):
-            raise ObolError(f"{where}: the deck stops at {stop:.9g} s, not at the pulse's end plus the window, "
-                            f"{expected:.9g} s")
-        if fired and not failed:
-            raise ObolError(f"{where}: its stop fired but the output never reached the failure level")
-        if failed and not START <= crossing <= end:
-            raise ObolError(f"{where}: failure time {crossing:.6g} s lies outside its run from {START:.6g} to {end:.6g} s")
-        if not failed and crossing != 0.0:
-            raise ObolError(f"{where}: passed but printed a failure time of {crossing:.6g} s")
+        check_run(f"{job_name}, run {index} ({duration * 1e12:.4g} ps)", duration, settle, stop, end, failed, fired,
+                  crossing)
         runs.append(Run(duration, bool(failed), bool(fired), crossing if failed else None, end))
 
     # replay each bisection from its runs
