@@ -81,7 +81,7 @@ Plan review
      - A single output node was 36% to 47% too fast for nand4_1 pin D.
      - high
      - Pull-up and pull-down networks solved device by device with the inner stack nodes as states.
-     - ``obol-noise solver-check`` holds the device-level solver to ngspice on nand4_1 pins A and D, 24 pulses (``reports/solver_tt_027C.md``); CI runs pin D at 2 fF. The stack's rest voltages are within 0.2 mV of ngspice's operating point at 6105c90, and were within 4 mV before the currents were interpolated as asinh (R23) (same report).
+     - ``obol-noise solver-check`` holds the device-level solver to ngspice on nand4_1 pins A and D, 24 pulses (``reports/solver_tt_027C.md``); CI runs pin D at 2 fF. The stack's rest voltages are within 0.2 mV of ngspice's operating point at 6105c90 and at 5a6644e, and were within 4 mV before the currents were interpolated as asinh (R23) (same report).
    * - R14
      - BSIM4's reported charges leave out about 1.4 fF of overlap and junction charge at the output of nand4_1.
      - high
@@ -106,7 +106,7 @@ Plan review
      - A device-level kernel needs 0.1 to 0.2 s an NRC.
      - medium
      - Local error control and brackets from neighbouring points; the speed-up is measured by a benchmark.
-     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is 8.1 at 6105c90, short of the 100-times floor (``review:R18``). It was 9.0 at 23b3b54: the asinh interpolation of the currents (R23) makes each lookup dearer, with the same step counts. ``obol-noise nrc --report`` times one whole curve, nand4_1 D rising at 2 fF, in the solver with its shared flat tops and in the reference deck, both by CPU: 15.4 in ``reports/nrc_tt_027C.md`` at 3f15379 (593 against 9140 ms), also short of the floor.
+     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is 5.8 at 5a6644e, short of the 100-times floor (``review:R18``). It was 8.1 at 6105c90 with the same step counts within two Newton iterations, so the shared machine's load moves it by a third. It was 9.0 at 23b3b54: the asinh interpolation of the currents (R23) makes each lookup dearer, with the same step counts. ``obol-noise nrc --report`` times one whole curve, nand4_1 D rising at 2 fF, in the solver with its shared flat tops and in the reference deck, both by CPU: 15.4 in ``reports/nrc_tt_027C.md`` at 3f15379 (593 against 9140 ms), also short of the floor.
 
 Second review
 -------------
@@ -281,7 +281,7 @@ Device tables and solver
      - A 1e-12 S conductance across every channel, as a SPICE gmin, moved nand4_1's leakage-held stack nets 7 to 12 mV from ngspice's operating point. ngspice's own gmin sits across the junctions and is already in the table's currents.
      - low
      - The solver adds no conductance; its DC solve steps in pseudo time on the node charges instead.
-     - The rest states in ``reports/solver_tt_027C.md`` (within 0.2 mV at 6105c90).
+     - The rest states in ``reports/solver_tt_027C.md`` (within 0.2 mV at 6105c90 and at 5a6644e).
    * - N7
      - ngspice takes a pulse width of 0 as the whole run, so the 10 ps pulse, whose top is 0, held its full height to the end. On nand4_1 D at 2 fF it failed in ngspice's bisection, though a triangle of 1.8 V moves the output by 35 mV.
      - high
