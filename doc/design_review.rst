@@ -76,7 +76,7 @@ Plan review
      - The CI lines added up to 68 minutes on two cores.
      - medium
      - Each CI line is measured on two cores before it enters CI.
-     - The timing lines are measured with ``taskset -c 0,1`` (README, section CI), and so are the device-table and solver lines (215 s and 55 s at 19f01a5). The unit tests exceed their 3 minutes, and the NRC, playback and fault lines are not built yet (``review:R12``).
+     - The timing lines are measured with ``taskset -c 0,1`` (README, section CI), and so are the device-table, solver and NRC lines (205 s, 72 s and 164 s at 2f6de84, the NRC line with its two faults, against the plan's 15 and 6 minutes). The unit tests exceed their 3 minutes (264 s), and the playback line is not built yet (``review:R12``).
    * - R13
      - A single output node was 36% to 47% too fast for nand4_1 pin D.
      - high

@@ -157,6 +157,7 @@ The kit median, the worst arc and the Yosys figures come from one run of `.ci/ru
 | critical durations of nand4_1 D at 2 fF, both polarities at 1.8 and 1.08 V, with every device capacitance of the Newton matrix 1.5 times too large, against the solver as found | a tenth of the critical-duration bound | worst 0.008 of the bound (+0.091 ps against 11.92 ps falling at 1.08 V, +0.015 ps against 2.00 ps falling at 1.8 V), 0.004 rising at 1.08 V, no move rising at 1.8 V; 21 to 44% more Newton iterations on the same pulses | `tests/test_capacitance_perturbation.py` at 3ad88c7 |
 | solver speed against ngspice by CPU, the two bisections of nand4_1 D rising at 2 fF, 30 pulses on each side | 100 times (the plan's floor), production ratio | production ratio 5.8 (95.6 against 550 ms), kernel figure 8.7 (183.9 against 1600 ms); at 6105c90, with the same step counts within two Newton iterations, 8.1 and 11.7, so the shared machine's load moves these figures by a third; at 23b3b54, before the currents were interpolated as asinh, 9.0 and 16.8 | `reports/solver_tt_027C.md` at 5a6644e |
 | NRCs of all 33 timing groups of the six cells, both polarities, 2, 5 and 12 fF, tt 27 C: 198 curves in the solver, the 66 at 2 fF against ngspice's reference deck | critical duration 5% or 2 ps at heights between the gate lines; psi 5% | all 66 within; worst critical duration 0.196 of its bound (o21ai_4 B1 when !A1&A2 rising at 0.838637 V, 73.61 against 72.90 ps); worst psi error -0.02% (o21ai_4 B1 when A1&A2 rising); worst height at a fixed duration -2.29 mV (a2111oi_1 C1 when !A1&A2&!B1&!D1 falling at 100 ps); no curve without a failure by 2 ns | `obol-noise nrc --report` at 3f15379, `reports/nrc_tt_027C.md` |
+| the bench of `signoff/nrc.toml`: whole curves of nand4_1 D and xor2_1 A with B high, both polarities, and four single durations at 1.08 V, 2 fF, tt at -40, 27 and 125 C | critical duration 5% or 2 ps at heights between the gate lines; psi 5% | worst critical duration 0.122, 0.122 and 0.121 of its bound (nand4_1 D rising at 1.72 V at -40 and 27 C, 30.65 against 30.41 ps and 37.21 against 36.96 ps; o21ai_4 B1 when A1&!A2 falling at 1.08 V at 125 C, 31.62 against 31.38 ps); worst psi error 0.023%, 0.014% and 0.016%; worst height 0.91, 0.88 and 0.81 mV (nand4_1 D falling at 100 ps); both faults caught, the output load times 1000 at 989 to 991 of the bound and eta on the wrong rail at 57 to 124 | `signoff run signoff/nrc.toml` in the clean-clone CI run at 2f6de84 |
 | whole-curve speed, nand4_1 D rising at 2 fF, the solver's curve against the reference deck's, both by CPU | 100 times (the plan's floor) | 15.4 (593 ms for 271 solver runs against 9140 ms for 239 ngspice pulses) | `reports/nrc_tt_027C.md` at 3f15379 |
 
 The single stages of a path have no bound of their own, and the last inv_1 of each path is the furthest from the chain.
@@ -207,19 +208,20 @@ A key whose first or second part is not in the table fails as garbled.
 
 ## CI
 
-`.ci/run` checks the tools and the kit and installs the package. `obol-noise tables` then sweeps the device tables of both devices at -40, 27 and 125 C and holds their capacitances, charges and currents to ngspice. `obol-noise solver-check --ci` takes the 27 C tables from that step's cache, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
+`.ci/run` checks the tools and the kit and installs the package. `obol-noise tables` then sweeps the device tables of both devices at -40, 27 and 125 C and holds their capacitances, charges and currents to ngspice. `obol-noise solver-check --ci` takes the 27 C tables from that step's cache, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. `signoff run signoff/nrc.toml` then runs the NRC bench at -40, 27 and 125 C on the tables of the first step and plants both noise faults. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
-The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 19f01a5, with an empty HOME, on the shared machine.
+The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 2f6de84, with an empty HOME, on the shared machine while other runs used its other cores.
 
 | Step | Time on two cores |
 |---|---|
-| install | 11 s |
-| device tables at -40, 27 and 125 C with their current scans, Numba's compile included | 215 s |
-| the solver against ngspice on nand4_1 D, tables from the step before | 55 s |
-| unit tests, kernels from Numba's cache, with the capacitance perturbation test's own compile | 232 s |
-| rebuild of the CI sample on the committed grids, 11 timing groups | 489 s |
-| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 56 s |
-| `signoff run signoff/sc_hd.toml`, with both faults | 98 s |
+| install | 9 s |
+| device tables at -40, 27 and 125 C with their current scans, Numba's compile included | 205 s |
+| the solver against ngspice on nand4_1 D, tables from the step before | 72 s |
+| unit tests, kernels from Numba's cache, with the capacitance perturbation test's own compile | 264 s |
+| `signoff run signoff/nrc.toml`: the bench at three temperatures (94 s) and both faults (69 s) | 164 s |
+| rebuild of the CI sample on the committed grids, 11 timing groups | 654 s |
+| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 62 s |
+| `signoff run signoff/sc_hd.toml`, with both faults | 102 s |
 | open items | 0 s |
-| timing part, sample rebuild to `signoff` | 643 s |
-| whole run | 1156 s |
+| timing part, sample rebuild to `signoff` | 818 s |
+| whole run | 1532 s |
