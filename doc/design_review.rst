@@ -21,7 +21,7 @@ Plan review
      - Critical durations near D_max of nor3_2 pin A sit within 0.2 mV of the asymptote, so a 2 mV table error moves them by far more than 5%.
      - high
      - Twelve heights spaced between the height at D_max and the top of the curve; the flat tail is judged as heights at five fixed durations, and psi holds the whole curve.
-     - ``nrc.find_curve`` and the reference deck ``obol_noise/decks/nrc.sp`` find the heights at 2 ns, 1 ns, 0.3 ns, 0.1 ns and 10 ps and the durations at twelve heights strictly inside the span; ``tests/test_nrc.py`` and ``tests/test_nrc_reference.py``. The heights are reported in mV and psi holds the curve: ``signoff run signoff/nrc.toml`` and ``reports/nrc_tt_027C.md``.
+     - ``nrc.find_curve`` and the reference deck ``obol_noise/decks/nrc.sp`` find the heights at 2 ns, 1 ns, 0.3 ns, 0.1 ns and 10 ps and the durations at twelve heights strictly inside the span; ``tests/test_nrc.py`` and ``tests/test_nrc_reference.py``. The heights are reported in mV and psi holds the curve: ``signoff run signoff/nrc.toml``, whose ``duration`` row the two noise faults (``tests/faults/eta_wrong_rail.patch`` and ``tests/faults/output_cap_1000.patch``) must fail, and ``reports/nrc_tt_027C.md``.
    * - R2
      - At the variation extremes nor3_2 already fails at 10 ps, and a2111oi_1 at 31 fF does not fail within 1 ns.
      - high
