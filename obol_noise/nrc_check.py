@@ -14,7 +14,7 @@ from .bisection import HIGH_PASSES, LONGEST, LOW_FAILS, Bisection
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import POLARITIES, settling_time
-from .solver_check import LIBERTY, Case, group_of, output_edge
+from .solver_check import LIBERTY, Case, arc_delay, group_of
 
 # loads of the curves; the bench and the reference runs of the report take the first
 LOADS = (2e-15, 5e-15, 12e-15)
@@ -175,11 +175,7 @@ def bench_cases(cells: dict[str, Cell]) -> tuple[list[Case], list[Case]]:
 
 def settle_of(delays, case: Case) -> float:
     """The settling window of a case from the arc's delay in the committed 25 C library."""
-    key = (case.group.cell, case.group.pin, case.group.output, case.group.when)
-    if key not in delays:
-        raise ObolError(f"{LIBERTY} holds no timing group {case.group.cell} {case.group.pin} when {case.group.when}")
-    delay = liberty.delay_at(delays[key]["cell_" + output_edge(case.group, case.polarity)], case.load, case.label)
-    return settling_time(delay)
+    return settling_time(arc_delay(delays, case.group, case.polarity, case.load))
 
 
 # comparisons

@@ -7,10 +7,10 @@ from pathlib import Path
 from . import bisection, kit, nrc
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, WINDOW_GRID, failure_level
-from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, check_run, clock_lines, deck_models
+from .pulse import POLARITIES, SHORTEST_TOP, failure_level
+from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, check_run, stopping_fields
 from .runner import Job
-from .timing import _compose, _header, _held_levels, _node, _sources, _spice, render
+from .timing import _compose, _spice, render
 
 DECK = "nrc.sp"
 
@@ -58,45 +58,28 @@ def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         raise ObolError(f"pulse polarity must be rise or fall, got {polarity!r}")
     vdd = corner.vdd
 
-    # take the models and cells
-    fields = _header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'} "
-                                   f"{polarity}")
-    models, files = deck_models(cell, corner, header, netlist, fields)
+    # take the models, cells and window
+    fields, files = stopping_fields(cell, group, corner, load, settle,
+                                    f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'} "
+                                    f"{polarity}", header, netlist, clock)
 
     rest = 0.0 if polarity == "rise" else vdd
     deck = render(
         DECK,
-        title=fields["title"],
-        models=models,
-        vdd=fields["vdd"],
-        sources=_sources(cell, _held_levels(group, vdd)),
-        instance=fields["instance"],
-        output=_node(cell, group.output),
-        source=f"vin_{group.pin.lower()}",
-        load=_spice(load),
+        **fields,
         durations=_compose("fixed_durations", nrc.HEIGHT_DURATIONS),
         rest=_spice(rest),
         peak="height" if polarity == "rise" else f"{_spice(vdd)} - height",
-        start=_spice(START),
-        edge=_spice(EDGE),
         shortest_top=_spice(SHORTEST_TOP),
-        settle=_spice(settle),
-        grid=_spice(WINDOW_GRID),
-        step=_spice(STEP),
-        eta=_spice(ETA),
         height_floor=_spice(bisection.round_value(nrc.FLOOR_SHARE * vdd)),
         height_top=_spice(bisection.round_value(vdd)),
         height_resolution=_spice(bisection.HEIGHT_RESOLUTION),
-        margin=_spice(bisection.RESOLUTION_MARGIN),
         shortest=_spice(bisection.SHORTEST),
         longest=_spice(bisection.LONGEST),
         duration_resolution=_spice(bisection.DURATION_RESOLUTION),
-        limit=bisection.STEP_LIMIT,
         height_count=len(nrc.HEIGHT_DURATIONS),
         parts=nrc.HEIGHT_COUNT + 1,
         bisection_count=BISECTION_COUNT,
-        clock_start=clock_lines(0) if clock else "",
-        clock_end=clock_lines(1) if clock else "",
     )
     if name is None:
         name = f"{cell.short} {group.pin} {group.when or '-'} {polarity} curve at {load * 1e15:g} fF"

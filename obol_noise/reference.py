@@ -428,32 +428,16 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         _compose("lows", [request.low for request in requests]),
         _compose("highs", [request.high for request in requests]),
     ]
-    fields = _header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}")
-    models, files = deck_models(cell, corner, header, netlist, fields)
+    fields, files = stopping_fields(cell, group, corner, load, settle,
+                                    f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}",
+                                    header, netlist, clock)
     deck = render(
         BISECTION_DECK,
-        title=fields["title"],
-        models=models,
-        vdd=fields["vdd"],
-        instance=fields["instance"],
-        sources=_sources(cell, _held_levels(group, vdd)),
-        output=_node(cell, group.output),
-        source=f"vin_{group.pin.lower()}",
-        load=_spice(load),
+        **fields,
         vectors="\n".join(vectors),
         count=len(requests),
-        start=_spice(START),
-        edge=_spice(EDGE),
-        settle=_spice(settle),
-        grid=_spice(WINDOW_GRID),
-        step=_spice(STEP),
-        eta=_spice(ETA),
         top=_spice(SHORTEST_TOP),
         resolution=_spice(bisection.DURATION_RESOLUTION),
-        margin=_spice(bisection.RESOLUTION_MARGIN),
-        limit=bisection.STEP_LIMIT,
-        clock_start=clock_lines(0) if clock else "",
-        clock_end=clock_lines(1) if clock else "",
     )
     if name is None:
         name = f"{cell.short} {group.pin} {group.when or '-'} {len(requests)} bisections at {load * 1e15:g} fF"
@@ -475,6 +459,33 @@ def check_run(where: str, duration: float, settle: float, stop: float, end: floa
         raise ObolError(f"{where}: failure time {crossing:.6g} s lies outside its run from {START:.6g} to {end:.6g} s")
     if not failed and crossing != 0.0:
         raise ObolError(f"{where}: passed but printed a failure time of {crossing:.6g} s")
+
+
+def stopping_fields(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, settle: float, title: str,
+                    header: Path | None, netlist: Path | None, clock: bool) -> tuple[dict[str, str], tuple[Path, ...]]:
+    """Circuit, window and stop fields that the bisection and curve decks share, and the job's files."""
+    fields = _header(cell, corner, title)
+    models, files = deck_models(cell, corner, header, netlist, fields)
+    return {
+        "title": fields["title"],
+        "models": models,
+        "vdd": fields["vdd"],
+        "instance": fields["instance"],
+        "sources": _sources(cell, _held_levels(group, corner.vdd)),
+        "output": _node(cell, group.output),
+        "source": f"vin_{group.pin.lower()}",
+        "load": _spice(load),
+        "start": _spice(START),
+        "edge": _spice(EDGE),
+        "settle": _spice(settle),
+        "grid": _spice(WINDOW_GRID),
+        "step": _spice(STEP),
+        "eta": _spice(ETA),
+        "margin": _spice(bisection.RESOLUTION_MARGIN),
+        "limit": bisection.STEP_LIMIT,
+        "clock_start": clock_lines(0) if clock else "",
+        "clock_end": clock_lines(1) if clock else "",
+    }, files
 
 
 def read_bisections(values: dict[str, list[float]], requests: list[Request], settle: float, corner: kit.Corner,
