@@ -61,7 +61,7 @@ Plan review
      - A fixed 0.25 ps step makes an NRC take about 5 s.
      - high
      - Compiled adaptive-step kernel, early stop, shared flat top, bisection to 0.25 ps.
-     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/solver.py``, ``tests/test_solver.py``. The bisection to 0.25 ps in at most 40 steps, with both bracket ends simulated: ``obol_noise/bisection.py``, ``tests/test_bisection.py``, run by ``obol-noise solver-check``. The shared flat top: ``nrc.FlatTop``, held to runs from rest in ``tests/test_nrc.py``.
+     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/noise/solver.py``, ``tests/test_solver.py``. The bisection to 0.25 ps in at most 40 steps, with both bracket ends simulated: ``obol_noise/noise/bisection.py``, ``tests/test_bisection.py``, run by ``obol-noise solver-check``. The shared flat top: ``nrc.FlatTop``, held to runs from rest in ``tests/test_nrc.py``.
    * - R10
      - ``reset`` after ``alterparam`` reloads the stored deck, which could repay the model load at every point. In the plan's prototype, 28 points took 0.14 s each beyond the load.
      - high
@@ -185,7 +185,7 @@ Fourth review
      - Between the 0.05 V gate lines the interpolated nfet current near threshold misses by up to 28.9% at -40 C, and the one check bias sits in saturation, where it agrees within 0.02%.
      - high
      - Currents and charges checked between grid lines through subthreshold, moderate inversion and forward-biased junctions at every table temperature, and the current interpolated as asinh of the current over a reference current.
-     - ``obol-noise tables`` holds the drain and bulk currents on six ngspice ``dc`` scans between grid lines (``obol_noise/table_scans.py``) within 2% or a floor of 45.6 pA, and the terminal charges at one bias off every axis, at -40, 27 and 125 C; a miss fails the command. The currents are interpolated as asinh over a reference current (findings N9 and N10). Worst current 0.772 of its bound (nfet drain current at Vbs 0.8725 V, -40 C), against 44.9 times the bound with the cubic in the current: ``reports/tables_tt.md``. Tests in ``tests/test_table_scans.py`` and ``tests/test_interpolation.py``.
+     - ``obol-noise tables`` holds the drain and bulk currents on six ngspice ``dc`` scans between grid lines (``obol_noise/noise/table_scans.py``) within 2% or a floor of 45.6 pA, and the terminal charges at one bias off every axis, at -40, 27 and 125 C; a miss fails the command. The currents are interpolated as asinh over a reference current (findings N9 and N10). Worst current 0.772 of its bound (nfet drain current at Vbs 0.8725 V, -40 C), against 44.9 times the bound with the cubic in the current: ``reports/tables_tt.md``. Tests in ``tests/test_table_scans.py`` and ``tests/test_interpolation.py``.
    * - R24
      - The nfet's ``dQs/dVd`` at the check bias is about 1e-5 fF, four decades below its row, and a relative bound judged it a 405% miss, though only the Newton matrix and a step's last update read it.
      - medium

@@ -19,7 +19,7 @@ def _arcs(args) -> int:
 
 
 def _liberty(args) -> int:
-    from . import build
+    from .timing import build
 
     if args.sample:
         if args.cells:
@@ -44,23 +44,22 @@ def _liberty(args) -> int:
 
 
 def _tables(args) -> int:
-    from . import table_scans, tables
-    from .build import revision
-    from .runner import ngspice_release
+    from .noise import table_checks, tables
+    from .runner import ngspice_release, revision
 
     if args.report and args.temp:
         raise ObolError("--report covers every table temperature and takes no --temp")
 
     def write(built: list) -> None:
-        text = table_scans.report(built, args.line, revision(), ngspice_release())
+        text = table_checks.report(built, args.line, revision(), ngspice_release())
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
         print(f"wrote {args.report}")
 
     # write the report of a build that misses, then fail
     try:
-        built = tables.build_tables(tuple(args.temp or tables.TEMPERATURES), Path(args.build), args.workers)
-    except tables.MissedChecks as missed:
+        built = table_checks.build_tables(tuple(args.temp or tables.TEMPERATURES), Path(args.build), args.workers)
+    except table_checks.MissedChecks as missed:
         if args.report:
             write(missed.built)
         raise
@@ -94,13 +93,14 @@ PASSED_ON = {
 
 
 def _passed_on(name: str, argv: list[str]) -> int:
-    from . import flows, path, pin_window, solver_check
+    from .noise import solver_check
+    from .timing import flows, path_report, pin_window
 
     if name in ("nrc", "nrc-bench"):
-        from . import nrc_check
+        from .noise import nrc_check
 
         return {"nrc": nrc_check.main, "nrc-bench": nrc_check.bench_main}[name](argv)
-    entry = {"path": path.main_path, "yosys": flows.main_yosys, "sta-read": flows.main_reads,
+    entry = {"path": path_report.main_path, "yosys": flows.main_yosys, "sta-read": flows.main_reads,
              "solver-check": solver_check.main, "pin-window": pin_window.main}[name]
     return entry(argv)
 

@@ -432,3 +432,25 @@ def run_with_usage(jobs: list[Job], build: Path = Path("build"), workers: int | 
     if any(result is None for result in results):
         raise ObolError("a job ended without a result or a failure")
     return results
+
+
+# source revision
+
+SOURCE = Path(__file__).resolve().parent
+
+
+def revision(folder: Path = SOURCE) -> str:
+    """The source revision, marked when tracked files differ from it."""
+    def git(*arguments: str) -> subprocess.CompletedProcess:
+        try:
+            return subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True)
+        except OSError as error:
+            raise ObolError(f"no revision to name: git does not run ({error})") from None
+
+    head = git("rev-parse", "--short=7", "HEAD")
+    if head.returncode != 0 or not head.stdout.strip():
+        raise ObolError(f"no revision to name: {folder} is not in a git checkout with a commit")
+    changes = git("status", "--porcelain", "--untracked-files=no")
+    if changes.returncode != 0:
+        raise ObolError(f"no revision to name: git status failed in {folder}")
+    return head.stdout.strip() + (" with local changes" if changes.stdout.strip() else "")

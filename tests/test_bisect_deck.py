@@ -4,9 +4,10 @@ import math
 
 import pytest
 
-from obol_noise import bisection, kit, netlist, reference, runner, sensitize
+from obol_noise import kit, netlist, runner, sensitize
+from obol_noise.noise import bisection, reference
 from obol_noise.errors import ObolError
-from obol_noise.pulse import EDGE, START, window_end
+from obol_noise.noise.pulse import EDGE, START, window_end
 
 TT_27 = kit.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
 VDD = TT_27.vdd
@@ -184,7 +185,7 @@ def test_runner_accepts_the_printed_runs():
 
 
 def test_window_ends_on_the_next_whole_picosecond():
-    from obol_noise.pulse import window_end
+    from obol_noise.noise.pulse import window_end
 
     # a2111oi_1 C1 falling at 2 fF: 2030 ps of pulse and 473.495 ps of window, which ngspice's
     # six digits made a stop of 2503.5 ps

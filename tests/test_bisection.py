@@ -2,7 +2,7 @@
 
 import pytest
 
-from obol_noise import bisection
+from obol_noise.noise import bisection
 from obol_noise.errors import ObolError
 
 

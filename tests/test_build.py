@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from obol_noise import build, liberty, timing
+from obol_noise import runner
+from obol_noise.timing import build, characterise, liberty
 from obol_noise.errors import ObolError
 from obol_noise.model import Cell, TimingGroup
 
@@ -35,13 +36,13 @@ def test_thresholds_that_differ_by_edge_fail(tmp_path):
 
 def _group_timing(group, ratio):
     table = [[0.01, 0.02], [0.03, 0.05]]
-    worst = timing.MidpointError("cell_fall", "centre", 0.025, 0.00125, 0.03, 0.03 - ratio * timing.BOUND_FLOOR)
+    worst = characterise.MidpointError("cell_fall", "centre", 0.025, 0.00125, 0.03, 0.03 - ratio * characterise.BOUND_FLOOR)
     misses = [worst] if worst.ratio > 1.0 else []
-    return timing.GroupTiming(group, [0.01, 0.04], [0.0005, 0.002], table, table, table, table, worst, misses)
+    return characterise.GroupTiming(group, [0.01, 0.04], [0.0005, 0.002], table, table, table, table, worst, misses)
 
 
 def _cell_timing(ratio_a, ratio_b):
-    return timing.CellTiming("nand2_1", {"Y": 0.1}, {"A": 0.002, "B": 0.002}, {"A": 0.002, "B": 0.002},
+    return characterise.CellTiming("nand2_1", {"Y": 0.1}, {"A": 0.002, "B": 0.002}, {"A": 0.002, "B": 0.002},
                              [_group_timing(GROUP_A, ratio_a), _group_timing(GROUP_B, ratio_b)], [])
 
 
@@ -63,15 +64,15 @@ def test_groups_just_inside_the_bound_are_kept():
 
 def _group_with_misses(ratios):
     table = [[0.01, 0.02], [0.03, 0.05]]
-    misses = [timing.MidpointError("cell_fall", "centre", 0.025, 0.00125 * (index + 1), 0.03,
-                                   0.03 - ratio * timing.BOUND_FLOOR) for index, ratio in enumerate(ratios)]
-    return timing.GroupTiming(GROUP_A, [0.01, 0.04], [0.0005, 0.002], table, table, table, table, misses[0], misses)
+    misses = [characterise.MidpointError("cell_fall", "centre", 0.025, 0.00125 * (index + 1), 0.03,
+                                   0.03 - ratio * characterise.BOUND_FLOOR) for index, ratio in enumerate(ratios)]
+    return characterise.GroupTiming(GROUP_A, [0.01, 0.04], [0.0005, 0.002], table, table, table, table, misses[0], misses)
 
 
 @pytest.mark.parametrize("ratios", [(1.2, 1.7), (1.7, 1.2)])
 def test_worst_miss_is_reported_in_either_order(ratios):
     print(f"two misses of {ratios[0]} and {ratios[1]} of the bound in one group")
-    result = timing.CellTiming("nand2_1", {"Y": 0.1}, {"A": 0.002, "B": 0.002}, {"A": 0.002, "B": 0.002},
+    result = characterise.CellTiming("nand2_1", {"Y": 0.1}, {"A": 0.002, "B": 0.002}, {"A": 0.002, "B": 0.002},
                                [_group_with_misses(ratios), _group_timing(GROUP_B, 0.5)], [])
     _, misses = build.view(NAND2, {"Y": "!(A&B)"}, 3.75, result)
     assert len(misses) == 1
@@ -135,7 +136,7 @@ def _characterised(ratio_a):
 @pytest.mark.parametrize("listed, status", [(True, 0), (False, 1)])
 def test_liberty_command_status_follows_the_list(tmp_path, monkeypatch, listed, status):
     print(f"building nand2_1 with group A past its bound, row listed: {listed}")
-    monkeypatch.setattr(timing, "characterise_cells", _characterised(1.25))
+    monkeypatch.setattr(characterise, "characterise_cells", _characterised(1.25))
     row = "sc_hd:liberty:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/present  A misses, 1.25 of the bound\n"
     pending_list = _pending_list(tmp_path, row if listed else "")
     output = tmp_path / "lib" / "case.lib"
@@ -148,7 +149,7 @@ def test_liberty_command_status_follows_the_list(tmp_path, monkeypatch, listed, 
 
 def test_liberty_command_passes_with_no_left_out_cell(tmp_path, monkeypatch):
     print("building nand2_1 with both groups inside the bound and no open-items list")
-    monkeypatch.setattr(timing, "characterise_cells", _characterised(0.5))
+    monkeypatch.setattr(characterise, "characterise_cells", _characterised(0.5))
     output = tmp_path / "case.lib"
     assert build.liberty_file("tt_025C_1v80", ["nand2_1"], tmp_path, output, 1, tmp_path / "absent", print) == 0
     text = output.read_text()
@@ -171,24 +172,24 @@ def test_revision_names_the_commit_and_local_changes(tmp_path):
     _git(tmp_path, "commit", "-q", "-m", "first")
     head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=tmp_path, capture_output=True,
                           text=True).stdout.strip()
-    assert build.revision(tmp_path) == head
+    assert runner.revision(tmp_path) == head
     (tmp_path / "other.py").write_text("untracked\n")
-    assert build.revision(tmp_path) == head
+    assert runner.revision(tmp_path) == head
     (tmp_path / "source.py").write_text("second\n")
-    assert build.revision(tmp_path) == f"{head} with local changes"
+    assert runner.revision(tmp_path) == f"{head} with local changes"
 
 
 def test_revision_outside_a_checkout_fails(tmp_path):
     print("naming the revision of a folder that is no git checkout")
     with pytest.raises(ObolError, match="no revision to name"):
-        build.revision(tmp_path)
+        runner.revision(tmp_path)
 
 
 # CI sample
 
 def test_full_build_writes_the_sample_beside_it(tmp_path, monkeypatch):
     print("building nand2_1 with nand2_1 as the whole sample")
-    monkeypatch.setattr(timing, "characterise_cells", _characterised(0.5))
+    monkeypatch.setattr(characterise, "characterise_cells", _characterised(0.5))
     monkeypatch.setattr(build.kit, "SAMPLE", ["nand2_1"])
     output = tmp_path / "case.lib"
     assert build.liberty_file("tt_025C_1v80", ["nand2_1"], tmp_path, output, 1, tmp_path / "absent", print) == 0
@@ -206,16 +207,16 @@ def test_full_build_writes_the_sample_beside_it(tmp_path, monkeypatch):
 def _sample_run(tmp_path, monkeypatch, ratio_a):
     """The sample command on a committed nand2_1, with group A at `ratio_a` of half the bound."""
     monkeypatch.setattr(build.kit, "SAMPLE", ["nand2_1"])
-    monkeypatch.setattr(timing, "characterise_cells", _characterised(0.5))
+    monkeypatch.setattr(characterise, "characterise_cells", _characterised(0.5))
     committed = tmp_path / "committed.lib"
     assert build.liberty_file("tt_025C_1v80", ["nand2_1"], tmp_path, committed, 1, tmp_path / "absent", print) == 0
     given = {}
 
-    def characterise(cells, corner, levels, build_folder, workers, log, grids=None):
+    def characterise_on_grids(cells, corner, levels, build_folder, workers, log, grids=None):
         given.update(grids)
         return [_cell_timing(ratio_a, 0.5)]
 
-    monkeypatch.setattr(timing, "characterise_cells", characterise)
+    monkeypatch.setattr(characterise, "characterise_cells", characterise_on_grids)
     lines = []
     output = tmp_path / "sample" / "rebuilt_sample.lib"
     status = build.sample_file("tt_025C_1v80", tmp_path, committed, output, 1, lines.append)

@@ -11,8 +11,8 @@ from pathlib import Path
 import pytest
 
 import obol_noise
-from obol_noise import bisection, solver_check, table_scans, tables
-from obol_noise.bisection import Bisection
+from obol_noise.noise import bisection, solver_check, table_checks, table_scans
+from obol_noise.noise.bisection import Bisection
 from obol_noise.errors import ObolError
 
 HERE = Path(__file__).resolve().parent
@@ -46,12 +46,14 @@ def requests() -> list[tuple[solver_check.Case, object]]:
 
 def measure(build: Path, liberty_path: Path) -> None:
     """Bisect the CI case's critical durations in this process's package and print each bisection."""
-    from obol_noise import liberty, netlist, solver
-    from obol_noise.pulse import settling_time
+    from obol_noise import netlist
+    from obol_noise.noise import solver
+    from obol_noise.timing import liberty
+    from obol_noise.noise.pulse import settling_time
 
     print(SOLVER + str(Path(solver.__file__).resolve()), flush=True)
     vdd = solver_check.CONDITION.vdd
-    device_tables = tables.load_tables(solver_check.CONDITION.temp, build, workers=2, log=lambda text: None)
+    device_tables = table_checks.load_tables(solver_check.CONDITION.temp, build, workers=2, log=lambda text: None)
     delays = liberty.read_delays(liberty_path)
     circuits = {}
     for case, request in requests():
@@ -142,7 +144,7 @@ def _finish(process: subprocess.Popen, root: Path, log: Path) -> dict[tuple[str,
     print(f"package under {root}:")
     print("\n".join(line for line in text.splitlines() if not line.startswith(ROW))[-3000:])
     assert status == 0, f"the measurement under {root} failed with {status}:\n{text[-4000:]}"
-    assert f"{SOLVER}{root / 'obol_noise' / 'solver.py'}" in text, f"the package under {root} was not imported"
+    assert f"{SOLVER}{root / 'obol_noise' / 'noise' / 'solver.py'}" in text, f"the package under {root} was not imported"
     return read_rows(text, f"measurement under {root}")
 
 
@@ -168,7 +170,7 @@ def test_perturbed_capacitances_hardly_move_the_critical_durations(tmp_path, pro
 
     # sweep the tables here where missing, so that both processes only read them
     print("reading the device tables under", build)
-    tables.load_tables(solver_check.CONDITION.temp, build, workers=2)
+    table_checks.load_tables(solver_check.CONDITION.temp, build, workers=2)
 
     # bisect in both at once, the patched copy compiling into a cache of its own
     kernels = folder / "kernels"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from obol_noise import flows
+from obol_noise.timing import flows
 from obol_noise.errors import ObolError
 
 CASES = Path(__file__).parent / "cases"

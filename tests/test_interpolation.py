@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from obol_noise import interpolation
+from obol_noise.noise import interpolation
 from obol_noise.errors import ObolError
-from obol_noise.interpolation import BULK_LEFT, DRAIN_LEFT, GATE_LEFT, INSIDE, interpolate, lookup, pack
-from obol_noise.tables import (BULK_CURRENT, DRAIN_CURRENT, DRAIN_JUNCTION, QUANTITIES, SOURCE_JUNCTION,
+from obol_noise.noise.interpolation import BULK_LEFT, DRAIN_LEFT, GATE_LEFT, INSIDE, interpolate, lookup, pack
+from obol_noise.noise.tables import (BULK_CURRENT, DRAIN_CURRENT, DRAIN_JUNCTION, QUANTITIES, SOURCE_JUNCTION,
                                DeviceTable)
 
 # reference currents of the asinh, written out here rather than imported
@@ -331,7 +331,7 @@ CACHE_VARIABLES = ("NUMBA_CACHE_DIR", "XDG_CACHE_HOME", "HOME")
 
 
 def sources_digest() -> str:
-    package = REPOSITORY / "obol_noise"
+    package = REPOSITORY / "obol_noise" / "noise"
     return hashlib.sha256(b"".join((package / name).read_bytes()
                                    for name in ("interpolation.py", "solver.py", "tables.py"))).hexdigest()[:16]
 
@@ -339,7 +339,7 @@ def sources_digest() -> str:
 def import_in(environment: dict[str, str]) -> subprocess.CompletedProcess:
     """Import the solver in a fresh process with only the given cache variables set, and print Numba's cache folder."""
     clean = {name: value for name, value in os.environ.items() if name not in CACHE_VARIABLES}
-    script = "import numba\nfrom obol_noise import solver\nprint('cache', numba.config.CACHE_DIR)"
+    script = "import numba\nfrom obol_noise.noise import solver\nprint('cache', numba.config.CACHE_DIR)"
     return subprocess.run([sys.executable, "-c", script], cwd=REPOSITORY, env=clean | environment,
                           capture_output=True, text=True)
 

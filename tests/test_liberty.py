@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from obol_noise import liberty
+from obol_noise.timing import liberty
 from obol_noise.errors import ObolError
 from obol_noise.model import Cell, TimingGroup
 

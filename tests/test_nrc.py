@@ -4,12 +4,12 @@ import math
 
 import pytest
 
-from obol_noise import bisection, nrc, solver, tables
-from obol_noise.bisection import (DURATION_RESOLUTION, HEIGHT_RESOLUTION, HIGH_PASSES, LONGEST, SHORTEST,
+from obol_noise.noise import bisection, nrc, solver, tables
+from obol_noise.noise.bisection import (DURATION_RESOLUTION, HEIGHT_RESOLUTION, HIGH_PASSES, LONGEST, SHORTEST,
                                   STEP_LIMIT, round_value)
 from obol_noise.errors import ObolError
-from obol_noise.nrc import DURATION, HEIGHT, HEIGHT_DURATIONS
-from obol_noise.pulse import Pulse
+from obol_noise.noise.nrc import DURATION, HEIGHT, HEIGHT_DURATIONS
+from obol_noise.noise.pulse import Pulse
 from tests.test_solver import SETTLE, VDD, kit_circuit, kit_tables  # noqa: F401 (kit_tables is a fixture)
 
 # supplies on and off the tables' gate grid

@@ -5,13 +5,14 @@ import re
 
 import pytest
 
-from obol_noise import netlist, nrc, nrc_check
-from obol_noise.bisection import (CONVERGED, DURATION_RESOLUTION, HEIGHT_RESOLUTION, HIGH_PASSES, LONGEST,
+from obol_noise import netlist
+from obol_noise.noise import nrc, nrc_check
+from obol_noise.noise.bisection import (CONVERGED, DURATION_RESOLUTION, HEIGHT_RESOLUTION, HIGH_PASSES, LONGEST,
                                   LOW_FAILS, SHORTEST, STEP_LIMIT_REACHED, Bisection)
 from obol_noise.errors import ObolError
 from obol_noise.model import TimingGroup
-from obol_noise.nrc import HEIGHT_DURATIONS
-from obol_noise.nrc_check import Benchmark, Case, CurveFigure, DurationPoint
+from obol_noise.noise.nrc import HEIGHT_DURATIONS
+from obol_noise.noise.nrc_check import Benchmark, Case, CurveFigure, DurationPoint
 
 VDD = 1.8
 

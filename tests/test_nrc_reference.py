@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from obol_noise import bisection, kit, netlist, nrc, nrc_reference, runner, sensitize
+from obol_noise import kit, netlist, runner, sensitize
+from obol_noise.noise import bisection, nrc, nrc_reference
 from obol_noise.errors import ObolError
-from obol_noise.pulse import EDGE, START, settling_time, window_end
+from obol_noise.noise.pulse import EDGE, START, settling_time, window_end
 
 CASES = Path(__file__).parent / "cases"
 TT_27 = kit.Corner("tt_027C_1v80", "tt", 1.8, 27.0)

@@ -7,18 +7,19 @@ from pathlib import Path
 import numpy
 import pytest
 
-from obol_noise import flows, kit, path, runner
+from obol_noise import kit, runner
+from obol_noise.timing import flows, path_decks, path_report, path_sta
 from obol_noise.errors import ObolError
 
 CASES = Path(__file__).parent / "cases"
 ONES = {"rise": 1.0, "fall": 1.0}
-LEVELS = path.Thresholds(0.5, 0.2, 0.8)
+LEVELS = path_decks.Thresholds(0.5, 0.2, 0.8)
 
 
-def plan(chain: path.Chain) -> tuple[dict[str, list[str]], dict[str, tuple[str, ...]]]:
+def plan(chain: path_decks.Chain) -> tuple[dict[str, list[str]], dict[str, tuple[str, ...]]]:
     """Port order of each cell of the chain and the edge on each net for both input edges."""
-    cells = path.read_cells(chain)
-    return {name: list(cell.ports) for name, cell in cells.items()}, path.chain_edges(chain, cells)
+    cells = path_decks.read_cells(chain)
+    return {name: list(cell.ports) for name, cell in cells.items()}, path_decks.chain_edges(chain, cells)
 
 
 def corner_liberty(folder: Path, text_change=None) -> Path:
@@ -35,50 +36,50 @@ def corner_liberty(folder: Path, text_change=None) -> Path:
 
 def test_error_just_past_bound_fails():
     print("comparing 10.01% and -10.01% against a 10% bound")
-    assert not path.compare({"rise": 1.1001, "fall": 1.0}, ONES, 0.10).passed
-    assert not path.compare({"rise": 1.0, "fall": 0.8999}, ONES, 0.10).passed
+    assert not path_report.compare({"rise": 1.1001, "fall": 1.0}, ONES, 0.10).passed
+    assert not path_report.compare({"rise": 1.0, "fall": 0.8999}, ONES, 0.10).passed
 
 
 def test_error_just_inside_bound_passes():
     print("comparing 9.99% and -9.99% against a 10% bound")
-    assert path.compare({"rise": 1.0999, "fall": 0.9001}, ONES, 0.10).passed
+    assert path_report.compare({"rise": 1.0999, "fall": 0.9001}, ONES, 0.10).passed
 
 
 def test_stage_sum_just_past_bound_fails():
     print("comparing lone stage sums 3.01% long and 3.01% short against the 3% stage bound")
-    assert path.STAGE_BOUND == 0.03
-    assert not path.compare({"rise": 1.0301, "fall": 1.0}, ONES, path.STAGE_BOUND).passed
-    assert not path.compare({"rise": 1.0, "fall": 0.9699}, ONES, path.STAGE_BOUND).passed
+    assert path_report.STAGE_BOUND == 0.03
+    assert not path_report.compare({"rise": 1.0301, "fall": 1.0}, ONES, path_report.STAGE_BOUND).passed
+    assert not path_report.compare({"rise": 1.0, "fall": 0.9699}, ONES, path_report.STAGE_BOUND).passed
 
 
 def test_stage_sum_just_inside_bound_passes():
     print("comparing lone stage sums 2.99% long and 2.99% short against the 3% stage bound")
-    assert path.compare({"rise": 1.0299, "fall": 0.9701}, ONES, path.STAGE_BOUND).passed
-    assert path.compare({"rise": 0.9701, "fall": 1.0299}, ONES, path.STAGE_BOUND).passed
+    assert path_report.compare({"rise": 1.0299, "fall": 0.9701}, ONES, path_report.STAGE_BOUND).passed
+    assert path_report.compare({"rise": 0.9701, "fall": 1.0299}, ONES, path_report.STAGE_BOUND).passed
 
 
 def test_worst_edge_in_both_orders():
     print("picking the worst of two unequal edge errors")
-    assert path.compare({"rise": 1.05, "fall": 1.08}, ONES, 0.10).worst.edge == "fall"
-    assert path.compare({"rise": 1.08, "fall": 1.05}, ONES, 0.10).worst.edge == "rise"
-    assert path.compare({"rise": 0.93, "fall": 1.05}, ONES, 0.10).worst.edge == "rise"
-    assert path.compare({"rise": 1.05, "fall": 0.93}, ONES, 0.10).worst.edge == "fall"
+    assert path_report.compare({"rise": 1.05, "fall": 1.08}, ONES, 0.10).worst.edge == "fall"
+    assert path_report.compare({"rise": 1.08, "fall": 1.05}, ONES, 0.10).worst.edge == "rise"
+    assert path_report.compare({"rise": 0.93, "fall": 1.05}, ONES, 0.10).worst.edge == "rise"
+    assert path_report.compare({"rise": 1.05, "fall": 0.93}, ONES, 0.10).worst.edge == "fall"
 
 
 def test_worst_edge_decides_pass():
     print("failing on one edge past the bound while the other passes")
-    comparison = path.compare({"rise": 1.02, "fall": 1.12}, ONES, 0.10)
+    comparison = path_report.compare({"rise": 1.02, "fall": 1.12}, ONES, 0.10)
     assert comparison.worst.edge == "fall" and not comparison.passed
-    comparison = path.compare({"rise": 1.12, "fall": 1.02}, ONES, 0.10)
+    comparison = path_report.compare({"rise": 1.12, "fall": 1.02}, ONES, 0.10)
     assert comparison.worst.edge == "rise" and not comparison.passed
 
 
 def test_missing_or_bad_delay_fails():
     print("comparing a missing edge and a zero delay")
     with pytest.raises(ObolError, match="no fall delay"):
-        path.compare({"rise": 1.0}, ONES, 0.10)
+        path_report.compare({"rise": 1.0}, ONES, 0.10)
     with pytest.raises(ObolError, match="positive"):
-        path.compare({"rise": 1.0, "fall": 0.0}, ONES, 0.10)
+        path_report.compare({"rise": 1.0, "fall": 0.0}, ONES, 0.10)
 
 
 # OpenSTA output
@@ -88,7 +89,7 @@ GOOD = "Startpoint: in\nobol arrival rise 0.226297\nobol arrival fall 0.406680\n
 
 def test_arrivals_parse():
     print("parsing both arrivals")
-    assert path.parse_arrivals(GOOD, "log") == {"rise": 0.226297, "fall": 0.406680}
+    assert path_sta.parse_arrivals(GOOD, "log") == {"rise": 0.226297, "fall": 0.406680}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -103,7 +104,7 @@ def test_arrivals_parse():
 def test_garbled_or_missing_arrival_fails(text, message):
     print(f"parsing OpenSTA output that should fail with: {message}")
     with pytest.raises(ObolError, match=message):
-        path.parse_arrivals(text, "log")
+        path_sta.parse_arrivals(text, "log")
 
 
 # SDF arrivals
@@ -114,32 +115,32 @@ ARRIVALS = {"rise": 0.226297, "fall": 0.406680}
 
 def test_sdf_tolerance_is_a_tenth_of_a_picosecond():
     print("checking that the SDF tolerance is 1e-4 ns")
-    assert path.SDF_TOLERANCE == TOLERANCE_NS
+    assert path_sta.SDF_TOLERANCE == TOLERANCE_NS
 
 
-@pytest.mark.parametrize("edge", path.EDGES)
+@pytest.mark.parametrize("edge", path_decks.EDGES)
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("share, agrees", [(0.99, True), (1.01, False)])
 def test_sdf_arrival_at_the_tolerance(edge, sign, share, agrees):
     print(f"annotating the {edge} arrival {'above' if sign > 0 else 'below'} by {share} of the tolerance")
     annotated = dict(ARRIVALS)
     annotated[edge] += sign * share * TOLERANCE_NS
-    assert path.sdf_agrees(ARRIVALS, annotated) is agrees
+    assert path_sta.sdf_agrees(ARRIVALS, annotated) is agrees
 
 
 def test_sdf_missing_or_bad_arrival_fails():
     print("comparing SDF arrivals with an edge missing on either side and a nan")
     with pytest.raises(ObolError, match="no fall arrival"):
-        path.sdf_agrees(ARRIVALS, {"rise": ARRIVALS["rise"]})
+        path_sta.sdf_agrees(ARRIVALS, {"rise": ARRIVALS["rise"]})
     with pytest.raises(ObolError, match="no rise arrival"):
-        path.sdf_agrees({"fall": ARRIVALS["fall"]}, ARRIVALS)
+        path_sta.sdf_agrees({"fall": ARRIVALS["fall"]}, ARRIVALS)
     with pytest.raises(ObolError, match="must be numbers"):
-        path.sdf_agrees(ARRIVALS, {"rise": ARRIVALS["rise"], "fall": float("nan")})
+        path_sta.sdf_agrees(ARRIVALS, {"rise": ARRIVALS["rise"], "fall": float("nan")})
 
 
-def made_up_result(folder: Path, sdf: dict[str, float], arcs: tuple[path.StageArc, ...] | None = None,
-                   chain: path.Chain = path.FIRST, figures: dict[str, tuple[float, ...]] | None = None
-                   ) -> path.PathResult:
+def made_up_result(folder: Path, sdf: dict[str, float], arcs: tuple[path_sta.StageArc, ...] | None = None,
+                   chain: path_decks.Chain = path_decks.FIRST, figures: dict[str, tuple[float, ...]] | None = None
+                   ) -> path_report.PathResult:
     """A path result whose OpenSTA arrivals are ARRIVALS and whose stages take their tied groups.
 
     Its five stages take 0.046 ns each on a rising input and 0.082 ns on a falling one,
@@ -147,15 +148,15 @@ def made_up_result(folder: Path, sdf: dict[str, float], arcs: tuple[path.StageAr
     """
     spice = {"rise": 0.23, "fall": 0.41}
     stages = (0.046, 0.046, 0.046, 0.046, 0.046)
-    sta = path.compare(ARRIVALS, spice, path.BOUND)
+    sta = path_report.compare(ARRIVALS, spice, path_report.BOUND)
     figures = figures or {"rise": stages, "fall": (0.082, 0.082, 0.082, 0.082, 0.082)}
-    lone = path.compare({edge: sum(figures[edge]) for edge in path.EDGES}, spice, path.STAGE_BOUND)
+    lone = path_report.compare({edge: sum(figures[edge]) for edge in path_decks.EDGES}, spice, path_report.STAGE_BOUND)
     if arcs is None:
-        group = path.ArcGroup((), "negative_unate", 0.046, 0.046)
-        arcs = tuple(path.StageArc(index, stage, edge, "rise", 0.046, group, group)
-                     for index, stage in enumerate(chain.stages, start=1) for edge in path.EDGES)
-    return path.PathResult(folder / "a.lib", folder, chain, sta, lone, sdf, figures, figures,
-                           path.compare_stages(figures, figures), arcs, ())
+        group = path_sta.ArcGroup((), "negative_unate", 0.046, 0.046)
+        arcs = tuple(path_sta.StageArc(index, stage, edge, "rise", 0.046, group, group)
+                     for index, stage in enumerate(chain.stages, start=1) for edge in path_decks.EDGES)
+    return path_report.PathResult(folder / "a.lib", folder, chain, sta, lone, sdf, figures, figures,
+                           path_report.compare_stages(figures, figures), arcs, ())
 
 
 # lone stage sums that would miss a swap or a doubled stage
@@ -164,18 +165,18 @@ def made_up_result(folder: Path, sdf: dict[str, float], arcs: tuple[path.StageAr
 def test_swapped_chain_edges_just_past_the_stage_bound(fall, caught):
     print(f"swapping chain delays of 1 and {fall} ns under lone stage sums equal to them")
     lone = {"rise": (0.5, 0.5), "fall": (0.5, fall - 0.5)}
-    spots = path.blind_spots(lone, {"rise": 1.0, "fall": fall})
+    spots = path_report.blind_spots(lone, {"rise": 1.0, "fall": fall})
     assert ("the chain's rise and fall delays swapped" not in spots) is caught
 
 
-@pytest.mark.parametrize("edge", path.EDGES)
+@pytest.mark.parametrize("edge", path_decks.EDGES)
 @pytest.mark.parametrize("share, caught", [(0.0301, True), (0.0299, False)])
 def test_doubled_stage_just_past_the_stage_bound(edge, share, caught):
     chain = {"rise": 1.0, "fall": 2.0}
     print(f"doubling a lone stage of {share} of the {chain[edge]} ns chain on a {edge} input")
     lone = {"rise": (0.5, 0.5), "fall": (1.0, 1.0)}
     lone[edge] = (share * chain[edge], (1 - share) * chain[edge])
-    spots = path.blind_spots(lone, chain)
+    spots = path_report.blind_spots(lone, chain)
     assert spots == ([] if caught else [f"stage 1 doubled on a {edge} input"])
 
 
@@ -185,7 +186,7 @@ def test_path_result_fails_on_a_blind_spot(tmp_path):
     result = made_up_result(tmp_path, dict(ARRIVALS), figures=stages)
     assert result.stages.passed and result.blind_spots == ["stage 1 doubled on a rise input"]
     assert not result.passed
-    assert "FAIL the stage bound passes stage 1 doubled on a rise input" in path.report(result)
+    assert "FAIL the stage bound passes stage 1 doubled on a rise input" in path_report.report(result)
 
 
 def test_path_result_fails_on_sdf_past_tolerance(tmp_path):
@@ -204,31 +205,31 @@ def test_spice_value_needs_one_positive_number():
     print("reading runner values that are missing, doubled, zero and nan")
     values = {"delay_rise": [1.8e-10], "delay_fall": [], "stage1_rise": [1e-11, 2e-11],
               "stage2_rise": [0.0], "stage3_rise": [float("nan")]}
-    assert path.spice_value(values, "delay_rise", "job chain") == 1.8e-10
-    assert path.spice_value(values, "DELAY_RISE", "job chain") == 1.8e-10
+    assert path_decks.spice_value(values, "delay_rise", "job chain") == 1.8e-10
+    assert path_decks.spice_value(values, "DELAY_RISE", "job chain") == 1.8e-10
     with pytest.raises(ObolError, match="printed 0 values of delay_fall, not one, in job chain"):
-        path.spice_value(values, "delay_fall", "job chain")
+        path_decks.spice_value(values, "delay_fall", "job chain")
     with pytest.raises(ObolError, match="printed 0 values of stage5_fall"):
-        path.spice_value(values, "stage5_fall", "job chain")
+        path_decks.spice_value(values, "stage5_fall", "job chain")
     with pytest.raises(ObolError, match="printed 2 values of stage1_rise"):
-        path.spice_value(values, "stage1_rise", "job chain")
+        path_decks.spice_value(values, "stage1_rise", "job chain")
     with pytest.raises(ObolError, match="not a positive number"):
-        path.spice_value(values, "stage2_rise", "job chain")
+        path_decks.spice_value(values, "stage2_rise", "job chain")
     with pytest.raises(ObolError, match="not a positive number"):
-        path.spice_value(values, "stage3_rise", "job chain")
+        path_decks.spice_value(values, "stage3_rise", "job chain")
 
 
-def chain_job(chain: path.Chain = path.FIRST) -> runner.Job:
+def chain_job(chain: path_decks.Chain = path_decks.FIRST) -> runner.Job:
     corner = kit.corner("tt_025C_1v80")
     ports, edges = plan(chain)
-    return path.deck_job("path chain", path.chain_deck(corner, LEVELS, chain, ports, edges))
+    return path_decks.deck_job("path chain", path_decks.chain_deck(corner, LEVELS, chain, ports, edges))
 
 
-def printed_log(job: runner.Job, done: float | None = path.STOP) -> str:
+def printed_log(job: runner.Job, done: float | None = path_decks.STOP) -> str:
     """A log that prints 10 ps for every measure of the job's deck and `done` as its last time point."""
     lines = [f"{name} = 1.000000000000e-11" for name in re.findall(r"^meas tran (\w+) ", job.deck, re.MULTILINE)]
     if done is not None:
-        lines.append(f"{path.DONE} = {done:.12e}")
+        lines.append(f"{path_decks.DONE} = {done:.12e}")
     return "\n".join(lines) + "\n"
 
 
@@ -249,8 +250,8 @@ def test_chain_job_prints_values_and_done_line():
 def test_stages_job_checks_done_line():
     print("writing the lone stage job and checking its done line")
     corner = kit.corner("tt_025C_1v80")
-    ports, edges = plan(path.FIRST)
-    job = path.deck_job("path lone stages", path.stages_deck(corner, LEVELS, path.FIRST, ports, edges,
+    ports, edges = plan(path_decks.FIRST)
+    job = path_decks.deck_job("path lone stages", path_decks.stages_deck(corner, LEVELS, path_decks.FIRST, ports, edges,
                                                              made_up_waves()))
     assert job.checks == {"done_tran": 4e-09}
     assert "\nprint done_tran\n" in job.deck and "\nprint lone5_fall\n" in job.deck
@@ -260,12 +261,12 @@ def test_runner_accepts_full_chain_log():
     print("judging a made-up chain log that prints every value and the stop time")
     job = chain_job()
     values = runner.check_log(job, printed_log(job), 0)
-    assert path.spice_value(values, "stage5_fall", job.name) == 1e-11
+    assert path_decks.spice_value(values, "stage5_fall", job.name) == 1e-11
 
 
 @pytest.mark.parametrize("done, message", [
-    (path.STOP * 0.5, "ended at 2e-09"),
-    (path.STOP * (1 - 1e-6), "ended at"),
+    (path_decks.STOP * 0.5, "ended at 2e-09"),
+    (path_decks.STOP * (1 - 1e-6), "ended at"),
     (None, "analysis end done_tran is missing"),
 ])
 def test_runner_rejects_short_or_unfinished_chain(done, message):
@@ -285,19 +286,19 @@ def test_runner_rejects_failed_measure():
         runner.check_log(job, log, 0)
 
 
-def made_up_sta_run(chain: path.Chain, arrivals: dict[str, float] = ARRIVALS) -> path.StaRun:
+def made_up_sta_run(chain: path_decks.Chain, arrivals: dict[str, float] = ARRIVALS) -> path_sta.StaRun:
     """An OpenSTA run whose stages share each arrival evenly and whose one group per stage is the tied one."""
     count = len(chain.stages)
-    points = {edge: {} for edge in path.EDGES}
+    points = {edge: {} for edge in path_decks.EDGES}
     groups = {}
     for index, stage in enumerate(chain.stages, start=1):
-        share = {edge: arrivals[edge] / count for edge in path.EDGES}
-        for edge in path.EDGES:
-            points[edge][path.pin_name(index, stage.pin)] = share[edge] * (index - 1)
-            points[edge][path.pin_name(index, stage.output)] = share[edge] * index
-        groups[(path.pin_name(index, stage.pin), path.pin_name(index, stage.output))] = (
-            path.ArcGroup(stage.side, "negative_unate", share["fall"], share["rise"]),)
-    return path.StaRun(dict(arrivals), points, groups, [])
+        share = {edge: arrivals[edge] / count for edge in path_decks.EDGES}
+        for edge in path_decks.EDGES:
+            points[edge][path_decks.pin_name(index, stage.pin)] = share[edge] * (index - 1)
+            points[edge][path_decks.pin_name(index, stage.output)] = share[edge] * index
+        groups[(path_decks.pin_name(index, stage.pin), path_decks.pin_name(index, stage.output))] = (
+            path_sta.ArcGroup(stage.side, "negative_unate", share["fall"], share["rise"]),)
+    return path_sta.StaRun(dict(arrivals), points, groups, [])
 
 
 def fake_sta(liberty, netlist, folder, log, chain, edges, sdf_out=None, sdf_in=None):
@@ -309,26 +310,26 @@ def fake_sta(liberty, netlist, folder, log, chain, edges, sdf_out=None, sdf_in=N
 
 def test_check_fails_on_value_the_runner_did_not_return(tmp_path, monkeypatch):
     print("running the path check with a chain job that returned no stage3_fall")
-    monkeypatch.setattr(path, "run_sta", fake_sta)
+    monkeypatch.setattr(path_sta, "run_sta", fake_sta)
 
     def chain_without_value(job, build, log=print):
         values = runner.check_log(job, printed_log(job), 0)
         del values["stage3_fall"]
         return values, tmp_path / "run"
 
-    monkeypatch.setattr(path, "run_job", chain_without_value)
+    monkeypatch.setattr(path_decks, "run_job", chain_without_value)
     with pytest.raises(ObolError, match="printed 0 values of stage3_fall, not one, in job path chain"):
-        path.check(corner_liberty(tmp_path), tmp_path / "build", path.FIRST)
+        path_report.check(corner_liberty(tmp_path), tmp_path / "build", path_decks.FIRST)
 
 
 def test_check_fails_without_chain_waveforms(tmp_path, monkeypatch):
     print("running the path check with a chain job folder that holds no waves.txt")
-    monkeypatch.setattr(path, "run_sta", fake_sta)
+    monkeypatch.setattr(path_sta, "run_sta", fake_sta)
     (tmp_path / "run").mkdir()
-    monkeypatch.setattr(path, "run_job", lambda job, build, log=print: (runner.check_log(job, printed_log(job), 0),
+    monkeypatch.setattr(path_decks, "run_job", lambda job, build, log=print: (runner.check_log(job, printed_log(job), 0),
                                                                         tmp_path / "run"))
     with pytest.raises(ObolError, match="job path chain in .* left no waves.txt"):
-        path.check(corner_liberty(tmp_path), tmp_path / "build", path.FIRST)
+        path_report.check(corner_liberty(tmp_path), tmp_path / "build", path_decks.FIRST)
 
 
 # Liberty header
@@ -336,12 +337,12 @@ def test_check_fails_without_chain_waveforms(tmp_path, monkeypatch):
 def test_missing_liberty_fails(tmp_path):
     print("running the path check on a missing Liberty file")
     with pytest.raises(ObolError, match="missing Liberty file"):
-        path.check(tmp_path / "absent.lib", tmp_path, path.FIRST)
+        path_report.check(tmp_path / "absent.lib", tmp_path, path_decks.FIRST)
 
 
 def test_header_thresholds(tmp_path):
     print("reading the corner and thresholds of a Liberty header")
-    corner, levels = path.read_header(corner_liberty(tmp_path))
+    corner, levels = path_decks.read_header(corner_liberty(tmp_path))
     assert corner.name == "tt_025C_1v80"
     assert (levels.delay, levels.lower, levels.upper) == (0.5, 0.2, 0.8)
 
@@ -349,7 +350,7 @@ def test_header_thresholds(tmp_path):
 def test_header_without_corner_fails():
     print("reading a library name that names no corner")
     with pytest.raises(ObolError, match="names no corner"):
-        path.read_header(CASES / "mappable.lib")
+        path_decks.read_header(CASES / "mappable.lib")
 
 
 def test_header_unknown_corner_fails(tmp_path):
@@ -357,7 +358,7 @@ def test_header_unknown_corner_fails(tmp_path):
     liberty = tmp_path / "case__nokit.lib"
     liberty.write_text(corner_liberty(tmp_path).read_text().replace("case__tt_025C_1v80", "case__nokit"))
     with pytest.raises(ObolError, match="unknown corner nokit"):
-        path.read_header(liberty)
+        path_decks.read_header(liberty)
 
 
 def test_header_unequal_thresholds_fail(tmp_path):
@@ -365,14 +366,14 @@ def test_header_unequal_thresholds_fail(tmp_path):
     liberty = corner_liberty(tmp_path, lambda text: text.replace(
         "slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 70"))
     with pytest.raises(ObolError, match="unequal upper thresholds"):
-        path.read_header(liberty)
+        path_decks.read_header(liberty)
 
 
 def test_header_other_units_fail(tmp_path):
     print("reading a header in picoseconds")
     liberty = corner_liberty(tmp_path, lambda text: text.replace('time_unit : "1ns"', 'time_unit : "1ps"'))
     with pytest.raises(ObolError, match="time_unit"):
-        path.read_header(liberty)
+        path_decks.read_header(liberty)
 
 
 def test_missing_tool_fails(tmp_path, monkeypatch):
@@ -381,7 +382,7 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     kit.pdk_root()
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     with pytest.raises(ObolError, match="sta is not on PATH"):
-        path.check(liberty, tmp_path / "build", path.FIRST)
+        path_report.check(liberty, tmp_path / "build", path_decks.FIRST)
 
 
 # decks and netlist
@@ -389,11 +390,11 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
 def test_chain_deck_ramp_and_ports():
     print("writing the chain deck")
     corner = kit.corner("tt_025C_1v80")
-    ports, edges = plan(path.FIRST)
-    deck = path.chain_deck(corner, LEVELS, path.FIRST, ports, edges)
+    ports, edges = plan(path_decks.FIRST)
+    deck = path_decks.chain_deck(corner, LEVELS, path_decks.FIRST, ports, edges)
 
     # the full ramp of a 0.05 ns transition by 20/80 lasts 0.05/0.6 ns
-    full = path.FIRST_EDGE + 0.05e-9 / 0.6
+    full = path_decks.FIRST_EDGE + 0.05e-9 / 0.6
     assert f"vin in 0 pwl(0.000000e+00 0 2.000000e-10 0 {full:.6e} 1.8 " in deck
     assert "x2 n1 vpwr vpwr vpwr 0 0 vpwr vpwr n2 sky130_fd_sc_hd__nand4_1" in deck
     assert "x3 n2 0 0 0 0 vpwr vpwr n3 sky130_fd_sc_hd__nor3_2" in deck
@@ -408,22 +409,22 @@ def test_chain_deck_ramp_and_ports():
     assert "\nwrdata waves.txt v(in) v(n1) v(n2) v(n3) v(n4)\n" in deck
 
 
-def made_up_waves(chain: path.Chain = path.FIRST) -> dict[str, path.Waveform]:
+def made_up_waves(chain: path_decks.Chain = path_decks.FIRST) -> dict[str, path_decks.Waveform]:
     """One edge each way on every chain net, opposite to the net before and 10 ps after it."""
     waves = {}
     for index in range(len(chain.stages)):
         shift = 10e-12 * index
         rest, swing = (1.8, 0.0) if index % 2 else (0.0, 1.8)
         times = (0.0, 2e-10 + shift, 2.5e-10 + shift, 2.2e-9 + shift, 2.25e-9 + shift, 4e-9)
-        waves[chain.net(index)] = path.Waveform(times, (rest, rest, swing, swing, rest, rest))
+        waves[chain.net(index)] = path_decks.Waveform(times, (rest, rest, swing, swing, rest, rest))
     return waves
 
 
 def test_stage_deck_replays_chain_waveforms():
     print("writing the lone stage deck from made-up chain waveforms")
     corner = kit.corner("tt_025C_1v80")
-    ports, edges = plan(path.FIRST)
-    deck = path.stages_deck(corner, LEVELS, path.FIRST, ports, edges, made_up_waves())
+    ports, edges = plan(path_decks.FIRST)
+    deck = path_decks.stages_deck(corner, LEVELS, path_decks.FIRST, ports, edges, made_up_waves())
 
     # stage 2 replays the chain's n1, which falls first
     assert ("vs2 s2_0 0 pwl(\n"
@@ -444,11 +445,11 @@ def test_stage_deck_replays_chain_waveforms():
 def test_stage_deck_without_waveform_fails():
     print("writing the lone stage deck with no waveform at n2")
     corner = kit.corner("tt_025C_1v80")
-    ports, edges = plan(path.FIRST)
+    ports, edges = plan(path_decks.FIRST)
     waves = made_up_waves()
     del waves["n2"]
     with pytest.raises(ObolError, match="no chain waveform at n2 to drive stage 3"):
-        path.stages_deck(corner, LEVELS, path.FIRST, ports, edges, waves)
+        path_decks.stages_deck(corner, LEVELS, path_decks.FIRST, ports, edges, waves)
 
 
 # chain waveforms
@@ -465,7 +466,7 @@ def test_waves_parse(tmp_path):
     print("reading a wrdata file of two nets")
     file = tmp_path / "waves.txt"
     file.write_text(WAVES)
-    waves = path.read_waves(file, NETS)
+    waves = path_decks.read_waves(file, NETS)
     assert list(waves) == NETS
     assert waves["in"].times == (0.0, 2e-10, 2.5e-10, 4e-9)
     assert waves["n1"].volts == (1.799999991987, 1.799999991987, 1.2, 7.428166085436e-08)
@@ -487,13 +488,13 @@ def test_garbled_or_short_waves_fail(tmp_path, text, message):
     file = tmp_path / "waves.txt"
     file.write_text(text)
     with pytest.raises(ObolError, match=message):
-        path.read_waves(file, NETS)
+        path_decks.read_waves(file, NETS)
 
 
 def test_missing_waves_fail(tmp_path):
     print("reading a wrdata file that ngspice never wrote")
     with pytest.raises(ObolError, match="missing chain waveforms"):
-        path.read_waves(tmp_path / "waves.txt", NETS)
+        path_decks.read_waves(tmp_path / "waves.txt", NETS)
 
 
 # thinning
@@ -502,40 +503,40 @@ def test_thin_drops_flat_points_and_keeps_corners():
     print("thinning a ramp recorded at 1 ps steps")
     times = tuple(index * 1e-12 for index in range(4001))
     volts = tuple(min(max((time - 1e-9) / 50e-12, 0.0), 1.0) * 1.8 for time in times)
-    thinned = path.thin(path.Waveform(times, volts))
+    thinned = path_decks.thin(path_decks.Waveform(times, volts))
     assert thinned.times[0] == 0.0 and thinned.times[-1] == times[-1]
     assert 1e-9 in thinned.times and times[1050] in thinned.times
 
     # flat stretches are cut every THIN_SPAN points at the most
     assert len(thinned.times) == 10
-    assert max(numpy.diff(thinned.times)) <= path.THIN_SPAN * 1e-12 * (1 + 1e-9)
+    assert max(numpy.diff(thinned.times)) <= path_decks.THIN_SPAN * 1e-12 * (1 + 1e-9)
 
 
 def test_thin_stays_within_tolerance():
     print("thinning a curved edge and comparing it with every recorded point")
     times = numpy.linspace(0.0, 4e-9, 4001)
     volts = 0.9 * (1 + numpy.tanh((times - 1e-9) / 20e-12))
-    thinned = path.thin(path.Waveform(tuple(times), tuple(volts)))
+    thinned = path_decks.thin(path_decks.Waveform(tuple(times), tuple(volts)))
     replayed = numpy.interp(times, thinned.times, thinned.volts)
-    assert numpy.max(numpy.abs(replayed - volts)) <= path.THIN_TOLERANCE
+    assert numpy.max(numpy.abs(replayed - volts)) <= path_decks.THIN_TOLERANCE
     assert 20 < len(thinned.times) < 400
 
     # a tolerance ten times looser keeps fewer points
-    assert len(path.thin(path.Waveform(tuple(times), tuple(volts)), 10 * path.THIN_TOLERANCE).times) < len(thinned.times)
+    assert len(path_decks.thin(path_decks.Waveform(tuple(times), tuple(volts)), 10 * path_decks.THIN_TOLERANCE).times) < len(thinned.times)
 
 
 def test_thin_needs_two_points():
     print("thinning a one-point waveform and one with a voltage short")
     with pytest.raises(ObolError, match="two or more points"):
-        path.thin(path.Waveform((0.0,), (1.8,)))
+        path_decks.thin(path_decks.Waveform((0.0,), (1.8,)))
     with pytest.raises(ObolError, match="3 times and 2 voltages"):
-        path.thin(path.Waveform((0.0, 1e-12, 2e-12), (1.8, 1.8)))
+        path_decks.thin(path_decks.Waveform((0.0, 1e-12, 2e-12), (1.8, 1.8)))
 
 
 def test_wave_source_lines():
     print("writing a PWL source of six points")
-    wave = path.Waveform((0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12), (0.0, 0.1, 0.2, 0.3, 0.4, -0.05))
-    lines = path.wave_source("vs1", "s1_0", wave)
+    wave = path_decks.Waveform((0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12), (0.0, 0.1, 0.2, 0.3, 0.4, -0.05))
+    lines = path_decks.wave_source("vs1", "s1_0", wave)
     assert lines == ["vs1 s1_0 0 pwl(",
                      "+ 0.000000000e+00 0.000000 1.000000000e-12 0.100000 2.000000000e-12 0.200000 "
                      "3.000000000e-12 0.300000",
@@ -544,9 +545,9 @@ def test_wave_source_lines():
 
 def test_netlist_ties_side_inputs(tmp_path):
     print("writing the chain netlist")
-    ports, _ = plan(path.FIRST)
+    ports, _ = plan(path_decks.FIRST)
     netlist = tmp_path / "chain.v"
-    path.write_netlist(netlist, path.FIRST, ports)
+    path_sta.write_netlist(netlist, path_decks.FIRST, ports)
     text = netlist.read_text()
     assert "sky130_fd_sc_hd__nand4_1 u2 (.A(n1), .B(1'b1), .C(1'b1), .D(1'b1), .Y(n2));" in text
     assert "sky130_fd_sc_hd__nor3_2 u3 (.A(n2), .B(1'b0), .C(1'b0), .Y(n3));" in text
@@ -562,49 +563,49 @@ def test_netlist_ties_side_inputs(tmp_path):
 ])
 def test_edges_follow_each_stage_sense(senses, rising, falling):
     print(f"propagating both input edges through {' then '.join(senses)}")
-    assert path.propagate("rise", senses) == rising
-    assert path.propagate("fall", senses) == falling
+    assert path_decks.propagate("rise", senses) == rising
+    assert path_decks.propagate("fall", senses) == falling
 
 
 def test_edges_through_non_unate_or_unknown_fail():
     print("propagating through a non_unate stage and with a made-up edge")
     with pytest.raises(ObolError, match="stage 2 is non_unate, so no single edge passes it"):
-        path.propagate("rise", ["negative_unate", "non_unate"])
+        path_decks.propagate("rise", ["negative_unate", "non_unate"])
     with pytest.raises(ObolError, match="unknown edge high"):
-        path.propagate("high", ["negative_unate"])
+        path_decks.propagate("high", ["negative_unate"])
 
 
 @pytest.mark.parametrize("stage, when, sense", [
-    (path.Stage("xor2_1", "A", (("B", 1),), "X"), "B", "negative_unate"),
-    (path.Stage("xor2_1", "A", (("B", 0),), "X"), "!B", "positive_unate"),
-    (path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0))), "A0&!A1", "positive_unate"),
-    (path.Stage("mux2i_1", "S", (("A1", 1), ("A0", 0))), "!A0&A1", "negative_unate"),
-    (path.Stage("inv_1", "A"), "", "negative_unate"),
+    (path_decks.Stage("xor2_1", "A", (("B", 1),), "X"), "B", "negative_unate"),
+    (path_decks.Stage("xor2_1", "A", (("B", 0),), "X"), "!B", "positive_unate"),
+    (path_decks.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0))), "A0&!A1", "positive_unate"),
+    (path_decks.Stage("mux2i_1", "S", (("A1", 1), ("A0", 0))), "!A0&A1", "negative_unate"),
+    (path_decks.Stage("inv_1", "A"), "", "negative_unate"),
 ])
 def test_tied_state_gives_group_and_sense(stage, when, sense):
     print(f"finding the group of {stage.label} when {when or '-'}")
-    group = path.tied_group(stage, path.read_cells(path.Chain("case", (stage,)))[stage.cell])
+    group = path_decks.tied_group(stage, path_decks.read_cells(path_decks.Chain("case", (stage,)))[stage.cell])
     assert (group.when, group.sense) == (when, sense)
 
 
 @pytest.mark.parametrize("stage, message", [
-    (path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 1))), "S does not move Y when A0&A1"),
-    (path.Stage("mux2i_1", "S", (("A0", 1),)), "S needs A0 A1 tied, the chain ties A0"),
-    (path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0), ("A0", 0))), "S needs A0 A1 tied"),
-    (path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 2))), "tied to 0 or 1"),
-    (path.Stage("mux2i_1", "B", (("A0", 1), ("A1", 0))), "has no input B"),
-    (path.Stage("xor2_1", "A", (("B", 1),)), "has no output Y"),
+    (path_decks.Stage("mux2i_1", "S", (("A0", 1), ("A1", 1))), "S does not move Y when A0&A1"),
+    (path_decks.Stage("mux2i_1", "S", (("A0", 1),)), "S needs A0 A1 tied, the chain ties A0"),
+    (path_decks.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0), ("A0", 0))), "S needs A0 A1 tied"),
+    (path_decks.Stage("mux2i_1", "S", (("A0", 1), ("A1", 2))), "tied to 0 or 1"),
+    (path_decks.Stage("mux2i_1", "B", (("A0", 1), ("A1", 0))), "has no input B"),
+    (path_decks.Stage("xor2_1", "A", (("B", 1),)), "has no output Y"),
 ])
 def test_untimed_tied_state_fails(stage, message):
     print(f"finding the group of {stage.label} tied to {stage.side}, which should fail with: {message}")
-    cell = path.read_cells(path.Chain("case", (stage,)))[stage.cell]
+    cell = path_decks.read_cells(path_decks.Chain("case", (stage,)))[stage.cell]
     with pytest.raises(ObolError, match=message):
-        path.tied_group(stage, cell)
+        path_decks.tied_group(stage, cell)
 
 
 def test_second_path_edges():
     print("propagating both input edges along the second path")
-    _, edges = plan(path.SECOND)
+    _, edges = plan(path_decks.SECOND)
     assert edges == {"rise": ("rise", "fall", "fall", "rise", "fall", "rise"),
                      "fall": ("fall", "rise", "rise", "fall", "rise", "fall")}
 
@@ -614,13 +615,13 @@ def test_second_path_edges():
 def test_stage_figures_and_worst_in_both_orders():
     print("comparing three stages for both edges and picking the worst stage")
     reference = {"rise": (0.1, 0.2, 0.3), "fall": (0.1, 0.2, 0.3)}
-    figures = path.compare_stages({"rise": (0.11, 0.2, 0.3), "fall": (0.1, 0.17, 0.3)}, reference)
+    figures = path_report.compare_stages({"rise": (0.11, 0.2, 0.3), "fall": (0.1, 0.17, 0.3)}, reference)
     assert [(figure.index, figure.edge) for figure in figures] == [(1, "rise"), (2, "rise"), (3, "rise"),
                                                                    (1, "fall"), (2, "fall"), (3, "fall")]
-    worst = path.worst_stage(figures)
+    worst = path_report.worst_stage(figures)
     assert (worst.index, worst.edge) == (2, "fall") and worst.error == pytest.approx(-0.15)
-    figures = path.compare_stages({"rise": (0.1, 0.2, 0.3), "fall": (0.12, 0.19, 0.3)}, reference)
-    worst = path.worst_stage(figures)
+    figures = path_report.compare_stages({"rise": (0.1, 0.2, 0.3), "fall": (0.12, 0.19, 0.3)}, reference)
+    worst = path_report.worst_stage(figures)
     assert (worst.index, worst.edge) == (1, "fall") and worst.error == pytest.approx(0.2)
 
 
@@ -633,25 +634,25 @@ def test_stage_figures_and_worst_in_both_orders():
 def test_missing_or_bad_stage_delay_fails(measured, message):
     print(f"comparing stage delays that should fail with: {message}")
     with pytest.raises(ObolError, match=message):
-        path.compare_stages(measured, {"rise": (0.1, 0.2), "fall": (0.1, 0.2)})
+        path_report.compare_stages(measured, {"rise": (0.1, 0.2), "fall": (0.1, 0.2)})
 
 
 def test_worst_of_no_stage_fails():
     print("picking the worst of no stage")
     with pytest.raises(ObolError, match="no stage delays"):
-        path.worst_stage(())
+        path_report.worst_stage(())
 
 
 POINTS = ("obol point rise in 0.000000\nobol point rise u1/A 0.000000\nobol point rise u1/X 0.031000\n"
           "obol point rise u2/S 0.031000\nobol point rise u2/Y 0.075000\nobol point rise out 0.075000\n"
           "obol point fall in 0.000000\nobol point fall u1/A 0.000000\nobol point fall u1/X 0.040000\n"
           "obol point fall u2/S 0.040000\nobol point fall u2/Y 0.090000\nobol point fall out 0.090000\n")
-TWO = path.Chain("two", (path.Stage("xor2_1", "A", (("B", 1),), "X"), path.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0)))))
+TWO = path_decks.Chain("two", (path_decks.Stage("xor2_1", "A", (("B", 1),), "X"), path_decks.Stage("mux2i_1", "S", (("A0", 1), ("A1", 0)))))
 
 
 def test_stage_delays_from_points():
     print("reading the points of both paths and taking each stage's delay")
-    delays = path.stage_delays(TWO, path.parse_points(POINTS, "log"), "log")
+    delays = path_sta.stage_delays(TWO, path_sta.parse_points(POINTS, "log"), "log")
     assert delays["rise"] == pytest.approx((0.031, 0.044))
     assert delays["fall"] == pytest.approx((0.040, 0.050))
 
@@ -667,14 +668,14 @@ def test_stage_delays_from_points():
 def test_garbled_or_missing_points_fail(text, message):
     print(f"reading path points that should fail with: {message}")
     with pytest.raises(ObolError, match=message):
-        path.parse_points(text, "log")
+        path_sta.parse_points(text, "log")
 
 
 def test_stage_off_the_path_fails():
     print("taking stage delays from a path that skips u2/S")
-    points = path.parse_points(POINTS.replace("fall u2/S", "fall u3/S"), "log")
+    points = path_sta.parse_points(POINTS.replace("fall u2/S", "fall u3/S"), "log")
     with pytest.raises(ObolError, match="path of a fall input edge does not pass u2/S in log"):
-        path.stage_delays(TWO, points, "log")
+        path_sta.stage_delays(TWO, points, "log")
 
 
 # timing groups taken by OpenSTA
@@ -687,10 +688,10 @@ GROUPS = ("obol group u1/A u1/X positive_unate 0.040000 0.045000 u1/A -> u1/X co
 
 def test_groups_parse():
     print("reading the timing groups of two stages")
-    groups = path.parse_groups(GROUPS + "obol group u3/A u3/Y negative_unate 0.1 0.2 u3/A -> u3/Y combinational\n",
+    groups = path_sta.parse_groups(GROUPS + "obol group u3/A u3/Y negative_unate 0.1 0.2 u3/A -> u3/Y combinational\n",
                                "log")
     assert [group.when for group in groups[("u1/A", "u1/X")]] == ["!B", "B"]
-    assert groups[("u2/S", "u2/Y")][1] == path.ArcGroup((("A0", 1), ("A1", 0)), "positive_unate", 0.05, 0.044)
+    assert groups[("u2/S", "u2/Y")][1] == path_sta.ArcGroup((("A0", 1), ("A1", 0)), "positive_unate", 0.05, 0.044)
     assert groups[("u3/A", "u3/Y")][0].state == ()
 
 
@@ -702,14 +703,14 @@ def test_groups_parse():
 ])
 def test_condition_parse(text, message):
     print(f"reading the condition {text or '(none)'}")
-    assert path.parse_condition(text, "log") == message
+    assert path_sta.parse_condition(text, "log") == message
 
 
 @pytest.mark.parametrize("text", ["A|B", "!(A*B)", "A*!A", "A**B", "A+B"])
 def test_condition_not_a_product_fails(text):
     print(f"reading the condition {text}, which is no product of distinct pins")
     with pytest.raises(ObolError, match=f"condition {re.escape(text)} in log"):
-        path.parse_condition(text, "log")
+        path_sta.parse_condition(text, "log")
 
 
 @pytest.mark.parametrize("line", [
@@ -724,14 +725,14 @@ def test_condition_not_a_product_fails(text):
 def test_garbled_group_fails(line):
     print(f"reading the garbled group line: {line}")
     with pytest.raises(ObolError, match="garbled OpenSTA line in log"):
-        path.parse_groups(line + "\n", "log")
+        path_sta.parse_groups(line + "\n", "log")
 
 
-def two_stage_arcs(first: float, second: float) -> tuple[path.StageArc, ...]:
+def two_stage_arcs(first: float, second: float) -> tuple[path_sta.StageArc, ...]:
     """Arcs of TWO whose stages take `first` and `second` ns on both input edges."""
     _, edges = plan(TWO)
     delays = {"rise": (first, second), "fall": (first, second)}
-    return path.stage_arcs(TWO, edges, delays, path.parse_groups(GROUPS, "log"), "log")
+    return path_sta.stage_arcs(TWO, edges, delays, path_sta.parse_groups(GROUPS, "log"), "log")
 
 
 def test_stages_take_tied_groups():
@@ -753,14 +754,14 @@ def test_stage_taking_worst_group_fails(tmp_path):
     assert arcs[1].delay == arcs[1].worst.delay("fall")
     result = made_up_result(tmp_path, dict(ARRIVALS), tuple(arcs), TWO)
     assert not result.arcs_passed and not result.passed
-    assert any(line.endswith("NOT the tied group") for line in path.report(result))
+    assert any(line.endswith("NOT the tied group") for line in path_report.report(result))
 
 
 @pytest.mark.parametrize("share, taken", [(0.99, True), (1.01, False)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_tied_group_at_the_tolerance(share, taken, sign):
     print(f"matching a stage delay {share} of the tolerance {'above' if sign > 0 else 'below'} its group")
-    arc = two_stage_arcs(0.031 + sign * share * path.ARC_TOLERANCE, 0.044)[0]
+    arc = two_stage_arcs(0.031 + sign * share * path_sta.ARC_TOLERANCE, 0.044)[0]
     assert arc.takes_tied is taken
 
 
@@ -768,10 +769,10 @@ def test_worst_group_in_both_orders():
     print("picking the worst group with the longer group listed first and last")
     _, edges = plan(TWO)
     delays = {"rise": (0.031, 0.044), "fall": (0.031, 0.044)}
-    groups = path.parse_groups(GROUPS, "log")
+    groups = path_sta.parse_groups(GROUPS, "log")
     for order in (1, -1):
         turned = {key: value[::order] for key, value in groups.items()}
-        arcs = path.stage_arcs(TWO, edges, delays, turned, "log")
+        arcs = path_sta.stage_arcs(TWO, edges, delays, turned, "log")
         assert [arc.worst.when for arc in arcs if arc.edge == "rise"] == ["!B", "!A0&A1"]
 
 
@@ -779,24 +780,24 @@ def test_no_tied_group_fails():
     print("matching stages whose tied group OpenSTA did not print, or printed twice")
     _, edges = plan(TWO)
     delays = {"rise": (0.031, 0.044), "fall": (0.031, 0.044)}
-    without = path.parse_groups(GROUPS.replace("combinational (A0*!A1)", "combinational (!A0*!A1)"), "log")
+    without = path_sta.parse_groups(GROUPS.replace("combinational (A0*!A1)", "combinational (!A0*!A1)"), "log")
     with pytest.raises(ObolError, match="printed 0 timing groups from u2/S to u2/Y when A0&!A1, not one"):
-        path.stage_arcs(TWO, edges, delays, without, "log")
-    doubled = path.parse_groups(GROUPS.replace("combinational !B", "combinational B"), "log")
+        path_sta.stage_arcs(TWO, edges, delays, without, "log")
+    doubled = path_sta.parse_groups(GROUPS.replace("combinational !B", "combinational B"), "log")
     with pytest.raises(ObolError, match="printed 2 timing groups from u1/A to u1/X when B, not one"):
-        path.stage_arcs(TWO, edges, delays, doubled, "log")
-    missing = path.parse_groups("".join(line + "\n" for line in GROUPS.splitlines() if "u2/S" not in line), "log")
+        path_sta.stage_arcs(TWO, edges, delays, doubled, "log")
+    missing = path_sta.parse_groups("".join(line + "\n" for line in GROUPS.splitlines() if "u2/S" not in line), "log")
     with pytest.raises(ObolError, match="no timing group from u2/S to u2/Y"):
-        path.stage_arcs(TWO, edges, delays, missing, "log")
+        path_sta.stage_arcs(TWO, edges, delays, missing, "log")
 
 
 def test_tied_group_of_other_sense_fails():
     print("matching a mux2i_1 S stage whose tied group OpenSTA calls negative_unate")
     _, edges = plan(TWO)
     delays = {"rise": (0.031, 0.044), "fall": (0.031, 0.044)}
-    turned = path.parse_groups(GROUPS.replace("positive_unate 0.050000", "negative_unate 0.050000"), "log")
+    turned = path_sta.parse_groups(GROUPS.replace("positive_unate 0.050000", "negative_unate 0.050000"), "log")
     with pytest.raises(ObolError, match="when A0&!A1 is negative_unate, the chain takes it as positive_unate"):
-        path.stage_arcs(TWO, edges, delays, turned, "log")
+        path_sta.stage_arcs(TWO, edges, delays, turned, "log")
 
 
 def test_no_arcs_fails(tmp_path):
@@ -807,39 +808,39 @@ def test_no_arcs_fails(tmp_path):
 
 # OpenSTA on the case library of two xor2_1 groups a pin, tables 0.1/0.12 ns (!B) and 0.3/0.33 ns (B)
 WHEN_CASE = CASES / "path_when_groups.lib"
-WHEN_CHAIN = path.Chain("when", (path.Stage("xor2_1", "A", (("B", 0),), "X"),
-                                 path.Stage("xor2_1", "A", (("B", 0),), "X")))
+WHEN_CHAIN = path_decks.Chain("when", (path_decks.Stage("xor2_1", "A", (("B", 0),), "X"),
+                                 path_decks.Stage("xor2_1", "A", (("B", 0),), "X")))
 
 
 def test_opensta_takes_tied_group(tmp_path):
     print("timing two xor2_1 stages with B tied low in OpenSTA")
     ports, edges = plan(WHEN_CHAIN)
     netlist = tmp_path / "tied.v"
-    path.write_netlist(netlist, WHEN_CHAIN, ports)
-    run = path.run_sta(WHEN_CASE, netlist, tmp_path, "tied.log", WHEN_CHAIN, edges)
+    path_sta.write_netlist(netlist, WHEN_CHAIN, ports)
+    run = path_sta.run_sta(WHEN_CASE, netlist, tmp_path, "tied.log", WHEN_CHAIN, edges)
     assert not run.problems
     assert run.arrivals == pytest.approx({"rise": 0.2, "fall": 0.24}, abs=1e-6)
-    arcs = path.stage_arcs(WHEN_CHAIN, edges, path.stage_delays(WHEN_CHAIN, run.points, "tied"), run.groups, "tied")
+    arcs = path_sta.stage_arcs(WHEN_CHAIN, edges, path_sta.stage_delays(WHEN_CHAIN, run.points, "tied"), run.groups, "tied")
     assert [(arc.tied.when, arc.worst.when, arc.takes_tied) for arc in arcs] == [("!B", "B", True)] * 4
 
 
 def test_opensta_takes_worst_group_with_free_side(tmp_path):
     print("timing the same stages with B left free in OpenSTA")
     _, edges = plan(WHEN_CHAIN)
-    run = path.run_sta(WHEN_CASE, CASES / "path_when_free.v", tmp_path, "free.log", WHEN_CHAIN, edges)
+    run = path_sta.run_sta(WHEN_CASE, CASES / "path_when_free.v", tmp_path, "free.log", WHEN_CHAIN, edges)
     assert not run.problems
     assert run.arrivals == pytest.approx({"rise": 0.63, "fall": 0.63}, abs=1e-6)
-    arcs = path.stage_arcs(WHEN_CHAIN, edges, path.stage_delays(WHEN_CHAIN, run.points, "free"), run.groups, "free")
+    arcs = path_sta.stage_arcs(WHEN_CHAIN, edges, path_sta.stage_delays(WHEN_CHAIN, run.points, "free"), run.groups, "free")
     assert not any(arc.takes_tied for arc in arcs)
 
 
 def test_cell_missing_from_liberty_names_it(tmp_path):
     print("timing the second path on the case library, which holds xor2_1 alone")
-    ports, edges = plan(path.SECOND)
+    ports, edges = plan(path_decks.SECOND)
     netlist = tmp_path / "chain.v"
-    path.write_netlist(netlist, path.SECOND, ports)
+    path_sta.write_netlist(netlist, path_decks.SECOND, ports)
     with pytest.raises(ObolError, match="(?s)no path for a rise input edge.*module sky130_fd_sc_hd__mux2i_1 not found"):
-        path.run_sta(WHEN_CASE, netlist, tmp_path, "missing.log", path.SECOND, edges)
+        path_sta.run_sta(WHEN_CASE, netlist, tmp_path, "missing.log", path_decks.SECOND, edges)
 
 
 # second path decks and netlist
@@ -847,8 +848,8 @@ def test_cell_missing_from_liberty_names_it(tmp_path):
 def test_second_chain_deck_follows_senses():
     print("writing the second path's chain deck")
     corner = kit.corner("tt_025C_1v80")
-    ports, edges = plan(path.SECOND)
-    deck = path.chain_deck(corner, LEVELS, path.SECOND, ports, edges)
+    ports, edges = plan(path_decks.SECOND)
+    deck = path_decks.chain_deck(corner, LEVELS, path_decks.SECOND, ports, edges)
     assert "x1 in vpwr 0 0 vpwr vpwr n1 sky130_fd_sc_hd__xor2_1" in deck
     assert "x2 vpwr 0 n1 0 0 vpwr vpwr n2 sky130_fd_sc_hd__mux2i_1" in deck
     assert "x3 vpwr 0 n2 0 0 0 0 vpwr vpwr n3 sky130_fd_sc_hd__a2111oi_1" in deck
@@ -865,8 +866,8 @@ def test_second_chain_deck_follows_senses():
 def test_second_stage_deck_follows_senses():
     print("writing the second path's lone stage deck")
     corner = kit.corner("tt_025C_1v80")
-    ports, edges = plan(path.SECOND)
-    deck = path.stages_deck(corner, LEVELS, path.SECOND, ports, edges, made_up_waves(path.SECOND))
+    ports, edges = plan(path_decks.SECOND)
+    deck = path_decks.stages_deck(corner, LEVELS, path_decks.SECOND, ports, edges, made_up_waves(path_decks.SECOND))
     assert "meas tran lone2_rise TRIG v(s2_0) VAL=0.9 FALL=1 TARG v(s2_1) VAL=0.9 FALL=1" in deck
     assert "meas tran lone2_fall TRIG v(s2_0) VAL=0.9 RISE=1 TARG v(s2_1) VAL=0.9 RISE=1" in deck
     assert "xs2_3 s2_1 vpwr 0 0 0 0 0 vpwr vpwr s2_2 sky130_fd_sc_hd__a2111oi_1" not in deck
@@ -876,17 +877,17 @@ def test_second_stage_deck_follows_senses():
 def test_decks_need_an_edge_on_each_net():
     print("writing a chain deck with one edge short")
     corner = kit.corner("tt_025C_1v80")
-    ports, edges = plan(path.SECOND)
+    ports, edges = plan(path_decks.SECOND)
     edges["fall"] = edges["fall"][:-1]
     with pytest.raises(ObolError, match="needs an edge on each of its 6 nets for a fall input"):
-        path.chain_deck(corner, LEVELS, path.SECOND, ports, edges)
+        path_decks.chain_deck(corner, LEVELS, path_decks.SECOND, ports, edges)
 
 
 def test_second_netlist_ties_side_inputs(tmp_path):
     print("writing the second path's netlist")
-    ports, _ = plan(path.SECOND)
+    ports, _ = plan(path_decks.SECOND)
     netlist = tmp_path / "chain.v"
-    path.write_netlist(netlist, path.SECOND, ports)
+    path_sta.write_netlist(netlist, path_decks.SECOND, ports)
     text = netlist.read_text()
     assert "sky130_fd_sc_hd__xor2_1 u1 (.A(in), .B(1'b1), .X(n1));" in text
     assert "sky130_fd_sc_hd__mux2i_1 u2 (.A0(1'b1), .A1(1'b0), .S(n1), .Y(n2));" in text
@@ -899,7 +900,7 @@ def test_second_netlist_ties_side_inputs(tmp_path):
 
 def test_report_shows_each_stage_beside_path(tmp_path):
     print("reporting a made-up result of the first path")
-    lines = path.report(made_up_result(tmp_path, dict(ARRIVALS)))
+    lines = path_report.report(made_up_result(tmp_path, dict(ARRIVALS)))
     text = "\n".join(lines)
     print(text)
     stage_rows = [line for line in lines
@@ -932,8 +933,8 @@ def fake_check(outcomes: dict[str, object]):
 ])
 def test_command_passes_only_when_both_paths_pass(tmp_path, monkeypatch, capsys, outcomes, code):
     print(f"running the command on made-up paths {outcomes}")
-    monkeypatch.setattr(path, "check", fake_check(outcomes))
-    assert path.main_path(["--liberty", "a.lib", "--build", str(tmp_path)]) == code
+    monkeypatch.setattr(path_report, "check", fake_check(outcomes))
+    assert path_report.main_path(["--liberty", "a.lib", "--build", str(tmp_path)]) == code
     output = capsys.readouterr().out
     for name, outcome in outcomes.items():
         assert f"timed path {name}: {'ERROR' if isinstance(outcome, ObolError) else outcome}" in output
@@ -941,26 +942,26 @@ def test_command_passes_only_when_both_paths_pass(tmp_path, monkeypatch, capsys,
 
 def test_command_runs_one_path_by_name(tmp_path, monkeypatch, capsys):
     print("running the command on the second path only")
-    monkeypatch.setattr(path, "check", fake_check({"first": ObolError("not run"), "second": "PASS"}))
-    assert path.main_path(["--liberty", "a.lib", "--build", str(tmp_path), "--path", "second"]) == 0
+    monkeypatch.setattr(path_report, "check", fake_check({"first": ObolError("not run"), "second": "PASS"}))
+    assert path_report.main_path(["--liberty", "a.lib", "--build", str(tmp_path), "--path", "second"]) == 0
     assert "timed path first" not in capsys.readouterr().out
 
 
 # both paths on the project's Liberty in OpenSTA
 # The ngspice side of each path, OpenSTA against the chain and the lone stages against it, runs in
-# CI's `obol-noise path` step, which fails unless every check of path.PathResult.passed holds.
+# CI's `obol-noise path` step, which fails unless every check of path_report.PathResult.passed holds.
 
 @pytest.fixture(scope="module")
 def timed(tmp_path_factory, project_liberty):
     """Each path timed in OpenSTA on the project's Liberty, run on first use; a path that stops stops each of its tests."""
     done = {}
 
-    def result(name: str) -> tuple[path.Chain, path.StaTiming]:
-        chain = next(chain for chain in path.CHAINS if chain.name == name)
+    def result(name: str) -> tuple[path_decks.Chain, path_sta.StaTiming]:
+        chain = next(chain for chain in path_decks.CHAINS if chain.name == name)
         if name not in done:
             print(f"timing the {name} path in OpenSTA on {project_liberty}")
             try:
-                done[name] = path.time_in_sta(project_liberty, tmp_path_factory.mktemp("path") / name, chain)
+                done[name] = path_sta.time_in_sta(project_liberty, tmp_path_factory.mktemp("path") / name, chain)
             except ObolError as error:
                 done[name] = error
         if isinstance(done[name], ObolError):
@@ -969,7 +970,7 @@ def timed(tmp_path_factory, project_liberty):
     return result
 
 
-@pytest.fixture(params=[chain.name for chain in path.CHAINS])
+@pytest.fixture(params=[chain.name for chain in path_decks.CHAINS])
 def measured(request, timed):
     return timed(request.param)
 
@@ -978,7 +979,7 @@ def test_sdf_reads_back(measured):
     chain, sta = measured
     print(f"checking the SDF arrivals and the OpenSTA logs of the {chain.name} path: "
           f"{sta.written.arrivals} computed, {sta.annotated.arrivals} read back")
-    assert path.sdf_agrees(sta.written.arrivals, sta.annotated.arrivals)
+    assert path_sta.sdf_agrees(sta.written.arrivals, sta.annotated.arrivals)
     assert not sta.written.problems and not sta.annotated.problems
 
 
@@ -993,7 +994,7 @@ def test_opensta_takes_tied_groups(measured):
     assert all(arc.takes_tied for arc in sta.arcs)
 
 
-def tamper(text: str, index: int, stage: path.Stage, state: tuple[tuple[str, int], ...]) -> tuple[str, dict[str, float]]:
+def tamper(text: str, index: int, stage: path_decks.Stage, state: tuple[tuple[str, int], ...]) -> tuple[str, dict[str, float]]:
     """SDF text with one group's delays doubled on stage `index`, and that group's max delays by output edge.
 
     OpenSTA writes each delay as min::max, which differ where the min and max
@@ -1011,12 +1012,12 @@ def tamper(text: str, index: int, stage: path.Stage, state: tuple[tuple[str, int
     return text[:match.start()] + doubled + text[match.end():], {"rise": values[1], "fall": values[3]}
 
 
-def read_tampered(liberty: Path, chain: path.Chain, sta: path.StaTiming, tmp_path: Path, text: str) -> path.StaRun:
+def read_tampered(liberty: Path, chain: path_decks.Chain, sta: path_sta.StaTiming, tmp_path: Path, text: str) -> path_sta.StaRun:
     tampered = tmp_path / "tampered.sdf"
     tampered.write_text(text)
     shutil.copyfile(sta.netlist, tmp_path / "chain.v")
     _, edges = plan(chain)
-    return path.run_sta(liberty, tmp_path / "chain.v", tmp_path, "tampered.log", chain, edges, sdf_in=tampered)
+    return path_sta.run_sta(liberty, tmp_path / "chain.v", tmp_path, "tampered.log", chain, edges, sdf_in=tampered)
 
 
 def test_tampered_sdf_moves_arrival(measured, project_liberty, tmp_path):
@@ -1027,7 +1028,7 @@ def test_tampered_sdf_moves_arrival(measured, project_liberty, tmp_path):
     run = read_tampered(project_liberty, chain, sta, tmp_path, tampered)
     _, edges = plan(chain)
     assert not run.problems
-    for edge in path.EDGES:
+    for edge in path_decks.EDGES:
         assert abs(run.arrivals[edge] - sta.written.arrivals[edge] - delays[edges[edge][2]]) < 5e-6
 
 
@@ -1036,10 +1037,10 @@ def test_tampered_untied_groups_leave_arrival(timed, project_liberty, tmp_path):
     print("doubling the delays of every other group of each second path stage in the SDF and reading it back")
     tampered = sta.sdf.read_text()
     count = 0
-    groups = path.parse_groups((sta.netlist.parent / "sta_write.log").read_text(), "log")
+    groups = path_sta.parse_groups((sta.netlist.parent / "sta_write.log").read_text(), "log")
     for index, stage in enumerate(chain.stages, start=1):
         arcs = [arc for arc in sta.arcs if arc.index == index]
-        for group in groups[(path.pin_name(index, stage.pin), path.pin_name(index, stage.output))]:
+        for group in groups[(path_decks.pin_name(index, stage.pin), path_decks.pin_name(index, stage.output))]:
             if group != arcs[0].tied:
                 tampered, _ = tamper(tampered, index, stage, group.state)
                 count += 1
@@ -1047,7 +1048,7 @@ def test_tampered_untied_groups_leave_arrival(timed, project_liberty, tmp_path):
     assert count >= 4
     run = read_tampered(project_liberty, chain, sta, tmp_path, tampered)
     assert not run.problems
-    for edge in path.EDGES:
+    for edge in path_decks.EDGES:
         assert abs(run.arrivals[edge] - sta.written.arrivals[edge]) < 5e-6
 
 
@@ -1068,11 +1069,11 @@ def test_free_side_inputs_lengthen_second_path(timed, project_liberty, tmp_path)
     netlist = tmp_path / "free.v"
     netlist.write_text(text)
     _, edges = plan(chain)
-    run = path.run_sta(project_liberty, netlist, tmp_path, "free.log", chain, edges)
+    run = path_sta.run_sta(project_liberty, netlist, tmp_path, "free.log", chain, edges)
     print(f"tied {sta.written.arrivals}, free {run.arrivals}, ns")
     assert len(sides) == 9 and not run.problems
-    for edge in path.EDGES:
-        assert run.arrivals[edge] > sta.written.arrivals[edge] + path.SDF_TOLERANCE
+    for edge in path_decks.EDGES:
+        assert run.arrivals[edge] > sta.written.arrivals[edge] + path_sta.SDF_TOLERANCE
 
 
 def test_sdf_reads_clean(measured, project_liberty):

@@ -4,13 +4,14 @@ import math
 
 import pytest
 
-from obol_noise import kit, netlist, path, pin_window, runner, sensitize, timing
+from obol_noise import kit, netlist, runner, sensitize
+from obol_noise.timing import characterise, path_decks, pin_window
 from obol_noise.errors import ObolError
 
 TT = kit.CORNERS["tt_025C_1v80"]
-LEVELS = path.Thresholds(0.5, 0.2, 0.8)
-INV_1_A = path.Stage("inv_1", "A")
-NAND2_1_A = path.Stage("nand2_1", "A", (("B", 1),))
+LEVELS = path_decks.Thresholds(0.5, 0.2, 0.8)
+INV_1_A = path_decks.Stage("inv_1", "A")
+NAND2_1_A = path_decks.Stage("nand2_1", "A", (("B", 1),))
 CASE = pin_window.Case("first", NAND2_1_A, INV_1_A, (), 0.002)
 
 
@@ -85,7 +86,7 @@ def test_report_fails_when_another_window_is_best():
 
 
 def test_library_window_must_be_listed(monkeypatch):
-    monkeypatch.setattr(timing, "PIN_WINDOW", 0.4)
+    monkeypatch.setattr(characterise, "PIN_WINDOW", 0.4)
     with pytest.raises(ObolError, match="no window runs"):
         pin_window.library_window()
 
@@ -127,9 +128,9 @@ def test_read_windows_rejects_missing_garbled_and_unsettled_values():
 def test_read_driver_rejects_a_missing_plain_capacitor():
     cells = {name: netlist.read_cell(name) for name in ("inv_1", "nand2_1")}
     windows = {edge: {name: 0.001 * (index + 1) for index, name in enumerate(pin_window.WINDOWS)}
-               for edge in path.EDGES}
+               for edge in path_decks.EDGES}
     count = len(pin_window.plain_capacitors(windows["rise"]))
-    values = {f"{kind}_{edge}_{name}": [1e-11] for kind in ("delay", "slew") for edge in path.EDGES
+    values = {f"{kind}_{edge}_{name}": [1e-11] for kind in ("delay", "slew") for edge in path_decks.EDGES
               for name in ["real", *map(str, range(count))]}
     assert len(pin_window.read_driver(CASE, cells, values, windows, "made up")) == 2
     del values[f"slew_fall_{count - 1}"]
@@ -142,11 +143,11 @@ def test_read_driver_rejects_a_missing_plain_capacitor():
 def test_first_half_window_equals_the_pin_deck(tmp_path):
     cells = {"inv_1": netlist.read_cell("inv_1")}
     groups = sensitize.timing_groups(cells["inv_1"])
-    jobs = [pin_window.window_job(INV_1_A, cells, TT), timing.pin_job(cells["inv_1"], groups, TT)[0]]
+    jobs = [pin_window.window_job(INV_1_A, cells, TT), characterise.pin_job(cells["inv_1"], groups, TT)[0]]
     print("run the window deck and the pin capacitance deck of inv_1")
     windows, pins = runner.run(jobs, tmp_path, 2)
     found = pin_window.read_windows(INV_1_A, cells, windows, TT.vdd, jobs[0].name)
-    rise, fall = timing.read_pins(cells["inv_1"], {"A": groups[0]}, pins, TT.vdd, jobs[1].name)
+    rise, fall = characterise.read_pins(cells["inv_1"], {"A": groups[0]}, pins, TT.vdd, jobs[1].name)
     print(f"rise {found['rise']} against {rise['A']:.6g} pF; fall {found['fall']} against {fall['A']:.6g} pF")
     assert found["rise"]["first half"] == pytest.approx(rise["A"], rel=0.002)
     assert found["fall"]["first half"] == pytest.approx(fall["A"], rel=0.002)

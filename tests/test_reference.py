@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from obol_noise import kit, netlist, reference, runner, sensitize
+from obol_noise import kit, netlist, runner, sensitize
+from obol_noise.noise import reference
 from obol_noise.errors import ObolError
-from obol_noise.pulse import EDGE, START, Pulse, failure_level, settling_time
+from obol_noise.noise.pulse import EDGE, START, Pulse, failure_level, settling_time
 from tests.cases import make_pulse_log
 
 CASES = Path(__file__).parent / "cases"

@@ -6,13 +6,14 @@ import time
 import numpy as np
 import pytest
 
-from obol_noise import netlist, sensitize, solver
+from obol_noise import netlist, sensitize
+from obol_noise.noise import solver
 from obol_noise.errors import ObolError
-from obol_noise.interpolation import LANES, QUANTITY_COUNT, SUMS_ROWS
+from obol_noise.noise.interpolation import LANES, QUANTITY_COUNT, SUMS_ROWS
 from obol_noise.model import Cell, Device, TimingGroup
-from obol_noise.pulse import EDGE, START, Pulse, failure_level
+from obol_noise.noise.pulse import EDGE, START, Pulse, failure_level
 from obol_noise.stages import find_stages
-from obol_noise.tables import QUANTITIES, DeviceTable
+from obol_noise.noise.tables import QUANTITIES, DeviceTable
 
 VDD = 1.8
 
@@ -418,15 +419,15 @@ SWEPT_CASES = (
 def swept_tables():
     from pathlib import Path
 
-    from obol_noise import tables
+    from obol_noise.noise import table_checks
 
     print("reading the 27 C device tables under build/, sweeping them where missing")
-    return tables.load_tables(27.0, Path("build"), workers=2, log=lambda text: None)
+    return table_checks.load_tables(27.0, Path("build"), workers=2, log=lambda text: None)
 
 
 @pytest.mark.parametrize("cell_name, pin, side, load, pulse, settle", SWEPT_CASES)
 def test_pulses_near_a_corner_or_a_swap_end(swept_tables, cell_name, pin, side, load, pulse, settle):
-    from obol_noise import solver_check
+    from obol_noise.noise import solver_check
 
     cell = netlist.read_cell(cell_name)
     circuit = solver.build_circuit(cell, solver_check.group_of(cell, pin, side), swept_tables, VDD, load)

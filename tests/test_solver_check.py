@@ -4,9 +4,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from obol_noise import bisection, liberty, netlist, reference, solver_check, tables
+from obol_noise import netlist
+from obol_noise.noise import bisection, reference, solver_check, tables
+from obol_noise.timing import liberty
 from obol_noise.errors import ObolError
-from obol_noise.pulse import START, Pulse
+from obol_noise.noise.pulse import START, Pulse
 
 VDD = 1.8
 
@@ -86,7 +88,7 @@ def test_read_delays_fails_on_a_missing_table(tmp_path, project_liberty):
 def test_added_capacitance_of_an_inverter_output_by_hand():
     # hand value: overlap 0.1 + 0.2 fF and junctions 0.3 + 0.4 fF, all constant: 1.0 fF
     import numpy as np
-    from obol_noise import tables
+    from obol_noise.noise import tables
     cell = netlist.read_cell("inv_1")
     voltage = np.linspace(-6.0, 0.6, 661)
     found = {}

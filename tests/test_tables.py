@@ -6,9 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from obol_noise import tables
+from obol_noise.noise import table_checks, tables
 from obol_noise.errors import ObolError
-from obol_noise.timing import _compose
+from obol_noise.spice import compose_vector
 
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -93,7 +93,7 @@ def test_table_check_rejects_bad_shapes_and_values():
 
 
 def test_compose_keeps_negative_numbers_apart():
-    assert _compose("v", [-2.7, -2.5, -0.0, 0.2]) == "compose v values (-2.7) (-2.5) 0 0.2 0"
+    assert compose_vector("v", [-2.7, -2.5, -0.0, 0.2]) == "compose v values (-2.7) (-2.5) 0 0.2 0"
 
 
 def test_read_columns_fails_on_missing_short_and_garbled_files(tmp_path):
@@ -148,7 +148,7 @@ def test_junction_charge_fails_on_wrong_voltages(tmp_path):
 def test_table_capacitances_of_linear_charges_are_exact():
     cgso, cgdo, cgbo = OVERLAP
     junction_d, junction_s = JUNCTIONS
-    found = tables.table_capacitances(synthetic(), tables.CHECK_BIAS)
+    found = table_checks.table_capacitances(synthetic(), tables.CHECK_BIAS)
     assert found[("g", "g")] == pytest.approx(3e-16 + cgso + cgdo + cgbo)
     assert found[("g", "d")] == pytest.approx(-1e-16 - cgdo)
     assert found[("g", "b")] == pytest.approx(-2e-16 - cgbo)
@@ -160,11 +160,11 @@ def test_table_capacitances_of_linear_charges_are_exact():
 def test_table_capacitances_need_an_inner_grid_point():
     table = synthetic()
     with pytest.raises(ObolError, match="gate axis"):
-        tables.table_capacitances(table, (1.02, 0.5, -0.3))
+        table_checks.table_capacitances(table, (1.02, 0.5, -0.3))
     with pytest.raises(ObolError, match="drain axis"):
-        tables.table_capacitances(table, (1.0, 0.0, -0.3))
+        table_checks.table_capacitances(table, (1.0, 0.0, -0.3))
     with pytest.raises(ObolError, match="bulk axis"):
-        tables.table_capacitances(table, (1.0, 0.5, tables.MARGIN))
+        table_checks.table_capacitances(table, (1.0, 0.5, tables.MARGIN))
 
 
 def ac_values(found, scale=1.0):
@@ -205,16 +205,16 @@ def own_capacitance(terminal: str) -> float:
 
 
 def built(scale_gate: float = 1.0, scale_drain: float = 1.0, scale_ac_drain: float = 1.0,
-          shifts: dict | None = None, bias: str = "grid", scale_bulk: float = 1.0) -> tables.BuiltTable:
+          shifts: dict | None = None, bias: str = "grid", scale_bulk: float = 1.0) -> table_checks.BuiltTable:
     """The made-up table's checks, with ngspice's AC gate and bulk rows at one bias scaled."""
     table = synthetic()
-    found = tables.table_capacitances(table, tables.CHECK_BIAS)
+    found = table_checks.table_capacitances(table, tables.CHECK_BIAS)
     values = ac_values(found)
     values[f"cap_g_g_{bias}"] = [found[("g", "g")] * scale_gate]
     values[f"cap_b_d_{bias}"] = [found[("b", "d")] * scale_bulk]
     values[f"cap_d_g_{bias}"] = [found[("d", "g")] * scale_ac_drain]
     values.update(charge_values(scale_drain, shifts))
-    return tables.BuiltTable(table, tables.table_checks(table, values, "job"), "key", False, 0.0)
+    return table_checks.BuiltTable(table, table_checks.table_checks(table, values, "job"), "key", False, 0.0)
 
 
 def test_between_bias_is_off_every_grid_line_inside_the_fine_steps():
@@ -237,26 +237,26 @@ def test_deck_prints_every_charge_value_that_the_check_reads():
 
 def test_capacitances_from_ngspice_charges_are_exact_on_linear_charges():
     for bias in tables.CHARGE_BIASES:
-        print(f"capacitances from the charges {tables.BIAS_TEXT[bias]}")
-        found = tables.charge_capacitances(charge_values(), OVERLAP, "job", bias)
-        reference = tables.table_capacitances(synthetic(), tables.CHECK_BIAS)
+        print(f"capacitances from the charges {table_checks.BIAS_TEXT[bias]}")
+        found = table_checks.charge_capacitances(charge_values(), OVERLAP, "job", bias)
+        reference = table_checks.table_capacitances(synthetic(), tables.CHECK_BIAS)
         for key, value in reference.items():
             assert found[key] == pytest.approx(value, rel=1e-6, abs=1e-24), key
 
 
 def test_intrinsic_charge_is_read_back_at_both_biases():
     result = built()
-    charges = [check for check in result.checks if isinstance(check, tables.ChargeCheck)]
+    charges = [check for check in result.checks if isinstance(check, table_checks.ChargeCheck)]
     assert sorted((check.bias, check.terminal) for check in charges) == sorted(
         (bias, terminal) for bias in tables.CHARGE_BIASES for terminal in tables.TERMINALS)
     for check in charges:
-        print(f"q{check.terminal} {tables.BIAS_TEXT[check.bias]}: {check.describe()}")
+        print(f"q{check.terminal} {table_checks.BIAS_TEXT[check.bias]}: {check.describe()}")
         assert check.table == pytest.approx(intrinsic(check.terminal, *tables.CHARGE_BIASES[check.bias]),
                                             rel=1e-9, abs=1e-27)
         step = 0.1 if check.terminal == "b" else 0.05
         assert check.step_charge == pytest.approx(own_capacitance(check.terminal) * step, rel=1e-6)
         assert check.error < 1e-6
-    tables.judge(result)
+    table_checks.judge(result)
 
 
 @pytest.mark.parametrize("bias", ["grid", "between"])
@@ -265,12 +265,12 @@ def test_charge_check_passes_just_inside_the_bound_and_fails_just_past_it(bias, 
     step = (0.1 if terminal == "b" else 0.05) * own_capacitance(terminal)
     for sign in (1.0, -1.0):
         # ngspice's charge moves, so the table lies below it for a positive sign
-        print(f"q{terminal} {tables.BIAS_TEXT[bias]} off by {sign * 0.99:+g} and {sign * 1.01:+g} of the bound")
-        tables.judge(built(shifts={(terminal, bias): sign * 0.99 * tables.CHECK_BOUND * step}))
-        result = built(shifts={(terminal, bias): sign * 1.01 * tables.CHECK_BOUND * step})
+        print(f"q{terminal} {table_checks.BIAS_TEXT[bias]} off by {sign * 0.99:+g} and {sign * 1.01:+g} of the bound")
+        table_checks.judge(built(shifts={(terminal, bias): sign * 0.99 * table_checks.CHECK_BOUND * step}))
+        result = built(shifts={(terminal, bias): sign * 1.01 * table_checks.CHECK_BOUND * step})
         assert result.worst.key == "noise:charge" and result.worst.error == pytest.approx(0.0202, rel=1e-4)
-        with pytest.raises(ObolError, match=rf"noise:charge: q{terminal} {tables.BIAS_TEXT[bias]} .*bound 2%"):
-            tables.judge(result)
+        with pytest.raises(ObolError, match=rf"noise:charge: q{terminal} {table_checks.BIAS_TEXT[bias]} .*bound 2%"):
+            table_checks.judge(result)
 
 
 @pytest.mark.parametrize("name", ["qs_between", "qg_grid", "qb_grid_d_up", "qd_between_g_down", "capbd_between",
@@ -278,19 +278,19 @@ def test_charge_check_passes_just_inside_the_bound_and_fails_just_past_it(bias, 
 def test_missing_charge_print_fails(name):
     print(f"reading the charge check without {name}")
     table = synthetic()
-    values = ac_values(tables.table_capacitances(table, tables.CHECK_BIAS)) | charge_values()
+    values = ac_values(table_checks.table_capacitances(table, tables.CHECK_BIAS)) | charge_values()
     del values[name]
     with pytest.raises(ObolError, match=name):
-        tables.table_checks(table, values, "job")
+        table_checks.table_checks(table, values, "job")
 
 
 def test_own_capacitance_that_is_not_positive_fails():
     print("reading a gate whose own capacitance from ngspice's charges is negative")
     table = synthetic()
-    values = ac_values(tables.table_capacitances(table, tables.CHECK_BIAS)) | charge_values()
+    values = ac_values(table_checks.table_capacitances(table, tables.CHECK_BIAS)) | charge_values()
     values["qg_between_g_up"], values["qg_between_g_down"] = values["qg_between_g_down"], values["qg_between_g_up"]
     with pytest.raises(ObolError, match="not positive"):
-        tables.table_checks(table, values, "job")
+        table_checks.table_checks(table, values, "job")
 
 
 @pytest.mark.parametrize("bias", ["grid", "between"])
@@ -299,30 +299,30 @@ def test_capacitance_check_passes_just_inside_the_bound_and_fails_just_past_it(b
     name = "dQg/dVg" if row == "gate" else "dQb/dVd"
     for sign in (1.0, -1.0):
         # AC reads the table's value over 1 + share, so the table lies above it for a positive share
-        print(f"holding {name} {tables.BIAS_TEXT[bias]} by AC at {sign * 0.99:+g} and {sign * 1.01:+g} of the bound")
-        inside, past = (1.0 / (1.0 + sign * share * tables.CHECK_BOUND) for share in (0.99, 1.01))
-        tables.judge(built(bias=bias, **{f"scale_{row}": inside}))
+        print(f"holding {name} {table_checks.BIAS_TEXT[bias]} by AC at {sign * 0.99:+g} and {sign * 1.01:+g} of the bound")
+        inside, past = (1.0 / (1.0 + sign * share * table_checks.CHECK_BOUND) for share in (0.99, 1.01))
+        table_checks.judge(built(bias=bias, **{f"scale_{row}": inside}))
         result = built(bias=bias, **{f"scale_{row}": past})
-        assert result.worst.error == pytest.approx(1.01 * tables.CHECK_BOUND, rel=1e-9)
+        assert result.worst.error == pytest.approx(1.01 * table_checks.CHECK_BOUND, rel=1e-9)
         assert result.worst.bias == bias
-        with pytest.raises(ObolError, match=rf"noise:capacitance: {name} {tables.BIAS_TEXT[bias]} .*bound 2%"):
-            tables.judge(result)
+        with pytest.raises(ObolError, match=rf"noise:capacitance: {name} {table_checks.BIAS_TEXT[bias]} .*bound 2%"):
+            table_checks.judge(result)
 
 
 def test_judge_fails_on_any_miss_and_takes_no_list():
     print("judging a table whose dQg/dVg misses by 5%")
-    for function in (tables.judge, tables.build_tables, tables.load_tables):
+    for function in (table_checks.judge, table_checks.build_tables, table_checks.load_tables):
         assert "listed" not in inspect.signature(function).parameters
     printed = []
     with pytest.raises(ObolError, match="misses 1 held check"):
-        tables.judge(built(scale_gate=1.0 / 1.05), printed.append)
+        table_checks.judge(built(scale_gate=1.0 / 1.05), printed.append)
     assert len(printed) == 1 and printed[0].startswith("MISS noise:capacitance sky130_fd_pr__nfet_01v8 table at 27 C")
 
 
 def test_drain_and_source_capacitances_are_reported_not_held():
     print("judging a table whose drain row misses by 5% from the charges and 50% by AC")
     result = built(scale_drain=1.0 / 1.05, scale_ac_drain=1.5)
-    tables.judge(result)
+    table_checks.judge(result)
     assert {(check.charge, check.method, check.bias) for check in result.reported} == {
         (terminal, method, bias) for terminal in ("d", "s") for method in ("AC", "charges")
         for bias in tables.CHARGE_BIASES}
@@ -341,7 +341,7 @@ def test_charge_capacitances_by_hand():
             values[f"q{charge}_grid_{driven}_up"] = [0.0]
             values[f"q{charge}_grid_{driven}_down"] = [0.0]
     values["qd_grid_g_up"], values["qd_grid_g_down"] = [-1e-19], [1e-19]
-    found = tables.charge_capacitances(values, (0.05e-15, 0.1e-15, 0.02e-15), "job")
+    found = table_checks.charge_capacitances(values, (0.05e-15, 0.1e-15, 0.02e-15), "job")
     assert found[("d", "g")] == pytest.approx(-0.2e-15)
     assert found[("d", "d")] == pytest.approx(0.3e-15)
     assert found[("d", "b")] == pytest.approx(-0.2e-15)
@@ -353,27 +353,27 @@ def test_charge_capacitances_by_hand():
     assert found[("b", "s")] == pytest.approx(-0.3e-15)
     del values["capbs_grid"]
     with pytest.raises(ObolError, match="capbs_grid"):
-        tables.charge_capacitances(values, (0.05e-15, 0.1e-15, 0.0), "job")
+        table_checks.charge_capacitances(values, (0.05e-15, 0.1e-15, 0.0), "job")
 
 
 def check_pair(kind: str, small_error: float, large_error: float):
     if kind == "AC":
-        return (tables.CapacitanceCheck("g", "g", 1.0 + small_error, 1.0, "AC"),
-                tables.CapacitanceCheck("b", "d", 1.0 + large_error, 1.0, "AC"))
+        return (table_checks.CapacitanceCheck("g", "g", 1.0 + small_error, 1.0, "AC"),
+                table_checks.CapacitanceCheck("b", "d", 1.0 + large_error, 1.0, "AC"))
     if kind == "reported":
-        return (tables.CapacitanceCheck("d", "g", 1.0 + small_error, 1.0, "AC"),
-                tables.CapacitanceCheck("s", "d", 1.0 + large_error, 1.0, "AC"))
-    return (tables.ChargeCheck("g", kind, 1e-16 + small_error * 1e-17, 1e-16, 1e-17),
-            tables.ChargeCheck("s", kind, 1e-16 - large_error * 1e-17, 1e-16, 1e-17))
+        return (table_checks.CapacitanceCheck("d", "g", 1.0 + small_error, 1.0, "AC"),
+                table_checks.CapacitanceCheck("s", "d", 1.0 + large_error, 1.0, "AC"))
+    return (table_checks.ChargeCheck("g", kind, 1e-16 + small_error * 1e-17, 1e-16, 1e-17),
+            table_checks.ChargeCheck("s", kind, 1e-16 - large_error * 1e-17, 1e-16, 1e-17))
 
 
 def test_worst_check_picks_the_largest_error_in_either_order():
-    small = tables.CapacitanceCheck("g", "g", 1.01, 1.0, "AC")
-    large = tables.CapacitanceCheck("b", "d", 1.05, 1.0, "AC")
-    assert tables.worst_check([small, large]) is large
-    assert tables.worst_check([large, small]) is large
+    small = table_checks.CapacitanceCheck("g", "g", 1.01, 1.0, "AC")
+    large = table_checks.CapacitanceCheck("b", "d", 1.05, 1.0, "AC")
+    assert table_checks.worst_check([small, large]) is large
+    assert table_checks.worst_check([large, small]) is large
     with pytest.raises(ObolError):
-        tables.worst_check([])
+        table_checks.worst_check([])
 
 
 @pytest.mark.parametrize("kind", ["AC", "reported", "grid", "between"])
@@ -384,7 +384,7 @@ def test_worst_figures_of_a_table_in_either_order(kind):
                                  if name != kind) for other in pair]
     for order in ((small, large), (large, small)):
         print(f"picking the worst {kind} figure of {order[0].error:.3f} and {order[1].error:.3f}")
-        result = tables.BuiltTable(table, others + list(order), "key", False, 0.0)
+        result = table_checks.BuiltTable(table, others + list(order), "key", False, 0.0)
         worst = {"AC": lambda: result.worst_ac, "reported": lambda: result.worst_partition,
                  "grid": lambda: result.worst_charge("grid"), "between": lambda: result.worst_charge("between")}[kind]()
         assert worst is large
@@ -394,15 +394,15 @@ def test_worst_figures_of_a_table_in_either_order(kind):
 
 def test_capacitance_checks_fail_on_a_missing_or_zero_ac_value():
     table = synthetic()
-    found = tables.table_capacitances(table, tables.CHECK_BIAS)
+    found = table_checks.table_capacitances(table, tables.CHECK_BIAS)
     values = ac_values(found) | charge_values()
     del values["cap_b_s_between"]
     with pytest.raises(ObolError, match="cap_b_s_between"):
-        tables.table_checks(table, values, "job")
+        table_checks.table_checks(table, values, "job")
     values = ac_values(found) | charge_values()
     values["cap_g_s_grid"] = [0.0]
     with pytest.raises(ObolError, match="cap_g_s_grid is zero"):
-        tables.table_checks(table, values, "job")
+        table_checks.table_checks(table, values, "job")
 
 
 def test_added_charges_by_hand():
@@ -439,9 +439,9 @@ def test_stored_table_round_trips_and_a_garbled_one_fails(tmp_path):
     table.overlap = (1e-16, 2e-16, 3e-18)
     table.junction = np.zeros((3, 4))
     path = tmp_path / "table.npz"
-    tables._store(table, path)
-    back = tables._stored(path)
+    tables.store_table(table, path)
+    back = tables.stored_table(path)
     assert back.overlap == table.overlap and np.array_equal(back.values, table.values)
     path.write_bytes(b"garbled")
     with pytest.raises(ObolError, match="garbled"):
-        tables._stored(path)
+        tables.stored_table(path)

@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from obol_noise import kit, netlist, runner, sensitize, timing
+from obol_noise import kit, netlist, runner, sensitize
+from obol_noise.timing import characterise
 from obol_noise.errors import ObolError
 from obol_noise.runner import Job
-from obol_noise.timing import Thresholds
+from obol_noise.timing.characterise import Thresholds
 
 CASES = Path(__file__).parent / "cases"
 TT = kit.CORNERS["tt_025C_1v80"]
@@ -108,7 +109,7 @@ def two_stage_runs(tmp_path_factory):
     for name, (_, _, states) in TWO_STAGE.items():
         cell, groups = two_stage_groups(name)
         for when in states:
-            jobs[(name, when)] = timing.arc_job(cell, groups[when], TT, THRESHOLDS, [POINT], MAX_CAPACITANCE)
+            jobs[(name, when)] = characterise.arc_job(cell, groups[when], TT, THRESHOLDS, [POINT], MAX_CAPACITANCE)
 
     # start the plain decks first, because they run longest
     print(f"run {', '.join(job.name for job in jobs.values())}")
@@ -130,9 +131,9 @@ def test_two_stage_edges_start_from_their_operating_point(two_stage_runs, name):
     compared, splits = [], []
     for when, (_, prefix) in states.items():
         job, arc = two_stage_runs[(name, when)]
-        found = timing.read_points(groups[when], [POINT], arc, TT, THRESHOLDS, job.name)[POINT]
+        found = characterise.read_points(groups[when], [POINT], arc, TT, THRESHOLDS, job.name)[POINT]
         expected = plain_tables(plain, prefix, plain_deck.name)
-        for table in timing.TABLES:
+        for table in characterise.TABLES:
             difference = (found[table] / expected[table] - 1) * 100
             print(f"  {name} {pin} when {when} {table}: {found[table] * 1e3:.3f} ps, "
                   f"plain {expected[table] * 1e3:.3f} ps, {difference:+.3f}%")

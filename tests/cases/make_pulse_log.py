@@ -5,7 +5,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from obol_noise import build, kit, runner
+from obol_noise import kit, runner
 from obol_noise.errors import ObolError
 
 LOG = Path(__file__).with_name("pulse_inv_1.txt")
@@ -37,7 +37,7 @@ def header(deck: str) -> str:
     lines = [
         "* Generated file: the ngspice log of inv_1_job() in tests/test_reference.py",
         f"* Written by {COMMAND} from the repository root",
-        f"* Source: revision {build.revision()} with {runner.ngspice_release()}",
+        f"* Source: revision {runner.revision()} with {runner.ngspice_release()}",
         f"* Deck sha256 {deck_digest(deck)}, kit paths from $PDK_ROOT",
     ]
     return "\n".join(lines) + "\n"

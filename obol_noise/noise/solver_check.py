@@ -6,10 +6,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bisection, kit, liberty, netlist, reference, sensitize, solver, tables
+from .. import kit, netlist, sensitize
+from ..errors import ObolError
+from ..model import Cell, TimingGroup
+from ..timing import liberty
+from . import bisection, reference, solver, table_checks, tables
 from .bisection import Bisection, LONGEST, SHORTEST
-from .errors import ObolError
-from .model import Cell, TimingGroup
 from .pulse import START, Pulse, settling_time
 
 # condition of the check
@@ -264,7 +266,7 @@ def run_cases(selected: list[Case], device_tables: dict, build: Path, workers: i
               liberty_path: Path = LIBERTY, log=print) -> list[CaseResult]:
     """Bisect each case's critical durations in ngspice and in the solver, then run pulses placed
     from ngspice's durations in both."""
-    from .runner import run
+    from ..runner import run
 
     vdd = CONDITION.vdd
     delays = liberty.read_delays(liberty_path)
@@ -310,7 +312,7 @@ def run_cases(selected: list[Case], device_tables: dict, build: Path, workers: i
 
 
 def revision() -> str:
-    from .build import revision as source_revision
+    from ..runner import revision as source_revision
 
     return source_revision()
 
@@ -400,8 +402,9 @@ import sys, time
 from pathlib import Path
 sys.path.insert(0, {package!r})
 started = time.perf_counter()
-from obol_noise import netlist, pulse, solver, solver_check, tables
-device_tables = tables.load_tables({temp!r}, Path({build!r}), workers=1, log=lambda text: None)
+from obol_noise import netlist
+from obol_noise.noise import pulse, solver, solver_check, table_checks
+device_tables = table_checks.load_tables({temp!r}, Path({build!r}), workers=1, log=lambda text: None)
 cell = netlist.read_cell({cell!r})
 circuit = solver.build_circuit(cell, solver_check.group_of(cell, {pin!r}, {side!r}), device_tables, {vdd!r}, {load!r})
 solver.simulate(circuit, pulse.Pulse({polarity!r}, {vdd!r}, 3 * pulse.EDGE), {settle!r})
@@ -416,7 +419,7 @@ def first_calls(case: Case, settle: float, build: Path) -> tuple[float, float]:
     import tempfile
 
     with tempfile.TemporaryDirectory(prefix="obol-kernels-") as folder:
-        script = FIRST_CALL.format(package=str(Path(__file__).parent.parent), temp=CONDITION.temp,
+        script = FIRST_CALL.format(package=str(Path(__file__).resolve().parents[2]), temp=CONDITION.temp,
                                    build=str(Path(build).resolve()), cell=case.cell, pin=case.group.pin,
                                    side=case.group.side, vdd=CONDITION.vdd, load=case.load, polarity=case.polarity,
                                    settle=settle)
@@ -435,7 +438,7 @@ def first_calls(case: Case, settle: float, build: Path) -> tuple[float, float]:
 def run_benchmark(case: Case, device_tables: dict, table_load: float, table_sweep_cpu: float, build: Path,
                   workers: int | None, liberty_path: Path = LIBERTY, log=print) -> Benchmark:
     """The production figure and the kernel figure of one case, both tools by CPU, ngspice run anew."""
-    from .runner import job_folder, run_with_usage
+    from ..runner import job_folder, run_with_usage
 
     vdd = CONDITION.vdd
     cell = netlist.read_cell(case.cell)
@@ -681,7 +684,7 @@ def main(argv: list[str]) -> int:
     import argparse
     import sys
 
-    from .runner import ngspice_release
+    from ..runner import ngspice_release
 
     parser = argparse.ArgumentParser(prog="obol-noise solver-check",
                                      description="compare the noise solver with ngspice on critical durations and "
@@ -699,7 +702,7 @@ def main(argv: list[str]) -> int:
     try:
         # build or read the tables
         started = time.perf_counter()
-        built = tables.build_tables((CONDITION.temp,), build, args.workers)
+        built = table_checks.build_tables((CONDITION.temp,), build, args.workers)
         table_time = time.perf_counter() - started
         device_tables = {result.table.model: result.table for result in built}
 

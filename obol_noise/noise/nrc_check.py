@@ -9,10 +9,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bisection, kit, liberty, netlist, nrc, nrc_reference, reference, runner, sensitize, solver, tables
+from .. import kit, netlist, runner, sensitize
+from ..errors import ObolError
+from ..model import Cell, TimingGroup
+from ..timing import liberty
+from . import bisection, nrc, nrc_reference, reference, solver, table_checks
 from .bisection import HIGH_PASSES, LONGEST, LOW_FAILS, Bisection
-from .errors import ObolError
-from .model import Cell, TimingGroup
 from .pulse import POLARITIES, settling_time
 from .solver_check import LIBERTY, Case, arc_delay, group_of
 
@@ -255,7 +257,7 @@ def run_bench(settings: dict[str, str], build: Path, workers: int | None, log) -
                for case, job, found in zip(single, jobs[len(whole):], values[len(whole):])]
 
     # run the solver on the same cases
-    device_tables = tables.load_tables(temp, build, workers, log)
+    device_tables = table_checks.load_tables(temp, build, workers, log)
     figures = []
     for case, curve in zip(whole, curves):
         circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, VDD, case.load)
@@ -544,7 +546,7 @@ def full_run(temp: float, build: Path, workers: int | None, log) -> tuple[dict, 
               for case, job, found in zip(compared, jobs, values)}
 
     # find the solver's curves
-    device_tables = tables.load_tables(temp, build, workers, log)
+    device_tables = table_checks.load_tables(temp, build, workers, log)
     curves, figures = {}, []
     for number, case in enumerate(cases, 1):
         circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, VDD, case.load)
@@ -581,7 +583,7 @@ def write_curves(path: Path, curves: dict[Case, nrc.Curve]) -> None:
 
 def main(argv: list[str]) -> int:
     """Every group's NRC and psi at one temperature, against ngspice at the first load, with the report."""
-    from .build import revision
+    from ..runner import revision
 
     parser = argparse.ArgumentParser(prog="obol-noise nrc", description=main.__doc__)
     parser.add_argument("--temp", type=float, default=27.0, help="temperature in C (default: 27)")

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from .errors import ObolError
+from ..errors import ObolError
 from .pulse import EDGE
 
 # shortest and longest noise pulse, s

@@ -6,13 +6,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bisection, kit, netlist as netlists, runner
-from .errors import ObolError
-from .model import Cell, TimingGroup
+from .. import kit, netlist as netlists, runner
+from ..errors import ObolError
+from ..model import Cell, TimingGroup
+from ..runner import Job
+from ..spice import (check_group, check_ports, compose_vector, deck_header, held_levels, held_sources, model_files,
+                     render, rounded, spice_node, spice_number)
+from . import bisection
 from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, WINDOW_GRID, Pulse, failure_level, window_end
-from .runner import Job
-from .timing import (_check_group, _check_ports, _compose, _header, _held_levels, _job_files, _node, _round, _sources,
-                     _spice, render)
 
 DECK = "pulse.sp"
 BISECTION_DECK = "bisect.sp"
@@ -60,7 +61,7 @@ class PulseRun:
 
 def stop_time(pulse: Pulse, settle: float) -> float:
     """End of a pulse's transient, as the deck's vector holds it."""
-    return _round(window_end(pulse.end(), settle))
+    return rounded(window_end(pulse.end(), settle))
 
 
 def describe(pulse: Pulse) -> str:
@@ -91,18 +92,18 @@ def _rest_lines(cell: Cell, polarity: str) -> str:
     """Let and print lines of every net's rest value and the operating point's end."""
     lets, names = [], []
     for net, name in rest_names(cell).items():
-        node = _node(cell, net) if net in cell.outputs else f"x1.{net}"
+        node = spice_node(cell, net) if net in cell.outputs else f"x1.{net}"
         names.append(f"rest_{polarity}_{name}")
         lets.append(f"let {names[-1]} = v({node})")
     names.append(f"done_rest_{polarity}")
-    lets.append(f"let {names[-1]} = length(v({_node(cell, cell.outputs[0])}))")
+    lets.append(f"let {names[-1]} = length(v({spice_node(cell, cell.outputs[0])}))")
     return "\n".join(lets + [f"print {name}" for name in names])
 
 
 def _check_circuit(cell: Cell, group: TimingGroup, load: float, settle: float) -> None:
     """Fail on a group of another cell, a load or a settling window that is not above 0."""
-    _check_ports(cell)
-    _check_group(cell, group)
+    check_ports(cell)
+    check_group(cell, group)
     if not (math.isfinite(load) and load > 0.0):
         raise ObolError(f"load must be above 0 F, got {load}")
     if not (math.isfinite(settle) and settle > 0.0):
@@ -112,31 +113,31 @@ def _check_circuit(cell: Cell, group: TimingGroup, load: float, settle: float) -
 def _deck(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, pulses: list[Pulse],
           stops: list[float], record: bool, clock: bool = False) -> str:
     vdd = corner.vdd
-    output = _node(cell, group.output)
-    pin = _node(cell, group.pin)
+    output = spice_node(cell, group.output)
+    pin = spice_node(cell, group.pin)
     vectors = [
-        _compose("rests", [pulse.rest(vdd) for pulse in pulses]),
-        _compose("peaks", [pulse.peak(vdd) for pulse in pulses]),
-        _compose("widths", [max(pulse.duration - EDGE, SHORTEST_TOP) for pulse in pulses]),
-        _compose("stops", stops),
+        compose_vector("rests", [pulse.rest(vdd) for pulse in pulses]),
+        compose_vector("peaks", [pulse.peak(vdd) for pulse in pulses]),
+        compose_vector("widths", [max(pulse.duration - EDGE, SHORTEST_TOP) for pulse in pulses]),
+        compose_vector("stops", stops),
     ]
     record_lines = ["set wr_singlescale", "set wr_vecnames", f"wrdata {WAVES.format('{$index}')} v({pin}) v({output})"]
     return render(
         DECK,
-        **_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
-        sources=_sources(cell, _held_levels(group, vdd)),
+        **deck_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
+        sources=held_sources(cell, held_levels(group, vdd)),
         output=output,
         input=pin,
         source=f"vin_{group.pin.lower()}",
-        load=_spice(load),
+        load=spice_number(load),
         vectors="\n".join(vectors),
         rise_rest=_rest_lines(cell, "rise"),
         fall_rest=_rest_lines(cell, "fall"),
         count=len(pulses),
-        start=_spice(START),
-        edge=_spice(EDGE),
-        step=_spice(STEP),
-        eta=_spice(ETA),
+        start=spice_number(START),
+        edge=spice_number(EDGE),
+        step=spice_number(STEP),
+        eta=spice_number(ETA),
         record="".join(f"\n  {line}" for line in record_lines) if record else "",
         clock_start=clock_lines(0) if clock else "",
         clock_end=clock_lines(1) if clock else "",
@@ -166,7 +167,7 @@ def pulse_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, p
     checks = _rest_checks() | {f"done_{index}": stop for index, stop in enumerate(stops)}
     if name is None:
         name = f"{cell.short} {group.pin} {group.when or '-'} {len(pulses)} pulses at {load * 1e15:g} fF"
-    return Job(name, deck, _job_files(), checks)
+    return Job(name, deck, model_files(), checks)
 
 
 def _number(values: dict[str, list[float]], name: str, where: str) -> float:
@@ -360,7 +361,7 @@ def deck_models(cell: Cell, corner: kit.Corner, header: Path | None, netlist: Pa
         raise ObolError(f"{cell.short}: a sign-off header and netlist go together")
     if header is None:
         return (f'.lib "{fields["models"]}" {fields["process"]}\n.include "{fields["cells"]}"\n.temp {fields["temp"]}',
-                _job_files())
+                model_files())
     return signoff_setup(cell, corner, Path(header), Path(netlist))
 
 
@@ -423,10 +424,10 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
             raise ObolError(f"{cell.short} {group.pin}: a bisection of {request.height:g} V from "
                             f"{request.low * 1e12:g} to {request.high * 1e12:g} ps does not fit a {vdd:g} V cell")
     vectors = [
-        _compose("rests", [request.pulse(request.low).rest(vdd) for request in requests]),
-        _compose("peaks", [request.pulse(request.low).peak(vdd) for request in requests]),
-        _compose("lows", [request.low for request in requests]),
-        _compose("highs", [request.high for request in requests]),
+        compose_vector("rests", [request.pulse(request.low).rest(vdd) for request in requests]),
+        compose_vector("peaks", [request.pulse(request.low).peak(vdd) for request in requests]),
+        compose_vector("lows", [request.low for request in requests]),
+        compose_vector("highs", [request.high for request in requests]),
     ]
     fields, files = stopping_fields(cell, group, corner, load, settle,
                                     f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}",
@@ -436,8 +437,8 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         **fields,
         vectors="\n".join(vectors),
         count=len(requests),
-        top=_spice(SHORTEST_TOP),
-        resolution=_spice(bisection.DURATION_RESOLUTION),
+        top=spice_number(SHORTEST_TOP),
+        resolution=spice_number(bisection.DURATION_RESOLUTION),
     )
     if name is None:
         name = f"{cell.short} {group.pin} {group.when or '-'} {len(requests)} bisections at {load * 1e15:g} fF"
@@ -464,24 +465,24 @@ def check_run(where: str, duration: float, settle: float, stop: float, end: floa
 def stopping_fields(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, settle: float, title: str,
                     header: Path | None, netlist: Path | None, clock: bool) -> tuple[dict[str, str], tuple[Path, ...]]:
     """Circuit, window and stop fields that the bisection and curve decks share, and the job's files."""
-    fields = _header(cell, corner, title)
+    fields = deck_header(cell, corner, title)
     models, files = deck_models(cell, corner, header, netlist, fields)
     return {
         "title": fields["title"],
         "models": models,
         "vdd": fields["vdd"],
         "instance": fields["instance"],
-        "sources": _sources(cell, _held_levels(group, corner.vdd)),
-        "output": _node(cell, group.output),
+        "sources": held_sources(cell, held_levels(group, corner.vdd)),
+        "output": spice_node(cell, group.output),
         "source": f"vin_{group.pin.lower()}",
-        "load": _spice(load),
-        "start": _spice(START),
-        "edge": _spice(EDGE),
-        "settle": _spice(settle),
-        "grid": _spice(WINDOW_GRID),
-        "step": _spice(STEP),
-        "eta": _spice(ETA),
-        "margin": _spice(bisection.RESOLUTION_MARGIN),
+        "load": spice_number(load),
+        "start": spice_number(START),
+        "edge": spice_number(EDGE),
+        "settle": spice_number(settle),
+        "grid": spice_number(WINDOW_GRID),
+        "step": spice_number(STEP),
+        "eta": spice_number(ETA),
+        "margin": spice_number(bisection.RESOLUTION_MARGIN),
         "limit": bisection.STEP_LIMIT,
         "clock_start": clock_lines(0) if clock else "",
         "clock_end": clock_lines(1) if clock else "",

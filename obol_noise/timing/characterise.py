@@ -1,16 +1,16 @@
 """Delay, transition and capacitance characterisation"""
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
-from .errors import ObolError
-from .model import Cell, TimingGroup
-from .runner import Job, Usage, run, run_with_usage
+from .. import kit
+from ..errors import ObolError
+from ..model import Cell, TimingGroup
+from ..runner import Job, Usage, run, run_with_usage
+from ..spice import (check_group, check_ports, compose_vector, deck_header, held_levels, held_sources, model_files,
+                     one_value, render, rounded, spice_node, spice_number, value_series)
 
-DECKS = Path(__file__).parent / "decks"
 
 # first grid (ns, pF)
 FIRST_TRANSITIONS = (0.01, 0.04, 0.15, 0.5, 1.5)
@@ -27,8 +27,6 @@ BOUND_FLOOR = 0.001
 RAMP_SHARE = 0.6
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-SENSES = ("positive_unate", "negative_unate")
-SUPPLY_PORTS = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
 
 # deck timing in seconds
 START = 10e-12
@@ -172,15 +170,6 @@ class CellTiming:
     pin_cached: bool = False
 
 
-def _round(value: float) -> float:
-    """Six significant digits, the precision with which ngspice's control language passes values."""
-    return float(f"{value:.6g}")
-
-
-def _spice(value: float) -> str:
-    return f"{value:.6g}"
-
-
 def bilinear(x_axis, y_axis, table, x: float, y: float) -> float:
     """Interpolate table[i][j] over x_axis[i] and y_axis[j]."""
     x_axis = [float(value) for value in x_axis]
@@ -210,11 +199,11 @@ def bilinear(x_axis, y_axis, table, x: float, y: float) -> float:
 
 
 def transition_midpoint(low: float, high: float) -> float:
-    return _round((low + high) / 2)
+    return rounded((low + high) / 2)
 
 
 def load_midpoint(low: float, high: float) -> float:
-    return _round((low + high) / 2)
+    return rounded((low + high) / 2)
 
 
 def first_loads(max_capacitance: float) -> list[float]:
@@ -223,8 +212,8 @@ def first_loads(max_capacitance: float) -> list[float]:
         raise ObolError(f"max_capacitance {max_capacitance} pF is too close to the smallest load "
                         f"{SMALLEST_LOAD} pF for a grid")
     ratio = (max_capacitance / SMALLEST_LOAD) ** (1 / (FIRST_LOAD_COUNT - 1))
-    loads = [_round(SMALLEST_LOAD * ratio ** index) for index in range(FIRST_LOAD_COUNT - 1)]
-    return loads + [_round(max_capacitance)]
+    loads = [rounded(SMALLEST_LOAD * ratio ** index) for index in range(FIRST_LOAD_COUNT - 1)]
+    return loads + [rounded(max_capacitance)]
 
 
 def midpoints(transitions, loads) -> list[tuple[str, float, float]]:
@@ -292,53 +281,13 @@ def least_capacitance(searches: list[Search]) -> dict[str, Search]:
     return least
 
 
-def render(template: str, **fields) -> str:
-    """Fill a deck template's {{name}} fields, each exactly once named."""
-    text = (DECKS / template).read_text()
-    names = set(re.findall(r"\{\{(\w+)\}\}", text))
-    if names != set(fields):
-        raise ObolError(f"deck {template} fields {sorted(names)} do not match the given {sorted(fields)}")
-    return re.sub(r"\{\{(\w+)\}\}", lambda match: str(fields[match.group(1)]), text)
-
-
-def _compose(name: str, numbers) -> str:
-    # Pad the list with one unused zero, because ngspice cannot index a vector of length one.
-    # Wrap negative numbers, because ngspice reads "-2.7 -2.5" as one difference.
-    # Adding 0.0 turns -0.0 into 0.0, which would print as "-0".
-    texts = [f"({_spice(number)})" if number < 0 else _spice(number + 0.0) for number in list(numbers) + [0.0]]
-    return f"compose {name} values " + " ".join(texts)
-
-
-def _check_ports(cell: Cell):
-    for port in cell.ports:
-        if port not in SUPPLY_PORTS and port not in cell.inputs and port not in cell.outputs:
-            raise ObolError(f"{cell.name}: port {port} is neither a supply, an input nor an output")
-
-
-def _check_group(cell: Cell, group: TimingGroup):
-    where = f"{cell.name} group {group.pin} -> {group.output}"
-    if group.cell != kit.short_name(cell.name):
-        raise ObolError(f"{where} belongs to cell {group.cell}")
-    if group.pin not in cell.inputs:
-        raise ObolError(f"{where}: {group.pin} is not an input")
-    if group.output not in cell.outputs:
-        raise ObolError(f"{where}: {group.output} is not an output")
-    if group.sense not in SENSES:
-        raise ObolError(f"{where}: sense {group.sense} is not one of {', '.join(SENSES)}")
-    others = [pin for pin in cell.inputs if pin != group.pin]
-    if [pin for pin, _ in group.side] != others:
-        raise ObolError(f"{where}: side state names {[pin for pin, _ in group.side]}, expected {others}")
-    if any(value not in (0, 1) for _, value in group.side):
-        raise ObolError(f"{where}: side state {group.side} holds a value that is not 0 or 1")
-
-
 def _check_cell(cell: Cell, groups: list[TimingGroup]):
     """Reject ports, pins and side states that the decks cannot drive."""
-    _check_ports(cell)
+    check_ports(cell)
     if not groups:
         raise ObolError(f"{cell.name}: no timing groups to characterise")
     for group in groups:
-        _check_group(cell, group)
+        check_group(cell, group)
     for pin in cell.inputs:
         if not any(group.pin == pin for group in groups):
             raise ObolError(f"{cell.name}: input {pin} has no timing group")
@@ -347,64 +296,14 @@ def _check_cell(cell: Cell, groups: list[TimingGroup]):
             raise ObolError(f"{cell.name}: output {output} has no timing group")
 
 
-def _node(cell: Cell, port: str) -> str:
-    if port in SUPPLY_PORTS:
-        return SUPPLY_PORTS[port]
-    return ("in_" if port in cell.inputs else "out_") + port.lower()
-
-
-def _header(cell: Cell, corner: kit.Corner, title: str) -> dict[str, str]:
-    return {
-        "title": title,
-        "models": str(kit.model_library().resolve()),
-        "process": corner.process,
-        "cells": str(kit.cell_netlist().resolve()),
-        "temp": _spice(corner.temp),
-        "vdd": _spice(corner.vdd),
-        "instance": "x1 " + " ".join(_node(cell, port) for port in cell.ports) + " " + kit.full_name(cell.name),
-    }
-
-
-def _sources(cell: Cell, levels: dict[str, float]) -> str:
-    lines = []
-    for pin in cell.inputs:
-        level = _spice(levels[pin])
-        lines.append(f"vin_{pin.lower()} {_node(cell, pin)} 0 pulse({level} {level} 0 1e-12 1e-12 1 2)")
-    return "\n".join(lines)
-
-
-def _job_files() -> tuple[Path, ...]:
-    return (kit.model_library().resolve(), kit.cell_netlist().resolve())
-
-
 def _edges(group: TimingGroup) -> tuple[str, str]:
     """Output edges after a rising and after a falling input."""
     return ("fall", "rise") if group.sense == "negative_unate" else ("rise", "fall")
 
 
 def _slew_levels(edge: str, vdd: float, thresholds: Thresholds) -> tuple[str, str]:
-    lower, upper = _spice(thresholds.slew_lower * vdd), _spice(thresholds.slew_upper * vdd)
+    lower, upper = spice_number(thresholds.slew_lower * vdd), spice_number(thresholds.slew_upper * vdd)
     return (lower, upper) if edge == "rise" else (upper, lower)
-
-
-def _held_levels(group: TimingGroup, vdd: float) -> dict[str, float]:
-    levels = {pin: vdd * value for pin, value in group.side}
-    levels[group.pin] = 0.0
-    return levels
-
-
-def _single(values: dict[str, list[float]], name: str, job: str) -> float:
-    found = values.get(name.lower())
-    if not found or len(found) != 1:
-        raise ObolError(f"{job}: expected one value of {name}, found {len(found or [])}")
-    return found[0]
-
-
-def _series(values: dict[str, list[float]], name: str, count: int, job: str) -> list[float]:
-    found = values.get(name.lower())
-    if not found or len(found) != count:
-        raise ObolError(f"{job}: expected {count} values of {name}, found {len(found or [])}")
-    return found
 
 
 def check_settled(value: float, rail: float, vdd: float, what: str):
@@ -421,58 +320,58 @@ def search_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: T
     vdd = corner.vdd
     searches = [(transition, edge) for transition in (FIRST_TRANSITIONS[0], FIRST_TRANSITIONS[-1])
                 for edge in ("rise", "fall")]
-    ramps = [_round(transition * 1e-9 / RAMP_SHARE) for transition, _ in searches]
+    ramps = [rounded(transition * 1e-9 / RAMP_SHARE) for transition, _ in searches]
     target = thresholds.max_transition * 1e-9 / thresholds.slew_derate
-    stop = _round(START + max(ramps) + SEARCH_WINDOW * target)
-    step = _round(target / STEP_DIVISOR)
+    stop = rounded(START + max(ramps) + SEARCH_WINDOW * target)
+    step = rounded(target / STEP_DIVISOR)
     after_rise, after_fall = _edges(group)
     rise_from, rise_to = _slew_levels(after_rise, vdd, thresholds)
     fall_from, fall_to = _slew_levels(after_fall, vdd, thresholds)
     source = f"vin_{group.pin.lower()}"
-    output = _node(cell, group.output)
+    output = spice_node(cell, group.output)
     vectors = [
-        _compose("ramps", ramps),
-        _compose("lows", [0.0 if edge == "rise" else vdd for _, edge in searches]),
-        _compose("highs", [vdd if edge == "rise" else 0.0 for _, edge in searches]),
+        compose_vector("ramps", ramps),
+        compose_vector("lows", [0.0 if edge == "rise" else vdd for _, edge in searches]),
+        compose_vector("highs", [vdd if edge == "rise" else 0.0 for _, edge in searches]),
     ]
     deck = render(
         "maxcap.sp",
-        **_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
-        sources=_sources(cell, _held_levels(group, vdd)),
+        **deck_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
+        sources=held_sources(cell, held_levels(group, vdd)),
         output=output,
         vectors="\n".join(vectors),
         count=len(searches),
-        first_load=_spice(SEARCH_FIRST_LOAD * 1e-12),
+        first_load=spice_number(SEARCH_FIRST_LOAD * 1e-12),
         limit=SEARCH_LIMIT,
         source=source,
-        start=_spice(START),
-        saves=f"v({_node(cell, group.pin)}) v({output})",
-        step=_spice(step),
-        stop=_spice(stop),
+        start=spice_number(START),
+        saves=f"v({spice_node(cell, group.pin)}) v({output})",
+        step=spice_number(step),
+        stop=spice_number(stop),
         in_rise_from=rise_from, in_rise_to=rise_to, in_rise_edge=after_rise,
         in_fall_from=fall_from, in_fall_to=fall_to, in_fall_edge=after_fall,
-        target=_spice(target),
-        tolerance=_spice(SEARCH_TOLERANCE * target),
+        target=spice_number(target),
+        tolerance=spice_number(SEARCH_TOLERANCE * target),
     )
     checks = {f"done_search_{index}": stop for index in range(len(searches))}
     name = f"{cell.short} {group.pin} {group.when or '-'} max load"
-    return Job(name, deck, _job_files(), checks), searches
+    return Job(name, deck, model_files(), checks), searches
 
 
 def read_searches(group: TimingGroup, searches, values, thresholds: Thresholds, job: str) -> list[Search]:
     found = []
     for index, (transition, edge) in enumerate(searches):
         where = f"{job}, {transition:g} ns input {edge}"
-        if _single(values, f"found_{index}", job) != 1.0:
+        if one_value(values, f"found_{index}", job) != 1.0:
             raise ObolError(f"{where}: no load gives {thresholds.max_transition:g} ns within {SEARCH_LIMIT} steps")
-        iterations = int(_single(values, f"iterations_{index}", job))
+        iterations = int(one_value(values, f"iterations_{index}", job))
         ends = values.get(f"done_search_{index}", [])
         if len(ends) != iterations:
             raise ObolError(f"{where}: {iterations} steps but {len(ends)} analysis ends")
-        load = _single(values, f"load_{index}", job) * 1e12
+        load = one_value(values, f"load_{index}", job) * 1e12
         if not load > 0.0:
             raise ObolError(f"{where}: search ended at a load of {load} pF")
-        reached = _single(values, f"slew_{index}", job) * 1e9 * thresholds.slew_derate
+        reached = one_value(values, f"slew_{index}", job) * 1e9 * thresholds.slew_derate
         found.append(Search(group.pin, group.output, transition, edge, load, reached, iterations))
     return found
 
@@ -483,22 +382,22 @@ def pin_job(cell: Cell, groups: list[TimingGroup], corner: kit.Corner) -> tuple[
     """One deck that moves each input in turn with the others at its first group's side state, each edge from DC."""
     vdd = corner.vdd
     first = {pin: next(group for group in groups if group.pin == pin) for pin in cell.inputs}
-    ramp = _round(PIN_TRANSITION * 1e-9 / RAMP_SHARE)
-    stop = _round(START + ramp + PIN_SETTLE)
-    step = _round(ramp / STEP_DIVISOR)
-    window_end = _round(START + PIN_WINDOW * ramp)
+    ramp = rounded(PIN_TRANSITION * 1e-9 / RAMP_SHARE)
+    stop = rounded(START + ramp + PIN_SETTLE)
+    step = rounded(ramp / STEP_DIVISOR)
+    window_end = rounded(START + PIN_WINDOW * ramp)
 
     # list each source's levels over the runs
     vectors, levels, alters = [], [], {"rise": [], "fall": []}
     for source_pin in cell.inputs:
         name = source_pin.lower()
-        lows = [0.0 if pin == source_pin else _held_levels(first[pin], vdd)[source_pin] for pin in cell.inputs]
+        lows = [0.0 if pin == source_pin else held_levels(first[pin], vdd)[source_pin] for pin in cell.inputs]
         highs = [vdd if pin == source_pin else low for pin, low in zip(cell.inputs, lows)]
-        vectors += [_compose(f"lows_{name}", lows), _compose(f"highs_{name}", highs)]
+        vectors += [compose_vector(f"lows_{name}", lows), compose_vector(f"highs_{name}", highs)]
         levels += [f"  let low_{name} = lows_{name}[pin]", f"  let high_{name} = highs_{name}[pin]"]
         for edge, (begin, end) in (("rise", ("low", "high")), ("fall", ("high", "low"))):
-            alters[edge].append(f"  alter @vin_{name}[pulse] = [ $&{begin}_{name} $&{end}_{name} {_spice(START)} "
-                                f"{_spice(ramp)} {_spice(ramp)} {_spice(stop)} 1 ]")
+            alters[edge].append(f"  alter @vin_{name}[pulse] = [ $&{begin}_{name} $&{end}_{name} {spice_number(START)} "
+                                f"{spice_number(ramp)} {spice_number(ramp)} {spice_number(stop)} 1 ]")
 
     # measure every source and output
     # The reader takes the moving pin's values.
@@ -507,34 +406,34 @@ def pin_job(cell: Cell, groups: list[TimingGroup], corner: kit.Corner) -> tuple[
         for pin in cell.inputs:
             name = pin.lower()
             measures[edge].append(f"  meas tran charge_{edge}_{name} integ i(vin_{name}) "
-                                  f"from={_spice(START)} to={_spice(window_end)}")
+                                  f"from={spice_number(START)} to={spice_number(window_end)}")
             prints[edge].append(f"  print charge_{edge}_{name}")
         for output in cell.outputs:
-            node, name = _node(cell, output), output.lower()
+            node, name = spice_node(cell, output), output.lower()
             measures[edge] += [f"  let settle_{edge}_start_{name} = v({node})[0]",
                                f"  let settle_{edge}_end_{name} = v({node})[length(time) - 1]"]
             prints[edge] += [f"  print settle_{edge}_start_{name}", f"  print settle_{edge}_end_{name}"]
-    saves = [f"vin_{pin.lower()}#branch" for pin in cell.inputs] + [f"v({_node(cell, output)})" for output in cell.outputs]
+    saves = [f"vin_{pin.lower()}#branch" for pin in cell.inputs] + [f"v({spice_node(cell, output)})" for output in cell.outputs]
     deck = render(
         "pincap.sp",
-        **_header(cell, corner, f"{cell.short}"),
-        sources=_sources(cell, {pin: 0.0 for pin in cell.inputs}),
-        loads="\n".join(f"cload_{output.lower()} {_node(cell, output)} 0 {_spice(PIN_LOAD * 1e-12)}" for output in cell.outputs),
+        **deck_header(cell, corner, f"{cell.short}"),
+        sources=held_sources(cell, {pin: 0.0 for pin in cell.inputs}),
+        loads="\n".join(f"cload_{output.lower()} {spice_node(cell, output)} 0 {spice_number(PIN_LOAD * 1e-12)}" for output in cell.outputs),
         vectors="\n".join(vectors),
         count=len(cell.inputs),
         levels="\n".join(levels),
         rise_alters="\n".join(alters["rise"]),
         fall_alters="\n".join(alters["fall"]),
         saves=" ".join(saves),
-        step=_spice(step),
-        stop=_spice(stop),
+        step=spice_number(step),
+        stop=spice_number(stop),
         rise_measures="\n".join(measures["rise"]),
         fall_measures="\n".join(measures["fall"]),
         rise_prints="\n".join(prints["rise"]),
         fall_prints="\n".join(prints["fall"]),
     )
     checks = {f"done_{edge}_{index}": stop for index in range(len(cell.inputs)) for edge in ("rise", "fall")}
-    return Job(f"{cell.short} pin capacitance", deck, _job_files(), checks), first
+    return Job(f"{cell.short} pin capacitance", deck, model_files(), checks), first
 
 
 def read_pins(cell: Cell, first: dict[str, TimingGroup], values, vdd: float, job: str) -> tuple[dict[str, float], dict[str, float]]:
@@ -552,15 +451,15 @@ def read_pins(cell: Cell, first: dict[str, TimingGroup], values, vdd: float, job
         where = f"{job}, pin {pin}"
         for edge, start_rail in (("rise", vdd - after_rise), ("fall", after_rise)):
             text = "rising" if edge == "rise" else "falling"
-            check_settled(_series(values, f"settle_{edge}_start_{output}", count, job)[index], start_rail, vdd,
+            check_settled(value_series(values, f"settle_{edge}_start_{output}", count, job)[index], start_rail, vdd,
                           f"{where} before the {text} edge")
-            check_settled(_series(values, f"settle_{edge}_end_{output}", count, job)[index], vdd - start_rail, vdd,
+            check_settled(value_series(values, f"settle_{edge}_end_{output}", count, job)[index], vdd - start_rail, vdd,
                           f"{where} after the {text} edge")
 
         # convert charge to pF
         swing = PIN_WINDOW * vdd
-        rise[pin] = -_series(values, f"charge_rise_{name}", count, job)[index] / swing * 1e12
-        fall[pin] = _series(values, f"charge_fall_{name}", count, job)[index] / swing * 1e12
+        rise[pin] = -value_series(values, f"charge_rise_{name}", count, job)[index] / swing * 1e12
+        fall[pin] = value_series(values, f"charge_fall_{name}", count, job)[index] / swing * 1e12
         for edge, value in (("rising", rise[pin]), ("falling", fall[pin])):
             if not (math.isfinite(value) and value > 0.0):
                 raise ObolError(f"{where}: {edge} edge drew a charge giving {value:.6g} pF, not a positive capacitance")
@@ -582,11 +481,11 @@ def point_window(transition: float, load: float, max_capacitance: float, thresho
     """Ramp, window and step of one grid point, scaled by the output transition expected at its load."""
     if extension < 1:
         raise ObolError(f"window extension {extension} is less than 1")
-    ramp = _round(transition * 1e-9 / RAMP_SHARE)
+    ramp = rounded(transition * 1e-9 / RAMP_SHARE)
     expected = thresholds.max_transition * 1e-9 * load / max_capacitance
     settle = extension * (SETTLE_SCALE * expected + SETTLE_FLOOR)
-    stop = _round(START + ramp + settle)
-    step = _round(max(RAMP_STEP_SHARE * ramp, expected) / STEP_DIVISOR)
+    stop = rounded(START + ramp + settle)
+    step = rounded(max(RAMP_STEP_SHARE * ramp, expected) / STEP_DIVISOR)
     return PointWindow(ramp, stop, stop, step)
 
 
@@ -599,32 +498,32 @@ def arc_job(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thre
     first_from, first_to = _slew_levels(after_rise, vdd, thresholds)
     second_from, second_to = _slew_levels(after_fall, vdd, thresholds)
     vectors = [
-        _compose("ramps", [window.ramp for window in windows]),
-        _compose("widths", [window.width for window in windows]),
-        _compose("steps", [window.step for window in windows]),
-        _compose("stops", [window.stop for window in windows]),
-        _compose("loads", [_round(load * 1e-12) for _, load in points]),
+        compose_vector("ramps", [window.ramp for window in windows]),
+        compose_vector("widths", [window.width for window in windows]),
+        compose_vector("steps", [window.step for window in windows]),
+        compose_vector("stops", [window.stop for window in windows]),
+        compose_vector("loads", [rounded(load * 1e-12) for _, load in points]),
     ]
-    output = _node(cell, group.output)
+    output = spice_node(cell, group.output)
     deck = render(
         "arc.sp",
-        **_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
-        sources=_sources(cell, _held_levels(group, vdd)),
+        **deck_header(cell, corner, f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}"),
+        sources=held_sources(cell, held_levels(group, vdd)),
         output=output,
-        input=_node(cell, group.pin),
+        input=spice_node(cell, group.pin),
         vectors="\n".join(vectors),
         count=len(points),
         source=f"vin_{group.pin.lower()}",
-        start=_spice(START),
-        saves=f"v({_node(cell, group.pin)}) v({output})",
-        input_level=_spice(thresholds.input_level * vdd),
-        output_level=_spice(thresholds.output_level * vdd),
+        start=spice_number(START),
+        saves=f"v({spice_node(cell, group.pin)}) v({output})",
+        input_level=spice_number(thresholds.input_level * vdd),
+        output_level=spice_number(thresholds.output_level * vdd),
         first_edge=after_rise, first_from=first_from, first_to=first_to,
         second_edge=after_fall, second_from=second_from, second_to=second_to,
     )
     checks = {f"done_{edge}_{index}": window.stop for index, window in enumerate(windows) for edge in ("rise", "fall")}
     name = f"{cell.short} {group.pin} {group.when or '-'} {label}{len(points)} points".replace("  ", " ")
-    return Job(name, deck, _job_files(), checks)
+    return Job(name, deck, model_files(), checks)
 
 
 def read_points(group: TimingGroup, points, values, corner: kit.Corner, thresholds: Thresholds, job: str,
@@ -638,7 +537,7 @@ def read_points(group: TimingGroup, points, values, corner: kit.Corner, threshol
     count = len(points)
     after_rise, _ = _edges(group)
     start_rail = vdd if after_rise == "fall" else 0.0
-    series = {name: _series(values, name, count, job) for name in
+    series = {name: value_series(values, name, count, job) for name in
               ("delay_in_rise", "slew_in_rise", "delay_in_fall", "slew_in_fall", "settle_first", "settle_rise_end",
                "settle_second", "settle_end")}
     found = {}
@@ -672,8 +571,8 @@ def read_points(group: TimingGroup, points, values, corner: kit.Corner, threshol
 def simulate_points(cell: Cell, group: TimingGroup, corner: kit.Corner, thresholds: Thresholds,
                     points: list[tuple[float, float]], max_capacitance: float,
                     build: Path, workers: int | None, log=print) -> dict[tuple[float, float], dict[str, float]]:
-    _check_ports(cell)
-    _check_group(cell, group)
+    check_ports(cell)
+    check_group(cell, group)
     job = arc_job(cell, group, corner, thresholds, points, max_capacitance)
     values = run([job], build, workers, log)[0]
     return read_points(group, points, values, corner, thresholds, job.name)
@@ -698,9 +597,9 @@ def _read_search_jobs(jobs, plans, results, thresholds: Thresholds) -> list[Sear
 def search_loads(cell: Cell, groups: list[TimingGroup], corner: kit.Corner, thresholds: Thresholds,
                  build: Path, workers: int | None, log=print) -> list[Search]:
     """Every group's load searches, run in parallel."""
-    _check_ports(cell)
+    check_ports(cell)
     for group in groups:
-        _check_group(cell, group)
+        check_group(cell, group)
     jobs, plans = _search_jobs(cell, groups, corner, thresholds)
     return _read_search_jobs(jobs, plans, run(jobs, build, workers, log), thresholds)
 
@@ -718,8 +617,8 @@ class _Grid:
         self.cell = cell
         self.group = group
         self.max_capacitance = max_capacitance
-        self.transitions = [_round(value) for value in transitions]
-        self.loads = [_round(value) for value in loads]
+        self.transitions = [rounded(value) for value in transitions]
+        self.loads = [rounded(value) for value in loads]
         self.fixed = fixed
         self.values: dict[tuple[float, float], dict[str, float]] = {}
         self.assessment: Assessment | None = None
@@ -827,7 +726,7 @@ def characterise_cells(cells: list[tuple[Cell, list[TimingGroup]]], corner: kit.
         pin_values, pin_usage = next(results)
         capacitances.append((*read_pins(cell, first, pin_values, vdd, pins.name), pin_usage))
         least = least_capacitance(searches)
-        max_capacitance = {output: _round(search.load) for output, search in least.items()}
+        max_capacitance = {output: rounded(search.load) for output, search in least.items()}
         for output, search in least.items():
             log(f"{cell.short}: max_capacitance {output} {max_capacitance[output]:.6g} pF "
                 f"(pin {search.pin}, {search.transition:g} ns input {search.input_edge})")

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .errors import ObolError
+from ..errors import ObolError
 
 # pulse shape in seconds
 EDGE = 10e-12

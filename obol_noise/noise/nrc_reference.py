@@ -4,13 +4,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bisection, kit, nrc
-from .errors import ObolError
-from .model import Cell, TimingGroup
+from .. import kit
+from ..errors import ObolError
+from ..model import Cell, TimingGroup
+from ..runner import Job
+from ..spice import compose_vector, render, spice_number
+from . import bisection, nrc
 from .pulse import POLARITIES, SHORTEST_TOP, failure_level
 from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, check_run, stopping_fields
-from .runner import Job
-from .timing import _compose, _spice, render
 
 DECK = "nrc.sp"
 
@@ -67,16 +68,16 @@ def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
     deck = render(
         DECK,
         **fields,
-        durations=_compose("fixed_durations", nrc.HEIGHT_DURATIONS),
-        rest=_spice(rest),
-        peak="height" if polarity == "rise" else f"{_spice(vdd)} - height",
-        shortest_top=_spice(SHORTEST_TOP),
-        height_floor=_spice(bisection.round_value(nrc.FLOOR_SHARE * vdd)),
-        height_top=_spice(bisection.round_value(vdd)),
-        height_resolution=_spice(bisection.HEIGHT_RESOLUTION),
-        shortest=_spice(bisection.SHORTEST),
-        longest=_spice(bisection.LONGEST),
-        duration_resolution=_spice(bisection.DURATION_RESOLUTION),
+        durations=compose_vector("fixed_durations", nrc.HEIGHT_DURATIONS),
+        rest=spice_number(rest),
+        peak="height" if polarity == "rise" else f"{spice_number(vdd)} - height",
+        shortest_top=spice_number(SHORTEST_TOP),
+        height_floor=spice_number(bisection.round_value(nrc.FLOOR_SHARE * vdd)),
+        height_top=spice_number(bisection.round_value(vdd)),
+        height_resolution=spice_number(bisection.HEIGHT_RESOLUTION),
+        shortest=spice_number(bisection.SHORTEST),
+        longest=spice_number(bisection.LONGEST),
+        duration_resolution=spice_number(bisection.DURATION_RESOLUTION),
         height_count=len(nrc.HEIGHT_DURATIONS),
         parts=nrc.HEIGHT_COUNT + 1,
         bisection_count=BISECTION_COUNT,

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
-from .errors import ObolError
-from .runner import Job, job_folder, run_with_usage
-from .timing import _compose, _single, _spice, render
+from .. import kit
+from ..errors import ObolError
+from ..runner import Job
+from ..spice import compose_vector, one_value, render, spice_number
 
 # quantities of a table, in order
 # The drain and bulk currents are the terminals' currents. The junction currents are parts of
@@ -96,146 +96,20 @@ LOW_DRAIN_SPAN = 0.1
 # turns its sign between grid points.
 FORWARD_STEP = 0.05
 
-# AC check: bias of every table, frequency and bound
+# AC check: bias of every table and frequency
 CHECK_BIAS = (1.0, 0.5, -0.3)
 CHECK_FREQUENCY = 1e8
-CHECK_BOUND = 0.02
 
 TERMINALS = ("g", "d", "s", "b")
 AC_ROWS = ("g", "b")
 CHARGE_ROWS = ("d", "s")
 
-# charge check: a grid node and a bias between grid lines on every axis, and the axis step that moves each terminal
+# charge check: a grid node and a bias between grid lines on every axis
 CHARGE_BIASES = {"grid": CHECK_BIAS, "between": (1.025, 0.525, -0.25)}
-BIAS_TEXT = {"grid": "at the check bias", "between": "between grid lines"}
-TERMINAL_STEPS = {"g": FINE_STEP, "d": FINE_STEP, "s": FINE_STEP, "b": BULK_STEP}
 
 # voltage step of ngspice's charge differences
 CHARGE_STEP = 1e-3
 SCALED_COLUMNS = 12
-
-
-@dataclass(frozen=True)
-class CapacitanceCheck:
-    """One capacitance of a table against a second ngspice measurement of the same device."""
-    charge: str          # terminal whose charge moves
-    voltage: str         # terminal that is driven
-    table: float         # F, from the table's charges
-    reference: float     # F, from the second measurement
-    method: str          # "AC" or "charges"
-    bias: str = "grid"   # a key of CHARGE_BIASES
-
-    key = "noise:capacitance"
-
-    @property
-    def error(self) -> float:
-        return abs(self.table - self.reference) / abs(self.reference)
-
-    @property
-    def gated(self) -> bool:
-        # Capacitances enter the solver through its Newton matrix, which also carries a step's last
-        # update (at most 1e-3 VDD) into its charges, and through the rest state's pseudo time steps,
-        # so a table is held on its charges.
-        # The gate and bulk rows carry the added overlap and junction terms, which ngspice prints
-        # no charge for, so they are held by AC too. The drain and source rows are reported.
-        return self.method == "AC" and self.charge in AC_ROWS
-
-    def describe(self) -> str:
-        where = "by AC" if self.method == "AC" else "from ngspice's charges"
-        return (f"dQ{self.charge}/dV{self.voltage} {BIAS_TEXT[self.bias]} {self.table * 1e15:.4g} fF from the table "
-                f"against {self.reference * 1e15:.4g} fF {where}, {self.error:.2%}")
-
-
-@dataclass(frozen=True)
-class ChargeCheck:
-    """One terminal's intrinsic charge from the table against ngspice's at one bias, judged on the
-    charge that one grid step moves on that terminal."""
-    terminal: str
-    bias: str            # a key of CHARGE_BIASES
-    table: float         # C, the table's charge less its overlap and junction terms
-    reference: float     # C, ngspice's own charge of the terminal
-    step_charge: float   # C, the terminal's own capacitance from ngspice times its axis step
-
-    key = "noise:charge"
-    gated = True
-
-    @property
-    def error(self) -> float:
-        """The difference as a share of the step's charge."""
-        return abs(self.table - self.reference) / abs(self.step_charge)
-
-    def describe(self) -> str:
-        return (f"q{self.terminal} {BIAS_TEXT[self.bias]} {self.table * 1e15:.6g} fC from the table against "
-                f"{self.reference * 1e15:.6g} fC from ngspice, {self.error:.3%} of the "
-                f"{self.step_charge * 1e15:.4g} fC that one step moves ({self.error / CHECK_BOUND:.3f} of the bound)")
-
-
-@dataclass
-class BuiltTable:
-    table: DeviceTable
-    checks: list
-    key: str
-    cached: bool
-    cpu: float               # s of ngspice CPU that swept it, in this run or the cached one
-    floor: object = None     # table_scans.Floor of the current checks
-
-    @staticmethod
-    def share(check) -> float:
-        """A check's error as a share of its bound."""
-        from .table_scans import CurrentCheck
-
-        return check.share if isinstance(check, CurrentCheck) else check.error / CHECK_BOUND
-
-    @property
-    def worst(self):
-        """The held figure furthest from its bound."""
-        held = [check for check in self.checks if check.gated]
-        if not held:
-            raise ObolError("no table checks to judge")
-        return max(held, key=self.share)
-
-    def current_check(self, scan: str, quantity: str):
-        """The worst point of one current along one scan."""
-        found = [check for check in self.checks if check.key == "noise:current"
-                 and check.scan == scan and check.quantity == quantity]
-        if len(found) != 1:
-            raise ObolError(f"{self.table.model} table at {self.table.temp:g} C holds {len(found)} {quantity} "
-                            f"current checks of scan {scan}, expected one")
-        return found[0]
-
-    @property
-    def worst_current(self):
-        """The current furthest from ngspice's as a share of its bound."""
-        found = [check for check in self.checks if check.key == "noise:current"]
-        if not found:
-            raise ObolError(f"{self.table.model} table at {self.table.temp:g} C holds no current check")
-        return max(found, key=self.share)
-
-    @property
-    def worst_ac(self) -> CapacitanceCheck:
-        """The held capacitance furthest from its AC one."""
-        return worst_check([check for check in self.checks if isinstance(check, CapacitanceCheck) and check.gated])
-
-    def worst_charge(self, bias: str) -> ChargeCheck:
-        """The charge furthest from ngspice's at one bias of CHARGE_BIASES."""
-        return worst_check([check for check in self.checks if isinstance(check, ChargeCheck) and check.bias == bias])
-
-    @property
-    def reported(self) -> list[CapacitanceCheck]:
-        """The drain and source capacitances, by AC and from ngspice's charges, which gate nothing."""
-        return [check for check in self.checks if not check.gated]
-
-    @property
-    def worst_partition(self) -> CapacitanceCheck:
-        """The drain or source capacitance furthest from the AC one, which is reported only."""
-        return worst_check([check for check in self.reported if check.method == "AC"])
-
-
-def worst_check(checks: list) -> CapacitanceCheck | ChargeCheck:
-    """The check of the largest error."""
-    if not checks:
-        raise ObolError("no table checks to judge")
-    return max(checks, key=lambda check: check.error)
 
 
 def axis(low: float, high: float, inner_low: float, inner_high: float, fine: float, coarse: float,
@@ -286,7 +160,7 @@ def _ac_runs(polarity: float) -> str:
     """Each terminal driven in turn by AC at each check bias, every terminal's current printed as a capacitance."""
     lines = []
     for label, bias in CHARGE_BIASES.items():
-        lines += [f"alter v{terminal} dc = {_spice(polarity * value)}" for terminal, value in zip("gdb", bias)]
+        lines += [f"alter v{terminal} dc = {spice_number(polarity * value)}" for terminal, value in zip("gdb", bias)]
         for driven in TERMINALS:
             lines += [f"alter v{driven} acmag = 1",
                       f"ac lin 1 {CHECK_FREQUENCY:.6g} {CHECK_FREQUENCY:.6g}"]
@@ -319,21 +193,21 @@ def table_job(model: str, temp: float) -> Job:
         w=f"{w:g}",
         l=f"{l:g}",
         device=f"@m.x1.m{model}",
-        bulks=_compose("bulks", [polarity * value for value in bulk]),
+        bulks=compose_vector("bulks", [polarity * value for value in bulk]),
         bulk_count=len(bulk),
-        drain_start=_spice(polarity * drain_fine[0]),
-        drain_stop=_spice(polarity * drain_fine[-1]),
-        drain_step=_spice(polarity * FINE_STEP),
-        low_drain_stop=_spice(polarity * LOW_DRAIN_SPAN),
-        low_drain_step=_spice(polarity * LOW_DRAIN_STEP),
-        gate_start=_spice(polarity * gate_fine[0]),
-        gate_stop=_spice(polarity * gate_fine[-1]),
-        gate_step=_spice(polarity * FINE_STEP),
-        source_start=_spice(-polarity * source_low),
-        source_stop=_spice(-polarity * source_high),
-        drain_junction_start=_spice(-polarity * drain_low),
-        drain_junction_stop=_spice(-polarity * drain_high),
-        junction_step=_spice(-polarity * JUNCTION_STEP),
+        drain_start=spice_number(polarity * drain_fine[0]),
+        drain_stop=spice_number(polarity * drain_fine[-1]),
+        drain_step=spice_number(polarity * FINE_STEP),
+        low_drain_stop=spice_number(polarity * LOW_DRAIN_SPAN),
+        low_drain_step=spice_number(polarity * LOW_DRAIN_STEP),
+        gate_start=spice_number(polarity * gate_fine[0]),
+        gate_stop=spice_number(polarity * gate_fine[-1]),
+        gate_step=spice_number(polarity * FINE_STEP),
+        source_start=spice_number(-polarity * source_low),
+        source_stop=spice_number(-polarity * source_high),
+        drain_junction_start=spice_number(-polarity * drain_low),
+        drain_junction_stop=spice_number(-polarity * drain_high),
+        junction_step=spice_number(-polarity * JUNCTION_STEP),
         ac_runs=_ac_runs(polarity),
         charge_runs=_charge_runs(polarity).replace("{device}", f"@m.x1.m{model}"),
     )
@@ -400,7 +274,7 @@ def overlap_charges(overlap: tuple[float, float, float], x, y, z) -> tuple:
 
 
 def read_table(job: Job, values: dict[str, list[float]], folder: Path,
-               temp: float) -> tuple[DeviceTable, list[CapacitanceCheck | ChargeCheck]]:
+               temp: float) -> DeviceTable:
     """Assemble a table from a finished job: intrinsic, overlap and junction charge, then check it."""
     model = job.name.split()[0]
     kind, w, l = device_of(model)
@@ -446,9 +320,9 @@ def read_table(job: Job, values: dict[str, list[float]], folder: Path,
     values_out[SOURCE_JUNCTION] = data[11]
 
     # add the overlap charges
-    cgso = _single(values, "cgso", job.name)
-    cgdo = _single(values, "cgdo", job.name)
-    cgbo = _single(values, "cgbo", job.name)
+    cgso = one_value(values, "cgso", job.name)
+    cgdo = one_value(values, "cgdo", job.name)
+    cgbo = one_value(values, "cgbo", job.name)
     gate_overlap, drain_overlap, source_overlap, bulk_overlap = overlap_charges((cgso, cgdo, cgbo), x, y, z)
     values_out[GATE_CHARGE] += gate_overlap
     values_out[SOURCE_CHARGE] += source_overlap
@@ -468,34 +342,7 @@ def read_table(job: Job, values: dict[str, list[float]], folder: Path,
 
     table = DeviceTable(model, kind, w, l, temp, gate, drain, bulk, values_out, (cgso, cgdo, cgbo), junction)
     table.check()
-    return table, table_checks(table, values, job.name)
-
-
-def table_capacitances(table: DeviceTable, bias: tuple[float, float, float]) -> dict[tuple[str, str], float]:
-    """dQ/dV of every terminal pair at a grid point, by central differences on the table."""
-    indices = []
-    for axis_values, value, name in ((table.gate, bias[0], "gate"), (table.drain, bias[1], "drain"),
-                                     (table.bulk, bias[2], "bulk")):
-        index = int(np.argmin(np.abs(axis_values - value)))
-        if abs(axis_values[index] - value) > 1e-9 or index == 0 or index == len(axis_values) - 1:
-            raise ObolError(f"{table.model} table: check bias {value:g} V is no inner point of the {name} axis")
-        indices.append(index)
-    charges = {"g": GATE_CHARGE, "d": DRAIN_CHARGE, "s": SOURCE_CHARGE, "b": BULK_CHARGE}
-    axes_values = (table.gate, table.drain, table.bulk)
-    found = {}
-    for terminal, quantity in charges.items():
-        slopes = []
-        for dimension in range(3):
-            lower, upper = list(indices), list(indices)
-            lower[dimension] -= 1
-            upper[dimension] += 1
-            span = axes_values[dimension][upper[dimension]] - axes_values[dimension][lower[dimension]]
-            slopes.append((table.values[(quantity, *upper)] - table.values[(quantity, *lower)]) / span)
-        found[(terminal, "g")], found[(terminal, "d")], found[(terminal, "b")] = slopes
-
-        # the source moves every scaled voltage the other way
-        found[(terminal, "s")] = -sum(slopes)
-    return found
+    return table
 
 
 def _charge_runs(polarity: float) -> str:
@@ -507,14 +354,14 @@ def _charge_runs(polarity: float) -> str:
             for side, sign in (("up", 1.0), ("down", -1.0)):
                 moved = dict(bias)
                 moved[driven] += sign * CHARGE_STEP
-                lines += [f"alter v{terminal} dc = {_spice(polarity * moved[terminal])}"
+                lines += [f"alter v{terminal} dc = {spice_number(polarity * moved[terminal])}"
                           for terminal in ("g", "d", "b")]
                 lines.append("op")
                 for charge in TERMINALS:
                     value = f"q{charge}_{label}_{driven}_{side}"
                     lines += [f"let {value} = {{device}}[q{charge}]", f"print {value}"]
                 lines.append("destroy all")
-        lines += [f"alter v{terminal} dc = {_spice(polarity * bias[terminal])}" for terminal in ("g", "d", "b")]
+        lines += [f"alter v{terminal} dc = {spice_number(polarity * bias[terminal])}" for terminal in ("g", "d", "b")]
         lines.append("op")
         for charge in TERMINALS:
             lines += [f"let q{charge}_{label} = {{device}}[q{charge}]", f"print q{charge}_{label}"]
@@ -522,37 +369,6 @@ def _charge_runs(polarity: float) -> str:
                   f"print capbd_{label}", f"print capbs_{label}", "destroy all"]
     lines[-1:] = ["let done_charges = 1", "print done_charges", "destroy all"]
     return "\n".join(lines)
-
-
-def charge_capacitances(values: dict[str, list[float]], overlap: tuple[float, float, float], job: str,
-                        bias: str = "grid") -> dict[tuple[str, str], float]:
-    """Every capacitance from ngspice's intrinsic charges a step either side of a charge bias, with the
-    overlap and the junction capacitance that ngspice gives at the bias."""
-    cgso, cgdo, cgbo = overlap
-    found = {}
-    for charge in TERMINALS:
-        for driven in ("g", "d", "b"):
-            up = _single(values, f"q{charge}_{bias}_{driven}_up", job)
-            down = _single(values, f"q{charge}_{bias}_{driven}_down", job)
-            found[(charge, driven)] = (up - down) / (2 * CHARGE_STEP)
-    junction_d = _single(values, f"capbd_{bias}", job)
-    junction_s = _single(values, f"capbs_{bias}", job)
-
-    # add the overlap and junction terms as the table adds them
-    found[("g", "g")] += cgso + cgdo + cgbo
-    found[("g", "d")] -= cgdo
-    found[("g", "b")] -= cgbo
-    found[("d", "g")] -= cgdo
-    found[("d", "d")] += cgdo + junction_d
-    found[("d", "b")] -= junction_d
-    found[("s", "g")] -= cgso
-    found[("s", "b")] -= junction_s
-    found[("b", "g")] -= cgbo
-    found[("b", "d")] -= junction_d
-    found[("b", "b")] += cgbo + junction_d + junction_s
-    for charge in TERMINALS:
-        found[(charge, "s")] = -(found[(charge, "g")] + found[(charge, "d")] + found[(charge, "b")])
-    return found
 
 
 def added_charges(table: DeviceTable, x: float, y: float, z: float) -> np.ndarray:
@@ -574,90 +390,7 @@ def added_charges(table: DeviceTable, x: float, y: float, z: float) -> np.ndarra
                      bulk_overlap + bulk_source + bulk_drain])
 
 
-def charge_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -> list[ChargeCheck]:
-    """Each terminal's intrinsic charge, read through the solver's interpolation, against ngspice's at every
-    charge bias."""
-    from .interpolation import interpolate
-
-    checks = []
-    for bias, (x, y, z) in CHARGE_BIASES.items():
-        found, _ = interpolate(table, x, y, z)
-        added = added_charges(table, x, y, z)
-        own = charge_capacitances(values, table.overlap, job, bias)
-        for terminal, quantity, extra in zip(TERMINALS, (GATE_CHARGE, DRAIN_CHARGE, SOURCE_CHARGE, BULK_CHARGE), added):
-            step_charge = own[(terminal, terminal)] * TERMINAL_STEPS[terminal]
-            if not step_charge > 0.0:
-                raise ObolError(f"{job}: the own capacitance of terminal {terminal} {BIAS_TEXT[bias]} is "
-                                f"{own[(terminal, terminal)]:.4g} F, not positive")
-            reference = _single(values, f"q{terminal}_{bias}", job)
-            checks.append(ChargeCheck(terminal, bias, float(found[quantity]) - float(extra), reference, step_charge))
-    return checks
-
-
-def interpolated_capacitances(table: DeviceTable, bias: tuple[float, float, float]) -> dict[tuple[str, str], float]:
-    """dQ/dV of every terminal pair at any bias, from the slopes of the solver's interpolation."""
-    from .interpolation import interpolate
-
-    _, slopes = interpolate(table, *bias)
-    found = {}
-    for terminal, quantity in zip(TERMINALS, (GATE_CHARGE, DRAIN_CHARGE, SOURCE_CHARGE, BULK_CHARGE)):
-        along_gate, along_drain, along_bulk = (float(value) for value in slopes[quantity])
-        found[(terminal, "g")], found[(terminal, "d")], found[(terminal, "b")] = along_gate, along_drain, along_bulk
-
-        # the source moves every scaled voltage the other way
-        found[(terminal, "s")] = -(along_gate + along_drain + along_bulk)
-    return found
-
-
-def table_checks(table: DeviceTable, values: dict[str, list[float]], job: str) -> list[CapacitanceCheck | ChargeCheck]:
-    """Gate and bulk rows against AC at each charge bias, and every terminal's charge against ngspice's, which
-    are held; the drain and source rows against AC and against ngspice's charges, which are reported."""
-    checks = []
-    for label, bias in CHARGE_BIASES.items():
-        # the grid bias by central differences on the nodes, the other through the interpolation
-        found = table_capacitances(table, bias) if label == "grid" else interpolated_capacitances(table, bias)
-        charges = charge_capacitances(values, table.overlap, job, label)
-        for charge in TERMINALS:
-            for driven in TERMINALS:
-                name = f"cap_{charge}_{driven}_{label}"
-                ac = _single(values, name, job)
-                if ac == 0.0:
-                    raise ObolError(f"{job}: the AC capacitance {name} is zero")
-                checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], ac, "AC", label))
-                if charge in CHARGE_ROWS:
-                    if charges[(charge, driven)] == 0.0:
-                        raise ObolError(f"{job}: the capacitance {charge}/{driven} {BIAS_TEXT[label]} from "
-                                        f"ngspice's charges is zero")
-                    checks.append(CapacitanceCheck(charge, driven, found[(charge, driven)], charges[(charge, driven)],
-                                                   "charges", label))
-    return checks + charge_checks(table, values, job)
-
-
-class MissedChecks(ObolError):
-    """Tables that miss a held check, with every built table, so that a report can still be written."""
-
-    def __init__(self, text: str, built: list[BuiltTable]):
-        super().__init__(text)
-        self.built = built
-
-
-def judge(result: BuiltTable, log=print) -> None:
-    """Hold a table's gate and bulk capacitances, its charges and its currents to ngspice; any miss fails,
-    because these are accuracy checks, which never stand on the open-items list."""
-    misses = [check for check in result.checks if check.gated and BuiltTable.share(check) > 1.0]
-    where = f"{result.table.model} table at {result.table.temp:g} C"
-
-    # the current checks name their own bound
-    def text(check) -> str:
-        return check.describe() if check.key == "noise:current" else f"{check.describe()}, bound {CHECK_BOUND:.0%}"
-
-    for check in misses:
-        log(f"MISS {check.key} {where}: {text(check)}")
-    if misses:
-        raise ObolError(f"{where} misses {len(misses)} held check(s), first {misses[0].key}: {text(misses[0])}")
-
-
-def _stored(path: Path) -> DeviceTable | None:
+def stored_table(path: Path) -> DeviceTable | None:
     if not path.is_file():
         return None
     try:
@@ -672,7 +405,7 @@ def _stored(path: Path) -> DeviceTable | None:
     return table
 
 
-def _store(table: DeviceTable, path: Path) -> None:
+def store_table(table: DeviceTable, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     header = json.dumps({"model": table.model, "kind": table.kind, "w": table.w, "l": table.l, "temp": table.temp,
                          "overlap": list(table.overlap)})
@@ -680,66 +413,6 @@ def _store(table: DeviceTable, path: Path) -> None:
     np.savez(partial, header=np.array(header), gate=table.gate, drain=table.drain, bulk=table.bulk,
              values=table.values, junction=table.junction)
     os.replace(partial, path)
-
-
-def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int | None = None,
-                 log=print) -> list[BuiltTable]:
-    """Sweep, assemble and check the table of every device at every temperature, and scan its currents."""
-    from . import table_scans
-
-    for temp in temps:
-        if not -55.0 <= temp <= 150.0:
-            raise ObolError(f"temperature {temp:g} C is outside -55 to 150 C")
-    plans = [(model, float(temp)) for temp in temps for model in DEVICES]
-    jobs = [table_job(model, temp) for model, temp in plans]
-    scans = [table_scans.scan_job(model, temp) for model, temp in plans]
-
-    # run the sweeps and the scans, each job one table or its scans
-    log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points "
-        f"and {len(scans)} current scans")
-    results = run_with_usage(jobs + scans, build, workers, log)
-
-    built = []
-    for (model, temp), job, (values, usage) in zip(plans, jobs, results[:len(jobs)]):
-        folder = job_folder(job, build)
-        key = folder.name
-        path = Path(build) / "tables" / f"{model}_{temp:g}C_{key}.npz"
-
-        # assemble once, then serve the stored table
-        table = _stored(path)
-        if table is None:
-            table, checks = read_table(job, values, folder, temp)
-            _store(table, path)
-        else:
-            checks = table_checks(table, values, job.name)
-        result = BuiltTable(table, checks, key, usage.cached, usage.cpu)
-
-        # print the held figures, then the reported ones
-        log(f"{model} {temp:g} C: worst held capacitance {result.worst_ac.describe()}")
-        for bias, (x, y, z) in CHARGE_BIASES.items():
-            log(f"{model} {temp:g} C: worst charge at Vgs {x:g}, Vds {y:g}, Vbs {z:g} V (scaled): "
-                f"{result.worst_charge(bias).describe()}")
-        for check in result.reported:
-            log(f"{model} {temp:g} C: reported {check.describe()}")
-        built.append(result)
-
-    # hold the currents to the scans, then judge every table
-    table_scans.add_current_checks(built, [job_folder(job, build) for job in scans], log)
-    failures = []
-    for result in built:
-        try:
-            judge(result, log)
-        except ObolError as error:
-            failures.append(str(error))
-    if failures:
-        raise MissedChecks(f"{len(failures)} of {len(built)} tables miss: " + "; ".join(failures), built)
-    return built
-
-
-def load_tables(temp: float, build: Path = Path("build"), workers: int | None = None,
-                log=print) -> dict[str, DeviceTable]:
-    """Tables of every device at one temperature, keyed by kit model, built where missing."""
-    return {result.table.model: result.table for result in build_tables((temp,), build, workers, log)}
 
 
 def added_charge(table: DeviceTable, terminal: str, gate_to_terminal: float, bulk_to_terminal: float) -> float:

@@ -3,10 +3,10 @@
 import math
 from dataclasses import dataclass, field
 
+from ..errors import ObolError
 from . import bisection, solver, tables
 from .bisection import (DURATION_RESOLUTION, HEIGHT_RESOLUTION, HIGH_PASSES, LONGEST, SHORTEST, Bisection, bisect,
                         round_value)
-from .errors import ObolError
 from .pulse import Pulse
 
 # durations of the height points, longest first, as the curve bisects them

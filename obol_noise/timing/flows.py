@@ -12,9 +12,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import ObolError
+from ..errors import ObolError
 
-REPOSITORY = Path(__file__).resolve().parents[1]
+REPOSITORY = Path(__file__).resolve().parents[2]
 SYNTH = REPOSITORY / "synth"
 STA = REPOSITORY / "sta"
 DESIGN = SYNTH / "equal4.v"

@@ -1,18 +1,17 @@
 """Liberty build of one corner"""
 
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, liberty, logic, netlist, pending, runner, sensitize, timing
-from .errors import ObolError
+from .. import kit, logic, netlist, pending, runner, sensitize
+from ..errors import ObolError
+from . import characterise, liberty
 
-SOURCE = Path(__file__).resolve().parent
 SIGNOFF_NAME = "sc_hd"
 
 
-def thresholds(header: liberty.Header) -> timing.Thresholds:
+def thresholds(header: liberty.Header) -> characterise.Thresholds:
     """Measurement levels from the kit's header; rise and fall must agree."""
     levels = {}
     for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
@@ -20,7 +19,7 @@ def thresholds(header: liberty.Header) -> timing.Thresholds:
         if rise != fall:
             raise ObolError(f"{header.source}: {name}_rise {rise} differs from {name}_fall {fall}")
         levels[name] = rise / 100
-    return timing.Thresholds(
+    return characterise.Thresholds(
         input_level=levels["input_threshold_pct"],
         output_level=levels["output_threshold_pct"],
         slew_lower=levels["slew_lower_threshold_pct"],
@@ -36,13 +35,13 @@ class Miss:
     cell: str
     pin: str
     when: str
-    error: timing.MidpointError
+    error: characterise.MidpointError
 
     def describe(self) -> str:
         return f"{self.cell} {self.pin} when {self.when or '-'}: {self.error.describe()}"
 
 
-def view(cell, functions, area, result: timing.CellTiming) -> tuple[liberty.CellView, list[Miss]]:
+def view(cell, functions, area, result: characterise.CellTiming) -> tuple[liberty.CellView, list[Miss]]:
     """The cell's Liberty view and the misses that keep it out."""
     misses = []
     groups = []
@@ -59,24 +58,7 @@ def view(cell, functions, area, result: timing.CellTiming) -> tuple[liberty.Cell
     return liberty.CellView(cell, functions, area, capacitance, result.max_capacitance, groups), misses
 
 
-def revision(folder: Path = SOURCE) -> str:
-    """The source revision, marked when tracked files differ from it."""
-    def git(*arguments: str) -> subprocess.CompletedProcess:
-        try:
-            return subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True)
-        except OSError as error:
-            raise ObolError(f"no revision to name: git does not run ({error})") from None
-
-    head = git("rev-parse", "--short=7", "HEAD")
-    if head.returncode != 0 or not head.stdout.strip():
-        raise ObolError(f"no revision to name: {folder} is not in a git checkout with a commit")
-    changes = git("status", "--porcelain", "--untracked-files=no")
-    if changes.returncode != 0:
-        raise ObolError(f"no revision to name: git status failed in {folder}")
-    return head.stdout.strip() + (" with local changes" if changes.stdout.strip() else "")
-
-
-def report(corner: str, results: list[timing.CellTiming], left_out: dict[str, list[Miss]], command: str,
+def report(corner: str, results: list[characterise.CellTiming], left_out: dict[str, list[Miss]], command: str,
            source: str, wall: float, process_cpu: float, grids: str = "", workers: int = 0) -> str:
     """Short Markdown report of grids, refinement errors, capacitances and ngspice cost."""
     lines = [
@@ -193,7 +175,7 @@ def liberty_file(corner: str, cells: list[str], build: Path, output: Path | None
     to a library of their own beside the full one.
     """
     corner_record = kit.corner(corner)
-    source = f"revision {revision()} with {runner.ngspice_release()}"
+    source = f"revision {runner.revision()} with {runner.ngspice_release()}"
     header = liberty.read_header(corner)
     levels = thresholds(header)
     output = output or build / "lib" / f"obol_sc_hd__{corner}.lib"
@@ -207,7 +189,7 @@ def liberty_file(corner: str, cells: list[str], build: Path, output: Path | None
         f"with {workers or runner.usable_cores()} workers, {source}")
 
     # characterise in one pool
-    results = timing.characterise_cells([(cell, groups) for cell, groups, _, _ in analysed], corner_record, levels,
+    results = characterise.characterise_cells([(cell, groups) for cell, groups, _, _ in analysed], corner_record, levels,
                                         build, workers, log)
     views, left_out = [], {}
     for (cell, groups, functions, area), result in zip(analysed, results):
@@ -247,7 +229,7 @@ def sample_file(corner: str, build: Path, committed: Path, output: Path | None, 
                 log=print) -> int:
     """Rebuild the CI sample on the committed grids; 1 when a midpoint misses half the bound."""
     corner_record = kit.corner(corner)
-    source = f"revision {revision()} with {runner.ngspice_release()}"
+    source = f"revision {runner.revision()} with {runner.ngspice_release()}"
     header = liberty.read_header(corner)
     levels = thresholds(header)
     output = output or sample_path(build / "lib" / f"obol_sc_hd__{corner}.lib")
@@ -262,7 +244,7 @@ def sample_file(corner: str, build: Path, committed: Path, output: Path | None, 
         f"{committed} with {workers or runner.usable_cores()} workers, {source}")
 
     # simulate grids and midpoints once
-    results = timing.characterise_cells([(cell, groups) for cell, groups, _, _ in analysed], corner_record, levels,
+    results = characterise.characterise_cells([(cell, groups) for cell, groups, _, _ in analysed], corner_record, levels,
                                         build, workers, log, grids=grids)
     views, misses = [], []
     for (cell, groups, functions, area), result in zip(analysed, results):

@@ -6,10 +6,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, kit, liberty, netlist, path, runner, timing
-from .errors import ObolError
-from .model import Cell
-from .runner import Job
+from .. import kit, netlist, runner
+from ..errors import ObolError
+from ..model import Cell
+from ..runner import Job
+from ..spice import render
+from . import build, characterise, liberty, path_decks
 
 DECK = "pinwindow.sp"      # template in obol_noise/decks
 DONE = "done_tran"
@@ -37,9 +39,9 @@ BRACKET = (0.6, 1.4)
 @dataclass(frozen=True)
 class Case:
     chain: str
-    driver: path.Stage
-    driven: path.Stage
-    following: tuple[path.Stage, ...]   # the chain's stages after the driven one
+    driver: path_decks.Stage
+    driven: path_decks.Stage
+    following: tuple[path_decks.Stage, ...]   # the chain's stages after the driven one
     load: float | None                  # pF on the driven cell's output; None for the rest of the path
 
     @property
@@ -81,17 +83,17 @@ class Score:
 
 
 def library_window() -> str:
-    """Name of the window that timing.pin_job integrates over."""
+    """Name of the window that characterise.pin_job integrates over."""
     for name, window in WINDOWS.items():
-        if window == (0.0, timing.PIN_WINDOW):
+        if window == (0.0, characterise.PIN_WINDOW):
             return name
-    raise ObolError(f"no window runs from the ramp's start to {timing.PIN_WINDOW} of the swing")
+    raise ObolError(f"no window runs from the ramp's start to {characterise.PIN_WINDOW} of the swing")
 
 
 def cases() -> list[Case]:
     """Every stage of both timed paths after the first, driven by the stage before it."""
     found = []
-    for chain in path.CHAINS:
+    for chain in path_decks.CHAINS:
         stages = chain.stages
         for index in range(1, len(stages)):
             for load in LOADS:
@@ -144,7 +146,7 @@ def _value(values: dict[str, list[float]], name: str, job: str) -> float:
 
 
 def _fill(corner: kit.Corner, title: str, circuit: list[str], measures: list[str], step: float, stop: float) -> str:
-    return timing.render(DECK, title=title, models=kit.model_library().resolve(), process=corner.process,
+    return render(DECK, title=title, models=kit.model_library().resolve(), process=corner.process,
                          cells=kit.cell_netlist().resolve(), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
                          circuit="\n".join(circuit), measures="\n".join(measures), step=f"{step:.6g}",
                          stop=f"{stop:.6g}")
@@ -160,41 +162,41 @@ def _ramps(node: str, start: float, full: float, vdd: float) -> list[str]:
             f"v{node}_fall {node}_fall 0 pwl(0 {vdd:g} {start:.6g} {vdd:g} {start + full:.6g} 0)"]
 
 
-def _output_edge(stage: path.Stage, cells: dict[str, Cell], edge: str) -> str:
-    sense = path.tied_group(stage, cells[stage.cell]).sense
-    return path.flip(edge) if path.SENSES[sense] else edge
+def _output_edge(stage: path_decks.Stage, cells: dict[str, Cell], edge: str) -> str:
+    sense = path_decks.tied_group(stage, cells[stage.cell]).sense
+    return path_decks.flip(edge) if path_decks.SENSES[sense] else edge
 
 
 # window capacitances
 
-def window_job(stage: path.Stage, cells: dict[str, Cell], corner: kit.Corner) -> Job:
+def window_job(stage: path_decks.Stage, cells: dict[str, Cell], corner: kit.Corner) -> Job:
     """The driven cell alone at the pin capacitance point, its input current integrated over every window."""
-    ramp = timing.PIN_TRANSITION * 1e-9 / timing.RAMP_SHARE
-    stop = timing.START + ramp + timing.PIN_SETTLE
-    circuit = ["* drive a rising and a falling input"] + _ramps("in", timing.START, ramp, corner.vdd)
+    ramp = characterise.PIN_TRANSITION * 1e-9 / characterise.RAMP_SHARE
+    stop = characterise.START + ramp + characterise.PIN_SETTLE
+    circuit = ["* drive a rising and a falling input"] + _ramps("in", characterise.START, ramp, corner.vdd)
     measures = []
-    for edge in path.EDGES:
-        circuit += [path.instance(f"x{edge}", stage, f"in_{edge}", f"out_{edge}", list(cells[stage.cell].ports)),
-                    f"cload_{edge} out_{edge} 0 {timing.PIN_LOAD * 1e-12:.6g}"]
+    for edge in path_decks.EDGES:
+        circuit += [path_decks.instance(f"x{edge}", stage, f"in_{edge}", f"out_{edge}", list(cells[stage.cell].ports)),
+                    f"cload_{edge} out_{edge} 0 {characterise.PIN_LOAD * 1e-12:.6g}"]
         for index, (first, last) in enumerate(WINDOWS.values()):
-            end = stop if last is None else timing.START + last * ramp
+            end = stop if last is None else characterise.START + last * ramp
             measures += [f"meas tran charge_{edge}_{index} integ i(vin_{edge}) "
-                         f"from={timing.START + first * ramp:.6g} to={end:.6g}",
+                         f"from={characterise.START + first * ramp:.6g} to={end:.6g}",
                          f"print charge_{edge}_{index}"]
         measures += [f"let settle_{edge}_start = v(out_{edge})[0]", f"print settle_{edge}_start",
                      f"let settle_{edge}_end = v(out_{edge})[length(time) - 1]", f"print settle_{edge}_end"]
-    deck = _fill(corner, f"{stage.label} windows", circuit, measures, ramp / timing.STEP_DIVISOR, stop)
+    deck = _fill(corner, f"{stage.label} windows", circuit, measures, ramp / characterise.STEP_DIVISOR, stop)
     return _job(f"{stage.label} pin windows", deck, stop)
 
 
-def read_windows(stage: path.Stage, cells: dict[str, Cell], values, vdd: float, job: str) -> dict[str, dict[str, float]]:
+def read_windows(stage: path_decks.Stage, cells: dict[str, Cell], values, vdd: float, job: str) -> dict[str, dict[str, float]]:
     """pF of each window for a rising and a falling input; an output that has not settled fails."""
     found = {}
-    for edge in path.EDGES:
+    for edge in path_decks.EDGES:
         after = vdd if _output_edge(stage, cells, edge) == "rise" else 0.0
         text = "rising" if edge == "rise" else "falling"
-        timing.check_settled(_value(values, f"settle_{edge}_start", job), vdd - after, vdd, f"{job}, before the {text} input")
-        timing.check_settled(_value(values, f"settle_{edge}_end", job), after, vdd, f"{job}, after the {text} input")
+        characterise.check_settled(_value(values, f"settle_{edge}_start", job), vdd - after, vdd, f"{job}, before the {text} input")
+        characterise.check_settled(_value(values, f"settle_{edge}_end", job), after, vdd, f"{job}, after the {text} input")
         found[edge] = {}
         sign = -1.0 if edge == "rise" else 1.0
         for index, (name, (first, last)) in enumerate(WINDOWS.items()):
@@ -215,34 +217,34 @@ def plain_capacitors(windows: dict[str, float]) -> list[float]:
     return [values[0] * BRACKET[0], *values, values[-1] * BRACKET[1]]
 
 
-def driver_job(case: Case, cells: dict[str, Cell], corner: kit.Corner, levels: path.Thresholds,
+def driver_job(case: Case, cells: dict[str, Cell], corner: kit.Corner, levels: path_decks.Thresholds,
                windows: dict[str, dict[str, float]]) -> Job:
     """The driver into the real pin and into plain capacitors, for a rising and a falling driver input.
 
     `windows` holds the driven pin's window capacitances by the pin's edge.
     """
     vdd = corner.vdd
-    full = path.TRANSITION * 1e-9 / (levels.upper - levels.lower)
+    full = path_decks.TRANSITION * 1e-9 / (levels.upper - levels.lower)
     ports = {name: list(cell.ports) for name, cell in cells.items()}
     circuit = ["* drive the driver's input"] + _ramps("drive", DRIVER_START, full, vdd)
     measures = []
-    for edge in path.EDGES:
+    for edge in path_decks.EDGES:
         pin_edge = _output_edge(case.driver, cells, edge)
 
         # drive the real pin
         circuit += [f"* {edge} input into the real pin",
-                    path.instance(f"xdriver_{edge}", case.driver, f"drive_{edge}", f"pin_{edge}", ports[case.driver.cell]),
-                    path.instance(f"xdriven_{edge}", case.driven, f"pin_{edge}", f"net_{edge}_1", ports[case.driven.cell])]
+                    path_decks.instance(f"xdriver_{edge}", case.driver, f"drive_{edge}", f"pin_{edge}", ports[case.driver.cell]),
+                    path_decks.instance(f"xdriven_{edge}", case.driven, f"pin_{edge}", f"net_{edge}_1", ports[case.driven.cell])]
         for position, stage in enumerate(case.following, start=1):
-            circuit.append(path.instance(f"xnext_{edge}_{position}", stage, f"net_{edge}_{position}",
+            circuit.append(path_decks.instance(f"xnext_{edge}_{position}", stage, f"net_{edge}_{position}",
                                          f"net_{edge}_{position + 1}", ports[stage.cell]))
-        load = path.LOAD if case.load is None else case.load
+        load = path_decks.LOAD if case.load is None else case.load
         circuit.append(f"cload_{edge} net_{edge}_{len(case.following) + 1} 0 {load * 1e-12:.6g}")
 
         # drive each plain capacitor
         circuit.append(f"* {edge} input into plain capacitors")
         for index, capacitance in enumerate(plain_capacitors(windows[pin_edge])):
-            circuit += [path.instance(f"xplain_{edge}_{index}", case.driver, f"drive_{edge}", f"plain_{edge}_{index}",
+            circuit += [path_decks.instance(f"xplain_{edge}_{index}", case.driver, f"drive_{edge}", f"plain_{edge}_{index}",
                                       ports[case.driver.cell]),
                         f"cplain_{edge}_{index} plain_{edge}_{index} 0 {capacitance * 1e-12:.6g}"]
 
@@ -262,7 +264,7 @@ def driver_job(case: Case, cells: dict[str, Cell], corner: kit.Corner, levels: p
 
 def read_driver(case: Case, cells: dict[str, Cell], values, windows: dict[str, dict[str, float]], job: str) -> list[Figure]:
     figures = []
-    for edge in path.EDGES:
+    for edge in path_decks.EDGES:
         pin_edge = _output_edge(case.driver, cells, edge)
         capacitors = plain_capacitors(windows[pin_edge])
         delays, transitions = {}, {}
@@ -280,7 +282,7 @@ def read_driver(case: Case, cells: dict[str, Cell], values, windows: dict[str, d
 
 # run and report
 
-def measure(corner: kit.Corner, levels: path.Thresholds, build_folder: Path, workers: int | None,
+def measure(corner: kit.Corner, levels: path_decks.Thresholds, build_folder: Path, workers: int | None,
             chosen: list[Case] | None = None, log=print) -> list[Figure]:
     chosen = cases() if chosen is None else chosen
     names = {stage.cell for case in chosen for stage in (case.driver, case.driven, *case.following)}
@@ -340,7 +342,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         corner = kit.corner(args.corner)
         header = build.thresholds(liberty.read_header(args.corner))
-        levels = path.Thresholds(header.input_level, header.slew_lower, header.slew_upper)
+        levels = path_decks.Thresholds(header.input_level, header.slew_lower, header.slew_upper)
         if header.output_level != header.input_level:
             raise ObolError(f"input and output delay levels differ: {header.input_level} and {header.output_level}")
         lines = report(measure(corner, levels, args.build, args.workers))

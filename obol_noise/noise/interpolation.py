@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from numba import config, njit, uint64
 
-from .errors import ObolError
+from ..errors import ObolError
 from .tables import (BULK_CURRENT, DRAIN_CURRENT, DRAIN_JUNCTION, QUANTITIES, SOURCE_JUNCTION, DeviceTable)
 
 # keep compiled kernels apart by the sources they are built from

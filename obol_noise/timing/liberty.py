@@ -6,9 +6,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
-from .errors import ObolError
-from .model import Cell, TimingGroup
+from .. import kit
+from ..errors import ObolError
+from ..model import Cell, TimingGroup
 
 # header attributes, in written order
 HEADER_ATTRIBUTES = [
@@ -411,7 +411,7 @@ def read_grids(path: Path) -> dict[tuple[str, str, str, str], tuple[list[float],
 
 def delay_at(table: tuple[list[float], list[float], list[list[float]]], load: float, where: str) -> float:
     """A cell_rise or cell_fall table of read_delays at its smallest transition and a load in farads, in seconds."""
-    from .timing import bilinear
+    from .characterise import bilinear
 
     transitions, loads, values = table
     picofarads = load * 1e12

@@ -6,10 +6,10 @@ from dataclasses import dataclass, field
 import numpy as np
 from numba import njit
 
-from .errors import ObolError
+from ..errors import ObolError
 # Import interpolation first: it points Numba's cache at a folder of this source's digest.
 from .interpolation import INSIDE, LANES, QUANTITY_COUNT, SUMS_ROWS, contract, contract_values, locate, outside, pack
-from .model import Cell, Device, TimingGroup
+from ..model import Cell, Device, TimingGroup
 from .pulse import Pulse, failure_level, window_end
 from .tables import (BULK_CHARGE, BULK_CURRENT, DRAIN_CHARGE, DRAIN_CURRENT, GATE_CHARGE, POLARITY,
                      SOURCE_CHARGE, DeviceTable)

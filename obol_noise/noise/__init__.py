@@ -1,0 +1,1 @@
+"""Noise: device tables, the transient solver and noise rejection curves"""

@@ -1,0 +1,1 @@
+"""Timing views: cell characterisation, Liberty, timed paths and their flows"""

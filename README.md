@@ -12,6 +12,17 @@ You need Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under 
 pip install -e ".[test]"
 ```
 
+## Source layout
+
+The package follows the two halves of the method, with the ground they share beside them.
+
+| Folder | Modules |
+|---|---|
+| `obol_noise/` | the command line (`cli`), kit paths (`kit`), netlist reading, cell functions and stages (`netlist`, `model`, `logic`, `stages`), sensitising states (`sensitize`), SPICE deck fields (`spice`), the ngspice runner and run cache with the source revision (`runner`), and the open items (`pending`) |
+| `obol_noise/timing/` | cell characterisation (`characterise`), Liberty reading and writing (`liberty`, `build`), the timed paths by step (`path_decks` for the chains and their ngspice decks, `path_sta` for the OpenSTA runs, `path_report` for the comparison and its report), the Yosys and OpenSTA flows (`flows`) and the pin capacitance window (`pin_window`) |
+| `obol_noise/noise/` | device tables (`tables`), their interpolation (`interpolation`), their current scans and floor (`table_scans`) and the checks above both (`table_checks`), pulses (`pulse`), the solver (`solver`), bisection (`bisection`), NRCs (`nrc`), the ngspice references (`reference`, `nrc_reference`) and the checks against them (`solver_check`, `nrc_check`) |
+| `obol_noise/decks/` | the SPICE deck templates of both halves |
+
 ## Characterise
 
 Write the Liberty file of every cell at tt_025C_1v80 with:
@@ -82,7 +93,7 @@ The solver drives every net of a cell that is not a supply or an input: the outp
 obol-noise tables
 ```
 
-The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, 0.05 V where a junction is forward biased, and 12.5 mV for the drain below 0.1 V, where a current below threshold saturates. The solver reads the charges by cubic interpolation, with continuous slopes, and the currents as asinh of the current over a reference current, which follows a current that grows e-fold every 20 to 37 mV near and below threshold. The junction currents (BSIM4's `ibd` and `ibs`) are kept apart from the channel's, because a forward-biased drain junction turns the drain current's sign: they take the asinh along all three axes with a 1 pA reference, and the channel current and the rest of the bulk current take it along the gate and bulk axes with a 1 fA reference and stay in amperes along the drain. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. Each table is held to a second ngspice run of the same device, and the command fails on any miss. The gate and bulk rows of its capacitances, which carry the added terms, must agree with an AC analysis within 2% at two biases: a grid node (Vgs 1.0, Vds 0.5 and Vbs -0.3 V, scaled) and a bias between grid lines on every axis (Vgs 1.025, Vds 0.525 and Vbs -0.25 V), where the capacitances are the interpolation's slopes. Each terminal's intrinsic charge must agree with ngspice's `qg`, `qd`, `qs` and `qb` within 2% of the charge that one grid step moves on that terminal, at both biases, read through the solver's interpolation. The drain and bulk currents, read the same way, must agree with ngspice `dc` scans between grid lines through subthreshold, moderate inversion and forward-biased junctions (`SCANS` in `obol_noise/table_scans.py`) within 2%, or within a floor current where that is larger. The floor is C_min x 1 mV / T_max, below which no node moves by 1 mV in the longest window that the solver integrates. C_min is the smallest own capacitance of a drain or source terminal of either device within the rails, and T_max is the end of a 2 ns pulse plus the settling window of the largest delay of `liberty/obol_sc_hd__tt_025C_1v80.lib` at its smallest transition and 12 fF. `obol-noise tables --report F` writes the floor's derivation, each scan's worst points, the held capacitances and charges and the reported ones to F, also when a check misses. `reports/tables_tt.md` is that report for the three temperatures. The drain and source capacitances enter the solver only through its Newton matrix, which also carries a step's last update of at most 1e-3 VDD into its charges, and through the pseudo time steps of its rest state, so they are printed and not held. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
+The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8_hvt` at W 1.0 and L 0.15, so one table of each serves every cell at a condition, and any other device or size stops the solver with its name. A table spans every voltage that a node can reach, 1.0 V past each rail at 1.12 times 1.80 V, with steps of 0.05 V for the gate and drain and 0.1 V for the bulk inside the rails, 0.2 V beyond, 0.05 V where a junction is forward biased, and 12.5 mV for the drain below 0.1 V, where a current below threshold saturates. The solver reads the charges by cubic interpolation, with continuous slopes, and the currents as asinh of the current over a reference current, which follows a current that grows e-fold every 20 to 37 mV near and below threshold. The junction currents (BSIM4's `ibd` and `ibs`) are kept apart from the channel's, because a forward-biased drain junction turns the drain current's sign: they take the asinh along all three axes with a 1 pA reference, and the channel current and the rest of the bulk current take it along the gate and bulk axes with a 1 fA reference and stay in amperes along the drain. BSIM4's charges in ngspice leave out the overlap and junction charge, so the table adds both, from the instance's `cgso`, `cgdo` and `cgbo` and from its `capbd` and `capbs` swept alone and integrated. Each table is held to a second ngspice run of the same device, and the command fails on any miss. The gate and bulk rows of its capacitances, which carry the added terms, must agree with an AC analysis within 2% at two biases: a grid node (Vgs 1.0, Vds 0.5 and Vbs -0.3 V, scaled) and a bias between grid lines on every axis (Vgs 1.025, Vds 0.525 and Vbs -0.25 V), where the capacitances are the interpolation's slopes. Each terminal's intrinsic charge must agree with ngspice's `qg`, `qd`, `qs` and `qb` within 2% of the charge that one grid step moves on that terminal, at both biases, read through the solver's interpolation. The drain and bulk currents, read the same way, must agree with ngspice `dc` scans between grid lines through subthreshold, moderate inversion and forward-biased junctions (`SCANS` in `obol_noise/noise/table_scans.py`) within 2%, or within a floor current where that is larger. The floor is C_min x 1 mV / T_max, below which no node moves by 1 mV in the longest window that the solver integrates. C_min is the smallest own capacitance of a drain or source terminal of either device within the rails, and T_max is the end of a 2 ns pulse plus the settling window of the largest delay of `liberty/obol_sc_hd__tt_025C_1v80.lib` at its smallest transition and 12 fF. `obol-noise tables --report F` writes the floor's derivation, each scan's worst points, the held capacitances and charges and the reported ones to F, also when a check misses. `reports/tables_tt.md` is that report for the three temperatures. The drain and source capacitances enter the solver only through its Newton matrix, which also carries a step's last update of at most 1e-3 VDD into its charges, and through the pseudo time steps of its rest state, so they are printed and not held. Tables are cached under `build/tables/` by the hash of their deck, models and ngspice version, and never committed.
 
 A noise pulse leaves the input's held rail by a height H along a 10 ps edge, stays there, and returns along a second 10 ps edge, and its duration is measured at half height. The side inputs sit at the timing group's `when` state. The cell fails when its output reaches (1 - 0.25) VDD from a high rest or 0.25 VDD from a low one, within the pulse and a window of three times the arc's delay at that load plus 50 ps. The solver integrates the nodal charge equations with variable-step BDF2 and Newton in a Numba kernel, with steps of at most 1 ps on the edges and near the failure level, and it stops at a failure, at the window's end, or once every stage output has moved back toward rest for 20 steps.
 
@@ -115,7 +126,7 @@ The reference is one ngspice deck a curve (`obol_noise/decks/nrc.sp`) that runs 
 
 Where one tool's bisection ends with no failure by 2 ns or with a failure already at its low end, its duration is taken as that bracket end, so the error printed is the least that the runs show. Every run ends at the pulse's end plus the settling window, rounded up to the next whole picosecond in both tools (`pulse.window_end`), because ngspice-45 stopped with "Timestep too small" at stops half a picosecond past a whole one.
 
-`signoff run signoff/nrc.toml` holds the solver to ngspice at tt and 1.80 V at -40, 27 and 125 C. Its bench, `obol-noise nrc-bench`, runs whole curves of nand4_1 D and of xor2_1 A with B high, both polarities, and one critical duration at 1.08 V (0.6 VDD) of o21ai_4 B1 in A1&!A2 falling, mux2i_1 A0 rising, nor3_2 A falling and a2111oi_1 D1 rising, all at 2 fF (`WHOLE` and `SINGLE` in `obol_noise/nrc_check.py`). Where the sample names no side state, it takes the state that the stack rule gives for the pulse's leading edge. The bench reads signoff's header and netlist and pastes their text into its decks, so the run cache is keyed by their contents, and it takes the device tables of its corner's temperature from `build/tables/`. The settling windows come from the arcs' delays in the committed 25 C library at every temperature. The spec rows `duration` (worst share of the bound, at most 1) and `psi` (worst error, at most 5%) hold the figures. Two faults are planted in copies of the project, and each must fail the `duration` row:
+`signoff run signoff/nrc.toml` holds the solver to ngspice at tt and 1.80 V at -40, 27 and 125 C. Its bench, `obol-noise nrc-bench`, runs whole curves of nand4_1 D and of xor2_1 A with B high, both polarities, and one critical duration at 1.08 V (0.6 VDD) of o21ai_4 B1 in A1&!A2 falling, mux2i_1 A0 rising, nor3_2 A falling and a2111oi_1 D1 rising, all at 2 fF (`WHOLE` and `SINGLE` in `obol_noise/noise/nrc_check.py`). Where the sample names no side state, it takes the state that the stack rule gives for the pulse's leading edge. The bench reads signoff's header and netlist and pastes their text into its decks, so the run cache is keyed by their contents, and it takes the device tables of its corner's temperature from `build/tables/`. The settling windows come from the arcs' delays in the committed 25 C library at every temperature. The spec rows `duration` (worst share of the bound, at most 1) and `psi` (worst error, at most 5%) hold the figures. Two faults are planted in copies of the project, and each must fail the `duration` row:
 
 | Fault | Patch |
 |---|---|
