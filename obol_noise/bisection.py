@@ -63,6 +63,22 @@ class Bisection:
         return OUTCOMES[self.outcome]
 
 
+def reach(result: Bisection) -> float:
+    """The duration that a bisection's end gives: its critical duration, or the bracket end it stopped at.
+
+    A bisection whose low end already fails has its critical duration at or below that end, and one
+    whose high end passes at or above it, so an error taken from this value is the least that the
+    runs show.
+    """
+    if result.converged:
+        return result.critical
+    if result.outcome == HIGH_PASSES:
+        return result.high
+    if result.outcome == LOW_FAILS:
+        return result.low
+    raise ObolError(f"a bisection on duration found {result.describe()}")
+
+
 def bisect(low: float, high: float, resolution: float, failing, limit: int = STEP_LIMIT) -> Bisection:
     """Simulate both ends, then halve until the bracket is within the resolution.
 

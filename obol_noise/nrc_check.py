@@ -10,11 +10,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bisection, kit, liberty, netlist, nrc, nrc_reference, reference, runner, sensitize, solver, tables
-from .bisection import HIGH_PASSES, LONGEST, LOW_FAILS, Bisection
+from .bisection import LONGEST, Bisection, reach
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import POLARITIES, settling_time
-from .solver_check import LIBERTY, Case, arc_delay, group_of
+from .solver_check import LIBERTY, Case, Counter, Side, arc_delay, check_range_ends, group_of
 
 # loads of the curves; the bench and the reference runs of the report take the first
 LOADS = (2e-15, 5e-15, 12e-15)
@@ -45,33 +45,21 @@ PROCESS = "tt"
 VDD = 1.80
 
 
-def reach(result: Bisection) -> float:
-    """The duration that a bisection's end gives: its critical duration, or the bracket end it stopped at.
-
-    A bisection whose low end already fails has its critical duration at or below that end, and one
-    whose high end passes at or above it.
-    """
-    if result.converged:
-        return result.critical
-    if result.outcome == HIGH_PASSES:
-        return result.high
-    if result.outcome == LOW_FAILS:
-        return result.low
-    raise ObolError(f"a bisection on duration found {result.describe()}")
-
-
 @dataclass
 class DurationPoint:
     """A critical duration at one height, in the solver and in ngspice.
 
-    Where one side stops at an end of the window, its duration is that end, so the error is at
-    least the one given.
+    Where one side stops at an end of its bracket, its duration is that end, so the error is the
+    least that the runs show. Both sides at the same end stop the check.
     """
     label: str
     height: float
     vdd: float
     solver: Bisection
     ngspice: Bisection
+
+    def __post_init__(self) -> None:
+        check_range_ends(self.solver, self.ngspice, f"{self.label} at {self.height:g} V")
 
     @property
     def error(self) -> float:
@@ -102,15 +90,18 @@ class CurveFigure:
     ngspice: nrc.Curve
     points: list[DurationPoint] = field(default_factory=list)
 
+    def __post_init__(self) -> None:
+        if not (self.solver.fails or self.ngspice.fails):
+            raise ObolError(f"{self.case.label}: neither the solver nor ngspice fails by {LONGEST * 1e9:g} ns, which "
+                            f"a fault that both decks share, such as a side input that blocks the pin, also gives")
+
     @property
     def psi_error(self) -> float:
         """The solver's psi less ngspice's, as a share of ngspice's."""
         own, theirs = self.solver.psi, self.ngspice.psi
         if theirs == 0.0:
-            if own == 0.0:
-                return 0.0
-            raise ObolError(f"{self.case.label}: ngspice fails nowhere by {LONGEST * 1e9:g} ns, but the solver's "
-                            f"psi is {own:.4g} V ns")
+            raise ObolError(f"{self.case.label}: ngspice's psi is 0 V ns, with no failure below VDD by "
+                            f"{LONGEST * 1e9:g} ns, but the solver's psi is {own:.4g} V ns")
         return (own - theirs) / theirs
 
     def height_errors(self) -> list[tuple[float, float, float]]:
@@ -363,17 +354,13 @@ def least_immune_states(curves: dict[Case, nrc.Curve]) -> list[PinState]:
 class Benchmark:
     """The solver's whole curve against the reference deck's, both by CPU."""
     case: Case
-    solver_cpu: float
-    solver_pulses: int
-    solver_steps: int
-    ngspice_cpu: float
-    ngspice_setup: float
-    ngspice_pulses: int
-    ngspice_steps: int
+    solver: Side
+    ngspice: Side
+    ngspice_setup: float     # s of ngspice CPU outside its clock
 
     @property
     def ratio(self) -> float:
-        return self.ngspice_cpu / self.solver_cpu
+        return self.ngspice.cpu / self.solver.cpu
 
 
 def run_benchmark(case: Case, cell: Cell, device_tables: dict, settle: float, corner: kit.Corner, build: Path,
@@ -388,20 +375,24 @@ def run_benchmark(case: Case, cell: Cell, device_tables: dict, settle: float, co
     # warm the kernels, then time a fresh circuit's curve
     warm = solver.build_circuit(cell, case.group, device_tables, corner.vdd, case.load)
     nrc.solver_curve(warm, case.polarity, settle)
-    counter = {"pulses": 0, "steps": 0}
-
-    def count(outcome) -> None:
-        counter["pulses"] += 1
-        counter["steps"] += outcome.steps
-
+    counter = Counter()
     started = time.process_time()
     circuit = solver.build_circuit(cell, case.group, device_tables, corner.vdd, case.load)
-    own = nrc.solver_curve(circuit, case.polarity, settle, count)
-    cpu = time.process_time() - started
-    log(f"benchmark {case.label}: solver {cpu * 1e3:.1f} ms for {counter['pulses']} runs, ngspice "
-        f"{clock.cpu * 1e3:.0f} ms for {theirs.runs} pulses ({clock.accepted} steps)")
-    return Benchmark(case, cpu, counter["pulses"], counter["steps"], clock.cpu, usage.cpu - clock.cpu, theirs.runs,
-                     clock.accepted)
+    nrc.solver_curve(circuit, case.polarity, settle, counter)
+    own = counter.side(time.process_time() - started)
+    ngspice = Side(clock.cpu, theirs.runs, clock.accepted, clock.rejected, clock.iterations)
+    log(f"benchmark {case.label}: solver {own.describe()}; ngspice {ngspice.describe()}")
+    return Benchmark(case, own, ngspice, usage.cpu - clock.cpu)
+
+
+def group_key(case: Case) -> tuple[str, str, str, str]:
+    """Cell, pin, side state and polarity of a case, the same at every load."""
+    return case.cell, case.group.pin, case.group.when, case.polarity
+
+
+def missed_groups(figures: list[CurveFigure]) -> set[tuple[str, str, str, str]]:
+    """The groups and polarities whose compared curve misses a bound."""
+    return {group_key(figure.case) for figure in figures if not figure.passed()}
 
 
 def _worst_share(figure: CurveFigure) -> str:
@@ -417,8 +408,7 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
            line: str, revision: str, release: str) -> str:
     """The Markdown report of a full run at one temperature."""
     missed = [figure for figure in figures if not figure.passed()]
-    missed_labels = {(figure.case.cell, figure.case.group.when, figure.case.group.pin, figure.case.polarity)
-                     for figure in missed}
+    left_out = missed_groups(figures)
     points = [point for figure in figures for point in figure.points]
     worst = worst_point(points)
     psi_worst = worst_psi(figures)
@@ -465,7 +455,7 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
     keys = sorted({(case.cell, case.group.pin, case.group.when, " ".join(case.group.rule) or "-", case.polarity)
                    for case in curves}, key=lambda key: (CELLS.index(key[0]), key[1], key[2], key[4]))
     for cell, pin, when, rule, polarity in keys:
-        if (cell, when, pin, polarity) in missed_labels:
+        if (cell, pin, when, polarity) in left_out:
             values = ["left out"] * len(LOADS)
         else:
             values = [f"{curve.psi:.4f}" for case, curve in curves.items()
@@ -503,27 +493,30 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
             point = max(compared, key=lambda item: item.share)
             duration = f"{point.height:.4f}: {_ps(reach(point.solver))}, {_ps(reach(point.ngspice))}"
             share = f"{point.share:.3f}"
-        elif figure.ngspice.fails:
-            duration, share = "no point between the gate lines", "-"
         else:
-            duration, share = "no failure by 2 ns", "-"
+            duration, share = "no point between the gate lines", "-"
         lines.append(f"| {figure.case.label} | {figure.solver.psi:.4f} | {figure.ngspice.psi:.4f} | "
                      f"{figure.psi_error:+.2%} | {errors} | {duration} | {share} |")
     lines.append("")
 
     # benchmark
     lines += ["## Speed", "",
-              f"One whole curve, {bench.case.label}, in the solver from a fresh circuit (its kernels compiled before "
-              f"the clock starts) and in the reference deck run anew outside the cache, both by CPU time. Both stop "
-              f"each pulse at its failure.", "",
-              "| Side | CPU | Pulses | Accepted steps |",
-              "|---|---|---|---|",
-              f"| solver | {bench.solver_cpu * 1e3:.1f} ms | {bench.solver_pulses} | {bench.solver_steps} |",
-              f"| ngspice | {bench.ngspice_cpu * 1e3:.0f} ms | {bench.ngspice_pulses} | {bench.ngspice_steps} |",
-              "",
-              f"The ratio is {bench.ratio:.1f}. ngspice spent {bench.ngspice_setup:.2f} s more loading the models "
-              f"and solving the rest state, outside the clock. The solver counts a paused flat top and its restart as "
-              f"two runs.", ""]
+              f"One whole curve, {bench.case.label}, in the solver from a fresh circuit and in the reference deck run "
+              f"anew outside the cache, both by CPU time. Both stop each pulse at its failure. The solver's clock runs "
+              f"from building the circuit through its rest state to the curve's last pulse, with the device tables "
+              f"read and the kernels compiled before it starts. ngspice's clock runs from the operating point of its "
+              f"rest state to the curve's last pulse.", "",
+              "| Side | CPU | Pulses | Accepted steps | Rejected steps | Newton iterations |",
+              "|---|---|---|---|---|---|"]
+    for name, side in (("solver", bench.solver), ("ngspice", bench.ngspice)):
+        lines.append(f"| {name} | {side.cpu * 1e3:.1f} ms | {side.pulses} | {side.accepted} | {side.rejected} | "
+                     f"{side.iterations} |")
+    lines += ["",
+              f"The ratio is {bench.ratio:.1f}. ngspice spent another {bench.ngspice_setup:.2f} s of CPU outside its "
+              f"clock: starting, reading the deck with the kit's models, setting up the circuit and the curve's "
+              f"vectors, the two shell commands that copy its clock, and exiting. The solver counts a paused flat "
+              f"top and its restart as two runs, and each step in the run that integrated it. Both tools count the "
+              f"steps of their transients alone, without the iterations of the rest state.", ""]
     return "\n".join(lines)
 
 
@@ -579,6 +572,20 @@ def write_curves(path: Path, curves: dict[Case, nrc.Curve]) -> None:
                                  f"{duration * 1e12:.6g}", f"{height:.6g}", f"{curve.psi:.6g}"])
 
 
+def write_results(folder: Path, temp: float, curves: dict[Case, nrc.Curve],
+                  figures: list[CurveFigure]) -> tuple[Path, Path]:
+    """The curves and the compared points as CSV, without the groups that miss a bound.
+
+    A missed group is left out at every load of its polarity, as the report's psi table leaves it out.
+    """
+    left_out = missed_groups(figures)
+    curves_path = folder / f"curves_tt_{temp:g}C.csv"
+    compared_path = folder / f"compared_tt_{temp:g}C.csv"
+    write_curves(curves_path, {case: curve for case, curve in curves.items() if group_key(case) not in left_out})
+    write_points(compared_path, [figure for figure in figures if group_key(figure.case) not in left_out], [])
+    return curves_path, compared_path
+
+
 def main(argv: list[str]) -> int:
     """Every group's NRC and psi at one temperature, against ngspice at the first load, with the report."""
     from .build import revision
@@ -592,10 +599,8 @@ def main(argv: list[str]) -> int:
     build = Path(args.build)
     try:
         curves, figures, bench = full_run(args.temp, build, args.workers, print)
-        points_path = build / "nrc" / f"curves_tt_{args.temp:g}C.csv"
-        write_curves(points_path, curves)
-        write_points(build / "nrc" / f"compared_tt_{args.temp:g}C.csv", figures, [])
-        print(f"wrote {points_path}")
+        for path in write_results(build / "nrc", args.temp, curves, figures):
+            print(f"wrote {path}")
         if args.report:
             text = report(args.temp, curves, figures, bench, " ".join(["obol-noise nrc", *argv]), revision(),
                           runner.ngspice_release())

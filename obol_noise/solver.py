@@ -343,6 +343,11 @@ def simulate(circuit: Circuit, pulse: Pulse, settle: float, stop_on_failure: boo
         if state.time in corners:
             state.counts[PIECE] = 1
 
+    # count this call's steps alone
+    # A saved state carries the counts of the runs before it, which the kernel's limits go on using.
+    counted = (STEPS, REJECTED, NEWTON)
+    before = [int(state.counts[index]) for index in counted]
+
     control = np.empty(CONTROL_SIZE)
     control[VDD] = vdd
     control[LEVEL] = state.level
@@ -374,11 +379,12 @@ def simulate(circuit: Circuit, pulse: Pulse, settle: float, stop_on_failure: boo
     counts = state.counts
     recorded = counts[RECORDED]
     failed = bool(counts[FAILED_FLAG])
+    steps, rejected, newton = (int(counts[index]) - first for index, first in zip(counted, before))
     return Outcome(times=state.record_times[:recorded].copy(), output=state.record_output[:recorded].copy(),
                    steady=state.steady, level=state.level, deviation=float(state.measures[DEVIATION]),
                    failed=failed, failure_time=float(state.measures[FAILURE_TIME]) if failed else None,
-                   ended=ENDINGS[status], steps=int(counts[STEPS]), rejected=int(counts[REJECTED]),
-                   newton=int(counts[NEWTON]), dc=dict(zip(circuit.nodes, state.rest.tolist())), state=state)
+                   ended=ENDINGS[status], steps=steps, rejected=rejected, newton=newton,
+                   dc=dict(zip(circuit.nodes, state.rest.tolist())), state=state)
 
 
 def _stop_text(circuit: Circuit, pulse: Pulse, state: State, status: int, voltages: np.ndarray) -> str:

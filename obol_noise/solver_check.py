@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bisection, kit, liberty, netlist, reference, sensitize, solver, tables
-from .bisection import Bisection, LONGEST, SHORTEST
+from .bisection import Bisection, LONGEST, SHORTEST, reach
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import START, Pulse, settling_time
@@ -96,26 +96,51 @@ class PulseFigure:
         return not self.problems()
 
 
+def check_range_ends(solver_end: Bisection, ngspice_end: Bisection, where: str) -> None:
+    """Stop where the solver and ngspice end a duration bisection at the same end of its range.
+
+    A fault that both decks share, such as a side input that blocks the pin, gives exactly this,
+    so it is never scored as agreement.
+    """
+    if solver_end.outcome == ngspice_end.outcome and solver_end.outcome in (bisection.LOW_FAILS,
+                                                                            bisection.HIGH_PASSES):
+        raise ObolError(f"{where}: the solver and ngspice both end at a range end ({solver_end.describe()} against "
+                        f"{ngspice_end.describe()}), which a fault that both decks share, such as a side input "
+                        f"that blocks the pin, also gives")
+
+
 @dataclass
 class DurationFigure:
-    """The critical duration at one height, bisected in the solver and in ngspice."""
+    """The critical duration at one height, bisected in the solver and in ngspice.
+
+    Where one tool stops at an end of the range, its duration is that end, so the error is the
+    least that the runs show. Both tools at the same end stop the check.
+    """
     case: Case
     height: float
     solver: Bisection
     ngspice: Bisection
 
+    def __post_init__(self) -> None:
+        check_range_ends(self.solver, self.ngspice, f"{self.case.label} at {self.height:g} V")
+
+    @property
+    def limited(self) -> bool:
+        """Whether either bisection stopped at its step limit."""
+        return bisection.STEP_LIMIT_REACHED in (self.solver.outcome, self.ngspice.outcome)
+
     @property
     def bound(self) -> float:
-        if not self.ngspice.converged:
+        if self.ngspice.outcome == bisection.STEP_LIMIT_REACHED:
             return TIME_FLOOR
-        return max(TIME_BOUND * self.ngspice.critical, TIME_FLOOR)
+        return max(TIME_BOUND * reach(self.ngspice), TIME_FLOOR)
 
     @property
     def error(self) -> float | None:
-        """Difference of the critical durations, in seconds, when both bisections converged."""
-        if self.solver.converged and self.ngspice.converged:
-            return self.solver.critical - self.ngspice.critical
-        return None
+        """Difference of the critical durations in seconds, None where a bisection stopped at its step limit."""
+        if self.limited:
+            return None
+        return reach(self.solver) - reach(self.ngspice)
 
     @property
     def share(self) -> float | None:
@@ -126,12 +151,13 @@ class DurationFigure:
         for name, found in (("solver", self.solver), ("ngspice", self.ngspice)):
             if found.outcome == bisection.STEP_LIMIT_REACHED:
                 return [f"the {name}'s bisection found {found.describe()}"]
-        if self.solver.outcome != self.ngspice.outcome:
-            return [f"the solver's critical duration is {self.solver.describe()} where ngspice's is "
-                    f"{self.ngspice.describe()}"]
-        if self.error is not None and abs(self.error) > self.bound:
+        if abs(self.error) <= self.bound:
+            return []
+        if self.solver.converged and self.ngspice.converged:
             return [f"critical duration differs by {self.error * 1e12:+.2f} ps, more than {self.bound * 1e12:.2f} ps"]
-        return []
+        return [f"the solver's critical duration is {self.solver.describe()} where ngspice's is "
+                f"{self.ngspice.describe()}, at least {abs(self.error) * 1e12:.2f} ps apart, more than "
+                f"{self.bound * 1e12:.2f} ps"]
 
     @property
     def passed(self) -> bool:
@@ -344,7 +370,7 @@ class Benchmark:
     circuit_build: float       # s
     table_load: float          # s, reading or sweeping the tables
     table_sweep_cpu: float     # s of ngspice CPU that swept the tables
-    ngspice_setup: float       # s of ngspice CPU outside the clocked bisections: model load and rest states
+    ngspice_setup: float       # s of ngspice CPU outside the clocked bisections: start, deck and model loading
 
     @property
     def production_ratio(self) -> float:
@@ -577,7 +603,8 @@ def report(results: list[CaseResult], built: list, bench: Benchmark | None, adde
               f"Each is bisected on duration from {SHORTEST * 1e12:g} ps to {LONGEST * 1e9:g} ns to "
               f"{bisection.DURATION_RESOLUTION * 1e12:g} ps, in the solver and in ngspice, at full height and at "
               f"{HEIGHT_SHARES[1]:g} VDD. Bound: {TIME_BOUND:.0%} of ngspice's duration or {TIME_FLOOR * 1e12:g} ps, "
-              "whichever is larger.", "",
+              "whichever is larger. A bisection that ends at an end of the range counts as that end, so its error "
+              "is the least that the runs show, and both tools at the same end stop the command.", "",
               "| Case | Height (V) | ngspice (ps) | Solver (ps) | Error (ps) | Bound (ps) | Share of the bound | Result |",
               "|---|---|---|---|---|---|---|---|"]
     for result in results:
@@ -646,8 +673,8 @@ def _speed(bench: Benchmark) -> list[str]:
         "", "## Speed", "",
         f"Both figures run {bench.case.label} at {heights}, and both tools are timed by their own CPU time: the solver "
         "by the process's CPU clock, ngspice by the user and system time of its /proc stat file, copied by the deck "
-        "before and after the pulses. Each ngspice job runs anew, outside the cache. Model loading, the rest states "
-        "before the clock and the solver's compilation are apart, below.",
+        "before and after the pulses. Each ngspice job runs anew, outside the cache. Both tools solve the rest states "
+        "that their pulses start from inside the clock. Model loading and the solver's compilation are apart, below.",
         "",
         "The production figure, which the plan's floor of 100 judges, runs the bisections as the NRC runs them. "
         "ngspice's deck stops each pulse once its output reaches the failure level (`stop when`). The solver stops "
@@ -670,7 +697,7 @@ def _speed(bench: Benchmark) -> list[str]:
         f"| Circuit build from the tables | {bench.circuit_build * 1e3:.2f} ms |",
         f"| Reading or sweeping the tables in this run | {bench.table_load:.3f} s |",
         f"| ngspice sweep of the tables (CPU, both devices) | {bench.table_sweep_cpu:.1f} s |",
-        f"| ngspice outside the clock in the production job: model load and rest states (CPU) | "
+        f"| ngspice outside the clock in the production job: start, deck and model loading (CPU) | "
         f"{bench.ngspice_setup:.2f} s |",
     ]
 

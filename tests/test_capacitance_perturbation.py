@@ -241,8 +241,9 @@ def test_other_outcomes_fail_in_both_orders():
     assert "patched duration is none by 2000 ps" in shift(converged, passing)[1][0]
     print("original never fails, patched converged")
     assert "original bisection found none by 2000 ps" in shift(passing, converged)[1][0]
-    print("neither fails")
-    assert shift(passing, passing)[1]
+    print("neither fails, which stops the comparison")
+    with pytest.raises(ObolError, match="the solver and ngspice both end at a range end"):
+        shift(passing, passing)
 
 
 def test_equal_counts_are_the_same_behaviour():

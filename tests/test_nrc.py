@@ -377,3 +377,25 @@ def test_solver_durations_equal_direct_bisections(kit_tables, polarity):
         print(f"{height:g} V: flat tops {shared.describe()} in {len(shared.tried)} pulses, direct {own.describe()}")
     assert found == direct
     assert all(result.converged for _, result in found)
+
+
+def test_flat_top_runs_count_each_step_once(kit_tables, monkeypatch):
+    circuit = kit_circuit("nand4_1", kit_tables, pin="D")
+    simulate = solver.simulate
+    recorded, restarts = [], []
+
+    def counted(*arguments, start=None, **options):
+        # count the points that the kernel records after the run's start
+        outcome = simulate(*arguments, start=start, **options)
+        recorded.append(len(outcome.times) - (1 if start is None else int(start.counts[solver.RECORDED])))
+        restarts.append(start is not None)
+        return outcome
+
+    monkeypatch.setattr(solver, "simulate", counted)
+    outcomes = []
+    print("nand4_1 D rise at 1.08 V: durations on one flat top")
+    (_, found), = nrc.solver_durations(circuit, "rise", SETTLE, [1.08], outcomes.append)
+    print(f"{found.describe()} in {len(outcomes)} runs, {sum(restarts)} from a saved state: "
+          f"{sum(outcome.steps for outcome in outcomes)} steps counted, {sum(recorded)} points recorded")
+    assert found.converged and len(recorded) == len(outcomes) and sum(restarts) > 0
+    assert [outcome.steps for outcome in outcomes] == recorded

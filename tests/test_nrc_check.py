@@ -2,6 +2,7 @@
 
 import csv
 import re
+from types import SimpleNamespace
 
 import pytest
 
@@ -12,6 +13,7 @@ from obol_noise.errors import ObolError
 from obol_noise.model import TimingGroup
 from obol_noise.nrc import HEIGHT_DURATIONS
 from obol_noise.nrc_check import Benchmark, Case, CurveFigure, DurationPoint
+from obol_noise.solver_check import Side
 
 VDD = 1.8
 
@@ -129,17 +131,31 @@ def test_duration_bound_is_5_percent_or_2_ps(sign, ngspice, error, bound, share)
 @pytest.mark.parametrize("solver, ngspice, error, share", [
     # no failure by 2 ns against 300 ps: at least 2000 - 300 = 1700 ps, bound 5% of 300 = 15 ps
     (stopped(HIGH_PASSES), duration(300e-12), 1700e-12, 1700 / 15),
+    # 300 ps against no failure by 2 ns: at least -1700 ps, bound 5% of 2000 = 100 ps
+    (duration(300e-12), stopped(HIGH_PASSES), -1700e-12, 17.0),
+    # no failure by 2 ns against 1950 ps: at least 50 ps, bound 97.5 ps, so the least error passes
+    (stopped(HIGH_PASSES), duration(1950e-12), 50e-12, 50 / 97.5),
     # failing at 10 ps against 50 ps: 10 - 50 = -40 ps, bound 5% of 50 = 2.5 ps above the floor
     (stopped(LOW_FAILS), duration(50e-12), -40e-12, 40 / 2.5),
-    # neither fails by 2 ns
-    (stopped(HIGH_PASSES), stopped(HIGH_PASSES), 0.0, 0.0),
+    # 13 ps against failing at 10 ps: at least 3 ps, bound the 2 ps floor
+    (duration(13e-12), stopped(LOW_FAILS), 3e-12, 1.5),
+    # failing at 10 ps against no failure by 2 ns: the two ends apart
+    (stopped(LOW_FAILS), stopped(HIGH_PASSES), -1990e-12, 19.9),
 ])
-def test_duration_point_of_a_bisection_stopped_at_the_window(solver, ngspice, error, share):
+def test_duration_point_with_one_side_at_a_range_end_takes_the_least_error(solver, ngspice, error, share):
     found = point(solver, ngspice)
     print(f"solver {solver.describe()} against ngspice {ngspice.describe()}: error {found.error * 1e12:+.3f} ps, "
           f"share {found.share:.4f}")
     assert found.error == pytest.approx(error, rel=1e-9, abs=1e-18)
     assert found.share == pytest.approx(share, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("outcome, text", [(HIGH_PASSES, "none by 2000 ps"), (LOW_FAILS, "fails at 10 ps")])
+def test_duration_point_with_both_sides_at_one_range_end_stops(outcome, text):
+    print(f"solver and ngspice both {text}")
+    with pytest.raises(ObolError, match=re.escape(f"o21ai_4 B1 at 1.08 V: the solver and ngspice both end at a "
+                                                  f"range end ({text} against {text})")):
+        point(stopped(outcome), stopped(outcome), label="o21ai_4 B1")
 
 
 @pytest.mark.parametrize("side", ["solver", "ngspice"])
@@ -212,15 +228,26 @@ def test_worst_psi_needs_a_curve():
         nrc_check.worst_psi([])
 
 
-def test_psi_error_of_curves_that_never_fail():
+def test_curves_that_fail_nowhere_in_both_tools_stop():
     flat = hand_curve((None,) * len(HEIGHT_DURATIONS))
     print(f"flat curves: psi {flat.psi}, fails {flat.fails}")
     assert flat.psi == 0.0 and not flat.fails
-    assert CurveFigure(RISE, flat, hand_curve((None,) * len(HEIGHT_DURATIONS))).psi_error == 0.0
+    with pytest.raises(ObolError, match=re.escape(f"{RISE.label}: neither the solver nor ngspice fails by 2 ns")):
+        CurveFigure(RISE, flat, hand_curve((None,) * len(HEIGHT_DURATIONS)))
 
-    # fail in the solver only
+
+def test_a_curve_that_fails_nowhere_in_one_tool_is_scored_or_stops():
+    flat = hand_curve((None,) * len(HEIGHT_DURATIONS))
+
+    # fail in ngspice only: psi is 100% short
+    figure = CurveFigure(RISE, flat, hand_curve())
+    print(f"flat solver curve against ngspice psi {hand_curve().psi:.4f}: psi error {figure.psi_error:+.2%}")
+    assert figure.psi_error == -1.0 and not figure.passed()
+
+    # fail in the solver only: no share of a psi of 0
     print(f"solver psi {hand_curve().psi:.4f} against a flat ngspice curve")
-    with pytest.raises(ObolError, match="ngspice fails nowhere by 2 ns, but the solver's psi is 1.579 V ns"):
+    with pytest.raises(ObolError, match=re.escape(f"{RISE.label}: ngspice's psi is 0 V ns, with no failure below VDD "
+                                                  f"by 2 ns, but the solver's psi is 1.579 V ns")):
         print(CurveFigure(RISE, hand_curve(), flat).psi_error)
 
 
@@ -254,6 +281,21 @@ def test_worst_height_takes_the_larger_error_in_both_orders_and_keeps_its_sign(s
         assert figure is large and fixed == 1e-9
         assert own == pytest.approx(0.9 + sign * 0.02) and theirs == 0.9
         assert (own - theirs) * sign > 0.0
+
+
+def test_height_at_10_ps_passing_at_vdd_in_both_tools_agrees():
+    figure = CurveFigure(RISE, hand_curve(), hand_curve((0.8, 0.9, 1.2, 1.49, None)))
+    errors = figure.height_errors()
+    print(f"heights at 10 ps: {errors[-1]}")
+    assert errors[-1] == (SHORTEST, VDD, VDD)
+    # 10 mV lower at 100 ps adds (0.09 + 0.2) / 2 x 0.01 = 0.00145 V ns to ngspice's psi
+    assert figure.psi_error == pytest.approx(-0.00145 / (PSI + 0.00145), rel=1e-9)
+    assert nrc_check.worst_height([figure])[1:] == (100e-12, 1.5, pytest.approx(1.49))
+
+    # pass at VDD in one tool only, which the height error gives by value
+    found = CurveFigure(RISE, hand_curve(), hand_curve((0.8, 0.9, 1.2, 1.5, 1.7))).height_errors()[-1]
+    print(f"heights at 10 ps, one tool at VDD: {found}")
+    assert found == (SHORTEST, VDD, pytest.approx(1.7))
 
 
 def test_worst_height_needs_a_curve():
@@ -399,6 +441,28 @@ def test_write_points_rows(tmp_path):
     ]
 
 
+def test_write_results_leaves_a_missed_group_out_at_every_load(tmp_path):
+    # the rising curve misses psi by 10% at 2 fF; the falling one passes
+    missed = CurveFigure(RISE, scaled(0.1), hand_curve(), [point(duration(102e-12), duration(100e-12), BETWEEN,
+                                                                 RISE.label)])
+    passing = CurveFigure(FALL, hand_curve(), hand_curve(), [point(duration(101e-12), duration(100e-12), BETWEEN,
+                                                                   FALL.label)])
+    curves = {Case("nand4_1", NAND4_D, polarity, load): hand_curve() for polarity in ("rise", "fall")
+              for load in nrc_check.LOADS}
+    print(f"psi errors {missed.psi_error:+.2%} and {passing.psi_error:+.2%}, {len(curves)} curves")
+    assert not missed.passed() and passing.passed()
+    for figures in ([missed, passing], [passing, missed]):
+        curves_path, compared_path = nrc_check.write_results(tmp_path / "nrc", 27.0, curves, figures)
+        print(f"wrote {curves_path} and {compared_path}")
+        assert (curves_path.name, compared_path.name) == ("curves_tt_27C.csv", "compared_tt_27C.csv")
+        with open(curves_path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        assert {(row["polarity"], row["load_ff"]) for row in rows} == {("fall", "2"), ("fall", "5"), ("fall", "12")}
+        with open(compared_path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        assert rows and {row["case"] for row in rows} == {FALL.label}
+
+
 def test_write_curves_rows(tmp_path):
     path = tmp_path / "nrc" / "curves.csv"
     print(f"write {path}")
@@ -432,7 +496,7 @@ def test_least_immune_state_takes_the_largest_psi(largest, reverse):
 
 
 def hand_report(figures, curves) -> str:
-    bench = Benchmark(RISE, 0.02, 150, 6000, 3.0, 0.4, 140, 52000)
+    bench = Benchmark(RISE, Side(0.02, 150, 6000, 40, 7000), Side(3.0, 140, 52000, 300, 150000), 0.4)
     return nrc_check.report(27.0, curves, figures, bench, "obol-noise nrc --temp 27", "abc1234", "ngspice-45")
 
 
@@ -462,6 +526,12 @@ def test_report_of_a_small_set():
     assert "| whole-curve speed ratio, ngspice CPU over solver CPU | 150.0 | floor 100, target 1000 |" in text
     assert "| nand4_1 | D | fall | A&B&C | A&B&C | yes |" in text
 
+    # read the speed table and what each clock holds
+    assert "| solver | 20.0 ms | 150 | 6000 | 40 | 7000 |" in text
+    assert "| ngspice | 3000.0 ms | 140 | 52000 | 300 | 150000 |" in text
+    assert "ngspice's clock runs from the operating point of its rest state to the curve's last pulse" in text
+    assert "ngspice spent another 0.40 s of CPU outside its clock: starting, reading the deck" in text
+
 
 def test_report_names_a_missed_curve_with_no_duration_points():
     # fail from one height at every duration, so the curve has no span for duration points
@@ -487,3 +557,46 @@ def test_report_names_a_missed_curve_with_no_duration_points():
     row = next(line for line in text.splitlines() if line.startswith(f"| {FALL.label} |"))
     print(row)
     assert "no failure by 2 ns" not in row
+
+
+# commands stop where both tools end at one range end
+
+def test_bench_main_stops_on_a_single_point_that_both_tools_pass(environment, monkeypatch, capsys):
+    case = Case("o21ai_4", O21AI_B1["A1&!A2"], "fall", nrc_check.LOADS[0])
+    monkeypatch.setattr(nrc, "solver_durations",
+                        lambda circuit, polarity, settle, heights: [(heights[0], stopped(HIGH_PASSES))])
+
+    def run_bench(settings, build, workers, log):
+        point = nrc_check.compare_single(case, SimpleNamespace(vdd=VDD), 1e-10, stopped(HIGH_PASSES), BETWEEN)
+        return [], [point]
+
+    monkeypatch.setattr(nrc_check, "run_bench", run_bench)
+    print(f"{case.label}: no failure by 2 ns at {BETWEEN} V in both tools")
+    capsys.readouterr()
+    status = nrc_check.bench_main([])
+    out, err = capsys.readouterr()
+    print(f"status {status}, stderr {err.strip()}")
+    assert status == 1
+    assert err.startswith(f"obol-noise nrc-bench: error: {case.label} at 1.08 V: the solver and ngspice both end at "
+                          f"a range end (none by 2000 ps against none by 2000 ps)")
+    assert FIGURE_LINE.search(out) is None
+
+
+def test_full_run_stops_on_a_compared_curve_that_fails_nowhere_in_both_tools(monkeypatch, capsys, tmp_path):
+    flat = hand_curve((None,) * len(HEIGHT_DURATIONS))
+    monkeypatch.setattr(nrc, "solver_curve", lambda circuit, polarity, settle: flat)
+    monkeypatch.setattr(nrc, "solver_durations", lambda circuit, polarity, settle, heights: [])
+
+    def full_run(temp, build, workers, log):
+        nrc_check.compare_curve(RISE, SimpleNamespace(vdd=VDD), 1e-10, hand_curve((None,) * len(HEIGHT_DURATIONS)))
+        raise AssertionError("the flat curves were compared")
+
+    monkeypatch.setattr(nrc_check, "full_run", full_run)
+    print(f"{RISE.label}: no failure by 2 ns in both tools")
+    capsys.readouterr()
+    status = nrc_check.main(["--build", str(tmp_path / "build")])
+    out, err = capsys.readouterr()
+    print(f"status {status}, stderr {err.strip()}")
+    assert status == 1
+    assert err.startswith(f"obol-noise nrc: error: {RISE.label}: neither the solver nor ngspice fails by 2 ns")
+    assert not (tmp_path / "build").exists()

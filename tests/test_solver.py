@@ -367,6 +367,28 @@ def test_restart_from_a_saved_state_repeats_the_run(kit_tables):
         solver.simulate(circuit, Pulse("rise", 1.2, 60e-12), SETTLE, start=paused.state)
 
 
+def test_a_restarted_run_counts_only_its_own_steps(kit_tables):
+    circuit = kit_circuit("nand4_1", kit_tables)
+    short, long = Pulse("rise", VDD, 60e-12), Pulse("rise", VDD, 200e-12)
+    direct = solver.simulate(circuit, short, SETTLE, stop_on_failure=False)
+    paused = solver.simulate(circuit, long, SETTLE, stop_on_failure=False, until=short.corners()[2])
+    resumed = solver.simulate(circuit, short, SETTLE, stop_on_failure=False, start=paused.state)
+    longer = solver.simulate(circuit, long, SETTLE, stop_on_failure=False, start=paused.state)
+    for name, outcome in (("direct", direct), ("paused", paused), ("resumed", resumed), ("longer", longer)):
+        print(f"{name}: {outcome.steps} steps, {outcome.rejected} rejected, {outcome.newton} Newton iterations, "
+              f"{len(outcome.times)} points recorded")
+
+    # split the direct run's counts at the saved state
+    assert paused.steps > 0 and resumed.steps > 0
+    assert (paused.steps + resumed.steps, paused.rejected + resumed.rejected, paused.newton + resumed.newton) == (
+        direct.steps, direct.rejected, direct.newton)
+
+    # count each run's own points after the saved state, twice from the same state
+    assert paused.steps == len(paused.times) - 1
+    assert resumed.steps == len(resumed.times) - len(paused.times)
+    assert longer.steps == len(longer.times) - len(paused.times)
+
+
 def test_settling_ends_early_and_the_window_bounds_the_run(kit_tables):
     circuit = kit_circuit("inv_1", kit_tables)
     pulse = Pulse("rise", 0.3, 50e-12)

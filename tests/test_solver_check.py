@@ -1,5 +1,6 @@
 """Solver check tests"""
 
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -130,19 +131,66 @@ def test_critical_duration_share_and_floor():
                                                 max(0.05 * ngspice_critical, 2e-12))
 
 
-def test_critical_duration_outcomes_must_agree_in_both_orders():
-    for solver_outcome, ngspice_outcome in ((bisection.LOW_FAILS, bisection.CONVERGED),
-                                            (bisection.CONVERGED, bisection.LOW_FAILS),
-                                            (bisection.HIGH_PASSES, bisection.CONVERGED),
-                                            (bisection.CONVERGED, bisection.HIGH_PASSES)):
-        figure_of = duration(None if solver_outcome else 50e-12, None if ngspice_outcome else 50e-12,
-                             solver_outcome, ngspice_outcome)
-        print(figure_of.problems())
-        assert not figure_of.passed and "where ngspice's is" in figure_of.problems()[0]
-    assert duration(None, None, bisection.HIGH_PASSES, bisection.HIGH_PASSES).passed
-    assert duration(None, None, bisection.LOW_FAILS, bisection.LOW_FAILS).passed
+@pytest.mark.parametrize("solver_critical, ngspice_critical, solver_outcome, ngspice_outcome, error, bound", [
+    # failing at 10 ps against 11 ps: at least -1 ps against the 2 ps floor, which passes
+    (None, 11e-12, bisection.LOW_FAILS, bisection.CONVERGED, -1e-12, 2e-12),
+    # 13 ps against failing at 10 ps: at least 3 ps, past the floor
+    (13e-12, None, bisection.CONVERGED, bisection.LOW_FAILS, 3e-12, 2e-12),
+    # no failure by 2 ns against 1950 ps: at least 50 ps against 97.5 ps, which passes
+    (None, 1950e-12, bisection.HIGH_PASSES, bisection.CONVERGED, 50e-12, 97.5e-12),
+    # 1800 ps against no failure by 2 ns: at least -200 ps against 100 ps
+    (1800e-12, None, bisection.CONVERGED, bisection.HIGH_PASSES, -200e-12, 100e-12),
+    # failing at 10 ps against no failure by 2 ns
+    (None, None, bisection.LOW_FAILS, bisection.HIGH_PASSES, -1990e-12, 100e-12),
+])
+def test_critical_duration_at_a_range_end_in_one_tool_takes_the_least_error(solver_critical, ngspice_critical,
+                                                                            solver_outcome, ngspice_outcome, error,
+                                                                            bound):
+    figure_of = duration(solver_critical, ngspice_critical, solver_outcome, ngspice_outcome)
+    print(f"solver {figure_of.solver.describe()} against ngspice {figure_of.ngspice.describe()}: error "
+          f"{figure_of.error * 1e12:+.2f} ps, bound {figure_of.bound * 1e12:.2f} ps, {figure_of.problems()}")
+    assert figure_of.error == pytest.approx(error, rel=1e-9)
+    assert figure_of.bound == pytest.approx(bound, rel=1e-9)
+    assert figure_of.share == pytest.approx(abs(error) / bound, rel=1e-9)
+    assert figure_of.passed == (abs(error) <= bound)
+    if not figure_of.passed:
+        assert figure_of.problems() == [
+            f"the solver's critical duration is {figure_of.solver.describe()} where ngspice's is "
+            f"{figure_of.ngspice.describe()}, at least {abs(error) * 1e12:.2f} ps apart, more than "
+            f"{bound * 1e12:.2f} ps"]
+
+
+@pytest.mark.parametrize("outcome, text", [(bisection.HIGH_PASSES, "none by 2000 ps"),
+                                           (bisection.LOW_FAILS, "fails at 10 ps")])
+def test_critical_duration_at_one_range_end_in_both_tools_stops(outcome, text):
+    print(f"solver and ngspice both {text}")
+    with pytest.raises(ObolError, match=re.escape(f"case at 1.8 V: the solver and ngspice both end at a range end "
+                                                  f"({text} against {text})")):
+        duration(None, None, outcome, outcome)
+
+
+def test_critical_duration_at_the_step_limit_is_a_miss():
     limit = duration(None, None, bisection.STEP_LIMIT_REACHED, bisection.STEP_LIMIT_REACHED)
+    print(limit.problems())
     assert limit.problems() == ["the solver's bisection found no convergence within 40 steps"]
+    assert limit.error is None and limit.share is None
+
+
+def test_solver_check_stops_on_a_height_that_both_tools_pass(monkeypatch, capsys, tmp_path):
+    def run_cases(selected, device_tables, build, workers, liberty_path):
+        return [solver_check.CaseResult(selected[0], 1e-10, [solver_check.DurationFigure(
+            selected[0], 1.08, found(None, bisection.HIGH_PASSES), found(None, bisection.HIGH_PASSES))])]
+
+    monkeypatch.setattr(solver_check.tables, "build_tables", lambda temps, build, workers: [])
+    monkeypatch.setattr(solver_check, "run_cases", run_cases)
+    print("solver-check --ci with both tools passing at 1.08 V")
+    capsys.readouterr()
+    status = solver_check.main(["--ci", "--build", str(tmp_path / "build")])
+    out, err = capsys.readouterr()
+    print(f"status {status}, stderr {err.strip()}")
+    assert status == 1 and "PASS" not in out
+    assert err.startswith("obol-noise solver-check: error: nand4_1 D when A&B&C rise 2 fF at 1.08 V: the solver and "
+                          "ngspice both end at a range end (none by 2000 ps against none by 2000 ps)")
 
 
 def test_worst_picks_take_the_largest_error_in_either_order():
@@ -157,9 +205,10 @@ def test_worst_picks_take_the_largest_error_in_either_order():
         assert solver_check.worst_time(order) is share_large
     assert solver_check.worst_time([figure(1.0, 1.0)]) is None
 
-    # critical durations by their share, and a bisection of another outcome takes no part
+    # critical durations by their share, and a bisection at its step limit takes no part
     near, far = duration(101e-12, 100e-12), duration(31.5e-12, 30e-12)
-    for order in ([near, far], [far, near], [duration(None, None, 2, 2), near, far]):
+    limit = duration(None, None, bisection.STEP_LIMIT_REACHED, bisection.STEP_LIMIT_REACHED)
+    for order in ([near, far], [far, near], [limit, near, far]):
         assert solver_check.worst_duration(order) is far
     with pytest.raises(ObolError, match="no pulses"):
         solver_check.worst_deviation([])
