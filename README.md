@@ -97,9 +97,9 @@ The eight cells use two devices, `nfet_01v8` at W 0.65 and L 0.15 and `pfet_01v8
 
 A noise pulse leaves the input's held rail by a height H along a 10 ps edge, stays there, and returns along a second 10 ps edge, and its duration is measured at half height. The side inputs sit at the timing group's `when` state. The cell fails when its output reaches (1 - 0.25) VDD from a high rest or 0.25 VDD from a low one, within the pulse and a window of three times the arc's delay at that load plus 50 ps. The solver integrates the nodal charge equations with variable-step BDF2 and Newton in a Numba kernel, with steps of at most 1 ps on the edges and near the failure level, and it stops at a failure, at the window's end, or once every stage output has moved back toward rest for 20 steps.
 
-`obol-noise solver-check` first bisects each case's critical duration at full height and at 0.6 VDD (1.08 V, between the tables' gate lines), from 10 ps to 2 ns down to 0.25 ps in at most 40 halvings, with both bracket ends simulated. ngspice bisects the same durations in its own control language (`obol_noise/decks/bisect.sp`), with its own failure test, and stops each pulse once the output reaches the failure level. Each such run prints whether its stop fired, and the runner accepts a run that ends short of its window only then, and only within one 1 ps step after the crossing. The solver's critical durations must agree with ngspice's within 5% or 2 ps, whichever is larger. The command then runs five pulses of each case in the solver and in ngspice (`obol_noise/decks/pulse.sp`): one at full height and three times ngspice's full-height duration, which fails early, and one at 0.97 and one at 1.03 of each of ngspice's durations. The largest deviation of the output from rest must agree within 2% of VDD, both tools must agree on whether the pulse fails, and the failure times must agree within 5% or 2 ps. Any miss fails the command.
+`obol-noise solver-check` first bisects each case's critical duration at full height and at 0.6 VDD (1.08 V, between the tables' gate lines), from 10 ps to 2 ns down to 0.25 ps in at most 40 halvings, with both bracket ends simulated. ngspice bisects the same durations in its own control language (`obol_noise/decks/bisect.sp`), with its own failure test, and stops each pulse once the output reaches the failure level. Each such run prints whether its stop fired, and the runner accepts a run that ends short of its window only then, and only within one 1 ps step after the crossing. The solver's critical durations must agree with ngspice's within 5% or 2 ps, whichever is larger. A bisection that ends at an end of the range counts as that end, so the error is the least that the runs show. Where both tools end at the same range end (no failure by 2 ns, or a failure already at 10 ps), the command stops with an error that names the case. The command then runs five pulses of each case in the solver and in ngspice (`obol_noise/decks/pulse.sp`): one at full height and three times ngspice's full-height duration, which fails early, and one at 0.97 and one at 1.03 of each of ngspice's durations. The largest deviation of the output from rest must agree within 2% of VDD, both tools must agree on whether the pulse fails, and the failure times must agree within 5% or 2 ps. Any miss fails the command.
 
-With `--report` the command also writes `reports/solver_tt_027C.md` with a benchmark of two figures, both by CPU time: the solver's by the process clock, ngspice's from its own `/proc` stat file, which the deck copies before and after the pulses, because ngspice's `rusage` times grow while it waits for a core. The production ratio, which the plan's floor of 100 judges, runs the two bisections of nand4_1 D at 2 fF as the NRC will run them: ngspice's deck with its stop, and the solver stopping each pulse at its failure or once settled, from one rest state. The kernel figure runs the same pulses as a fixed list, each to the end of its window from a rest state solved anew, in both tools, and is reported only. ngspice runs anew for both, outside the cache, and the report gives both tools' step counts and the costs kept apart: model loading, the rest states and Numba's compilation.
+With `--report` the command also writes `reports/solver_tt_027C.md` with a benchmark of two figures, both by CPU time: the solver's by the process clock, ngspice's from its own `/proc` stat file, which the deck copies before and after the pulses, because ngspice's `rusage` times grow while it waits for a core. The production ratio, which the plan's floor of 100 judges, runs the two bisections of nand4_1 D at 2 fF as the NRC will run them: ngspice's deck with its stop, and the solver stopping each pulse at its failure or once settled, from one rest state. The kernel figure runs the same pulses as a fixed list, each to the end of its window from a rest state solved anew, in both tools, and is reported only. ngspice runs anew for both, outside the cache, and the report gives both tools' step counts and the costs kept apart: ngspice's start and model loading, and Numba's compilation. Both tools solve the rest states that their pulses start from inside the clock.
 
 Numba keeps the compiled kernels in `NUMBA_CACHE_DIR` when you set it, and otherwise in `obol-noise` under `$XDG_CACHE_HOME` or `~/.cache`, in a folder named by a digest of the kernel sources. The import stops with an error when that folder can't be written.
 
@@ -124,7 +124,7 @@ The reference is one ngspice deck a curve (`obol_noise/decks/nrc.sp`) that runs 
 | critical height at the five durations | none, reported in mV | every curve |
 | psi | 5% of ngspice's | every curve |
 
-Where one tool's bisection ends with no failure by 2 ns or with a failure already at its low end, its duration is taken as that bracket end, so the error printed is the least that the runs show. Every run ends at the pulse's end plus the settling window, rounded up to the next whole picosecond in both tools (`pulse.window_end`), because ngspice-45 stopped with "Timestep too small" at stops half a picosecond past a whole one.
+Where one tool's bisection ends with no failure by 2 ns or with a failure already at its low end, its duration is taken as that bracket end, so the error printed is the least that the runs show. Where both tools end at the same range end at a fixed height (the bench's single points at 1.08 V), or neither fails anywhere by 2 ns on a compared curve, the command stops with an error that names the case. A fault that both decks share, such as a side input that blocks the pin, gives exactly that. A height at 10 ps that passes at VDD in both tools is VDD in both, and counts as agreement. Every run ends at the pulse's end plus the settling window, rounded up to the next whole picosecond in both tools (`pulse.window_end`), because ngspice-45 stopped with "Timestep too small" at stops half a picosecond past a whole one.
 
 `signoff run signoff/nrc.toml` holds the solver to ngspice at tt and 1.80 V at -40, 27 and 125 C. Its bench, `obol-noise nrc-bench`, runs whole curves of nand4_1 D and of xor2_1 A with B high, both polarities, and one critical duration at 1.08 V (0.6 VDD) of o21ai_4 B1 in A1&!A2 falling, mux2i_1 A0 rising, nor3_2 A falling and a2111oi_1 D1 rising, all at 2 fF (`WHOLE` and `SINGLE` in `obol_noise/noise/nrc_check.py`). Where the sample names no side state, it takes the state that the stack rule gives for the pulse's leading edge. The bench reads signoff's header and netlist and pastes their text into its decks, so the run cache is keyed by their contents, and it takes the device tables of its corner's temperature from `build/tables/`. The settling windows come from the arcs' delays in the committed 25 C library at every temperature. The spec rows `duration` (worst share of the bound, at most 1) and `psi` (worst error, at most 5%) hold the figures. Two faults are planted in copies of the project, and each must fail the `duration` row:
 
@@ -139,7 +139,7 @@ Write the full report at 27 C with:
 obol-noise nrc --report reports/nrc_tt_027C.md
 ```
 
-It finds 198 curves in the solver (33 groups, both polarities, three loads) and 66 in ngspice at 2 fF, and writes psi for each, the stack rule's state of each pin and polarity against the state of the largest psi, every group's comparison at 2 fF with its worst point, and the speed benchmark. The curves' points go to `build/nrc/` as CSV. A group that misses a bound is left out of the psi table, named in the report, and the command exits with 1.
+It finds 198 curves in the solver (33 groups, both polarities, three loads) and 66 in ngspice at 2 fF, and writes psi for each, the stack rule's state of each pin and polarity against the state of the largest psi, every group's comparison at 2 fF with its worst point, and the speed benchmark. The curves' points go to `build/nrc/curves_tt_<T>C.csv` and the compared points to `build/nrc/compared_tt_<T>C.csv`. A group that misses a bound is left out of the psi table and of both files, at every load of that polarity. It is named in the report, and the command exits with 1.
 
 ## Results at tt_025C_1v80
 
