@@ -44,7 +44,7 @@ def _liberty(args) -> int:
 
 
 def _tables(args) -> int:
-    from . import table_scans, tables
+    from . import liberty, table_scans, tables
     from .build import revision
     from .runner import ngspice_release
 
@@ -52,7 +52,8 @@ def _tables(args) -> int:
         raise ObolError("--report covers every table temperature and takes no --temp")
 
     def write(built: list) -> None:
-        text = table_scans.report(built, args.line, revision(), ngspice_release())
+        library = liberty.read_delays(table_scans.LIBERTY)
+        text = table_scans.report(built, args.line, revision(), ngspice_release(), library)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
         print(f"wrote {args.report}")

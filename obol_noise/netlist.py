@@ -51,6 +51,23 @@ def read_cell(name: str, path: Path | None = None) -> Cell:
     return Cell(name=full, ports=ports, inputs=inputs, outputs=outputs, devices=devices)
 
 
+def subcircuit_text(name: str, path: Path | None = None) -> str:
+    """One cell's subcircuit as its netlist file holds it, from .subckt to .ends."""
+    full = kit.full_name(name)
+    path = Path(path) if path is not None else kit.cell_netlist()
+    if not path.is_file():
+        raise ObolError(f"cell {full}: netlist file {path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    words = [[word.lower() for word in line.split()[:1]] + line.split()[1:2] for line in lines]
+    starts = [index for index, first in enumerate(words) if first == [".subckt", full]]
+    if len(starts) != 1:
+        raise ObolError(f"cell {full}: {len(starts)} subcircuits of that name in {path}, expected one")
+    for index in range(starts[0] + 1, len(lines)):
+        if words[index][:1] == [".ends"]:
+            return "\n".join(lines[starts[0]:index + 1]) + "\n"
+    raise ObolError(f"cell {full}: subcircuit has no .ends in {path}")
+
+
 def spice_number(text: str) -> float:
     """Value of a SPICE number with its scale suffix, e.g. 650000u is 0.65."""
     match = NUMBER.match(text)

@@ -9,12 +9,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bisection, kit, liberty, netlist, nrc, nrc_reference, reference, runner, sensitize, solver, tables
+from . import bisection, kit, netlist, nrc, nrc_reference, reference, runner, sensitize, solver, table_scans, windows
 from .bisection import HIGH_PASSES, LONGEST, LOW_FAILS, Bisection
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import POLARITIES, settling_time
-from .solver_check import LIBERTY, Case, arc_delay, group_of
+from .pulse import POLARITIES
+from .solver_check import Case, group_of
 
 # loads of the curves; the bench and the reference runs of the report take the first
 LOADS = (2e-15, 5e-15, 12e-15)
@@ -173,11 +173,6 @@ def bench_cases(cells: dict[str, Cell]) -> tuple[list[Case], list[Case]]:
     return whole, single
 
 
-def settle_of(delays, case: Case) -> float:
-    """The settling window of a case from the arc's delay in the committed 25 C library."""
-    return settling_time(arc_delay(delays, case.group, case.polarity, case.load))
-
-
 # comparisons
 
 def compare_curve(case: Case, circuit, settle: float, ngspice: nrc.Curve) -> CurveFigure:
@@ -220,9 +215,9 @@ def bench_environment() -> dict[str, str]:
             raise ObolError(f"{name} is {found[name]!r}, which is no finite number")
     if found["SIGNOFF_PROCESS"] != PROCESS:
         raise ObolError(f"the device tables are of process {PROCESS}, but the corner's is {found['SIGNOFF_PROCESS']}")
-    if not abs(float(found["SIGNOFF_VDD"]) - VDD) <= 1e-9:
-        raise ObolError(f"the settling windows come from the {VDD:g} V library, but the corner's VDD is "
-                        f"{found['SIGNOFF_VDD']} V")
+    if not abs(float(found["SIGNOFF_VDD"]) - table_scans.WINDOW_VDD) <= 1e-9:
+        raise ObolError(f"the device tables' current floor covers the settling windows at {table_scans.WINDOW_VDD:g} V, "
+                        f"but the corner's VDD is {found['SIGNOFF_VDD']} V")
     return found
 
 
@@ -235,40 +230,41 @@ def run_bench(settings: dict[str, str], build: Path, workers: int | None, log) -
     names = sorted({entry[0] for entry in WHOLE + SINGLE})
     cells = {name: netlist.read_cell(name, cells_path) for name in names}
     whole, single = bench_cases(cells)
-    delays = liberty.read_delays(LIBERTY)
     height = bisection.round_value(SINGLE_SHARE * VDD)
 
-    # find ngspice's curves and single durations
+    # find ngspice's curves and single durations, each deck with its own window
     jobs = [nrc_reference.reference_job(cells[case.cell], case.group, corner, case.load, case.polarity,
-                                        settle_of(delays, case), header=header, netlist=cells_path,
-                                        name=f"{case.label} curve")
+                                        header=header, netlist=cells_path, name=f"{case.label} curve")
             for case in whole]
     jobs += [reference.bisection_job(cells[case.cell], case.group, corner, case.load,
-                                     [reference.Request(case.polarity, height)], settle_of(delays, case),
-                                     name=f"{case.label} at {height:g} V", header=header, netlist=cells_path)
+                                     [reference.Request(case.polarity, height)], name=f"{case.label} at {height:g} V",
+                                     header=header, netlist=cells_path)
              for case in single]
     values = runner.run(jobs, build, workers, log)
     curves = [nrc_reference.read_reference(found, cells[case.cell], case.polarity, VDD, job.name)
               for case, job, found in zip(whole, jobs, values)]
-    singles = [reference.read_bisections(found, [reference.Request(case.polarity, height)], settle_of(delays, case),
-                                         corner, job.name)[0].result
+    singles = [reference.read_bisections(found, [reference.Request(case.polarity, height)], corner, job.name)
                for case, job, found in zip(single, jobs[len(whole):], values[len(whole):])]
 
-    # run the solver on the same cases
-    device_tables = tables.load_tables(temp, build, workers, log)
+    # run the solver on the same cases with the decks' windows
+    device_tables, floor = table_scans.load_tables(temp, build, workers, log)
     figures = []
-    for case, curve in zip(whole, curves):
+    for case, (window, curve) in zip(whole, curves):
+        log(f"{case.label}: delay {window.delay * 1e12:.3f} ps in ngspice, settling window {window.settle * 1e12:.2f} ps")
+        table_scans.check_window(floor, window.settle, case.label)
         circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, VDD, case.load)
-        figure = compare_curve(case, circuit, settle_of(delays, case), curve)
+        figure = compare_curve(case, circuit, window.settle, curve)
         log(f"{case.label}: psi {figure.solver.psi:.4f} against {figure.ngspice.psi:.4f} V ns "
             f"({figure.psi_error:+.2%})")
         for point in figure.points:
             _print_point(point, log)
         figures.append(figure)
     points = []
-    for case, result in zip(single, singles):
+    for case, (window, runs) in zip(single, singles):
+        log(f"{case.label}: delay {window.delay * 1e12:.3f} ps in ngspice, settling window {window.settle * 1e12:.2f} ps")
+        table_scans.check_window(floor, window.settle, case.label)
         circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, VDD, case.load)
-        point = compare_single(case, circuit, settle_of(delays, case), result, height)
+        point = compare_single(case, circuit, window.settle, runs[0].result, height)
         log(f"{case.label}:")
         _print_point(point, log)
         points.append(point)
@@ -378,12 +374,13 @@ class Benchmark:
 
 def run_benchmark(case: Case, cell: Cell, device_tables: dict, settle: float, corner: kit.Corner, build: Path,
                   workers: int | None, log) -> Benchmark:
-    """One whole curve in the solver from a fresh circuit and in the reference deck run anew."""
-    job = nrc_reference.reference_job(cell, case.group, corner, case.load, case.polarity, settle,
+    """One whole curve in the solver from a fresh circuit and in the reference deck run anew, whose window
+    must be `settle`."""
+    job = nrc_reference.reference_job(cell, case.group, corner, case.load, case.polarity,
                                       name=f"{case.label} benchmark curve", clock=True)
     values, usage = runner.run_with_usage([job], build, workers, log, refresh=True)[0]
     clock = reference.read_clock(runner.job_folder(job, build))
-    theirs = nrc_reference.read_reference(values, cell, case.polarity, corner.vdd, job.name)
+    _, theirs = nrc_reference.read_reference(values, cell, case.polarity, corner.vdd, job.name, settle)
 
     # warm the kernels, then time a fresh circuit's curve
     warm = solver.build_circuit(cell, case.group, device_tables, corner.vdd, case.load)
@@ -432,7 +429,9 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
         f"The solver found {len(curves)} curves: every timing group of the six cells, both pulse polarities and the "
         f"loads {', '.join(f'{load * 1e15:g}' for load in LOADS)} fF. ngspice's reference deck found every group's "
         f"curve at {LOADS[0] * 1e15:g} fF ({len(figures)} curves), and the solver bisected the critical durations "
-        f"again at ngspice's heights. Settling windows come from the arcs' delays in `{LIBERTY}` at each load.",
+        f"again at ngspice's heights. Each curve's settling window comes from the arc's delay that ngspice measures at "
+        f"{temp:g} C and the curve's load, in the reference deck at {LOADS[0] * 1e15:g} fF and in the device tables' "
+        f"delay decks at the other loads.",
         "",
         "## Results",
         "",
@@ -531,24 +530,31 @@ def full_run(temp: float, build: Path, workers: int | None, log) -> tuple[dict, 
     """Every group's curves in the solver and, at the first load, in ngspice."""
     corner = kit.Corner(f"tt_{temp:03.0f}C_1v80".replace("-", "n"), PROCESS, VDD, temp)
     cells = {name: netlist.read_cell(name) for name in CELLS}
-    delays = liberty.read_delays(LIBERTY)
     cases = [Case(name, group, polarity, load) for name in CELLS for group in sensitize.timing_groups(cells[name])
              for polarity in POLARITIES for load in LOADS]
     compared = [case for case in cases if case.load == LOADS[0]]
 
-    # find ngspice's curves
+    # find ngspice's curves, each deck with its own window
     jobs = [nrc_reference.reference_job(cells[case.cell], case.group, corner, case.load, case.polarity,
-                                        settle_of(delays, case), name=f"{case.label} curve") for case in compared]
+                                        name=f"{case.label} curve") for case in compared]
     values = runner.run(jobs, build, workers, log)
-    theirs = {case: nrc_reference.read_reference(found, cells[case.cell], case.polarity, VDD, job.name)
-              for case, job, found in zip(compared, jobs, values)}
+    found = {case: nrc_reference.read_reference(printed, cells[case.cell], case.polarity, VDD, job.name)
+             for case, job, printed in zip(compared, jobs, values)}
+    theirs = {case: curve for case, (_, curve) in found.items()}
+
+    # take the other loads' windows from the tables' delay decks
+    device_tables, floor = table_scans.load_tables(temp, build, workers, log)
+    settles = {case: (found[case][0] if case in found
+                      else windows.find(list(floor.measured), case.group, case.polarity, case.load, temp)).settle
+               for case in cases}
+    for case, settle in settles.items():
+        table_scans.check_window(floor, settle, case.label)
 
     # find the solver's curves
-    device_tables = tables.load_tables(temp, build, workers, log)
     curves, figures = {}, []
     for number, case in enumerate(cases, 1):
         circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, VDD, case.load)
-        settle = settle_of(delays, case)
+        settle = settles[case]
         if case in theirs:
             figure = compare_curve(case, circuit, settle, theirs[case])
             curves[case] = figure.solver
@@ -563,7 +569,7 @@ def full_run(temp: float, build: Path, workers: int | None, log) -> tuple[dict, 
     cell_name, pin, side, polarity = BENCHMARK
     group = group_of(cells[cell_name], pin, side)
     case = Case(cell_name, group, polarity, LOADS[0])
-    bench = run_benchmark(case, cells[cell_name], device_tables, settle_of(delays, case), corner, build, workers, log)
+    bench = run_benchmark(case, cells[cell_name], device_tables, settles[case], corner, build, workers, log)
     return curves, figures, bench
 
 

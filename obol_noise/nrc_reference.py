@@ -8,7 +8,8 @@ from . import bisection, kit, nrc
 from .errors import ObolError
 from .model import Cell, TimingGroup
 from .pulse import POLARITIES, SHORTEST_TOP, failure_level
-from .reference import LEVEL_TOLERANCE, RUN_VALUES, STEP, _check_circuit, _number, check_run, stopping_fields
+from .reference import (LEVEL_TOLERANCE, RUN_VALUES, STEP, Window, _check_circuit, _number, check_run, expect_window,
+                        read_windows, stopping_fields)
 from .runner import Job
 from .timing import _compose, _spice, render
 
@@ -21,14 +22,13 @@ KINDS = {HEIGHT_KIND: nrc.HEIGHT, DURATION_KIND: nrc.DURATION}
 # values that each run and each bisection print, and the curve's own
 CURVE_RUN_VALUES = ("kind", "height") + RUN_VALUES
 BISECTION_VALUES = ("kind", "fixed", "low", "high", "steps", "outcome")
-CURVE_VALUES = ("curve_steady", "curve_level", "curve_settle")
+CURVE_VALUES = ("curve_steady", "curve_level")
 DONE = "done_curve"
 
 BISECTION_VALUE = re.compile(r"^(" + "|".join(BISECTION_VALUES) + r")_(\d+)$")
 
 # bisections of a curve that fails at the longest duration
 BISECTION_COUNT = len(nrc.HEIGHT_DURATIONS) + nrc.HEIGHT_COUNT
-
 
 
 @dataclass(frozen=True)
@@ -43,23 +43,25 @@ class Run:
     end: float
 
 
-def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, polarity: str, settle: float,
+def reference_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, polarity: str,
                   header: Path | None = None, netlist: Path | None = None, name: str | None = None,
                   clock: bool = False) -> Job:
-    """One deck that finds a group's whole NRC of one polarity in ngspice's control language.
+    """One deck that measures the arc's delay and finds a group's whole NRC of one polarity in ngspice's
+    control language.
 
-    It bisects heights at the curve's fixed durations, then durations at twelve heights that
-    it spaces from its own heights, in the order of `nrc.find_curve`. With `header` and
-    `netlist` (sign-off's files), the deck pastes their text in place of the kit's models,
-    temperature and cells. With `clock`, it keeps ngspice's CPU counters around the curve.
+    The settling window is the one that the deck's own delay gives. The deck bisects heights at the
+    curve's fixed durations, then durations at twelve heights that it spaces from its own heights, in
+    the order of `nrc.find_curve`. With `header` and `netlist` (sign-off's files), the deck pastes
+    their text in place of the kit's models, temperature and cells. With `clock`, it keeps ngspice's
+    CPU counters around the curve, after the delay.
     """
-    _check_circuit(cell, group, load, settle)
+    _check_circuit(cell, group, load)
     if polarity not in POLARITIES:
         raise ObolError(f"pulse polarity must be rise or fall, got {polarity!r}")
     vdd = corner.vdd
 
-    # take the models, cells and window
-    fields, files = stopping_fields(cell, group, corner, load, settle,
+    # take the models, cells, delay and window
+    fields, files = stopping_fields(cell, group, corner, load, polarity,
                                     f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'} "
                                     f"{polarity}", header, netlist, clock)
 
@@ -108,23 +110,28 @@ def _runs(values: dict[str, list[float]], vdd: float, settle: float, job_name: s
     return runs
 
 
-def read_reference(values: dict[str, list[float]], cell: Cell, polarity: str, vdd: float, job_name: str) -> nrc.Curve:
-    """The curve that the deck found, replayed run by run through `nrc.find_curve` and checked against
-    every bisection end that it printed."""
+def read_reference(values: dict[str, list[float]], cell: Cell, polarity: str, vdd: float, job_name: str,
+                   settle: float | None = None) -> tuple[Window, nrc.Curve]:
+    """The deck's delay and window, and the curve that it found, replayed run by run through
+    `nrc.find_curve` and checked against every bisection end that it printed.
+
+    Every run's stop must be the one that the deck's own delay gives, and with `settle` that window
+    must be the one given.
+    """
     if polarity not in POLARITIES:
         raise ObolError(f"{job_name}: pulse polarity must be rise or fall, got {polarity!r}")
 
-    # check the level and the window
+    # recompute the window from the delay, then check the level
     where = f"{job_name} ({cell.short} {polarity} curve)"
-    steady, level, settle = (_number(values, name, where) for name in CURVE_VALUES)
+    window, = read_windows(values, 1, where)
+    expect_window(window, settle, where)
+    steady, level = (_number(values, name, where) for name in CURVE_VALUES)
     if abs(level - failure_level(steady, vdd)) > LEVEL_TOLERANCE * vdd:
         raise ObolError(f"{where}: failure level {level:.6g} V differs from {failure_level(steady, vdd):.6g} V "
                         f"for a resting output of {steady:.6g} V")
-    if not settle > 0.0:
-        raise ObolError(f"{where}: settling window {settle:g} s is not above 0 s")
     if _number(values, DONE, where) != 1.0:
         raise ObolError(f"{where}: {DONE} = {values[DONE][0]:g}, but the deck ends its curve with 1")
-    runs = _runs(values, vdd, settle, where)
+    runs = _runs(values, vdd, window.settle, where)
 
     # replay the curve from the runs
     position = 0
@@ -175,4 +182,4 @@ def read_reference(values: dict[str, list[float]], cell: Cell, polarity: str, vd
         match = BISECTION_VALUE.match(name)
         if match and int(match.group(2)) >= len(expected):
             raise ObolError(f"{where}: {name} is printed but the curve runs {len(expected)} bisections")
-    return curve
+    return window, curve

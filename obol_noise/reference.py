@@ -9,13 +9,15 @@ from pathlib import Path
 from . import bisection, kit, netlist as netlists, runner
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import EDGE, ETA, POLARITIES, SHORTEST_TOP, START, WINDOW_GRID, Pulse, failure_level, window_end
+from .pulse import (EDGE, ETA, POLARITIES, SETTLE_DELAYS, SETTLE_FLOOR, SHORTEST_TOP, START, WINDOW_GRID, Pulse,
+                    failure_level, settling_time, window_end)
 from .runner import Job
 from .timing import (_check_group, _check_ports, _compose, _header, _held_levels, _job_files, _node, _round, _sources,
                      _spice, render)
 
 DECK = "pulse.sp"
 BISECTION_DECK = "bisect.sp"
+DELAY_LINES = "delay.sp"
 
 # largest transient step in seconds
 STEP = 1e-12
@@ -38,6 +40,16 @@ COUNT_LINES = {"accepted": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.MU
 
 # Let the deck's level differ from Python's by the rounding of a 12-digit print.
 LEVEL_TOLERANCE = 1e-9
+
+# longest run of a delay measurement
+# An output that has not passed half VDD by then fails the reader.
+DELAY_STOP = 10e-9
+
+# values that each delay measurement prints
+DELAY_VALUES = ("arc_crossed", "arc_input", "arc_output", "arc_end", "arc_delay", "arc_settle")
+
+# Let the printed delay differ from its two crossings by its own six digits and the crossings' seven.
+DELAY_TOLERANCE = 1e-5
 
 PULSE_VALUE = re.compile(r"^(" + "|".join(VALUES) + r")_(\d+)$")
 BISECTION_VALUE = re.compile(r"^(steady|level|low|high|steps|outcome)_(\d+)$")
@@ -99,14 +111,12 @@ def _rest_lines(cell: Cell, polarity: str) -> str:
     return "\n".join(lets + [f"print {name}" for name in names])
 
 
-def _check_circuit(cell: Cell, group: TimingGroup, load: float, settle: float) -> None:
-    """Fail on a group of another cell, a load or a settling window that is not above 0."""
+def _check_circuit(cell: Cell, group: TimingGroup, load: float) -> None:
+    """Fail on a group of another cell or a load that is not above 0."""
     _check_ports(cell)
     _check_group(cell, group)
     if not (math.isfinite(load) and load > 0.0):
         raise ObolError(f"load must be above 0 F, got {load}")
-    if not (math.isfinite(settle) and settle > 0.0):
-        raise ObolError(f"settling window must be above 0 s, got {settle}")
 
 
 def _deck(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, pulses: list[Pulse],
@@ -160,7 +170,9 @@ def pulse_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, p
     for pulse in pulses:
         if not isinstance(pulse, Pulse):
             raise ObolError(f"{cell.short} {group.pin}: {pulse!r} is not a Pulse")
-    _check_circuit(cell, group, load, settle)
+    _check_circuit(cell, group, load)
+    if not (math.isfinite(settle) and settle > 0.0):
+        raise ObolError(f"settling window must be above 0 s, got {settle}")
     stops = [stop_time(pulse, settle) for pulse in pulses]
     deck = _deck(cell, group, corner, load, pulses, stops, record, clock)
     checks = _rest_checks() | {f"done_{index}": stop for index, stop in enumerate(stops)}
@@ -364,6 +376,83 @@ def deck_models(cell: Cell, corner: kit.Corner, header: Path | None, netlist: Pa
     return signoff_setup(cell, corner, Path(header), Path(netlist))
 
 
+# arc delays and settling windows
+
+@dataclass(frozen=True)
+class Window:
+    """An arc's delay as a deck measured it, and the settling window that it gives."""
+    delay: float        # s
+
+    @property
+    def settle(self) -> float:
+        return settling_time(self.delay)
+
+
+def delay_lines(cell: Cell, group: TimingGroup, vdd: float) -> str:
+    """Control lines that measure the group's delay at the deck's load, from the vectors arc_rest and arc_other,
+    and leave the window in arc_settle."""
+    return render(
+        DELAY_LINES,
+        source=f"vin_{group.pin.lower()}",
+        input=_node(cell, group.pin),
+        output=_node(cell, group.output),
+        half=_spice(0.5 * vdd),
+        start=_spice(START),
+        edge=_spice(EDGE),
+        step=_spice(STEP),
+        stop=_spice(DELAY_STOP),
+        delays=f"{SETTLE_DELAYS:g}",
+        floor=_spice(SETTLE_FLOOR),
+    )
+
+
+def read_windows(values: dict[str, list[float]], count: int, where: str) -> list[Window]:
+    """The delay and window of each of a deck's delay measurements, the window recomputed from the printed delay."""
+    lists = {name: values.get(name, []) for name in DELAY_VALUES}
+    if any(len(numbers) != count for numbers in lists.values()):
+        raise ObolError(f"{where}: ngspice printed {', '.join(f'{len(numbers)} {name}' for name, numbers in lists.items())}; "
+                        f"each of its {count} delay runs prints each once")
+    found = []
+    for index in range(count):
+        crossed, rising, passing, end, delay, settle = (lists[name][index] for name in DELAY_VALUES)
+        place = where if count == 1 else f"{where}, delay run {index}"
+        if not all(math.isfinite(value) for value in (crossed, rising, passing, end, delay, settle)):
+            raise ObolError(f"{place}: the delay run printed a value that is not a finite number")
+        if crossed not in (0.0, 1.0):
+            raise ObolError(f"{place}: arc_crossed = {crossed:g}, not 0 or 1")
+        if not crossed:
+            raise ObolError(f"{place}: the output never passed half VDD within {DELAY_STOP * 1e9:g} ns of a "
+                            f"full-swing input edge")
+
+        # check the crossings and the stop
+        if not START <= rising <= START + EDGE:
+            raise ObolError(f"{place}: the input passes half VDD at {rising * 1e12:.6g} ps, outside its edge from "
+                            f"{START * 1e12:g} to {(START + EDGE) * 1e12:g} ps")
+        if not passing <= end <= passing + STEP * (1.0 + DELAY_TOLERANCE):
+            raise ObolError(f"{place}: the delay run ended at {end * 1e12:.6g} ps, not within one {STEP * 1e12:g} ps "
+                            f"step after the output passed half VDD at {passing * 1e12:.6g} ps")
+
+        # recompute the window from the delay
+        if not delay > 0.0:
+            raise ObolError(f"{place}: arc delay {delay:g} s is not above 0 s")
+        if abs(delay - (passing - rising)) > DELAY_TOLERANCE * delay:
+            raise ObolError(f"{place}: the deck printed a delay of {delay * 1e12:.6g} ps, but its crossings lie "
+                            f"{(passing - rising) * 1e12:.6g} ps apart")
+        window = Window(delay)
+        if abs(settle - window.settle) > LEVEL_TOLERANCE * window.settle:
+            raise ObolError(f"{place}: the deck's settling window is {settle * 1e12:.6g} ps, but its delay of "
+                            f"{delay * 1e12:.6g} ps gives {window.settle * 1e12:.6g} ps ({SETTLE_DELAYS:g} delays "
+                            f"plus {SETTLE_FLOOR * 1e12:g} ps)")
+        found.append(window)
+    return found
+
+
+def expect_window(window: Window, settle: float | None, where: str) -> None:
+    """Refuse a deck whose window differs from the one that the caller's run was given."""
+    if settle is not None and abs(window.settle - settle) > LEVEL_TOLERANCE * settle:
+        raise ObolError(f"{where}: the deck measured a settling window of {window.settle * 1e12:.6g} ps, but this "
+                        f"run takes {settle * 1e12:.6g} ps")
+
 
 # bisections in ngspice
 
@@ -405,15 +494,16 @@ class BisectionRun:
 
 
 def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, requests: list[Request],
-                  settle: float, name: str | None = None, clock: bool = False, header: Path | None = None,
+                  name: str | None = None, clock: bool = False, header: Path | None = None,
                   netlist: Path | None = None) -> Job:
-    """One deck that bisects the critical duration of each request in ngspice's control language.
+    """One deck that measures the arc's delay and bisects the critical duration of each request in ngspice's
+    control language.
 
-    Each run stops once the output reaches the failure level, and prints whether that stop fired.
-    With `header` and `netlist` (sign-off's files), the deck pastes their text in place of the
-    kit's models, temperature and cells.
+    The settling window is the one that the deck's own delay gives. Each run stops once the output
+    reaches the failure level, and prints whether that stop fired. With `header` and `netlist`
+    (sign-off's files), the deck pastes their text in place of the kit's models, temperature and cells.
     """
-    _check_circuit(cell, group, load, settle)
+    _check_circuit(cell, group, load)
     if not requests:
         raise ObolError(f"{cell.short} {group.pin}: no bisections to run")
     vdd = corner.vdd
@@ -422,13 +512,19 @@ def bisection_job(cell: Cell, group: TimingGroup, corner: kit.Corner, load: floa
         if not (request.height <= vdd and bisection.SHORTEST <= request.low < request.high):
             raise ObolError(f"{cell.short} {group.pin}: a bisection of {request.height:g} V from "
                             f"{request.low * 1e12:g} to {request.high * 1e12:g} ps does not fit a {vdd:g} V cell")
+
+    # measure one arc, so one polarity
+    polarities = sorted({request.polarity for request in requests})
+    if len(polarities) != 1:
+        raise ObolError(f"{cell.short} {group.pin}: the deck measures one arc's delay, but its bisections are of "
+                        f"{' and '.join(polarities)} pulses")
     vectors = [
         _compose("rests", [request.pulse(request.low).rest(vdd) for request in requests]),
         _compose("peaks", [request.pulse(request.low).peak(vdd) for request in requests]),
         _compose("lows", [request.low for request in requests]),
         _compose("highs", [request.high for request in requests]),
     ]
-    fields, files = stopping_fields(cell, group, corner, load, settle,
+    fields, files = stopping_fields(cell, group, corner, load, polarities[0],
                                     f"{cell.short} {group.pin} to {group.output} when {group.when or 'always'}",
                                     header, netlist, clock)
     deck = render(
@@ -461,11 +557,14 @@ def check_run(where: str, duration: float, settle: float, stop: float, end: floa
         raise ObolError(f"{where}: passed but printed a failure time of {crossing:.6g} s")
 
 
-def stopping_fields(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, settle: float, title: str,
+def stopping_fields(cell: Cell, group: TimingGroup, corner: kit.Corner, load: float, polarity: str, title: str,
                     header: Path | None, netlist: Path | None, clock: bool) -> tuple[dict[str, str], tuple[Path, ...]]:
-    """Circuit, window and stop fields that the bisection and curve decks share, and the job's files."""
+    """Circuit, delay, window and stop fields that the bisection and curve decks share, and the job's files."""
     fields = _header(cell, corner, title)
     models, files = deck_models(cell, corner, header, netlist, fields)
+    rest = 0.0 if polarity == "rise" else corner.vdd
+    delay = (f"let arc_rest = {_spice(rest)}\nlet arc_other = {_spice(corner.vdd - rest)}\n"
+             + delay_lines(cell, group, corner.vdd))
     return {
         "title": fields["title"],
         "models": models,
@@ -477,7 +576,7 @@ def stopping_fields(cell: Cell, group: TimingGroup, corner: kit.Corner, load: fl
         "load": _spice(load),
         "start": _spice(START),
         "edge": _spice(EDGE),
-        "settle": _spice(settle),
+        "delay": delay,
         "grid": _spice(WINDOW_GRID),
         "step": _spice(STEP),
         "eta": _spice(ETA),
@@ -488,10 +587,17 @@ def stopping_fields(cell: Cell, group: TimingGroup, corner: kit.Corner, load: fl
     }, files
 
 
-def read_bisections(values: dict[str, list[float]], requests: list[Request], settle: float, corner: kit.Corner,
-                    job_name: str) -> list[BisectionRun]:
-    """Each bisection as the deck ran it, replayed run by run and checked against its printed end."""
+def read_bisections(values: dict[str, list[float]], requests: list[Request], corner: kit.Corner, job_name: str,
+                    settle: float | None = None) -> tuple[Window, list[BisectionRun]]:
+    """The deck's delay and window, and each bisection as the deck ran it, replayed run by run and checked
+    against its printed end.
+
+    Every run's stop must be the one that the deck's own delay gives, and with `settle` that window
+    must be the one given.
+    """
     vdd = corner.vdd
+    window, = read_windows(values, 1, job_name)
+    expect_window(window, settle, job_name)
     lists = {name: values.get(f"run_{name}", []) for name in RUN_VALUES}
     count = len(lists["duration"])
     if count == 0 or any(len(numbers) != count for numbers in lists.values()):
@@ -502,8 +608,8 @@ def read_bisections(values: dict[str, list[float]], requests: list[Request], set
     runs = []
     for index in range(count):
         duration, stop, end, failed, fired, crossing = (lists[name][index] for name in RUN_VALUES)
-        check_run(f"{job_name}, run {index} ({duration * 1e12:.4g} ps)", duration, settle, stop, end, failed, fired,
-                  crossing)
+        check_run(f"{job_name}, run {index} ({duration * 1e12:.4g} ps)", duration, window.settle, stop, end, failed,
+                  fired, crossing)
         runs.append(Run(duration, bool(failed), bool(fired), crossing if failed else None, end))
 
     # replay each bisection from its runs
@@ -530,4 +636,4 @@ def read_bisections(values: dict[str, list[float]], requests: list[Request], set
         match = BISECTION_VALUE.match(name)
         if match and int(match.group(2)) >= len(requests):
             raise ObolError(f"{job_name}: {name} is printed but the job runs {len(requests)} bisections")
-    return found
+    return window, found

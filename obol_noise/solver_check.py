@@ -6,15 +6,14 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bisection, kit, liberty, netlist, reference, sensitize, solver, tables
+from . import bisection, kit, netlist, reference, sensitize, solver, table_scans, tables
 from .bisection import Bisection, LONGEST, SHORTEST
 from .errors import ObolError
 from .model import Cell, TimingGroup
-from .pulse import START, Pulse, settling_time
+from .pulse import START, Pulse
 
 # condition of the check
 CONDITION = kit.Corner("tt_027C_1v80", "tt", 1.80, 27.0)
-LIBERTY = Path("liberty/obol_sc_hd__tt_025C_1v80.lib")
 
 # cases: cell, pin and side state (None takes the pin's one group)
 CASES = (("nand4_1", "A", None), ("nand4_1", "D", None), ("xor2_1", "A", (("B", 1),)))
@@ -183,21 +182,6 @@ def group_of(cell: Cell, pin: str, side) -> TimingGroup:
     return groups[0]
 
 
-def output_edge(group: TimingGroup, polarity: str) -> str:
-    """Output edge that a pulse's leading edge drives."""
-    if group.sense == "positive_unate":
-        return polarity
-    return "fall" if polarity == "rise" else "rise"
-
-
-def arc_delay(delays, group: TimingGroup, polarity: str, load: float) -> float:
-    """The arc's delay in seconds at the load and the table's smallest transition."""
-    key = (group.cell, group.pin, group.output, group.when)
-    if key not in delays:
-        raise ObolError(f"{LIBERTY} holds no timing group {group.cell} {group.pin} when {group.when}")
-    return liberty.delay_at(delays[key]["cell_" + output_edge(group, polarity)], load, f"{group.cell} {group.pin}")
-
-
 def fails(circuit, pulse: Pulse, settle: float) -> bool:
     return solver.simulate(circuit, pulse, settle, stop_on_failure=True).failed
 
@@ -260,24 +244,31 @@ def cases(selection=None) -> list[Case]:
     return found
 
 
-def run_cases(selected: list[Case], device_tables: dict, build: Path, workers: int | None,
-              liberty_path: Path = LIBERTY, log=print) -> list[CaseResult]:
+def run_cases(selected: list[Case], device_tables: dict, floor, build: Path, workers: int | None,
+              log=print) -> list[CaseResult]:
     """Bisect each case's critical durations in ngspice and in the solver, then run pulses placed
-    from ngspice's durations in both."""
+    from ngspice's durations in both.
+
+    Each case takes the settling window that its bisection deck's own delay gives, and `floor`
+    (table_scans.Floor) must cover it.
+    """
     from .runner import run
 
     vdd = CONDITION.vdd
-    delays = liberty.read_delays(liberty_path)
     cells = {case.cell: netlist.read_cell(case.cell) for case in selected}
-    settles = [settling_time(arc_delay(delays, case.group, case.polarity, case.load)) for case in selected]
 
-    # bisect in ngspice
+    # bisect in ngspice, each deck with its own window
     jobs = [reference.bisection_job(cells[case.cell], case.group, CONDITION, case.load, requests_of(case, vdd),
-                                    settle, name=f"{case.label} bisections")
-            for case, settle in zip(selected, settles)]
+                                    name=f"{case.label} bisections")
+            for case in selected]
     found = run(jobs, build, workers, log)
-    bisections = [reference.read_bisections(values, requests_of(case, vdd), settle, CONDITION, job.name)
-                  for case, settle, job, values in zip(selected, settles, jobs, found)]
+    settles, bisections = [], []
+    for case, job, values in zip(selected, jobs, found):
+        window, runs = reference.read_bisections(values, requests_of(case, vdd), CONDITION, job.name)
+        log(f"{case.label}: delay {window.delay * 1e12:.3f} ps in ngspice, settling window {window.settle * 1e12:.2f} ps")
+        table_scans.check_window(floor, window.settle, case.label)
+        settles.append(window.settle)
+        bisections.append(runs)
 
     # bisect in the solver, then run the chosen pulses
     results, jobs = [], []
@@ -344,7 +335,7 @@ class Benchmark:
     circuit_build: float       # s
     table_load: float          # s, reading or sweeping the tables
     table_sweep_cpu: float     # s of ngspice CPU that swept the tables
-    ngspice_setup: float       # s of ngspice CPU outside the clocked bisections: model load and rest states
+    ngspice_setup: float       # s of ngspice CPU outside the clocked bisections: model load, delay and rest states
 
     @property
     def production_ratio(self) -> float:
@@ -432,14 +423,16 @@ def first_calls(case: Case, settle: float, build: Path) -> tuple[float, float]:
     return found[0], found[1]
 
 
-def run_benchmark(case: Case, device_tables: dict, table_load: float, table_sweep_cpu: float, build: Path,
-                  workers: int | None, liberty_path: Path = LIBERTY, log=print) -> Benchmark:
-    """The production figure and the kernel figure of one case, both tools by CPU, ngspice run anew."""
+def run_benchmark(case: Case, settle: float, device_tables: dict, table_load: float, table_sweep_cpu: float,
+                  build: Path, workers: int | None, log=print) -> Benchmark:
+    """The production figure and the kernel figure of one case, both tools by CPU, ngspice run anew.
+
+    `settle` is the case's window from its bisection deck, which the clocked deck must measure again.
+    """
     from .runner import job_folder, run_with_usage
 
     vdd = CONDITION.vdd
     cell = netlist.read_cell(case.cell)
-    settle = settling_time(arc_delay(liberty.read_delays(liberty_path), case.group, case.polarity, case.load))
     requests = requests_of(case, vdd)
 
     # time the circuit build and a fresh process's first pulse
@@ -450,11 +443,11 @@ def run_benchmark(case: Case, device_tables: dict, table_load: float, table_swee
     log(f"first pulse of a fresh process: {compile_call:.2f} s compiling, {cached_call:.3f} s from Numba's cache")
 
     # run ngspice's bisections with the stop, outside the cache
-    job = reference.bisection_job(cell, case.group, CONDITION, case.load, requests, settle,
+    job = reference.bisection_job(cell, case.group, CONDITION, case.load, requests,
                                   name=f"{case.label} benchmark bisections", clock=True)
     values, usage = run_with_usage([job], build, workers, log, refresh=True)[0]
     clock = reference.read_clock(job_folder(job, build))
-    runs = reference.read_bisections(values, requests, settle, CONDITION, job.name)
+    _, runs = reference.read_bisections(values, requests, CONDITION, job.name, settle)
     production_ngspice = Side(clock.cpu, sum(len(found.runs) for found in runs), clock.accepted, clock.rejected,
                               clock.iterations)
     ngspice_setup = usage.cpu - clock.cpu
@@ -536,7 +529,8 @@ def report(results: list[CaseResult], built: list, bench: Benchmark | None, adde
         "`obol_noise/decks/bisect.sp`, which bisects the critical durations in its control language, and in",
         "`obol_noise/decks/pulse.sp`, which runs single pulses. Both decks hold their own failure test. Failure",
         f"times count from the pulse's start at {START * 1e12:g} ps. The settling window is three times the arc's",
-        f"delay at the load and the smallest transition of `{LIBERTY}` (25 C) plus 50 ps.",
+        "delay plus 50 ps, where the bisection deck measures the delay at the case's load and 27 C with a",
+        "full-swing input edge, from the input's 50% to the output's. The solver and the pulse deck take that window.",
         "",
         "## Device tables",
         "",
@@ -646,8 +640,8 @@ def _speed(bench: Benchmark) -> list[str]:
         "", "## Speed", "",
         f"Both figures run {bench.case.label} at {heights}, and both tools are timed by their own CPU time: the solver "
         "by the process's CPU clock, ngspice by the user and system time of its /proc stat file, copied by the deck "
-        "before and after the pulses. Each ngspice job runs anew, outside the cache. Model loading, the rest states "
-        "before the clock and the solver's compilation are apart, below.",
+        "before and after the pulses. Each ngspice job runs anew, outside the cache. Model loading, the deck's delay run, "
+        "the rest states before the clock and the solver's compilation are apart, below.",
         "",
         "The production figure, which the plan's floor of 100 judges, runs the bisections as the NRC runs them. "
         "ngspice's deck stops each pulse once its output reaches the failure level (`stop when`). The solver stops "
@@ -670,7 +664,7 @@ def _speed(bench: Benchmark) -> list[str]:
         f"| Circuit build from the tables | {bench.circuit_build * 1e3:.2f} ms |",
         f"| Reading or sweeping the tables in this run | {bench.table_load:.3f} s |",
         f"| ngspice sweep of the tables (CPU, both devices) | {bench.table_sweep_cpu:.1f} s |",
-        f"| ngspice outside the clock in the production job: model load and rest states (CPU) | "
+        f"| ngspice outside the clock in the production job: model load, delay run and rest states (CPU) | "
         f"{bench.ngspice_setup:.2f} s |",
     ]
 
@@ -690,12 +684,11 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--report", help="write the Markdown report here, with the benchmark")
     parser.add_argument("--build", default="build", help="build folder for runs and tables")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a usable core)")
-    parser.add_argument("--liberty", default=str(LIBERTY), help="library whose delays set the settling windows")
     args = parser.parse_args(argv)
     if args.ci and args.report:
         print("obol-noise solver-check: error: --ci runs a subset and writes no report", file=sys.stderr)
         return 2
-    build, liberty_path = Path(args.build), Path(args.liberty)
+    build = Path(args.build)
     try:
         # build or read the tables
         started = time.perf_counter()
@@ -705,7 +698,7 @@ def main(argv: list[str]) -> int:
 
         # run the cases
         selected = cases(CI_CASES if args.ci else None)
-        results = run_cases(selected, device_tables, build, args.workers, liberty_path)
+        results = run_cases(selected, device_tables, built[0].floor, build, args.workers)
         for result in results:
             for duration in result.durations:
                 state = "pass" if duration.passed else "MISS " + "; ".join(duration.problems())
@@ -734,10 +727,11 @@ def main(argv: list[str]) -> int:
 
             # run the benchmark and write
             sweep_cpu = sum(result.cpu for result in built)
-            bench_case = next(case for case in selected
-                              if (case.cell, case.group.pin, case.polarity, case.load) == ("nand4_1", "D", "rise",
-                                                                                           LOADS[0]))
-            bench = run_benchmark(bench_case, device_tables, table_time, sweep_cpu, build, args.workers, liberty_path)
+            bench_result = next(result for result in results
+                                if (result.case.cell, result.case.group.pin, result.case.polarity,
+                                    result.case.load) == ("nand4_1", "D", "rise", LOADS[0]))
+            bench = run_benchmark(bench_result.case, bench_result.settle, device_tables, table_time, sweep_cpu, build,
+                                  args.workers)
             command = "obol-noise solver-check " + " ".join(argv)
             text = report(results, built, bench, added, rests, command.strip(), ngspice_release())
             Path(args.report).parent.mkdir(parents=True, exist_ok=True)

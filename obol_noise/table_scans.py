@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import interpolation, kit, liberty, tables
+from . import interpolation, kit, liberty, netlist, tables, windows
 from .bisection import LONGEST
 from .errors import ObolError
-from .pulse import EDGE, START, settling_time
+from .pulse import EDGE, SETTLE_DELAYS, SETTLE_FLOOR, START, settling_time
 from .runner import Job
 from .timing import _spice, render
 
@@ -25,9 +25,12 @@ BOUND = 0.02
 # node move that an error current below the floor can't cause in the longest window
 MOVE = 1e-3
 
-# the NRC's largest load, and the library whose delays set the settling window
-# The library is the committed 25 C one, and its delays serve every table temperature.
-NRC_LOAD = 12e-15
+# condition of the settling windows that the floor covers: the curves' supply, every cell that the
+# tables serve, and the loads of the curves (nrc_check.LOADS)
+WINDOW_VDD = 1.80
+WINDOW_CELLS = tuple(kit.ALL_CELLS)
+
+# the committed 25 C library, whose delays the report sets beside the measured ones
 LIBERTY_NAME = "liberty/obol_sc_hd__tt_025C_1v80.lib"
 LIBERTY = Path(__file__).resolve().parents[1] / LIBERTY_NAME
 
@@ -259,27 +262,16 @@ class OwnCapacitance:
 
 
 @dataclass(frozen=True)
-class ArcDelay:
-    """One arc's delay at the smallest transition and the NRC's largest load."""
-    value: float             # s
-    cell: str
-    pin: str
-    output: str
-    when: str
-    table: str               # "cell_rise" or "cell_fall"
-    transition: float        # s
-
-    def describe(self) -> str:
-        when = f" when {self.when}" if self.when else ""
-        return f"{self.cell} {self.pin} to {self.output}{when} {self.table}"
-
-
-@dataclass(frozen=True)
 class Floor:
-    """The current below which no node that the solver integrates moves by MOVE in its longest window."""
+    """The current below which no node that the solver integrates moves by MOVE in its longest window.
+
+    `longest` is the longest settling window that any curve uses at the temperature, and `measured`
+    every window that the delay decks measured there.
+    """
     temperature: float
     capacitance: OwnCapacitance
-    delay: ArcDelay
+    longest: windows.ArcWindow
+    measured: tuple[windows.ArcWindow, ...] = ()
 
     @property
     def pulse_end(self) -> float:
@@ -288,7 +280,7 @@ class Floor:
 
     @property
     def settling(self) -> float:
-        return settling_time(self.delay.value)
+        return self.longest.settle
 
     @property
     def window(self) -> float:
@@ -301,8 +293,8 @@ class Floor:
     def describe(self) -> str:
         return (f"floor {self.current:.4g} A: {self.capacitance.value * 1e15:.4g} fF ({self.capacitance.describe()}) "
                 f"x {MOVE * 1e3:g} mV / {self.window * 1e12:.1f} ps (pulse end {self.pulse_end * 1e12:g} ps, "
-                f"settling {self.settling * 1e12:.1f} ps after {self.delay.describe()} "
-                f"{self.delay.value * 1e12:.1f} ps)")
+                f"settling {self.settling * 1e12:.1f} ps after {self.longest.describe()}, "
+                f"{self.longest.delay * 1e12:.1f} ps in ngspice at {self.temperature:g} C)")
 
 
 def _central(values: np.ndarray, axes_values, dimension: int) -> np.ndarray:
@@ -350,24 +342,49 @@ def smallest_capacitance(device_tables: list[tables.DeviceTable]) -> OwnCapacita
     return least
 
 
-def longest_delay(delays, load: float = NRC_LOAD) -> ArcDelay:
-    """The largest cell_rise or cell_fall of any arc at its smallest transition and the load, read from the
-    delays that `liberty.read_delays` gives."""
-    found = []
-    for (cell, pin, output, when), group in delays.items():
-        for name in ("cell_rise", "cell_fall"):
-            delay = liberty.delay_at(group[name], load, f"{cell} {pin} {name}")
-            found.append(ArcDelay(delay, cell, pin, output, when, name, group[name][0][0] * 1e-9))
+def longest_window(found: list[windows.ArcWindow]) -> windows.ArcWindow:
+    """The measured window of the largest settling time."""
     if not found:
-        raise ObolError("no arc delay to take the longest window from")
-    return max(found, key=lambda arc: arc.value)
+        raise ObolError("no measured settling window to take the longest from")
+    return max(found, key=lambda arc: arc.settle)
 
 
-def floors(device_tables: list[tables.DeviceTable], delay: ArcDelay) -> dict[float, Floor]:
-    """The floor of each temperature, from its tables' least capacitance and the longest delay."""
+def floors(device_tables: list[tables.DeviceTable], measured: list[windows.ArcWindow]) -> dict[float, Floor]:
+    """The floor of each temperature, from its tables' least capacitance and its longest measured window."""
     temperatures = sorted({table.temp for table in device_tables})
-    return {temp: Floor(temp, smallest_capacitance([table for table in device_tables if table.temp == temp]), delay)
-            for temp in temperatures}
+    found = {}
+    for temp in temperatures:
+        own = [arc for arc in measured if arc.temperature == temp]
+        if not own:
+            raise ObolError(f"no measured settling window at {temp:g} C to take the floor's longest from")
+        found[temp] = Floor(temp, smallest_capacitance([table for table in device_tables if table.temp == temp]),
+                            longest_window(own), tuple(own))
+    return found
+
+
+def delay_jobs(temps) -> list[windows.DelayJob]:
+    """The delay decks of every cell that the tables serve, at each temperature and the curves' loads."""
+    from .nrc_check import LOADS
+
+    cells = [netlist.read_cell(name) for name in WINDOW_CELLS]
+    corners = [kit.Corner(f"tt_{temp:03.0f}C_1v80".replace("-", "n"), tables.PROCESS, WINDOW_VDD, float(temp))
+               for temp in temps]
+    return [windows.delay_job(cell, corner, LOADS) for corner in corners for cell in cells]
+
+
+def check_window(floor: Floor, settle: float, where: str) -> None:
+    """Refuse a settling window longer than the one that the floor covers at its temperature."""
+    if settle > floor.settling:
+        raise ObolError(f"{where}: settling window {settle * 1e12:.6g} ps is longer than the "
+                        f"{floor.settling * 1e12:.6g} ps that the tables' current floor covers at "
+                        f"{floor.temperature:g} C ({floor.longest.describe()})")
+
+
+def load_tables(temp: float, build: Path = Path("build"), workers: int | None = None,
+                log=print) -> tuple[dict[str, tables.DeviceTable], Floor]:
+    """Tables of every device at one temperature, keyed by kit model, and their current floor."""
+    built = tables.build_tables((temp,), build, workers, log)
+    return {result.table.model: result.table for result in built}, built[0].floor
 
 
 # checks of a build
@@ -385,10 +402,9 @@ def scan_checks(table: tables.DeviceTable, folder: Path, floor: Floor) -> list[C
     return checks
 
 
-def add_current_checks(built: list, folders: list[Path], log=print, liberty_path: Path = LIBERTY) -> None:
+def add_current_checks(built: list, folders: list[Path], measured: list[windows.ArcWindow], log=print) -> None:
     """Hold every built table's currents to its scans, with the floor of its temperature."""
-    delay = longest_delay(liberty.read_delays(liberty_path))
-    found = floors([result.table for result in built], delay)
+    found = floors([result.table for result in built], measured)
     for temp, floor in found.items():
         log(f"current floor at {temp:g} C: {floor.describe()}")
     for result, folder in zip(built, folders, strict=True):
@@ -424,9 +440,22 @@ def _bias_text(bias: str) -> str:
     return f"Vgs {gate:g}, Vds {drain:g}, Vbs {bulk:g} V"
 
 
-def report(built: list, command: str, revision: str, version: str) -> str:
-    """The tables report: the floor's derivation, each scan's worst points, the held capacitances and charges,
-    and the reported drain and source capacitances."""
+def library_window(library: dict, arc: windows.ArcWindow) -> tuple[float, float]:
+    """The arc's delay in a library at its smallest transition and the arc's load, and the window it gives."""
+    group = arc.group
+    key = (group.cell, group.pin, group.output, group.when)
+    if key not in library:
+        raise ObolError(f"{LIBERTY_NAME} holds no timing group {group.cell} {group.pin} when {group.when}")
+    delay = liberty.delay_at(library[key]["cell_" + arc.edge], arc.load, f"{group.cell} {group.pin}")
+    return delay, settling_time(delay)
+
+
+def report(built: list, command: str, revision: str, version: str, library: dict) -> str:
+    """The tables report: the floor's derivation, the measured settling windows beside the library's, each scan's
+    worst points, the held capacitances and charges, and the reported drain and source capacitances.
+
+    `library` holds the committed library's delays, as `liberty.read_delays` gives them.
+    """
     texts = [f"{temp:g}" for temp in sorted({result.table.temp for result in built})]
     temperatures = texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + " and " + texts[-1]
     lines = [
@@ -471,10 +500,11 @@ def report(built: list, command: str, revision: str, version: str) -> str:
         "below.",
         "",
         f"T_max is the end of the longest pulse ({START * 1e12:g} ps start, {EDGE * 1e12:g} ps edge and a "
-        f"{LONGEST * 1e9:g} ns duration) plus the settling window after it, three times the arc's delay plus "
-        "50 ps. The delay d_max is the largest cell_rise or cell_fall of any arc of "
-        f"`{LIBERTY_NAME}` at its smallest transition and {NRC_LOAD * 1e15:g} fF, the NRC's largest load. The delays "
-        "are the 25 C library's at every table temperature.",
+        f"{LONGEST * 1e9:g} ns duration) plus the longest settling window that any curve uses at the temperature, "
+        f"{SETTLE_DELAYS:g} times the arc's delay d_max plus {SETTLE_FLOOR * 1e12:g} ps. The delays are measured in "
+        f"ngspice at the temperature and {WINDOW_VDD:g} V, by the same lines that every noise reference deck runs "
+        "(`obol_noise/decks/delay.sp`), for every timing group of the eight cells, both pulse polarities and the "
+        "curves' loads. A curve whose window is longer than the floor's at its temperature stops with an error.",
         "",
         "| Temperature (C) | C_min (fF) | Where | d_max (ps) | Arc | Pulse end (ps) | Settling (ps) | "
         "T_max (ps) | Floor (pA) |",
@@ -486,11 +516,40 @@ def report(built: list, command: str, revision: str, version: str) -> str:
             raise ObolError(f"{result.table.model} table at {result.table.temp:g} C holds no current floor")
         seen[result.table.temp] = result.floor
     for temp, floor in sorted(seen.items()):
-        capacitance, delay = floor.capacitance, floor.delay
+        capacitance = floor.capacitance
         lines.append(f"| {temp:g} | {capacitance.value * 1e15:.4f} | {capacitance.describe()} | "
-                     f"{delay.value * 1e12:.1f} | {delay.describe()} at {delay.transition * 1e9:g} ns | "
+                     f"{floor.longest.delay * 1e12:.1f} | {floor.longest.describe()} | "
                      f"{floor.pulse_end * 1e12:g} | {floor.settling * 1e12:.1f} | {floor.window * 1e12:.1f} | "
                      f"{floor.current * 1e12:.2f} |")
+
+    # measured windows beside the library's
+    temperatures_seen = sorted(seen)
+    lines += ["", "## Settling windows", "",
+              "Each arc's delay from the input's 50% to the output's, with a full-swing 10 ps input edge from the "
+              "pulse polarity's rest rail and the side inputs at the group's state, measured at each temperature, "
+              f"and the window that it gives. The last two columns are the delay of `{LIBERTY_NAME}` at its "
+              "smallest transition and the arc's load, and its window, which the windows came from before they were "
+              "measured.", "",
+              "| Arc | Load (fF) | Polarity | "
+              + " | ".join(f"Delay at {temp:g} C (ps) | Window at {temp:g} C (ps)" for temp in temperatures_seen)
+              + " | Library delay at 25 C (ps) | Library window (ps) |",
+              "|---|---|---|" + "---|---|" * len(temperatures_seen) + "---|---|"]
+    rows: dict[tuple, dict[float, windows.ArcWindow]] = {}
+    for temp in temperatures_seen:
+        for arc in seen[temp].measured:
+            rows.setdefault((arc.group, arc.polarity, arc.load), {})[temp] = arc
+    for (group, polarity, load), found in rows.items():
+        missing = [f"{temp:g}" for temp in temperatures_seen if temp not in found]
+        if missing:
+            raise ObolError(f"{next(iter(found.values())).describe()} has no measured window at "
+                            f"{', '.join(missing)} C")
+        arc = next(iter(found.values()))
+        label = f"{group.cell} {group.pin} when {group.when}" if group.when else f"{group.cell} {group.pin}"
+        delay, settle = library_window(library, arc)
+        lines.append(f"| {label} | {load * 1e15:g} | {polarity} | "
+                     + " | ".join(f"{found[temp].delay * 1e12:.2f} | {found[temp].settle * 1e12:.2f}"
+                                  for temp in temperatures_seen)
+                     + f" | {delay * 1e12:.2f} | {settle * 1e12:.2f} |")
 
     # scans and their worst points
     lines += ["", "## Currents between grid lines", "",

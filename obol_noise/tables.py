@@ -684,7 +684,8 @@ def _store(table: DeviceTable, path: Path) -> None:
 
 def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int | None = None,
                  log=print) -> list[BuiltTable]:
-    """Sweep, assemble and check the table of every device at every temperature, and scan its currents."""
+    """Sweep, assemble and check the table of every device at every temperature, scan its currents, and
+    measure the settling windows that its current floor covers."""
     from . import table_scans
 
     for temp in temps:
@@ -693,11 +694,16 @@ def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int |
     plans = [(model, float(temp)) for temp in temps for model in DEVICES]
     jobs = [table_job(model, temp) for model, temp in plans]
     scans = [table_scans.scan_job(model, temp) for model, temp in plans]
+    delays = table_scans.delay_jobs(temps)
 
-    # run the sweeps and the scans, each job one table or its scans
-    log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points "
-        f"and {len(scans)} current scans")
-    results = run_with_usage(jobs + scans, build, workers, log)
+    # run the sweeps, the scans and the delay decks, each job one table, its scans or one cell's delays
+    log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points, "
+        f"{len(scans)} current scans and {len(delays)} delay decks")
+    results = run_with_usage(jobs + scans + [plan.job for plan in delays], build, workers, log)
+    delay_results = results[len(jobs) + len(scans):]
+    measured = [arc for plan, (values, _) in zip(delays, delay_results) for arc in plan.read(values)]
+    log(f"delay decks: {len(measured)} windows, {sum(usage.cpu for _, usage in delay_results):.1f} s of ngspice "
+        f"CPU in this run")
 
     built = []
     for (model, temp), job, (values, usage) in zip(plans, jobs, results[:len(jobs)]):
@@ -724,7 +730,7 @@ def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int |
         built.append(result)
 
     # hold the currents to the scans, then judge every table
-    table_scans.add_current_checks(built, [job_folder(job, build) for job in scans], log)
+    table_scans.add_current_checks(built, [job_folder(job, build) for job in scans], measured, log)
     failures = []
     for result in built:
         try:

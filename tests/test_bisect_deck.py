@@ -11,7 +11,6 @@ from obol_noise.pulse import EDGE, START, window_end
 TT_27 = kit.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
 VDD = TT_27.vdd
 LOAD = 2e-15
-SETTLE = 170e-12
 NAND4_1 = netlist.read_cell("nand4_1")
 NAND4_1_D = next(group for group in sensitize.timing_groups(NAND4_1) if group.pin == "D")
 REQUESTS = [reference.Request("rise", 1.8), reference.Request("rise", 1.08)]
@@ -19,27 +18,42 @@ REQUESTS = [reference.Request("rise", 1.8), reference.Request("rise", 1.08)]
 # made-up critical durations of the two requests
 EDGES = (36e-12, 81.4e-12)
 
+# a made-up delay of 40 ps, whose window is 3 x 40 + 50 = 170 ps by hand
+DELAY = 40e-12
+SETTLE = 170e-12
+
 
 def test_deck_fills_every_field_and_declares_its_stops():
     print("render nand4_1 D with two bisections")
-    job = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS, SETTLE)
+    job = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS)
     deck = job.deck
     assert "{{" not in deck and "}}" not in deck
     assert deck.startswith("* Noise bisections nand4_1 D to Y when A&B&C\n")
     assert "\ncompose peaks values 1.8 1.08 0\n" in deck and "\ncompose lows values 1e-11 1e-11 0\n" in deck
     assert "\ncompose highs values 2e-09 2e-09 0\n" in deck
     assert "\n      stop when v(out_y) lt $&level\n" in deck and "\n    delete all\n" in deck
-    assert "\n    let stop = ceil((2e-11 + 1e-11 + duration + 1.7e-10) / 1e-12 - 1e-6) * 1e-12\n" in deck
+    assert "\n    let stop = ceil((2e-11 + 1e-11 + duration + arc_settle) / 1e-12 - 1e-6) * 1e-12\n" in deck
+
+    print("the deck measures its delay from the low rail before the bisections, with the curve deck's lines")
+    assert "\nlet arc_rest = 0\nlet arc_other = 1.8\n" + reference.delay_lines(NAND4_1, NAND4_1_D, VDD) in deck
+    assert "\nalter @vin_d[pulse] = [ $&arc_rest $&arc_other 2e-11 1e-11 1e-11 1 2 ]\n" in deck
+    assert "\n  stop when v(out_y) gt 0.9\n" in deck and "\nlet arc_settle = 3 * arc_delay + 5e-11\n" in deck
+    assert deck.index("let arc_settle") < deck.index("while job")
     assert "\n      if bracket le 2.5e-13 * (1 + 1e-06)\n" in deck and "\n        if steps ge 40\n" in deck
     assert "\n    if width lt 1e-16\n" in deck
     assert "shell cp" not in deck
     assert job.checks == {"done_bisections": 2.0} and job.stop_step == 1e-12
 
     print("the clocked deck copies its CPU counters around the bisections")
-    clocked = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS, SETTLE, clock=True).deck
+    clocked = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS, clock=True).deck
     assert "\nshell cp /proc/$$/stat clock_start.txt\nrusage accept rejected traniter\n" in clocked
     assert "\nshell cp /proc/$$/stat clock_end.txt\nrusage accept rejected traniter\n" in clocked
-    assert clocked.index("clock_start.txt") < clocked.index("while job") < clocked.index("clock_end.txt")
+    assert clocked.index("let arc_settle") < clocked.index("clock_start.txt") < clocked.index("while job")
+    assert clocked.index("while job") < clocked.index("clock_end.txt")
+
+    print("a falling pulse measures from the high rail")
+    falling = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, [reference.Request("fall", 1.8)]).deck
+    assert "\nlet arc_rest = 1.8\nlet arc_other = 0\n" in falling
 
 
 @pytest.mark.parametrize("change, message", [
@@ -47,24 +61,34 @@ def test_deck_fills_every_field_and_declares_its_stops():
     ({"requests": [reference.Request("rise", 1.9)]}, "does not fit a 1.8 V cell"),
     ({"requests": [reference.Request("rise", 1.8, 5e-12)]}, "does not fit"),
     ({"requests": [reference.Request("up", 1.8)]}, "polarity must be rise or fall"),
-    ({"settle": 0.0}, "settling window must be above 0 s"),
+    ({"requests": [reference.Request("rise", 1.8), reference.Request("fall", 1.8)]},
+     "measures one arc's delay, but its bisections are of fall and rise pulses"),
     ({"load": math.nan}, "load must be above 0 F"),
 ])
 def test_bisection_job_rejects_garbled_requests(change, message):
     print(f"request that should fail with: {message}")
-    request = dict(cell=NAND4_1, group=NAND4_1_D, corner=TT_27, load=LOAD, requests=REQUESTS, settle=SETTLE) | change
+    request = dict(cell=NAND4_1, group=NAND4_1_D, corner=TT_27, load=LOAD, requests=REQUESTS) | change
     with pytest.raises(ObolError, match=message):
         reference.bisection_job(**request)
 
 
-def printed(edges=EDGES) -> dict[str, list[float]]:
+def delay_prints(delay: float = DELAY, settle: float = SETTLE) -> dict[str, list[float]]:
+    """What the delay lines print for a made-up arc: the input at half VDD at 25 ps, the output a delay later,
+    and the run's stop 0.4 ps after that."""
+    output = START + EDGE / 2 + delay
+    return {"arc_crossed": [1.0], "arc_input": [START + EDGE / 2], "arc_output": [output], "arc_end": [output + 0.4e-12],
+            "arc_delay": [delay], "arc_settle": [settle]}
+
+
+def printed(edges=EDGES, settle=SETTLE) -> dict[str, list[float]]:
     """What the deck prints for made-up cells that fail from each edge on, rising to a failure 30 ps after
-    the pulse's start."""
-    values = {f"run_{name}": [] for name in reference.RUN_VALUES}
+    the pulse's start, with every stop at the end of `settle`."""
+    values = delay_prints()
+    values |= {f"run_{name}": [] for name in reference.RUN_VALUES}
     for number, (request, edge) in enumerate(zip(REQUESTS, edges)):
         def failing(duration):
             failed = duration >= edge
-            stop = bisection.round_value(window_end(START + EDGE + duration, SETTLE))
+            stop = bisection.round_value(window_end(START + EDGE + duration, settle))
             crossing = START + 30e-12 if failed else 0.0
             for name, value in (("duration", duration), ("stop", stop), ("end", crossing + 0.4e-12 if failed else stop),
                                 ("failed", float(failed)), ("fired", float(failed)), ("crossing", crossing)):
@@ -78,12 +102,14 @@ def printed(edges=EDGES) -> dict[str, list[float]]:
     return values
 
 
-def read(values):
-    return reference.read_bisections(values, REQUESTS, SETTLE, TT_27, "made up")
+def read(values, settle=None):
+    return reference.read_bisections(values, REQUESTS, TT_27, "made up", settle)[1]
 
 
 def test_read_bisections_replays_each_bisection():
-    found = read(printed())
+    window, found = reference.read_bisections(printed(), REQUESTS, TT_27, "made up")
+    print(f"window {window.settle * 1e12:g} ps from a delay of {window.delay * 1e12:g} ps")
+    assert window.delay == DELAY and window.settle == pytest.approx(SETTLE, rel=1e-12)
     for run, edge in zip(found, EDGES):
         print(f"{run.request}: {run.result.describe()} in {len(run.runs)} runs")
         assert run.result.converged and run.result.low < edge <= run.result.high
@@ -98,8 +124,8 @@ def test_read_bisections_names_a_bracket_of_one_outcome():
     assert found[1].result.outcome == bisection.HIGH_PASSES and len(found[1].runs) == 2
 
 
-def garbled(change) -> dict[str, list[float]]:
-    values = printed()
+def garbled(change, values=None) -> dict[str, list[float]]:
+    values = printed() if values is None else values
     change(values)
     return values
 
@@ -120,11 +146,35 @@ def garbled(change) -> dict[str, list[float]]:
     (lambda values: values.__setitem__("steps_2", [1.0]), "steps_2 is printed but the job runs 2 bisections"),
     (lambda values: [values[f"run_{name}"].append(values[f"run_{name}"][-1]) for name in reference.RUN_VALUES],
      "runs are left after the last bisection"),
+    (lambda values: values.pop("arc_delay"), "printed 1 arc_crossed, 1 arc_input, 1 arc_output, 1 arc_end, 0 arc_delay"),
+    (lambda values: values["arc_delay"].__setitem__(0, math.nan), "not a finite number"),
+    (lambda values: values["arc_delay"].__setitem__(0, -40e-12), "arc delay -4e-11 s is not above 0 s"),
+    (lambda values: values["arc_delay"].__setitem__(0, 30e-12), "printed a delay of 30 ps, but its crossings lie 40 ps"),
+    (lambda values: values["arc_crossed"].__setitem__(0, 0.0), "the output never passed half VDD within 10 ns"),
+    (lambda values: values["arc_end"].__setitem__(0, values["arc_output"][0] + 1.1e-12), "not within one 1 ps step"),
+    (lambda values: values["arc_input"].__setitem__(0, 31e-12), "outside its edge from 20 to 30 ps"),
 ])
 def test_read_bisections_rejects_garbled_prints(change, message):
     print(f"print that should fail with: {message}")
     with pytest.raises(ObolError, match=message):
         read(garbled(change))
+
+
+def test_read_bisections_recomputes_the_window_from_the_delay():
+    print("a deck that printed a 90 ps window and stopped by it, where its 40 ps delay gives 170 ps")
+    short = garbled(lambda values: values["arc_settle"].__setitem__(0, 90e-12), printed(settle=90e-12))
+    with pytest.raises(ObolError, match=r"settling window is 90 ps, but its delay of 40 ps gives 170 ps"):
+        read(short)
+
+    print("the same stops with the window printed right: the first stop is 90 ps past the pulse")
+    with pytest.raises(ObolError, match=r"run 0 \(10 ps\): the deck stops at 1.3e-10 s, not at .* 2.1e-10 s"):
+        read(garbled(lambda values: None, printed(settle=90e-12) | delay_prints()))
+
+    print("a window that the caller takes must be the deck's own, just past it in both directions")
+    assert len(read(printed(), SETTLE)) == 2
+    for given in (SETTLE * (1 + 1e-8), SETTLE * (1 - 1e-8), 90e-12):
+        with pytest.raises(ObolError, match=f"measured a settling window of 170 ps, but this run takes"):
+            read(printed(), given)
 
 
 # clock
@@ -178,7 +228,7 @@ def test_read_clock_needs_its_files(tmp_path):
 def test_runner_accepts_the_printed_runs():
     print("the made-up prints through the runner's own check")
     text = "".join(f"{name} = {value!r}\n" for name, numbers in printed().items() for value in numbers)
-    job = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS, SETTLE)
+    job = reference.bisection_job(NAND4_1, NAND4_1_D, TT_27, LOAD, REQUESTS)
     values = runner.check_log(job, text, 0)
     assert len(read(values)) == 2
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 import obol_noise
-from obol_noise import bisection, solver_check, table_scans, tables
+from obol_noise import bisection, solver_check, table_scans, tables, windows
 from obol_noise.bisection import Bisection
 from obol_noise.errors import ObolError
 
@@ -44,19 +44,18 @@ def requests() -> list[tuple[solver_check.Case, object]]:
             for request in solver_check.requests_of(case, solver_check.CONDITION.vdd)]
 
 
-def measure(build: Path, liberty_path: Path) -> None:
+def measure(build: Path) -> None:
     """Bisect the CI case's critical durations in this process's package and print each bisection."""
-    from obol_noise import liberty, netlist, solver
-    from obol_noise.pulse import settling_time
+    from obol_noise import netlist, solver
 
     print(SOLVER + str(Path(solver.__file__).resolve()), flush=True)
     vdd = solver_check.CONDITION.vdd
-    device_tables = tables.load_tables(solver_check.CONDITION.temp, build, workers=2, log=lambda text: None)
-    delays = liberty.read_delays(liberty_path)
+    temp = solver_check.CONDITION.temp
+    device_tables, floor = table_scans.load_tables(temp, build, workers=2, log=lambda text: None)
     circuits = {}
     for case, request in requests():
-        # take the check's settling window and one circuit for both heights
-        settle = settling_time(solver_check.arc_delay(delays, case.group, case.polarity, case.load))
+        # take the window that ngspice measures for the case and one circuit for both heights
+        settle = windows.find(list(floor.measured), case.group, case.polarity, case.load, temp).settle
         if case not in circuits:
             circuits[case] = solver.build_circuit(netlist.read_cell(case.cell), case.group, device_tables, vdd,
                                                   case.load)
@@ -128,9 +127,9 @@ def _duration(result: Bisection) -> str:
     return f"{result.critical * 1e12:.3f} ps" if result.converged else result.describe()
 
 
-def _start(root: Path, environment: dict, build: Path, liberty_path: Path, log: Path) -> subprocess.Popen:
+def _start(root: Path, environment: dict, build: Path, log: Path) -> subprocess.Popen:
     # run this file as a script on the package under root
-    command = [sys.executable, str(Path(__file__).resolve()), str(build), str(liberty_path)]
+    command = [sys.executable, str(Path(__file__).resolve()), str(build)]
     with log.open("w") as output:
         return subprocess.Popen(command, cwd=root, env=dict(environment, PYTHONPATH=str(root)), stdout=output,
                                 stderr=subprocess.STDOUT, text=True)
@@ -146,7 +145,7 @@ def _finish(process: subprocess.Popen, root: Path, log: Path) -> dict[tuple[str,
     return read_rows(text, f"measurement under {root}")
 
 
-def test_perturbed_capacitances_hardly_move_the_critical_durations(tmp_path, project_liberty):
+def test_perturbed_capacitances_hardly_move_the_critical_durations(tmp_path):
     package = Path(obol_noise.__file__).resolve().parent
     repository = package.parent
     build = repository / "build"
@@ -155,10 +154,6 @@ def test_perturbed_capacitances_hardly_move_the_critical_durations(tmp_path, pro
     print("copying", package, "to", copy)
     shutil.copytree(package, copy / "obol_noise", ignore=shutil.ignore_patterns("__pycache__"))
 
-    # give the copy the library whose delays set the current floor of its tables
-    (copy / "liberty").mkdir()
-    shutil.copy(repository / table_scans.LIBERTY_NAME, copy / table_scans.LIBERTY_NAME)
-
     # apply without fuzz, so a patch that no longer fits the source must be remade
     print("applying", PATCH)
     applied = subprocess.run(["patch", "-p1", "--batch", "--fuzz=0", "-i", str(PATCH)], cwd=copy,
@@ -166,7 +161,7 @@ def test_perturbed_capacitances_hardly_move_the_critical_durations(tmp_path, pro
     print(applied.stdout)
     assert applied.returncode == 0, f"{PATCH.name} does not apply:\n{applied.stdout}{applied.stderr}"
 
-    # sweep the tables here where missing, so that both processes only read them
+    # sweep the tables and measure their windows here where missing, so that both processes only read them
     print("reading the device tables under", build)
     tables.load_tables(solver_check.CONDITION.temp, build, workers=2)
 
@@ -174,10 +169,9 @@ def test_perturbed_capacitances_hardly_move_the_critical_durations(tmp_path, pro
     kernels = folder / "kernels"
     print("bisecting in the package as found, kernels from the default cache, and in the patched copy, "
           "compiling its kernels into", kernels)
-    patched_run = _start(copy, dict(os.environ, NUMBA_CACHE_DIR=str(kernels)), build, project_liberty,
-                         folder / "patched.log")
+    patched_run = _start(copy, dict(os.environ, NUMBA_CACHE_DIR=str(kernels)), build, folder / "patched.log")
     try:
-        original_run = _start(repository, dict(os.environ), build, project_liberty, folder / "original.log")
+        original_run = _start(repository, dict(os.environ), build, folder / "original.log")
         originals = _finish(original_run, repository, folder / "original.log")
         patches = _finish(patched_run, copy, folder / "patched.log")
     finally:
@@ -280,4 +274,4 @@ def test_garbled_or_missing_rows_fail():
 
 
 if __name__ == "__main__":
-    measure(Path(sys.argv[1]), Path(sys.argv[2]))
+    measure(Path(sys.argv[1]))

@@ -190,3 +190,16 @@ def test_stage_with_two_outputs():
     print("finding a stage whose inner node gates another stage")
     cell = netlist.read_cell("case_outputs", CASES / "two_outputs.spice")
     _error(lambda: stages.find_stages(cell), "sky130_fd_sc_hd__case_outputs", "more than one output", "n1", "Y")
+
+
+def test_subcircuit_text_keeps_the_lines_as_written():
+    print("the raw subcircuit with its continuation lines and comment")
+    text = netlist.subcircuit_text("case_continued", CASES / "continuation.spice")
+    assert text.startswith(".subckt sky130_fd_sc_hd__case_continued A B VGND VNB\n+ VPB VPWR Y\n")
+    assert text.endswith("X3 n1 A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n") and "* the NMOS stack" in text
+    assert netlist.subcircuit_text("inv_1").splitlines()[0] == ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
+
+    print("a missing cell, a missing file and a cut subcircuit")
+    _error(lambda: netlist.subcircuit_text("nokit_cell"), "sky130_fd_sc_hd__nokit_cell", "0 subcircuits")
+    _error(lambda: netlist.subcircuit_text("inv_1", CASES / "nokit_missing.spice"), "sky130_fd_sc_hd__inv_1", "missing")
+    _error(lambda: netlist.subcircuit_text("case_cut", CASES / "no_ends.spice"), "sky130_fd_sc_hd__case_cut", ".ends")

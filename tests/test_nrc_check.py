@@ -331,7 +331,8 @@ def test_bench_environment_refuses_a_missing_setting(environment, monkeypatch, n
 
 @pytest.mark.parametrize("name, value, text", [
     ("SIGNOFF_PROCESS", "ff", "the device tables are of process tt, but the corner's is ff"),
-    ("SIGNOFF_VDD", "1.6", "the settling windows come from the 1.8 V library, but the corner's VDD is 1.6 V"),
+    ("SIGNOFF_VDD", "1.6", "the device tables' current floor covers the settling windows at 1.8 V, but the corner's "
+                           "VDD is 1.6 V"),
     ("SIGNOFF_VDD", "1.8V", "1.8V"),
     ("SIGNOFF_VDD", "nan", "nan"),
 ])

@@ -43,36 +43,12 @@ def test_one_failing_and_one_passing_is_a_miss_in_both_orders():
     assert "the solver passes where ngspice fails" in figure(1.0, 1.0, None, START + 50e-12).problems()
 
 
-def test_output_edge_follows_the_sense():
-    cell = netlist.read_cell("xor2_1")
-    positive = solver_check.group_of(cell, "A", (("B", 0),))
-    negative = solver_check.group_of(cell, "A", (("B", 1),))
-    assert solver_check.output_edge(positive, "rise") == "rise"
-    assert solver_check.output_edge(negative, "rise") == "fall"
-    assert solver_check.output_edge(negative, "fall") == "rise"
-
-
 def test_group_of_needs_exactly_one_group():
     cell = netlist.read_cell("xor2_1")
     with pytest.raises(ObolError, match="2 timing groups"):
         solver_check.group_of(cell, "A", None)
     with pytest.raises(ObolError, match="0 timing groups"):
         solver_check.group_of(cell, "A", (("B", 2),))
-
-
-def test_arc_delay_is_the_first_transition_at_the_load(project_liberty):
-    # hand value: bilinear over the two loads that bracket 2 fF at the first transition
-    delays = liberty.read_delays(project_liberty)
-    group = solver_check.group_of(netlist.read_cell("nand4_1"), "D", None)
-    transitions, loads, values = delays[("nand4_1", "D", "Y", "A&B&C")]["cell_fall"]
-    upper = next(index for index, load in enumerate(loads) if load >= 0.002)
-    share = (0.002 - loads[upper - 1]) / (loads[upper] - loads[upper - 1])
-    expected = values[0][upper - 1] + share * (values[0][upper] - values[0][upper - 1])
-    assert solver_check.arc_delay(delays, group, "rise", 2e-15) == pytest.approx(expected * 1e-9)
-    rising = delays[("nand4_1", "D", "Y", "A&B&C")]["cell_rise"]
-    assert solver_check.arc_delay(delays, group, "fall", loads[0] * 1e-12) == pytest.approx(rising[2][0][0] * 1e-9)
-    with pytest.raises(ObolError, match="outside"):
-        solver_check.arc_delay(delays, group, "rise", 1e-9)
 
 
 def test_read_delays_fails_on_a_missing_table(tmp_path, project_liberty):

@@ -3,9 +3,11 @@
 import numpy as np
 import pytest
 
-from obol_noise import cli, interpolation, liberty, runner, table_scans, tables
+from obol_noise import cli, interpolation, liberty, netlist, runner, sensitize, table_scans, tables
 from obol_noise.errors import ObolError
-from obol_noise.table_scans import ArcDelay, CurrentCheck, Floor, OwnCapacitance, Scan
+from obol_noise.reference import Window
+from obol_noise.table_scans import CurrentCheck, Floor, OwnCapacitance, Scan
+from obol_noise.windows import ArcWindow
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
@@ -71,11 +73,21 @@ def write_scans(folder, table: tables.DeviceTable, planted: dict | None = None, 
         (folder / f"{scan.name}.txt").write_text("\n".join(rows) + "\n")
 
 
+INV_1_A, = sensitize.timing_groups(netlist.read_cell("inv_1"))
+NAND2_1_B = [group for group in sensitize.timing_groups(netlist.read_cell("nand2_1")) if group.pin == "B"][0]
+
+
+def arc(delay: float, temp: float = 27.0, group=INV_1_A, polarity: str = "rise", load: float = 12e-15) -> ArcWindow:
+    """A made-up measured window."""
+    return ArcWindow(group, polarity, load, temp, Window(delay))
+
+
 def floor_of(current: float, temp: float = 27.0) -> Floor:
     """A floor of a given current, from a made-up capacitance and delay."""
-    delay = ArcDelay(100e-12, "inv_1", "A", "Y", "", "cell_fall", 10e-12)
-    window = Floor(temp, OwnCapacitance(1.0, NFET, "drain", (0.0, 0.0, 0.0)), delay).window
-    return Floor(temp, OwnCapacitance(current * window / table_scans.MOVE, NFET, "drain", (0.0, 0.0, 0.0)), delay)
+    longest = arc(100e-12, temp)
+    window = Floor(temp, OwnCapacitance(1.0, NFET, "drain", (0.0, 0.0, 0.0)), longest).window
+    return Floor(temp, OwnCapacitance(current * window / table_scans.MOVE, NFET, "drain", (0.0, 0.0, 0.0)), longest,
+                 (arc(40e-12, temp, load=2e-15), longest))
 
 
 def check(table: float, ngspice: float, floor: float = 1e-12, scan: str = "threshold_saturated") -> CurrentCheck:
@@ -321,41 +333,35 @@ def test_worst_of_a_table_weighs_each_check_by_its_own_bound():
 def test_floor_by_hand():
     # hand values: window 20 + 10 + 2000 ps of pulse and 3 x 100 + 50 ps of settling = 2380 ps;
     # floor 0.1 fF x 1 mV / 2380 ps = 4.2017e-11 A
-    delay = ArcDelay(100e-12, "nand4_1", "D", "Y", "", "cell_rise", 10e-12)
-    floor = Floor(27.0, OwnCapacitance(0.1e-15, NFET, "drain", (0.0, 0.05, 0.0)), delay)
+    floor = Floor(27.0, OwnCapacitance(0.1e-15, NFET, "drain", (0.0, 0.05, 0.0)), arc(100e-12))
     print(floor.describe())
     assert floor.pulse_end == pytest.approx(2030e-12)
     assert floor.settling == pytest.approx(350e-12)
     assert floor.window == pytest.approx(2380e-12)
     assert floor.current == pytest.approx(4.2017e-11, rel=1e-4)
+    assert "after inv_1 A to Y rise at 12 fF, 100.0 ps in ngspice at 27 C" in floor.describe()
 
 
-def delays(first: float, second: float) -> dict:
-    # loads in pF, transitions and delays in ns; 12 fF lies a fifth of the way from 0.01 to 0.02 pF
-    grid = ([0.01, 0.1], [0.001, 0.01, 0.02])
-    return {("inv_1", "A", "Y", ""): {"cell_rise": (*grid, [[0.1, 0.2, 0.3], [0.5, 0.6, 0.7]]),
-                                      "cell_fall": (*grid, [[0.1, first, first + 0.05], [0.9, 0.9, 0.9]])},
-            ("nand2_1", "B", "Y", "A"): {"cell_rise": (*grid, [[0.1, second, second + 0.05], [0.9, 0.9, 0.9]]),
-                                         "cell_fall": (*grid, [[0.1, 0.1, 0.1], [0.9, 0.9, 0.9]])}}
+def test_longest_window_in_either_order():
+    # hand values: windows 3 x 410 + 50 = 1280 ps and 3 x 310 + 50 = 980 ps
+    first, second = arc(410e-12, group=NAND2_1_B, polarity="fall"), arc(310e-12, load=5e-15)
+    for order in ((first, second), (second, first)):
+        found = table_scans.longest_window(list(order))
+        print(f"longest window {found.settle * 1e12:.1f} ps of {found.describe()}")
+        assert found is first and found.settle == pytest.approx(1280e-12)
+        assert found.describe() == "nand2_1 B to Y when A fall at 12 fF"
+    with pytest.raises(ObolError, match="no measured settling window"):
+        table_scans.longest_window([])
 
 
-def test_longest_delay_takes_the_smallest_transition_and_12_ff_in_either_order():
-    # hand values: 0.4 + 0.2 x 0.05 = 0.41 ns and 0.3 + 0.2 x 0.05 = 0.31 ns; the rows at 0.1 ns are larger
-    for first, second, arc in ((0.4, 0.3, "inv_1 A to Y cell_fall"), (0.3, 0.4, "nand2_1 B to Y when A cell_rise")):
-        found = table_scans.longest_delay(delays(first, second))
-        print(f"longest delay {found.value * 1e12:.1f} ps of {found.describe()}")
-        assert found.value == pytest.approx(0.41e-9)
-        assert found.describe() == arc and found.transition == pytest.approx(0.01e-9)
-    with pytest.raises(ObolError, match="load 30 fF is outside the inv_1 A cell_rise table"):
-        table_scans.longest_delay(delays(0.4, 0.3), 30e-15)
-    with pytest.raises(ObolError, match="no arc delay"):
-        table_scans.longest_delay({})
-
-
-def test_longest_delay_of_the_committed_library(project_liberty):
-    found = table_scans.longest_delay(liberty.read_delays(project_liberty))
-    print(f"d_max {found.value * 1e12:.1f} ps, {found.describe()} at {found.transition * 1e9:g} ns")
-    assert 10e-12 < found.value < 5e-9
+def test_window_just_past_the_floor_stops():
+    floor = Floor(27.0, OwnCapacitance(0.1e-15, NFET, "drain", (0.0, 0.05, 0.0)), arc(100e-12))
+    print(f"the floor covers {floor.settling * 1e12:g} ps")
+    table_scans.check_window(floor, floor.settling, "at the floor's window")
+    table_scans.check_window(floor, 349e-12, "below it")
+    with pytest.raises(ObolError, match=r"^just past: settling window 350.001 ps is longer than the 350 ps that the "
+                                        r"tables' current floor covers at 27 C \(inv_1 A to Y rise at 12 fF\)"):
+        table_scans.check_window(floor, 350.001e-12, "just past")
 
 
 def test_smallest_capacitance_sits_at_the_drain_corner():
@@ -391,12 +397,18 @@ def test_smallest_capacitance_of_both_devices_in_either_order():
 
 
 def test_floors_take_each_temperature_apart():
-    delay = ArcDelay(100e-12, "inv_1", "A", "Y", "", "cell_fall", 10e-12)
-    found = table_scans.floors([made_up(temp=125.0, scale=2.0), made_up(temp=-40.0), made_up(PFET, temp=-40.0,
-                                                                                             scale=3.0)], delay)
+    measured = [arc(300e-12, 125.0), arc(100e-12, -40.0), arc(200e-12, -40.0, load=5e-15), arc(90e-12, 27.0)]
+    device_tables = [made_up(temp=125.0, scale=2.0), made_up(temp=-40.0), made_up(PFET, temp=-40.0, scale=3.0)]
+    found = table_scans.floors(device_tables, measured)
     assert list(found) == [-40.0, 125.0]
     assert found[125.0].capacitance.value == pytest.approx(2 * found[-40.0].capacitance.value)
     assert found[-40.0].capacitance.device == NFET
+
+    print("each temperature takes its own longest window and keeps its own measured ones")
+    assert found[-40.0].longest is measured[2] and found[125.0].longest is measured[0]
+    assert found[-40.0].measured == (measured[1], measured[2]) and found[125.0].measured == (measured[0],)
+    with pytest.raises(ObolError, match="no measured settling window at 125 C"):
+        table_scans.floors(device_tables, measured[1:])
 
 
 # the build and the report
@@ -417,9 +429,15 @@ def built_with_checks(table: tables.DeviceTable, current_share: float) -> tables
     return tables.BuiltTable(table, checks, "key", False, 0.0, floor)
 
 
+# a made-up library: loads in pF, transitions and delays in ns; 12 fF lies a fifth of the way from 0.01 to 0.02 pF
+GRID = ([0.01, 0.1], [0.002, 0.01, 0.02])
+LIBRARY = {("inv_1", "A", "Y", ""): {"cell_rise": (*GRID, [[0.1, 0.2, 0.3], [0.5, 0.6, 0.7]]),
+                                     "cell_fall": (*GRID, [[0.03, 0.035, 0.045], [0.9, 0.9, 0.9]])}}
+
+
 def test_report_marks_a_miss_and_gives_every_section():
     built = [built_with_checks(made_up(), 0.5), built_with_checks(made_up(PFET), 1.2)]
-    text = table_scans.report(built, "obol-noise tables --report nokit.md", "abc1234", "ngspice-45")
+    text = table_scans.report(built, "obol-noise tables --report nokit.md", "abc1234", "ngspice-45", LIBRARY)
     print(text[:600])
     assert text.startswith("# Device tables at tt\n\nGenerated by `obol-noise tables --report nokit.md` at revision "
                            "abc1234, with ngspice-45.")
@@ -429,14 +447,55 @@ def test_report_marks_a_miss_and_gives_every_section():
         assert f"\n{heading}\n" in text
     rows = [line for line in text.splitlines() if line.startswith("| threshold_saturated | drain |")]
     assert len(rows) == 2 and rows[0].endswith("| 0.500 | pass |") and rows[1].endswith("| 1.200 | MISS |")
-    assert "| 27 | " in text and "inv_1 A to Y cell_fall at 0.01 ns" in text and "| 2380.0 | 1.00 |" in text
+    assert "| 27 | " in text and "| 100.0 | inv_1 A to Y rise at 12 fF |" in text and "| 2380.0 | 1.00 |" in text
     assert "| dQd/dVg | 0.1001 | 0.1 | 0.10% | 0.1 | 5.00% |" in text
+
+    # hand values: a rising input drives inv_1's falling output, whose library delay at 2 fF is 0.03 ns, window
+    # 3 x 30 + 50 = 140 ps, and at 12 fF 0.035 + 0.2 x 0.01 = 0.037 ns, window 161 ps; the measured windows are
+    # 3 x 40 + 50 and 3 x 100 + 50 ps
+    print("the settling windows beside the library's")
+    assert "\n## Settling windows\n" in text
+    assert "| Arc | Load (fF) | Polarity | Delay at 27 C (ps) | Window at 27 C (ps) | Library delay at 25 C (ps) |" in text
+    assert "\n| inv_1 A | 2 | rise | 40.00 | 170.00 | 30.00 | 140.00 |\n" in text
+    assert "\n| inv_1 A | 12 | rise | 100.00 | 350.00 | 37.00 | 161.00 |\n" in text
+    with pytest.raises(ObolError, match="holds no timing group inv_1 A when"):
+        table_scans.report(built, "obol-noise tables", "abc1234", "ngspice-45", {})
     built[0].floor = None
     with pytest.raises(ObolError, match="no current floor"):
-        table_scans.report(built, "obol-noise tables", "abc1234", "ngspice-45")
+        table_scans.report(built, "obol-noise tables", "abc1234", "ngspice-45", LIBRARY)
 
 
-def test_current_checks_join_every_built_table(tmp_path, project_liberty):
+def test_library_window_is_the_first_transition_at_the_load(project_liberty):
+    # hand value: bilinear over the two loads that bracket 2 fF at the first transition
+    library = liberty.read_delays(project_liberty)
+    group, = (group for group in sensitize.timing_groups(netlist.read_cell("nand4_1")) if group.pin == "D")
+    transitions, loads, values = library[("nand4_1", "D", "Y", "A&B&C")]["cell_fall"]
+    upper = next(index for index, load in enumerate(loads) if load >= 0.002)
+    share = (0.002 - loads[upper - 1]) / (loads[upper] - loads[upper - 1])
+    expected = values[0][upper - 1] + share * (values[0][upper] - values[0][upper - 1])
+    delay, settle = table_scans.library_window(library, arc(1e-12, group=group, load=2e-15))
+    print(f"nand4_1 D rising at 2 fF: {delay * 1e12:.3f} ps, window {settle * 1e12:.2f} ps")
+    assert delay == pytest.approx(expected * 1e-9) and settle == pytest.approx(3 * delay + 50e-12)
+    rising = library[("nand4_1", "D", "Y", "A&B&C")]["cell_rise"]
+    found, _ = table_scans.library_window(library, arc(1e-12, group=group, polarity="fall", load=loads[0] * 1e-12))
+    assert found == pytest.approx(rising[2][0][0] * 1e-9)
+    with pytest.raises(ObolError, match="outside"):
+        table_scans.library_window(library, arc(1e-12, group=group, load=1e-9))
+
+
+def test_report_takes_every_temperature_of_each_window():
+    built = [built_with_checks(made_up(temp=temp), 0.5) for temp in (-40.0, 125.0)]
+    text = table_scans.report(built, "obol-noise tables", "abc1234", "ngspice-45", LIBRARY)
+    row = "\n| inv_1 A | 12 | rise | 100.00 | 350.00 | 100.00 | 350.00 | 37.00 | 161.00 |\n"
+    print(row.strip())
+    assert row in text
+    print("a window measured at one temperature only")
+    built[1].floor = Floor(125.0, built[1].floor.capacitance, arc(100e-12, 125.0), (arc(100e-12, 125.0),))
+    with pytest.raises(ObolError, match="inv_1 A to Y rise at 2 fF has no measured window at 125 C"):
+        table_scans.report(built, "obol-noise tables", "abc1234", "ngspice-45", LIBRARY)
+
+
+def test_current_checks_join_every_built_table(tmp_path):
     built, folders = [], []
     for model in (NFET, PFET):
         table = made_up(model)
@@ -446,10 +505,12 @@ def test_current_checks_join_every_built_table(tmp_path, project_liberty):
         folders.append(folder)
         built.append(tables.BuiltTable(table, [], "key", False, 0.0))
     printed = []
-    table_scans.add_current_checks(built, folders, printed.append, project_liberty)
+    measured = [arc(100e-12), arc(120e-12, polarity="fall")]
+    table_scans.add_current_checks(built, folders, measured, printed.append)
     for line in printed:
         print(line)
     assert printed[0].startswith("current floor at 27 C: floor ")
+    assert built[0].floor.longest is measured[1] and built[0].floor.measured == tuple(measured)
     assert len(printed) == 1 + 2 * len(table_scans.SCANS)
     for result in built:
         assert result.floor is built[0].floor
@@ -458,7 +519,7 @@ def test_current_checks_join_every_built_table(tmp_path, project_liberty):
         tables.judge(result, print)
     again = [tables.BuiltTable(result.table, [], "key", False, 0.0) for result in built]
     with pytest.raises(ObolError, match="missing"):
-        table_scans.add_current_checks(again, [folders[0], tmp_path / "nokit"], printed.append, project_liberty)
+        table_scans.add_current_checks(again, [folders[0], tmp_path / "nokit"], measured, printed.append)
 
 
 def test_tables_report_takes_every_temperature(tmp_path, capsys):

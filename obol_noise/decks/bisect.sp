@@ -20,6 +20,8 @@ set numdgt=12
 * Load them before any analysis, so that they stay in the constant plot. Values that must
 * outlive an analysis pass through a variable, because destroy all takes the analysis plot's.
 {{vectors}}
+
+{{delay}}
 {{clock_start}}
 let job = 0
 while job < {{count}}
@@ -70,7 +72,7 @@ while job < {{count}}
     if width lt {{top}}
       let width = {{top}}
     end
-    let stop = ceil(({{start}} + {{edge}} + duration + {{settle}}) / {{grid}} - 1e-6) * {{grid}}
+    let stop = ceil(({{start}} + {{edge}} + duration + arc_settle) / {{grid}} - 1e-6) * {{grid}}
     set rounded = "$&stop"
     let stop = $rounded
     alter @{{source}}[pulse] = [ $&rest $&peak {{start}} {{edge}} {{edge}} $&width 1 ]

@@ -23,6 +23,8 @@ set numdgt=12
 compose shape values {{rest}} 0 {{start}} {{edge}} {{edge}} 0 1
 compose peak_place values 0 1 0 0 0 0 0
 compose width_place values 0 0 0 0 0 1 0
+
+{{delay}}
 {{clock_start}}
 * find the resting output and its failure level
 alter @{{source}}[pulse] = [ {{rest}} {{rest}} 0 {{edge}} {{edge}} 1 2 ]
@@ -41,9 +43,7 @@ else
   let level = {{eta}} * {{vdd}}
 end
 let curve_level = level
-let curve_settle = {{settle}}
 print curve_level
-print curve_settle
 
 * bisect heights at the fixed durations, then durations at heights between two of them
 * Each bracket starts from the passing end of the last converged bisection of its kind.
@@ -109,7 +109,7 @@ while going
     let peak = {{peak}}
     let pulse_values = shape + peak * peak_place + width * width_place
     alter @{{source}}[pulse] = pulse_values
-    let stop = ceil(({{start}} + {{edge}} + duration + {{settle}}) / {{grid}} - 1e-6) * {{grid}}
+    let stop = ceil(({{start}} + {{edge}} + duration + arc_settle) / {{grid}} - 1e-6) * {{grid}}
     set rounded = "$&stop"
     let stop = $rounded
 
