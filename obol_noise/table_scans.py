@@ -364,6 +364,7 @@ def floors(device_tables: list[tables.DeviceTable], measured: list[windows.ArcWi
 
 def delay_jobs(temps) -> list[windows.DelayJob]:
     """The delay decks of every cell that the tables serve, at each temperature and the curves' loads."""
+    # Import the loads here, because nrc_check imports this module.
     from .nrc_check import LOADS
 
     cells = [netlist.read_cell(name) for name in WINDOW_CELLS]
@@ -527,9 +528,8 @@ def report(built: list, command: str, revision: str, version: str, library: dict
     lines += ["", "## Settling windows", "",
               "Each arc's delay from the input's 50% to the output's, with a full-swing 10 ps input edge from the "
               "pulse polarity's rest rail and the side inputs at the group's state, measured at each temperature, "
-              f"and the window that it gives. The last two columns are the delay of `{LIBERTY_NAME}` at its "
-              "smallest transition and the arc's load, and its window, which the windows came from before they were "
-              "measured.", "",
+              f"and the window that it gives. The last two columns give, for comparison, the delay of `{LIBERTY_NAME}` "
+              "at its smallest transition and the arc's load, and the window that it gives.", "",
               "| Arc | Load (fF) | Polarity | "
               + " | ".join(f"Delay at {temp:g} C (ps) | Window at {temp:g} C (ps)" for temp in temperatures_seen)
               + " | Library delay at 25 C (ps) | Library window (ps) |",

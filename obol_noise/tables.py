@@ -702,8 +702,9 @@ def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int |
     results = run_with_usage(jobs + scans + [plan.job for plan in delays], build, workers, log)
     delay_results = results[len(jobs) + len(scans):]
     measured = [arc for plan, (values, _) in zip(delays, delay_results) for arc in plan.read(values)]
-    log(f"delay decks: {len(measured)} windows, {sum(usage.cpu for _, usage in delay_results):.1f} s of ngspice "
-        f"CPU in this run")
+    ran = [usage for _, usage in delay_results if not usage.cached]
+    log(f"delay decks: {len(measured)} windows; {len(ran)} decks run now in {sum(usage.cpu for usage in ran):.1f} s "
+        f"of ngspice CPU, {len(delay_results) - len(ran)} from the cache")
 
     built = []
     for (model, temp), job, (values, usage) in zip(plans, jobs, results[:len(jobs)]):
