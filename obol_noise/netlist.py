@@ -58,14 +58,16 @@ def subcircuit_text(name: str, path: Path | None = None) -> str:
     if not path.is_file():
         raise ObolError(f"cell {full}: netlist file {path} is missing")
     lines = path.read_text(errors="replace").splitlines()
-    words = [[word.lower() for word in line.split()[:1]] + line.split()[1:2] for line in lines]
-    starts = [index for index, first in enumerate(words) if first == [".subckt", full]]
+
+    # split only the dot lines, because the kit's file holds every cell
+    dots = {index: line.split() for index, line in enumerate(lines) if line.startswith(".")}
+    starts = [index for index, words in dots.items() if words[0].lower() == ".subckt" and words[1:2] == [full]]
     if len(starts) != 1:
         raise ObolError(f"cell {full}: {len(starts)} subcircuits of that name in {path}, expected one")
-    for index in range(starts[0] + 1, len(lines)):
-        if words[index][:1] == [".ends"]:
-            return "\n".join(lines[starts[0]:index + 1]) + "\n"
-    raise ObolError(f"cell {full}: subcircuit has no .ends in {path}")
+    ends = [index for index, words in dots.items() if index > starts[0] and words[0].lower() == ".ends"]
+    if not ends:
+        raise ObolError(f"cell {full}: subcircuit has no .ends in {path}")
+    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n"
 
 
 def spice_number(text: str) -> float:

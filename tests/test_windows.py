@@ -112,6 +112,33 @@ def test_read_refuses_missing_and_garbled_delays(change, message):
         windows.delay_job(NAND2_1, TT_27, LOADS).read(values)
 
 
+def test_read_holds_the_delay_and_window_just_inside_and_just_past_their_tolerances():
+    plan = windows.delay_job(NAND2_1, TT_27, LOADS)
+    for name, share, passes in (("arc_delay", 1 + 0.9e-5, True), ("arc_delay", 1 + 1.1e-5, False),
+                                ("arc_delay", 1 - 1.1e-5, False), ("arc_settle", 1 + 0.9e-9, True),
+                                ("arc_settle", 1 + 1.1e-9, False), ("arc_settle", 1 - 1.1e-9, False)):
+        values = delay_prints(DELAYS)
+        values[name][3] *= share
+        if name == "arc_delay":
+            values["arc_settle"][3] = 3 * values["arc_delay"][3] + 50e-12
+        print(f"{name} of run 3 times {share:.9g}: {'accepted' if passes else 'refused'}")
+        if passes:
+            plan.read(values)
+        else:
+            with pytest.raises(ObolError, match="delay run 3"):
+                plan.read(values)
+
+    print("the run's end just inside and just past one step after the output's crossing")
+    for offset, passes in ((0.999e-12, True), (1.001e-12, False), (-0.001e-12, False)):
+        values = delay_prints(DELAYS)
+        values["arc_end"][3] = values["arc_output"][3] + offset
+        if passes:
+            plan.read(values)
+        else:
+            with pytest.raises(ObolError, match="delay run 3: the delay run ended at"):
+                plan.read(values)
+
+
 def test_find_needs_exactly_one_window():
     found = windows.delay_job(NAND2_1, TT_27, LOADS).read(delay_prints(DELAYS))
     for group, load, temperature in ((NAND2_1_A, 5e-15, 27.0), (NAND2_1_A, 2e-15, 125.0)):
