@@ -44,14 +44,16 @@ def _liberty(args) -> int:
 
 
 def _tables(args) -> int:
-    from .noise import table_checks, tables
+    from .noise import table_checks, table_scans, tables
     from .runner import ngspice_release, revision
+    from .timing import liberty
 
     if args.report and args.temp:
         raise ObolError("--report covers every table temperature and takes no --temp")
 
     def write(built: list) -> None:
-        text = table_checks.report(built, args.line, revision(), ngspice_release())
+        library = liberty.read_delays(table_scans.LIBERTY)
+        text = table_checks.report(built, args.line, revision(), ngspice_release(), library)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
         print(f"wrote {args.report}")

@@ -444,7 +444,8 @@ def swept_tables():
     from obol_noise.noise import table_checks
 
     print("reading the 27 C device tables under build/, sweeping them where missing")
-    return table_checks.load_tables(27.0, Path("build"), workers=2, log=lambda text: None)
+    device_tables, _ = table_checks.load_tables(27.0, Path("build"), workers=2, log=lambda text: None)
+    return device_tables
 
 
 @pytest.mark.parametrize("cell_name, pin, side, load, pulse, settle", SWEPT_CASES)

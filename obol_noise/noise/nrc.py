@@ -15,6 +15,9 @@ HEIGHT_DURATIONS = (LONGEST, 1e-9, 300e-12, 100e-12, SHORTEST)
 # heights of the duration points, inside the span from the height at D_max to the top
 HEIGHT_COUNT = 12
 
+# loads of the curves; the bench and the reference runs of the report take the first
+LOADS = (2e-15, 5e-15, 12e-15)
+
 # low end of the first height bracket, as a share of VDD
 # Every cell's input must pass a pulse of this height at D_max; a curve that fails there stops
 # with an error rather than a made-up height.

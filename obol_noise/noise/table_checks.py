@@ -8,9 +8,10 @@ import numpy as np
 from ..errors import ObolError
 from ..runner import job_folder, run_with_usage
 from ..spice import one_value
-from . import table_scans, tables
+from ..timing import liberty
+from . import table_scans, tables, windows
 from .interpolation import interpolate
-from .pulse import EDGE, START
+from .pulse import EDGE, SETTLE_DELAYS, SETTLE_FLOOR, START, settling_time
 from .table_scans import CurrentCheck
 from .tables import (BULK_CHARGE, BULK_STEP, CHARGE_BIASES, CHARGE_ROWS, CHARGE_STEP, DEVICES, DRAIN_CHARGE, FINE_STEP,
                      GATE_CHARGE, SOURCE_CHARGE, TEMPERATURES, TERMINALS, AC_ROWS, DeviceTable, added_charges, axes,
@@ -284,18 +285,25 @@ def judge(result: BuiltTable, log=print) -> None:
 
 def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int | None = None,
                  log=print) -> list[BuiltTable]:
-    """Sweep, assemble and check the table of every device at every temperature, and scan its currents."""
+    """Sweep, assemble and check the table of every device at every temperature, scan its currents, and
+    measure the settling windows that its current floor covers."""
     for temp in temps:
         if not -55.0 <= temp <= 150.0:
             raise ObolError(f"temperature {temp:g} C is outside -55 to 150 C")
     plans = [(model, float(temp)) for temp in temps for model in DEVICES]
     jobs = [table_job(model, temp) for model, temp in plans]
     scans = [table_scans.scan_job(model, temp) for model, temp in plans]
+    delays = table_scans.delay_jobs(temps)
 
-    # run the sweeps and the scans, each job one table or its scans
-    log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points "
-        f"and {len(scans)} current scans")
-    results = run_with_usage(jobs + scans, build, workers, log)
+    # run the sweeps, the scans and the delay decks, each job one table, its scans or one cell's delays
+    log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points, "
+        f"{len(scans)} current scans and {len(delays)} delay decks")
+    results = run_with_usage(jobs + scans + [plan.job for plan in delays], build, workers, log)
+    delay_results = results[len(jobs) + len(scans):]
+    measured = [arc for plan, (values, _) in zip(delays, delay_results) for arc in plan.read(values)]
+    ran = [usage for _, usage in delay_results if not usage.cached]
+    log(f"delay decks: {len(measured)} windows; {len(ran)} decks run now in {sum(usage.cpu for usage in ran):.1f} s "
+        f"of ngspice CPU, {len(delay_results) - len(ran)} from the cache")
 
     built = []
     for (model, temp), job, (values, usage) in zip(plans, jobs, results[:len(jobs)]):
@@ -321,7 +329,7 @@ def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int |
         built.append(result)
 
     # hold the currents to the scans, then judge every table
-    table_scans.add_current_checks(built, [job_folder(job, build) for job in scans], log)
+    table_scans.add_current_checks(built, [job_folder(job, build) for job in scans], measured, log)
     failures = []
     for result in built:
         try:
@@ -334,9 +342,10 @@ def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int |
 
 
 def load_tables(temp: float, build: Path = Path("build"), workers: int | None = None,
-                log=print) -> dict[str, DeviceTable]:
-    """Tables of every device at one temperature, keyed by kit model, built where missing."""
-    return {result.table.model: result.table for result in build_tables((temp,), build, workers, log)}
+                log=print) -> tuple[dict[str, DeviceTable], table_scans.Floor]:
+    """Tables of every device at one temperature, keyed by kit model, and their current floor."""
+    built = build_tables((temp,), build, workers, log)
+    return {result.table.model: result.table for result in built}, built[0].floor
 
 
 # report
@@ -358,9 +367,22 @@ def _bias_text(bias: str) -> str:
     return f"Vgs {gate:g}, Vds {drain:g}, Vbs {bulk:g} V"
 
 
-def report(built: list, command: str, revision: str, version: str) -> str:
-    """The tables report: the floor's derivation, each scan's worst points, the held capacitances and charges,
-    and the reported drain and source capacitances."""
+def library_window(library: dict, arc: windows.ArcWindow) -> tuple[float, float]:
+    """The arc's delay in a library at its smallest transition and the arc's load, and the window it gives."""
+    group = arc.group
+    key = (group.cell, group.pin, group.output, group.when)
+    if key not in library:
+        raise ObolError(f"{table_scans.LIBERTY_NAME} holds no timing group {group.cell} {group.pin} when {group.when}")
+    delay = liberty.delay_at(library[key]["cell_" + arc.edge], arc.load, f"{group.cell} {group.pin}")
+    return delay, settling_time(delay)
+
+
+def report(built: list, command: str, revision: str, version: str, library: dict) -> str:
+    """The tables report: the floor's derivation, the measured settling windows beside the library's, each scan's
+    worst points, the held capacitances and charges, and the reported drain and source capacitances.
+
+    `library` holds the committed library's delays, as `liberty.read_delays` gives them.
+    """
     texts = [f"{temp:g}" for temp in sorted({result.table.temp for result in built})]
     temperatures = texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + " and " + texts[-1]
     lines = [
@@ -405,10 +427,11 @@ def report(built: list, command: str, revision: str, version: str) -> str:
         "below.",
         "",
         f"T_max is the end of the longest pulse ({START * 1e12:g} ps start, {EDGE * 1e12:g} ps edge and a "
-        f"{table_scans.LONGEST * 1e9:g} ns duration) plus the settling window after it, three times the arc's delay plus "
-        "50 ps. The delay d_max is the largest cell_rise or cell_fall of any arc of "
-        f"`{table_scans.LIBERTY_NAME}` at its smallest transition and {table_scans.NRC_LOAD * 1e15:g} fF, the NRC's largest load. The delays "
-        "are the 25 C library's at every table temperature.",
+        f"{table_scans.LONGEST * 1e9:g} ns duration) plus the longest settling window that any curve uses at the temperature, "
+        f"{SETTLE_DELAYS:g} times the arc's delay d_max plus {SETTLE_FLOOR * 1e12:g} ps. The delays are measured in "
+        f"ngspice at the temperature and {table_scans.WINDOW_VDD:g} V, by the same lines that every noise reference deck runs "
+        "(`obol_noise/decks/delay.sp`), for every timing group of the eight cells, both pulse polarities and the "
+        "curves' loads. A curve whose window is longer than the floor's at its temperature stops with an error.",
         "",
         "| Temperature (C) | C_min (fF) | Where | d_max (ps) | Arc | Pulse end (ps) | Settling (ps) | "
         "T_max (ps) | Floor (pA) |",
@@ -420,11 +443,39 @@ def report(built: list, command: str, revision: str, version: str) -> str:
             raise ObolError(f"{result.table.model} table at {result.table.temp:g} C holds no current floor")
         seen[result.table.temp] = result.floor
     for temp, floor in sorted(seen.items()):
-        capacitance, delay = floor.capacitance, floor.delay
+        capacitance = floor.capacitance
         lines.append(f"| {temp:g} | {capacitance.value * 1e15:.4f} | {capacitance.describe()} | "
-                     f"{delay.value * 1e12:.1f} | {delay.describe()} at {delay.transition * 1e9:g} ns | "
+                     f"{floor.longest.delay * 1e12:.1f} | {floor.longest.describe()} | "
                      f"{floor.pulse_end * 1e12:g} | {floor.settling * 1e12:.1f} | {floor.window * 1e12:.1f} | "
                      f"{floor.current * 1e12:.2f} |")
+
+    # measured windows beside the library's
+    temperatures_seen = sorted(seen)
+    lines += ["", "## Settling windows", "",
+              "Each arc's delay from the input's 50% to the output's, with a full-swing 10 ps input edge from the "
+              "pulse polarity's rest rail and the side inputs at the group's state, measured at each temperature, "
+              f"and the window that it gives. The last two columns give, for comparison, the delay of `{table_scans.LIBERTY_NAME}` "
+              "at its smallest transition and the arc's load, and the window that it gives.", "",
+              "| Arc | Load (fF) | Polarity | "
+              + " | ".join(f"Delay at {temp:g} C (ps) | Window at {temp:g} C (ps)" for temp in temperatures_seen)
+              + " | Library delay at 25 C (ps) | Library window (ps) |",
+              "|---|---|---|" + "---|---|" * len(temperatures_seen) + "---|---|"]
+    rows: dict[tuple, dict[float, windows.ArcWindow]] = {}
+    for temp in temperatures_seen:
+        for arc in seen[temp].measured:
+            rows.setdefault((arc.group, arc.polarity, arc.load), {})[temp] = arc
+    for (group, polarity, load), found in rows.items():
+        missing = [f"{temp:g}" for temp in temperatures_seen if temp not in found]
+        if missing:
+            raise ObolError(f"{next(iter(found.values())).describe()} has no measured window at "
+                            f"{', '.join(missing)} C")
+        arc = next(iter(found.values()))
+        label = f"{group.cell} {group.pin} when {group.when}" if group.when else f"{group.cell} {group.pin}"
+        delay, settle = library_window(library, arc)
+        lines.append(f"| {label} | {load * 1e15:g} | {polarity} | "
+                     + " | ".join(f"{found[temp].delay * 1e12:.2f} | {found[temp].settle * 1e12:.2f}"
+                                  for temp in temperatures_seen)
+                     + f" | {delay * 1e12:.2f} | {settle * 1e12:.2f} |")
 
     # scans and their worst points
     lines += ["", "## Currents between grid lines", "",

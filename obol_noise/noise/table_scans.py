@@ -5,14 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import kit, netlist
 from ..errors import ObolError
 from ..runner import Job
 from ..spice import render, spice_number
-from ..timing import liberty
-from . import interpolation, tables
+from . import interpolation, tables, windows
 from .bisection import LONGEST
-from .pulse import EDGE, START, settling_time
+from .nrc import LOADS
+from .pulse import EDGE, START
 
 AXES = ("gate", "drain", "bulk")
 SYMBOLS = ("Vgs", "Vds", "Vbs")
@@ -27,9 +27,12 @@ BOUND = 0.02
 # node move that an error current below the floor can't cause in the longest window
 MOVE = 1e-3
 
-# the NRC's largest load, and the library whose delays set the settling window
-# The library is the committed 25 C one, and its delays serve every table temperature.
-NRC_LOAD = 12e-15
+# condition of the settling windows that the floor covers: the curves' supply, every cell that the
+# tables serve, and the loads of the curves (nrc.LOADS)
+WINDOW_VDD = 1.80
+WINDOW_CELLS = tuple(kit.ALL_CELLS)
+
+# the committed 25 C library, whose delays the report sets beside the measured ones
 LIBERTY_NAME = "liberty/obol_sc_hd__tt_025C_1v80.lib"
 LIBERTY = Path(__file__).resolve().parents[2] / LIBERTY_NAME
 
@@ -261,27 +264,16 @@ class OwnCapacitance:
 
 
 @dataclass(frozen=True)
-class ArcDelay:
-    """One arc's delay at the smallest transition and the NRC's largest load."""
-    value: float             # s
-    cell: str
-    pin: str
-    output: str
-    when: str
-    table: str               # "cell_rise" or "cell_fall"
-    transition: float        # s
-
-    def describe(self) -> str:
-        when = f" when {self.when}" if self.when else ""
-        return f"{self.cell} {self.pin} to {self.output}{when} {self.table}"
-
-
-@dataclass(frozen=True)
 class Floor:
-    """The current below which no node that the solver integrates moves by MOVE in its longest window."""
+    """The current below which no node that the solver integrates moves by MOVE in its longest window.
+
+    `longest` is the longest settling window that any curve uses at the temperature, and `measured`
+    every window that the delay decks measured there.
+    """
     temperature: float
     capacitance: OwnCapacitance
-    delay: ArcDelay
+    longest: windows.ArcWindow
+    measured: tuple[windows.ArcWindow, ...] = ()
 
     @property
     def pulse_end(self) -> float:
@@ -290,7 +282,7 @@ class Floor:
 
     @property
     def settling(self) -> float:
-        return settling_time(self.delay.value)
+        return self.longest.settle
 
     @property
     def window(self) -> float:
@@ -303,8 +295,8 @@ class Floor:
     def describe(self) -> str:
         return (f"floor {self.current:.4g} A: {self.capacitance.value * 1e15:.4g} fF ({self.capacitance.describe()}) "
                 f"x {MOVE * 1e3:g} mV / {self.window * 1e12:.1f} ps (pulse end {self.pulse_end * 1e12:g} ps, "
-                f"settling {self.settling * 1e12:.1f} ps after {self.delay.describe()} "
-                f"{self.delay.value * 1e12:.1f} ps)")
+                f"settling {self.settling * 1e12:.1f} ps after {self.longest.describe()}, "
+                f"{self.longest.delay * 1e12:.1f} ps in ngspice at {self.temperature:g} C)")
 
 
 def _central(values: np.ndarray, axes_values, dimension: int) -> np.ndarray:
@@ -352,24 +344,41 @@ def smallest_capacitance(device_tables: list[tables.DeviceTable]) -> OwnCapacita
     return least
 
 
-def longest_delay(delays, load: float = NRC_LOAD) -> ArcDelay:
-    """The largest cell_rise or cell_fall of any arc at its smallest transition and the load, read from the
-    delays that `liberty.read_delays` gives."""
-    found = []
-    for (cell, pin, output, when), group in delays.items():
-        for name in ("cell_rise", "cell_fall"):
-            delay = liberty.delay_at(group[name], load, f"{cell} {pin} {name}")
-            found.append(ArcDelay(delay, cell, pin, output, when, name, group[name][0][0] * 1e-9))
+def longest_window(found: list[windows.ArcWindow]) -> windows.ArcWindow:
+    """The measured window of the largest settling time."""
     if not found:
-        raise ObolError("no arc delay to take the longest window from")
-    return max(found, key=lambda arc: arc.value)
+        raise ObolError("no measured settling window to take the longest from")
+    return max(found, key=lambda arc: arc.settle)
 
 
-def floors(device_tables: list[tables.DeviceTable], delay: ArcDelay) -> dict[float, Floor]:
-    """The floor of each temperature, from its tables' least capacitance and the longest delay."""
+def floors(device_tables: list[tables.DeviceTable], measured: list[windows.ArcWindow]) -> dict[float, Floor]:
+    """The floor of each temperature, from its tables' least capacitance and its longest measured window."""
     temperatures = sorted({table.temp for table in device_tables})
-    return {temp: Floor(temp, smallest_capacitance([table for table in device_tables if table.temp == temp]), delay)
-            for temp in temperatures}
+    found = {}
+    for temp in temperatures:
+        own = [arc for arc in measured if arc.temperature == temp]
+        if not own:
+            raise ObolError(f"no measured settling window at {temp:g} C to take the floor's longest from")
+        found[temp] = Floor(temp, smallest_capacitance([table for table in device_tables if table.temp == temp]),
+                            longest_window(own), tuple(own))
+    return found
+
+
+def delay_jobs(temps) -> list[windows.DelayJob]:
+    """The delay decks of every cell that the tables serve, at each temperature and the curves' loads."""
+    cells = [netlist.read_cell(name) for name in WINDOW_CELLS]
+    corners = [kit.Corner(f"tt_{temp:03.0f}C_1v80".replace("-", "n"), tables.PROCESS, WINDOW_VDD, float(temp))
+               for temp in temps]
+    return [windows.delay_job(cell, corner, LOADS) for corner in corners for cell in cells]
+
+
+def check_window(floor: Floor, settle: float, where: str) -> None:
+    """Refuse a settling window longer than the one that the floor covers at its temperature."""
+    if settle > floor.settling:
+        raise ObolError(f"{where}: settling window {settle * 1e12:.6g} ps is longer than the "
+                        f"{floor.settling * 1e12:.6g} ps that the tables' current floor covers at "
+                        f"{floor.temperature:g} C ({floor.longest.describe()})")
+
 
 
 # checks of a build
@@ -387,10 +396,9 @@ def scan_checks(table: tables.DeviceTable, folder: Path, floor: Floor) -> list[C
     return checks
 
 
-def add_current_checks(built: list, folders: list[Path], log=print, liberty_path: Path = LIBERTY) -> None:
+def add_current_checks(built: list, folders: list[Path], measured: list[windows.ArcWindow], log=print) -> None:
     """Hold every built table's currents to its scans, with the floor of its temperature."""
-    delay = longest_delay(liberty.read_delays(liberty_path))
-    found = floors([result.table for result in built], delay)
+    found = floors([result.table for result in built], measured)
     for temp, floor in found.items():
         log(f"current floor at {temp:g} C: {floor.describe()}")
     for result, folder in zip(built, folders, strict=True):
@@ -405,6 +413,3 @@ def add_current_checks(built: list, folders: list[Path], log=print, liberty_path
                 f"{drain.share:.3f} of the bound ({drain.table:.4g} A from the table against {drain.ngspice:.4g} A); "
                 f"worst bulk current at {symbol} {bulk.voltage:g} V, {bulk.share:.3f} of the bound "
                 f"({bulk.table:.4g} against {bulk.ngspice:.4g} A)")
-
-
-# report
