@@ -512,7 +512,8 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
     lines += ["",
               f"The ratio is {bench.ratio:.1f}. ngspice spent another {bench.ngspice_setup:.2f} s of CPU outside its "
               f"clock: starting, reading the deck with the kit's models, setting up the circuit and the curve's "
-              f"vectors, the two shell commands that copy its clock, and exiting. The solver counts a paused flat "
+              f"vectors, the run that measures the arc's delay for the settling window, the two shell commands that "
+              f"copy its clock, and exiting. The solver counts a paused flat "
               f"top and its restart as two runs, and each step in the run that integrated it. Both tools count the "
               f"steps of their transients alone, without the iterations of the rest state.", ""]
     return "\n".join(lines)
