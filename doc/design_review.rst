@@ -223,7 +223,7 @@ Fifth review
      - With 2 pF on the output a 4-high NMOS stack moves it by 0.15 to 0.2 V in 2 ns, so the solver fails nowhere at ngspice's heights, and a bench that rejects a one-sided range end would crash instead of failing its row.
      - high
      - A duration search at heights that another curve chose returns the range end it reached. A bench scores a one-sided range end as the least error that the runs show.
-     - ``nrc.solver_durations`` (``strict=False``) and ``bisection.reach``; ``test_duration_point_with_one_side_at_a_range_end_takes_the_least_error`` in ``tests/test_nrc_check.py`` in both orders. ``signoff run signoff/nrc.toml``: ``output_cap_1000`` fails the ``duration`` row at 989 to 991 of the bound and ``eta_wrong_rail`` at 57 to 124, by value (runs of both branches of this change, each on its own copy).
+     - ``nrc.solver_durations`` (``strict=False``) and ``bisection.reach``; ``test_duration_point_with_one_side_at_a_range_end_takes_the_least_error`` in ``tests/test_nrc_check.py`` in both orders. ``signoff run signoff/nrc.toml`` at 80d99c3: ``output_cap_1000`` fails the ``duration`` row at 989 to 991 of the bound and ``eta_wrong_rail`` at 57 to 124, by value, while the design's worst share is 0.122.
    * - R29
      - A straight line through the longer durations of nand4_1 D rising at 12 fF predicts 2.88 to 3.09 V at 10 ps, above VDD and past the tables' margin.
      - medium

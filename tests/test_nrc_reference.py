@@ -11,6 +11,7 @@ from obol_noise.errors import ObolError
 from obol_noise.noise.pulse import EDGE, START, window_end
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 TT_27 = kit.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
 VDD = TT_27.vdd
 LOAD = 2e-15
@@ -63,7 +64,7 @@ def test_deck_fills_every_field_and_declares_its_end():
 @pytest.mark.parametrize("change, message", [
     ({"polarity": "up"}, "polarity must be rise or fall"),
     ({"load": math.nan}, "load must be above 0 F"),
-    ({"header": CASES / "nrc_header.spice"}, "header and netlist go together"),
+    ({"header": FIXTURES / "nrc_header.spice"}, "header and netlist go together"),
 ])
 def test_reference_job_rejects_garbled_requests(change, message):
     print(f"request that should fail with: {message}")
@@ -86,7 +87,7 @@ def signoff_files(folder: Path, header_change=lambda text: text, cells=("nand2_1
     """A header with the kit's root filled in and a netlist of the cells' kit subcircuits."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    text = (CASES / "nrc_header.spice").read_text().replace("<PDK_ROOT>", str(kit.pdk_root()))
+    text = (FIXTURES / "nrc_header.spice").read_text().replace("<PDK_ROOT>", str(kit.pdk_root()))
     header.write_text(header_change(text))
     cell_netlist = folder / "netlist.spice"
     cell_netlist.write_text("".join(subcircuit(name) for name in cells))

@@ -183,6 +183,8 @@ python3 -m pytest -q
 
 The tests that need the project's Liberty read the committed file, or the one that `OBOL_LIBERTY` names. Several tests run ngspice and the first solver test compiles the Numba kernels unless they are in the cache. At de54119 the suite took 214 s on two cores with an empty cache, while the suite of d55dab9 took 255 s on two other cores at the same time, and 232 s in CI, where the solver step has filled the cache. The CI run at e1d81fc took 170 s for them.
 
+The files that the tests read are in `tests/cases/` when the project writes them, by hand or with a generator that the file names, and in `tests/fixtures/` when they come from elsewhere, with their source named in their first lines. `tests/fixtures/nrc_header.spice` is the header that `signoff` gives the NRC bench at tt_027C_1v80, with the kit root left for the tests to fill in.
+
 `tests/test_capacitance_perturbation.py` copies the package, applies `tests/cases/capacitances_perturbed.patch`, which stamps every device capacitance into the solver's Newton matrix 1.5 times too large and leaves the device charges and currents alone, and bisects the CI case's four critical durations to 1/64 ps in the copy and in the package as found. Each duration must move by less than a tenth of its bound (5% or 2 ps), and the copy must take other step or Newton iteration counts. The copy compiles its own kernels, so the test took 49 s on two cores at 3ad88c7 on the shared machine, most of it the copy's compilation.
 
 ## Sign-off
