@@ -162,14 +162,14 @@ The kit median, the worst arc and the Yosys figures come from one run of `.ci/ru
 | series-input fault | caught | caught in 5.2 s ("rule state differs") | `signoff run signoff/sc_hd.toml`, `faults` |
 | eta on the wrong rail | caught | caught by the failure-level assertion of `test_rc_follows_closed_form`; both faults took 68 s | `signoff run signoff/sc_hd.toml`, `faults`, in the CI run at de54119 |
 | full rebuild of the eight cells, 36 timing groups | none | 1409 s wall on four workers, 5327 s of ngspice CPU in 217 jobs and 52141 transients | `obol-noise liberty` at 73c5917, report's whole-run table |
-| solver against ngspice on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C: 24 critical durations at 1.8 and 1.08 V, and 60 pulses | critical duration 5% or 2 ps; deviation 2% of VDD; failure time 5% or 2 ps | all pass; worst critical-duration error 0.122 of its bound (+0.24 ps against 2.00 ps, nand4_1 D falling at 2 fF and 1.8 V), worst deviation error -0.35% of VDD (nand4_1 A), worst failure-time error 0.071 of its bound (-0.21 ps against 2.98 ps, xor2_1 A); the stack nets' rest states within 0.2 mV of ngspice's operating point | `obol-noise solver-check --report` at 5a6644e, `reports/solver_tt_027C.md` |
-| device tables of both devices at -40, 27 and 125 C: gate and bulk capacitances by AC and terminal charges, each at the check bias and between grid lines, and drain and bulk currents on six scans between grid lines | 2%; 2% of one step's charge; 2% or the 45.6 pA floor | worst capacitance 1.27% (pfet dQg/dVd between grid lines, 125 C); worst charge 0.009 of its bound (between grid lines); worst current 0.772 of its bound (nfet drain current +1.54% at Vbs 0.8725 V, Vgs 0.025 and Vds 0.275 V, -40 C) | `obol-noise tables --report` at 3fab786, `reports/tables_tt.md` |
+| solver against ngspice on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C: 24 critical durations at 1.8 and 1.08 V, and 60 pulses | critical duration 5% or 2 ps; deviation 2% of VDD; failure time 5% or 2 ps | all pass; worst critical-duration error 0.122 of its bound (+0.24 ps against 2.00 ps, nand4_1 D falling at 2 fF and 1.8 V), worst deviation error -0.35% of VDD (nand4_1 A), worst failure-time error 0.071 of its bound (-0.21 ps against 2.98 ps, xor2_1 A); the stack nets' rest states within 0.2 mV of ngspice's operating point | `obol-noise solver-check --report` at b219c5b, `reports/solver_tt_027C.md` |
+| device tables of both devices at -40, 27 and 125 C: gate and bulk capacitances by AC and terminal charges, each at the check bias and between grid lines, and drain and bulk currents on six scans between grid lines | 2%; 2% of one step's charge; 2% or the floor of 43.6, 45.7 and 48.1 pA at -40, 27 and 125 C | worst capacitance 1.27% (pfet dQg/dVd between grid lines, 125 C); worst charge 0.009 of its bound (between grid lines); worst current 0.772 of its bound (nfet drain current +1.54% at Vbs 0.8725 V, Vgs 0.025 and Vds 0.275 V, -40 C) | `obol-noise tables --report` at 15b3926, `reports/tables_tt.md` |
 | added overlap and junction charge at nand4_1's output over a full swing | none | 1.29 fF against the 2 fF load | `reports/solver_tt_027C.md` |
 | critical durations of nand4_1 D at 2 fF, both polarities at 1.8 and 1.08 V, with every device capacitance of the Newton matrix 1.5 times too large, against the solver as found | a tenth of the critical-duration bound | worst 0.008 of the bound (+0.091 ps against 11.92 ps falling at 1.08 V, +0.015 ps against 2.00 ps falling at 1.8 V), 0.004 rising at 1.08 V, no move rising at 1.8 V; 21 to 44% more Newton iterations on the same pulses | `tests/test_capacitance_perturbation.py` at 3ad88c7 |
-| solver speed against ngspice by CPU, the two bisections of nand4_1 D rising at 2 fF, 30 pulses on each side | 100 times (the plan's floor), production ratio | production ratio 5.8 (95.6 against 550 ms), kernel figure 8.7 (183.9 against 1600 ms); at 6105c90, with the same step counts within two Newton iterations, 8.1 and 11.7, so the shared machine's load moves these figures by a third; at 23b3b54, before the currents were interpolated as asinh, 9.0 and 16.8 | `reports/solver_tt_027C.md` at 5a6644e |
-| NRCs of all 33 timing groups of the six cells, both polarities, 2, 5 and 12 fF, tt 27 C: 198 curves in the solver, the 66 at 2 fF against ngspice's reference deck | critical duration 5% or 2 ps at heights between the gate lines; psi 5% | all 66 within; worst critical duration 0.196 of its bound (o21ai_4 B1 when !A1&A2 rising at 0.838637 V, 73.61 against 72.90 ps); worst psi error -0.02% (o21ai_4 B1 when A1&A2 rising); worst height at a fixed duration -2.29 mV (a2111oi_1 C1 when !A1&A2&!B1&!D1 falling at 100 ps); no curve without a failure by 2 ns | `obol-noise nrc --report` at 3f15379, `reports/nrc_tt_027C.md` |
-| the bench of `signoff/nrc.toml`: whole curves of nand4_1 D and xor2_1 A with B high, both polarities, and four single durations at 1.08 V, 2 fF, tt at -40, 27 and 125 C | critical duration 5% or 2 ps at heights between the gate lines; psi 5% | worst critical duration 0.122, 0.122 and 0.121 of its bound (nand4_1 D rising at 1.72 V at -40 and 27 C, 30.65 against 30.41 ps and 37.21 against 36.96 ps; o21ai_4 B1 when A1&!A2 falling at 1.08 V at 125 C, 31.62 against 31.38 ps); worst psi error 0.023%, 0.014% and 0.016%; worst height 0.91, 0.88 and 0.81 mV (nand4_1 D falling at 100 ps); both faults caught, the output load times 1000 at 989 to 991 of the bound and eta on the wrong rail at 57 to 124 | `signoff run signoff/nrc.toml` in the clean-clone CI run at 2f6de84 |
-| whole-curve speed, nand4_1 D rising at 2 fF, the solver's curve against the reference deck's, both by CPU | 100 times (the plan's floor) | 15.4 (593 ms for 271 solver runs against 9140 ms for 239 ngspice pulses) | `reports/nrc_tt_027C.md` at 3f15379 |
+| solver speed against ngspice by CPU, the two bisections of nand4_1 D rising at 2 fF, 30 pulses on each side | 100 times (the plan's floor), production ratio | production ratio 3.8 (113.6 against 430 ms), kernel figure 11.2 (93.5 against 1050 ms), with each deck's own settling window and both rest states inside the clocks; at 5a6644e 5.8 and 8.7, at 6105c90 8.1 and 11.7 with the same step counts within two Newton iterations, so the shared machine's load moves these figures by a third or more; at 23b3b54, before the currents were interpolated as asinh, 9.0 and 16.8 | `reports/solver_tt_027C.md` at b219c5b |
+| NRCs of all 33 timing groups of the six cells, both polarities, 2, 5 and 12 fF, tt 27 C: 198 curves in the solver, the 66 at 2 fF against ngspice's reference deck | critical duration 5% or 2 ps at heights between the gate lines; psi 5% | all 66 within; worst critical duration 0.196 of its bound (o21ai_4 B1 when !A1&A2 rising at 0.838637 V, 73.61 against 72.90 ps); worst psi error -0.02% (o21ai_4 B1 when A1&A2 rising); worst height at a fixed duration -2.29 mV (a2111oi_1 C1 when !A1&A2&!B1&!D1 falling at 100 ps); no curve without a failure by 2 ns | `obol-noise nrc --report` at 40e697a, `reports/nrc_tt_027C.md` |
+| the bench of `signoff/nrc.toml`: whole curves of nand4_1 D and xor2_1 A with B high, both polarities, and four single durations at 1.08 V, 2 fF, tt at -40, 27 and 125 C | critical duration 5% or 2 ps at heights between the gate lines; psi 5% | worst critical duration 0.122, 0.122 and 0.121 of its bound (nand4_1 D rising at 1.72 V at -40 and 27 C, 30.65 against 30.41 ps and 37.21 against 36.96 ps; o21ai_4 B1 when A1&!A2 falling at 1.08 V at 125 C, 31.62 against 31.38 ps); worst psi error 0.023%, 0.014% and 0.016%; worst height 0.91, 0.88 and 0.81 mV (nand4_1 D falling at 100 ps); both faults caught, the output load times 1000 at 989 to 991 of the bound and eta on the wrong rail at 57 to 124; the same figures as with the 25 C library's windows at 2f6de84 | `signoff run signoff/nrc.toml` at 80d99c3, with each deck's own settling window |
+| whole-curve speed, nand4_1 D rising at 2 fF, the solver's curve against the reference deck's, both by CPU | 100 times (the plan's floor) | 18.1 (601 ms for 271 solver runs and 18584 integrated steps against 10880 ms for 239 ngspice pulses and 86009 steps); two runs at aa1fe71 and b219c5b under other loads gave 11.4 and 15.5 with the same counts | `reports/nrc_tt_027C.md` at 40e697a |
 
 The single stages of a path have no bound of their own, and the last inv_1 of each path is the furthest from the chain.
 
