@@ -420,6 +420,32 @@ def delay_at(table: tuple[list[float], list[float], list[list[float]]], load: fl
     return bilinear(transitions, loads, values, transitions[0], picofarads) * 1e-9
 
 
+def read_pin_capacitances(path: Path) -> dict[tuple[str, str], dict[str, float]]:
+    """rise_capacitance and fall_capacitance in pF of every input pin, keyed by (cell, pin) with the cell's short name."""
+    found = {}
+    for name, cell_text in cell_texts(path).items():
+        cell = kit.short_name(name)
+        for pin_match, body in _bodies(cell_text, r'\bpin \("?(\w+)"?\) \{', str(path)):
+            if "direction : input;" not in body:
+                continue
+            where = f"{path}: {name} pin {pin_match.group(1)}"
+            values = {}
+            for edge in ("rise", "fall"):
+                numbers = re.findall(rf"\b{edge}_capacitance : ([^;]*);", body)
+                if len(numbers) != 1:
+                    raise ObolError(f"{where}: {len(numbers)} {edge}_capacitance values")
+                try:
+                    values[edge] = float(numbers[0])
+                except ValueError:
+                    values[edge] = math.nan
+                if not (math.isfinite(values[edge]) and values[edge] > 0.0):
+                    raise ObolError(f"{where}: {edge}_capacitance {numbers[0].strip()!r} is not a positive capacitance")
+            found[(cell, pin_match.group(1))] = values
+    if not found:
+        raise ObolError(f"{path} holds no input pin")
+    return found
+
+
 def read_delays(path: Path) -> dict[tuple[str, str, str, str], dict[str, tuple[list[float], list[float], list[list[float]]]]]:
     """cell_rise and cell_fall of every timing group, keyed as read_grids keys them."""
     delays = {}

@@ -1,4 +1,4 @@
-"""Pin capacitance window against a driver's delay"""
+"""Pin capacitance window against a driver's delay and a receiver's"""
 
 import argparse
 import math
@@ -22,8 +22,32 @@ WINDOWS = {
     "settled": (0.0, None),
 }
 
-# loads on the driven cell in pF; None drives the rest of the path as in the chain
+
+@dataclass(frozen=True)
+class Pair:
+    driver: path.Stage
+    receiver: path.Stage
+
+
+# Each cell drives once and receives once, each receiver at its pin's first timing group as
+# the pin capacitance deck holds it. No pair is a timed path's driver and driven cell,
+# so the windows are not scored on the paths that judge the library.
+PAIRS = (
+    Pair(path.Stage("nor3_2", "B", (("A", 0), ("C", 0))), path.Stage("inv_1", "A")),
+    Pair(path.Stage("nand2_1", "B", (("A", 1),)), path.Stage("nand4_1", "C", (("A", 1), ("B", 1), ("D", 1)))),
+    Pair(path.Stage("xor2_1", "B", (("A", 1),), "X"), path.Stage("nor3_2", "C", (("A", 0), ("B", 0)))),
+    Pair(path.Stage("o21ai_4", "A1", (("A2", 0), ("B1", 1))), path.Stage("nand2_1", "B", (("A", 1),))),
+    Pair(path.Stage("a2111oi_1", "D1", (("A1", 0), ("A2", 0), ("B1", 0), ("C1", 0))),
+         path.Stage("xor2_1", "B", (("A", 0),), "X")),
+    Pair(path.Stage("inv_1", "A"), path.Stage("mux2i_1", "A0", (("A1", 0), ("S", 0)))),
+    Pair(path.Stage("nand4_1", "D", (("A", 1), ("B", 1), ("C", 1))),
+         path.Stage("a2111oi_1", "C1", (("A1", 0), ("A2", 0), ("B1", 0), ("D1", 0)))),
+    Pair(path.Stage("mux2i_1", "A1", (("A0", 0), ("S", 1))), path.Stage("o21ai_4", "A2", (("A1", 0), ("B1", 1)))),
+)
+
+# loads on the receiver in pF; None drives FOLLOWING, loaded as a timed path's end
 LOADS = (None, 0.002, 0.02)
+FOLLOWING = path.Stage("inv_1", "A")
 
 # driver transient in seconds
 DRIVER_START = 0.1e-9
@@ -36,16 +60,33 @@ BRACKET = (0.6, 1.4)
 
 @dataclass(frozen=True)
 class Case:
-    chain: str
     driver: path.Stage
     driven: path.Stage
-    following: tuple[path.Stage, ...]   # the chain's stages after the driven one
-    load: float | None                  # pF on the driven cell's output; None for the rest of the path
+    load: float | None                  # pF on the driven cell's output; None for FOLLOWING at path.LOAD
+
+    @property
+    def following(self) -> tuple[path.Stage, ...]:
+        return (FOLLOWING,) if self.load is None else ()
 
     @property
     def label(self) -> str:
-        load = "path load" if self.load is None else f"{self.load * 1000:g} fF"
+        load = f"{FOLLOWING.label} at {path.LOAD * 1000:g} fF" if self.load is None else f"{self.load * 1000:g} fF"
         return f"{self.driver.label} > {self.driven.label}, {load}"
+
+
+@dataclass(frozen=True)
+class Library:
+    """Delay tables and input capacitances of a written library, keyed as liberty reads them."""
+    source: Path
+    delays: dict
+    capacitances: dict
+
+
+@dataclass(frozen=True)
+class Receiver:
+    """The driven cell's library delay at its operating point, and that delay's slope against its input transition."""
+    delay: float                        # s
+    slope: float                        # s of delay per s of input transition
 
 
 @dataclass(frozen=True)
@@ -58,6 +99,7 @@ class Figure:
     windows: dict[str, float]           # pF of each window
     delays: dict[float, float]          # s into each plain capacitor, by its pF
     transitions: dict[float, float]
+    receiver: Receiver
 
     @property
     def equivalent(self) -> float:
@@ -70,14 +112,29 @@ class Figure:
     def transition_error(self, window: str) -> float:
         return self.transitions[self.windows[window]] / self.transition - 1
 
+    def seconds(self, window: str) -> float:
+        """Receiver-side delay error of a capacitor of the window's value in place of the pin, in seconds.
+
+        The driver's delay error adds to the path directly, and its transition error moves
+        the receiver's delay by the receiver's slope. Both count unsigned, so neither hides the other.
+        """
+        capacitance = self.windows[window]
+        return (abs(self.delays[capacitance] - self.delay)
+                + abs((self.transitions[capacitance] - self.transition) * self.receiver.slope))
+
+    def score(self, window: str) -> float:
+        """seconds() as a share of the pair's delay: the driver's into the pin and the receiver's from the library."""
+        return self.seconds(window) / (self.delay + self.receiver.delay)
+
 
 @dataclass(frozen=True)
 class Score:
     window: str
+    mean: float                 # mean of Figure.score
+    worst: float
+    mean_seconds: float         # mean of Figure.seconds
     mean_delay: float           # mean of the driver delay's relative error, unsigned
-    worst_delay: float
     mean_transition: float
-    worst_transition: float
 
 
 def library_window() -> str:
@@ -88,16 +145,15 @@ def library_window() -> str:
     raise ObolError(f"no window runs from the ramp's start to {timing.PIN_WINDOW} of the swing")
 
 
-def cases() -> list[Case]:
-    """Every stage of both timed paths after the first, driven by the stage before it."""
-    found = []
-    for chain in path.CHAINS:
-        stages = chain.stages
-        for index in range(1, len(stages)):
-            for load in LOADS:
-                following = stages[index + 1:] if load is None else ()
-                found.append(Case(chain.name, stages[index - 1], stages[index], following, load))
-    return found
+def cases(pairs: tuple[Pair, ...] = PAIRS) -> list[Case]:
+    """Every pair at every load; a pair of a timed path's stages fails."""
+    for pair in pairs:
+        for chain in path.CHAINS:
+            for driver, driven in zip(chain.stages, chain.stages[1:]):
+                if (pair.driver.cell, pair.receiver.cell) == (driver.cell, driven.cell):
+                    raise ObolError(f"{pair.driver.label} > {pair.receiver.label} is a pair of the {chain.name} "
+                                    f"timed path, which judges the library")
+    return [Case(pair.driver, pair.receiver, load) for pair in pairs for load in LOADS]
 
 
 def equivalent_capacitance(delays: dict[float, float], delay: float) -> float:
@@ -122,18 +178,75 @@ def scores(figures: list[Figure]) -> list[Score]:
         raise ObolError("no figures to score the windows by")
     found = []
     for window in WINDOWS:
+        shares = [figure.score(window) for figure in figures]
+        seconds = [figure.seconds(window) for figure in figures]
         delays = [abs(figure.delay_error(window)) for figure in figures]
         transitions = [abs(figure.transition_error(window)) for figure in figures]
-        found.append(Score(window, sum(delays) / len(delays), max(delays),
-                           sum(transitions) / len(transitions), max(transitions)))
+        for value in shares + seconds:
+            if not math.isfinite(value):
+                raise ObolError(f"the {window} window scores {value}")
+        found.append(Score(window, sum(shares) / len(shares), max(shares), sum(seconds) / len(seconds),
+                           sum(delays) / len(delays), sum(transitions) / len(transitions)))
     return found
 
 
 def best(found: list[Score]) -> Score:
-    """The window whose capacitance gives the driver's delay best on average."""
+    """The window of the least mean score; two windows that tie for it leave no choice and fail."""
     if not found:
         raise ObolError("no windows to choose from")
-    return min(found, key=lambda score: score.mean_delay)
+    ranked = sorted(found, key=lambda score: score.mean)
+    if len(ranked) > 1 and ranked[1].mean == ranked[0].mean:
+        raise ObolError(f"the {ranked[0].window} and {ranked[1].window} windows tie at a mean score of "
+                        f"{100 * ranked[0].mean:.6g}%")
+    return ranked[0]
+
+
+# receiver's library delay
+
+def receiver_point(table: tuple[list[float], list[float], list[list[float]]], transition: float, load: float,
+                   where: str) -> Receiver:
+    """Delay and its slope against transition, as bilinear interpolation of a library table gives them.
+
+    `transition` is in seconds and `load` in pF; the table is in ns and pF. The slope is the
+    one of the transition interval that bilinear interpolation takes at this point.
+    """
+    transitions, loads, values = table
+    nanoseconds = transition * 1e9
+    if not transitions[0] <= nanoseconds <= transitions[-1]:
+        raise ObolError(f"{where}: input transition {nanoseconds:.6g} ns lies outside the table's "
+                        f"{transitions[0]:g} to {transitions[-1]:g} ns")
+    if not loads[0] <= load <= loads[-1]:
+        raise ObolError(f"{where}: load {load * 1000:.6g} fF lies outside the table's "
+                        f"{loads[0] * 1000:g} to {loads[-1] * 1000:g} fF")
+    index = 0
+    while index < len(transitions) - 2 and nanoseconds > transitions[index + 1]:
+        index += 1
+    low, high = transitions[index], transitions[index + 1]
+    rise = (timing.bilinear(transitions, loads, values, high, load)
+            - timing.bilinear(transitions, loads, values, low, load))
+    return Receiver(timing.bilinear(transitions, loads, values, nanoseconds, load) * 1e-9, rise / (high - low))
+
+
+def read_library(source: Path) -> Library:
+    return Library(source, liberty.read_delays(source), liberty.read_pin_capacitances(source))
+
+
+def receiver_at(case: Case, cells: dict[str, Cell], edge: str, transition: float, library: Library,
+                where: str) -> Receiver:
+    """The driven cell's library delay and slope for a `edge` pin edge of `transition` seconds."""
+    group = path.tied_group(case.driven, cells[case.driven.cell])
+    key = (case.driven.cell, case.driven.pin, case.driven.output, group.when)
+    if key not in library.delays:
+        raise ObolError(f"{where}: the library holds no {case.driven.label} group when {group.when or '-'}")
+    output_edge = _output_edge(case.driven, cells, edge)
+    if case.load is None:
+        following = (FOLLOWING.cell, FOLLOWING.pin)
+        if following not in library.capacitances:
+            raise ObolError(f"{where}: the library holds no capacitance of {FOLLOWING.label}")
+        load = library.capacitances[following][output_edge]
+    else:
+        load = case.load
+    return receiver_point(library.delays[key][f"cell_{output_edge}"], transition, load, where)
 
 
 def _value(values: dict[str, list[float]], name: str, job: str) -> float:
@@ -260,7 +373,8 @@ def driver_job(case: Case, cells: dict[str, Cell], corner: kit.Corner, levels: p
     return _job(f"{case.driver.label} into {case.label}", deck, DRIVER_STOP)
 
 
-def read_driver(case: Case, cells: dict[str, Cell], values, windows: dict[str, dict[str, float]], job: str) -> list[Figure]:
+def read_driver(case: Case, cells: dict[str, Cell], values, windows: dict[str, dict[str, float]], library: Library,
+                job: str) -> list[Figure]:
     figures = []
     for edge in path.EDGES:
         pin_edge = _output_edge(case.driver, cells, edge)
@@ -269,18 +383,18 @@ def read_driver(case: Case, cells: dict[str, Cell], values, windows: dict[str, d
         for index, capacitance in enumerate(capacitors):
             delays[capacitance] = _value(values, f"delay_{edge}_{index}", job)
             transitions[capacitance] = _value(values, f"slew_{edge}_{index}", job)
-        figure = Figure(case, pin_edge, _value(values, f"delay_{edge}_real", job), _value(values, f"slew_{edge}_real", job),
-                        dict(windows[pin_edge]), delays, transitions)
-        for what, value in (("delay", figure.delay), ("transition", figure.transition)):
+        delay, transition = _value(values, f"delay_{edge}_real", job), _value(values, f"slew_{edge}_real", job)
+        for what, value in (("delay", delay), ("transition", transition)):
             if not value > 0.0:
                 raise ObolError(f"{job}: driver {what} {value:.6g} s into the {pin_edge} pin is not positive")
-        figures.append(figure)
+        point = receiver_at(case, cells, pin_edge, transition, library, f"{job}, {library.source}")
+        figures.append(Figure(case, pin_edge, delay, transition, dict(windows[pin_edge]), delays, transitions, point))
     return figures
 
 
 # run and report
 
-def measure(corner: kit.Corner, levels: path.Thresholds, build_folder: Path, workers: int | None,
+def measure(corner: kit.Corner, levels: path.Thresholds, build_folder: Path, workers: int | None, library: Library,
             chosen: list[Case] | None = None, log=print) -> list[Figure]:
     chosen = cases() if chosen is None else chosen
     names = {stage.cell for case in chosen for stage in (case.driver, case.driven, *case.following)}
@@ -300,31 +414,33 @@ def measure(corner: kit.Corner, levels: path.Thresholds, build_folder: Path, wor
     results = runner.run(jobs, build_folder, workers, log)
     figures = []
     for case, job, values in zip(chosen, jobs, results):
-        figures += read_driver(case, cells, values, windows[case.driven], job.name)
+        figures += read_driver(case, cells, values, windows[case.driven], library, job.name)
     return figures
 
 
 def report(figures: list[Figure]) -> list[str]:
     width = max(len(figure.case.label) for figure in figures) + 2
-    head = "".join(f"{name + ' fF':>14s}{'delay %':>9s}{'slew %':>8s}" for name in WINDOWS)
-    lines = [f"{'driver > driven pin, load':{width}s}{'pin':5s}{'delay ps':>9s}{'slew ps':>9s}{'equal fF':>9s}{head}"]
+    head = "".join(f"{name + ' fF':>14s}{'delay %':>9s}{'slew %':>8s}{'score %':>9s}" for name in WINDOWS)
+    lines = [f"{'driver > driven pin, load':{width}s}{'pin':5s}{'delay ps':>9s}{'slew ps':>9s}{'equal fF':>9s}"
+             f"{'next ps':>9s}{'slope':>8s}{head}"]
     for figure in figures:
         row = (f"{figure.case.label:{width}s}{figure.edge:5s}{figure.delay * 1e12:9.2f}{figure.transition * 1e12:9.2f}"
-               f"{figure.equivalent * 1000:9.4f}")
+               f"{figure.equivalent * 1000:9.4f}{figure.receiver.delay * 1e12:9.2f}{figure.receiver.slope:8.4f}")
         for name in WINDOWS:
             row += (f"{figure.windows[name] * 1000:14.4f}{100 * figure.delay_error(name):+9.2f}"
-                    f"{100 * figure.transition_error(name):+8.2f}")
+                    f"{100 * figure.transition_error(name):+8.2f}{100 * figure.score(name):9.3f}")
         lines.append(row)
 
     # sum up each window
     found = scores(figures)
-    lines += ["", f"{'window':12s}{'mean delay %':>14s}{'worst delay %':>15s}{'mean slew %':>13s}{'worst slew %':>14s}"]
+    lines += ["", f"{'window':12s}{'mean score %':>14s}{'worst score %':>15s}{'mean ps':>9s}{'mean delay %':>14s}"
+                  f"{'mean slew %':>13s}"]
     for score in found:
-        lines.append(f"{score.window:12s}{100 * score.mean_delay:14.2f}{100 * score.worst_delay:15.2f}"
-                     f"{100 * score.mean_transition:13.2f}{100 * score.worst_transition:14.2f}")
+        lines.append(f"{score.window:12s}{100 * score.mean:14.3f}{100 * score.worst:15.3f}{score.mean_seconds * 1e12:9.3f}"
+                     f"{100 * score.mean_delay:14.2f}{100 * score.mean_transition:13.2f}")
     chosen = best(found)
     library = library_window()
-    lines += ["", f"best window by the driver's delay: {chosen.window}, {100 * chosen.mean_delay:.2f}% on average "
+    lines += ["", f"best window by the receiver-side score: {chosen.window}, {100 * chosen.mean:.3f}% on average "
                   f"over {len(figures)} pin edges",
               f"window of the pin capacitance deck: {library}: {'PASS' if chosen.window == library else 'FAIL'}"]
     return lines
@@ -332,10 +448,12 @@ def report(figures: list[Figure]) -> list[str]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="obol-noise pin-window",
-                                     description="Hold the pin capacitance window to a driver's delay in ngspice.")
+                                     description="Hold the pin capacitance window to a driver's delay and transition in ngspice.")
     parser.add_argument("--corner", default=next(iter(kit.CORNERS)))
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a usable core)")
+    parser.add_argument("--liberty", type=Path,
+                        help="library whose delay slopes weigh the transition error (default: liberty/obol_sc_hd__CORNER.lib)")
     args = parser.parse_args(argv)
     try:
         corner = kit.corner(args.corner)
@@ -343,7 +461,8 @@ def main(argv: list[str] | None = None) -> int:
         levels = path.Thresholds(header.input_level, header.slew_lower, header.slew_upper)
         if header.output_level != header.input_level:
             raise ObolError(f"input and output delay levels differ: {header.input_level} and {header.output_level}")
-        lines = report(measure(corner, levels, args.build, args.workers))
+        library = read_library(args.liberty or Path(f"liberty/obol_sc_hd__{corner.name}.lib"))
+        lines = report(measure(corner, levels, args.build, args.workers, library))
     except ObolError as error:
         print(f"error: pin-window: {error}", file=sys.stderr)
         return 2

@@ -55,9 +55,10 @@ PIN_LOAD = 0.002
 PIN_SETTLE = 1e-9
 
 # share of the input swing, from the ramp's start, whose charge gives the pin capacitance
-# The charge up to the 50% crossing is what a driver delivers by its own delay point,
-# and `obol-noise pin-window` holds this window to a driver's delay against others.
-PIN_WINDOW = 0.5
+# The charge over the whole ramp gives a capacitor that matches a driver's delay and its
+# transition as the next cell sees them, where the charge to the 50% crossing left the
+# transition 5% short. `obol-noise pin-window` holds this window against others.
+PIN_WINDOW = 1.0
 
 # maximum load search
 SEARCH_LIMIT = 24
