@@ -124,7 +124,10 @@ class Figure:
 
     def score(self, window: str) -> float:
         """seconds() as a share of the pair's delay: the driver's into the pin and the receiver's from the library."""
-        return self.seconds(window) / (self.delay + self.receiver.delay)
+        pair = self.delay + self.receiver.delay
+        if not pair > 0.0:
+            raise ObolError(f"{self.case.label}, {self.edge} pin: the pair's delay {pair:.6g} s is not positive")
+        return self.seconds(window) / pair
 
 
 @dataclass(frozen=True)

@@ -216,6 +216,29 @@ def test_second_delay_table_of_one_kind_fails(tmp_path, table):
         liberty.read_delays(path)
 
 
+def test_pin_capacitances_read_back_from_a_written_library(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(_write([_view(_tables()), _nand2_view()]))
+    print("reading the input capacitances of inv_1 and nand2_1")
+    assert liberty.read_pin_capacitances(path) == {("inv_1", "A"): {"rise": 0.0023, "fall": 0.0022},
+                                                   ("nand2_1", "A"): {"rise": 0.002, "fall": 0.002},
+                                                   ("nand2_1", "B"): {"rise": 0.002, "fall": 0.002}}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("      rise_capacitance : 0.0023;\n", "", 1), "0 rise_capacitance values"),
+    (lambda text: text.replace("fall_capacitance : 0.0022;", "fall_capacitance : x;", 1), "'x' is not a positive"),
+    (lambda text: text.replace("fall_capacitance : 0.0022;", "fall_capacitance : nan;", 1), "'nan' is not a positive"),
+    (lambda text: text.replace("rise_capacitance : 0.0023;", "rise_capacitance : 0;", 1), "'0' is not a positive"),
+])
+def test_garbled_pin_capacitances_fail(tmp_path, change, message):
+    path = tmp_path / "case.lib"
+    path.write_text(change(_write([_view(_tables())])))
+    print(f"reading a garbled input pin, expecting {message!r}")
+    with pytest.raises(ObolError, match=f"inv_1 pin A: .*{message}"):
+        liberty.read_pin_capacitances(path)
+
+
 def test_missing_library_grids_fail(tmp_path):
     print("reading the grids of a library that is not there")
     with pytest.raises(ObolError, match="no Liberty file"):

@@ -1,6 +1,8 @@
 """Pin capacitance window against a driver's delay"""
 
 import math
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -9,85 +11,197 @@ from obol_noise.errors import ObolError
 
 TT = kit.CORNERS["tt_025C_1v80"]
 LEVELS = path.Thresholds(0.5, 0.2, 0.8)
+LIBRARY = Path(__file__).parents[1] / "liberty" / "obol_sc_hd__tt_025C_1v80.lib"
 INV_1_A = path.Stage("inv_1", "A")
-NAND2_1_A = path.Stage("nand2_1", "A", (("B", 1),))
-CASE = pin_window.Case("first", NAND2_1_A, INV_1_A, (), 0.002)
+NOR3_2_B = path.Stage("nor3_2", "B", (("A", 0), ("C", 0)))
+CASE = pin_window.Case(NOR3_2_B, INV_1_A, 0.002)
 
 
-def figure(delay_errors: dict[str, float], edge: str = "rise") -> pin_window.Figure:
-    """A made-up figure whose plain capacitor for each window gives the delay error asked for.
+def figure(delay_errors: dict[str, float], transition_errors: dict[str, float] | None = None, slope: float = 0.0,
+           edge: str = "rise") -> pin_window.Figure:
+    """A made-up figure whose plain capacitor for each window gives the delay and transition errors asked for.
 
-    The capacitances grow with the error, so the delays grow with the capacitance.
+    The driver's delay into the pin is 10 ps, its transition 20 ps and the receiver's delay 30 ps.
+    The capacitances grow with the delay error, so the delays grow with the capacitance.
     """
+    transition_errors = transition_errors or {name: 0.0 for name in delay_errors}
     order = sorted(delay_errors, key=lambda name: delay_errors[name])
     windows = {name: 0.001 * (order.index(name) + 1) for name in delay_errors}
     delays = {windows[name]: 1e-11 * (1 + error) for name, error in delay_errors.items()}
-    transitions = {windows[name]: 2e-11 * (1 - error) for name, error in delay_errors.items()}
-    return pin_window.Figure(CASE, edge, 1e-11, 2e-11, windows, delays, transitions)
+    transitions = {windows[name]: 2e-11 * (1 + transition_errors[name]) for name in delay_errors}
+    return pin_window.Figure(CASE, edge, 1e-11, 2e-11, windows, delays, transitions, pin_window.Receiver(3e-11, slope))
 
 
-# interpolation and choice
-
-def test_equivalent_capacitance_inside_the_plain_capacitors():
-    delays = {0.001: 10e-12, 0.002: 20e-12, 0.004: 30e-12}
-    print("25 ps between 20 ps at 2 fF and 30 ps at 4 fF")
-    assert pin_window.equivalent_capacitance(delays, 25e-12) == pytest.approx(0.003)
-    assert pin_window.equivalent_capacitance(delays, 10e-12) == pytest.approx(0.001)
-    for outside in (9.99e-12, 30.01e-12):
-        print(f"{outside * 1e12:g} ps outside the plain capacitors")
-        with pytest.raises(ObolError, match="lies outside"):
-            pin_window.equivalent_capacitance(delays, outside)
+def errors(**changes) -> dict[str, float]:
+    """Delay errors of every window at 5%, with the changes given by window position (w0 to w3)."""
+    names = list(pin_window.WINDOWS)
+    found = {name: 0.05 for name in names}
+    for position, value in changes.items():
+        found[names[int(position[1:])]] = value
+    return found
 
 
-def test_equivalent_capacitance_rejects_a_delay_that_does_not_grow():
-    print("equal delays at 1 and 2 fF")
-    with pytest.raises(ObolError, match="does not grow from 1 to 2 fF"):
-        pin_window.equivalent_capacitance({0.001: 10e-12, 0.002: 10e-12, 0.004: 30e-12}, 20e-12)
-    print("one plain capacitor")
-    with pytest.raises(ObolError, match="needs two"):
-        pin_window.equivalent_capacitance({0.001: 10e-12}, 10e-12)
+# pairs
+
+def test_pairs_leave_out_the_timed_paths_and_receive_at_every_cell():
+    on_paths = {(driver.cell, driven.cell) for chain in path.CHAINS
+                for driver, driven in zip(chain.stages, chain.stages[1:])}
+    pairs = {(pair.driver.cell, pair.receiver.cell) for pair in pin_window.PAIRS}
+    print(f"{len(pairs)} pairs, none of {sorted(on_paths)}")
+    assert not pairs & on_paths
+    assert {pair.receiver.cell for pair in pin_window.PAIRS} == set(kit.CELLS)
+    assert {pair.driver.cell for pair in pin_window.PAIRS} == set(kit.CELLS)
+
+    # each receiver sits at its pin's first timing group, as the pin capacitance deck does
+    for pair in pin_window.PAIRS:
+        cell = netlist.read_cell(pair.receiver.cell)
+        first = next(group for group in sensitize.timing_groups(cell) if group.pin == pair.receiver.pin)
+        assert path.tied_group(pair.receiver, cell) == first
+
+    # three loads for each pair, both edges each
+    found = pin_window.cases()
+    assert len(found) == 3 * len(pin_window.PAIRS)
+    assert [case.load for case in found[:3]] == [None, 0.002, 0.02] and found[0].following == (pin_window.FOLLOWING,)
+
+
+def test_a_timed_path_pair_fails():
+    pair = pin_window.Pair(path.Stage("nand2_1", "A", (("B", 1),)), INV_1_A)
+    print("nand2_1 into inv_1, the first path's last two stages")
+    with pytest.raises(ObolError, match="pair of the first timed path"):
+        pin_window.cases(pin_window.PAIRS + (pair,))
+
+
+# score and choice
+
+def test_score_at_one_point_by_hand():
+    # 10 ps into the pin and 10.4 ps into the capacitor; 20 ps and 18.5 ps of transition;
+    # a receiver slope of 0.4 and a receiver delay of 30 ps:
+    # (0.4 + 1.5 x 0.4) ps over 40 ps is 2.5%.
+    names = list(pin_window.WINDOWS)
+    found = figure(errors(w0=0.04), {name: -0.075 if name == names[0] else 0.0 for name in names}, slope=0.4)
+    print(f"{found.seconds(names[0]) * 1e12:.4f} ps, {100 * found.score(names[0]):.4f}%")
+    assert found.seconds(names[0]) == pytest.approx(1.0e-12)
+    assert found.score(names[0]) == pytest.approx(0.025)
+
+    # a falling slope counts unsigned, as does a capacitor that gives a longer transition
+    found = figure(errors(w0=0.04), {name: 0.075 if name == names[0] else 0.0 for name in names}, slope=-0.4)
+    assert found.score(names[0]) == pytest.approx(0.025)
+
+    # a receiver's library delay that cancels the driver's leaves no share
+    with pytest.raises(ObolError, match="the pair's delay 0 s is not positive"):
+        replace(found, receiver=pin_window.Receiver(-1e-11, 0.4)).score(names[0])
+
+    # the mean and worst of two figures
+    found = pin_window.scores([figure(errors(w0=0.02)), figure(errors(w0=-0.06))])
+    print(found[0])
+    assert found[0].mean == pytest.approx(0.01) and found[0].worst == pytest.approx(0.015)
+    assert found[0].mean_seconds == pytest.approx(0.4e-12) and found[0].mean_delay == pytest.approx(0.04)
+    with pytest.raises(ObolError, match="no figures"):
+        pin_window.scores([])
 
 
 def test_best_window_in_both_orders():
     names = list(pin_window.WINDOWS)
-    errors = {name: 0.05 for name in names}
-    for first, second in ((names[0], names[1]), (names[1], names[0])):
-        print(f"{first} at 1.0% and {second} at 1.1%")
-        found = pin_window.scores([figure(errors | {first: 0.01, second: -0.011})])
-        assert pin_window.best(found).window == first
+    for first, second in (("w0", "w1"), ("w1", "w0")):
+        print(f"{names[int(first[1:])]} at 1.0% and {names[int(second[1:])]} at 1.1%")
+        found = pin_window.scores([figure(errors(**{first: 0.01, second: -0.011}))])
+        assert pin_window.best(found).window == names[int(first[1:])]
     print("no windows")
     with pytest.raises(ObolError, match="no windows"):
         pin_window.best([])
 
 
-def test_scores_take_unsigned_means_and_worst():
+def test_a_score_just_past_a_tie():
     names = list(pin_window.WINDOWS)
-    errors = {name: 0.0 for name in names}
-    found = pin_window.scores([figure(errors | {names[0]: 0.02}), figure(errors | {names[0]: -0.04})])
-    print(found[0])
-    assert found[0].mean_delay == pytest.approx(0.03) and found[0].worst_delay == pytest.approx(0.04)
-    assert found[0].mean_transition == pytest.approx(0.03) and found[1].worst_delay == pytest.approx(0.0)
-    with pytest.raises(ObolError, match="no figures"):
-        pin_window.scores([])
+    found = [pin_window.Score(name, mean, 0.06, 1e-12, 0.01, 0.02)
+             for name, mean in zip(names, (0.03, 0.01, 0.01, 0.05))]
+    print(f"{names[1]} and {names[2]} tie at 1%")
+    with pytest.raises(ObolError, match=f"the {names[1]} and {names[2]} windows tie"):
+        pin_window.best(found)
+    for low, high in ((1, 2), (2, 1)):
+        print(f"{names[low]} just below {names[high]}")
+        scores = [found[0], replace(found[low], mean=0.01 * (1 - 1e-9)), found[high], found[3]]
+        assert pin_window.best(scores).window == names[low]
+        assert pin_window.best(scores[::-1]).window == names[low]
 
 
 def test_report_fails_when_another_window_is_best():
-    assert pin_window.library_window() == "first half"
+    assert pin_window.library_window() == "ramp"
     names = list(pin_window.WINDOWS)
-    errors = {"first half": 0.04, "20 to 80%": 0.05, "ramp": 0.06, "settled": -0.03}
-    assert set(errors) == set(names)
+    base = {"first half": 0.04, "20 to 80%": 0.05, "ramp": 0.06, "settled": -0.03}
+    assert set(base) == set(names)
     print("the library's window best")
-    lines = pin_window.report([figure(errors | {"first half": 0.001})])
-    assert lines[-1] == "window of the pin capacitance deck: first half: PASS"
-    print("the ramp best")
-    lines = pin_window.report([figure(errors | {"first half": 0.02, "ramp": 0.001})])
-    assert lines[-1] == "window of the pin capacitance deck: first half: FAIL"
+    lines = pin_window.report([figure(base | {"ramp": 0.001})])
+    assert lines[-1] == "window of the pin capacitance deck: ramp: PASS"
+    print("the first half best")
+    lines = pin_window.report([figure(base | {"ramp": 0.02, "first half": 0.001})])
+    assert lines[-1] == "window of the pin capacitance deck: ramp: FAIL"
+    print("the library's window best by delay, the first half by transition")
+    lines = pin_window.report([figure(base | {"ramp": 0.001, "first half": 0.002},
+                                      {name: 0.0 if name == "first half" else 0.05 for name in names}, slope=0.4)])
+    assert lines[-1] == "window of the pin capacitance deck: ramp: FAIL"
 
 
 def test_library_window_must_be_listed(monkeypatch):
     monkeypatch.setattr(timing, "PIN_WINDOW", 0.4)
     with pytest.raises(ObolError, match="no window runs"):
         pin_window.library_window()
+
+
+# receiver's library delay
+
+# transitions 0.01, 0.05 and 0.25 ns by loads 1 and 5 fF, in ns
+TABLE = ([0.01, 0.05, 0.25], [0.001, 0.005], [[0.02, 0.04], [0.03, 0.06], [0.07, 0.12]])
+
+
+def test_receiver_point_by_hand():
+    # at 2 fF, a quarter of the way from 1 to 5 fF: 0.025 ns at 0.01 ns and 0.0375 ns at 0.05 ns
+    found = pin_window.receiver_point(TABLE, 30e-12, 0.002, "made up")
+    print(found)
+    assert found.delay == pytest.approx(0.03125e-9)
+    assert found.slope == pytest.approx((0.0375 - 0.025) / 0.04)
+
+    # a grid line takes the interval below, as bilinear interpolation does
+    assert pin_window.receiver_point(TABLE, 50e-12, 0.001, "made up").slope == pytest.approx(0.25)
+    assert pin_window.receiver_point(TABLE, 50.001e-12, 0.001, "made up").slope == pytest.approx(0.2)
+    for transition, load, message in ((9.99e-12, 0.002, "input transition 0.00999 ns lies outside"),
+                                      (30e-12, 0.00099, "load 0.99 fF lies outside"),
+                                      (30e-12, 0.00501, "load 5.01 fF lies outside")):
+        print(message)
+        with pytest.raises(ObolError, match=message):
+            pin_window.receiver_point(TABLE, transition, load, "made up")
+
+
+def test_receiver_takes_the_group_edge_and_load():
+    cells = {name: netlist.read_cell(name) for name in ("inv_1", "nor3_2")}
+    slow = ([0.01, 0.05, 0.25], [0.001, 0.005], [[0.2, 0.4], [0.3, 0.6], [0.7, 1.2]])
+    library = pin_window.Library(Path("made up"), {("inv_1", "A", "Y", ""): {"cell_rise": TABLE, "cell_fall": slow}},
+                                 {("inv_1", "A"): {"rise": 0.003, "fall": 0.004}})
+
+    # a rising pin of inv_1 drives its output down: cell_fall
+    print("rising pin at 2 fF")
+    assert pin_window.receiver_at(CASE, cells, "rise", 30e-12, library, "made up").delay == pytest.approx(0.3125e-9)
+    assert pin_window.receiver_at(CASE, cells, "fall", 30e-12, library, "made up").delay == pytest.approx(0.03125e-9)
+
+    # the following inv_1 loads a falling output by its fall capacitance
+    following = pin_window.Case(NOR3_2_B, INV_1_A, None)
+    point = pin_window.receiver_at(following, cells, "rise", 50e-12, library, "made up")
+    assert point.delay == pytest.approx((0.3 + 0.75 * 0.3) * 1e-9)
+    print("no group or no capacitance in the library")
+    with pytest.raises(ObolError, match="no capacitance of inv_1 A"):
+        pin_window.receiver_at(following, cells, "rise", 50e-12, pin_window.Library(Path("x"), library.delays, {}), "x")
+    with pytest.raises(ObolError, match="holds no inv_1 A group when -"):
+        pin_window.receiver_at(CASE, cells, "rise", 50e-12, pin_window.Library(Path("x"), {}, library.capacitances), "x")
+
+
+def test_receivers_in_the_committed_library():
+    library = pin_window.read_library(LIBRARY)
+    found = pin_window.cases()
+    cells = {name: netlist.read_cell(name) for name in kit.CELLS}
+    for case in found:
+        for edge in path.EDGES:
+            point = pin_window.receiver_at(case, cells, edge, 50e-12, library, str(LIBRARY))
+            assert point.delay > 0.0 and math.isfinite(point.slope)
 
 
 # reading the decks
@@ -124,22 +238,32 @@ def test_read_windows_rejects_missing_garbled_and_unsettled_values():
             pin_window.read_windows(INV_1_A, cells, changed, 1.8, "made up")
 
 
-def test_read_driver_rejects_a_missing_plain_capacitor():
-    cells = {name: netlist.read_cell(name) for name in ("inv_1", "nand2_1")}
+def test_read_driver_rejects_missing_and_garbled_measurements():
+    cells = {name: netlist.read_cell(name) for name in ("inv_1", "nor3_2")}
+    library = pin_window.read_library(LIBRARY)
     windows = {edge: {name: 0.001 * (index + 1) for index, name in enumerate(pin_window.WINDOWS)}
                for edge in path.EDGES}
     count = len(pin_window.plain_capacitors(windows["rise"]))
-    values = {f"{kind}_{edge}_{name}": [1e-11] for kind in ("delay", "slew") for edge in path.EDGES
+    values = {f"{kind}_{edge}_{name}": [2e-11] for kind in ("delay", "slew") for edge in path.EDGES
               for name in ["real", *map(str, range(count))]}
-    assert len(pin_window.read_driver(CASE, cells, values, windows, "made up")) == 2
-    del values[f"slew_fall_{count - 1}"]
-    with pytest.raises(ObolError, match=f"expected one number for slew_fall_{count - 1}"):
-        pin_window.read_driver(CASE, cells, values, windows, "made up")
+    assert len(pin_window.read_driver(CASE, cells, values, windows, library, "made up")) == 2
+    missing = dict(values)
+    del missing[f"slew_fall_{count - 1}"]
+    for name, changed, message in (
+            ("a missing plain capacitor", missing, f"expected one number for slew_fall_{count - 1}"),
+            ("a garbled delay", values | {"delay_rise_real": [math.nan]}, "expected one number for delay_rise_real"),
+            ("two delays", values | {"delay_fall_0": [2e-11, 3e-11]}, "expected one number for delay_fall_0"),
+            ("a transition of zero", values | {"slew_rise_real": [0.0]}, "driver transition 0 s"),
+            ("a transition below the library's table", values | {"slew_rise_real": [5e-12]},
+             "input transition 0.005 ns lies outside")):
+        print(name)
+        with pytest.raises(ObolError, match=message):
+            pin_window.read_driver(CASE, cells, changed, windows, library, "made up")
 
 
 # ngspice runs of the kit's cells
 
-def test_first_half_window_equals_the_pin_deck(tmp_path):
+def test_library_window_equals_the_pin_deck(tmp_path):
     cells = {"inv_1": netlist.read_cell("inv_1")}
     groups = sensitize.timing_groups(cells["inv_1"])
     jobs = [pin_window.window_job(INV_1_A, cells, TT), timing.pin_job(cells["inv_1"], groups, TT)[0]]
@@ -148,21 +272,23 @@ def test_first_half_window_equals_the_pin_deck(tmp_path):
     found = pin_window.read_windows(INV_1_A, cells, windows, TT.vdd, jobs[0].name)
     rise, fall = timing.read_pins(cells["inv_1"], {"A": groups[0]}, pins, TT.vdd, jobs[1].name)
     print(f"rise {found['rise']} against {rise['A']:.6g} pF; fall {found['fall']} against {fall['A']:.6g} pF")
-    assert found["rise"]["first half"] == pytest.approx(rise["A"], rel=0.002)
-    assert found["fall"]["first half"] == pytest.approx(fall["A"], rel=0.002)
+    window = pin_window.library_window()
+    assert found["rise"][window] == pytest.approx(rise["A"], rel=0.002)
+    assert found["fall"][window] == pytest.approx(fall["A"], rel=0.002)
 
     # keep the windows apart by more than the tolerance, so a wrong window fails
-    assert abs(found["fall"]["ramp"] / found["fall"]["first half"] - 1) > 0.05
+    assert abs(found["fall"]["first half"] / found["fall"][window] - 1) > 0.05
 
 
 def test_inverting_driver_into_inv_1(tmp_path):
-    print("nand2_1 A into inv_1 A at 2 fF and into plain capacitors")
-    figures = pin_window.measure(TT, LEVELS, tmp_path, 2, [CASE])
+    print("nor3_2 B into inv_1 A at 2 fF and into plain capacitors")
+    figures = pin_window.measure(TT, LEVELS, tmp_path, 2, pin_window.read_library(LIBRARY), [CASE])
     print("\n".join(pin_window.report(figures)))
 
-    # a rising driver input drives a falling pin
+    # a rising driver input drives a falling pin, and inv_1's delay grows with its input transition
     assert [figure.edge for figure in figures] == ["fall", "rise"]
     for found in figures:
         plain = sorted(found.delays)
         assert plain[0] < found.equivalent < plain[-1]
         assert found.windows["first half"] < found.windows["settled"]
+        assert found.receiver.slope > 0.0
