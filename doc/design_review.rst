@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings below come from the design review of the plan, from a second set of cases read from the plan and the specification, from a third review of the plan's changes after the first cells, and from the characterisation of the cells. Each row gives the finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
+The findings below come from the design review of the plan, from a second set of cases read from the plan and the specification, from a third review of the plan's changes after the first cells, from two later reviews of the device-table checks and speed figures (fourth) and of the NRC search, the settling windows and the pin capacitance window (fifth), and from the characterisation of the cells. Each row gives the finding, what it changed, and the test or run that covers it. A finding whose part is not built yet says so, and its row stands in ``signoff/pending`` under ``review:`` or ``build:``.
 
 The figures in the plan review's failing cases come from the plan's prototype runs and estimates, which are not in this repository. A figure from this repository names the test or the run that makes it.
 
@@ -61,7 +61,7 @@ Plan review
      - A fixed 0.25 ps step makes an NRC take about 5 s.
      - high
      - Compiled adaptive-step kernel, early stop, shared flat top, bisection to 0.25 ps.
-     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/solver.py``, ``tests/test_solver.py``. The bisection to 0.25 ps in at most 40 steps, with both bracket ends simulated: ``obol_noise/bisection.py``, ``tests/test_bisection.py``, run by ``obol-noise solver-check``. The shared flat top: ``nrc.FlatTop``, held to runs from rest in ``tests/test_nrc.py``.
+     - The compiled adaptive-step kernel with early stop and a restart from a saved state: ``obol_noise/noise/solver.py``, ``tests/test_solver.py``. The bisection to 0.25 ps in at most 40 steps, with both bracket ends simulated: ``obol_noise/noise/bisection.py``, ``tests/test_bisection.py``, run by ``obol-noise solver-check``. The shared flat top: ``nrc.FlatTop``, held to runs from rest in ``tests/test_nrc.py``.
    * - R10
      - ``reset`` after ``alterparam`` reloads the stored deck, which could repay the model load at every point. In the plan's prototype, 28 points took 0.14 s each beyond the load.
      - high
@@ -185,7 +185,7 @@ Fourth review
      - Between the 0.05 V gate lines the interpolated nfet current near threshold misses by up to 28.9% at -40 C, and the one check bias sits in saturation, where it agrees within 0.02%.
      - high
      - Currents and charges checked between grid lines through subthreshold, moderate inversion and forward-biased junctions at every table temperature, and the current interpolated as asinh of the current over a reference current.
-     - ``obol-noise tables`` holds the drain and bulk currents on six ngspice ``dc`` scans between grid lines (``obol_noise/table_scans.py``) within 2% or a floor of 45.6 pA, and the terminal charges at one bias off every axis, at -40, 27 and 125 C; a miss fails the command. The currents are interpolated as asinh over a reference current (findings N9 and N10). Worst current 0.772 of its bound (nfet drain current at Vbs 0.8725 V, -40 C), against 44.9 times the bound with the cubic in the current: ``reports/tables_tt.md``. Tests in ``tests/test_table_scans.py`` and ``tests/test_interpolation.py``.
+     - ``obol-noise tables`` holds the drain and bulk currents on six ngspice ``dc`` scans between grid lines (``obol_noise/noise/table_scans.py``) within 2% or a floor of 45.6 pA, and the terminal charges at one bias off every axis, at -40, 27 and 125 C; a miss fails the command. The currents are interpolated as asinh over a reference current (findings N9 and N10). Worst current 0.772 of its bound (nfet drain current at Vbs 0.8725 V, -40 C), against 44.9 times the bound with the cubic in the current: ``reports/tables_tt.md``. Tests in ``tests/test_table_scans.py`` and ``tests/test_interpolation.py``.
    * - R24
      - The nfet's ``dQs/dVd`` at the check bias is about 1e-5 fF, four decades below its row, and a relative bound judged it a 405% miss, though only the Newton matrix and a step's last update read it.
      - medium
@@ -201,6 +201,44 @@ Fourth review
      - medium
      - The production ratio, which the floor judges, and the kernel figure, reported only, both by CPU, with ngspice run outside the cache and both tools' step counts.
      - ``solver_check.run_benchmark`` and the Speed section of ``reports/solver_tt_027C.md``; the ratio by hand in ``tests/test_solver_check.py``. ngspice's ``rusage`` times proved to be wall-clock times (finding N8).
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At 10 ps no height up to 1.8 V fails nand4_1 D or xor2_1 A in either tool, so a search that stops on one outcome over the whole range, or a bench that needs every point to fail inside it, would stop every nominal curve. Both tools ending at the same range end was scored as agreement instead, so two curves that fail nowhere passed with a psi error of 0.
+     - high
+     - A fixed-duration point that passes at VDD has the critical height VDD and counts as agreement; the one-outcome error applies only to duration points at the curve's own heights. A fixed-height point where both tools end at the same range end, and a compared curve that fails nowhere in both tools, stop with an error.
+     - ``solver_check.check_range_ends``, called by ``nrc_check.DurationPoint``, ``nrc_check.CurveFigure`` and ``solver_check.DurationFigure``. ``tests/test_nrc_check.py`` (both tools at either end stop, the 10 ps height at VDD in both agrees, a curve that fails nowhere in both stops, ``nrc-bench`` and ``nrc`` exit with 1) and ``tests/test_solver_check.py`` (``solver-check`` exits with 1). The search by prediction that R27 names for the curve is not built yet (``review:R29``).
+   * - R28
+     - With 2 pF on the output a 4-high NMOS stack moves it by 0.15 to 0.2 V in 2 ns, so the solver fails nowhere at ngspice's heights, and a bench that rejects a one-sided range end would crash instead of failing its row.
+     - high
+     - A duration search at heights that another curve chose returns the range end it reached. A bench scores a one-sided range end as the least error that the runs show.
+     - ``nrc.solver_durations`` (``strict=False``) and ``bisection.reach``; ``test_duration_point_with_one_side_at_a_range_end_takes_the_least_error`` in ``tests/test_nrc_check.py`` in both orders. ``signoff run signoff/nrc.toml``: ``output_cap_1000`` fails the ``duration`` row at 989 to 991 of the bound and ``eta_wrong_rail`` at 57 to 124, by value (runs of both branches of this change, each on its own copy).
+   * - R29
+     - A straight line through the longer durations of nand4_1 D rising at 12 fF predicts 2.88 to 3.09 V at 10 ps, above VDD and past the tables' margin.
+     - medium
+     - Every prediction is clamped into 10 ps to 2 ns and 0.1 VDD to VDD before its first probe.
+     - Not built yet: the curve still bisects from its brackets and predicts nothing (``review:R29``).
+   * - R30
+     - No Liberty file exists at -40 or 125 C or at a study point, yet the bench took every settling window from the 25 C library; ngspice delays at every study point would cost up to 5.6 core-hours, and delays from the solver would let the solver under test set its reference's window.
+     - medium
+     - Each ngspice deck measures its own arc's delay at its condition, and the solver's run of the same point takes that value. The tables' current floor takes the longest window that any curve uses.
+     - ``obol_noise/decks/delay.sp`` in ``nrc.sp`` and ``bisect.sp``; ``reference.read_windows`` recomputes the window from the printed delay and refuses any other (``test_read_reference_recomputes_the_window_from_the_delay``, ``test_read_bisections_recomputes_the_window_from_the_delay``). ``windows.py`` with ``obol_noise/decks/delays.sp`` measures every group's window for the other loads and the floor (``tests/test_windows.py``); ``table_scans.check_window`` stops a curve whose window is longer than the floor's (``tests/test_table_scans.py``). The windows at -40, 27 and 125 C beside the library's are in ``reports/tables_tt.md``. The study's own delay measurement by the solver is not built yet (``build:noise:variation-study``).
+   * - R31
+     - The last inv_1 of the first timed path is 6 to 12% fast with every window, because of its input waveform, so scoring windows by the receiving stage's delay on the paths' own pin edges would fold that error into the score.
+     - medium
+     - The window is scored on ngspice quantities over driver and receiver pairs that are not on the timed paths: the driver's delay into the real pin against a capacitor, and its transition error weighted by the receiver's slope of delay against input transition.
+     - R31_COVERED
 
 First cells
 -----------

@@ -51,6 +51,25 @@ def read_cell(name: str, path: Path | None = None) -> Cell:
     return Cell(name=full, ports=ports, inputs=inputs, outputs=outputs, devices=devices)
 
 
+def subcircuit_text(name: str, path: Path | None = None) -> str:
+    """One cell's subcircuit as its netlist file holds it, from .subckt to .ends."""
+    full = kit.full_name(name)
+    path = Path(path) if path is not None else kit.cell_netlist()
+    if not path.is_file():
+        raise ObolError(f"cell {full}: netlist file {path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+
+    # split only the dot lines, because the kit's file holds every cell
+    dots = {index: line.split() for index, line in enumerate(lines) if line.startswith(".")}
+    starts = [index for index, words in dots.items() if words[0].lower() == ".subckt" and words[1:2] == [full]]
+    if len(starts) != 1:
+        raise ObolError(f"cell {full}: {len(starts)} subcircuits of that name in {path}, expected one")
+    ends = [index for index, words in dots.items() if index > starts[0] and words[0].lower() == ".ends"]
+    if not ends:
+        raise ObolError(f"cell {full}: subcircuit has no .ends in {path}")
+    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n"
+
+
 def spice_number(text: str) -> float:
     """Value of a SPICE number with its scale suffix, e.g. 650000u is 0.65."""
     match = NUMBER.match(text)

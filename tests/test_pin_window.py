@@ -6,14 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from obol_noise import kit, netlist, path, pin_window, runner, sensitize, timing
+from obol_noise import kit, netlist, runner, sensitize
+from obol_noise.timing import characterise, path_decks, pin_window
 from obol_noise.errors import ObolError
 
 TT = kit.CORNERS["tt_025C_1v80"]
-LEVELS = path.Thresholds(0.5, 0.2, 0.8)
+LEVELS = path_decks.Thresholds(0.5, 0.2, 0.8)
 LIBRARY = Path(__file__).parents[1] / "liberty" / "obol_sc_hd__tt_025C_1v80.lib"
-INV_1_A = path.Stage("inv_1", "A")
-NOR3_2_B = path.Stage("nor3_2", "B", (("A", 0), ("C", 0)))
+INV_1_A = path_decks.Stage("inv_1", "A")
+NOR3_2_B = path_decks.Stage("nor3_2", "B", (("A", 0), ("C", 0)))
 CASE = pin_window.Case(NOR3_2_B, INV_1_A, 0.002)
 
 
@@ -44,7 +45,7 @@ def errors(**changes) -> dict[str, float]:
 # pairs
 
 def test_pairs_leave_out_the_timed_paths_and_receive_at_every_cell():
-    on_paths = {(driver.cell, driven.cell) for chain in path.CHAINS
+    on_paths = {(driver.cell, driven.cell) for chain in path_decks.CHAINS
                 for driver, driven in zip(chain.stages, chain.stages[1:])}
     pairs = {(pair.driver.cell, pair.receiver.cell) for pair in pin_window.PAIRS}
     print(f"{len(pairs)} pairs, none of {sorted(on_paths)}")
@@ -56,7 +57,7 @@ def test_pairs_leave_out_the_timed_paths_and_receive_at_every_cell():
     for pair in pin_window.PAIRS:
         cell = netlist.read_cell(pair.receiver.cell)
         first = next(group for group in sensitize.timing_groups(cell) if group.pin == pair.receiver.pin)
-        assert path.tied_group(pair.receiver, cell) == first
+        assert path_decks.tied_group(pair.receiver, cell) == first
 
     # three loads for each pair, both edges each
     found = pin_window.cases()
@@ -65,7 +66,7 @@ def test_pairs_leave_out_the_timed_paths_and_receive_at_every_cell():
 
 
 def test_a_timed_path_pair_fails():
-    pair = pin_window.Pair(path.Stage("nand2_1", "A", (("B", 1),)), INV_1_A)
+    pair = pin_window.Pair(path_decks.Stage("nand2_1", "A", (("B", 1),)), INV_1_A)
     print("nand2_1 into inv_1, the first path's last two stages")
     with pytest.raises(ObolError, match="pair of the first timed path"):
         pin_window.cases(pin_window.PAIRS + (pair,))
@@ -143,7 +144,7 @@ def test_report_fails_when_another_window_is_best():
 
 
 def test_library_window_must_be_listed(monkeypatch):
-    monkeypatch.setattr(timing, "PIN_WINDOW", 0.4)
+    monkeypatch.setattr(characterise, "PIN_WINDOW", 0.4)
     with pytest.raises(ObolError, match="no window runs"):
         pin_window.library_window()
 
@@ -199,7 +200,7 @@ def test_receivers_in_the_committed_library():
     found = pin_window.cases()
     cells = {name: netlist.read_cell(name) for name in kit.CELLS}
     for case in found:
-        for edge in path.EDGES:
+        for edge in path_decks.EDGES:
             point = pin_window.receiver_at(case, cells, edge, 50e-12, library, str(LIBRARY))
             assert point.delay > 0.0 and math.isfinite(point.slope)
 
@@ -242,9 +243,9 @@ def test_read_driver_rejects_missing_and_garbled_measurements():
     cells = {name: netlist.read_cell(name) for name in ("inv_1", "nor3_2")}
     library = pin_window.read_library(LIBRARY)
     windows = {edge: {name: 0.001 * (index + 1) for index, name in enumerate(pin_window.WINDOWS)}
-               for edge in path.EDGES}
+               for edge in path_decks.EDGES}
     count = len(pin_window.plain_capacitors(windows["rise"]))
-    values = {f"{kind}_{edge}_{name}": [2e-11] for kind in ("delay", "slew") for edge in path.EDGES
+    values = {f"{kind}_{edge}_{name}": [2e-11] for kind in ("delay", "slew") for edge in path_decks.EDGES
               for name in ["real", *map(str, range(count))]}
     assert len(pin_window.read_driver(CASE, cells, values, windows, library, "made up")) == 2
     missing = dict(values)
@@ -266,11 +267,11 @@ def test_read_driver_rejects_missing_and_garbled_measurements():
 def test_library_window_equals_the_pin_deck(tmp_path):
     cells = {"inv_1": netlist.read_cell("inv_1")}
     groups = sensitize.timing_groups(cells["inv_1"])
-    jobs = [pin_window.window_job(INV_1_A, cells, TT), timing.pin_job(cells["inv_1"], groups, TT)[0]]
+    jobs = [pin_window.window_job(INV_1_A, cells, TT), characterise.pin_job(cells["inv_1"], groups, TT)[0]]
     print("run the window deck and the pin capacitance deck of inv_1")
     windows, pins = runner.run(jobs, tmp_path, 2)
     found = pin_window.read_windows(INV_1_A, cells, windows, TT.vdd, jobs[0].name)
-    rise, fall = timing.read_pins(cells["inv_1"], {"A": groups[0]}, pins, TT.vdd, jobs[1].name)
+    rise, fall = characterise.read_pins(cells["inv_1"], {"A": groups[0]}, pins, TT.vdd, jobs[1].name)
     print(f"rise {found['rise']} against {rise['A']:.6g} pF; fall {found['fall']} against {fall['A']:.6g} pF")
     window = pin_window.library_window()
     assert found["rise"][window] == pytest.approx(rise["A"], rel=0.002)

@@ -6,13 +6,14 @@ import time
 import numpy as np
 import pytest
 
-from obol_noise import netlist, sensitize, solver
+from obol_noise import netlist, sensitize
+from obol_noise.noise import solver
 from obol_noise.errors import ObolError
-from obol_noise.interpolation import LANES, QUANTITY_COUNT, SUMS_ROWS
+from obol_noise.noise.interpolation import LANES, QUANTITY_COUNT, SUMS_ROWS
 from obol_noise.model import Cell, Device, TimingGroup
-from obol_noise.pulse import EDGE, START, Pulse, failure_level
+from obol_noise.noise.pulse import EDGE, START, Pulse, failure_level
 from obol_noise.stages import find_stages
-from obol_noise.tables import QUANTITIES, DeviceTable
+from obol_noise.noise.tables import QUANTITIES, DeviceTable
 
 VDD = 1.8
 
@@ -367,6 +368,28 @@ def test_restart_from_a_saved_state_repeats_the_run(kit_tables):
         solver.simulate(circuit, Pulse("rise", 1.2, 60e-12), SETTLE, start=paused.state)
 
 
+def test_a_restarted_run_counts_only_its_own_steps(kit_tables):
+    circuit = kit_circuit("nand4_1", kit_tables)
+    short, long = Pulse("rise", VDD, 60e-12), Pulse("rise", VDD, 200e-12)
+    direct = solver.simulate(circuit, short, SETTLE, stop_on_failure=False)
+    paused = solver.simulate(circuit, long, SETTLE, stop_on_failure=False, until=short.corners()[2])
+    resumed = solver.simulate(circuit, short, SETTLE, stop_on_failure=False, start=paused.state)
+    longer = solver.simulate(circuit, long, SETTLE, stop_on_failure=False, start=paused.state)
+    for name, outcome in (("direct", direct), ("paused", paused), ("resumed", resumed), ("longer", longer)):
+        print(f"{name}: {outcome.steps} steps, {outcome.rejected} rejected, {outcome.newton} Newton iterations, "
+              f"{len(outcome.times)} points recorded")
+
+    # split the direct run's counts at the saved state
+    assert paused.steps > 0 and resumed.steps > 0
+    assert (paused.steps + resumed.steps, paused.rejected + resumed.rejected, paused.newton + resumed.newton) == (
+        direct.steps, direct.rejected, direct.newton)
+
+    # count each run's own points after the saved state, twice from the same state
+    assert paused.steps == len(paused.times) - 1
+    assert resumed.steps == len(resumed.times) - len(paused.times)
+    assert longer.steps == len(longer.times) - len(paused.times)
+
+
 def test_settling_ends_early_and_the_window_bounds_the_run(kit_tables):
     circuit = kit_circuit("inv_1", kit_tables)
     pulse = Pulse("rise", 0.3, 50e-12)
@@ -418,15 +441,16 @@ SWEPT_CASES = (
 def swept_tables():
     from pathlib import Path
 
-    from obol_noise import tables
+    from obol_noise.noise import table_checks
 
     print("reading the 27 C device tables under build/, sweeping them where missing")
-    return tables.load_tables(27.0, Path("build"), workers=2, log=lambda text: None)
+    device_tables, _ = table_checks.load_tables(27.0, Path("build"), workers=2, log=lambda text: None)
+    return device_tables
 
 
 @pytest.mark.parametrize("cell_name, pin, side, load, pulse, settle", SWEPT_CASES)
 def test_pulses_near_a_corner_or_a_swap_end(swept_tables, cell_name, pin, side, load, pulse, settle):
-    from obol_noise import solver_check
+    from obol_noise.noise import solver_check
 
     cell = netlist.read_cell(cell_name)
     circuit = solver.build_circuit(cell, solver_check.group_of(cell, pin, side), swept_tables, VDD, load)

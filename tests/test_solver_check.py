@@ -1,12 +1,15 @@
 """Solver check tests"""
 
+import re
 from types import SimpleNamespace
 
 import pytest
 
-from obol_noise import bisection, liberty, netlist, reference, solver_check, tables
+from obol_noise import netlist
+from obol_noise.noise import bisection, reference, solver_check, tables
+from obol_noise.timing import liberty
 from obol_noise.errors import ObolError
-from obol_noise.pulse import START, Pulse
+from obol_noise.noise.pulse import START, Pulse
 
 VDD = 1.8
 
@@ -43,36 +46,12 @@ def test_one_failing_and_one_passing_is_a_miss_in_both_orders():
     assert "the solver passes where ngspice fails" in figure(1.0, 1.0, None, START + 50e-12).problems()
 
 
-def test_output_edge_follows_the_sense():
-    cell = netlist.read_cell("xor2_1")
-    positive = solver_check.group_of(cell, "A", (("B", 0),))
-    negative = solver_check.group_of(cell, "A", (("B", 1),))
-    assert solver_check.output_edge(positive, "rise") == "rise"
-    assert solver_check.output_edge(negative, "rise") == "fall"
-    assert solver_check.output_edge(negative, "fall") == "rise"
-
-
 def test_group_of_needs_exactly_one_group():
     cell = netlist.read_cell("xor2_1")
     with pytest.raises(ObolError, match="2 timing groups"):
         solver_check.group_of(cell, "A", None)
     with pytest.raises(ObolError, match="0 timing groups"):
         solver_check.group_of(cell, "A", (("B", 2),))
-
-
-def test_arc_delay_is_the_first_transition_at_the_load(project_liberty):
-    # hand value: bilinear over the two loads that bracket 2 fF at the first transition
-    delays = liberty.read_delays(project_liberty)
-    group = solver_check.group_of(netlist.read_cell("nand4_1"), "D", None)
-    transitions, loads, values = delays[("nand4_1", "D", "Y", "A&B&C")]["cell_fall"]
-    upper = next(index for index, load in enumerate(loads) if load >= 0.002)
-    share = (0.002 - loads[upper - 1]) / (loads[upper] - loads[upper - 1])
-    expected = values[0][upper - 1] + share * (values[0][upper] - values[0][upper - 1])
-    assert solver_check.arc_delay(delays, group, "rise", 2e-15) == pytest.approx(expected * 1e-9)
-    rising = delays[("nand4_1", "D", "Y", "A&B&C")]["cell_rise"]
-    assert solver_check.arc_delay(delays, group, "fall", loads[0] * 1e-12) == pytest.approx(rising[2][0][0] * 1e-9)
-    with pytest.raises(ObolError, match="outside"):
-        solver_check.arc_delay(delays, group, "rise", 1e-9)
 
 
 def test_read_delays_fails_on_a_missing_table(tmp_path, project_liberty):
@@ -86,7 +65,7 @@ def test_read_delays_fails_on_a_missing_table(tmp_path, project_liberty):
 def test_added_capacitance_of_an_inverter_output_by_hand():
     # hand value: overlap 0.1 + 0.2 fF and junctions 0.3 + 0.4 fF, all constant: 1.0 fF
     import numpy as np
-    from obol_noise import tables
+    from obol_noise.noise import tables
     cell = netlist.read_cell("inv_1")
     voltage = np.linspace(-6.0, 0.6, 661)
     found = {}
@@ -130,19 +109,68 @@ def test_critical_duration_share_and_floor():
                                                 max(0.05 * ngspice_critical, 2e-12))
 
 
-def test_critical_duration_outcomes_must_agree_in_both_orders():
-    for solver_outcome, ngspice_outcome in ((bisection.LOW_FAILS, bisection.CONVERGED),
-                                            (bisection.CONVERGED, bisection.LOW_FAILS),
-                                            (bisection.HIGH_PASSES, bisection.CONVERGED),
-                                            (bisection.CONVERGED, bisection.HIGH_PASSES)):
-        figure_of = duration(None if solver_outcome else 50e-12, None if ngspice_outcome else 50e-12,
-                             solver_outcome, ngspice_outcome)
-        print(figure_of.problems())
-        assert not figure_of.passed and "where ngspice's is" in figure_of.problems()[0]
-    assert duration(None, None, bisection.HIGH_PASSES, bisection.HIGH_PASSES).passed
-    assert duration(None, None, bisection.LOW_FAILS, bisection.LOW_FAILS).passed
+@pytest.mark.parametrize("solver_critical, ngspice_critical, solver_outcome, ngspice_outcome, error, bound", [
+    # failing at 10 ps against 11 ps: at least -1 ps against the 2 ps floor, which passes
+    (None, 11e-12, bisection.LOW_FAILS, bisection.CONVERGED, -1e-12, 2e-12),
+    # 13 ps against failing at 10 ps: at least 3 ps, past the floor
+    (13e-12, None, bisection.CONVERGED, bisection.LOW_FAILS, 3e-12, 2e-12),
+    # no failure by 2 ns against 1950 ps: at least 50 ps against 97.5 ps, which passes
+    (None, 1950e-12, bisection.HIGH_PASSES, bisection.CONVERGED, 50e-12, 97.5e-12),
+    # 1800 ps against no failure by 2 ns: at least -200 ps against 100 ps
+    (1800e-12, None, bisection.CONVERGED, bisection.HIGH_PASSES, -200e-12, 100e-12),
+    # failing at 10 ps against no failure by 2 ns
+    (None, None, bisection.LOW_FAILS, bisection.HIGH_PASSES, -1990e-12, 100e-12),
+])
+def test_critical_duration_at_a_range_end_in_one_tool_takes_the_least_error(solver_critical, ngspice_critical,
+                                                                            solver_outcome, ngspice_outcome, error,
+                                                                            bound):
+    figure_of = duration(solver_critical, ngspice_critical, solver_outcome, ngspice_outcome)
+    print(f"solver {figure_of.solver.describe()} against ngspice {figure_of.ngspice.describe()}: error "
+          f"{figure_of.error * 1e12:+.2f} ps, bound {figure_of.bound * 1e12:.2f} ps, {figure_of.problems()}")
+    assert figure_of.error == pytest.approx(error, rel=1e-9)
+    assert figure_of.bound == pytest.approx(bound, rel=1e-9)
+    assert figure_of.share == pytest.approx(abs(error) / bound, rel=1e-9)
+    assert figure_of.passed == (abs(error) <= bound)
+    if not figure_of.passed:
+        assert figure_of.problems() == [
+            f"the solver's critical duration is {figure_of.solver.describe()} where ngspice's is "
+            f"{figure_of.ngspice.describe()}, at least {abs(error) * 1e12:.2f} ps apart, more than "
+            f"{bound * 1e12:.2f} ps"]
+
+
+@pytest.mark.parametrize("outcome, text", [(bisection.HIGH_PASSES, "none by 2000 ps"),
+                                           (bisection.LOW_FAILS, "fails at 10 ps")])
+def test_critical_duration_at_one_range_end_in_both_tools_stops(outcome, text):
+    print(f"solver and ngspice both {text}")
+    with pytest.raises(ObolError, match=re.escape(f"case at 1.8 V: the solver and ngspice both end at a range end "
+                                                  f"({text} against {text})")):
+        duration(None, None, outcome, outcome)
+
+
+def test_critical_duration_at_the_step_limit_is_a_miss():
     limit = duration(None, None, bisection.STEP_LIMIT_REACHED, bisection.STEP_LIMIT_REACHED)
+    print(limit.problems())
     assert limit.problems() == ["the solver's bisection found no convergence within 40 steps"]
+    assert limit.error is None and limit.share is None
+
+
+def test_solver_check_stops_on_a_height_that_both_tools_pass(monkeypatch, capsys, tmp_path):
+    def run_cases(selected, device_tables, floor, build, workers):
+        return [solver_check.CaseResult(selected[0], 1e-10, [solver_check.DurationFigure(
+            selected[0], 1.08, found(None, bisection.HIGH_PASSES), found(None, bisection.HIGH_PASSES))])]
+
+    # one made-up table whose floor the mocked cases never read
+    built = [SimpleNamespace(table=SimpleNamespace(model="nokit_device"), floor=None)]
+    monkeypatch.setattr(solver_check.table_checks, "build_tables", lambda temps, build, workers: built)
+    monkeypatch.setattr(solver_check, "run_cases", run_cases)
+    print("solver-check --ci with both tools passing at 1.08 V")
+    capsys.readouterr()
+    status = solver_check.main(["--ci", "--build", str(tmp_path / "build")])
+    out, err = capsys.readouterr()
+    print(f"status {status}, stderr {err.strip()}")
+    assert status == 1 and "PASS" not in out
+    assert err.startswith("obol-noise solver-check: error: nand4_1 D when A&B&C rise 2 fF at 1.08 V: the solver and "
+                          "ngspice both end at a range end (none by 2000 ps against none by 2000 ps)")
 
 
 def test_worst_picks_take_the_largest_error_in_either_order():
@@ -157,9 +185,10 @@ def test_worst_picks_take_the_largest_error_in_either_order():
         assert solver_check.worst_time(order) is share_large
     assert solver_check.worst_time([figure(1.0, 1.0)]) is None
 
-    # critical durations by their share, and a bisection of another outcome takes no part
+    # critical durations by their share, and a bisection at its step limit takes no part
     near, far = duration(101e-12, 100e-12), duration(31.5e-12, 30e-12)
-    for order in ([near, far], [far, near], [duration(None, None, 2, 2), near, far]):
+    limit = duration(None, None, bisection.STEP_LIMIT_REACHED, bisection.STEP_LIMIT_REACHED)
+    for order in ([near, far], [far, near], [limit, near, far]):
         assert solver_check.worst_duration(order) is far
     with pytest.raises(ObolError, match="no pulses"):
         solver_check.worst_deviation([])

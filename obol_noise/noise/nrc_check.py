@@ -9,15 +9,14 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bisection, kit, liberty, netlist, nrc, nrc_reference, reference, runner, sensitize, solver, tables
-from .bisection import HIGH_PASSES, LONGEST, LOW_FAILS, Bisection
-from .errors import ObolError
-from .model import Cell, TimingGroup
-from .pulse import POLARITIES, settling_time
-from .solver_check import LIBERTY, Case, arc_delay, group_of
-
-# loads of the curves; the bench and the reference runs of the report take the first
-LOADS = (2e-15, 5e-15, 12e-15)
+from .. import kit, netlist, runner, sensitize
+from ..errors import ObolError
+from ..model import Cell, TimingGroup
+from . import bisection, nrc, nrc_reference, reference, solver, table_checks, table_scans, windows
+from .bisection import LONGEST, Bisection, reach
+from .nrc import LOADS
+from .pulse import POLARITIES
+from .solver_check import Case, Counter, Side, check_range_ends, group_of
 
 # whole curves of the bench, both polarities: cell, pin and side state
 WHOLE = (("nand4_1", "D", None), ("xor2_1", "A", (("B", 1),)))
@@ -45,33 +44,21 @@ PROCESS = "tt"
 VDD = 1.80
 
 
-def reach(result: Bisection) -> float:
-    """The duration that a bisection's end gives: its critical duration, or the bracket end it stopped at.
-
-    A bisection whose low end already fails has its critical duration at or below that end, and one
-    whose high end passes at or above it.
-    """
-    if result.converged:
-        return result.critical
-    if result.outcome == HIGH_PASSES:
-        return result.high
-    if result.outcome == LOW_FAILS:
-        return result.low
-    raise ObolError(f"a bisection on duration found {result.describe()}")
-
-
 @dataclass
 class DurationPoint:
     """A critical duration at one height, in the solver and in ngspice.
 
-    Where one side stops at an end of the window, its duration is that end, so the error is at
-    least the one given.
+    Where one side stops at an end of its bracket, its duration is that end, so the error is the
+    least that the runs show. Both sides at the same end stop the check.
     """
     label: str
     height: float
     vdd: float
     solver: Bisection
     ngspice: Bisection
+
+    def __post_init__(self) -> None:
+        check_range_ends(self.solver, self.ngspice, f"{self.label} at {self.height:g} V")
 
     @property
     def error(self) -> float:
@@ -102,15 +89,18 @@ class CurveFigure:
     ngspice: nrc.Curve
     points: list[DurationPoint] = field(default_factory=list)
 
+    def __post_init__(self) -> None:
+        if not (self.solver.fails or self.ngspice.fails):
+            raise ObolError(f"{self.case.label}: neither the solver nor ngspice fails by {LONGEST * 1e9:g} ns, which "
+                            f"a fault that both decks share, such as a side input that blocks the pin, also gives")
+
     @property
     def psi_error(self) -> float:
         """The solver's psi less ngspice's, as a share of ngspice's."""
         own, theirs = self.solver.psi, self.ngspice.psi
         if theirs == 0.0:
-            if own == 0.0:
-                return 0.0
-            raise ObolError(f"{self.case.label}: ngspice fails nowhere by {LONGEST * 1e9:g} ns, but the solver's "
-                            f"psi is {own:.4g} V ns")
+            raise ObolError(f"{self.case.label}: ngspice's psi is 0 V ns, with no failure below VDD by "
+                            f"{LONGEST * 1e9:g} ns, but the solver's psi is {own:.4g} V ns")
         return (own - theirs) / theirs
 
     def height_errors(self) -> list[tuple[float, float, float]]:
@@ -173,11 +163,6 @@ def bench_cases(cells: dict[str, Cell]) -> tuple[list[Case], list[Case]]:
     return whole, single
 
 
-def settle_of(delays, case: Case) -> float:
-    """The settling window of a case from the arc's delay in the committed 25 C library."""
-    return settling_time(arc_delay(delays, case.group, case.polarity, case.load))
-
-
 # comparisons
 
 def compare_curve(case: Case, circuit, settle: float, ngspice: nrc.Curve) -> CurveFigure:
@@ -220,9 +205,9 @@ def bench_environment() -> dict[str, str]:
             raise ObolError(f"{name} is {found[name]!r}, which is no finite number")
     if found["SIGNOFF_PROCESS"] != PROCESS:
         raise ObolError(f"the device tables are of process {PROCESS}, but the corner's is {found['SIGNOFF_PROCESS']}")
-    if not abs(float(found["SIGNOFF_VDD"]) - VDD) <= 1e-9:
-        raise ObolError(f"the settling windows come from the {VDD:g} V library, but the corner's VDD is "
-                        f"{found['SIGNOFF_VDD']} V")
+    if not abs(float(found["SIGNOFF_VDD"]) - table_scans.WINDOW_VDD) <= 1e-9:
+        raise ObolError(f"the device tables' current floor covers the settling windows at {table_scans.WINDOW_VDD:g} V, "
+                        f"but the corner's VDD is {found['SIGNOFF_VDD']} V")
     return found
 
 
@@ -235,40 +220,41 @@ def run_bench(settings: dict[str, str], build: Path, workers: int | None, log) -
     names = sorted({entry[0] for entry in WHOLE + SINGLE})
     cells = {name: netlist.read_cell(name, cells_path) for name in names}
     whole, single = bench_cases(cells)
-    delays = liberty.read_delays(LIBERTY)
     height = bisection.round_value(SINGLE_SHARE * VDD)
 
-    # find ngspice's curves and single durations
+    # find ngspice's curves and single durations, each deck with its own window
     jobs = [nrc_reference.reference_job(cells[case.cell], case.group, corner, case.load, case.polarity,
-                                        settle_of(delays, case), header=header, netlist=cells_path,
-                                        name=f"{case.label} curve")
+                                        header=header, netlist=cells_path, name=f"{case.label} curve")
             for case in whole]
     jobs += [reference.bisection_job(cells[case.cell], case.group, corner, case.load,
-                                     [reference.Request(case.polarity, height)], settle_of(delays, case),
-                                     name=f"{case.label} at {height:g} V", header=header, netlist=cells_path)
+                                     [reference.Request(case.polarity, height)], name=f"{case.label} at {height:g} V",
+                                     header=header, netlist=cells_path)
              for case in single]
     values = runner.run(jobs, build, workers, log)
     curves = [nrc_reference.read_reference(found, cells[case.cell], case.polarity, VDD, job.name)
               for case, job, found in zip(whole, jobs, values)]
-    singles = [reference.read_bisections(found, [reference.Request(case.polarity, height)], settle_of(delays, case),
-                                         corner, job.name)[0].result
+    singles = [reference.read_bisections(found, [reference.Request(case.polarity, height)], corner, job.name)
                for case, job, found in zip(single, jobs[len(whole):], values[len(whole):])]
 
-    # run the solver on the same cases
-    device_tables = tables.load_tables(temp, build, workers, log)
+    # run the solver on the same cases with the decks' windows
+    device_tables, floor = table_checks.load_tables(temp, build, workers, log)
     figures = []
-    for case, curve in zip(whole, curves):
+    for case, (window, curve) in zip(whole, curves):
+        log(f"{case.label}: delay {window.delay * 1e12:.3f} ps in ngspice, settling window {window.settle * 1e12:.2f} ps")
+        table_scans.check_window(floor, window.settle, case.label)
         circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, VDD, case.load)
-        figure = compare_curve(case, circuit, settle_of(delays, case), curve)
+        figure = compare_curve(case, circuit, window.settle, curve)
         log(f"{case.label}: psi {figure.solver.psi:.4f} against {figure.ngspice.psi:.4f} V ns "
             f"({figure.psi_error:+.2%})")
         for point in figure.points:
             _print_point(point, log)
         figures.append(figure)
     points = []
-    for case, result in zip(single, singles):
+    for case, (window, runs) in zip(single, singles):
+        log(f"{case.label}: delay {window.delay * 1e12:.3f} ps in ngspice, settling window {window.settle * 1e12:.2f} ps")
+        table_scans.check_window(floor, window.settle, case.label)
         circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, VDD, case.load)
-        point = compare_single(case, circuit, settle_of(delays, case), result, height)
+        point = compare_single(case, circuit, window.settle, runs[0].result, height)
         log(f"{case.label}:")
         _print_point(point, log)
         points.append(point)
@@ -363,45 +349,46 @@ def least_immune_states(curves: dict[Case, nrc.Curve]) -> list[PinState]:
 class Benchmark:
     """The solver's whole curve against the reference deck's, both by CPU."""
     case: Case
-    solver_cpu: float
-    solver_pulses: int
-    solver_steps: int
-    ngspice_cpu: float
-    ngspice_setup: float
-    ngspice_pulses: int
-    ngspice_steps: int
+    solver: Side
+    ngspice: Side
+    ngspice_setup: float     # s of ngspice CPU outside its clock
 
     @property
     def ratio(self) -> float:
-        return self.ngspice_cpu / self.solver_cpu
+        return self.ngspice.cpu / self.solver.cpu
 
 
 def run_benchmark(case: Case, cell: Cell, device_tables: dict, settle: float, corner: kit.Corner, build: Path,
                   workers: int | None, log) -> Benchmark:
-    """One whole curve in the solver from a fresh circuit and in the reference deck run anew."""
-    job = nrc_reference.reference_job(cell, case.group, corner, case.load, case.polarity, settle,
+    """One whole curve in the solver from a fresh circuit and in the reference deck run anew, whose window
+    must be `settle`."""
+    job = nrc_reference.reference_job(cell, case.group, corner, case.load, case.polarity,
                                       name=f"{case.label} benchmark curve", clock=True)
     values, usage = runner.run_with_usage([job], build, workers, log, refresh=True)[0]
     clock = reference.read_clock(runner.job_folder(job, build))
-    theirs = nrc_reference.read_reference(values, cell, case.polarity, corner.vdd, job.name)
+    _, theirs = nrc_reference.read_reference(values, cell, case.polarity, corner.vdd, job.name, settle)
 
     # warm the kernels, then time a fresh circuit's curve
     warm = solver.build_circuit(cell, case.group, device_tables, corner.vdd, case.load)
     nrc.solver_curve(warm, case.polarity, settle)
-    counter = {"pulses": 0, "steps": 0}
-
-    def count(outcome) -> None:
-        counter["pulses"] += 1
-        counter["steps"] += outcome.steps
-
+    counter = Counter()
     started = time.process_time()
     circuit = solver.build_circuit(cell, case.group, device_tables, corner.vdd, case.load)
-    own = nrc.solver_curve(circuit, case.polarity, settle, count)
-    cpu = time.process_time() - started
-    log(f"benchmark {case.label}: solver {cpu * 1e3:.1f} ms for {counter['pulses']} runs, ngspice "
-        f"{clock.cpu * 1e3:.0f} ms for {theirs.runs} pulses ({clock.accepted} steps)")
-    return Benchmark(case, cpu, counter["pulses"], counter["steps"], clock.cpu, usage.cpu - clock.cpu, theirs.runs,
-                     clock.accepted)
+    nrc.solver_curve(circuit, case.polarity, settle, counter)
+    own = counter.side(time.process_time() - started)
+    ngspice = Side(clock.cpu, theirs.runs, clock.accepted, clock.rejected, clock.iterations)
+    log(f"benchmark {case.label}: solver {own.describe()}; ngspice {ngspice.describe()}")
+    return Benchmark(case, own, ngspice, usage.cpu - clock.cpu)
+
+
+def group_key(case: Case) -> tuple[str, str, str, str]:
+    """Cell, pin, side state and polarity of a case, the same at every load."""
+    return case.cell, case.group.pin, case.group.when, case.polarity
+
+
+def missed_groups(figures: list[CurveFigure]) -> set[tuple[str, str, str, str]]:
+    """The groups and polarities whose compared curve misses a bound."""
+    return {group_key(figure.case) for figure in figures if not figure.passed()}
 
 
 def _worst_share(figure: CurveFigure) -> str:
@@ -417,8 +404,7 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
            line: str, revision: str, release: str) -> str:
     """The Markdown report of a full run at one temperature."""
     missed = [figure for figure in figures if not figure.passed()]
-    missed_labels = {(figure.case.cell, figure.case.group.when, figure.case.group.pin, figure.case.polarity)
-                     for figure in missed}
+    left_out = missed_groups(figures)
     points = [point for figure in figures for point in figure.points]
     worst = worst_point(points)
     psi_worst = worst_psi(figures)
@@ -432,7 +418,9 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
         f"The solver found {len(curves)} curves: every timing group of the six cells, both pulse polarities and the "
         f"loads {', '.join(f'{load * 1e15:g}' for load in LOADS)} fF. ngspice's reference deck found every group's "
         f"curve at {LOADS[0] * 1e15:g} fF ({len(figures)} curves), and the solver bisected the critical durations "
-        f"again at ngspice's heights. Settling windows come from the arcs' delays in `{LIBERTY}` at each load.",
+        f"again at ngspice's heights. Each curve's settling window comes from the arc's delay that ngspice measures at "
+        f"{temp:g} C and the curve's load, in the reference deck at {LOADS[0] * 1e15:g} fF and in the device tables' "
+        f"delay decks at the other loads.",
         "",
         "## Results",
         "",
@@ -465,7 +453,7 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
     keys = sorted({(case.cell, case.group.pin, case.group.when, " ".join(case.group.rule) or "-", case.polarity)
                    for case in curves}, key=lambda key: (CELLS.index(key[0]), key[1], key[2], key[4]))
     for cell, pin, when, rule, polarity in keys:
-        if (cell, when, pin, polarity) in missed_labels:
+        if (cell, pin, when, polarity) in left_out:
             values = ["left out"] * len(LOADS)
         else:
             values = [f"{curve.psi:.4f}" for case, curve in curves.items()
@@ -503,27 +491,31 @@ def report(temp: float, curves: dict[Case, nrc.Curve], figures: list[CurveFigure
             point = max(compared, key=lambda item: item.share)
             duration = f"{point.height:.4f}: {_ps(reach(point.solver))}, {_ps(reach(point.ngspice))}"
             share = f"{point.share:.3f}"
-        elif figure.ngspice.fails:
-            duration, share = "no point between the gate lines", "-"
         else:
-            duration, share = "no failure by 2 ns", "-"
+            duration, share = "no point between the gate lines", "-"
         lines.append(f"| {figure.case.label} | {figure.solver.psi:.4f} | {figure.ngspice.psi:.4f} | "
                      f"{figure.psi_error:+.2%} | {errors} | {duration} | {share} |")
     lines.append("")
 
     # benchmark
     lines += ["## Speed", "",
-              f"One whole curve, {bench.case.label}, in the solver from a fresh circuit (its kernels compiled before "
-              f"the clock starts) and in the reference deck run anew outside the cache, both by CPU time. Both stop "
-              f"each pulse at its failure.", "",
-              "| Side | CPU | Pulses | Accepted steps |",
-              "|---|---|---|---|",
-              f"| solver | {bench.solver_cpu * 1e3:.1f} ms | {bench.solver_pulses} | {bench.solver_steps} |",
-              f"| ngspice | {bench.ngspice_cpu * 1e3:.0f} ms | {bench.ngspice_pulses} | {bench.ngspice_steps} |",
-              "",
-              f"The ratio is {bench.ratio:.1f}. ngspice spent {bench.ngspice_setup:.2f} s more loading the models "
-              f"and solving the rest state, outside the clock. The solver counts a paused flat top and its restart as "
-              f"two runs.", ""]
+              f"One whole curve, {bench.case.label}, in the solver from a fresh circuit and in the reference deck run "
+              f"anew outside the cache, both by CPU time. Both stop each pulse at its failure. The solver's clock runs "
+              f"from building the circuit through its rest state to the curve's last pulse, with the device tables "
+              f"read and the kernels compiled before it starts. ngspice's clock runs from the operating point of its "
+              f"rest state to the curve's last pulse.", "",
+              "| Side | CPU | Pulses | Accepted steps | Rejected steps | Newton iterations |",
+              "|---|---|---|---|---|---|"]
+    for name, side in (("solver", bench.solver), ("ngspice", bench.ngspice)):
+        lines.append(f"| {name} | {side.cpu * 1e3:.1f} ms | {side.pulses} | {side.accepted} | {side.rejected} | "
+                     f"{side.iterations} |")
+    lines += ["",
+              f"The ratio is {bench.ratio:.1f}. ngspice spent another {bench.ngspice_setup:.2f} s of CPU outside its "
+              f"clock: starting, reading the deck with the kit's models, setting up the circuit and the curve's "
+              f"vectors, the run that measures the arc's delay for the settling window, the two shell commands that "
+              f"copy its clock, and exiting. The solver counts a paused flat "
+              f"top and its restart as two runs, and each step in the run that integrated it. Both tools count the "
+              f"steps of their transients alone, without the iterations of the rest state.", ""]
     return "\n".join(lines)
 
 
@@ -531,24 +523,31 @@ def full_run(temp: float, build: Path, workers: int | None, log) -> tuple[dict, 
     """Every group's curves in the solver and, at the first load, in ngspice."""
     corner = kit.Corner(f"tt_{temp:03.0f}C_1v80".replace("-", "n"), PROCESS, VDD, temp)
     cells = {name: netlist.read_cell(name) for name in CELLS}
-    delays = liberty.read_delays(LIBERTY)
     cases = [Case(name, group, polarity, load) for name in CELLS for group in sensitize.timing_groups(cells[name])
              for polarity in POLARITIES for load in LOADS]
     compared = [case for case in cases if case.load == LOADS[0]]
 
-    # find ngspice's curves
+    # find ngspice's curves, each deck with its own window
     jobs = [nrc_reference.reference_job(cells[case.cell], case.group, corner, case.load, case.polarity,
-                                        settle_of(delays, case), name=f"{case.label} curve") for case in compared]
+                                        name=f"{case.label} curve") for case in compared]
     values = runner.run(jobs, build, workers, log)
-    theirs = {case: nrc_reference.read_reference(found, cells[case.cell], case.polarity, VDD, job.name)
-              for case, job, found in zip(compared, jobs, values)}
+    found = {case: nrc_reference.read_reference(printed, cells[case.cell], case.polarity, VDD, job.name)
+             for case, job, printed in zip(compared, jobs, values)}
+    theirs = {case: curve for case, (_, curve) in found.items()}
+
+    # take the other loads' windows from the tables' delay decks
+    device_tables, floor = table_checks.load_tables(temp, build, workers, log)
+    settles = {case: (found[case][0] if case in found
+                      else windows.find(list(floor.measured), case.group, case.polarity, case.load, temp)).settle
+               for case in cases}
+    for case, settle in settles.items():
+        table_scans.check_window(floor, settle, case.label)
 
     # find the solver's curves
-    device_tables = tables.load_tables(temp, build, workers, log)
     curves, figures = {}, []
     for number, case in enumerate(cases, 1):
         circuit = solver.build_circuit(cells[case.cell], case.group, device_tables, VDD, case.load)
-        settle = settle_of(delays, case)
+        settle = settles[case]
         if case in theirs:
             figure = compare_curve(case, circuit, settle, theirs[case])
             curves[case] = figure.solver
@@ -563,7 +562,7 @@ def full_run(temp: float, build: Path, workers: int | None, log) -> tuple[dict, 
     cell_name, pin, side, polarity = BENCHMARK
     group = group_of(cells[cell_name], pin, side)
     case = Case(cell_name, group, polarity, LOADS[0])
-    bench = run_benchmark(case, cells[cell_name], device_tables, settle_of(delays, case), corner, build, workers, log)
+    bench = run_benchmark(case, cells[cell_name], device_tables, settles[case], corner, build, workers, log)
     return curves, figures, bench
 
 
@@ -579,9 +578,23 @@ def write_curves(path: Path, curves: dict[Case, nrc.Curve]) -> None:
                                  f"{duration * 1e12:.6g}", f"{height:.6g}", f"{curve.psi:.6g}"])
 
 
+def write_results(folder: Path, temp: float, curves: dict[Case, nrc.Curve],
+                  figures: list[CurveFigure]) -> tuple[Path, Path]:
+    """The curves and the compared points as CSV, without the groups that miss a bound.
+
+    A missed group is left out at every load of its polarity, as the report's psi table leaves it out.
+    """
+    left_out = missed_groups(figures)
+    curves_path = folder / f"curves_tt_{temp:g}C.csv"
+    compared_path = folder / f"compared_tt_{temp:g}C.csv"
+    write_curves(curves_path, {case: curve for case, curve in curves.items() if group_key(case) not in left_out})
+    write_points(compared_path, [figure for figure in figures if group_key(figure.case) not in left_out], [])
+    return curves_path, compared_path
+
+
 def main(argv: list[str]) -> int:
     """Every group's NRC and psi at one temperature, against ngspice at the first load, with the report."""
-    from .build import revision
+    from ..runner import revision
 
     parser = argparse.ArgumentParser(prog="obol-noise nrc", description=main.__doc__)
     parser.add_argument("--temp", type=float, default=27.0, help="temperature in C (default: 27)")
@@ -592,10 +605,8 @@ def main(argv: list[str]) -> int:
     build = Path(args.build)
     try:
         curves, figures, bench = full_run(args.temp, build, args.workers, print)
-        points_path = build / "nrc" / f"curves_tt_{args.temp:g}C.csv"
-        write_curves(points_path, curves)
-        write_points(build / "nrc" / f"compared_tt_{args.temp:g}C.csv", figures, [])
-        print(f"wrote {points_path}")
+        for path in write_results(build / "nrc", args.temp, curves, figures):
+            print(f"wrote {path}")
         if args.report:
             text = report(args.temp, curves, figures, bench, " ".join(["obol-noise nrc", *argv]), revision(),
                           runner.ngspice_release())

@@ -5,12 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import interpolation, kit, liberty, tables
+from .. import kit, netlist
+from ..errors import ObolError
+from ..runner import Job
+from ..spice import render, spice_number
+from . import interpolation, tables, windows
 from .bisection import LONGEST
-from .errors import ObolError
-from .pulse import EDGE, START, settling_time
-from .runner import Job
-from .timing import _spice, render
+from .nrc import LOADS
+from .pulse import EDGE, START
 
 AXES = ("gate", "drain", "bulk")
 SYMBOLS = ("Vgs", "Vds", "Vbs")
@@ -25,11 +27,14 @@ BOUND = 0.02
 # node move that an error current below the floor can't cause in the longest window
 MOVE = 1e-3
 
-# the NRC's largest load, and the library whose delays set the settling window
-# The library is the committed 25 C one, and its delays serve every table temperature.
-NRC_LOAD = 12e-15
+# condition of the settling windows that the floor covers: the curves' supply, every cell that the
+# tables serve, and the loads of the curves (nrc.LOADS)
+WINDOW_VDD = 1.80
+WINDOW_CELLS = tuple(kit.ALL_CELLS)
+
+# the committed 25 C library, whose delays the report sets beside the measured ones
 LIBERTY_NAME = "liberty/obol_sc_hd__tt_025C_1v80.lib"
-LIBERTY = Path(__file__).resolve().parents[1] / LIBERTY_NAME
+LIBERTY = Path(__file__).resolve().parents[2] / LIBERTY_NAME
 
 # closest that a held voltage may come to a grid line, and the read-back tolerance of a swept one
 ON_LINE = 1e-6
@@ -165,11 +170,11 @@ def _scan_runs(polarity: float) -> str:
     for scan in SCANS:
         swept = TERMINALS[scan.axis]
         lines.append(f"* {scan.name}: {scan.region}")
-        lines += [f"alter v{terminal} dc = {_spice(polarity * value)}"
+        lines += [f"alter v{terminal} dc = {spice_number(polarity * value)}"
                   for terminal, value in zip(TERMINALS, scan.held) if value is not None]
         lines += [f"save {' '.join(VECTORS)}",
-                  f"dc v{swept} {_spice(polarity * scan.start)} {_spice(polarity * scan.stop)} "
-                  f"{_spice(polarity * scan.step)}",
+                  f"dc v{swept} {spice_number(polarity * scan.start)} {spice_number(polarity * scan.stop)} "
+                  f"{spice_number(polarity * scan.step)}",
                   f"wrdata {scan.name}.txt {' '.join(VECTORS)}",
                   f"let done_{scan.name} = v({swept})[length(v({swept})) - 1]",
                   f"print done_{scan.name}",
@@ -193,7 +198,7 @@ def scan_job(model: str, temp: float) -> Job:
         l=f"{l:g}",
         scan_runs=_scan_runs(polarity),
     )
-    checks = {f"done_{scan.name}": polarity * float(_spice(scan.stop)) for scan in SCANS}
+    checks = {f"done_{scan.name}": polarity * float(spice_number(scan.stop)) for scan in SCANS}
     return Job(f"{model} scans {temp:g} C", deck, (kit.model_library().resolve(),), checks)
 
 
@@ -259,27 +264,16 @@ class OwnCapacitance:
 
 
 @dataclass(frozen=True)
-class ArcDelay:
-    """One arc's delay at the smallest transition and the NRC's largest load."""
-    value: float             # s
-    cell: str
-    pin: str
-    output: str
-    when: str
-    table: str               # "cell_rise" or "cell_fall"
-    transition: float        # s
-
-    def describe(self) -> str:
-        when = f" when {self.when}" if self.when else ""
-        return f"{self.cell} {self.pin} to {self.output}{when} {self.table}"
-
-
-@dataclass(frozen=True)
 class Floor:
-    """The current below which no node that the solver integrates moves by MOVE in its longest window."""
+    """The current below which no node that the solver integrates moves by MOVE in its longest window.
+
+    `longest` is the longest settling window that any curve uses at the temperature, and `measured`
+    every window that the delay decks measured there.
+    """
     temperature: float
     capacitance: OwnCapacitance
-    delay: ArcDelay
+    longest: windows.ArcWindow
+    measured: tuple[windows.ArcWindow, ...] = ()
 
     @property
     def pulse_end(self) -> float:
@@ -288,7 +282,7 @@ class Floor:
 
     @property
     def settling(self) -> float:
-        return settling_time(self.delay.value)
+        return self.longest.settle
 
     @property
     def window(self) -> float:
@@ -301,8 +295,8 @@ class Floor:
     def describe(self) -> str:
         return (f"floor {self.current:.4g} A: {self.capacitance.value * 1e15:.4g} fF ({self.capacitance.describe()}) "
                 f"x {MOVE * 1e3:g} mV / {self.window * 1e12:.1f} ps (pulse end {self.pulse_end * 1e12:g} ps, "
-                f"settling {self.settling * 1e12:.1f} ps after {self.delay.describe()} "
-                f"{self.delay.value * 1e12:.1f} ps)")
+                f"settling {self.settling * 1e12:.1f} ps after {self.longest.describe()}, "
+                f"{self.longest.delay * 1e12:.1f} ps in ngspice at {self.temperature:g} C)")
 
 
 def _central(values: np.ndarray, axes_values, dimension: int) -> np.ndarray:
@@ -350,24 +344,41 @@ def smallest_capacitance(device_tables: list[tables.DeviceTable]) -> OwnCapacita
     return least
 
 
-def longest_delay(delays, load: float = NRC_LOAD) -> ArcDelay:
-    """The largest cell_rise or cell_fall of any arc at its smallest transition and the load, read from the
-    delays that `liberty.read_delays` gives."""
-    found = []
-    for (cell, pin, output, when), group in delays.items():
-        for name in ("cell_rise", "cell_fall"):
-            delay = liberty.delay_at(group[name], load, f"{cell} {pin} {name}")
-            found.append(ArcDelay(delay, cell, pin, output, when, name, group[name][0][0] * 1e-9))
+def longest_window(found: list[windows.ArcWindow]) -> windows.ArcWindow:
+    """The measured window of the largest settling time."""
     if not found:
-        raise ObolError("no arc delay to take the longest window from")
-    return max(found, key=lambda arc: arc.value)
+        raise ObolError("no measured settling window to take the longest from")
+    return max(found, key=lambda arc: arc.settle)
 
 
-def floors(device_tables: list[tables.DeviceTable], delay: ArcDelay) -> dict[float, Floor]:
-    """The floor of each temperature, from its tables' least capacitance and the longest delay."""
+def floors(device_tables: list[tables.DeviceTable], measured: list[windows.ArcWindow]) -> dict[float, Floor]:
+    """The floor of each temperature, from its tables' least capacitance and its longest measured window."""
     temperatures = sorted({table.temp for table in device_tables})
-    return {temp: Floor(temp, smallest_capacitance([table for table in device_tables if table.temp == temp]), delay)
-            for temp in temperatures}
+    found = {}
+    for temp in temperatures:
+        own = [arc for arc in measured if arc.temperature == temp]
+        if not own:
+            raise ObolError(f"no measured settling window at {temp:g} C to take the floor's longest from")
+        found[temp] = Floor(temp, smallest_capacitance([table for table in device_tables if table.temp == temp]),
+                            longest_window(own), tuple(own))
+    return found
+
+
+def delay_jobs(temps) -> list[windows.DelayJob]:
+    """The delay decks of every cell that the tables serve, at each temperature and the curves' loads."""
+    cells = [netlist.read_cell(name) for name in WINDOW_CELLS]
+    corners = [kit.Corner(f"tt_{temp:03.0f}C_1v80".replace("-", "n"), tables.PROCESS, WINDOW_VDD, float(temp))
+               for temp in temps]
+    return [windows.delay_job(cell, corner, LOADS) for corner in corners for cell in cells]
+
+
+def check_window(floor: Floor, settle: float, where: str) -> None:
+    """Refuse a settling window longer than the one that the floor covers at its temperature."""
+    if settle > floor.settling:
+        raise ObolError(f"{where}: settling window {settle * 1e12:.6g} ps is longer than the "
+                        f"{floor.settling * 1e12:.6g} ps that the tables' current floor covers at "
+                        f"{floor.temperature:g} C ({floor.longest.describe()})")
+
 
 
 # checks of a build
@@ -385,10 +396,9 @@ def scan_checks(table: tables.DeviceTable, folder: Path, floor: Floor) -> list[C
     return checks
 
 
-def add_current_checks(built: list, folders: list[Path], log=print, liberty_path: Path = LIBERTY) -> None:
+def add_current_checks(built: list, folders: list[Path], measured: list[windows.ArcWindow], log=print) -> None:
     """Hold every built table's currents to its scans, with the floor of its temperature."""
-    delay = longest_delay(liberty.read_delays(liberty_path))
-    found = floors([result.table for result in built], delay)
+    found = floors([result.table for result in built], measured)
     for temp, floor in found.items():
         log(f"current floor at {temp:g} C: {floor.describe()}")
     for result, folder in zip(built, folders, strict=True):
@@ -403,157 +413,3 @@ def add_current_checks(built: list, folders: list[Path], log=print, liberty_path
                 f"{drain.share:.3f} of the bound ({drain.table:.4g} A from the table against {drain.ngspice:.4g} A); "
                 f"worst bulk current at {symbol} {bulk.voltage:g} V, {bulk.share:.3f} of the bound "
                 f"({bulk.table:.4g} against {bulk.ngspice:.4g} A)")
-
-
-# report
-
-def _result(passed: bool) -> str:
-    return "pass" if passed else "MISS"
-
-
-def _relative(check: CurrentCheck) -> str:
-    if check.ngspice == 0.0:
-        return "-"
-    relative = (check.table - check.ngspice) / abs(check.ngspice)
-    return "0.00%" if abs(relative) < 5e-5 else f"{relative:+.2%}"
-
-
-def _bias_text(bias: str) -> str:
-    """A charge bias's scaled voltages."""
-    gate, drain, bulk = tables.CHARGE_BIASES[bias]
-    return f"Vgs {gate:g}, Vds {drain:g}, Vbs {bulk:g} V"
-
-
-def report(built: list, command: str, revision: str, version: str) -> str:
-    """The tables report: the floor's derivation, each scan's worst points, the held capacitances and charges,
-    and the reported drain and source capacitances."""
-    texts = [f"{temp:g}" for temp in sorted({result.table.temp for result in built})]
-    temperatures = texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + " and " + texts[-1]
-    lines = [
-        f"# Device tables at {tables.PROCESS}",
-        "",
-        f"Generated by `{command}` at revision {revision}, with {version}.",
-        "",
-        "The noise solver reads each device's drain and bulk currents and its four terminal charges from a table "
-        "that ngspice sweeps on a grid of gate-source, drain-source and bulk-source voltages, and interpolates "
-        f"between the grid lines. This report holds the tables at {temperatures} C to further ngspice runs of the "
-        "same devices. Voltages and currents are scaled by the device's polarity, so a pfet reads like an nfet, "
-        "and a current flows into its terminal.",
-        "",
-        "## Rebuild",
-        "",
-        "You rebuild this report from a git checkout with:",
-        "",
-        "```",
-        "obol-noise tables --report reports/tables_tt.md",
-        "```",
-        "",
-        "The command sweeps the tables and the current scans in ngspice, or takes them from `build/runs/`, and "
-        "prints each check as it goes. It writes the report even when a held check misses, with the miss marked, "
-        "and then exits with 1.",
-        "",
-        "## Current floor",
-        "",
-        f"A table's current must agree with ngspice's within {BOUND:.0%} or within the floor current, whichever is "
-        f"larger. Below the floor no node of any of the eight cells moves by {MOVE * 1e3:g} mV in the longest "
-        "window that the solver integrates:",
-        "",
-        "```",
-        f"floor = C_min x {MOVE * 1e3:g} mV / T_max",
-        "```",
-        "",
-        "C_min is the smallest own capacitance of a drain or source terminal of either device at the temperature, "
-        "over the table's inner grid nodes with the gate between -VDD_MAX and VDD_MAX, the drain between 0 and "
-        f"VDD_MAX and the bulk between -VDD_MAX and 0 (VDD_MAX is {tables.VDD_MAX:g} V). The drain's own "
-        "capacitance is dQd/dVds, and the source's is -(dQs/dVgs + dQs/dVds + dQs/dVbs), both by central "
-        "differences of the table's charges, which hold the overlap and junction terms. Every node that the solver "
-        "integrates joins at least one drain or source terminal, so C_min bounds each node's capacitance from "
-        "below.",
-        "",
-        f"T_max is the end of the longest pulse ({START * 1e12:g} ps start, {EDGE * 1e12:g} ps edge and a "
-        f"{LONGEST * 1e9:g} ns duration) plus the settling window after it, three times the arc's delay plus "
-        "50 ps. The delay d_max is the largest cell_rise or cell_fall of any arc of "
-        f"`{LIBERTY_NAME}` at its smallest transition and {NRC_LOAD * 1e15:g} fF, the NRC's largest load. The delays "
-        "are the 25 C library's at every table temperature.",
-        "",
-        "| Temperature (C) | C_min (fF) | Where | d_max (ps) | Arc | Pulse end (ps) | Settling (ps) | "
-        "T_max (ps) | Floor (pA) |",
-        "|---|---|---|---|---|---|---|---|---|",
-    ]
-    seen = {}
-    for result in built:
-        if result.floor is None:
-            raise ObolError(f"{result.table.model} table at {result.table.temp:g} C holds no current floor")
-        seen[result.table.temp] = result.floor
-    for temp, floor in sorted(seen.items()):
-        capacitance, delay = floor.capacitance, floor.delay
-        lines.append(f"| {temp:g} | {capacitance.value * 1e15:.4f} | {capacitance.describe()} | "
-                     f"{delay.value * 1e12:.1f} | {delay.describe()} at {delay.transition * 1e9:g} ns | "
-                     f"{floor.pulse_end * 1e12:g} | {floor.settling * 1e12:.1f} | {floor.window * 1e12:.1f} | "
-                     f"{floor.current * 1e12:.2f} |")
-
-    # scans and their worst points
-    lines += ["", "## Currents between grid lines", "",
-              "Each scan sweeps one voltage in ngspice's `dc` with the other two held off the table's grid lines "
-              "(`obol_noise/decks/scan.sp`), and the table is read at every point through the solver's "
-              "interpolation. The worst point of each current is the one of the largest share of its bound.", "",
-              "| Scan | Region | Swept | From (V) | To (V) | Step (mV) | Held (V) |", "|---|---|---|---|---|---|---|"]
-    for scan in SCANS:
-        held = ", ".join(f"{symbol} {value:g}" for symbol, value in zip(SYMBOLS, scan.held) if value is not None)
-        lines.append(f"| {scan.name} | {scan.region} | {SYMBOLS[scan.axis]} | {scan.start:g} | {scan.stop:g} | "
-                     f"{scan.step * 1e3:g} | {held} |")
-    for result in built:
-        table = result.table
-        lines += ["", f"### {table.model} at {table.temp:g} C", "",
-                  "| Scan | Current | Worst point (V) | Table (A) | ngspice (A) | Error | Share of the bound | Result |",
-                  "|---|---|---|---|---|---|---|---|"]
-        for scan in SCANS:
-            for quantity in QUANTITIES:
-                check = result.current_check(scan.name, quantity)
-                lines.append(f"| {scan.name} | {quantity} | {SYMBOLS[scan.axis]} {check.voltage:g} | "
-                             f"{check.table:.4e} | {check.ngspice:.4e} | {_relative(check)} | {check.share:.3f} | "
-                             f"{_result(check.passed)} |")
-
-    # capacitances and charges
-    lines += ["", "## Capacitances and charges", "",
-              f"The gate and bulk rows of each table's capacitances, which carry the added overlap and junction "
-              f"terms, are held within {tables.CHECK_BOUND:.0%} of ngspice's AC analysis at two biases: the check "
-              f"bias, a grid node at {_bias_text('grid')}, and a bias between grid lines on every axis, "
-              f"{_bias_text('between')}. There the capacitances are the slopes of the solver's interpolation. Each "
-              f"terminal's intrinsic charge is held within {tables.CHECK_BOUND:.0%} of the charge that one grid step "
-              "moves on it, at both biases.", "",
-              "| Device | Temperature (C) | Worst gate or bulk row by AC | Result | Worst charge at the check bias | "
-              "Result | Worst charge between grid lines | Result |",
-              "|---|---|---|---|---|---|---|---|"]
-    for result in built:
-        table = result.table
-        cells = []
-        for check in (result.worst_ac, result.worst_charge("grid"), result.worst_charge("between")):
-            cells += [check.describe(), _result(check.error <= tables.CHECK_BOUND)]
-        lines.append(f"| {table.model} | {table.temp:g} | " + " | ".join(cells) + " |")
-
-    lines += ["", "## Drain and source capacitances", "",
-              "The drain and source rows enter the solver through its Newton matrix, which also carries a step's last "
-              "update of at most 1e-3 VDD into its charges, and through the pseudo time steps of its rest state, so "
-              "they are reported and not held. "
-              "Each is the table's capacitance at a charge bias, a central difference at the grid node and the "
-              "interpolation's slope between grid lines, against ngspice's AC analysis and against ngspice's own "
-              "charges a 1 mV step either side."]
-    for result in built:
-        table = result.table
-        lines += ["", f"### {table.model} at {table.temp:g} C", "",
-                  "| Bias | Capacitance | Table (fF) | AC (fF) | Difference | From ngspice's charges (fF) | "
-                  "Difference |",
-                  "|---|---|---|---|---|---|---|"]
-        rows: dict[tuple[str, str, str], dict[str, tables.CapacitanceCheck]] = {}
-        for check in result.reported:
-            rows.setdefault((check.bias, check.charge, check.voltage), {})[check.method] = check
-        for (bias, charge, voltage), methods in rows.items():
-            if set(methods) != {"AC", "charges"}:
-                raise ObolError(f"{table.model} table at {table.temp:g} C: dQ{charge}/dV{voltage} "
-                                f"{tables.BIAS_TEXT[bias]} lacks a reported figure")
-            ac, charges = methods["AC"], methods["charges"]
-            lines.append(f"| {_bias_text(bias)} | dQ{charge}/dV{voltage} | {ac.table * 1e15:.5g} | "
-                         f"{ac.reference * 1e15:.5g} | {ac.error:.2%} | {charges.reference * 1e15:.5g} | "
-                         f"{charges.error:.2%} |")
-    return "\n".join(lines) + "\n"

@@ -3,10 +3,10 @@
 import math
 from dataclasses import dataclass, field
 
+from ..errors import ObolError
 from . import bisection, solver, tables
 from .bisection import (DURATION_RESOLUTION, HEIGHT_RESOLUTION, HIGH_PASSES, LONGEST, SHORTEST, Bisection, bisect,
                         round_value)
-from .errors import ObolError
 from .pulse import Pulse
 
 # durations of the height points, longest first, as the curve bisects them
@@ -14,6 +14,9 @@ HEIGHT_DURATIONS = (LONGEST, 1e-9, 300e-12, 100e-12, SHORTEST)
 
 # heights of the duration points, inside the span from the height at D_max to the top
 HEIGHT_COUNT = 12
+
+# loads of the curves; the bench and the reference runs of the report take the first
+LOADS = (2e-15, 5e-15, 12e-15)
 
 # low end of the first height bracket, as a share of VDD
 # Every cell's input must pass a pulse of this height at D_max; a curve that fails there stops
