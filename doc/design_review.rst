@@ -106,7 +106,7 @@ Plan review
      - A device-level kernel needs 0.1 to 0.2 s an NRC.
      - medium
      - Local error control and brackets from neighbouring points; the speed-up is measured by a benchmark.
-     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is 5.8 at 5a6644e, short of the 100-times floor (``review:R18``). It was 8.1 at 6105c90 with the same step counts within two Newton iterations, so the shared machine's load moves it by a third. It was 9.0 at 23b3b54: the asinh interpolation of the currents (R23) makes each lookup dearer, with the same step counts. ``obol-noise nrc --report`` times one whole curve, nand4_1 D rising at 2 fF, in the solver with its shared flat tops and in the reference deck, both by CPU: 15.4 in ``reports/nrc_tt_027C.md`` at 3f15379 (593 against 9140 ms), also short of the floor.
+     - The benchmark of ``obol-noise solver-check --report`` gives the production ratio, which the floor judges, and the kernel figure, both by CPU (R25, R26). In ``reports/solver_tt_027C.md`` the production ratio is 3.8 at b219c5b, with each deck's own settling window and both rest states inside the clocks, and was 5.8 at 5a6644e, short of the 100-times floor (``review:R18``). It was 8.1 at 6105c90 with the same step counts within two Newton iterations, so the shared machine's load moves it by a third. It was 9.0 at 23b3b54: the asinh interpolation of the currents (R23) makes each lookup dearer, with the same step counts. ``obol-noise nrc --report`` times one whole curve, nand4_1 D rising at 2 fF, in the solver with its shared flat tops and in the reference deck, both by CPU, with each tool's integrated steps counted once: 18.1 in ``reports/nrc_tt_027C.md`` at 40e697a (601 against 10880 ms, 18584 against 86009 steps), and 15.4 at 3f15379, also short of the floor.
 
 Second review
 -------------
@@ -238,7 +238,7 @@ Fifth review
      - The last inv_1 of the first timed path is 6 to 12% fast with every window, because of its input waveform, so scoring windows by the receiving stage's delay on the paths' own pin edges would fold that error into the score.
      - medium
      - The window is scored on ngspice quantities over driver and receiver pairs that are not on the timed paths: the driver's delay into the real pin against a capacitor, and its transition error weighted by the receiver's slope of delay against input transition.
-     - R31_COVERED
+     - ``obol-noise pin-window`` scores the four windows over eight pairs in which each cell drives once and receives once, none a pair of either timed path, at an inv_1 with 5 fF, 2 fF and 20 fF, both edges (48 pin edges), and fails unless the library's window scores best; ``tests/test_pin_window.py`` (the score at one point by hand, unequal scores in both orders, a tie and a score just past it, missing and garbled measurements, a pair of a timed path refused). At aafb197 the whole ramp scores 0.81% on average and 4.20% at worst, the first half 1.26% and 7.68%; the library was rebuilt at c0ae7f5 with only its pin capacitances changed. The timed paths moved from -6.38% and -3.93% to -4.30% and -2.86% (first) and from -5.26% and -4.76% to -1.77% and -2.47% (second), ``obol-noise path`` at aafb197.
 
 First cells
 -----------
@@ -276,7 +276,7 @@ First cells
      - The pin capacitance was the input charge over the whole 0.04 ns ramp at 2 fF, and the falling edge started where the rising one had left the cell. With each driven pin of both timed paths driven by the stage before it, at the path's load, 2 fF and 20 fF (48 pin edges), a capacitor of that value gave the driver's delay 2.25% off on average and 6.56% at worst. The charge until the output settled gave 4.95% and 13.04%. On inv_1 A rising these windows give 1.963 and 2.056 fF, where 1.785 to 1.906 fF give the driver's delay.
      - medium
      - The pin capacitance is the charge from the ramp's start to its 50% crossing over half the swing, and each edge starts from its own DC operating point. It gives the driver's delay within 0.84% on average and 5.45% at worst (a2111oi_1 B1 rising into o21ai_4 B1), but the driver's 20% to 80% transition is 5.70% short on average, against 3.41% with the whole ramp. OpenSTA's first stage, which a ramp drives, moved from +3.58% and -3.06% to -0.93% and -0.23% on the first path and from +2.66% and +2.45% to -0.41% and +0.05% on the second. The path totals moved from -4.31% and -2.97% to -6.38% and -3.93%, and from -1.80% and -2.49% to -5.26% and -4.76%. The last stage, inv_1 A at the path's exact 5 fF, stays 6% to 12% fast on the first path and 17% to 20% fast on the second path's falling input with each of the four windows put into a copy of the library, so those errors come from its input waveform and not from a pin capacitance.
-     - ``obol-noise pin-window``, which fails unless the deck's window gives the least mean delay error over the 48 pin edges, and ``tests/test_pin_window.py``. ``test_inv_1_group_against_the_plain_deck`` and the ``read_pins`` tests in ``tests/test_timing.py``. ``reports/timing_tt_025C_1v80.md`` at 73c5917.
+     - ``test_inv_1_group_against_the_plain_deck`` and the ``read_pins`` tests in ``tests/test_timing.py``. The first-half window was chosen by the driver's delay alone and biased every timed path fast; R31 moved the library back to the whole ramp, chosen by a receiver-side score off the timed paths.
 
 Device tables and solver
 ------------------------
