@@ -143,7 +143,7 @@ It finds 198 curves in the solver (33 groups, both polarities, three loads) and 
 
 ## Results at tt_025C_1v80
 
-The kit median, the worst arc and the Yosys figures come from one run of `.ci/run` on a clean clone at revision 30d03a8, pinned with `taskset -c 0,1` and with an empty HOME, and the grids and the midpoint errors from the committed report `reports/timing_tt_025C_1v80.md`. Every other row names its own run. `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
+The worst arc comes from one run of `.ci/run` on a clean clone at revision 30d03a8, and the kit median and the Yosys figures from the same kind of run at 85c496d, both pinned with `taskset -c 0,1` and with an empty HOME, and the grids and the midpoint errors from the committed report `reports/timing_tt_025C_1v80.md`. Every other row names its own run. `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
 
 | Figure | Bound | Value | Run |
 |---|---|---|---|
@@ -157,7 +157,7 @@ The kit median, the worst arc and the Yosys figures come from one run of `.ci/ru
 | grids after refinement, first cells | 17 by 17 | inv_1 A 17x17; nand2_1 A 15x16, B 13x15; nand4_1 A 12x15, B 12x15, C 12x14, D 11x13; nor3_2 A 13x16, B 14x16, C 15x17 | `obol-noise liberty` |
 | worst midpoint error after refinement | half the arc bound | 1.00 of it (rounded), a2111oi_1 C1 when A1&!A2&!B1&!D1, fall_transition at 0.025 ns and 0.5 fF | `obol-noise liberty` |
 | worst midpoint of the CI sample on the committed grids | half the arc bound | 0.99 of it, nand4_1 D rise_transition at 0.2375 ns and 12.55 fF | `obol-noise liberty --sample` |
-| Yosys mapping of the committed library, from `stat` | library cells only, proved equal | `equal4`: 4 inv_1, 4 nand2_1, 1 nand4_1, 1 nor3_2, 2 xor2_1; `parity_mux`: 23 inv_1, 9 mux2i_1, 15 nand2_1, 2 nand4_1, 1 nor3_2, 5 o21ai_4, 4 xor2_1; both proved equal | `obol-noise yosys` |
+| Yosys mapping of the committed library, from `stat` | library cells only, proved equal | `equal4`: 4 inv_1, 4 nand2_1, 1 nand4_1, 1 nor3_2, 2 xor2_1; `parity_mux`: 24 inv_1, 10 mux2i_1, 14 nand2_1, 2 nand4_1, 1 nor3_2, 4 o21ai_4, 4 xor2_1; both proved equal | `obol-noise yosys` in the CI run at 85c496d |
 | Yosys mapping of the rebuilt sample, from `stat` | library cells only, proved equal | `equal4`: 7 inv_1, 6 nand2_1, 1 nand4_1, 2 xor2_1; `parity_mux`: 17 inv_1, 45 nand2_1, 7 xor2_1; both proved equal | `obol-noise yosys` |
 | series-input fault | caught | caught in 5.2 s ("rule state differs") | `signoff run signoff/sc_hd.toml`, `faults` |
 | eta on the wrong rail | caught | caught by the failure-level assertion of `test_rc_follows_closed_form`; both faults took 68 s | `signoff run signoff/sc_hd.toml`, `faults`, in the CI run at de54119 |
@@ -221,20 +221,20 @@ A key whose first or second part is not in the table fails as garbled.
 
 ## CI
 
-`.ci/run` checks the tools and the kit and installs the package. `obol-noise tables` then sweeps the device tables of both devices at -40, 27 and 125 C and holds their capacitances, charges and currents to ngspice. `obol-noise solver-check --ci` takes the 27 C tables from that step's cache, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. `signoff run signoff/nrc.toml` then runs the NRC bench at -40, 27 and 125 C on the tables of the first step and plants both noise faults. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
+`.ci/run` checks the tools and the kit and installs the package. `obol-noise tables` then sweeps the device tables of both devices at -40, 27 and 125 C, measures every group's settling window at each temperature for the current floor, and holds the tables' capacitances, charges and currents to ngspice. `obol-noise solver-check --ci` takes the 27 C tables from that step's cache, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. `signoff run signoff/nrc.toml` then runs the NRC bench at -40, 27 and 125 C on the tables of the first step and plants both noise faults. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
-The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 2f6de84, with an empty HOME, on the shared machine while other runs used its other cores.
+The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 85c496d, with an empty HOME, on the shared machine while other runs used its other cores.
 
 | Step | Time on two cores |
 |---|---|
-| install | 9 s |
-| device tables at -40, 27 and 125 C with their current scans, Numba's compile included | 205 s |
-| the solver against ngspice on nand4_1 D, tables from the step before | 72 s |
-| unit tests, kernels from Numba's cache, with the capacitance perturbation test's own compile | 264 s |
-| `signoff run signoff/nrc.toml`: the bench at three temperatures (94 s) and both faults (69 s) | 164 s |
-| rebuild of the CI sample on the committed grids, 11 timing groups | 654 s |
-| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 62 s |
-| `signoff run signoff/sc_hd.toml`, with both faults | 102 s |
+| install | 8 s |
+| device tables at -40, 27 and 125 C with their current scans and 24 delay decks (20.5 s of ngspice CPU), Numba's compile included | 183 s |
+| the solver against ngspice on nand4_1 D, tables from the step before | 62 s |
+| unit tests, kernels from Numba's cache, with the capacitance perturbation test's own compile | 320 s |
+| `signoff run signoff/nrc.toml`: the bench at three temperatures (109 s) and both faults (88 s) | 198 s |
+| rebuild of the CI sample on the committed grids, 11 timing groups | 752 s |
+| timed paths, Yosys mappings and proofs, OpenSTA reads of the SDF | 70 s |
+| `signoff run signoff/sc_hd.toml`, with both faults | 103 s |
 | open items | 0 s |
-| timing part, sample rebuild to `signoff` | 818 s |
-| whole run | 1532 s |
+| timing part, sample rebuild to `signoff` | 925 s |
+| whole run | 1696 s |
