@@ -205,8 +205,8 @@ def bench_environment() -> dict[str, str]:
             raise ObolError(f"{name} is {found[name]!r}, which is no finite number")
     if found["SIGNOFF_PROCESS"] != PROCESS:
         raise ObolError(f"the device tables are of process {PROCESS}, but the corner's is {found['SIGNOFF_PROCESS']}")
-    if not abs(float(found["SIGNOFF_VDD"]) - table_scans.WINDOW_VDD) <= 1e-9:
-        raise ObolError(f"the device tables' current floor covers the settling windows at {table_scans.WINDOW_VDD:g} V, "
+    if not abs(float(found["SIGNOFF_VDD"]) - windows.WINDOW_VDD) <= 1e-9:
+        raise ObolError(f"the device tables' current floor covers the settling windows at {windows.WINDOW_VDD:g} V, "
                         f"but the corner's VDD is {found['SIGNOFF_VDD']} V")
     return found
 

@@ -87,7 +87,7 @@ class BuiltTable:
     key: str
     cached: bool
     cpu: float               # s of ngspice CPU that swept it, in this run or the cached one
-    floor: object = None     # table_scans.Floor of the current checks
+    floor: table_scans.Floor | None = None     # floor of the current checks
 
     @staticmethod
     def share(check) -> float:
@@ -293,7 +293,7 @@ def build_tables(temps=TEMPERATURES, build: Path = Path("build"), workers: int |
     plans = [(model, float(temp)) for temp in temps for model in DEVICES]
     jobs = [table_job(model, temp) for model, temp in plans]
     scans = [table_scans.scan_job(model, temp) for model, temp in plans]
-    delays = table_scans.delay_jobs(temps)
+    delays = windows.floor_jobs(temps, tables.PROCESS)
 
     # run the sweeps, the scans and the delay decks, each job one table, its scans or one cell's delays
     log(f"device tables: {len(jobs)} sweeps of {len(axes()[0])} x {len(axes()[1])} x {len(axes()[2])} points, "
@@ -429,7 +429,7 @@ def report(built: list, command: str, revision: str, version: str, library: dict
         f"T_max is the end of the longest pulse ({START * 1e12:g} ps start, {EDGE * 1e12:g} ps edge and a "
         f"{table_scans.LONGEST * 1e9:g} ns duration) plus the longest settling window that any curve uses at the temperature, "
         f"{SETTLE_DELAYS:g} times the arc's delay d_max plus {SETTLE_FLOOR * 1e12:g} ps. The delays are measured in "
-        f"ngspice at the temperature and {table_scans.WINDOW_VDD:g} V, by the same lines that every noise reference deck runs "
+        f"ngspice at the temperature and {windows.WINDOW_VDD:g} V, by the same lines that every noise reference deck runs "
         "(`obol_noise/decks/delay.sp`), for every timing group of the eight cells, both pulse polarities and the "
         "curves' loads. A curve whose window is longer than the floor's at its temperature stops with an error.",
         "",

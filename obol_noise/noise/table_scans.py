@@ -5,13 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, netlist
+from .. import kit
 from ..errors import ObolError
 from ..runner import Job
 from ..spice import render, spice_number
 from . import interpolation, tables, windows
 from .bisection import LONGEST
-from .nrc import LOADS
 from .pulse import EDGE, START
 
 AXES = ("gate", "drain", "bulk")
@@ -26,11 +25,6 @@ BOUND = 0.02
 
 # node move that an error current below the floor can't cause in the longest window
 MOVE = 1e-3
-
-# condition of the settling windows that the floor covers: the curves' supply, every cell that the
-# tables serve, and the loads of the curves (nrc.LOADS)
-WINDOW_VDD = 1.80
-WINDOW_CELLS = tuple(kit.ALL_CELLS)
 
 # the committed 25 C library, whose delays the report sets beside the measured ones
 LIBERTY_NAME = "liberty/obol_sc_hd__tt_025C_1v80.lib"
@@ -362,14 +356,6 @@ def floors(device_tables: list[tables.DeviceTable], measured: list[windows.ArcWi
         found[temp] = Floor(temp, smallest_capacitance([table for table in device_tables if table.temp == temp]),
                             longest_window(own), tuple(own))
     return found
-
-
-def delay_jobs(temps) -> list[windows.DelayJob]:
-    """The delay decks of every cell that the tables serve, at each temperature and the curves' loads."""
-    cells = [netlist.read_cell(name) for name in WINDOW_CELLS]
-    corners = [kit.Corner(f"tt_{temp:03.0f}C_1v80".replace("-", "n"), tables.PROCESS, WINDOW_VDD, float(temp))
-               for temp in temps]
-    return [windows.delay_job(cell, corner, LOADS) for corner in corners for cell in cells]
 
 
 def check_window(floor: Floor, settle: float, where: str) -> None:

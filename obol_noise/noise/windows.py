@@ -9,10 +9,16 @@ from ..model import Cell, TimingGroup
 from ..runner import Job
 from ..spice import (check_group, check_ports, compose_vector, deck_header, held_levels, held_sources, render,
                      spice_node, spice_number)
+from .nrc import LOADS
 from .pulse import POLARITIES
 from .reference import Window, delay_lines, read_windows
 
 DECK = "delays.sp"
+
+# condition of the settling windows that the tables' current floor covers: the curves' supply,
+# every cell that the tables serve, and the loads of the curves
+WINDOW_VDD = 1.80
+WINDOW_CELLS = tuple(kit.ALL_CELLS)
 
 
 @dataclass(frozen=True)
@@ -161,3 +167,11 @@ def find(windows: list[ArcWindow], group: TimingGroup, polarity: str, load: floa
         raise ObolError(f"{len(found)} delay measurements of {group.cell} {group.pin}{when} {polarity} at "
                         f"{load * 1e15:g} fF and {temperature:g} C, expected one")
     return found[0]
+
+
+def floor_jobs(temps, process: str) -> list[DelayJob]:
+    """The delay decks of every cell that the tables serve, at each temperature and the curves' loads."""
+    cells = [netlist.read_cell(name) for name in WINDOW_CELLS]
+    corners = [kit.Corner(f"{process}_{temp:03.0f}C_1v80".replace("-", "n"), process, WINDOW_VDD, float(temp))
+               for temp in temps]
+    return [delay_job(cell, corner, LOADS) for corner in corners for cell in cells]
