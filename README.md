@@ -20,7 +20,7 @@ The package follows the two halves of the method, with the ground they share bes
 |---|---|
 | `obol_noise/` | the command line (`cli`), kit paths (`kit`), netlist reading, cell functions and stages (`netlist`, `model`, `logic`, `stages`), sensitising states (`sensitize`), SPICE deck fields (`spice`), the ngspice runner and run cache with the source revision (`runner`), and the open items (`pending`) |
 | `obol_noise/timing/` | cell characterisation (`characterise`), Liberty reading and writing (`liberty`, `build`), the timed paths by step (`path_decks` for the chains and their ngspice decks, `path_sta` for the OpenSTA runs, `path_report` for the comparison and its report), the Yosys and OpenSTA flows (`flows`) and the pin capacitance window (`pin_window`) |
-| `obol_noise/noise/` | device tables (`tables`), their interpolation (`interpolation`), their current scans and floor (`table_scans`) and the checks above both (`table_checks`), pulses (`pulse`), the solver (`solver`), bisection (`bisection`), NRCs (`nrc`), the ngspice references (`reference`, `nrc_reference`) and the checks against them (`solver_check`, `nrc_check`) |
+| `obol_noise/noise/` | device tables (`tables`), their interpolation (`interpolation`), their current scans and floor (`table_scans`) and the checks above both (`table_checks`), pulses (`pulse`), the arcs' settling windows from ngspice's delay decks (`windows`), the solver (`solver`), bisection (`bisection`), NRCs (`nrc`), the ngspice references (`reference`, `nrc_reference`) and the checks against them (`solver_check`, `nrc_check`) |
 | `obol_noise/decks/` | the SPICE deck templates of both halves |
 
 ## Characterise
