@@ -240,6 +240,24 @@ Fifth review
      - The window is scored on ngspice quantities over driver and receiver pairs that are not on the timed paths: the driver's delay into the real pin against a capacitor, and its transition error weighted by the receiver's slope of delay against input transition.
      - ``obol-noise pin-window`` scores the four windows over eight pairs in which each cell drives once and receives once, none a pair of either timed path, at an inv_1 with 5 fF, 2 fF and 20 fF, both edges (48 pin edges), and fails unless the library's window scores best; ``tests/test_pin_window.py`` (the score at one point by hand, unequal scores in both orders, a tie and a score just past it, missing and garbled measurements, a pair of a timed path refused). At aafb197 the whole ramp scores 0.81% on average and 4.20% at worst, the first half 1.26% and 7.68%; the library was rebuilt at c0ae7f5 with only its pin capacitances changed. The timed paths moved from -6.38% and -3.93% to -4.30% and -2.86% (first) and from -5.26% and -4.76% to -1.77% and -2.47% (second), ``obol-noise path`` at aafb197.
 
+Sixth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - With side inputs tied, OpenSTA 3.1.0 takes the tied group's delay but propagates the largest transition of the output's groups; the README said it takes the whole group.
+     - low
+     - The README, ``path_decks`` and the ``path`` report name the delay alone.
+     - Documents only.
+
 First cells
 -----------
 

@@ -908,7 +908,7 @@ def test_report_shows_each_stage_beside_path(tmp_path):
     assert len(stage_rows) == 5
     assert re.search(r"^path\s+0\.2263\s+0\.2300\s+-1\.61\s+0\.4067\s+0\.4100\s+-0\.81$", text, re.MULTILINE)
     assert "worst stage, OpenSTA against the ngspice chain: stage 1 inv_1 A, rise input, +0.00%" in text
-    assert "OpenSTA takes the group of the tied state at every stage, within 1e-05 ns: PASS" in text
+    assert "OpenSTA takes the delay of the group of the tied state at every stage, within 1e-05 ns: PASS" in text
     assert "lone stage sums fail with the chain's edges swapped and with each stage doubled: PASS" in text
     assert lines[-1] == "first path: PASS"
 

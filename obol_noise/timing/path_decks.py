@@ -49,7 +49,7 @@ class Chain:
         return " > ".join(stage.label for stage in self.stages)
 
 # Each stage's side inputs are tied to the state of one of its arc's `when`
-# groups, so that OpenSTA must take that group.
+# groups, so that OpenSTA must take that group's delay.
 FIRST = Chain("first", (
     Stage("inv_1", "A"),
     Stage("nand4_1", "A", (("B", 1), ("C", 1), ("D", 1))),

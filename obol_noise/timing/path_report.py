@@ -75,7 +75,7 @@ class PathResult:
 
     @property
     def arcs_passed(self) -> bool:
-        """Whether OpenSTA took the tied group at every stage; no stage at all fails."""
+        """Whether OpenSTA took the tied group's delay at every stage; no stage at all fails."""
         return bool(self.arcs) and all(arc.takes_tied for arc in self.arcs)
 
     @property
@@ -251,7 +251,7 @@ def report(result: PathResult) -> list[str]:
     lines.append(f"lone stages against the chain, worst {result.stages.worst.edge} "
                  f"{100 * result.stages.worst.error:+.2f}% (bound {100 * STAGE_BOUND:g}%): "
                  f"{verdict(result.stages.passed)}")
-    lines.append(f"OpenSTA takes the group of the tied state at every stage, within {path_sta.ARC_TOLERANCE:g} ns: "
+    lines.append(f"OpenSTA takes the delay of the group of the tied state at every stage, within {path_sta.ARC_TOLERANCE:g} ns: "
                  f"{verdict(result.arcs_passed)}")
     lines.append(f"SDF read back within {path_sta.SDF_TOLERANCE:g} ns: {verdict(result.sdf_passed)}")
     lines.append(f"lone stage sums fail with the chain's edges swapped and with each stage doubled: "

@@ -48,7 +48,7 @@ It simulates the sample's timing groups on the grids of the committed library, w
 | `obol-noise arcs [CELL ...]` | prints the function, timing groups, senses and `when` states of the six cells and both helpers |
 | `obol-noise liberty [--corner C] [--cells ...] [--workers N] [--pending F]` | characterises the cells in ngspice, refining each grid, and writes Liberty and the CI sample |
 | `obol-noise liberty --sample [--grids F]` | rebuilds the CI sample on the grids of the committed library, or of F |
-| `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the `when` group of each stage's tied side inputs and that the lone stages sum to each chain, and reads the SDF that OpenSTA writes back |
+| `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the delay of the `when` group of each stage's tied side inputs and that the lone stages sum to each chain, and reads the SDF that OpenSTA writes back |
 | `obol-noise yosys [--liberty F] [--design NAME]` | maps `synth/equal4.v` and `synth/parity_mux.v` with the Liberty alone and proves each mapped netlist equal to its design in the same Yosys run |
 | `obol-noise pin-window [--liberty F]` | scores each pin capacitance window in ngspice over eight driver and receiver pairs that are not on the timed paths, by the driver's delay and its transition weighted by the receiver's slope from the library, and fails unless the library's window scores best |
 | `obol-noise sta-read --liberty F FILE ...` | OpenSTA reads each SDF or SPEF file onto its netlist (the `.v` of the same name beside it) with no error and no warning |
@@ -73,7 +73,7 @@ OpenSTA and Yosys read the Liberty files themselves in `signoff`'s `liberty` che
 | o21ai_4 | !((A1\|A2)&B1) | 5 | tt_025C_1v80 |
 | xor2_1 | A^B | 4 | tt_025C_1v80 |
 
-Every side state in which a pin changes the output is a timing group of its own, with a full-state `when` and a matching `sdf_cond`, so OpenSTA takes the worst of them on an unconditioned path and the group of the tied state where side inputs are constant. A non-unate pin (xor2_1 A and B, mux2i_1 S) has one group for each sense. The states that the series and parallel stack rule gives are marked with their input edges in `obol-noise arcs`, and the noise groups will be measured at those. o21ai_4 B1 and a2111oi_1 B1, C1 and D1 have three states each, of which the rule gives one. mux2i_1 A0 and A1 have two, the rule giving one to a rising and the other to a falling input. `tests/cases/rule_states.txt` holds every group's state and rule edges as read from the netlists, and `tests/test_rule_states.py` holds the code to it.
+Every side state in which a pin changes the output is a timing group of its own, with a full-state `when` and a matching `sdf_cond`, so OpenSTA takes the worst of them on an unconditioned path. Where side inputs are constant, OpenSTA 3.1.0 takes the tied group's delay but propagates the largest transition of all the output's groups, so the next stage, and a path through it, can be timed slow by more than the path bound. A non-unate pin (xor2_1 A and B, mux2i_1 S) has one group for each sense. The states that the series and parallel stack rule gives are marked with their input edges in `obol-noise arcs`, and the noise groups will be measured at those. o21ai_4 B1 and a2111oi_1 B1, C1 and D1 have three states each, of which the rule gives one. mux2i_1 A0 and A1 have two, the rule giving one to a rising and the other to a falling input. `tests/cases/rule_states.txt` holds every group's state and rule edges as read from the netlists, and `tests/test_rule_states.py` holds the code to it.
 
 ## Timing method
 
