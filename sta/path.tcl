@@ -11,6 +11,11 @@ set output_port [get_ports $::env(OBOL_OUTPUT)]
 set_input_transition $::env(OBOL_TRANSITION) $input_port
 set_load $::env(OBOL_LOAD) $output_port
 
+# load the outputs of the end net's other receivers
+foreach {port load} $::env(OBOL_FANOUT_LOADS) {
+  set_load $load [get_ports $port]
+}
+
 # annotate the delays of a written SDF
 if {[info exists ::env(OBOL_SDF_IN)]} {
   read_sdf $::env(OBOL_SDF_IN)

@@ -896,6 +896,49 @@ def test_second_netlist_ties_side_inputs(tmp_path):
     assert "sky130_fd_sc_hd__o21ai_4 u4 (.A1(1'b1), .A2(1'b0), .B1(n3), .Y(n4));" in text
 
 
+# the fanout path
+
+def test_fanout_netlist_drives_the_other_receivers(tmp_path):
+    print("writing the fanout path's netlist")
+    ports, _ = plan(path_decks.FANOUT)
+    netlist = tmp_path / "chain.v"
+    path_sta.write_netlist(netlist, path_decks.FANOUT, ports)
+    text = netlist.read_text()
+    assert "module chain (in, out, fo1, fo2, fo3);" in text and "  output out, fo1, fo2, fo3;" in text
+    assert "wire" not in text
+    assert ("sky130_fd_sc_hd__a2111oi_1 u1 (.A1(in), .A2(1'b1), .B1(1'b0), .C1(1'b0), .D1(1'b0), .Y(out));"
+            in text)
+    assert "sky130_fd_sc_hd__o21ai_4 f1 (.A1(1'b1), .A2(1'b1), .B1(out), .Y(fo1));" in text
+    assert "sky130_fd_sc_hd__o21ai_4 f2 (.A1(1'b0), .A2(1'b1), .B1(out), .Y(fo2));" in text
+    assert "sky130_fd_sc_hd__o21ai_4 f3 (.A1(1'b1), .A2(1'b0), .B1(out), .Y(fo3));" in text
+
+
+def fanout_lines(deck: str) -> list[str]:
+    return [line for line in deck.splitlines() if "sky130_fd_sc_hd__o21ai_4" in line or line.startswith("c")]
+
+
+def test_fanout_decks_load_the_end_with_the_other_receivers():
+    print("writing the fanout path's chain and lone stage decks")
+    corner = kit.corner("tt_025C_1v80")
+    ports, edges = plan(path_decks.FANOUT)
+    chain = fanout_lines(path_decks.chain_deck(corner, LEVELS, path_decks.FANOUT, ports, edges))
+    assert chain == ["cload out 0 5e-15",
+                     "xfo1 vpwr vpwr out 0 0 vpwr vpwr fo1 sky130_fd_sc_hd__o21ai_4", "cfo1 fo1 0 2e-15",
+                     "xfo2 0 vpwr out 0 0 vpwr vpwr fo2 sky130_fd_sc_hd__o21ai_4", "cfo2 fo2 0 2e-15",
+                     "xfo3 vpwr 0 out 0 0 vpwr vpwr fo3 sky130_fd_sc_hd__o21ai_4", "cfo3 fo3 0 2e-15"]
+    lone = fanout_lines(path_decks.stages_deck(corner, LEVELS, path_decks.FANOUT, ports, edges,
+                                               made_up_waves(path_decks.FANOUT)))
+    assert lone == [line.replace("out", "s1_1").replace("fo", "s1_fo").replace("cload", "cs1")
+                    for line in chain]
+
+
+def test_fanout_receiver_that_cannot_move_fails():
+    print("planning a fanout path whose o21ai_4 has A1 and A2 low, where B1 does not move Y")
+    chain = path_decks.Chain("bad", path_decks.FANOUT.stages, (path_decks.Stage("o21ai_4", "B1", (("A1", 0), ("A2", 0))),))
+    with pytest.raises(ObolError, match="does not move Y"):
+        plan(chain)
+
+
 # report and command
 
 def test_report_shows_each_stage_beside_path(tmp_path):
@@ -925,13 +968,14 @@ def fake_check(outcomes: dict[str, object]):
 
 
 @pytest.mark.parametrize("outcomes, code", [
-    ({"first": "PASS", "second": "PASS"}, 0),
-    ({"first": "PASS", "second": "FAIL"}, 1),
-    ({"first": "FAIL", "second": "PASS"}, 1),
-    ({"first": ObolError("made up"), "second": "PASS"}, 2),
-    ({"first": "PASS", "second": ObolError("made up")}, 2),
+    ({"first": "PASS", "second": "PASS", "fanout": "PASS"}, 0),
+    ({"first": "PASS", "second": "FAIL", "fanout": "PASS"}, 1),
+    ({"first": "FAIL", "second": "PASS", "fanout": "PASS"}, 1),
+    ({"first": "PASS", "second": "PASS", "fanout": "FAIL"}, 1),
+    ({"first": ObolError("made up"), "second": "PASS", "fanout": "PASS"}, 2),
+    ({"first": "PASS", "second": ObolError("made up"), "fanout": "PASS"}, 2),
 ])
-def test_command_passes_only_when_both_paths_pass(tmp_path, monkeypatch, capsys, outcomes, code):
+def test_command_passes_only_when_every_path_passes(tmp_path, monkeypatch, capsys, outcomes, code):
     print(f"running the command on made-up paths {outcomes}")
     monkeypatch.setattr(path_report, "check", fake_check(outcomes))
     assert path_report.main_path(["--liberty", "a.lib", "--build", str(tmp_path)]) == code
@@ -942,7 +986,8 @@ def test_command_passes_only_when_both_paths_pass(tmp_path, monkeypatch, capsys,
 
 def test_command_runs_one_path_by_name(tmp_path, monkeypatch, capsys):
     print("running the command on the second path only")
-    monkeypatch.setattr(path_report, "check", fake_check({"first": ObolError("not run"), "second": "PASS"}))
+    monkeypatch.setattr(path_report, "check", fake_check({"first": ObolError("not run"), "second": "PASS",
+                                                          "fanout": ObolError("not run")}))
     assert path_report.main_path(["--liberty", "a.lib", "--build", str(tmp_path), "--path", "second"]) == 0
     assert "timed path first" not in capsys.readouterr().out
 
@@ -1022,14 +1067,15 @@ def read_tampered(liberty: Path, chain: path_decks.Chain, sta: path_sta.StaTimin
 
 def test_tampered_sdf_moves_arrival(measured, project_liberty, tmp_path):
     chain, sta = measured
-    stage = chain.stages[1]
+    index = min(2, len(chain.stages))
+    stage = chain.stages[index - 1]
     print(f"doubling the {stage.label} delays of the tied group in the SDF and reading it back")
-    tampered, delays = tamper(sta.sdf.read_text(), 2, stage, stage.side)
+    tampered, delays = tamper(sta.sdf.read_text(), index, stage, stage.side)
     run = read_tampered(project_liberty, chain, sta, tmp_path, tampered)
     _, edges = plan(chain)
     assert not run.problems
     for edge in path_decks.EDGES:
-        assert abs(run.arrivals[edge] - sta.written.arrivals[edge] - delays[edges[edge][2]]) < 5e-6
+        assert abs(run.arrivals[edge] - sta.written.arrivals[edge] - delays[edges[edge][index]]) < 5e-6
 
 
 def test_tampered_untied_groups_leave_arrival(timed, project_liberty, tmp_path):

@@ -72,6 +72,15 @@ def test_a_timed_path_pair_fails():
         pin_window.cases(pin_window.PAIRS + (pair,))
 
 
+def test_a_pair_of_a_timed_path_end_and_its_other_receiver_fails(monkeypatch):
+    driver = path_decks.Stage("nor3_2", "B", (("A", 0), ("C", 0)))
+    chain = path_decks.Chain("made-up", (driver,), (INV_1_A,))
+    print("nor3_2 into inv_1 as the end and other receiver of a made-up timed path")
+    monkeypatch.setattr(path_decks, "CHAINS", (chain,))
+    with pytest.raises(ObolError, match="pair of the made-up timed path"):
+        pin_window.cases()
+
+
 # score and choice
 
 def test_score_at_one_point_by_hand():

@@ -33,6 +33,7 @@ class Stage:
 class Chain:
     name: str
     stages: tuple[Stage, ...]
+    fanout: tuple[Stage, ...] = ()     # other receivers on the end net, each driving FANOUT_LOAD
 
     def net(self, index: int) -> str:
         """Chain net after `index` stages."""
@@ -40,9 +41,13 @@ class Chain:
             return "in"
         return "out" if index == len(self.stages) else f"n{index}"
 
+    def fanout_net(self, index: int) -> str:
+        """Output net of the end net's other receiver `index`, from 1."""
+        return f"fo{index}"
+
     @property
     def cells(self) -> set[str]:
-        return {stage.cell for stage in self.stages}
+        return {stage.cell for stage in (*self.stages, *self.fanout)}
 
     @property
     def label(self) -> str:
@@ -67,7 +72,16 @@ SECOND = Chain("second", (
     Stage("inv_1", "A"),
 ))
 
-CHAINS = (FIRST, SECOND)
+# a2111oi_1 A1 rises slowly into three o21ai_4 B1 pins, one at each state that lets B1 move Y
+FANOUT = Chain("fanout", (
+    Stage("a2111oi_1", "A1", (("A2", 1), ("B1", 0), ("C1", 0), ("D1", 0))),
+), (
+    Stage("o21ai_4", "B1", (("A1", 1), ("A2", 1))),
+    Stage("o21ai_4", "B1", (("A1", 0), ("A2", 1))),
+    Stage("o21ai_4", "B1", (("A1", 1), ("A2", 0))),
+))
+
+CHAINS = (FIRST, SECOND, FANOUT)
 
 EDGES = ("rise", "fall")
 
@@ -76,6 +90,8 @@ SENSES = {"positive_unate": False, "negative_unate": True}    # whether a stage 
 TRANSITION = 0.05       # ns at the chain's input, by the library's slew thresholds
 
 LOAD = 0.005            # pF on the chain's end
+
+FANOUT_LOAD = 0.002     # pF on the output of each other receiver of the end net
 
 # Each lone stage is driven by the waveform recorded at its input in the chain,
 # because a ramp with the same transition time has a different shape and so gives
@@ -155,7 +171,12 @@ def read_cells(chain: Chain) -> dict[str, Cell]:
 
 
 def chain_edges(chain: Chain, cells: dict[str, Cell]) -> dict[str, tuple[str, ...]]:
-    """Edge on each chain net for each input edge, by the sense of each stage's tied group."""
+    """Edge on each chain net for each input edge, by the sense of each stage's tied group.
+
+    Each other receiver of the end net must also be at a state in which its pin moves its output.
+    """
+    for receiver in chain.fanout:
+        tied_group(receiver, cells[receiver.cell])
     senses = [tied_group(stage, cells[stage.cell]).sense for stage in chain.stages]
     return {edge: propagate(edge, senses) for edge in EDGES}
 
@@ -340,6 +361,16 @@ def check_edges(chain: Chain, edges: dict[str, tuple[str, ...]]) -> None:
                             f"for a {edge} input")
 
 
+def fanout_lines(chain: Chain, net: str, prefix: str, ports: dict[str, list[str]]) -> list[str]:
+    """The end net's other receivers, each with its output load; `prefix` keeps the names of a copy apart."""
+    lines = []
+    for index, receiver in enumerate(chain.fanout, start=1):
+        output = f"{prefix}{chain.fanout_net(index)}"
+        lines += [instance(f"x{prefix}fo{index}", receiver, net, output, ports[receiver.cell]),
+                  f"c{prefix}fo{index} {output} 0 {FANOUT_LOAD * 1e-12:g}"]
+    return lines
+
+
 def chain_deck(corner: kit.Corner, levels: Thresholds, chain: Chain, ports: dict[str, list[str]],
                edges: dict[str, tuple[str, ...]]) -> str:
     """The whole chain driven by the input ramp, with each stage's delay and the waveform at each stage's input."""
@@ -352,6 +383,7 @@ def chain_deck(corner: kit.Corner, levels: Thresholds, chain: Chain, ports: dict
     circuit += [instance(f"x{index}", stage, chain.net(index - 1), chain.net(index), ports[stage.cell])
                 for index, stage in enumerate(chain.stages, start=1)]
     circuit += ["", "* load the end", f"cload {chain.net(count)} 0 {LOAD * 1e-12:g}"]
+    circuit += fanout_lines(chain, chain.net(count), "", ports)
 
     measures = []
     for edge in EDGES:
@@ -391,7 +423,9 @@ def stages_deck(corner: kit.Corner, levels: Thresholds, chain: Chain, ports: dic
                              lone_net(index, position - index + 1), ports[stages[position - 1].cell])
                     for position in range(index, last + 1)]
         if last == len(stages):
-            circuit.append(f"cs{index} {lone_net(index, last - index + 1)} 0 {LOAD * 1e-12:g}")
+            end = lone_net(index, last - index + 1)
+            circuit.append(f"cs{index} {end} 0 {LOAD * 1e-12:g}")
+            circuit += fanout_lines(chain, end, f"s{index}_", ports)
         circuit.append("")
 
     measures = []

@@ -11,7 +11,7 @@ from .. import kit
 from ..errors import ObolError
 from ..model import when_string
 from . import flows
-from .path_decks import Chain, EDGES, LOAD, SENSES, Stage, TRANSITION, chain_edges, check_edges, pin_name, read_cells
+from .path_decks import Chain, EDGES, FANOUT_LOAD, LOAD, SENSES, Stage, TRANSITION, chain_edges, check_edges, pin_name, read_cells
 
 STA_SCRIPT = flows.STA / "path.tcl"
 
@@ -219,16 +219,24 @@ def write_netlist(path: Path, chain: Chain, ports: dict[str, list[str]]) -> None
     """Structural Verilog of the chain, with the side inputs tied to constants."""
     count = len(chain.stages)
     wires = [chain.net(index) for index in range(1, count)]
-    lines = [f"// Timed path, {chain.name}", f"module {TOP} ({chain.net(0)}, {chain.net(count)});",
-             f"  input {chain.net(0)};", f"  output {chain.net(count)};", f"  wire {', '.join(wires)};", ""]
-    for index, stage in enumerate(chain.stages, start=1):
-        connections = {stage.pin: chain.net(index - 1), stage.output: chain.net(index)}
+    outputs = [chain.net(count)] + [chain.fanout_net(index) for index in range(1, len(chain.fanout) + 1)]
+    lines = [f"// Timed path, {chain.name}", f"module {TOP} ({chain.net(0)}, {', '.join(outputs)});",
+             f"  input {chain.net(0)};", f"  output {', '.join(outputs)};"]
+    lines += [f"  wire {', '.join(wires)};", ""] if wires else [""]
+
+    # place the stages, then the end net's other receivers, each driving an output port
+    placed = [(f"u{index}", stage, chain.net(index - 1), chain.net(index))
+              for index, stage in enumerate(chain.stages, start=1)]
+    placed += [(f"f{index}", receiver, chain.net(count), chain.fanout_net(index))
+               for index, receiver in enumerate(chain.fanout, start=1)]
+    for name, stage, input_net, output_net in placed:
+        connections = {stage.pin: input_net, stage.output: output_net}
         connections.update({pin: f"1'b{value}" for pin, value in stage.side})
         for pin in connections:
             if pin not in ports[stage.cell]:
                 raise ObolError(f"{kit.full_name(stage.cell)} has no port {pin}")
         pins = ", ".join(f".{pin}({connections[pin]})" for pin in ports[stage.cell] if pin in connections)
-        lines.append(f"  {kit.full_name(stage.cell)} u{index} ({pins});")
+        lines.append(f"  {kit.full_name(stage.cell)} {name} ({pins});")
     lines += ["", "endmodule", ""]
     path.write_text("\n".join(lines))
 
@@ -246,7 +254,9 @@ def run_sta(liberty: Path, netlist: Path, folder: Path, log: str, chain: Chain, 
     env = {"OBOL_LIBERTY": str(Path(liberty).resolve()), "OBOL_NETLIST": str(netlist.resolve()),
            "OBOL_TOP": TOP, "OBOL_INPUT": chain.net(0), "OBOL_OUTPUT": chain.net(count),
            "OBOL_TRANSITION": f"{TRANSITION:g}", "OBOL_LOAD": f"{LOAD:g}", "OBOL_EDGES": pairs,
-           "OBOL_STAGES": stages}
+           "OBOL_STAGES": stages,
+           "OBOL_FANOUT_LOADS": " ".join(f"{chain.fanout_net(index)} {FANOUT_LOAD:g}"
+                                         for index in range(1, len(chain.fanout) + 1))}
     if sdf_out is not None:
         env["OBOL_SDF_OUT"] = str(sdf_out.resolve())
     if sdf_in is not None:

@@ -154,7 +154,8 @@ def cases(pairs: tuple[Pair, ...] = PAIRS) -> list[Case]:
     """Every pair at every load; a pair of a timed path's stages fails."""
     for pair in pairs:
         for chain in path_decks.CHAINS:
-            for driver, driven in zip(chain.stages, chain.stages[1:]):
+            ends = [(chain.stages[-1], receiver) for receiver in chain.fanout]
+            for driver, driven in [*zip(chain.stages, chain.stages[1:]), *ends]:
                 if (pair.driver.cell, pair.receiver.cell) == (driver.cell, driven.cell):
                     raise ObolError(f"{pair.driver.label} > {pair.receiver.label} is a pair of the {chain.name} "
                                     f"timed path, which judges the library")

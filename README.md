@@ -48,7 +48,7 @@ It simulates the sample's timing groups on the grids of the committed library, w
 | `obol-noise arcs [CELL ...]` | prints the function, timing groups, senses and `when` states of the six cells and both helpers |
 | `obol-noise liberty [--corner C] [--cells ...] [--workers N] [--pending F]` | characterises the cells in ngspice, refining each grid, and writes Liberty and the CI sample |
 | `obol-noise liberty --sample [--grids F]` | rebuilds the CI sample on the grids of the committed library, or of F |
-| `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the delay of the `when` group of each stage's tied side inputs and that the lone stages sum to each chain, and reads the SDF that OpenSTA writes back |
+| `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells, and an a2111oi_1 whose slow rising edge drives three o21ai_4 B1 pins, in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the delay of the `when` group of each stage's tied side inputs and that the lone stages sum to each chain, and reads the SDF that OpenSTA writes back |
 | `obol-noise yosys [--liberty F] [--design NAME]` | maps `synth/equal4.v` and `synth/parity_mux.v` with the Liberty alone and proves each mapped netlist equal to its design in the same Yosys run |
 | `obol-noise pin-window [--liberty F]` | scores each pin capacitance window in ngspice over eight driver and receiver pairs that are not on the timed paths, by the driver's delay and its transition weighted by the receiver's slope from the library, and fails unless the library's window scores best |
 | `obol-noise sta-read --liberty F FILE ...` | OpenSTA reads each SDF or SPEF file onto its netlist (the `.v` of the same name beside it) with no error and no warning |
@@ -221,7 +221,7 @@ A key whose first or second part is not in the table fails as garbled.
 
 ## CI
 
-`.ci/run` checks the tools and the kit and installs the package. `obol-noise tables` then sweeps the device tables of both devices at -40, 27 and 125 C, measures every group's settling window at each temperature for the current floor, and holds the tables' capacitances, charges and currents to ngspice. `obol-noise solver-check --ci` takes the 27 C tables from that step's cache, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. `signoff run signoff/nrc.toml` then runs the NRC bench at -40, 27 and 125 C on the tables of the first step and plants both noise faults. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of both paths' SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
+`.ci/run` checks the tools and the kit and installs the package. `obol-noise tables` then sweeps the device tables of both devices at -40, 27 and 125 C, measures every group's settling window at each temperature for the current floor, and holds the tables' capacitances, charges and currents to ngspice. `obol-noise solver-check --ci` takes the 27 C tables from that step's cache, bisects the critical durations of nand4_1 pin D at 2 fF, both pulse polarities, at 1.8 and 1.08 V in the solver and in ngspice, runs the pulses placed from ngspice's durations in both, and fails on any miss. It runs before the unit tests, so its compile of the Numba kernels serves them from the cache. The unit tests follow. `signoff run signoff/nrc.toml` then runs the NRC bench at -40, 27 and 125 C on the tables of the first step and plants both noise faults. CI then rebuilds the CI sample on the committed grids with `obol-noise liberty --sample`, which fails when a midpoint misses half the bound. The timed paths, the Yosys mapping with its proofs and the OpenSTA reads of every path's SDF run on the committed full library, and Yosys also maps the rebuilt sample. The timed paths step alone holds OpenSTA's paths to the ngspice chains, and the unit tests run OpenSTA's side only. Then `signoff run signoff/sc_hd.toml` judges the committed library, holds the rebuilt sample to the committed sample and plants both faults. Last comes the printout of `signoff/pending`. CI fails when any step fails, when `signoff` exits with an error, or when an accuracy check stands on the pending list. It prints the time of the timing part, from the sample rebuild to `signoff`.
 
 The step times below were measured with `taskset -c 0,1 bash .ci/run` on a clean clone at revision 85c496d, with an empty HOME, on the shared machine while other runs used its other cores.
 
