@@ -322,27 +322,27 @@ def test_read_searches_rejects_unfinished_search():
 
 
 def pin_values(**changes) -> dict[str, list[float]]:
-    """Pin deck values of inv_1 A: 3.24 fC over the whole ramp of either edge, the output at its rails."""
-    values = {"charge_rise_a": [-3.24e-15], "charge_fall_a": [3.24e-15],
+    """Pin deck values of inv_1 A: 1.62 fC over the first half of either edge, the output at its rails."""
+    values = {"charge_rise_a": [-1.62e-15], "charge_fall_a": [1.62e-15],
               "settle_rise_start_y": [1.8], "settle_rise_end_y": [0.0],
               "settle_fall_start_y": [0.0], "settle_fall_end_y": [1.8]}
     return values | changes
 
 
-def test_read_pins_converts_the_whole_ramp_charge():
-    print("3.24 fC over the whole 1.8 V of each edge")
-    assert characterise.PIN_WINDOW == 1.0
-    rise, fall = characterise.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_fall_a=[3.6e-15]), 1.8, "made up")
+def test_read_pins_converts_the_first_half_charge():
+    print("1.62 fC rising and 1.8 fC falling over the first 0.9 V of each edge")
+    assert characterise.PIN_WINDOW == 0.5
+    rise, fall = characterise.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_fall_a=[1.8e-15]), 1.8, "made up")
     assert rise["A"] == pytest.approx(0.0018) and fall["A"] == pytest.approx(0.002)
 
 
 def test_read_pins_rejects_wrong_sign():
     print("falling edge that gives charge back")
     with pytest.raises(ObolError, match="falling edge drew a charge giving -0.002 pF"):
-        characterise.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_fall_a=[-3.6e-15]), 1.8, "made up")
+        characterise.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_fall_a=[-1.8e-15]), 1.8, "made up")
     print("rising edge that gives charge back")
     with pytest.raises(ObolError, match="rising edge drew a charge giving -0.0018 pF"):
-        characterise.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_rise_a=[3.24e-15]), 1.8, "made up")
+        characterise.read_pins(INV_1, {"A": INV_1_A}, pin_values(charge_rise_a=[1.62e-15]), 1.8, "made up")
 
 
 def test_read_pins_rejects_missing_and_garbled_values():
@@ -381,9 +381,9 @@ def test_pin_deck_runs_each_edge_from_dc():
     assert job.checks == {f"done_{edge}_{index}": stop for edge in ("rise", "fall") for index in range(2)}
     assert sum(line.startswith("  tran ") for line in job.deck.splitlines()) == 2 and first == {"A": NAND2_1_A, "B": NAND2_1_B}
 
-    # integrate from the ramp's start to its end
+    # integrate from the ramp's start to its 50% crossing
     ramp = characterise.PIN_TRANSITION * 1e-9 / characterise.RAMP_SHARE
-    window = f"from={characterise.START:.6g} to={characterise.START + ramp:.6g}"
+    window = f"from={characterise.START:.6g} to={characterise.START + ramp / 2:.6g}"
     for edge in ("rise", "fall"):
         assert f"meas tran charge_{edge}_a integ i(vin_a) {window}" in job.deck
     assert "alter @vin_a[pulse] = [ $&low_a $&high_a" in job.deck
@@ -396,7 +396,7 @@ def hand_job(name: str, transition: float, load: float, step: float, stop: float
     """The plain inv_1 deck: one cell for each input edge, each from its operating point."""
     start = 20e-12
     fields = {"models": kit.model_library(), "cells": kit.cell_netlist(), "start": f"{start:.6g}",
-              "end": f"{start + transition * 1e-9 / 0.6:.6g}",
+              "middle": f"{start + transition * 1e-9 / 1.2:.6g}", "end": f"{start + transition * 1e-9 / 0.6:.6g}",
               "load": f"{load * 1e-12:.6g}",
               "step": f"{step:.6g}", "stop": f"{stop:.6g}"}
     deck = (CASES / case).read_text()
@@ -429,7 +429,7 @@ def test_inv_1_group_against_the_plain_deck(tmp_path):
         characterise.pin_job(INV_1, [INV_1_A], TT)[0],
         hand_job("inv_1 plain fast", 0.01, 0.0005, 0.05e-12, 0.6e-9),
         hand_job("inv_1 plain slow", 1.5, 0.06, 1e-12, 8e-9),
-        hand_job("inv_1 plain pin", characterise.PIN_TRANSITION, characterise.PIN_LOAD, 0.1e-12, 1e-9),
+        hand_job("inv_1 plain pin", characterise.PIN_TRANSITION, characterise.PIN_LOAD, 1e-12, 4e-9),
     ]
     print("run the group's deck, the pin deck and three plain decks")
     arc, pins, *plain = runner.run(jobs, tmp_path, 2)
@@ -446,11 +446,11 @@ def test_inv_1_group_against_the_plain_deck(tmp_path):
         # keep rise and fall apart by more than the bound, so a swap fails
         assert abs(found[point]["cell_rise"] / found[point]["cell_fall"] - 1) > 0.05
 
-    # integrate the plain deck's current over each whole ramp, 1.8 V
+    # integrate the plain deck's current over the first half of each ramp, 0.9 V
     print("pin capacitance against the plain deck's charge")
     rise, fall = characterise.read_pins(INV_1, {"A": INV_1_A}, pins, TT.vdd, jobs[1].name)
-    plain_rise = -plain[2]["rise_charge"][0] / 1.8 * 1e12
-    plain_fall = plain[2]["fall_charge"][0] / 1.8 * 1e12
+    plain_rise = -plain[2]["rise_half_charge"][0] / 0.9 * 1e12
+    plain_fall = plain[2]["fall_half_charge"][0] / 0.9 * 1e12
     print(f"  rise {rise['A']:.6f} pF, plain {plain_rise:.6f} pF; fall {fall['A']:.6f} pF, plain {plain_fall:.6f} pF")
     assert rise["A"] == pytest.approx(plain_rise, rel=0.01)
     assert fall["A"] == pytest.approx(plain_fall, rel=0.01)
