@@ -239,6 +239,30 @@ def test_garbled_pin_capacitances_fail(tmp_path, change, message):
         liberty.read_pin_capacitances(path)
 
 
+def test_max_capacitances_read_back_from_a_written_library(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(_write([_view(_tables()), _nand2_view()]))
+    print("reading the output limits of inv_1 and nand2_1")
+    found = liberty.read_max_capacitances(path)
+    print(found)
+    assert set(found) == {("inv_1", "Y"), ("nand2_1", "Y")} and found[("inv_1", "Y")] == 0.07
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("      max_capacitance : 0.07;\n", "", 1), "0 max_capacitance values"),
+    (lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : 0.07;\n      max_capacitance : 0.08;", 1),
+     "2 max_capacitance values"),
+    (lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : x;", 1), "'x' is not a positive"),
+    (lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : -0.07;", 1), "'-0.07' is not a positive"),
+])
+def test_garbled_max_capacitances_fail(tmp_path, change, message):
+    path = tmp_path / "case.lib"
+    path.write_text(change(_write([_view(_tables())])))
+    print(f"reading a garbled output pin, expecting {message!r}")
+    with pytest.raises(ObolError, match=f"inv_1 pin Y: .*{message}"):
+        liberty.read_max_capacitances(path)
+
+
 def test_missing_library_grids_fail(tmp_path):
     print("reading the grids of a library that is not there")
     with pytest.raises(ObolError, match="no Liberty file"):

@@ -136,26 +136,79 @@ def test_a_score_just_past_a_tie():
 
 
 def test_report_fails_when_another_window_is_best():
-    assert pin_window.library_window() == "ramp"
+    library, old = "first half of 0.5 ns", "ramp of 0.04 ns"
+    assert pin_window.library_window() == library
     names = list(pin_window.WINDOWS)
-    base = {"first half": 0.04, "20 to 80%": 0.05, "ramp": 0.06, "settled": -0.03}
-    assert set(base) == set(names)
+    base = {name: 0.04 + 0.001 * index for index, name in enumerate(names)} | {"settled of 0.04 ns": -0.03}
     print("the library's window best")
-    lines = pin_window.report([figure(base | {"ramp": 0.001})])
-    assert lines[-1] == "window of the pin capacitance deck: ramp: PASS"
-    print("the first half best")
-    lines = pin_window.report([figure(base | {"ramp": 0.02, "first half": 0.001})])
-    assert lines[-1] == "window of the pin capacitance deck: ramp: FAIL"
-    print("the library's window best by delay, the first half by transition")
-    lines = pin_window.report([figure(base | {"ramp": 0.001, "first half": 0.002},
-                                      {name: 0.0 if name == "first half" else 0.05 for name in names}, slope=0.4)])
-    assert lines[-1] == "window of the pin capacitance deck: ramp: FAIL"
+    lines = pin_window.report([figure(base | {library: 0.001})])
+    assert lines[-1] == f"window of the pin capacitance deck: {library}: PASS"
+    print("the whole 0.04 ns ramp best")
+    lines = pin_window.report([figure(base | {library: 0.02, old: 0.001})])
+    assert lines[-1] == f"window of the pin capacitance deck: {library}: FAIL"
+    print("the library's window best by delay, the whole 0.04 ns ramp by transition")
+    lines = pin_window.report([figure(base | {library: 0.001, old: 0.002},
+                                      {name: 0.0 if name == old else 0.05 for name in names}, slope=0.4)])
+    assert lines[-1] == f"window of the pin capacitance deck: {library}: FAIL"
+
+
+def test_report_scores_one_pin_and_copies_apart():
+    names = list(pin_window.WINDOWS)
+    base = {name: 0.04 + 0.001 * index for index, name in enumerate(names)} | {names[-1]: -0.03}
+    one = figure(base | {names[0]: 0.01})
+    copies = replace(figure(base | {names[0]: 0.03}), case=replace(CASE, copies=5))
+    found = pin_window.scores([one, copies])[0]
+    print(found)
+
+    # 0.1 and 0.3 ps of error over 40 ps of pair delay
+    assert found.fast == pytest.approx(0.0025) and found.slow == pytest.approx(0.0075) and found.mean == pytest.approx(0.005)
+    assert "over 2 pin edges, 1 of one driven pin and 1 of copies" in pin_window.report([one, copies])[-2]
 
 
 def test_library_window_must_be_listed(monkeypatch):
     monkeypatch.setattr(characterise, "PIN_WINDOW", 0.4)
     with pytest.raises(ObolError, match="no window runs"):
         pin_window.library_window()
+    monkeypatch.setattr(characterise, "PIN_WINDOW", 0.5)
+    monkeypatch.setattr(characterise, "PIN_TRANSITION", 0.2)
+    with pytest.raises(ObolError, match="of a 0.2 ns ramp"):
+        pin_window.library_window()
+
+
+# slow edges
+
+def test_copies_fill_half_the_driver_max_capacitance():
+    # nor3_2 drives inv_1 A, whose pin draws 2 fF rising and 2.1 fF falling over the slow ramp:
+    # half of 42.1 fF is 10.02 pins of 2.1 fF, and half of 41.9 fF is 9.98
+    windows = {INV_1_A: {"rise": {pin_window.SLOW_WINDOW: 0.002}, "fall": {pin_window.SLOW_WINDOW: 0.0021}}}
+    for limit, copies in ((0.0421, 10), (0.0419, 9), (0.001, 2)):
+        library = pin_window.Library(Path("made up"), {}, {}, {("nor3_2", "Y"): limit})
+        found = pin_window.slow_cases([CASE, replace(CASE, load=0.02)], windows, library)
+        print(f"max_capacitance {limit * 1000:g} fF: {[case.label for case in found]}")
+        assert found == [pin_window.Case(NOR3_2_B, INV_1_A, pin_window.SLOW_LOAD, copies)]
+
+    # the larger edge counts, in either order
+    swapped = {INV_1_A: {"rise": {pin_window.SLOW_WINDOW: 0.0021}, "fall": {pin_window.SLOW_WINDOW: 0.002}}}
+    library = pin_window.Library(Path("made up"), {}, {}, {("nor3_2", "Y"): 0.0419})
+    assert pin_window.slow_cases([CASE], swapped, library)[0].copies == 9
+    print("no max_capacitance of the driver")
+    with pytest.raises(ObolError, match="holds no max_capacitance of nor3_2 Y"):
+        pin_window.slow_cases([CASE], windows, pin_window.Library(Path("made up"), {}, {}, {}))
+
+
+def test_driver_deck_places_the_copies_and_their_capacitor():
+    cells = {name: netlist.read_cell(name) for name in ("inv_1", "nor3_2")}
+    windows = {edge: {name: 0.001 * (index + 1) for index, name in enumerate(pin_window.WINDOWS)}
+               for edge in path_decks.EDGES}
+    deck = pin_window.driver_job(replace(CASE, copies=3), cells, TT, LEVELS, windows).deck
+    lines = deck.splitlines()
+    print("three copies of inv_1 A on nor3_2 B")
+    for edge in path_decks.EDGES:
+        driven = [line for line in lines if line.startswith(f"xdriven_{edge}")]
+        assert len(driven) == 3 and all(f" pin_{edge} " in line for line in driven)
+        loads = [line for line in lines if line.startswith(f"cload_{edge}")]
+        assert len(loads) == 3 and all(line.endswith(" 0 2e-15") for line in loads)
+        assert f"cplain_{edge}_1 plain_{edge}_1 0 3e-15" in lines
 
 
 # receiver's library delay
@@ -217,11 +270,12 @@ def test_receivers_in_the_committed_library():
 # reading the decks
 
 def window_values(**changes) -> dict[str, list[float]]:
-    """inv_1 A at 0.9 fC a window, its output at the rails."""
+    """inv_1 A at 0.9 fC a window, its output at the rails under each ramp."""
     values = {f"charge_{edge}_{index}": [sign * 0.9e-15]
               for edge, sign in (("rise", -1), ("fall", 1)) for index in range(len(pin_window.WINDOWS))}
-    values |= {"settle_rise_start": [1.8], "settle_rise_end": [0.0], "settle_fall_start": [0.0],
-               "settle_fall_end": [1.8]}
+    for position in range(len(pin_window.RAMPS)):
+        values |= {f"settle_rise{position}_start": [1.8], f"settle_rise{position}_end": [0.0],
+                   f"settle_fall{position}_start": [0.0], f"settle_fall{position}_end": [1.8]}
     return values | changes
 
 
@@ -229,9 +283,11 @@ def test_read_windows_divides_by_each_swing():
     cells = {"inv_1": netlist.read_cell("inv_1")}
     found = pin_window.read_windows(INV_1_A, cells, window_values(), 1.8, "made up")
     print(found)
-    assert found["rise"]["first half"] == pytest.approx(0.001)
-    assert found["fall"]["20 to 80%"] == pytest.approx(0.9 / 1.08 * 1e-3)
-    assert found["fall"]["ramp"] == pytest.approx(0.0005) and found["rise"]["settled"] == pytest.approx(0.0005)
+    assert found["rise"]["first half of 0.04 ns"] == pytest.approx(0.001)
+    assert found["fall"]["20 to 80% of 0.5 ns"] == pytest.approx(0.9 / 1.08 * 1e-3)
+    assert found["fall"]["ramp of 1.5 ns"] == pytest.approx(0.0005)
+    assert found["rise"]["first half of 0.01 ns"] == pytest.approx(0.001)
+    assert found["rise"]["settled of 0.04 ns"] == pytest.approx(0.0005)
 
 
 def test_read_windows_rejects_missing_garbled_and_unsettled_values():
@@ -242,7 +298,7 @@ def test_read_windows_rejects_missing_garbled_and_unsettled_values():
             ("a missing charge", values, "expected one number for charge_fall_2"),
             ("a garbled charge", window_values(charge_rise_0=[math.nan]), "expected one number for charge_rise_0"),
             ("a charge given back", window_values(charge_rise_1=[0.9e-15]), "not a positive capacitance"),
-            ("an output off its rail", window_values(settle_fall_start=[0.0037]), "before the falling input")):
+            ("an output off its rail", window_values(settle_fall4_start=[0.0037]), "1.5 ns, before the falling input")):
         print(name)
         with pytest.raises(ObolError, match=message):
             pin_window.read_windows(INV_1_A, cells, changed, 1.8, "made up")
@@ -286,13 +342,14 @@ def test_library_window_equals_the_pin_deck(tmp_path):
     assert found["rise"][window] == pytest.approx(rise["A"], rel=0.002)
     assert found["fall"][window] == pytest.approx(fall["A"], rel=0.002)
 
-    # keep the windows apart by more than the tolerance, so a wrong window fails
-    assert abs(found["fall"]["first half"] / found["fall"][window] - 1) > 0.05
+    # keep the windows apart by more than the tolerance, so a wrong span or ramp fails
+    assert abs(found["fall"]["ramp of 1.5 ns"] / found["fall"][window] - 1) > 0.05
+    assert abs(found["rise"]["first half of 0.04 ns"] / found["rise"][window] - 1) > 0.05
 
 
 def test_inverting_driver_into_inv_1(tmp_path):
     print("nor3_2 B into inv_1 A at 2 fF and into plain capacitors")
-    figures = pin_window.measure(TT, LEVELS, tmp_path, 2, pin_window.read_library(LIBRARY), [CASE])
+    figures = pin_window.measure(TT, LEVELS, tmp_path, 2, pin_window.read_library(LIBRARY), [CASE], slow=False)
     print("\n".join(pin_window.report(figures)))
 
     # a rising driver input drives a falling pin, and inv_1's delay grows with its input transition
@@ -300,5 +357,5 @@ def test_inverting_driver_into_inv_1(tmp_path):
     for found in figures:
         plain = sorted(found.delays)
         assert plain[0] < found.equivalent < plain[-1]
-        assert found.windows["first half"] < found.windows["settled"]
+        assert found.windows["first half of 0.04 ns"] < found.windows["settled of 0.04 ns"]
         assert found.receiver.slope > 0.0

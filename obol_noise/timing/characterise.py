@@ -48,17 +48,17 @@ SETTLE_RETRIES = 2
 SETTLE_EXTENSION = 4
 
 # pin capacitance point
-# The ramp is the first grid's slowest transition, the header's default_max_transition.
 # Under a slow edge the receiver's output moves while its input is still ramping, and the
 # gate-drain (Miller) charge that this draws before the input's 50% crossing delays the
-# driver as much as any other charge.
-PIN_TRANSITION = 1.5
+# driver as much as any other charge; under a fast edge it comes after the crossing.
+# The ramp is one of the first grid's transitions, the one that `obol-noise pin-window` scores best.
+PIN_TRANSITION = 0.5
 PIN_LOAD = 0.002
 PIN_SETTLE = 1e-9
 
 # share of the input swing, from the ramp's start, whose charge gives the pin capacitance
 # The charge to the delay threshold is what the driver's delay sees. `obol-noise pin-window`
-# holds this window and ramp against others, over fast and slow driver edges.
+# holds this window and ramp against the others, over fast and slow driver edges.
 PIN_WINDOW = 0.5
 
 # maximum load search

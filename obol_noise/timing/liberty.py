@@ -446,6 +446,30 @@ def read_pin_capacitances(path: Path) -> dict[tuple[str, str], dict[str, float]]
     return found
 
 
+def read_max_capacitances(path: Path) -> dict[tuple[str, str], float]:
+    """max_capacitance in pF of every output pin, keyed by (cell, pin) with the cell's short name."""
+    found = {}
+    for name, cell_text in cell_texts(path).items():
+        cell = kit.short_name(name)
+        for pin_match, body in _bodies(cell_text, r'\bpin \("?(\w+)"?\) \{', str(path)):
+            if "direction : output;" not in body:
+                continue
+            where = f"{path}: {name} pin {pin_match.group(1)}"
+            numbers = re.findall(r"\bmax_capacitance : ([^;]*);", body)
+            if len(numbers) != 1:
+                raise ObolError(f"{where}: {len(numbers)} max_capacitance values")
+            try:
+                value = float(numbers[0])
+            except ValueError:
+                value = math.nan
+            if not (math.isfinite(value) and value > 0.0):
+                raise ObolError(f"{where}: max_capacitance {numbers[0].strip()!r} is not a positive capacitance")
+            found[(cell, pin_match.group(1))] = value
+    if not found:
+        raise ObolError(f"{path} holds no output pin")
+    return found
+
+
 def read_delays(path: Path) -> dict[tuple[str, str, str, str], dict[str, tuple[list[float], list[float], list[list[float]]]]]:
     """cell_rise and cell_fall of every timing group, keyed as read_grids keys them."""
     delays = {}

@@ -3,7 +3,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, netlist, runner
@@ -16,13 +16,34 @@ from . import build, characterise, liberty, path_decks
 DECK = "pinwindow.sp"      # template in obol_noise/decks
 DONE = "done_tran"
 
-# windows of the input swing, as shares from the ramp's start; None runs to the end of the transient
-WINDOWS = {
+# spans of the input swing, as shares from the ramp's start; None runs to the end of the transient
+SPANS = {
     "first half": (0.0, 0.5),
     "20 to 80%": (0.2, 0.8),
     "ramp": (0.0, 1.0),
     "settled": (0.0, None),
 }
+
+# ramps of the driven pin in ns, 20% to 80%: the first grid's transitions
+RAMPS = (0.01, 0.04, 0.15, 0.5, 1.5)
+
+
+@dataclass(frozen=True)
+class Window:
+    """A span of the driven pin's swing under a ramp of one transition."""
+    span: str
+    ramp: float         # ns, 20% to 80%
+
+    @property
+    def name(self) -> str:
+        return f"{self.span} of {self.ramp:g} ns"
+
+    @property
+    def shares(self) -> tuple[float, float | None]:
+        return SPANS[self.span]
+
+
+WINDOWS = {window.name: window for window in (Window(span, ramp) for ramp in RAMPS for span in SPANS)}
 
 
 @dataclass(frozen=True)
@@ -51,6 +72,12 @@ PAIRS = (
 LOADS = (None, 0.002, 0.02)
 FOLLOWING = path_decks.Stage("inv_1", "A")
 
+# slow edges: the driver drives as many copies of the receiver, each with SLOW_LOAD on its output,
+# as half its max_capacitance holds, by the charge that each copy's pin draws over a whole 1.5 ns ramp
+SLOW_SHARE = 0.5
+SLOW_LOAD = 0.002
+SLOW_WINDOW = "ramp of 1.5 ns"
+
 # driver transient in seconds
 DRIVER_START = 0.1e-9
 DRIVER_STOP = 2.5e-9
@@ -65,6 +92,7 @@ class Case:
     driver: path_decks.Stage
     driven: path_decks.Stage
     load: float | None                  # pF on the driven cell's output; None for FOLLOWING at path_decks.LOAD
+    copies: int = 1                     # driven cells on the driver's output, each with the load
 
     @property
     def following(self) -> tuple[path_decks.Stage, ...]:
@@ -73,15 +101,17 @@ class Case:
     @property
     def label(self) -> str:
         load = f"{FOLLOWING.label} at {path_decks.LOAD * 1000:g} fF" if self.load is None else f"{self.load * 1000:g} fF"
-        return f"{self.driver.label} > {self.driven.label}, {load}"
+        driven = self.driven.label if self.copies == 1 else f"{self.copies} x {self.driven.label}"
+        return f"{self.driver.label} > {driven}, {load}"
 
 
 @dataclass(frozen=True)
 class Library:
-    """Delay tables and input capacitances of a written library, keyed as liberty reads them."""
+    """Delay tables, input capacitances and output limits of a written library, keyed as liberty reads them."""
     source: Path
     delays: dict
     capacitances: dict
+    max_capacitances: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -140,14 +170,17 @@ class Score:
     mean_seconds: float         # mean of Figure.seconds
     mean_delay: float           # mean of the driver delay's relative error, unsigned
     mean_transition: float
+    fast: float = math.nan      # mean score of the cases of one driven pin
+    slow: float = math.nan      # mean score of the cases of many copies
 
 
 def library_window() -> str:
     """Name of the window that characterise.pin_job integrates over."""
     for name, window in WINDOWS.items():
-        if window == (0.0, characterise.PIN_WINDOW):
+        if window.shares == (0.0, characterise.PIN_WINDOW) and window.ramp == characterise.PIN_TRANSITION:
             return name
-    raise ObolError(f"no window runs from the ramp's start to {characterise.PIN_WINDOW} of the swing")
+    raise ObolError(f"no window runs from the ramp's start to {characterise.PIN_WINDOW} of the swing "
+                    f"of a {characterise.PIN_TRANSITION:g} ns ramp")
 
 
 def cases(pairs: tuple[Pair, ...] = PAIRS) -> list[Case]:
@@ -160,6 +193,25 @@ def cases(pairs: tuple[Pair, ...] = PAIRS) -> list[Case]:
                     raise ObolError(f"{pair.driver.label} > {pair.receiver.label} is a pair of the {chain.name} "
                                     f"timed path, which judges the library")
     return [Case(pair.driver, pair.receiver, load) for pair in pairs for load in LOADS]
+
+
+def slow_cases(fast: list[Case], windows: dict[path_decks.Stage, dict[str, dict[str, float]]],
+               library: Library) -> list[Case]:
+    """Each pair of the fast cases with its driver slowed by copies of the receiver.
+
+    `windows` holds each driven pin's window capacitances in pF by edge. The count of copies is
+    the share SLOW_SHARE of the driver's max_capacitance over the larger of the pin's two
+    SLOW_WINDOW charges, two at least.
+    """
+    found = []
+    for driver, driven in dict.fromkeys((case.driver, case.driven) for case in fast):
+        key = (driver.cell, driver.output)
+        if key not in library.max_capacitances:
+            raise ObolError(f"{library.source} holds no max_capacitance of {driver.cell} {driver.output}")
+        pin = max(windows[driven][edge][SLOW_WINDOW] for edge in path_decks.EDGES)
+        copies = max(2, math.floor(SLOW_SHARE * library.max_capacitances[key] / pin))
+        found.append(Case(driver, driven, SLOW_LOAD, copies))
+    return found
 
 
 def equivalent_capacitance(delays: dict[float, float], delay: float) -> float:
@@ -182,6 +234,9 @@ def equivalent_capacitance(delays: dict[float, float], delay: float) -> float:
 def scores(figures: list[Figure]) -> list[Score]:
     if not figures:
         raise ObolError("no figures to score the windows by")
+    def mean(values: list[float]) -> float:
+        return sum(values) / len(values) if values else math.nan
+
     found = []
     for window in WINDOWS:
         shares = [figure.score(window) for figure in figures]
@@ -191,8 +246,10 @@ def scores(figures: list[Figure]) -> list[Score]:
         for value in shares + seconds:
             if not math.isfinite(value):
                 raise ObolError(f"the {window} window scores {value}")
-        found.append(Score(window, sum(shares) / len(shares), max(shares), sum(seconds) / len(seconds),
-                           sum(delays) / len(delays), sum(transitions) / len(transitions)))
+        fast = [share for share, figure in zip(shares, figures) if figure.case.copies == 1]
+        slow = [share for share, figure in zip(shares, figures) if figure.case.copies > 1]
+        found.append(Score(window, mean(shares), max(shares), mean(seconds), mean(delays), mean(transitions),
+                           mean(fast), mean(slow)))
     return found
 
 
@@ -234,7 +291,8 @@ def receiver_point(table: tuple[list[float], list[float], list[list[float]]], tr
 
 
 def read_library(source: Path) -> Library:
-    return Library(source, liberty.read_delays(source), liberty.read_pin_capacitances(source))
+    return Library(source, liberty.read_delays(source), liberty.read_pin_capacitances(source),
+                   liberty.read_max_capacitances(source))
 
 
 def receiver_at(case: Case, cells: dict[str, Cell], edge: str, transition: float, library: Library,
@@ -287,22 +345,33 @@ def _output_edge(stage: path_decks.Stage, cells: dict[str, Cell], edge: str) -> 
 # window capacitances
 
 def window_job(stage: path_decks.Stage, cells: dict[str, Cell], corner: kit.Corner) -> Job:
-    """The driven cell alone at the pin capacitance point, its input current integrated over every window."""
-    ramp = characterise.PIN_TRANSITION * 1e-9 / characterise.RAMP_SHARE
-    stop = characterise.START + ramp + characterise.PIN_SETTLE
-    circuit = ["* drive a rising and a falling input"] + _ramps("in", characterise.START, ramp, corner.vdd)
-    measures = []
+    """The driven cell alone at the pin capacitance point under each ramp, its input current integrated over every window."""
+    ramps = {ramp: ramp * 1e-9 / characterise.RAMP_SHARE for ramp in RAMPS}
+    stop = characterise.START + max(ramps.values()) + characterise.PIN_SETTLE
+    circuit, measures = [], []
+    for position, (ramp, full) in enumerate(ramps.items()):
+        circuit += [f"* drive a rising and a falling input of {ramp:g} ns"] + _ramps(f"in{position}", characterise.START,
+                                                                                   full, corner.vdd)
+        for edge in path_decks.EDGES:
+            name = f"{edge}{position}"
+            circuit += [path_decks.instance(f"x{name}", stage, f"in{position}_{edge}", f"out_{name}",
+                                            list(cells[stage.cell].ports)),
+                        f"cload_{name} out_{name} 0 {characterise.PIN_LOAD * 1e-12:.6g}"]
+            measures += [f"let settle_{name}_start = v(out_{name})[0]", f"print settle_{name}_start",
+                         f"let settle_{name}_end = v(out_{name})[length(time) - 1]", f"print settle_{name}_end"]
+
+    # integrate each window under its own ramp
     for edge in path_decks.EDGES:
-        circuit += [path_decks.instance(f"x{edge}", stage, f"in_{edge}", f"out_{edge}", list(cells[stage.cell].ports)),
-                    f"cload_{edge} out_{edge} 0 {characterise.PIN_LOAD * 1e-12:.6g}"]
-        for index, (first, last) in enumerate(WINDOWS.values()):
-            end = stop if last is None else characterise.START + last * ramp
-            measures += [f"meas tran charge_{edge}_{index} integ i(vin_{edge}) "
-                         f"from={characterise.START + first * ramp:.6g} to={end:.6g}",
+        for index, window in enumerate(WINDOWS.values()):
+            position = RAMPS.index(window.ramp)
+            first, last = window.shares
+            full = ramps[window.ramp]
+            end = stop if last is None else characterise.START + last * full
+            measures += [f"meas tran charge_{edge}_{index} integ i(vin{position}_{edge}) "
+                         f"from={characterise.START + first * full:.6g} to={end:.6g}",
                          f"print charge_{edge}_{index}"]
-        measures += [f"let settle_{edge}_start = v(out_{edge})[0]", f"print settle_{edge}_start",
-                     f"let settle_{edge}_end = v(out_{edge})[length(time) - 1]", f"print settle_{edge}_end"]
-    deck = _fill(corner, f"{stage.label} windows", circuit, measures, ramp / characterise.STEP_DIVISOR, stop)
+    deck = _fill(corner, f"{stage.label} windows", circuit, measures,
+                 min(ramps.values()) / characterise.STEP_DIVISOR, stop)
     return _job(f"{stage.label} pin windows", deck, stop)
 
 
@@ -312,17 +381,22 @@ def read_windows(stage: path_decks.Stage, cells: dict[str, Cell], values, vdd: f
     for edge in path_decks.EDGES:
         after = vdd if _output_edge(stage, cells, edge) == "rise" else 0.0
         text = "rising" if edge == "rise" else "falling"
-        characterise.check_settled(_value(values, f"settle_{edge}_start", job), vdd - after, vdd, f"{job}, before the {text} input")
-        characterise.check_settled(_value(values, f"settle_{edge}_end", job), after, vdd, f"{job}, after the {text} input")
+        for position, ramp in enumerate(RAMPS):
+            where = f"{job}, {ramp:g} ns"
+            characterise.check_settled(_value(values, f"settle_{edge}{position}_start", job), vdd - after, vdd,
+                                       f"{where}, before the {text} input")
+            characterise.check_settled(_value(values, f"settle_{edge}{position}_end", job), after, vdd,
+                                       f"{where}, after the {text} input")
         found[edge] = {}
         sign = -1.0 if edge == "rise" else 1.0
-        for index, (name, (first, last)) in enumerate(WINDOWS.items()):
+        for index, (name, window) in enumerate(WINDOWS.items()):
+            first, last = window.shares
             swing = ((1.0 if last is None else last) - first) * vdd
             value = sign * _value(values, f"charge_{edge}_{index}", job) / swing * 1e12
             if not value > 0.0:
                 raise ObolError(f"{job}: the {text} input over the {name} window gives {value:.6g} pF, "
                                 "not a positive capacitance")
-            found[edge][name] = value
+            found[edge][name] = float(f"{value:.6g}")     # windows that agree to six digits share a capacitor
     return found
 
 
@@ -348,22 +422,26 @@ def driver_job(case: Case, cells: dict[str, Cell], corner: kit.Corner, levels: p
     for edge in path_decks.EDGES:
         pin_edge = _output_edge(case.driver, cells, edge)
 
-        # drive the real pin
+        # drive the real pins, each copy with its own load
         circuit += [f"* {edge} input into the real pin",
-                    path_decks.instance(f"xdriver_{edge}", case.driver, f"drive_{edge}", f"pin_{edge}", ports[case.driver.cell]),
-                    path_decks.instance(f"xdriven_{edge}", case.driven, f"pin_{edge}", f"net_{edge}_1", ports[case.driven.cell])]
-        for position, stage in enumerate(case.following, start=1):
-            circuit.append(path_decks.instance(f"xnext_{edge}_{position}", stage, f"net_{edge}_{position}",
-                                         f"net_{edge}_{position + 1}", ports[stage.cell]))
+                    path_decks.instance(f"xdriver_{edge}", case.driver, f"drive_{edge}", f"pin_{edge}", ports[case.driver.cell])]
         load = path_decks.LOAD if case.load is None else case.load
-        circuit.append(f"cload_{edge} net_{edge}_{len(case.following) + 1} 0 {load * 1e-12:.6g}")
+        for copy in range(case.copies):
+            net = f"net_{edge}" if copy == 0 else f"net_{edge}_c{copy}"
+            circuit.append(path_decks.instance(f"xdriven_{edge}" + (f"_c{copy}" if copy else ""), case.driven,
+                                               f"pin_{edge}", f"{net}_1", ports[case.driven.cell]))
+            for position, stage in enumerate(case.following, start=1):
+                circuit.append(path_decks.instance(f"xnext_{edge}_{position}" + (f"_c{copy}" if copy else ""), stage,
+                                                   f"{net}_{position}", f"{net}_{position + 1}", ports[stage.cell]))
+            circuit.append(f"cload_{edge}" + (f"_c{copy}" if copy else "")
+                           + f" {net}_{len(case.following) + 1} 0 {load * 1e-12:.6g}")
 
-        # drive each plain capacitor
+        # drive each plain capacitor, the copies' pins in one
         circuit.append(f"* {edge} input into plain capacitors")
         for index, capacitance in enumerate(plain_capacitors(windows[pin_edge])):
             circuit += [path_decks.instance(f"xplain_{edge}_{index}", case.driver, f"drive_{edge}", f"plain_{edge}_{index}",
                                       ports[case.driver.cell]),
-                        f"cplain_{edge}_{index} plain_{edge}_{index} 0 {capacitance * 1e-12:.6g}"]
+                        f"cplain_{edge}_{index} plain_{edge}_{index} 0 {case.copies * capacitance * 1e-12:.9g}"]
 
         # measure the driver into each
         low, high = (levels.lower * vdd, levels.upper * vdd) if pin_edge == "rise" else (levels.upper * vdd, levels.lower * vdd)
@@ -401,7 +479,8 @@ def read_driver(case: Case, cells: dict[str, Cell], values, windows: dict[str, d
 # run and report
 
 def measure(corner: kit.Corner, levels: path_decks.Thresholds, build_folder: Path, workers: int | None, library: Library,
-            chosen: list[Case] | None = None, log=print) -> list[Figure]:
+            chosen: list[Case] | None = None, slow: bool = True, log=print) -> list[Figure]:
+    """Figures of the chosen cases, or of every pair's cases, and with `slow` of each pair's copies too."""
     chosen = cases() if chosen is None else chosen
     names = {stage.cell for case in chosen for stage in (case.driver, case.driven, *case.following)}
     cells = {name: netlist.read_cell(name) for name in sorted(names)}
@@ -413,6 +492,8 @@ def measure(corner: kit.Corner, levels: path_decks.Thresholds, build_folder: Pat
     results = runner.run(jobs, build_folder, workers, log)
     windows = {stage: read_windows(stage, cells, values, corner.vdd, job.name)
                for stage, job, values in zip(driven, jobs, results)}
+    if slow:
+        chosen = chosen + slow_cases(chosen, windows, library)
 
     # drive each pin and its plain capacitors
     jobs = [driver_job(case, cells, corner, levels, windows[case.driven]) for case in chosen]
@@ -425,29 +506,33 @@ def measure(corner: kit.Corner, levels: path_decks.Thresholds, build_folder: Pat
 
 
 def report(figures: list[Figure]) -> list[str]:
+    """Each pin edge at the library's window and at the best other one, then every window's scores."""
+    found = scores(figures)
+    chosen = best(found)
+    library = library_window()
+    other = chosen.window if chosen.window != library else best([score for score in found if score.window != library]).window
     width = max(len(figure.case.label) for figure in figures) + 2
-    head = "".join(f"{name + ' fF':>14s}{'delay %':>9s}{'slew %':>8s}{'score %':>9s}" for name in WINDOWS)
+    head = "".join(f"{name + ' fF':>26s}{'delay %':>9s}{'slew %':>8s}{'score %':>9s}" for name in (library, other))
     lines = [f"{'driver > driven pin, load':{width}s}{'pin':5s}{'delay ps':>9s}{'slew ps':>9s}{'equal fF':>9s}"
              f"{'next ps':>9s}{'slope':>8s}{head}"]
     for figure in figures:
         row = (f"{figure.case.label:{width}s}{figure.edge:5s}{figure.delay * 1e12:9.2f}{figure.transition * 1e12:9.2f}"
                f"{figure.equivalent * 1000:9.4f}{figure.receiver.delay * 1e12:9.2f}{figure.receiver.slope:8.4f}")
-        for name in WINDOWS:
-            row += (f"{figure.windows[name] * 1000:14.4f}{100 * figure.delay_error(name):+9.2f}"
+        for name in (library, other):
+            row += (f"{figure.windows[name] * 1000:26.4f}{100 * figure.delay_error(name):+9.2f}"
                     f"{100 * figure.transition_error(name):+8.2f}{100 * figure.score(name):9.3f}")
         lines.append(row)
 
     # sum up each window
-    found = scores(figures)
-    lines += ["", f"{'window':12s}{'mean score %':>14s}{'worst score %':>15s}{'mean ps':>9s}{'mean delay %':>14s}"
-                  f"{'mean slew %':>13s}"]
+    fast = sum(figure.case.copies == 1 for figure in figures)
+    lines += ["", f"{'window':22s}{'mean score %':>14s}{'worst score %':>15s}{'mean ps':>9s}{'mean delay %':>14s}"
+                  f"{'mean slew %':>13s}{'one pin %':>11s}{'copies %':>10s}"]
     for score in found:
-        lines.append(f"{score.window:12s}{100 * score.mean:14.3f}{100 * score.worst:15.3f}{score.mean_seconds * 1e12:9.3f}"
-                     f"{100 * score.mean_delay:14.2f}{100 * score.mean_transition:13.2f}")
-    chosen = best(found)
-    library = library_window()
+        lines.append(f"{score.window:22s}{100 * score.mean:14.3f}{100 * score.worst:15.3f}{score.mean_seconds * 1e12:9.3f}"
+                     f"{100 * score.mean_delay:14.2f}{100 * score.mean_transition:13.2f}{100 * score.fast:11.3f}"
+                     f"{100 * score.slow:10.3f}")
     lines += ["", f"best window by the receiver-side score: {chosen.window}, {100 * chosen.mean:.3f}% on average "
-                  f"over {len(figures)} pin edges",
+                  f"over {len(figures)} pin edges, {fast} of one driven pin and {len(figures) - fast} of copies",
               f"window of the pin capacitance deck: {library}: {'PASS' if chosen.window == library else 'FAIL'}"]
     return lines
 
