@@ -156,7 +156,7 @@ Third review
    * - R20
      - A CI rebuild of two cells is no library that Yosys, the timed paths or ``signoff`` can use, and ``[[rebuilt]]`` can't compare a file with fewer cells than the committed one.
      - high
-     - CI rebuilds inv_1, nand2_1, nand4_1 and xor2_1 (``kit.SAMPLE``) on the committed grids with the midpoint test as a check. The full build also writes ``liberty/obol_sc_hd__tt_025C_1v80_sample.lib``, which ``[[rebuilt]]`` pairs with the CI rebuild. ``signoff``, both timed paths, Yosys and the SDF reads judge the committed full library.
+     - CI rebuilds inv_1, nand2_1, nand4_1 and xor2_1 (``kit.SAMPLE``) on the committed grids with the midpoint test as a check. The full build also writes ``liberty/obol_sc_hd__tt_025C_1v80_sample.lib``, which ``[[rebuilt]]`` pairs with the CI rebuild. ``signoff``, every timed path, Yosys and the SDF reads judge the committed full library.
      - ``obol-noise liberty --sample`` in ``.ci/run``. ``test_committed_sample_cells_equal_the_full_library`` in ``tests/test_liberty.py``, and the sample tests in ``tests/test_build.py`` (a midpoint at 0.99 and 1.01 of half the bound).
    * - R21
      - A side state outside the rule had no noise group, though o21ai_4 B1 in A1&!A2 holds Y low through one device instead of two.
@@ -257,6 +257,11 @@ Sixth review
      - low
      - The README, ``path_decks`` and the ``path`` report name the delay alone.
      - Documents only.
+   * - R33
+     - a2111oi_1 rising in 1.26 ns into three o21ai_4 B1 pins timed 12% fast; a 0.04 ns ramp misses their Miller charge.
+     - high
+     - Charge to 50% of a 0.5 ns ramp, scored best over fast and slow edges.
+     - Fanout path; ``obol-noise pin-window``.
 
 First cells
 -----------
@@ -294,7 +299,7 @@ First cells
      - The pin capacitance was the input charge over the whole 0.04 ns ramp at 2 fF, and the falling edge started where the rising one had left the cell. With each driven pin of both timed paths driven by the stage before it, at the path's load, 2 fF and 20 fF (48 pin edges), a capacitor of that value gave the driver's delay 2.25% off on average and 6.56% at worst. The charge until the output settled gave 4.95% and 13.04%. On inv_1 A rising these windows give 1.963 and 2.056 fF, where 1.785 to 1.906 fF give the driver's delay.
      - medium
      - The pin capacitance is the charge from the ramp's start to its 50% crossing over half the swing, and each edge starts from its own DC operating point. It gives the driver's delay within 0.84% on average and 5.45% at worst (a2111oi_1 B1 rising into o21ai_4 B1), but the driver's 20% to 80% transition is 5.70% short on average, against 3.41% with the whole ramp. OpenSTA's first stage, which a ramp drives, moved from +3.58% and -3.06% to -0.93% and -0.23% on the first path and from +2.66% and +2.45% to -0.41% and +0.05% on the second. The path totals moved from -4.31% and -2.97% to -6.38% and -3.93%, and from -1.80% and -2.49% to -5.26% and -4.76%. The last stage, inv_1 A at the path's exact 5 fF, stays 6% to 12% fast on the first path and 17% to 20% fast on the second path's falling input with each of the four windows put into a copy of the library, so those errors come from its input waveform and not from a pin capacitance.
-     - ``test_inv_1_group_against_the_plain_deck`` and the ``read_pins`` tests in ``tests/test_timing.py``. The first-half window was chosen by the driver's delay alone and biased every timed path fast; R31 moved the library back to the whole ramp, chosen by a receiver-side score off the timed paths.
+     - ``test_inv_1_group_against_the_plain_deck`` and the ``read_pins`` tests in ``tests/test_timing.py``. The first-half window was chosen by the driver's delay alone and biased every timed path fast; R31 moved the library back to the whole ramp, chosen by a receiver-side score off the timed paths. R33 moved it to the first half of a 0.5 ns ramp.
 
 Device tables and solver
 ------------------------

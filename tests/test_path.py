@@ -992,7 +992,7 @@ def test_command_runs_one_path_by_name(tmp_path, monkeypatch, capsys):
     assert "timed path first" not in capsys.readouterr().out
 
 
-# both paths on the project's Liberty in OpenSTA
+# every path on the project's Liberty in OpenSTA
 # The ngspice side of each path, OpenSTA against the chain and the lone stages against it, runs in
 # CI's `obol-noise path` step, which fails unless every check of path_report.PathResult.passed holds.
 

@@ -200,8 +200,8 @@ def slow_cases(fast: list[Case], windows: dict[path_decks.Stage, dict[str, dict[
     """Each pair of the fast cases with its driver slowed by copies of the receiver.
 
     `windows` holds each driven pin's window capacitances in pF by edge. The count of copies is
-    the share SLOW_SHARE of the driver's max_capacitance over the larger of the pin's two
-    SLOW_WINDOW charges, two at least.
+    SLOW_SHARE of the driver's max_capacitance over the larger of the pin's two SLOW_WINDOW
+    capacitances, rounded down, and two at least.
     """
     found = []
     for driver, driven in dict.fromkeys((case.driver, case.driven) for case in fast):

@@ -50,7 +50,7 @@ It simulates the sample's timing groups on the grids of the committed library, w
 | `obol-noise liberty --sample [--grids F]` | rebuilds the CI sample on the grids of the committed library, or of F |
 | `obol-noise path [--liberty F] [--path NAME]` | times two chains of five kit cells, and an a2111oi_1 whose slow rising edge drives three o21ai_4 B1 pins, in OpenSTA and in ngspice, within 10%, checks that OpenSTA takes the delay of the `when` group of each stage's tied side inputs and that the lone stages sum to each chain, and reads the SDF that OpenSTA writes back |
 | `obol-noise yosys [--liberty F] [--design NAME]` | maps `synth/equal4.v` and `synth/parity_mux.v` with the Liberty alone and proves each mapped netlist equal to its design in the same Yosys run |
-| `obol-noise pin-window [--liberty F]` | scores each pin capacitance window in ngspice over eight driver and receiver pairs that are not on the timed paths, by the driver's delay and its transition weighted by the receiver's slope from the library, and fails unless the library's window scores best |
+| `obol-noise pin-window [--liberty F]` | scores four spans of each of the first grid's five ramps as the pin capacitance in ngspice, over eight driver and receiver pairs that are not on the timed paths, each with one driven pin and with the driver slowed by copies of it, by the driver's delay and its transition weighted by the receiver's slope from the library, and fails unless the library's window scores best |
 | `obol-noise sta-read --liberty F FILE ...` | OpenSTA reads each SDF or SPEF file onto its netlist (the `.v` of the same name beside it) with no error and no warning |
 | `obol-noise tables [--temp T ...] [--report F]` | sweeps the device current and charge tables in ngspice at tt and -40, 27 and 125 C, holds each table's gate and bulk capacitances, its terminal charges and its currents between grid lines to ngspice, and fails on a miss; `--report` writes every check's worst figure and the current floor's derivation |
 | `obol-noise solver-check [--ci] [--report F]` | bisects critical durations in the solver and in ngspice and compares them, then runs pulses placed from ngspice's durations in both and compares the output's largest deviation and the failure time, and fails on a miss; `--ci` runs nand4_1 D at 2 fF only, `--report` adds the benchmark |
@@ -79,7 +79,7 @@ Every side state in which a pin changes the output is a timing group of its own,
 
 A delay runs from the input's 50% crossing to the output's 50% crossing, and a transition is the 20% to 80% time times the slew derate, as the kit's header sets them. The input is a straight ramp whose full swing lasts the table's transition divided by 0.6, and the load is a capacitor on the output. Each input edge starts from its own DC operating point, because the inner nodes of a stack and the inner net of a two-stage cell would otherwise keep a preceding edge's level. Each transient ends once the output is expected to have settled, from the point's load. A point whose output is still more than 0.2% of VDD from its rail at the end runs again with its settling time 4 and then 16 times longer, and the build stops when it has still not settled. The deep PMOS stack of a2111oi_1 needs this at small loads.
 
-A pin capacitance is the charge that the input source gives over the whole of a 0.04 ns ramp, divided by the swing, with a 2 fF load and the other inputs at the pin's first timing group, for a rising and a falling edge, each from its own DC operating point. `obol-noise pin-window` chooses this window on ngspice figures alone, over eight driver and receiver pairs that are not on the timed paths, in which each cell drives once and receives once (`PAIRS` in `obol_noise/timing/pin_window.py`). The receiver is loaded by an inv_1 with 5 fF behind it, by 2 fF and by 20 fF, for both edges (48 pin edges). For each window the command drives a capacitor of the window's value in place of the receiver's pin. It adds the driver's delay error to its 20% to 80% transition error times the receiver's slope of delay against input transition, read from `liberty/obol_sc_hd__tt_025C_1v80.lib`, and divides this receiver-side error by the pair's delay. The whole ramp scores 0.81% on average and 4.20% at worst, the 20% to 80% window 0.99% and 4.94%, the first half of the edge 1.26% and 7.68%, and the charge until the output settles 2.82% and 8.55%, and the command fails unless the library's window scores best. With the whole ramp the driver's delay is 1.25% off and its transition 3.44% off on average (`obol-noise pin-window` at aafb197; `doc/design_review.rst`, C5 and R31).
+A pin capacitance is the charge that the input source gives from the start of a 0.5 ns ramp to its 50% crossing, divided by half the swing, with a 2 fF load and the other inputs at the pin's first timing group, for a rising and a falling edge, each from its own DC operating point. A driver's delay ends at that crossing, so this is the charge that delays it. Under a slower edge the receiver's output moves while its input is still ramping and draws its gate-drain (Miller) charge through the pin. Every pin of the eight cells draws more over the first half of a rising edge than of a falling one (`reports/timing_tt_025C_1v80.md`): o21ai_4 B1 takes 8.28 and 6.59 fF, where the whole of a 0.04 ns ramp gave 7.71 and 7.28 fF. `obol-noise pin-window` chooses the span and the ramp on ngspice figures alone. It tries four spans (the first half, 20 to 80%, the whole ramp, and until the output settles) of each of the first grid's five ramps (0.01, 0.04, 0.15, 0.5 and 1.5 ns) over eight driver and receiver pairs that are not on the timed paths, in which each cell drives once and receives once (`PAIRS` in `obol_noise/timing/pin_window.py`). The receiver is loaded by an inv_1 with 5 fF behind it, by 2 fF and by 20 fF, for both edges (48 pin edges). Each pair also runs with its driver slowed by copies of the receiver, each with 2 fF on its output, as many as half the driver's `max_capacitance` holds by the charge of a whole 1.5 ns ramp (16 pin edges). For each window the command drives a capacitor of the window's value, times the copies, in place of the receiver's pins. It adds the driver's delay error to its 20% to 80% transition error times the receiver's slope of delay against input transition, read from `liberty/obol_sc_hd__tt_025C_1v80.lib`, and divides this receiver-side error by the pair's delay. Over the 64 pin edges the first half of the 0.5 ns ramp scores 1.74% on average and 6.67% at worst, the first half of 0.15 ns 1.92% and 14.00%, the first half of 1.5 ns 2.16% and 9.22%, and the whole 0.04 ns ramp 2.32% and 12.11%. On one driven pin the whole 0.04 ns ramp scores best (0.80% against 1.31%), and on the copies the first half of 1.5 ns (2.36% against 3.01%). The command fails unless the library's window scores best on average. With it the driver's delay is 1.90% off and its transition 5.56% off on average (`obol-noise pin-window` at de2e23e; `doc/design_review.rst`, C5, R31 and R33).
 
 `max_capacitance` is the load at which the output transition reaches the header's `default_max_transition` of 1.5 ns, the least over the pin's timing groups and both input edges at 0.01 and 1.5 ns. The first grid has the transitions 0.01, 0.04, 0.15, 0.5 and 1.5 ns and five loads from 0.5 fF to `max_capacitance`, evenly on a log scale. Every interval's midpoint along each axis and at each cell centre is simulated and compared with bilinear interpolation, and the midpoint joins its axis where it misses by more than half the arc bound (2.5% or 1 ps). This repeats until every midpoint passes or no missing interval can be split. An axis holds 17 points at most. `doc/design_review.rst` gives the findings behind these choices.
 
@@ -143,25 +143,26 @@ It finds 198 curves in the solver (33 groups, both polarities, three loads) and 
 
 ## Results at tt_025C_1v80
 
-The worst arc comes from one run of `.ci/run` on a clean clone at revision 30d03a8, and the kit median and the Yosys figures from the same kind of run at 85c496d, both pinned with `taskset -c 0,1` and with an empty HOME, and the grids and the midpoint errors from the committed report `reports/timing_tt_025C_1v80.md`. Every other row names its own run. `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
+The kit median and the worst arc come from `signoff run signoff/sc_hd.toml` at de2e23e, and the grids and the midpoint errors from the committed report `reports/timing_tt_025C_1v80.md`. Every other row names its own run. `signoff`, the timed paths, the SDF reads and the first Yosys mapping judged the committed `liberty/obol_sc_hd__tt_025C_1v80.lib`.
 
 | Figure | Bound | Value | Run |
 |---|---|---|---|
-| kit median error, plain netlists | 25% | 13.25% of 26472 entries | `signoff run signoff/sc_hd.toml`, `reference` |
+| kit median error, plain netlists | 25% | 13.25% of 26472 entries | `signoff run signoff/sc_hd.toml` at de2e23e, `reference` |
 | kit median error of each cell, from `signoff`'s `models/reference.tt_025C_1v80.csv` | none of its own | inv_1 10.52%, nand2_1 6.35%, nand4_1 8.16%, nor3_2 9.50%, a2111oi_1 20.73%, mux2i_1 8.49%, o21ai_4 18.45%, xor2_1 9.72% | the same run |
-| worst arc error | 5% or 2 ps | 0.45 of the bound, a2111oi_1 D1 when !A1&A2&!B1&!C1, fall slew between grid points (19.71 ps against 18.80 ps in ngspice) | `signoff run signoff/sc_hd.toml`, `arcs`, 288 delay and slew items |
-| first timed path inv_1, nand4_1 A, nor3_2 A, nand2_1 A, inv_1, OpenSTA against ngspice | 10% | rising input -4.30% (0.1790 against 0.1871 ns), falling input -2.86% (0.3302 against 0.3399 ns); worst stage the last inv_1 on the rising input, -10.22% | `obol-noise path` at aafb197 |
-| second timed path xor2_1 A, mux2i_1 S, a2111oi_1 B1, o21ai_4 B1, inv_1, OpenSTA against ngspice | 10% | rising input -1.77% (0.6948 against 0.7074 ns), falling input -2.47% (0.4046 against 0.4149 ns); worst stage the last inv_1 on the falling input, -18.40% | `obol-noise path` at aafb197 |
-| lone stages summed against each chain in ngspice | 3% | first path 0.00%, second path -0.02% | `obol-noise path` |
+| worst arc error | 5% or 2 ps | 0.45 of the bound, a2111oi_1 D1 when !A1&A2&!B1&!C1, fall slew between grid points (19.71 ps against 18.80 ps in ngspice) | `signoff run signoff/sc_hd.toml` at de2e23e, `arcs`, 288 delay and slew items |
+| first timed path inv_1, nand4_1 A, nor3_2 A, nand2_1 A, inv_1, OpenSTA against ngspice | 10% | rising input -2.58% (0.1823 against 0.1871 ns), falling input -1.99% (0.3332 against 0.3399 ns); worst stage the last inv_1 on the rising input, -9.24% | `obol-noise path` at de2e23e |
+| second timed path xor2_1 A, mux2i_1 S, a2111oi_1 B1, o21ai_4 B1, inv_1, OpenSTA against ngspice | 10% | rising input +0.49% (0.7108 against 0.7074 ns), falling input -1.12% (0.4103 against 0.4149 ns); worst stage the last inv_1 on the falling input, -18.66% | `obol-noise path` at de2e23e |
+| fanout timed path a2111oi_1 A1 into 5 fF and three o21ai_4 B1 pins, one at each of B1's states, each with 2 fF, OpenSTA against ngspice | 10% | rising input -0.06% (0.1826 against 0.1827 ns), falling input, whose output rises in 1.26 ns, -7.74% (1.0946 against 1.1864 ns) | `obol-noise path` at de2e23e |
+| lone stages summed against each chain in ngspice | 3% | first path 0.00%, second path -0.02%, fanout path 0.00% | `obol-noise path` at de2e23e |
 | grids after refinement, new cells (transitions by loads) | 17 by 17 | a2111oi_1 A1 11x15, A2 9x14, B1 12x16 in each of its three states, C1 13x16, 13x16 and 12x16, D1 12x16, 12x16 and 13x16; mux2i_1 A0 and A1 12x15 and 14x16, S 11x15 and 7x7; o21ai_4 A1 12x16, A2 13x16, B1 16x17, 14x16 and 17x17; xor2_1 A 8x8 and 11x15, B 7x8 and 12x15 | `obol-noise liberty` |
 | grids after refinement, first cells | 17 by 17 | inv_1 A 17x17; nand2_1 A 15x16, B 13x15; nand4_1 A 12x15, B 12x15, C 12x14, D 11x13; nor3_2 A 13x16, B 14x16, C 15x17 | `obol-noise liberty` |
 | worst midpoint error after refinement | half the arc bound | 1.00 of it (rounded), a2111oi_1 C1 when A1&!A2&!B1&!D1, fall_transition at 0.025 ns and 0.5 fF | `obol-noise liberty` |
 | worst midpoint of the CI sample on the committed grids | half the arc bound | 0.99 of it, nand4_1 D rise_transition at 0.2375 ns and 12.55 fF | `obol-noise liberty --sample` |
-| Yosys mapping of the committed library, from `stat` | library cells only, proved equal | `equal4`: 4 inv_1, 4 nand2_1, 1 nand4_1, 1 nor3_2, 2 xor2_1; `parity_mux`: 24 inv_1, 10 mux2i_1, 14 nand2_1, 2 nand4_1, 1 nor3_2, 4 o21ai_4, 4 xor2_1; both proved equal | `obol-noise yosys` in the CI run at 85c496d |
-| Yosys mapping of the rebuilt sample, from `stat` | library cells only, proved equal | `equal4`: 7 inv_1, 6 nand2_1, 1 nand4_1, 2 xor2_1; `parity_mux`: 17 inv_1, 45 nand2_1, 7 xor2_1; both proved equal | `obol-noise yosys` |
+| Yosys mapping of the committed library, from `stat` | library cells only, proved equal | `equal4`: 4 inv_1, 4 nand2_1, 1 nand4_1, 1 nor3_2, 2 xor2_1; `parity_mux`: 24 inv_1, 10 mux2i_1, 13 nand2_1, 1 nand4_1, 1 nor3_2, 4 o21ai_4, 5 xor2_1; both proved equal | `obol-noise yosys` at de2e23e |
+| Yosys mapping of the rebuilt sample, from `stat` | library cells only, proved equal | `equal4`: 7 inv_1, 6 nand2_1, 1 nand4_1, 2 xor2_1; `parity_mux`: 17 inv_1, 45 nand2_1, 7 xor2_1; both proved equal | `obol-noise yosys` at de2e23e |
 | series-input fault | caught | caught in 5.2 s ("rule state differs") | `signoff run signoff/sc_hd.toml`, `faults` |
 | eta on the wrong rail | caught | caught by the failure-level assertion of `test_rc_follows_closed_form`; both faults took 68 s | `signoff run signoff/sc_hd.toml`, `faults`, in the CI run at de54119 |
-| full rebuild of the eight cells, 36 timing groups | none | 2418 s wall on three workers of a machine shared with other runs, 7013 s of ngspice CPU in 217 jobs and 52141 transients; 1409 s on four workers and 5327 s at 73c5917 | `obol-noise liberty` at c0ae7f5, report's whole-run table |
+| full rebuild of the eight cells, 36 timing groups | none | 1411 s wall on six workers, 7339 s of ngspice CPU in 217 jobs and 52141 transients, at 4af9f37, whose pin capacitances took a 1.5 ns ramp; the library at c9cc4d0 took only its pin capacitance decks anew and the rest from that run's cache | `obol-noise liberty` at 4af9f37, whole-run table of the report committed at f543670 |
 | solver against ngspice on nand4_1 A and D and xor2_1 A with B high, 2 and 12 fF, both polarities, tt 27 C: 24 critical durations at 1.8 and 1.08 V, and 60 pulses | critical duration 5% or 2 ps; deviation 2% of VDD; failure time 5% or 2 ps | all pass; worst critical-duration error 0.122 of its bound (+0.24 ps against 2.00 ps, nand4_1 D falling at 2 fF and 1.8 V), worst deviation error -0.35% of VDD (nand4_1 A), worst failure-time error 0.071 of its bound (-0.21 ps against 2.98 ps, xor2_1 A); the stack nets' rest states within 0.2 mV of ngspice's operating point | `obol-noise solver-check --report` at b219c5b, `reports/solver_tt_027C.md` |
 | device tables of both devices at -40, 27 and 125 C: gate and bulk capacitances by AC and terminal charges, each at the check bias and between grid lines, and drain and bulk currents on six scans between grid lines | 2%; 2% of one step's charge; 2% or the floor of 43.6, 45.7 and 48.1 pA at -40, 27 and 125 C | worst capacitance 1.27% (pfet dQg/dVd between grid lines, 125 C); worst charge 0.009 of its bound (between grid lines); worst current 0.772 of its bound (nfet drain current +1.54% at Vbs 0.8725 V, Vgs 0.025 and Vds 0.275 V, -40 C) | `obol-noise tables --report` at 15b3926, `reports/tables_tt.md` |
 | added overlap and junction charge at nand4_1's output over a full swing | none | 1.29 fF against the 2 fF load | `reports/solver_tt_027C.md` |
