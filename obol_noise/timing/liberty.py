@@ -420,54 +420,41 @@ def delay_at(table: tuple[list[float], list[float], list[list[float]]], load: fl
     return bilinear(transitions, loads, values, transitions[0], picofarads) * 1e-9
 
 
-def read_pin_capacitances(path: Path) -> dict[tuple[str, str], dict[str, float]]:
-    """rise_capacitance and fall_capacitance in pF of every input pin, keyed by (cell, pin) with the cell's short name."""
+def _pin_capacitances(path: Path, direction: str, names: tuple[str, ...]) -> dict[tuple[str, str], dict[str, float]]:
+    """The named capacitances in pF of every pin of one direction, keyed by (cell, pin) with the cell's short name."""
     found = {}
     for name, cell_text in cell_texts(path).items():
         cell = kit.short_name(name)
         for pin_match, body in _bodies(cell_text, r'\bpin \("?(\w+)"?\) \{', str(path)):
-            if "direction : input;" not in body:
+            if f"direction : {direction};" not in body:
                 continue
             where = f"{path}: {name} pin {pin_match.group(1)}"
             values = {}
-            for edge in ("rise", "fall"):
-                numbers = re.findall(rf"\b{edge}_capacitance : ([^;]*);", body)
+            for attribute in names:
+                numbers = re.findall(rf"\b{attribute} : ([^;]*);", body)
                 if len(numbers) != 1:
-                    raise ObolError(f"{where}: {len(numbers)} {edge}_capacitance values")
+                    raise ObolError(f"{where}: {len(numbers)} {attribute} values")
                 try:
-                    values[edge] = float(numbers[0])
+                    values[attribute] = float(numbers[0])
                 except ValueError:
-                    values[edge] = math.nan
-                if not (math.isfinite(values[edge]) and values[edge] > 0.0):
-                    raise ObolError(f"{where}: {edge}_capacitance {numbers[0].strip()!r} is not a positive capacitance")
+                    values[attribute] = math.nan
+                if not (math.isfinite(values[attribute]) and values[attribute] > 0.0):
+                    raise ObolError(f"{where}: {attribute} {numbers[0].strip()!r} is not a positive capacitance")
             found[(cell, pin_match.group(1))] = values
     if not found:
-        raise ObolError(f"{path} holds no input pin")
+        raise ObolError(f"{path} holds no {direction} pin")
     return found
+
+
+def read_pin_capacitances(path: Path) -> dict[tuple[str, str], dict[str, float]]:
+    """rise_capacitance and fall_capacitance in pF of every input pin, keyed by (cell, pin) with the cell's short name."""
+    found = _pin_capacitances(path, "input", ("rise_capacitance", "fall_capacitance"))
+    return {key: {"rise": values["rise_capacitance"], "fall": values["fall_capacitance"]} for key, values in found.items()}
 
 
 def read_max_capacitances(path: Path) -> dict[tuple[str, str], float]:
     """max_capacitance in pF of every output pin, keyed by (cell, pin) with the cell's short name."""
-    found = {}
-    for name, cell_text in cell_texts(path).items():
-        cell = kit.short_name(name)
-        for pin_match, body in _bodies(cell_text, r'\bpin \("?(\w+)"?\) \{', str(path)):
-            if "direction : output;" not in body:
-                continue
-            where = f"{path}: {name} pin {pin_match.group(1)}"
-            numbers = re.findall(r"\bmax_capacitance : ([^;]*);", body)
-            if len(numbers) != 1:
-                raise ObolError(f"{where}: {len(numbers)} max_capacitance values")
-            try:
-                value = float(numbers[0])
-            except ValueError:
-                value = math.nan
-            if not (math.isfinite(value) and value > 0.0):
-                raise ObolError(f"{where}: max_capacitance {numbers[0].strip()!r} is not a positive capacitance")
-            found[(cell, pin_match.group(1))] = value
-    if not found:
-        raise ObolError(f"{path} holds no output pin")
-    return found
+    return {key: values["max_capacitance"] for key, values in _pin_capacitances(path, "output", ("max_capacitance",)).items()}
 
 
 def read_delays(path: Path) -> dict[tuple[str, str, str, str], dict[str, tuple[list[float], list[float], list[list[float]]]]]:

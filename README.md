@@ -79,7 +79,7 @@ Every side state in which a pin changes the output is a timing group of its own,
 
 A delay runs from the input's 50% crossing to the output's 50% crossing, and a transition is the 20% to 80% time times the slew derate, as the kit's header sets them. The input is a straight ramp whose full swing lasts the table's transition divided by 0.6, and the load is a capacitor on the output. Each input edge starts from its own DC operating point, because the inner nodes of a stack and the inner net of a two-stage cell would otherwise keep a preceding edge's level. Each transient ends once the output is expected to have settled, from the point's load. A point whose output is still more than 0.2% of VDD from its rail at the end runs again with its settling time 4 and then 16 times longer, and the build stops when it has still not settled. The deep PMOS stack of a2111oi_1 needs this at small loads.
 
-A pin capacitance is the charge that the input source gives from the start of a 0.5 ns ramp to its 50% crossing, divided by half the swing, with a 2 fF load and the other inputs at the pin's first timing group, for a rising and a falling edge, each from its own DC operating point. A driver's delay ends at that crossing, so this is the charge that delays it. Under a slower edge the receiver's output moves while its input is still ramping and draws its gate-drain (Miller) charge through the pin. Every pin of the eight cells draws more over the first half of a rising edge than of a falling one (`reports/timing_tt_025C_1v80.md`): o21ai_4 B1 takes 8.28 and 6.59 fF, where the whole of a 0.04 ns ramp gave 7.71 and 7.28 fF. `obol-noise pin-window` chooses the span and the ramp on ngspice figures alone. It tries four spans (the first half, 20 to 80%, the whole ramp, and until the output settles) of each of the first grid's five ramps (0.01, 0.04, 0.15, 0.5 and 1.5 ns) over eight driver and receiver pairs that are not on the timed paths, in which each cell drives once and receives once (`PAIRS` in `obol_noise/timing/pin_window.py`). The receiver is loaded by an inv_1 with 5 fF behind it, by 2 fF and by 20 fF, for both edges (48 pin edges). Each pair also runs with its driver slowed by copies of the receiver, each with 2 fF on its output, as many as half the driver's `max_capacitance` holds by the charge of a whole 1.5 ns ramp (16 pin edges). For each window the command drives a capacitor of the window's value, times the copies, in place of the receiver's pins. It adds the driver's delay error to its 20% to 80% transition error times the receiver's slope of delay against input transition, read from `liberty/obol_sc_hd__tt_025C_1v80.lib`, and divides this receiver-side error by the pair's delay. Over the 64 pin edges the first half of the 0.5 ns ramp scores 1.74% on average and 6.67% at worst, the first half of 0.15 ns 1.92% and 14.00%, the first half of 1.5 ns 2.16% and 9.22%, and the whole 0.04 ns ramp 2.32% and 12.11%. On one driven pin the whole 0.04 ns ramp scores best (0.80% against 1.31%), and on the copies the first half of 1.5 ns (2.36% against 3.01%). The command fails unless the library's window scores best on average. With it the driver's delay is 1.90% off and its transition 5.56% off on average (`obol-noise pin-window` at de2e23e; `doc/design_review.rst`, C5, R31 and R33).
+A pin capacitance is the charge that the input source gives from the start of a 0.5 ns ramp to its 50% crossing, divided by half the swing, with a 2 fF load and the other inputs at the pin's first timing group, for a rising and a falling edge, each from its own DC operating point. A driver's delay ends at that crossing, so this is the charge that delays it. Under a slower edge the receiver's output moves while its input is still ramping and draws its gate-drain (Miller) charge through the pin. Every pin of the eight cells draws more over the first half of a rising edge than of a falling one (`reports/timing_tt_025C_1v80.md`): o21ai_4 B1 takes 8.28 and 6.59 fF, where the whole of a 0.04 ns ramp gave 7.71 and 7.28 fF. `obol-noise pin-window` chooses the span and the ramp on ngspice figures alone. It tries four spans (the first half, 20 to 80%, the whole ramp, and until the output settles) of each of the first grid's five ramps (0.01, 0.04, 0.15, 0.5 and 1.5 ns) over eight driver and receiver pairs that are not on the timed paths, in which each cell drives once and receives once (`PAIRS` in `obol_noise/timing/pin_window.py`). The receiver is loaded by an inv_1 with 5 fF behind it, by 2 fF and by 20 fF, for both edges (48 pin edges). Each pair also runs with its driver slowed by copies of the receiver, each with 2 fF on its output, as many as half the driver's `max_capacitance` holds by the charge of a whole 1.5 ns ramp (16 pin edges). For each window the command drives a capacitor of the window's value, times the copies, in place of the receiver's pins. It adds the driver's delay error to its 20% to 80% transition error times the receiver's slope of delay against input transition, read from `liberty/obol_sc_hd__tt_025C_1v80.lib`, and divides this receiver-side error by the pair's delay. Over the 64 pin edges the first half of the 0.5 ns ramp scores 1.74% on average and 6.67% at worst, the first half of 0.15 ns 1.92% and 14.00%, the first half of 1.5 ns 2.16% and 9.22%, and the whole 0.04 ns ramp 2.32% and 12.11%. On one driven pin the whole 0.04 ns ramp scores best (0.805% against 1.315%), and on the copies the first half of 1.5 ns (2.356% against 3.013%). The command fails unless the library's window scores best on average. With it the driver's delay is 1.90% off and its transition 5.56% off on average (`obol-noise pin-window` at de2e23e; `doc/design_review.rst`, C5, R31 and R33).
 
 `max_capacitance` is the load at which the output transition reaches the header's `default_max_transition` of 1.5 ns, the least over the pin's timing groups and both input edges at 0.01 and 1.5 ns. The first grid has the transitions 0.01, 0.04, 0.15, 0.5 and 1.5 ns and five loads from 0.5 fF to `max_capacitance`, evenly on a log scale. Every interval's midpoint along each axis and at each cell centre is simulated and compared with bilinear interpolation, and the midpoint joins its axis where it misses by more than half the arc bound (2.5% or 1 ps). This repeats until every midpoint passes or no missing interval can be split. An axis holds 17 points at most. `doc/design_review.rst` gives the findings behind these choices.
 
