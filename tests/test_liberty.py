@@ -225,18 +225,31 @@ def test_pin_capacitances_read_back_from_a_written_library(tmp_path):
                                                    ("nand2_1", "B"): {"rise": 0.002, "fall": 0.002}}
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("      rise_capacitance : 0.0023;\n", "", 1), "0 rise_capacitance values"),
-    (lambda text: text.replace("fall_capacitance : 0.0022;", "fall_capacitance : x;", 1), "'x' is not a positive"),
-    (lambda text: text.replace("fall_capacitance : 0.0022;", "fall_capacitance : nan;", 1), "'nan' is not a positive"),
-    (lambda text: text.replace("rise_capacitance : 0.0023;", "rise_capacitance : 0;", 1), "'0' is not a positive"),
+@pytest.mark.parametrize("reader, pin, change, message", [
+    (liberty.read_pin_capacitances, "A",
+     lambda text: text.replace("      rise_capacitance : 0.0023;\n", "", 1), "0 rise_capacitance values"),
+    (liberty.read_pin_capacitances, "A",
+     lambda text: text.replace("fall_capacitance : 0.0022;", "fall_capacitance : x;", 1), "'x' is not a positive"),
+    (liberty.read_pin_capacitances, "A",
+     lambda text: text.replace("fall_capacitance : 0.0022;", "fall_capacitance : nan;", 1), "'nan' is not a positive"),
+    (liberty.read_pin_capacitances, "A",
+     lambda text: text.replace("rise_capacitance : 0.0023;", "rise_capacitance : 0;", 1), "'0' is not a positive"),
+    (liberty.read_max_capacitances, "Y",
+     lambda text: text.replace("      max_capacitance : 0.07;\n", "", 1), "0 max_capacitance values"),
+    (liberty.read_max_capacitances, "Y",
+     lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : 0.07;\n      max_capacitance : 0.08;", 1),
+     "2 max_capacitance values"),
+    (liberty.read_max_capacitances, "Y",
+     lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : x;", 1), "'x' is not a positive"),
+    (liberty.read_max_capacitances, "Y",
+     lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : -0.07;", 1), "'-0.07' is not a positive"),
 ])
-def test_garbled_pin_capacitances_fail(tmp_path, change, message):
+def test_garbled_capacitances_fail(tmp_path, reader, pin, change, message):
     path = tmp_path / "case.lib"
     path.write_text(change(_write([_view(_tables())])))
-    print(f"reading a garbled input pin, expecting {message!r}")
-    with pytest.raises(ObolError, match=f"inv_1 pin A: .*{message}"):
-        liberty.read_pin_capacitances(path)
+    print(f"reading a garbled pin {pin} with {reader.__name__}, expecting {message!r}")
+    with pytest.raises(ObolError, match=f"inv_1 pin {pin}: .*{message}"):
+        reader(path)
 
 
 def test_max_capacitances_read_back_from_a_written_library(tmp_path):
@@ -246,21 +259,6 @@ def test_max_capacitances_read_back_from_a_written_library(tmp_path):
     found = liberty.read_max_capacitances(path)
     print(found)
     assert set(found) == {("inv_1", "Y"), ("nand2_1", "Y")} and found[("inv_1", "Y")] == 0.07
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("      max_capacitance : 0.07;\n", "", 1), "0 max_capacitance values"),
-    (lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : 0.07;\n      max_capacitance : 0.08;", 1),
-     "2 max_capacitance values"),
-    (lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : x;", 1), "'x' is not a positive"),
-    (lambda text: text.replace("max_capacitance : 0.07;", "max_capacitance : -0.07;", 1), "'-0.07' is not a positive"),
-])
-def test_garbled_max_capacitances_fail(tmp_path, change, message):
-    path = tmp_path / "case.lib"
-    path.write_text(change(_write([_view(_tables())])))
-    print(f"reading a garbled output pin, expecting {message!r}")
-    with pytest.raises(ObolError, match=f"inv_1 pin Y: .*{message}"):
-        liberty.read_max_capacitances(path)
 
 
 def test_missing_library_grids_fail(tmp_path):

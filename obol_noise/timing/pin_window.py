@@ -510,7 +510,7 @@ def report(figures: list[Figure]) -> list[str]:
     found = scores(figures)
     chosen = best(found)
     library = library_window()
-    other = chosen.window if chosen.window != library else best([score for score in found if score.window != library]).window
+    other = min((score for score in found if score.window != library), key=lambda score: score.mean).window
     width = max(len(figure.case.label) for figure in figures) + 2
     head = "".join(f"{name + ' fF':>26s}{'delay %':>9s}{'slew %':>8s}{'score %':>9s}" for name in (library, other))
     lines = [f"{'driver > driven pin, load':{width}s}{'pin':5s}{'delay ps':>9s}{'slew ps':>9s}{'equal fF':>9s}"

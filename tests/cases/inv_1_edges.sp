@@ -25,9 +25,7 @@ meas tran fall_slew trig v(y_rise) val=1.44 fall=1 targ v(y_rise) val=0.36 fall=
 meas tran rise_delay trig v(a_fall) val=0.9 fall=1 targ v(y_fall) val=0.9 rise=1
 meas tran rise_slew trig v(y_fall) val=0.36 rise=1 targ v(y_fall) val=1.44 rise=1
 
-* integrate each source's current over its whole ramp and its first half
-meas tran rise_charge integ i(vrise) from={{start}} to={{end}}
-meas tran fall_charge integ i(vfall) from={{start}} to={{end}}
+* integrate each source's current over the first half of its ramp
 meas tran rise_half_charge integ i(vrise) from={{start}} to={{middle}}
 meas tran fall_half_charge integ i(vfall) from={{start}} to={{middle}}
 
@@ -37,8 +35,6 @@ print fall_delay
 print fall_slew
 print rise_delay
 print rise_slew
-print rise_charge
-print fall_charge
 print rise_half_charge
 print fall_half_charge
 .endc
